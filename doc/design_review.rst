@@ -1,0 +1,100 @@
+=============================
+tardy-path design review table
+=============================
+
+The plan was reviewed once before design work and a second set of cases was read against it later. Each finding is listed with the case that showed it, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its part stands on ``signoff/pending``.
+
+1. First review
+===============
+
+The nine findings of the first review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - On a clean checkout the report stage read ``report.json`` before sign-off had written it, and a working tree reported the previous build's figures.
+     - High
+     - Sign-off is stage 8 and the report stage 9. The report stage stops when ``report.json`` is missing or older than any published Liberty file.
+     - ``tests/report.test`` (report-signoff-1 and -2: no report, stale report).
+   * - 2
+     - An aged table 6% off at a validation point stayed in the written library and in ``derate.sdc``, because the only error path stopped the whole run.
+     - High
+     - Characterisation writes candidate tables and the publish stage writes Liberty without every part that ``signoff/pending`` names. Stages write into temporary folders and clear later stages' outputs.
+     - ``tests/publish.test`` (publish-left-out-1 to -3) covers leaving out a listed cell, arc and corner. The off-grid validation stage that writes the miss list is not built yet, so a miss is not yet found by the project itself.
+   * - 3
+     - One interval split on the aged corner but not on the fresh one, so the derate stage paired different slews by position.
+     - Medium
+     - One grid per cell, arc and edge, shared by the three corners.
+     - Not covered yet. Refinement is not built, and every corner uses the kit's own index values of the cell, read once by ``tardy::kit::grid``.
+   * - 4
+     - Refinement and latch constraints were under budget by a factor of three to five.
+     - High
+     - Centre-first probing, bracketed latch searches and a recounted budget. Every run prints its counts and time.
+     - The counts that ``bin/tardy`` prints for every stage and for the whole run. Refinement and latch searches are not built yet.
+   * - 5
+     - A kit rebuilt in place with changed nfet parameters hit every cache entry.
+     - Medium
+     - The cache key hashes every file that a deck reads through ``.lib`` and ``.include``, data files, ngspice's init file and its version.
+     - ``tests/pool.test`` (pool-key-1 to -4).
+   * - 6
+     - ``derate.sdc`` wrote one line per timing sense, which OpenSTA overwrites.
+     - High
+     - One line per cell, edge and early or late.
+     - Not built yet (``tardy:derate:sdc``).
+   * - 7
+     - The check of a derate factor could not fail, because it was judged only at the grid point it came from.
+     - Medium
+     - Each factor is a bound judged at every off-grid validation point of its arcs.
+     - Not built yet (``tardy:derate:sdc``).
+   * - 8
+     - A guard at Vgsth = 0 made Isub jump from zero to about half its peak.
+     - Medium
+     - No guard is added to the printed model. Isub is zero only where Vds does not exceed Vdsat.
+     - ``tests/hci.test``. The convergence bench at a quarter of the stress step is not built yet (``tardy:stress:*``).
+   * - 9
+     - The latch was stressed from an undefined stored value, and ``special_nfet_01v8`` devices were missed.
+     - Medium
+     - The latch is written through its open enable first, and every NMOS model of the kit is evaluated.
+     - Not built yet (``tardy:stress:*``, ``tardy:latch:*``). Every NMOS model that ``kits/sky130A.tcl`` lists is read by ``tardy::netlist::parse``.
+
+2. Second set of cases
+======================
+
+The four cases below were found by reading the plan and the specification. Each was checked against the design as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Where a fresh delay is negative (slow input, light load), an aged arc that is slower gives a ratio below one, and a ``-late`` factor above one moves the fresh delay the wrong way while the bound check still passes.
+     - Medium
+     - Factors are taken only from points whose fresh delay is clearly positive, the others are listed as not covered, and each line is judged as factor times fresh delay against the direct aged delay.
+     - Not built yet (``tardy:derate:sdc``). The rule is part of that row. No negative fresh delay occurs in the two characterised cells, but the committed samples show the divergence near zero delay: ``clkinvkapwr_2`` A to Y fall has a fresh delay of 31.3 ps at 1.5 ns slew and 0.5 fF in ``libs/tt_extracted/`` and 84.0 ps in ``libs/tt_aged/``, a ratio of 2.69, where the same arc at the heaviest load has 1.06.
+   * - 2
+     - A line keyed by output edge gives an inverting arc the other edge's factor, because OpenSTA selects a cell derate by the arc's input edge.
+     - High
+     - The edge of a derate line is the input edge of its arcs, in the writer and in the bench.
+     - OpenSTA 3.1.0 ran ``sta/derate_edge.tcl`` with ``TARDY_LIBERTY`` set to the committed sample ``libs/tt_extracted/tardy_lpflow_tt_extracted.lib`` (two ``clkinvkapwr_2`` in series, ``-rise 2.0 -fall 1.0`` on the first). The A-rise to Y-fall arc went from 0.0597 ns to 0.1194 ns and the A-fall arc stayed at 0.0677 ns, so the case holds. The writer is not built yet (``tardy:derate:sdc``).
+   * - 3
+     - A factor far above every direct ratio (2.00 where the largest is 1.30) passes a one-sided bound.
+     - Medium
+     - Each factor must also match, within 0.01, the direct aged over fresh ratio at the grid point that set it.
+     - Not built yet (``tardy:derate:sdc``). The rule is part of that row.
+   * - 4
+     - An arc left out of the aged library leaves a path with no arrival, which either stops the run before the report or lets the path gate pass on fewer than six paths.
+     - Medium
+     - Paths through a left-out arc are timed on the unpublished candidate tables and reported as such, six results per library are always required, and the later stages run on.
+     - Not built yet (``tardy:paths:left_out_arcs``).

@@ -1,0 +1,41 @@
+# ==========================================================================
+# deck.tcl  SPICE deck templates and their placeholders
+# ==========================================================================
+
+namespace eval tardy::deck {}
+
+# Placeholders are {{NAME}}. A template that still holds one after the map
+# is an error, so a deck never runs with a hole in it.
+proc tardy::deck::fill {template mapping} {
+    set path [tardy::source_path decks $template.sp]
+    set text [tardy::read_file $path]
+    set pairs {}
+    dict for {key value} $mapping {
+        lappend pairs "{{$key}}" $value
+    }
+    set filled [string map $pairs $text]
+    if {[regexp {\{\{([A-Z_0-9]+)\}\}} $filled -> left]} {
+        tardy::fail "deck template $template: placeholder $left is not filled"
+    }
+    return $filled
+}
+
+# Model load and simulator settings shared by every deck
+proc tardy::deck::header {} {
+    set models [tardy::kit::path models]
+    return [join [list \
+        ".lib \"$models\" [tardy::kit::get process]" \
+        ".option scale=[tardy::kit::get scale]" \
+        ".option seed=1" \
+        ".temp [tardy::kit::get temperature]"] \n]
+}
+
+# Instance line of a cell with its ports on nets of the same names
+proc tardy::deck::instance {parsed {prefix xdut}} {
+    return "$prefix [join [dict get $parsed ports] { }] [dict get $parsed name]"
+}
+
+# Numbers in decks are written in seconds, farads and volts
+proc tardy::deck::number {value} {
+    return [format %.10g $value]
+}

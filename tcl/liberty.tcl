@@ -1,0 +1,230 @@
+# ==========================================================================
+# liberty.tcl  Liberty writer for candidate NLDM tables
+# ==========================================================================
+
+namespace eval tardy::liberty {}
+
+# ------------------------------------------------------------------
+# Units
+# ------------------------------------------------------------------
+
+# Seconds and farads per Liberty unit, from the kit header
+proc tardy::liberty::units {header} {
+    set time [tardy::kit::header_value $header time_unit]
+    if {![regexp {^([0-9.]+)\s*(ps|ns|us)$} $time -> count unit]} {
+        tardy::fail "kit time_unit '$time' is not read yet"
+    }
+    set seconds [expr {$count * [dict get {ps 1e-12 ns 1e-9 us 1e-6} $unit]}]
+    set index [lsearch -index 1 [dict get $header attributes] capacitive_load_unit]
+    set text [lindex [dict get $header attributes] $index 2]
+    if {![regexp {\(\s*([0-9.]+)\s*,\s*"?(ff|pf)"?\s*\)} [string tolower $text] -> count unit]} {
+        tardy::fail "kit capacitive_load_unit '$text' is not read yet"
+    }
+    set farads [expr {$count * [dict get {ff 1e-15 pf 1e-12} $unit]}]
+    return [dict create time $seconds capacitance $farads]
+}
+
+proc tardy::liberty::number {value} {
+    return [format %.7g $value]
+}
+
+proc tardy::liberty::vector {values scale} {
+    set out {}
+    foreach value $values {
+        lappend out [number [expr {$value / $scale}]]
+    }
+    return "\"[join $out {, }]\""
+}
+
+# ------------------------------------------------------------------
+# Library
+# ------------------------------------------------------------------
+
+# data: list of candidate table dicts (tardy::characterise::load_tables)
+proc tardy::liberty::write {path name data} {
+    set header [tardy::kit::liberty_header]
+    set units [units $header]
+    set thresholds [tardy::characterise::thresholds]
+    set out {}
+    lappend out "/* $name: written by tardy-path (tcl/liberty.tcl) from its own ngspice runs. */"
+    lappend out "library (\"$name\") {"
+
+    # Kit header
+    set default_conditions ""
+    foreach attribute [dict get $header attributes] {
+        lassign $attribute kind key value
+        if {$key eq "default_operating_conditions"} {
+            set default_conditions $value
+        } elseif {$kind eq "simple"} {
+            lappend out "    $key : $value;"
+        } else {
+            lappend out "    $key$value;"
+        }
+    }
+    dict for {conditions body} [dict get $header operating_conditions] {
+        lappend out "    operating_conditions (\"$conditions\") {"
+        foreach {key value} $body {
+            lappend out "        $key : $value;"
+        }
+        lappend out "    }"
+    }
+    lappend out "    default_operating_conditions : $default_conditions;"
+
+    # Templates, one per grid size
+    set sizes {}
+    set slews_all {}
+    foreach cell $data {
+        lappend sizes [list [llength [dict get $cell slews]] [llength [dict get $cell loads]]]
+        lappend slews_all {*}[dict get $cell slews]
+    }
+    foreach size [lsort -unique $sizes] {
+        lassign $size rows columns
+        lappend out "    lu_table_template (\"delay_template_${rows}x$columns\") {"
+        lappend out "        variable_1 : input_net_transition;"
+        lappend out "        variable_2 : total_output_net_capacitance;"
+        lappend out "        index_1 (\"[join [lseq_text $rows] {, }]\");"
+        lappend out "        index_2 (\"[join [lseq_text $columns] {, }]\");"
+        lappend out "    }"
+    }
+
+    # Driver waveform: the straight rail-to-rail ramp of every deck
+    set slews_all [lsort -real -unique $slews_all]
+    lappend out "    lu_table_template (\"driver_waveform_template\") {"
+    lappend out "        variable_1 : input_net_transition;"
+    lappend out "        variable_2 : normalized_voltage;"
+    lappend out "        index_1 (\"[join [lseq_text [llength $slews_all]] {, }]\");"
+    lappend out "        index_2 (\"1, 2, 3\");"
+    lappend out "    }"
+    lappend out "    normalized_driver_waveform (\"driver_waveform_template\") {"
+    lappend out "        index_1 ([vector $slews_all 1.0]);"
+    lappend out "        index_2 (\"0, 0.5, 1\");"
+    set rows {}
+    foreach slew $slews_all {
+        set ramp [tardy::characterise::ramp [expr {$slew * [dict get $units time]}] $thresholds]
+        lappend rows [vector [list 0 [expr {$ramp / 2}] $ramp] [dict get $units time]]
+    }
+    lappend out "        values ([join $rows ", \\\n                "]);"
+    lappend out "    }"
+
+    foreach cell $data {
+        lappend out {*}[cell_text $cell $units]
+    }
+    lappend out "}"
+    tardy::write_file $path "[join $out \n]\n"
+}
+
+proc tardy::liberty::lseq_text {count} {
+    set values {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend values $i
+    }
+    return $values
+}
+
+# ------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------
+
+proc tardy::liberty::cell_text {data units} {
+    set name [dict get $data cell]
+    set facts [tardy::cells::get $name]
+    set ports [dict get [tardy::netlist::read [tardy::netlists::path [dict get $data corner] $name]] ports]
+    set supplies [tardy::cells::supplies]
+    set power [dict get $facts power]
+    set ground [dict get $facts ground]
+    set time [dict get $units time]
+    set farads [dict get $units capacitance]
+    set slews [dict get $data slews]
+    set loads [dict get $data loads]
+    set size "[llength $slews]x[llength $loads]"
+
+    set out {}
+    lappend out "    cell (\"$name\") {"
+    lappend out "        area : [number [tardy::kit::area $name]];"
+    dict for {key value} [dict get $facts attributes] {
+        lappend out "        $key : \"$value\";"
+    }
+
+    # Power and ground pins
+    foreach port $ports {
+        if {![dict exists $supplies $port]} {
+            continue
+        }
+        set type [tardy::cells::pg_type $port]
+        lappend out "        pg_pin (\"$port\") {"
+        lappend out "            pg_type : \"$type\";"
+        lappend out "            voltage_name : \"$port\";"
+        switch -- $type {
+            primary_power { lappend out "            related_bias_pin : \"VPB\";" }
+            primary_ground { lappend out "            related_bias_pin : \"VNB\";" }
+            nwell - pwell { lappend out "            physical_connection : \"device_layer\";" }
+        }
+        lappend out "        }"
+    }
+
+    # Inputs
+    set arcs [dict get $data arcs]
+    foreach pin [dict get $facts inputs] {
+        if {![dict exists $data pins $pin]} {
+            tardy::fail "$name: input $pin has no measured capacitance"
+        }
+        set rise [expr {[dict get $data pins $pin rise] / $farads}]
+        set fall [expr {[dict get $data pins $pin fall] / $farads}]
+        lappend out "        pin (\"$pin\") {"
+        lappend out "            direction : \"input\";"
+        lappend out "            capacitance : [number [expr {($rise + $fall) / 2}]];"
+        lappend out "            rise_capacitance : [number $rise];"
+        lappend out "            fall_capacitance : [number $fall];"
+        lappend out "            max_transition : [number [lindex $slews end]];"
+        lappend out "            related_power_pin : \"$power\";"
+        lappend out "            related_ground_pin : \"$ground\";"
+        if {$pin in [dict get $facts enables]} {
+            lappend out "            isolation_cell_enable_pin : \"true\";"
+        }
+        if {$pin in [dict get $facts data_pins]} {
+            lappend out "            isolation_cell_data_pin : \"true\";"
+        }
+        lappend out "        }"
+    }
+
+    # Outputs and their timing groups
+    foreach {output function} [dict get $facts outputs] {
+        lappend out "        pin (\"$output\") {"
+        lappend out "            direction : \"output\";"
+        lappend out "            function : \"$function\";"
+        lappend out "            max_capacitance : [number [lindex $loads end]];"
+        lappend out "            related_power_pin : \"$power\";"
+        lappend out "            related_ground_pin : \"$ground\";"
+        lappend out "            power_down_function : \"(!$power+$ground)\";"
+        foreach arc $arcs {
+            if {[dict get $arc output] ne $output} {
+                continue
+            }
+            lappend out "            timing () {"
+            lappend out "                related_pin : \"[dict get $arc pin]\";"
+            lappend out "                timing_sense : \"[dict get $arc sense]\";"
+            lappend out "                timing_type : \"combinational\";"
+            if {[dict get $arc state] ne ""} {
+                lappend out "                when : \"[tardy::cells::when_text [dict get $arc state]]\";"
+            }
+            foreach table {cell_rise rise_transition cell_fall fall_transition} {
+                if {![dict exists $arc tables $table]} {
+                    tardy::fail "$name [dict get $arc pin] to $output has no $table"
+                }
+                lappend out "                $table (\"delay_template_$size\") {"
+                lappend out "                    index_1 ([vector $slews 1.0]);"
+                lappend out "                    index_2 ([vector $loads 1.0]);"
+                set rows {}
+                foreach row [dict get $arc tables $table] {
+                    lappend rows [vector $row $time]
+                }
+                lappend out "                    values ([join $rows ", \\\n                        "]);"
+                lappend out "                }"
+            }
+            lappend out "            }"
+        }
+        lappend out "        }"
+    }
+    lappend out "    }"
+    return $out
+}

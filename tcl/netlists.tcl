@@ -1,0 +1,41 @@
+# ==========================================================================
+# netlists.tcl  Stage 1: plain and extracted cell netlists
+# ==========================================================================
+
+namespace eval tardy::netlists {}
+
+proc tardy::netlists::run {cells} {
+    set plain [tardy::stage_begin netlists/tt_plain]
+    foreach cell $cells {
+        set text [tardy::kit::subckt $cell]
+        tardy::netlist::parse $text
+        tardy::write_file [file join $plain $cell.spice] "* $cell, plain netlist from [tardy::kit::get spice]\n$text"
+    }
+    tardy::stage_end netlists/tt_plain
+
+    # Magic extraction through signoff, the netlist that sign-off simulates
+    set extracted [tardy::stage_begin netlists/tt_extracted]
+    foreach cell $cells {
+        set written [file join [tardy::source_path] build extracted $cell.spice]
+        file delete -force $written
+        set status [catch {exec -ignorestderr signoff extract [tardy::source_path signoff lpflow.toml] $cell 2>@1} message]
+        if {$status || ![file exists $written]} {
+            tardy::fail "signoff extract of $cell failed: $message"
+        }
+        set text [tardy::read_file $written]
+        set parsed [tardy::netlist::parse $text]
+        if {[dict get $parsed name] ne $cell} {
+            tardy::fail "signoff extract of $cell wrote subcircuit [dict get $parsed name]"
+        }
+        tardy::write_file [file join $extracted $cell.spice] $text
+    }
+    tardy::stage_end netlists/tt_extracted
+}
+
+proc tardy::netlists::path {corner cell} {
+    set path [tardy::build netlists $corner $cell.spice]
+    if {![file exists $path]} {
+        tardy::fail "netlist $path is missing; run the stage that writes it"
+    }
+    return $path
+}

@@ -1,0 +1,257 @@
+# ==========================================================================
+# pool.tcl  ngspice job pool with a content-addressed cache
+# ==========================================================================
+
+namespace eval tardy::pool {
+    variable stats {decks 0 points 0 hits 0 seconds 0.0}
+    variable hashes {}
+    variable running {}
+    variable queue {}
+    variable finished {}
+    variable wake 0
+}
+
+# ------------------------------------------------------------------
+# Hashing
+# ------------------------------------------------------------------
+
+proc tardy::pool::sha256_text {text} {
+    set digest [exec sha256sum << $text]
+    return [lindex $digest 0]
+}
+
+# File hashes are taken once per run and kept by normalised path
+proc tardy::pool::sha256_file {path} {
+    variable hashes
+    set path [file normalize $path]
+    if {![dict exists $hashes $path]} {
+        if {![file readable $path]} {
+            tardy::fail "cannot read $path, which a deck reads"
+        }
+        dict set hashes $path [lindex [exec sha256sum $path] 0]
+    }
+    return [dict get $hashes $path]
+}
+
+# Every file reached through .lib and .include, followed into included files
+proc tardy::pool::included_files {text directory {seen {}}} {
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        set path ""
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> path]} {
+        } elseif {[regexp -nocase {^\.lib\s+"?([^"\s]+)"?\s+\S+} $line -> path]} {
+        } else {
+            continue
+        }
+        if {[file pathtype $path] ne "absolute"} {
+            set path [file join $directory $path]
+        }
+        set path [file normalize $path]
+        if {$path in $seen} {
+            continue
+        }
+        if {![file readable $path]} {
+            tardy::fail "cannot read $path, which a deck includes"
+        }
+        lappend seen $path
+        set seen [included_files [tardy::read_file $path] [file dirname $path] $seen]
+    }
+    return $seen
+}
+
+proc tardy::pool::simulator_identity {} {
+    variable hashes
+    if {![dict exists $hashes ngspice:identity]} {
+        set program [auto_execok ngspice]
+        if {$program eq ""} {
+            tardy::fail "ngspice is not on PATH"
+        }
+        catch {exec ngspice --version} version
+        if {![regexp {ngspice-[0-9]+} $version line]} {
+            tardy::fail "ngspice --version printed no version: $version"
+        }
+        set identity [list version $line]
+        set init [file normalize [file join [file dirname [file normalize [lindex $program 0]]] .. share ngspice scripts spinit]]
+        foreach path [list $init [file join [expr {[info exists ::env(HOME)] ? $::env(HOME) : "/nonexistent"}] .spiceinit]] {
+            if {[file readable $path]} {
+                lappend identity $path [sha256_file $path]
+            }
+        }
+        dict set hashes ngspice:identity $identity
+    }
+    return [dict get $hashes ngspice:identity]
+}
+
+# The key covers the deck, every file that it reads, ngspice's init files
+# and version, so a kit rebuilt in place misses the cache.
+proc tardy::pool::key {job} {
+    set deck [dict get $job deck]
+    set parts [list deck $deck simulator [simulator_identity]]
+    foreach path [included_files $deck [tardy::build]] {
+        lappend parts $path [sha256_file $path]
+    }
+    if {[dict exists $job reads]} {
+        foreach path [dict get $job reads] {
+            lappend parts [file normalize $path] [sha256_file $path]
+        }
+    }
+    return [sha256_text [join $parts \n]]
+}
+
+# ------------------------------------------------------------------
+# Log checks
+# ------------------------------------------------------------------
+
+# Every deck ends with 'echo tardy_done', so a run cut short is caught
+proc tardy::pool::log_errors {text} {
+    set errors {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|timestep too small|simulation\(s\) aborted|doAnalyses:|no such vector|cannot open} $line]} {
+            lappend errors [string trim $line]
+        }
+    }
+    if {![regexp -line {^tardy_done\s*$} $text]} {
+        lappend errors "the deck did not reach its last line"
+    }
+    return $errors
+}
+
+# ------------------------------------------------------------------
+# Pool
+# ------------------------------------------------------------------
+
+proc tardy::pool::workers {} {
+    set count 2
+    if {[info exists ::env(TARDY_JOBS)] && $::env(TARDY_JOBS) ne ""} {
+        set count $::env(TARDY_JOBS)
+        if {![string is integer -strict $count] || $count < 1} {
+            tardy::fail "TARDY_JOBS must be a whole number of at least 1, not '$count'"
+        }
+    }
+    return $count
+}
+
+# Runs the jobs and returns their result folders in job order. A job is a
+# dict with name, deck, points and optionally reads (data files).
+proc tardy::pool::run {jobs} {
+    variable stats
+    variable queue
+    variable running
+    variable finished
+    variable wake
+    set ::env(OMP_NUM_THREADS) 1
+    set cache [tardy::build cache]
+    file mkdir $cache
+    set results {}
+    set queue {}
+    set finished {}
+    set index 0
+    foreach job $jobs {
+        foreach field {name deck points} {
+            if {![dict exists $job $field]} {
+                tardy::fail "job $index has no $field"
+            }
+        }
+        set key [key $job]
+        set folder [file join $cache $key]
+        lappend results $folder
+        dict incr stats decks
+        dict incr stats points [dict get $job points]
+        if {[file exists [file join $folder done]]} {
+            dict incr stats hits
+        } elseif {[lsearch -exact -index 1 $queue $folder] < 0} {
+            lappend queue [list $job $folder]
+        }
+        incr index
+    }
+    set running {}
+    set limit [workers]
+    while {[llength $queue] > 0 || [dict size $running] > 0} {
+        while {[llength $queue] > 0 && [dict size $running] < $limit} {
+            set next [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            start {*}$next
+        }
+        vwait [namespace current]::wake
+    }
+    set failures {}
+    foreach {folder outcome} $finished {
+        if {$outcome ne "ok"} {
+            lappend failures $outcome
+        }
+    }
+    if {[llength $failures] > 0} {
+        tardy::fail "[llength $failures] ngspice run(s) failed:\n[join $failures \n]"
+    }
+    return $results
+}
+
+proc tardy::pool::start {job folder} {
+    variable running
+    set work $folder.work[pid]
+    file delete -force $work
+    file mkdir $work
+    tardy::write_file [file join $work deck.sp] [dict get $job deck]
+    set command [list sh -c {cd "$1" && exec ngspice -b deck.sp > ngspice.log 2>&1} sh $work]
+    set channel [open |$command r]
+    fconfigure $channel -blocking 0
+    dict set running $channel [list $job $folder $work [clock milliseconds]]
+    fileevent $channel readable [list [namespace current]::collect $channel]
+}
+
+proc tardy::pool::collect {channel} {
+    variable running
+    variable finished
+    variable stats
+    variable wake
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    lassign [dict get $running $channel] job folder work started
+    dict unset running $channel
+    dict set stats seconds [expr {[dict get $stats seconds] + ([clock milliseconds] - $started) / 1000.0}]
+    set name [dict get $job name]
+    set log [file join $work ngspice.log]
+    set text ""
+    if {[file readable $log]} {
+        set text [tardy::read_file $log]
+    }
+    set errors [log_errors $text]
+    if {$status != 0} {
+        set errors [linsert $errors 0 "ngspice exited with an error: $message"]
+    }
+    if {[llength $errors] > 0} {
+        set kept [tardy::build failed $name]
+        file delete -force $kept
+        file mkdir [file dirname $kept]
+        file rename $work $kept
+        lappend finished $folder "$name: [lindex $errors 0] (deck [file join $kept deck.sp], log [file join $kept ngspice.log])"
+    } else {
+        file delete -force $folder
+        file rename $work $folder
+        tardy::write_file [file join $folder done] "$name\n"
+        lappend finished $folder ok
+    }
+    incr wake
+}
+
+# ------------------------------------------------------------------
+# Statistics
+# ------------------------------------------------------------------
+
+proc tardy::pool::reset {} {
+    variable stats {decks 0 points 0 hits 0 seconds 0.0}
+}
+
+proc tardy::pool::summary {} {
+    variable stats
+    return [format "decks %d (cache hits %d), points %d, simulation time %.1f s on %d workers" \
+        [dict get $stats decks] [dict get $stats hits] [dict get $stats points] [dict get $stats seconds] [workers]]
+}
+
+proc tardy::pool::log_text {folder} {
+    return [tardy::read_file [file join $folder ngspice.log]]
+}

@@ -1,0 +1,89 @@
+# ==========================================================================
+# scenario.tcl  Hot-carrier stress scenarios, read and checked
+# ==========================================================================
+
+namespace eval tardy::scenario {
+    variable keys {shift_mv years exponent cycle_ns slew_ns load toggles calibration_cells}
+}
+
+# A scenario is a file of key and value lines. Every key is required and
+# an unknown key is an error, so a misspelt key never falls to a default.
+proc tardy::scenario::load {path} {
+    variable keys
+    set text [tardy::read_file $path]
+    set scenario {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 2} {
+            tardy::fail "scenario $path: line is not a key and one value: $line"
+        }
+        lassign $line key value
+        if {$key ni $keys} {
+            tardy::fail "scenario $path: unknown key '$key'"
+        }
+        if {[dict exists $scenario $key]} {
+            tardy::fail "scenario $path: key '$key' is given twice"
+        }
+        dict set scenario $key $value
+    }
+    foreach key $keys {
+        if {![dict exists $scenario $key]} {
+            tardy::fail "scenario $path: key '$key' is missing"
+        }
+    }
+    foreach key {shift_mv years cycle_ns slew_ns exponent} {
+        set value [dict get $scenario $key]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || $value <= 0} {
+            tardy::fail "scenario $path: key '$key' must be a number above zero, not '$value'"
+        }
+    }
+    if {[dict get $scenario slew_ns] / 0.6 >= [dict get $scenario cycle_ns] / 2.0} {
+        tardy::fail "scenario $path: key 'slew_ns' gives a ramp longer than half of cycle_ns"
+    }
+    set load [dict get $scenario load]
+    if {![regexp {^kit[1-7]$} $load] && !([string is double -strict $load] && $load > 0)} {
+        tardy::fail "scenario $path: key 'load' must be kit1 to kit7 or a capacitance in pF above zero, not '$load'"
+    }
+    set toggles [dict get $scenario toggles]
+    if {[catch {dict size $toggles}] || ![dict exists $toggles default]} {
+        tardy::fail "scenario $path: key 'toggles' must be pin and count pairs with a default"
+    }
+    dict for {pin count} $toggles {
+        if {![string is double -strict $count] || $count < 0} {
+            tardy::fail "scenario $path: key 'toggles' gives pin $pin a count that is not a number of at least zero: '$count'"
+        }
+    }
+    set cells [dict get $scenario calibration_cells]
+    if {[llength $cells] == 0} {
+        tardy::fail "scenario $path: key 'calibration_cells' is empty"
+    }
+    foreach cell $cells {
+        if {$cell ni [tardy::cells::names]} {
+            tardy::fail "scenario $path: key 'calibration_cells' names $cell, which cells/lpflow.tcl does not describe"
+        }
+    }
+    dict set scenario path $path
+    return $scenario
+}
+
+# Transitions per cycle of one input pin and edge
+proc tardy::scenario::toggles {scenario pin} {
+    set toggles [dict get $scenario toggles]
+    if {[dict exists $toggles $pin]} {
+        return [dict get $toggles $pin]
+    }
+    return [dict get $toggles default]
+}
+
+# Output load during stress in farads
+proc tardy::scenario::load_farads {scenario cell} {
+    set load [dict get $scenario load]
+    if {[regexp {^kit([1-7])$} $load -> position]} {
+        set loads [lindex [tardy::kit::grid $cell] 1]
+        return [expr {[lindex $loads [expr {$position - 1}]] * 1e-12}]
+    }
+    return [expr {$load * 1e-12}]
+}

@@ -1,0 +1,185 @@
+# ==========================================================================
+# shift.tcl  Stage 3: threshold shifts and aged netlists
+# ==========================================================================
+
+namespace eval tardy::shift {}
+
+# ------------------------------------------------------------------
+# Duty ratios
+# ------------------------------------------------------------------
+
+# Duty ratio of one entry, checked
+proc tardy::shift::duty {label entry} {
+    if {![dict exists $entry duty]} {
+        tardy::fail "$label: stress gives no 'duty'"
+    }
+    if {![dict exists $entry model] || ![tardy::kit::is_nmos [dict get $entry model]]} {
+        tardy::fail "$label: stress 'model' is not an NMOS model of the kit"
+    }
+    set duty [tardy::measured [dict get $entry duty] "$label: 'duty'"]
+    if {$duty < 0} {
+        tardy::fail "$label: 'duty' is below zero: $duty"
+    }
+    return $duty
+}
+
+# ------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------
+
+proc tardy::shift::calibrate {scenario duties_by_cell} {
+    foreach key {shift_mv years exponent} {
+        if {![dict exists $scenario $key]} {
+            tardy::fail "scenario key '$key' is missing"
+        }
+        set value [dict get $scenario $key]
+        if {![string is double -strict $value] || !($value > 0) || [string match -nocase *inf* $value]} {
+            tardy::fail "scenario key '$key' must be a number above zero, not '$value'"
+        }
+    }
+    if {![dict exists $scenario calibration_cells] || [llength [dict get $scenario calibration_cells]] == 0} {
+        tardy::fail "scenario key 'calibration_cells' is missing or empty"
+    }
+
+    # Worst NMOS of the calibration cells
+    set worst {}
+    foreach cell [dict get $scenario calibration_cells] {
+        if {![dict exists $duties_by_cell $cell] || [dict size [dict get $duties_by_cell $cell]] == 0} {
+            tardy::fail "scenario key 'calibration_cells' names $cell, which has no stress duties"
+        }
+        dict for {device entry} [dict get $duties_by_cell $cell] {
+            set duty [duty "$cell $device" $entry]
+            if {$worst eq "" || $duty > [dict get $worst duty]
+                    || ($duty == [dict get $worst duty] && [before "$cell $device" "[dict get $worst cell] [dict get $worst device]"])} {
+                set worst [dict create cell $cell device $device duty $duty]
+            }
+        }
+    }
+    if {!([dict get $worst duty] > 0)} {
+        tardy::fail "worst 'duty' of the calibration cells is zero ([dict get $worst cell] [dict get $worst device]), so A cannot be calibrated"
+    }
+
+    # Power law in stress time, n = 0.5 for two-edged NMOS ("Hot carrier
+    # effects of SOI NMOS", sections 1 and 2)
+    set seconds [expr {[dict get $scenario years] * 365.25 * 86400.0}]
+    set exponent [expr {double([dict get $scenario exponent])}]
+    set scale [expr {[dict get $scenario shift_mv] / 1000.0 / pow([dict get $worst duty] * $seconds, $exponent)}]
+    return [dict create A $scale t $seconds n $exponent worst $worst]
+}
+
+# Equal duties go to the cell and device that sort first, so that the
+# pick does not depend on the order in which cells were read.
+proc tardy::shift::before {first second} {
+    return [expr {$first ne $second && [lindex [lsort -dictionary [list $first $second]] 0] eq $first}]
+}
+
+proc tardy::shift::shifts {calibration duties} {
+    set scale    [dict get $calibration A]
+    set seconds  [dict get $calibration t]
+    set exponent [dict get $calibration n]
+    set shifts {}
+    dict for {device entry} $duties {
+        set duty [duty "device $device" $entry]
+        if {$duty == 0} {
+            dict set shifts $device 0.0
+        } else {
+            dict set shifts $device [expr {$scale * pow($duty * $seconds, $exponent)}]
+        }
+    }
+    return $shifts
+}
+
+# ------------------------------------------------------------------
+# Stage
+# ------------------------------------------------------------------
+
+proc tardy::shift::run {cells scenario} {
+    if {![dict exists $scenario calibration_cells]} {
+        tardy::fail "scenario key 'calibration_cells' is missing"
+    }
+    set duties_by_cell {}
+    foreach cell [concat $cells [dict get $scenario calibration_cells]] {
+        if {![dict exists $duties_by_cell $cell]} {
+            dict set duties_by_cell $cell [tardy::stress::duties $cell]
+        }
+    }
+    set calibration [calibrate $scenario $duties_by_cell]
+
+    # Aged netlists
+    set aged [tardy::stage_begin netlists/tt_aged]
+    set rows [list [join {cell device model duty dvth_mv} \t]]
+    foreach cell $cells {
+        set duties [dict get $duties_by_cell $cell]
+        set shifts [shifts $calibration $duties]
+        set text [tardy::read_file [tardy::netlists::path tt_extracted $cell]]
+        check_devices $cell [tardy::netlist::parse $text] $duties
+
+        set offsets {}
+        dict for {device shift} $shifts {
+            set entry [dict get $duties $device]
+            lappend rows [join [list $cell $device [dict get $entry model] \
+                [format %.10g [dict get $entry duty]] [format %.6f [expr {$shift * 1000.0}]]] \t]
+            if {[dict get $entry duty] > 0} {
+                dict set offsets $device $shift
+            }
+        }
+        set header "* $cell, aged for scenario [scenario_name $scenario]\n"
+        tardy::write_file [file join $aged $cell.spice] $header[tardy::netlist::age $text $offsets]
+    }
+
+    # Shift table and calibration record
+    set folder [tardy::stage_begin shift]
+    tardy::write_file [file join $folder shifts.tsv] "[join $rows \n]\n"
+    tardy::write_file [file join $folder calibration.txt] [record $scenario $calibration]
+
+    tardy::stage_end shift
+    tardy::stage_end netlists/tt_aged
+    return $calibration
+}
+
+# Every NMOS of the netlist must carry a duty and no other device may
+proc tardy::shift::check_devices {cell parsed duties} {
+    set nmos {}
+    foreach device [tardy::netlist::nmos $parsed] {
+        lappend nmos [dict get $device name]
+        if {![dict exists $duties [dict get $device name]]} {
+            tardy::fail "$cell: NMOS [dict get $device name] has no stress duty"
+        }
+        if {[dict get $duties [dict get $device name] model] ne [dict get $device model]} {
+            tardy::fail "$cell: stress gives [dict get $device name] model [dict get $duties [dict get $device name] model], the netlist [dict get $device model]"
+        }
+    }
+    foreach device [dict keys $duties] {
+        if {$device ni $nmos} {
+            tardy::fail "$cell: stress gives a duty for $device, which is not an NMOS of the extracted netlist"
+        }
+    }
+}
+
+proc tardy::shift::scenario_name {scenario} {
+    if {[dict exists $scenario path]} {
+        return [file tail [dict get $scenario path]]
+    }
+    return "given in memory"
+}
+
+proc tardy::shift::record {scenario calibration} {
+    set worst [dict get $calibration worst]
+    set n [dict get $calibration n]
+    set lines [list \
+        [format "%-12s %s" scenario [scenario_name $scenario]] \
+        [format "%-12s %s mV" shift_mv [dict get $scenario shift_mv]] \
+        [format "%-12s %.9e V/s^%s" A [dict get $calibration A] $n] \
+        [format "%-12s %.6e s (%s years)" t [dict get $calibration t] [dict get $scenario years]] \
+        [format "%-12s %s" n $n] \
+        [format "%-12s %s %s" worst_cell [dict get $worst cell] [dict get $worst device]] \
+        [format "%-12s %.10g" worst_duty [dict get $worst duty]] \
+        "" \
+        "dVth = A * (duty * t)^n, calibrated so that the worst NMOS of the" \
+        "calibration cells ([join [dict get $scenario calibration_cells] {, }]) reaches shift_mv." \
+        "An exponent of 0.5 is the time exponent of two-edged NMOS in" \
+        "\"Hot carrier effects of SOI NMOS\", sections 1 and 2." \
+        "" \
+        "The scenario is user input with no silicon behind it."]
+    return "[join $lines \n]\n"
+}

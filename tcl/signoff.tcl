@@ -1,0 +1,25 @@
+# ==========================================================================
+# signoff.tcl  Stage 8: the signoff run on the published libraries
+# ==========================================================================
+
+namespace eval tardy::signoff {}
+
+# Only SIGNOFF PASS is signed off. OPEN means every failure is listed in
+# signoff/pending, and the run goes on so that the report can list them.
+proc tardy::signoff::run {} {
+    if {[auto_execok signoff] eq ""} {
+        tardy::fail "signoff is not on PATH"
+    }
+    set config [tardy::source_path signoff lpflow.toml]
+    set log [tardy::build signoff.log]
+    file mkdir [file dirname $log]
+    set status [catch {exec -ignorestderr signoff run $config > $log 2>@1} message]
+    set text [tardy::read_file $log]
+    puts -nonewline $text
+    set lines [split [string trimright $text \n] \n]
+    set verdict [lindex $lines end]
+    if {[string match "SIGNOFF PASS*" $verdict] || [string match "SIGNOFF OPEN*" $verdict]} {
+        return $verdict
+    }
+    tardy::fail "signoff run did not end in SIGNOFF PASS or SIGNOFF OPEN: $verdict"
+}

@@ -1,0 +1,122 @@
+# ==========================================================================
+# tardy.tcl  Package tardy: paths, messages and numbers
+# ==========================================================================
+
+package require Tcl 8.6
+
+namespace eval tardy {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+    variable build ""
+}
+
+# ------------------------------------------------------------------
+# Paths
+# ------------------------------------------------------------------
+
+# TARDY_BUILD moves the build tree, so tests can work in a scratch folder.
+proc tardy::build {args} {
+    variable build
+    variable root
+    if {$build eq ""} {
+        if {[info exists ::env(TARDY_BUILD)] && $::env(TARDY_BUILD) ne ""} {
+            set build [file normalize $::env(TARDY_BUILD)]
+        } else {
+            set build [file join $root build]
+        }
+    }
+    return [file join $build {*}$args]
+}
+
+proc tardy::source_path {args} {
+    variable root
+    return [file join $root {*}$args]
+}
+
+# ------------------------------------------------------------------
+# Messages and errors
+# ------------------------------------------------------------------
+
+proc tardy::say {message} {
+    puts stdout $message
+    flush stdout
+}
+
+proc tardy::fail {message} {
+    return -code error -errorcode {TARDY FAIL} $message
+}
+
+# ------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------
+
+proc tardy::read_file {path} {
+    if {![file readable $path]} {
+        tardy::fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc tardy::write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Stages write into a temporary folder that is renamed into place at the
+# end, so a stopped stage never leaves a mix of old and new files.
+proc tardy::stage_begin {name} {
+    set final [tardy::build $name]
+    set temporary $final.partial
+    file delete -force $temporary
+    file mkdir $temporary
+    return $temporary
+}
+
+proc tardy::stage_end {name} {
+    set final [tardy::build $name]
+    file delete -force $final
+    file rename $final.partial $final
+    return $final
+}
+
+# ------------------------------------------------------------------
+# Numbers
+# ------------------------------------------------------------------
+
+# SPICE scale suffixes, longest first so that meg is not read as m
+proc tardy::spice_number {text} {
+    set value [string tolower [string trim $text]]
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $value -> mantissa suffix]} {
+        tardy::fail "not a number: '$text'"
+    }
+    set scales {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    set factor 1.0
+    foreach {prefix scale} $scales {
+        if {[string match $prefix* $suffix]} {
+            set factor $scale
+            break
+        }
+    }
+    return [expr {double($mantissa) * $factor}]
+}
+
+# A number that ngspice printed, where a text or nan must stop the run
+proc tardy::measured {text what} {
+    if {![string is double -strict $text] || [string match -nocase *nan* $text] || [string match -nocase *inf* $text]} {
+        tardy::fail "$what: not a number '$text'"
+    }
+    return [expr {double($text)}]
+}
+
+foreach part {kit netlist deck pool arcs scenario netlists wave hci stress shift characterise liberty publish signoff report} {
+    source [file join $tardy::here $part.tcl]
+}
+unset -nocomplain part
+
+package provide tardy 0.1

@@ -1,0 +1,83 @@
+# ==========================================================================
+# all.tcl  tcltest runner with the listed misses of signoff/pending
+# ==========================================================================
+
+package require tcltest 2.5
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set transcript [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] tardy-tests-[pid].out]
+
+tcltest::configure -testdir $here -tmpdir [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] -singleproc 1 -outfile $transcript -errfile $transcript {*}$argv
+if {[catch {tcltest::runAllTests} message]} {
+    puts "test run failed: $message"
+    exit 1
+}
+
+# Results from the transcript
+set channel [open $transcript r]
+set text [read $channel]
+close $channel
+file delete $transcript
+puts -nonewline $text
+
+set failed {}
+foreach {- name} [regexp -all -inline -line {^==== (\S+) .*FAILED\s*$} $text] {
+    lappend failed $name
+}
+set failed [lsort -unique $failed]
+if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text -> total passed skipped failures]} {
+    puts "no tcltest totals were printed"
+    exit 1
+}
+if {$total == 0} {
+    puts "no test ran"
+    exit 1
+}
+if {[regexp -line {^Error in .*|^Test file error} $text line]} {
+    puts "a test file did not load: $line"
+    exit 1
+}
+
+# Listed misses are exact rows tardy:test:NAME, never a wildcard
+set listed {}
+set pending [file join $root signoff pending]
+if {[file exists $pending]} {
+    set channel [open $pending r]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^tardy:test:([^\s*]+)\s} $line -> name]} {
+            lappend listed $name
+        }
+    }
+    close $channel
+}
+set unlisted {}
+foreach name $failed {
+    if {$name ni $listed} {
+        lappend unlisted $name
+    }
+}
+set mended {}
+foreach name $listed {
+    if {$name ni $failed} {
+        lappend mended $name
+    }
+}
+
+puts "[expr {$passed}] passed, [expr {$failures}] failed"
+if {$skipped > 0} {
+    puts "$skipped tests were skipped, which the project does not allow"
+    exit 1
+}
+if {[llength $mended] > 0} {
+    puts "listed in signoff/pending but passing, so the row must go: [join $mended {, }]"
+    exit 1
+}
+if {[llength $unlisted] > 0} {
+    puts "failed and not listed in signoff/pending: [join $unlisted {, }]"
+    exit 1
+}
+if {[llength $failed] > 0} {
+    puts "listed misses: [join $failed {, }]"
+}
+exit 0

@@ -1,0 +1,74 @@
+# ==========================================================================
+# scenario.test  Scenario files, read and checked
+# ==========================================================================
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# Message of a failed load, with the case folder taken off
+proc load_fault {name} {
+    if {![catch {tardy::scenario::load [case_path $name]} message]} {
+        return "loaded"
+    }
+    return [string map [list [case_path]/ {}] $message]
+}
+
+test scenario-load-1 {the shipped scenario loads} -body {
+    set scenario [tardy::scenario::load [tardy::source_path scenarios eol_10y.tcl]]
+    list [dict get $scenario shift_mv] [dict get $scenario years] [dict get $scenario exponent] \
+        [tardy::scenario::toggles $scenario A] [tardy::scenario::toggles $scenario SLEEP] \
+        [llength [dict get $scenario calibration_cells]]
+} -result {50 10 0.5 1 0 2}
+
+test scenario-key-1 {a missing key fails} -body {
+    list [load_fault scenario_no_exponent.tcl] [load_fault scenario_no_shift.tcl]
+} -result [list \
+    "scenario scenario_no_exponent.tcl: key 'exponent' is missing" \
+    "scenario scenario_no_shift.tcl: key 'shift_mv' is missing"]
+
+test scenario-key-2 {an unknown key fails} -body {
+    load_fault scenario_unknown_key.tcl
+} -result "scenario scenario_unknown_key.tcl: unknown key 'shift_mV'"
+
+test scenario-key-3 {a key given twice fails} -body {
+    load_fault scenario_years_twice.tcl
+} -result "scenario scenario_years_twice.tcl: key 'years' is given twice"
+
+test scenario-shift-1 {a negative or zero shift fails} -body {
+    list [load_fault scenario_shift_negative.tcl] [load_fault scenario_shift_zero.tcl]
+} -result [list \
+    "scenario scenario_shift_negative.tcl: key 'shift_mv' must be a number above zero, not '-5'" \
+    "scenario scenario_shift_zero.tcl: key 'shift_mv' must be a number above zero, not '0'"]
+
+test scenario-shift-2 {a shift of 1 uV loads} -body {
+    dict get [tardy::scenario::load [case_path scenario_shift_small.tcl]] shift_mv
+} -result 0.001
+
+test scenario-value-1 {a garbled value fails} -body {
+    list [load_fault scenario_shift_unit.tcl] [load_fault scenario_toggles_garbled.tcl]
+} -result [list \
+    "scenario scenario_shift_unit.tcl: key 'shift_mv' must be a number above zero, not '50mV'" \
+    "scenario scenario_toggles_garbled.tcl: key 'toggles' gives pin SLEEP a count that is not a number of at least zero: 'none'"]
+
+# Tcl reads nan as a double and nan <= 0 is false
+test scenario-value-2 {years given as nan fails} -body {
+    load_fault scenario_years_nan.tcl
+} -match glob -result "scenario scenario_years_nan.tcl: key 'years' *"
+
+test scenario-cell-1 {a calibration cell that cells/lpflow.tcl does not describe fails} -body {
+    load_fault scenario_cell_undescribed.tcl
+} -result "scenario scenario_cell_undescribed.tcl: key 'calibration_cells' names sky130_fd_sc_hd__inv_1, which cells/lpflow.tcl does not describe"
+
+# cycle_ns 10 leaves 5 ns per half cycle, and slew_ns 3.0 is a 5 ns ramp
+test scenario-ramp-1 {a ramp of half the cycle fails} -body {
+    load_fault scenario_ramp_half_cycle.tcl
+} -result "scenario scenario_ramp_half_cycle.tcl: key 'slew_ns' gives a ramp longer than half of cycle_ns"
+
+test scenario-ramp-2 {a ramp just short of half the cycle loads} -body {
+    dict get [tardy::scenario::load [case_path scenario_ramp_inside.tcl]] slew_ns
+} -result 2.99
+
+test scenario-file-1 {a missing scenario file fails} -body {
+    load_fault scenario_absent.tcl
+} -result "cannot read scenario_absent.tcl"
+
+cleanupTests

@@ -1,0 +1,63 @@
+# tardy-path
+
+tardy-path measures how far the timing of the sky130_fd_sc_hd lpflow cells moves after hot-carrier stress, and whether OpenSTA still agrees with transistor-level paths once it has. It is a Tcl 8.6 tool. It drives ngspice 45 in batch mode against `$PDK_ROOT/sky130A` with `libs.tech/combined/sky130.lib.spice` at `tt`, and writes fresh and aged Liberty for OpenSTA and Yosys.
+
+Every shift scenario is user input with no silicon behind it. The aged library shows what a stated threshold shift of the most stressed NMOS does to timing, not what a part will do in the field.
+
+## 1. Set-up
+
+Two commands cover normal use, from the project's root.
+
+| Command | What it does |
+|---|---|
+| `make` | Runs the main job on the embedded default: netlists, stress, shift, characterisation, publishing, sign-off and the report, for the built cells at tt_plain, tt_extracted and tt_aged with `scenarios/eol_10y.tcl`. |
+| `make check` | Runs the tcltest suite, then the main job. It fails when a test fails that no `tardy:test:` row of `signoff/pending` names, or when the flow or `signoff run` fails. |
+
+The tools below must be on `PATH`. `.ci/run` installs the Debian packages among them and stops when any tool is missing.
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 | every simulation, in batch mode, one thread per run |
+| OpenSTA (`sta`) | reading the written Liberty (through `signoff`), and timed paths |
+| Yosys | reading and mapping onto the written Liberty (through `signoff`) |
+| Magic | layout extraction, run by `signoff extract` |
+| `signoff` | the project's sign-off, configured in `signoff/lpflow.toml` |
+| gnuplot | Vgs-Vds trajectory plots of the stress stage |
+| tcllib, tcltest | JSON reading and the test suite |
+| `sha256sum` | keys of the simulation cache |
+
+Sign-off is the command `signoff run signoff/lpflow.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending` with its reason. CI prints that list on every run.
+
+## 2. Flow
+
+One run takes the cells from transistor netlists to Liberty in the stages below. Each stage reads only what earlier stages of the same run wrote under `build/`, clears what later stages wrote, and renames its output folder into place only when it has finished.
+
+| No. | Stage | Writes |
+|---|---|---|
+| 1 | `netlists` | `build/netlists/tt_plain/` (kit SPICE), `build/netlists/tt_extracted/` (`signoff extract`) |
+| 2 | `stress` | `build/stress/CELL/` duty ratios, charges per transition and rankings |
+| 3 | `shift` | `build/shift/` calibration and shifts, `build/netlists/tt_aged/` |
+| 4 | `characterise` | `build/tables/CORNER/CELL.tcl` candidate tables |
+| 6 | `publish` | `build/lib/CORNER/tardy_lpflow_CORNER.lib` |
+| 8 | `signoff` | `build/signoff/lpflow/report.json` |
+| 9 | `report` | `build/reports/report.md` |
+
+Stages 5 (off-grid validation) and 7 (timed paths) are not built yet and stand on `signoff/pending`. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all. `-cells LIST` and `-scenario FILE` replace the defaults.
+
+Simulations run through a pool of two workers (`TARDY_JOBS` changes the count), each ngspice with `OMP_NUM_THREADS=1` in its own folder. Results are cached under `build/cache/` by the SHA-256 of the deck text, of every file that the deck reads (kit model files included), of ngspice's init file and of its version. Every stage prints its count of decks, points and cache hits and its simulation time.
+
+## 3. Layout
+
+The repository is laid out as follows.
+
+| Path | Contents |
+|---|---|
+| `bin/tardy` | command line |
+| `tcl/` | package `tardy`, one file per stage plus kit, netlist, deck, pool, wave, hci, arcs and liberty |
+| `decks/` | SPICE deck templates |
+| `cells/lpflow.tcl` | cell functions, pins and supplies |
+| `kits/sky130A.tcl` | kit facts |
+| `scenarios/` | shift scenarios |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | tcltest files, `cases/` (inputs written for the tests), `fixtures/` (files from elsewhere), `faults/` (planted test bugs) |
+| `doc/` | datasheet and design review table |
