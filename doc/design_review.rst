@@ -2,7 +2,7 @@
 tardy-path design review table
 =============================
 
-The plan was reviewed once before design work and a second set of cases was read against it later. Each finding is listed with the case that showed it, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its part stands on ``signoff/pending``.
+The plan went through one design review before design work, and a second set of cases was read against it later. Each finding is listed with the case that showed it, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its part stands on ``signoff/pending``.
 
 1. First review
 ===============

@@ -1,0 +1,93 @@
+=====================
+tardy-path datasheet
+=====================
+
+1. Design
+=========
+
+tardy-path takes sky130_fd_sc_hd lpflow cells from transistor netlists to fresh and aged Liberty. The NMOS of each cell are stressed by one stated cycle per input pin, their substrate current is integrated with the model of "Hot-Carrier Generation in Submicrometer VLSI Environment" (section II), and each NMOS gets a threshold shift that grows with its hot-carrier duty ratio. The cell is then characterised three times, from the kit netlist, from the netlist extracted from layout, and from the extracted netlist with the shifts applied.
+
+Each netlist variant is published as its own Liberty corner. All three are at process tt, 1.80 V and 25 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Netlist
+     - Judged against the kit's tables
+   * - tt_plain
+     - kit SPICE subcircuit
+     - median error at most 25%
+   * - tt_extracted
+     - ``signoff extract`` (Magic, capacitance only)
+     - median error at most 10%
+   * - tt_aged
+     - tt_extracted with one gate offset source per stressed NMOS
+     - not compared, because the shifts are a stated scenario
+
+2. Substrate-current model
+==========================
+
+The model is implemented as printed, with the constants below. Leff is the drawn length in metres, Vth is the ``vth`` of an ngspice operating point of the lone device at Vgs = VDD, Vds = 50 mV and Vbs = 0, and Ids is the channel current ``@m...[id]``. The drain is the higher channel terminal at each time point, and Isub is zero where Vds does not exceed Vdsat.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Expression
+   * - Isub
+     - Ids * a * (Vds - Vdsat)^b
+   * - a
+     - 2.24e-5 - 0.10e-5 * Vds
+   * - b
+     - 6.4
+   * - Vdsat
+     - Vgsth * Leff * Esat / (Vgsth + Leff * Esat)
+   * - Vgsth
+     - Vgs - Vth - 0.13 * Vbs - 0.25 * Vgs
+   * - Esat
+     - 1.10e7 + 0.25e7 * Vgs (V/m)
+
+Isub,peak of a geometry is the largest Isub of a DC sweep of Vgs from 0 to VDD in 1 mV steps at Vds = VDD. The normalised charge of a transition is its Isub integral over the half cycle divided by ts * Isub,peak, where ts is the full duration of the input ramp. The duty ratio of a device is the sum of its charges, each weighted by the toggles per cycle of its pin, divided by t_cycle * Isub,peak.
+
+3. Shift model
+==============
+
+The shift of NMOS i is dVth = A * (D_i * t)^n. A is calibrated once per scenario, so that the worst NMOS of the scenario's calibration cells reaches the stated shift. The exponent n defaults to 0.5, the time exponent of two-edged devices in "Hot carrier effects of SOI NMOS" (sections 1 and 2). PMOS are left fresh.
+
+Each shift is placed as a DC source in series with the gate of its device in the aged netlist, because the kit's transistor subcircuit does not let an instance line set ``delvto``. Every scenario is user input with no silicon behind it.
+
+4. Characterisation
+===================
+
+Every table uses the kit's own index values of the cell, shared by the three corners. The input is a straight ramp from rail to rail whose 20 to 80% time is the table slew, so its full duration is slew/0.6, and the Liberty driver waveform is written from the same ramp. Each grid point is one transient in which the input rises and then falls, with a maximum time step of 2 ps. An output that has not settled within 1% of VDD at the end of a half period is simulated again with four times the period, and the run stops if it still has not settled.
+
+The measurement thresholds are read from the kit's tt Liberty header and written unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measured from
+     - Measured to
+   * - Delay
+     - 50% of the input
+     - 50% of the output
+   * - Transition
+     - 20% of the output
+     - 80% of the output
+   * - Pin capacitance
+     - charge delivered by the input source over each half period
+     - divided by VDD, at the middle slew and the smallest load
+
+5. Not built yet
+================
+
+The parts below are not built, and each stands on ``signoff/pending`` except the off-grid validation gate, which is an accuracy gate and so is never listed there.
+
+* Stress and characterisation of inputiso1p_1, isobufsrc_4, clkbufkapwr_8 and inputisolatch_1, the latch group and its constraints.
+* The behavioural-source charge reference, the convergence repeat at a quarter of the stress step, and the trajectory plots.
+* The Id-Vg confirmation of every shift.
+* Off-grid validation against direct aged and fresh runs (5% or 2 ps), grid refinement, and the aged over fresh ratio check (0.01).
+* ``derate.sdc``, the six timed paths, SDF and the Yosys mapping test.
+* The three planted faults.
