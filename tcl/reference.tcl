@@ -1,0 +1,5 @@
+# ==========================================================================
+# reference.tcl  Charge reference from a behavioural source
+# ==========================================================================
+
+namespace eval tardy::reference {}
