@@ -80,4 +80,5 @@ cell sky130_fd_sc_hd__lpflow_inputisolatch_1 {
     data_pins   {D}
     attributes  {is_isolation_cell true}
     latch       {IQ IQ_N data_in D enable SLEEP_B}
+    stored      {IQ 0}
 }

@@ -14,6 +14,7 @@
 tran {{STEP}} {{STOP}} 0 {{MAXSTEP}}
 set filetype=ascii
 write stress.raw
+{{RECORD}}
 echo tardy_done
 .endc
 .end

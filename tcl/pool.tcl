@@ -229,6 +229,11 @@ proc tardy::pool::collect {channel} {
         file mkdir [file dirname $kept]
         file rename $work $kept
         lappend finished $folder "$name: [lindex $errors 0] (deck [file join $kept deck.sp], log [file join $kept ngspice.log])"
+    } elseif {[file exists [file join $folder done]]} {
+
+        # Another process finished the same deck first, so its entry stands
+        file delete -force $work
+        lappend finished $folder ok
     } else {
         file delete -force $folder
         file rename $work $folder

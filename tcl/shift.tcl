@@ -97,6 +97,11 @@ proc tardy::shift::run {cells scenario} {
     if {![dict exists $scenario calibration_cells]} {
         tardy::fail "scenario key 'calibration_cells' is missing"
     }
+    foreach cell [dict get $scenario calibration_cells] {
+        if {![file exists [tardy::build stress $cell duty.tsv]]} {
+            tardy::fail "scenario key 'calibration_cells' names $cell, which was not stressed (no [tardy::build stress $cell duty.tsv])"
+        }
+    }
     set duties_by_cell {}
     foreach cell [concat $cells [dict get $scenario calibration_cells]] {
         if {![dict exists $duties_by_cell $cell]} {

@@ -253,13 +253,14 @@ test shift-run-1 {shift table and calibration record} -body {
     list [lindex $rows 0] [lindex $rows 2] [lindex $rows 5] [lindex $rows 6] \
         [regexp -line {^A +1\.407304334e-05 V/s\^0\.5$} $record] \
         [regexp -line {^t +3\.155760e\+08 s \(10 years\)$} $record] \
+        [regexp -line {^n +0\.5$} $record] \
         [regexp -line "^worst_cell +$iso X2\$" $record] \
         [regexp -line {^The scenario is user input with no silicon behind it\.$} $record] \
         [file exists [tardy::build shift.partial]] [file exists [tardy::build netlists tt_aged.partial]]
 } -result [list "cell\tdevice\tmodel\tduty\tdvth_mv" \
     "$clkinv\tX4\t$nfet\t0.0025\t12.500000" \
     "$iso\tX6\t$nfet\t0\t0.000000" \
-    "$iso\tX7\t$nfet\t0.003\t13.693064" 1 1 1 1 0 0]
+    "$iso\tX7\t$nfet\t0.003\t13.693064" 1 1 1 1 1 0 0]
 
 test shift-run-2 {shift table holds 0.1 uV steps} -body {
     write_extracted $clkinv
@@ -297,6 +298,35 @@ test shift-run-6 {a missing extracted netlist fails} -body {
     file delete [tardy::build netlists tt_extracted $isobuf.spice]
     tardy::shift::run [list $isobuf] [make_scenario 50 0.5 [list $clkinv]]
 } -returnCodes error -match glob -result "netlist */tt_extracted/$isobuf.spice is missing*"
+
+test shift-run-7 {a calibration cell that was not stressed fails naming the key} -body {
+    write_extracted $clkinv
+    write_duties $clkinv X3 $nfet 0.04 X4 $nfet 0.01
+    file delete -force [tardy::build stress $isobuf]
+    tardy::shift::run [list $clkinv] [make_scenario 50 0.5 [list $clkinv $isobuf]]
+} -returnCodes error -match glob -result "scenario key 'calibration_cells' names $isobuf, which was not stressed (no */stress/$isobuf/duty.tsv)"
+
+test shift-run-8 {a zero, negative or missing shift_mv fails the stage naming the key} -body {
+    write_extracted $clkinv
+    write_duties $clkinv X3 $nfet 0.04 X4 $nfet 0.01
+    set messages {}
+    foreach shift {0 -0.001} {
+        catch {tardy::shift::run [list $clkinv] [make_scenario $shift 0.5 [list $clkinv]]} message
+        lappend messages $message
+    }
+    catch {tardy::shift::run [list $clkinv] [dict remove [make_scenario 50 0.5 [list $clkinv]] shift_mv]} message
+    lappend messages $message
+} -result [list \
+    "scenario key 'shift_mv' must be a number above zero, not '0'" \
+    "scenario key 'shift_mv' must be a number above zero, not '-0.001'" \
+    "scenario key 'shift_mv' is missing"]
+
+test shift-run-9 {a stressed cell outside the calibration without duties fails} -body {
+    write_extracted $clkinv $iso
+    write_duties $clkinv X3 $nfet 0.04 X4 $nfet 0.01
+    file delete -force [tardy::build stress $iso]
+    tardy::shift::run [list $clkinv $iso] [make_scenario 50 0.5 [list $clkinv]]
+} -returnCodes error -match glob -result "duty table */stress/$iso/duty.tsv is missing; run the stress stage"
 
 # ------------------------------------------------------------------
 # Aged netlists
@@ -376,7 +406,7 @@ test shift-duties-3 {a missing or garbled duty file fails} -body {
         duty_row_short.tsv     {*fields*}
         duty_no_header.tsv     {*header*}
         duty_device_twice.tsv  {*X3*twice}
-        {}                     {*duty.tsv is missing*}
+        {}                     {scenario key 'calibration_cells' names*which was not stressed*}
     } {
         file delete -force [tardy::build stress $clkinv]
         if {$name ne ""} {

@@ -1,0 +1,13 @@
+# ==========================================================================
+# eol_10y_20mv.tcl  Ten-year hot-carrier scenario, 20 mV worst shift
+# ==========================================================================
+
+# User input with no silicon behind it
+shift_mv           20
+years              10
+exponent           0.5
+cycle_ns           10
+slew_ns            0.1
+load               kit4
+toggles            {default 1 SLEEP 0 SLEEP_B 0}
+calibration_cells  {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso0p_1}

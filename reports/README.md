@@ -1,0 +1,16 @@
+# Stress samples
+
+## 1. Samples
+
+This folder holds committed samples of the stress stage, copied from `build/stress/` of one real run on the six lpflow cells with `scenarios/eol_10y.tcl`. The run first wrote the extracted netlists with `tclsh bin/tardy netlists -stressed "<six cells>"` and then ran the stage that made both samples. Each sample is listed below with its generator and run.
+
+| File | Generator | Run (command, date) |
+|---|---|---|
+| `stress_duty_sample.tsv` | `tcl/stress.tcl`, copy of `build/stress/sky130_fd_sc_hd__lpflow_inputisolatch_1/duty.tsv` | `tclsh bin/tardy stress -stressed "<six cells>"`, 2026-12-19 23:24 UTC |
+| `stress_trajectory_sample.png` | `tcl/plot.tcl` through the stress stage, copy of `build/stress/sky130_fd_sc_hd__lpflow_inputisolatch_1/plots/D_fall.png` | `tclsh bin/tardy stress -stressed "<six cells>"`, 2026-12-19 23:24 UTC |
+
+The six cells are sky130_fd_sc_hd__lpflow_inputiso0p_1, _inputiso1p_1, _isobufsrc_4, _clkbufkapwr_8, _clkinvkapwr_2 and _inputisolatch_1, in that order.
+
+## 2. Reading the figure
+
+The figure shows the fall of D on the latch, written to the stored value 0 before the counted cycle. The three NMOS with the largest normalised charge are drawn in the Vgs-Vds plane as the model sees them, with the drain at the higher channel terminal, in the manner of Fig. 4 of "Hot-Carrier Generation in Submicrometer VLSI Environment" (section II). The contours are equal Isub/Isub,peak for the geometry of the worst device at Vbs = 0, with Ids taken from the peak sweep at the same Vgs and Vds = VDD.
