@@ -12,7 +12,7 @@
 .control
 {{SAVES}}
 tran {{STEP}} {{STOP}} 0 {{MAXSTEP}}
-set filetype=ascii
+set filetype=binary
 write stress.raw
 {{RECORD}}
 echo tardy_done

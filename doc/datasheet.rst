@@ -50,14 +50,41 @@ The model is implemented as printed, with the constants below. Leff is the drawn
 
 Isub,peak of a geometry is the largest Isub of a DC sweep of Vgs from 0 to VDD in 1 mV steps at Vds = VDD. The normalised charge of a transition is its Isub integral over the half cycle divided by ts * Isub,peak, where ts is the full duration of the input ramp. The duty ratio of a device is the sum of its charges, each weighted by the toggles per cycle of its pin, divided by t_cycle * Isub,peak.
 
-3. Shift model
+Note that the printed Vdsat has a pole where Vgsth + Leff * Esat reaches zero. An NMOS whose gate is near 0 V while its lower channel terminal is above about 0.9 V reaches it, which happens to a pass device of the latch while the latch is written. Isub is therefore evaluated over the two counted half cycles only, and a run that meets the pole inside them stops with the device named.
+
+3. Stress stimulus
+==================
+
+Each input pin of a cell is stressed by one cycle of the scenario's stated cycle. The pin rises at the start of the first half cycle and falls at the start of the second, while the other inputs hold the first state that lets the pin switch the output. The output carries the scenario's load.
+
+The latch never starts from an undefined stored value. It is first written through its open enable to the value that ``cells/lpflow.tcl`` names (``stored``), and only the cycle after that is counted. D is stressed with SLEEP_B held high. For SLEEP_B the latch is written, closed, D is moved to the other level, and the counted cycle opens and closes the latch.
+
+Three benches check the stress, and ``signoff`` holds each to its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Check
+     - Bound
+   * - ``charge``
+     - A deck template carries the printed equations in a behavioural source, with the constants as its own ``.param`` lines. It replays the recorded voltages and channel currents from the data file that ngspice wrote, takes its own Vth by an operating point and its own Isub,peak by a DC sweep, and integrates with ``meas tran ... integ``.
+     - 2% or 1e-6 normalised units, whichever is larger, on every transition of every NMOS
+   * - ``convergence``
+     - Every stress transient is repeated with a maximum step of 0.125 ps in place of 0.5 ps.
+     - every normalised charge above 1e-4 moves by less than 1%
+   * - ``idvg``
+     - Every device of every aged netlist, as written, is swept at \|Vds\| = 50 mV beside the same device of the extracted netlist, and Vth is taken by linear extrapolation at maximum transconductance. The same sweep with ``delvto`` altered on the fresh device is the second simulation.
+     - each NMOS within 1 mV of its assigned shift, each PMOS within 1 mV of zero
+
+4. Shift model
 ==============
 
 The shift of NMOS i is dVth = A * (D_i * t)^n. A is calibrated once per scenario, so that the worst NMOS of the scenario's calibration cells reaches the stated shift. The exponent n defaults to 0.5, the time exponent of two-edged devices in "Hot carrier effects of SOI NMOS" (sections 1 and 2). PMOS are left fresh.
 
 Each shift is placed as a DC source in series with the gate of its device in the aged netlist, because the kit's transistor subcircuit does not let an instance line set ``delvto``. Every scenario is user input with no silicon behind it.
 
-4. Characterisation
+5. Characterisation
 ===================
 
 Every table uses the kit's own index values of the cell, shared by the three corners. The input is a straight ramp from rail to rail whose 20 to 80% time is the table slew, so its full duration is slew/0.6, and the Liberty driver waveform is written from the same ramp. Each grid point is one transient in which the input rises and then falls, with a maximum time step of 2 ps. An output that has not settled within 1% of VDD at the end of a half period is simulated again with four times the period, and the run stops if it still has not settled.
@@ -80,14 +107,12 @@ The measurement thresholds are read from the kit's tt Liberty header and written
      - charge delivered by the input source over each half period
      - divided by VDD, at the middle slew and the smallest load
 
-5. Not built yet
+6. Not built yet
 ================
 
 The parts below are not built, and each stands on ``signoff/pending`` except the off-grid validation gate, which is an accuracy gate and so is never listed there.
 
-* Stress and characterisation of inputiso1p_1, isobufsrc_4, clkbufkapwr_8 and inputisolatch_1, the latch group and its constraints.
-* The behavioural-source charge reference, the convergence repeat at a quarter of the stress step, and the trajectory plots.
-* The Id-Vg confirmation of every shift.
+* Characterisation of inputiso1p_1, isobufsrc_4, clkbufkapwr_8 and inputisolatch_1, the latch group and its constraints.
 * Off-grid validation against direct aged and fresh runs (5% or 2 ps), grid refinement, and the aged over fresh ratio check (0.01).
 * ``derate.sdc``, the six timed paths, SDF and the Yosys mapping test.
-* The three planted faults.
+* Histograms per arc class against the kit's tables.

@@ -57,12 +57,12 @@ The nine findings of the first review are listed below.
      - A guard at Vgsth = 0 made Isub jump from zero to about half its peak.
      - Medium
      - No guard is added to the printed model. Isub is zero only where Vds does not exceed Vdsat.
-     - ``tests/hci.test``. The convergence bench at a quarter of the stress step is not built yet (``tardy:stress:*``).
+     - ``tests/hci.test`` (the model at a hand-calculated bias point, and Isub just below and above Vdsat), the ``convergence`` bench with its ``[[spec]]`` row (every normalised charge above 1e-4 within 1% at 0.125 ps), and the ``charge`` bench with its ``charge_reference`` row on every transition.
    * - 9
      - The latch was stressed from an undefined stored value, and ``special_nfet_01v8`` devices were missed.
      - Medium
      - The latch is written through its open enable first, and every NMOS model of the kit is evaluated.
-     - Not built yet (``tardy:stress:*``, ``tardy:latch:*``). Every NMOS model that ``kits/sky130A.tcl`` lists is read by ``tardy::netlist::parse``.
+     - ``tests/stress.test`` (stress-latch-run-1 and -2 stress the latch from both stored values and get the charges of the state each names, and stress-stored-1 to -6 cover the ``stored`` key). The latch's ``special_nfet_01v8`` devices stand in its duty table (``reports/stress_duty_sample.tsv``). The latch group and its constraints are not built yet (``tardy:latch:*``).
 
 2. Second set of cases
 ======================
@@ -98,3 +98,38 @@ The four cases below were found by reading the plan and the specification. Each 
      - Medium
      - Paths through a left-out arc are timed on the unpublished candidate tables and reported as such, six results per library are always required, and the later stages run on.
      - Not built yet (``tardy:paths:left_out_arcs``).
+
+3. Cases found while building
+=============================
+
+The cases below were found by simulation while the stages were built. Each changed the design or a stated fact.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The printed Vdsat has a pole where Vgsth + Leff * Esat reaches zero. While the latch is written, pass device X3 sees Vgs = -1.214 V and Vbs = -1.216 V at 2.40 ns, and the first stress run of the latch stopped there.
+     - Medium
+     - Isub is evaluated over the two counted half cycles only. A run that meets the pole inside them still stops with the device named.
+     - The stress stage on all six cells, where the smallest margin to the pole inside the counted cycles is 0.156 V (X1 of the latch).
+   * - 2
+     - ``alter @m...[delvto]`` replaces the ``delvto`` that the kit's subcircuit sets rather than adding to it. For ``pfet_01v8_hvt`` at 1/0.15 um the kit value is -14 mV, so a PMOS showed a shift of about -10 mV with nothing applied.
+     - Medium
+     - The Id-Vg deck reads the kit value back and alters ``delvto`` to that value plus the assigned shift.
+     - ``tests/idvg.test`` and the ``idvg`` bench, whose PMOS row holds every PMOS within 1 mV of zero.
+   * - 3
+     - ngspice 45 stops with "Timestep too small" when a source edge falls an odd half of the 2 ps maximum step off the step grid (seen at 21.463 ns).
+     - Low
+     - Every half period of a characterisation point is a whole even number of maximum steps.
+     - ``tests/characterise.test`` (characterise-half-1).
+   * - 4
+     - XSPICE ``filesource`` sets no breakpoints, so a replay skipped 19,676 of 20,018 recorded time points.
+     - Medium
+     - The reference deck adds a PWL source with a corner at every recorded time and fails unless every row is visited.
+     - ``tests/reference.test`` and the ``charge`` bench.

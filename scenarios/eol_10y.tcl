@@ -10,4 +10,6 @@ cycle_ns           10
 slew_ns            0.1
 load               kit4
 toggles            {default 1 SLEEP 0 SLEEP_B 0}
-calibration_cells  {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso0p_1}
+calibration_cells  {sky130_fd_sc_hd__lpflow_inputiso0p_1 sky130_fd_sc_hd__lpflow_inputiso1p_1
+                    sky130_fd_sc_hd__lpflow_isobufsrc_4 sky130_fd_sc_hd__lpflow_clkbufkapwr_8
+                    sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputisolatch_1}

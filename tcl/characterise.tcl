@@ -127,7 +127,7 @@ proc tardy::characterise::arc_deck {cell corner netlist arc state points thresho
     return [tardy::deck::fill arc [dict create \
         CELL $cell CORNER $corner PIN [dict get $arc pin] OUTPUT [dict get $arc output] \
         STATE [expr {$state eq "" ? "no side inputs" : [tardy::cells::when_text $state]}] \
-        HEADER [tardy::deck::header] NETLIST [file normalize $netlist] \
+        HEADER [tardy::deck::header] NETLIST [tardy::deck::path $netlist] \
         SUPPLIES [supplies_text $parsed] SIDES [sides_text $state] \
         VDD [tardy::kit::get vdd] INSTANCE [tardy::deck::instance $parsed] \
         POINTS [join $blocks \n\n]]]

@@ -30,6 +30,18 @@ proc tardy::deck::header {} {
         ".temp [tardy::kit::get temperature]"] \n]
 }
 
+# A build file as seen from a job folder (build/cache/JOB), so that a deck
+# reads the same text in a copy of the project and its cache entry still
+# serves there. Files outside the build tree keep their absolute path.
+proc tardy::deck::path {file} {
+    set build [file normalize [tardy::build]]
+    set file [file normalize $file]
+    if {[string first $build/ $file] == 0} {
+        return ../../[string range $file [string length $build/] end]
+    }
+    return $file
+}
+
 # Instance line of a cell with its ports on nets of the same names
 proc tardy::deck::instance {parsed {prefix xdut}} {
     return "$prefix [join [dict get $parsed ports] { }] [dict get $parsed name]"

@@ -87,15 +87,28 @@ proc tardy::pool::simulator_identity {} {
 proc tardy::pool::key {job} {
     set deck [dict get $job deck]
     set parts [list deck $deck simulator [simulator_identity]]
-    foreach path [included_files $deck [tardy::build]] {
-        lappend parts $path [sha256_file $path]
+    foreach path [included_files $deck [tardy::build cache job]] {
+        lappend parts [key_name $path] [sha256_file $path]
     }
     if {[dict exists $job reads]} {
         foreach path [dict get $job reads] {
-            lappend parts [file normalize $path] [sha256_file $path]
+            lappend parts [key_name $path] [sha256_file $path]
         }
     }
     return [sha256_text [join $parts \n]]
+}
+
+# Files of the project and its build are named relative to them in the
+# key, so that a copy of the project hits the same cache entries
+proc tardy::pool::key_name {path} {
+    set path [file normalize $path]
+    foreach {label top} [list build [tardy::build] project [tardy::source_path]] {
+        set top [file normalize $top]
+        if {[string first $top/ $path] == 0} {
+            return $label:[string range $path [string length $top/] end]
+        }
+    }
+    return $path
 }
 
 # ------------------------------------------------------------------

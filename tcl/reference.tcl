@@ -127,7 +127,7 @@ proc tardy::reference::plan {recording} {
     set count [llength $columns]
     set replay [join [list \
         "areplay \[[join $outputs { }]\] replay" \
-        ".model replay filesource (file=\"$data\"" \
+        ".model replay filesource (file=\"[tardy::deck::path $data]\"" \
         "+ amploffset=\[[join [lrepeat $count 0] { }]\]" \
         "+ amplscale=\[[join [lrepeat $count 1] { }]\]" \
         "+ timeoffset=0 timescale=1 timerelative=false amplstep=false)"] \n]

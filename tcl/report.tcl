@@ -69,8 +69,35 @@ proc tardy::report::run {cells scenario} {
     }
     lappend out [table {Cell Device Model Duty {dVth (mV)}} $rows] ""
 
+    # Ranking per arc
+    lappend out "## 3. Worst NMOS of each arc" ""
+    lappend out "The three NMOS with the largest normalised charge are listed for every stressed pin and edge. The Vgs-Vds trajectories of the same devices are drawn under build/stress/CELL/plots/." ""
+    set stressed [lsort [glob -nocomplain -type d [tardy::build stress *]]]
+    if {[llength $stressed] == 0} {
+        tardy::fail "report: no stressed cell under [tardy::build stress]"
+    }
+    set rows {}
+    foreach cell_folder $stressed {
+        set ranks {}
+        set ranking [file join $cell_folder ranking.tsv]
+        set lines [split [string trim [tardy::read_file $ranking]] \n]
+        foreach line [lrange $lines 1 end] {
+            if {[llength [split $line \t]] != 5} {
+                tardy::fail "report: garbled line in $ranking: $line"
+            }
+            lassign [split $line \t] pin edge rank device charge
+            if {$rank <= 3} {
+                dict lappend ranks "$pin $edge" [format "%s %.3g" $device $charge]
+            }
+        }
+        dict for {arc worst} $ranks {
+            lappend rows [list [file tail $cell_folder] {*}$arc {*}[lrange [concat $worst {- - -}] 0 2]]
+        }
+    }
+    lappend out [table {Cell Pin Edge First Second Third} $rows] ""
+
     # Sign-off
-    lappend out "## 3. Sign-off" ""
+    lappend out "## 4. Sign-off" ""
     lappend out "The last sign-off run ended in SIGNOFF [dict get $signoff verdict]. Only SIGNOFF PASS is signed off." ""
     set rows {}
     dict for {name check} [dict get $signoff checks] {
@@ -87,7 +114,7 @@ proc tardy::report::run {cells scenario} {
     lappend out "Each check of that run is listed with its status and figures." "" [table {Check Status Figures} $rows] ""
 
     # Left out and not built
-    lappend out "## 4. Left out, missed and not built" ""
+    lappend out "## 5. Left out, missed and not built" ""
     lappend out "Every row of signoff/pending is listed. A cell, arc or corner named here is not in the written library." ""
     set rows {}
     foreach {key reason} [tardy::publish::pending_rows] {

@@ -12,8 +12,16 @@ proc tardy::scenario::load {path} {
     variable keys
     set text [tardy::read_file $path]
     set scenario {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
+    set pending ""
+    foreach raw [split $text \n] {
+
+        # A value in braces may run over several lines
+        set pending [string trimleft "$pending $raw"]
+        if {![info complete $pending]} {
+            continue
+        }
+        set line [string trim $pending]
+        set pending ""
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
@@ -28,6 +36,9 @@ proc tardy::scenario::load {path} {
             tardy::fail "scenario $path: key '$key' is given twice"
         }
         dict set scenario $key $value
+    }
+    if {[string trim $pending] ne ""} {
+        tardy::fail "scenario $path: unbalanced braces at the end: [string trim $pending]"
     }
     foreach key $keys {
         if {![dict exists $scenario $key]} {

@@ -411,7 +411,7 @@ proc tardy::stress::transient_deck {cell netlist pin scenario {step ""} {record 
 
     return [tardy::deck::fill stress [dict create \
         HEADER   [tardy::deck::header] \
-        NETLIST  [tardy::netlists::path tt_extracted $cell] \
+        NETLIST  [tardy::deck::path [tardy::netlists::path tt_extracted $cell]] \
         SOURCES  [join $sources \n] \
         INSTANCE [tardy::deck::instance $netlist] \
         LOADS    [join $loads \n] \

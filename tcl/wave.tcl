@@ -5,25 +5,49 @@
 namespace eval tardy::wave {}
 
 # ------------------------------------------------------------------
-# ASCII raw files
+# Raw files
 # ------------------------------------------------------------------
 
 # Vector names are lowercased and kept as written, for example
 # i(@m.xdut.x3.msky130_fd_pr__nfet_01v8[id]). The scale vector (time or
-# the swept source) is the first key of the dict.
+# the swept source) is the first key of the dict. Binary files are read
+# as well as ASCII, because long transients read about twenty times
+# faster that way.
 proc tardy::wave::read_raw {path} {
-    set text [tardy::read_file $path]
-    set start [string first "\nValues:" "\n$text"]
-    if {$start < 0} {
-        if {[string first "\nBinary:" "\n$text"] >= 0} {
-            tardy::fail "raw file $path is binary, not ASCII"
-        }
-        tardy::fail "raw file $path has no Values: line"
+    if {![file readable $path]} {
+        tardy::fail "cannot read $path"
     }
-    set header [string range $text 0 [expr {$start - 1}]]
-    set body [string range $text [expr {$start + [string length "Values:"]}] end]
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set ascii [string first "\nValues:\n" "\n$data"]
+    set binary [string first "\nBinary:\n" "\n$data"]
+    if {$ascii < 0 && $binary < 0} {
+        tardy::fail "raw file $path has no Values: or Binary: line"
+    }
+    if {$ascii >= 0 && ($binary < 0 || $ascii < $binary)} {
+        set start $ascii
+        set marker "Values:"
+    } else {
+        set start $binary
+        set marker "Binary:"
+    }
+    set header [encoding convertfrom utf-8 [string range $data 0 [expr {$start - 1}]]]
+    set body [string range $data [expr {$start + [string length $marker] + 1}] end]
+    lassign [raw_header $path $header] names points
+    if {$marker eq "Values:"} {
+        set columns [ascii_values $path $body $names $points]
+    } else {
+        set columns [binary_values $path $body $names $points]
+    }
+    set vectors [dict create]
+    foreach name $names values $columns {
+        dict set vectors $name $values
+    }
+    return $vectors
+}
 
-    # Header
+proc tardy::wave::raw_header {path header} {
     foreach {key label} {flags Flags: variables {No. Variables:} points {No. Points:}} {
         set pattern "^[string map {. \\.} $label]\\s*(.*)\$"
         if {![regexp -line $pattern $header -> value]} {
@@ -40,7 +64,6 @@ proc tardy::wave::read_raw {path} {
         }
     }
     set count $found(variables)
-    set points $found(points)
     set marker [string first "\nVariables:" "\n$header"]
     if {$marker < 0} {
         tardy::fail "raw file $path: header has no Variables: line"
@@ -62,8 +85,12 @@ proc tardy::wave::read_raw {path} {
     if {[llength [lsort -unique $names]] != $count} {
         tardy::fail "raw file $path: a variable name is given twice"
     }
+    return [list $names $found(points)]
+}
 
-    # Values: each point is its index followed by one value per variable
+# Each point is its index followed by one value per variable
+proc tardy::wave::ascii_values {path body names points} {
+    set count [llength $names]
     set tokens [regexp -all -inline {\S+} $body]
     set stride [expr {$count + 1}]
     set complete [expr {[llength $tokens] / $stride}]
@@ -90,11 +117,34 @@ proc tardy::wave::read_raw {path} {
             incr position
         }
     }
-    set vectors [dict create]
-    foreach name $names values $columns {
-        dict set vectors $name $values
+    return $columns
+}
+
+# Little-endian doubles, one point after another
+proc tardy::wave::binary_values {path body names points} {
+    set count [llength $names]
+    set expected [expr {8 * $count * $points}]
+    if {[string length $body] < $expected} {
+        tardy::fail "raw file $path is cut short: [expr {[string length $body] / (8 * $count)}] of $points points"
     }
-    return $vectors
+    if {[string length $body] > $expected} {
+        tardy::fail "raw file $path holds more values than its $points points"
+    }
+    binary scan $body q* values
+    set columns [lrepeat $count {}]
+    set column 0
+    set point 0
+    foreach value $values {
+        if {$value != $value || abs($value) > 1e30} {
+            tardy::fail "raw file $path: garbled number '$value' at point $point of [lindex $names $column]"
+        }
+        lset columns $column end+1 $value
+        if {[incr column] == $count} {
+            set column 0
+            incr point
+        }
+    }
+    return $columns
 }
 
 # A vector by its bare name, as ngspice may wrap it in v() or i()

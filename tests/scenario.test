@@ -17,7 +17,7 @@ test scenario-load-1 {the shipped scenario loads} -body {
     list [dict get $scenario shift_mv] [dict get $scenario years] [dict get $scenario exponent] \
         [tardy::scenario::toggles $scenario A] [tardy::scenario::toggles $scenario SLEEP] \
         [llength [dict get $scenario calibration_cells]]
-} -result {50 10 0.5 1 0 2}
+} -result {50 10 0.5 1 0 6}
 
 test scenario-key-1 {a missing key fails} -body {
     list [load_fault scenario_no_exponent.tcl] [load_fault scenario_no_shift.tcl]
@@ -70,5 +70,22 @@ test scenario-ramp-2 {a ramp just short of half the cycle loads} -body {
 test scenario-file-1 {a missing scenario file fails} -body {
     load_fault scenario_absent.tcl
 } -result "cannot read scenario_absent.tcl"
+
+test scenario-braces-1 {a braced value over two lines is one value} -setup {
+    set path [makeFile "shift_mv 50\nyears 10\nexponent 0.5\ncycle_ns 10\nslew_ns 0.1\nload kit4\ntoggles {default 1\n    SLEEP 0}\ncalibration_cells {sky130_fd_sc_hd__lpflow_clkinvkapwr_2\n    sky130_fd_sc_hd__lpflow_inputiso0p_1}\n" scenario_two_lines.tcl]
+} -body {
+    set scenario [tardy::scenario::load $path]
+    list [tardy::scenario::toggles $scenario SLEEP] [llength [dict get $scenario calibration_cells]]
+} -cleanup {
+    removeFile scenario_two_lines.tcl
+} -result {0 2}
+
+test scenario-braces-2 {an unclosed brace at the end fails} -setup {
+    set path [makeFile "shift_mv 50\ntoggles \{default 1\n" scenario_unclosed.tcl]
+} -body {
+    tardy::scenario::load $path
+} -cleanup {
+    removeFile scenario_unclosed.tcl
+} -returnCodes error -match glob -result {scenario *: unbalanced braces at the end: toggles \{default 1}
 
 cleanupTests

@@ -43,7 +43,7 @@ test wave-read-6 {text with no header at all fails} -setup {
     tardy::wave::read_raw $path
 } -cleanup {
     removeFile wave_bare.raw
-} -returnCodes error -match glob -result {raw file */wave_bare.raw has no Values: line}
+} -returnCodes error -match glob -result {raw file */wave_bare.raw has no Values: or Binary: line}
 
 test wave-read-7 {a nan fails} -setup {
     set text [string map {4.000000000000000e-05 nan} [tardy::read_file [case_path wave_ok.raw]]]
@@ -103,5 +103,21 @@ test wave-trapezoid-8 {falling time fails} -body {
 test wave-trapezoid-9 {unequal lists fail} -body {
     tardy::wave::trapezoid {0 1 2} {0 1} 0 2
 } -returnCodes error -result {waveform holds 3 times but 2 values}
+
+# Binary raw files: 24 points of an RC step written by ngspice with
+# filetype=binary, one cut by a value, one with a nan planted in it
+test wave-binary-1 {a binary raw file reads like its ASCII twin} -body {
+    set vectors [tardy::wave::read_raw [case_path wave_binary.raw]]
+    list [dict keys $vectors] [llength [dict get $vectors time]] [lindex [dict get $vectors v(a)] end] \
+        [expr {abs([lindex [dict get $vectors v(b)] 1] - 8.997300809757074e-8) < 1e-20}]
+} -result {{time v(a) v(b)} 24 0.0 1}
+
+test wave-binary-2 {a binary raw file cut by one value fails with its name} -body {
+    tardy::wave::read_raw [case_path wave_binary_short.raw]
+} -returnCodes error -match glob -result {raw file */wave_binary_short.raw is cut short: 23 of 24 points}
+
+test wave-binary-3 {a nan in a binary raw file fails with its place} -body {
+    tardy::wave::read_raw [case_path wave_binary_nan.raw]
+} -returnCodes error -match glob -result {raw file */wave_binary_nan.raw: garbled number 'NaN' at point 1 of v(a)}
 
 cleanupTests

@@ -99,9 +99,9 @@ library ("tardy_lpflow_tt_aged") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.005489419;
-            rise_capacitance : 0.005490156;
-            fall_capacitance : 0.005488683;
+            capacitance : 0.005490289;
+            rise_capacitance : 0.005491028;
+            fall_capacitance : 0.00548955;
             max_transition : 1.5;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
@@ -120,46 +120,46 @@ library ("tardy_lpflow_tt_aged") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00152056, 0.00462419, 0.0140627, 0.0427662, 0.130057, 0.395518");
-                    values ("0.0168728, 0.0197154, 0.0278508, 0.0514362, 0.122065, 0.336264, 0.987437", \
-                        "0.0227053, 0.0254595, 0.0335833, 0.0573444, 0.128139, 0.34242, 0.993624", \
-                        "0.0344468, 0.0383115, 0.047327, 0.0710366, 0.142017, 0.356441, 1.00771", \
-                        "0.0527124, 0.0590066, 0.073703, 0.103233, 0.174135, 0.388719, 1.0401", \
-                        "0.0807735, 0.0912601, 0.115637, 0.163528, 0.248847, 0.463289, 1.11476", \
-                        "0.123131, 0.140221, 0.180484, 0.259883, 0.397272, 0.635975, 1.2871", \
-                        "0.189006, 0.215481, 0.279382, 0.409376, 0.636416, 1.00588, 1.68544");
+                    values ("0.0168685, 0.0197115, 0.027849, 0.051437, 0.122068, 0.336267, 0.98744", \
+                        "0.0227001, 0.0254543, 0.0335791, 0.057343, 0.12814, 0.342422, 0.993627", \
+                        "0.0344402, 0.0383051, 0.0473217, 0.0710328, 0.142016, 0.356443, 1.00771", \
+                        "0.0527107, 0.0590032, 0.0736981, 0.103228, 0.174132, 0.388719, 1.0401", \
+                        "0.080815, 0.0912897, 0.11565, 0.163529, 0.248845, 0.463288, 1.11476", \
+                        "0.123398, 0.140436, 0.180613, 0.259934, 0.397284, 0.635976, 1.2871", \
+                        "0.190083, 0.216421, 0.28005, 0.409711, 0.636533, 1.00591, 1.68545");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00152056, 0.00462419, 0.0140627, 0.0427662, 0.130057, 0.395518");
-                    values ("0.0112534, 0.0148535, 0.0256817, 0.0586657, 0.159015, 0.464189, 1.39226", \
-                        "0.0117053, 0.0148233, 0.0256634, 0.0586689, 0.159011, 0.464188, 1.39226", \
-                        "0.0181667, 0.0202225, 0.0281516, 0.0586696, 0.159015, 0.464189, 1.39226", \
-                        "0.0295777, 0.0332679, 0.0424942, 0.0659493, 0.159015, 0.464189, 1.39226", \
-                        "0.0513382, 0.0571131, 0.0707019, 0.0993857, 0.172941, 0.464189, 1.39226", \
-                        "0.0891487, 0.0990185, 0.121687, 0.165714, 0.248037, 0.483993, 1.39226", \
-                        "0.154183, 0.170436, 0.208992, 0.28353, 0.409783, 0.637544, 1.41084");
+                    values ("0.0112529, 0.0148536, 0.0256817, 0.0586657, 0.159015, 0.464189, 1.39226", \
+                        "0.0117083, 0.0148242, 0.0256632, 0.0586689, 0.159011, 0.464188, 1.39226", \
+                        "0.0181727, 0.0202287, 0.0281549, 0.0586697, 0.159015, 0.464189, 1.39226", \
+                        "0.0295818, 0.0332728, 0.0424995, 0.0659528, 0.159015, 0.464189, 1.39226", \
+                        "0.0513017, 0.0570853, 0.0706902, 0.0993854, 0.172942, 0.464189, 1.39226", \
+                        "0.0889683, 0.0988526, 0.12156, 0.165657, 0.248025, 0.483992, 1.39226", \
+                        "0.153766, 0.169983, 0.208526, 0.28319, 0.409649, 0.637514, 1.41084");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00152056, 0.00462419, 0.0140627, 0.0427662, 0.130057, 0.395518");
-                    values ("0.0193875, 0.0226036, 0.0317652, 0.0580263, 0.136165, 0.372877, 1.09239", \
-                        "0.0236339, 0.0268348, 0.0361441, 0.0628045, 0.141268, 0.378126, 1.0977", \
-                        "0.0329966, 0.0371691, 0.0472699, 0.0740648, 0.152953, 0.390082, 1.10976", \
-                        "0.0460349, 0.0525107, 0.0682471, 0.101177, 0.18016, 0.417641, 1.13752", \
-                        "0.0624136, 0.072673, 0.0974271, 0.148737, 0.244168, 0.481488, 1.20156", \
-                        "0.0785321, 0.0948037, 0.134041, 0.214994, 0.363641, 0.630222, 1.34961", \
-                        "0.0839639, 0.109207, 0.170569, 0.298245, 0.532405, 0.93718, 1.6931");
+                    values ("0.0193259, 0.0225319, 0.0316612, 0.0578337, 0.135709, 0.371623, 1.08871", \
+                        "0.0235614, 0.0267498, 0.0360274, 0.062596, 0.140795, 0.376855, 1.094", \
+                        "0.0328515, 0.0370221, 0.0471194, 0.0738199, 0.152441, 0.38877, 1.10602", \
+                        "0.0456992, 0.0521752, 0.0679085, 0.100835, 0.17956, 0.416238, 1.13369", \
+                        "0.0616833, 0.0719318, 0.0966653, 0.147963, 0.243366, 0.479874, 1.19751", \
+                        "0.0769593, 0.0931914, 0.132365, 0.213249, 0.361855, 0.628131, 1.34507", \
+                        "0.0807178, 0.105853, 0.167003, 0.294407, 0.528371, 0.93306, 1.68745");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00152056, 0.00462419, 0.0140627, 0.0427662, 0.130057, 0.395518");
-                    values ("0.0109799, 0.0146457, 0.0256474, 0.0592959, 0.161695, 0.473151, 1.42035", \
-                        "0.0111611, 0.0146335, 0.025657, 0.0592941, 0.161695, 0.473152, 1.42035", \
-                        "0.0165043, 0.0191998, 0.0276931, 0.0592976, 0.161691, 0.473152, 1.42035", \
-                        "0.0273994, 0.0316132, 0.0418682, 0.0666999, 0.161695, 0.473152, 1.42035", \
-                        "0.0468812, 0.0534506, 0.0689784, 0.101326, 0.177292, 0.473152, 1.42035", \
-                        "0.0811583, 0.0916529, 0.116157, 0.165465, 0.258004, 0.497031, 1.42035", \
-                        "0.142415, 0.158934, 0.197953, 0.275943, 0.416484, 0.669957, 1.44517");
+                    values ("0.0109549, 0.0146012, 0.0255577, 0.0590965, 0.161163, 0.471595, 1.41568", \
+                        "0.0111419, 0.0145811, 0.0255798, 0.0590966, 0.161164, 0.471596, 1.41568", \
+                        "0.0165213, 0.0192003, 0.0276563, 0.0590979, 0.161165, 0.471597, 1.41568", \
+                        "0.0273908, 0.0316278, 0.0418771, 0.0666219, 0.161164, 0.471597, 1.41568", \
+                        "0.0468606, 0.0534271, 0.0689687, 0.101328, 0.177002, 0.471596, 1.41568", \
+                        "0.0810575, 0.0915545, 0.116073, 0.165425, 0.257991, 0.495936, 1.41568", \
+                        "0.142162, 0.15865, 0.197646, 0.275708, 0.416379, 0.669929, 1.44125");
                 }
             }
         }
@@ -189,9 +189,9 @@ library ("tardy_lpflow_tt_aged") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.001827944;
-            rise_capacitance : 0.00183615;
-            fall_capacitance : 0.001819739;
+            capacitance : 0.001828067;
+            rise_capacitance : 0.001836278;
+            fall_capacitance : 0.001819856;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -222,46 +222,46 @@ library ("tardy_lpflow_tt_aged") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-                    values ("0.0881304, 0.0961851, 0.114909, 0.15938, 0.271612, 0.56527, 1.33973", \
-                        "0.0926265, 0.10068, 0.119401, 0.163876, 0.276144, 0.569805, 1.34425", \
-                        "0.101215, 0.109254, 0.127927, 0.172347, 0.284668, 0.578394, 1.35285", \
-                        "0.119485, 0.127518, 0.146135, 0.190481, 0.302895, 0.596804, 1.37134", \
-                        "0.151128, 0.159649, 0.178953, 0.223914, 0.336603, 0.6307, 1.4054", \
-                        "0.193456, 0.203101, 0.223877, 0.269786, 0.382804, 0.67756, 1.4524", \
-                        "0.227, 0.239656, 0.264922, 0.314338, 0.427838, 0.722309, 1.49797");
+                    values ("0.0880982, 0.096152, 0.114875, 0.159348, 0.271586, 0.565246, 1.33971", \
+                        "0.0925884, 0.100641, 0.119361, 0.163839, 0.276111, 0.569775, 1.34422", \
+                        "0.101163, 0.109201, 0.127873, 0.172295, 0.28462, 0.578351, 1.35281", \
+                        "0.1194, 0.127432, 0.146048, 0.190396, 0.302813, 0.596726, 1.37127", \
+                        "0.15095, 0.159471, 0.178775, 0.223735, 0.336429, 0.63053, 1.40524", \
+                        "0.193065, 0.202708, 0.223482, 0.26939, 0.382409, 0.67717, 1.45201", \
+                        "0.22614, 0.238791, 0.264049, 0.313462, 0.42696, 0.721433, 1.4971");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-                    values ("0.0272364, 0.0353578, 0.0566905, 0.114533, 0.271541, 0.689322, 1.793", \
-                        "0.0272418, 0.0353676, 0.0566878, 0.114538, 0.271542, 0.689322, 1.793", \
-                        "0.0272119, 0.0353678, 0.0567036, 0.114546, 0.27154, 0.689323, 1.793", \
-                        "0.0276342, 0.0356719, 0.0568635, 0.11459, 0.271541, 0.689322, 1.793", \
-                        "0.0302181, 0.0382002, 0.0590724, 0.116039, 0.271949, 0.689324, 1.793", \
-                        "0.03662, 0.0441406, 0.063778, 0.118545, 0.273273, 0.690069, 1.793", \
-                        "0.0511562, 0.0589128, 0.0769023, 0.126288, 0.275281, 0.690996, 1.79398");
+                    values ("0.0272388, 0.035359, 0.0566895, 0.114532, 0.271541, 0.689322, 1.793", \
+                        "0.0272429, 0.0353693, 0.056686, 0.114537, 0.271541, 0.689321, 1.793", \
+                        "0.02721, 0.0353679, 0.0567034, 0.114544, 0.271539, 0.689322, 1.793", \
+                        "0.0276339, 0.0356766, 0.0568658, 0.114589, 0.271541, 0.689321, 1.793", \
+                        "0.0302149, 0.0382096, 0.0590737, 0.116041, 0.27195, 0.689323, 1.793", \
+                        "0.0366225, 0.0441657, 0.0637896, 0.118549, 0.273274, 0.690069, 1.793", \
+                        "0.0511472, 0.0589141, 0.0769012, 0.126288, 0.27528, 0.690997, 1.79398");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-                    values ("0.12784, 0.134463, 0.148208, 0.175371, 0.232229, 0.36855, 0.723851", \
-                        "0.132848, 0.139473, 0.153225, 0.180405, 0.237275, 0.3736, 0.728905", \
-                        "0.145627, 0.152236, 0.165968, 0.193145, 0.250027, 0.386362, 0.741678", \
-                        "0.177339, 0.183922, 0.197604, 0.224752, 0.281668, 0.418043, 0.773395", \
-                        "0.252349, 0.258934, 0.272618, 0.299821, 0.356871, 0.493369, 0.848827", \
-                        "0.392051, 0.400338, 0.416735, 0.447098, 0.506872, 0.644463, 0.999913", \
-                        "0.61864, 0.62983, 0.651564, 0.689466, 0.756102, 0.896911, 1.25363");
+                    values ("0.127637, 0.134254, 0.147982, 0.175095, 0.231815, 0.367735, 0.721955", \
+                        "0.132642, 0.139261, 0.152997, 0.180128, 0.236859, 0.372784, 0.727008", \
+                        "0.145421, 0.152024, 0.165739, 0.192866, 0.24961, 0.385544, 0.739779", \
+                        "0.177134, 0.183711, 0.197376, 0.224475, 0.281251, 0.417225, 0.771497", \
+                        "0.252136, 0.25872, 0.272388, 0.299542, 0.356453, 0.49255, 0.846926", \
+                        "0.391735, 0.400027, 0.416427, 0.446765, 0.506412, 0.643609, 0.997976", \
+                        "0.618186, 0.629389, 0.651141, 0.689052, 0.755604, 0.896041, 1.25166");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-                    values ("0.0245756, 0.0288538, 0.0388665, 0.0628521, 0.124876, 0.296469, 0.761856", \
-                        "0.0245716, 0.0288549, 0.0388675, 0.0628482, 0.124875, 0.296469, 0.761856", \
-                        "0.0245829, 0.0288567, 0.0388727, 0.0628531, 0.124873, 0.296467, 0.761856", \
-                        "0.0245825, 0.0288699, 0.0389156, 0.0628909, 0.124883, 0.296468, 0.761856", \
-                        "0.0252748, 0.0294695, 0.0393907, 0.063181, 0.124994, 0.296492, 0.761862", \
-                        "0.0351224, 0.0393689, 0.0487555, 0.0709779, 0.130137, 0.29817, 0.761986", \
-                        "0.0523569, 0.0575131, 0.0679943, 0.0894884, 0.143637, 0.304639, 0.764564");
+                    values ("0.0245788, 0.0288351, 0.0388179, 0.0627296, 0.124552, 0.295599, 0.759576", \
+                        "0.0245762, 0.0288391, 0.0388207, 0.0627276, 0.12455, 0.295599, 0.759576", \
+                        "0.0245843, 0.0288342, 0.0388262, 0.0627285, 0.124548, 0.295599, 0.759576", \
+                        "0.0245829, 0.0288466, 0.0388717, 0.0627664, 0.124556, 0.295599, 0.759576", \
+                        "0.025283, 0.0294556, 0.0393501, 0.0630616, 0.124669, 0.295623, 0.759581", \
+                        "0.0351775, 0.0394171, 0.0487745, 0.0709048, 0.12984, 0.297312, 0.759706", \
+                        "0.0524266, 0.0575927, 0.0680768, 0.0895007, 0.143417, 0.303809, 0.762288");
                 }
             }
             timing () {
@@ -272,46 +272,46 @@ library ("tardy_lpflow_tt_aged") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-                    values ("0.166511, 0.174584, 0.193287, 0.237757, 0.35024, 0.644188, 1.41879", \
-                        "0.170752, 0.178824, 0.197528, 0.241995, 0.354477, 0.648426, 1.42303", \
-                        "0.183402, 0.191474, 0.210179, 0.254644, 0.367125, 0.661075, 1.43568", \
-                        "0.215386, 0.223458, 0.242161, 0.286621, 0.399098, 0.693058, 1.46767", \
-                        "0.2858, 0.293881, 0.312585, 0.357024, 0.469508, 0.763529, 1.53818", \
-                        "0.407107, 0.41529, 0.434124, 0.478684, 0.591288, 0.885427, 1.66017", \
-                        "0.608447, 0.616905, 0.636074, 0.680926, 0.793809, 1.08806, 1.86293");
+                    values ("0.166474, 0.174545, 0.193248, 0.237718, 0.350205, 0.644157, 1.41877", \
+                        "0.170714, 0.178785, 0.197489, 0.241957, 0.354443, 0.648395, 1.423", \
+                        "0.183365, 0.191436, 0.21014, 0.254607, 0.36709, 0.661045, 1.43566", \
+                        "0.215349, 0.22342, 0.242123, 0.286584, 0.399064, 0.693028, 1.46764", \
+                        "0.28576, 0.29384, 0.312543, 0.356983, 0.469471, 0.763496, 1.53815", \
+                        "0.407059, 0.41524, 0.434074, 0.478634, 0.591241, 0.885384, 1.66013", \
+                        "0.608381, 0.616838, 0.636005, 0.680857, 0.793743, 1.08799, 1.86287");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-                    values ("0.027654, 0.0357548, 0.0570256, 0.114705, 0.27157, 0.689324, 1.793", \
-                        "0.0276767, 0.0357676, 0.0570217, 0.114704, 0.271572, 0.689323, 1.793", \
-                        "0.0276702, 0.0357795, 0.0570207, 0.114707, 0.271572, 0.689323, 1.793", \
-                        "0.0276824, 0.0357818, 0.0570223, 0.114709, 0.271573, 0.689323, 1.793", \
-                        "0.0277972, 0.0359228, 0.0571438, 0.114768, 0.271582, 0.689323, 1.793", \
-                        "0.0286688, 0.0366839, 0.0577936, 0.115209, 0.271785, 0.689351, 1.793", \
-                        "0.0307633, 0.0385347, 0.0592153, 0.116208, 0.272268, 0.689418, 1.79302");
+                    values ("0.0276583, 0.0357533, 0.0570252, 0.114703, 0.27157, 0.689323, 1.793", \
+                        "0.0276785, 0.0357699, 0.0570203, 0.114703, 0.271571, 0.689323, 1.793", \
+                        "0.0276704, 0.0357807, 0.0570209, 0.114706, 0.271571, 0.689322, 1.793", \
+                        "0.0276834, 0.0357835, 0.0570209, 0.114708, 0.271572, 0.689322, 1.793", \
+                        "0.0278009, 0.0359224, 0.0571433, 0.114767, 0.271581, 0.689323, 1.793", \
+                        "0.0286707, 0.0366871, 0.0577927, 0.115208, 0.271784, 0.689351, 1.793", \
+                        "0.0307643, 0.0385395, 0.0592158, 0.116207, 0.272269, 0.689418, 1.79302");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-                    values ("0.140706, 0.147201, 0.160738, 0.187603, 0.2441, 0.380168, 0.73548", \
-                        "0.145345, 0.151835, 0.165369, 0.192235, 0.248733, 0.384802, 0.740115", \
-                        "0.155401, 0.161872, 0.175392, 0.202245, 0.258744, 0.394815, 0.750129", \
-                        "0.173134, 0.179593, 0.193089, 0.219927, 0.276429, 0.412503, 0.767817", \
-                        "0.195974, 0.202445, 0.215958, 0.242836, 0.299406, 0.435494, 0.790807", \
-                        "0.219263, 0.225732, 0.239237, 0.266132, 0.322742, 0.458868, 0.814204", \
-                        "0.224858, 0.231373, 0.244939, 0.271946, 0.328709, 0.464914, 0.820255");
+                    values ("0.140513, 0.147, 0.160519, 0.187333, 0.243691, 0.379357, 0.733589", \
+                        "0.145153, 0.151634, 0.165151, 0.191965, 0.248323, 0.383991, 0.738223", \
+                        "0.155209, 0.161674, 0.175173, 0.201975, 0.258335, 0.394005, 0.748237", \
+                        "0.17294, 0.179394, 0.192868, 0.219656, 0.276018, 0.411691, 0.765924", \
+                        "0.195781, 0.202244, 0.215737, 0.242564, 0.298994, 0.43468, 0.788913", \
+                        "0.219067, 0.225528, 0.239014, 0.265858, 0.322328, 0.458054, 0.812308", \
+                        "0.224654, 0.231162, 0.244707, 0.271665, 0.328289, 0.464093, 0.818353");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00132014, 0.00348554, 0.00920279, 0.0242979, 0.0641533, 0.169383");
-                    values ("0.0234326, 0.0277651, 0.0378579, 0.061965, 0.124158, 0.295988, 0.761513", \
-                        "0.0234185, 0.0277628, 0.0378626, 0.0619605, 0.124156, 0.295989, 0.761513", \
-                        "0.0234362, 0.0277472, 0.0378422, 0.0619679, 0.12416, 0.29599, 0.761514", \
-                        "0.0234461, 0.0277583, 0.0378527, 0.0619772, 0.124162, 0.29599, 0.761513", \
-                        "0.0235807, 0.0278982, 0.0380107, 0.0621293, 0.124259, 0.296006, 0.761513", \
-                        "0.0236697, 0.0280046, 0.0381467, 0.0622143, 0.124311, 0.29605, 0.761532", \
-                        "0.0241577, 0.0285148, 0.0385895, 0.0625835, 0.124528, 0.296097, 0.761525");
+                    values ("0.0234043, 0.0277366, 0.0378083, 0.0618338, 0.123828, 0.295119, 0.759234", \
+                        "0.0234003, 0.0277299, 0.0378096, 0.0618267, 0.12383, 0.295119, 0.759234", \
+                        "0.0234239, 0.0277295, 0.037789, 0.0618445, 0.123835, 0.295119, 0.759234", \
+                        "0.0234257, 0.0277399, 0.0378056, 0.0618527, 0.123836, 0.29512, 0.759234", \
+                        "0.0235708, 0.0278824, 0.0379502, 0.0620035, 0.123932, 0.295137, 0.759234", \
+                        "0.0236646, 0.0279798, 0.0380857, 0.0620963, 0.123992, 0.295179, 0.759252", \
+                        "0.0241496, 0.0284968, 0.0385415, 0.0624625, 0.124207, 0.295226, 0.759244");
                 }
             }
         }

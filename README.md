@@ -2,7 +2,7 @@
 
 tardy-path measures how far the timing of the sky130_fd_sc_hd lpflow cells moves after hot-carrier stress, and whether OpenSTA still agrees with transistor-level paths once it has. It is a Tcl 8.6 tool. It drives ngspice 45 in batch mode against `$PDK_ROOT/sky130A` with `libs.tech/combined/sky130.lib.spice` at `tt`, and writes fresh and aged Liberty for OpenSTA and Yosys.
 
-Every shift scenario is user input with no silicon behind it. The aged library shows what a stated threshold shift of the most stressed NMOS does to timing, not what a part will do in the field.
+Every shift scenario is user input with no silicon behind it. The aged library shows what a stated threshold shift of the most stressed NMOS does to timing, not what a part will do in the field. Two scenarios are shipped, `scenarios/eol_10y.tcl` (50 mV) and `scenarios/eol_10y_20mv.tcl` (20 mV).
 
 ## 1. Set-up
 
@@ -10,7 +10,7 @@ Two commands cover normal use, from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the main job on the embedded default: netlists, stress, shift, characterisation, publishing, sign-off and the report, for the built cells at tt_plain, tt_extracted and tt_aged with `scenarios/eol_10y.tcl`. |
+| `make` | Runs the main job on the embedded default: netlists, stress and shifts of the six lpflow cells with `scenarios/eol_10y.tcl`, then characterisation, publishing, sign-off and the report for the characterised cells at tt_plain, tt_extracted and tt_aged. |
 | `make check` | Runs the tcltest suite, then the main job. It fails when a test fails that no `tardy:test:` row of `signoff/pending` names, or when the flow or `signoff run` fails. |
 
 The tools below must be on `PATH`. `.ci/run` installs the Debian packages among them and stops when any tool is missing.
@@ -35,14 +35,24 @@ One run takes the cells from transistor netlists to Liberty in the stages below.
 | No. | Stage | Writes |
 |---|---|---|
 | 1 | `netlists` | `build/netlists/tt_plain/` (kit SPICE), `build/netlists/tt_extracted/` (`signoff extract`) |
-| 2 | `stress` | `build/stress/CELL/` duty ratios, charges per transition and rankings |
+| 2 | `stress` | `build/stress/CELL/` duty ratios, charges per transition, rankings, recordings and trajectory plots |
 | 3 | `shift` | `build/shift/` calibration and shifts, `build/netlists/tt_aged/` |
 | 4 | `characterise` | `build/tables/CORNER/CELL.tcl` candidate tables |
 | 6 | `publish` | `build/lib/CORNER/tardy_lpflow_CORNER.lib` |
 | 8 | `signoff` | `build/signoff/lpflow/report.json` |
 | 9 | `report` | `build/reports/report.md` |
 
-Stages 5 (off-grid validation) and 7 (timed paths) are not built yet and stand on `signoff/pending`. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all. `-cells LIST` and `-scenario FILE` replace the defaults.
+Stage 7 (timed paths) is not built yet and stands on `signoff/pending`. Stage 5 (off-grid validation against direct aged and fresh runs) is not built yet either. It is an accuracy gate, so it is not listed there, and until it is built no miss of an off-grid point is found by the project itself. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all. `-cells LIST` (characterised cells), `-stressed LIST` (stressed and aged cells) and `-scenario FILE` replace the defaults. Only inputiso0p_1 and clkinvkapwr_2 are characterised so far, while all six cells are stressed, aged and confirmed.
+
+The project's own benches run as `tclsh bin/tardy bench NAME`, and `signoff run` calls them and holds their figures to the `[[spec]]` rows of `signoff/lpflow.toml`.
+
+| Bench | Figure held by signoff |
+|---|---|
+| `charge` | worst disagreement of the Tcl hot-carrier charge with a behavioural-source reference in ngspice, every transition of every NMOS |
+| `convergence` | largest move of a normalised charge when the stress step falls from 0.5 ps to 0.125 ps |
+| `idvg` | Id-Vg shift of every NMOS against its assigned shift, and of every PMOS against zero |
+
+`make samples` copies the published Liberty into `libs/`, which signoff compares with every rebuild. `reports/` holds a committed duty table and trajectory plot of the stress stage.
 
 Simulations run through a pool of two workers (`TARDY_JOBS` changes the count), each ngspice with `OMP_NUM_THREADS=1` in its own folder. Results are cached under `build/cache/` by the SHA-256 of the deck text, of every file that the deck reads (kit model files included), of ngspice's init file and of its version. Every stage prints its count of decks, points and cache hits and its simulation time.
 
@@ -53,7 +63,7 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | `bin/tardy` | command line |
-| `tcl/` | package `tardy`, one file per stage plus kit, netlist, deck, pool, wave, hci, arcs and liberty |
+| `tcl/` | package `tardy`, one file per stage plus kit, netlist, deck, pool, wave, hci, arcs, plot, reference, idvg and liberty |
 | `decks/` | SPICE deck templates |
 | `cells/lpflow.tcl` | cell functions, pins and supplies |
 | `kits/sky130A.tcl` | kit facts |
