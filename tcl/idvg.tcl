@@ -116,22 +116,8 @@ proc tardy::idvg::bench_cells {options} {
 
 # shifts.tsv of the shift stage, as cell -> device -> model and shift_mv
 proc tardy::idvg::read_shifts {path} {
-    if {![file exists $path]} {
-        tardy::fail "shift table $path is missing; run the shift stage"
-    }
-    set lines [split [string trimright [tardy::read_file $path] \n] \n]
-    set header {cell device model duty dvth_mv}
-    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $header} {
-        tardy::fail "$path: header is not '$header'"
-    }
     set shifts {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 5} {
-            tardy::fail "$path line $number: [llength $fields] fields, not 5: $line"
-        }
+    foreach {number fields} [tardy::read_table $path {cell device model duty dvth_mv} shift shift] {
         lassign $fields cell device model duty shift
         if {[dict exists $shifts $cell $device]} {
             tardy::fail "$path line $number: $cell $device is listed twice"

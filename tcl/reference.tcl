@@ -271,22 +271,8 @@ proc tardy::reference::read_log {path plan} {
 proc tardy::reference::read_charges {cell} {
     variable edges
     set path [tardy::build stress $cell charges.tsv]
-    if {![file exists $path]} {
-        tardy::fail "charge table $path is missing; run the stress stage"
-    }
-    set lines [split [string trimright [tardy::read_file $path] \n] \n]
-    set header {pin edge device charge_c normalised_charge}
-    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $header} {
-        tardy::fail "$path: header is not '$header'"
-    }
     set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 5} {
-            tardy::fail "$path line $number: [llength $fields] fields, not 5: $line"
-        }
+    foreach {number fields} [tardy::read_table $path {pin edge device charge_c normalised_charge} charge stress] {
         lassign $fields pin edge device charge normalised
         if {$edge ni $edges} {
             tardy::fail "$path line $number: edge '$edge' is not rise or fall"

@@ -80,12 +80,8 @@ proc tardy::report::run {cells scenario} {
     foreach cell_folder $stressed {
         set ranks {}
         set ranking [file join $cell_folder ranking.tsv]
-        set lines [split [string trim [tardy::read_file $ranking]] \n]
-        foreach line [lrange $lines 1 end] {
-            if {[llength [split $line \t]] != 5} {
-                tardy::fail "report: garbled line in $ranking: $line"
-            }
-            lassign [split $line \t] pin edge rank device charge
+        foreach {number fields} [tardy::read_table $ranking {pin edge rank device normalised_charge} ranking stress] {
+            lassign $fields pin edge rank device charge
             if {$rank <= 3} {
                 dict lappend ranks "$pin $edge" [format "%s %.3g" $device $charge]
             }

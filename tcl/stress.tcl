@@ -922,24 +922,8 @@ proc tardy::stress::convergence_bench {options} {
 
 proc tardy::stress::duties {cell} {
     set path [tardy::build stress $cell duty.tsv]
-    if {![file exists $path]} {
-        tardy::fail "duty table $path is missing; run the stress stage"
-    }
-    set lines [split [string trimright [tardy::read_file $path] \n] \n]
-    set header {device model width_m length_m vth_v isub_peak_a duty}
-
-    # Columns may be aligned with spaces as well as tabs
-    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $header} {
-        tardy::fail "$path: header is not '$header'"
-    }
     set duties {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 7} {
-            tardy::fail "$path line $number: [llength $fields] fields, not 7: $line"
-        }
+    foreach {number fields} [tardy::read_table $path {device model width_m length_m vth_v isub_peak_a duty} duty stress] {
         lassign $fields device model width length vth peak duty
         if {[dict exists $duties $device]} {
             tardy::fail "$path line $number: device $device is listed twice"

@@ -68,6 +68,30 @@ proc tardy::write_file {path text} {
     return $path
 }
 
+# A table that one stage writes for another: a header line of column
+# names, then rows of as many fields, split on tabs or spaces. Returns
+# {line fields} pairs, so that later checks can name the line.
+proc tardy::read_table {path header what stage} {
+    if {![file exists $path]} {
+        tardy::fail "$what table $path is missing; run the $stage stage"
+    }
+    set lines [split [string trimright [tardy::read_file $path] \n] \n]
+    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $header} {
+        tardy::fail "$path: header is not '$header'"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $header]} {
+            tardy::fail "$path line $number: [llength $fields] fields, not [llength $header]: $line"
+        }
+        lappend rows $number $fields
+    }
+    return $rows
+}
+
 # Stages write into a temporary folder that is renamed into place at the
 # end, so a stopped stage never leaves a mix of old and new files.
 proc tardy::stage_begin {name} {

@@ -340,7 +340,7 @@ test stress-recording-4 {a recording whose data file is missing fails} -setup {
 #   weighted charge = 1 * (3.0e-18 + 1.0e-18) + 0 * (8.0e-18 + 2.0e-18) = 4.0e-18 C
 #   duty = 4.0e-18 / (1e-8 s * 4.0e-8 A) = 4.0e-18 / 4.0e-16 = 1.0e-2
 #   normalised A rise = 3.0e-18 / (1.666667e-10 s * 4.0e-8 A) = 3.0e-18 / 6.666667e-18 = 0.45
-test stress-duty-1 {duty ratio and normalised charge of one device by hand} -body {
+test stress-duty-1 {duty ratio and normalised charge of one device against a written-out calculation} -body {
     set netlist [tardy::netlist::read [tardy::netlists::path tt_extracted $isolation]]
     set thresholds {}
     set peaks {}
