@@ -334,13 +334,8 @@ proc tardy::idvg::deck {devices number} {
 proc tardy::idvg::read_sweep {path devices} {
     variable step
     variable forms
-    set vdd [tardy::kit::get vdd]
-    set vectors [tardy::wave::read_raw $path]
+    set vectors [tardy::wave::read_sweep $path "" $step]
     set gates [tardy::wave::scale $vectors]
-    set expected [expr {round($vdd / $step) + 1}]
-    if {[llength $gates] != $expected} {
-        tardy::fail "$path: the gate sweep holds [llength $gates] points, not $expected"
-    }
     set currents {}
     set index 0
     foreach device $devices {

@@ -445,13 +445,8 @@ proc tardy::stress::read_thresholds {path geometries} {
 # Gate voltages and channel currents of the peak sweep, per geometry
 proc tardy::stress::read_sweeps {path geometries} {
     variable sweep_step
-    set vdd [tardy::kit::get vdd]
-    set vectors [tardy::wave::read_raw $path]
+    set vectors [tardy::wave::read_sweep $path v(gate) $sweep_step]
     set gate [tardy::wave::vector $vectors v(gate)]
-    set expected [expr {round($vdd / $sweep_step) + 1}]
-    if {[llength $gate] != $expected} {
-        tardy::fail "$path: the gate sweep holds [llength $gate] points, not $expected"
-    }
     set sweeps {}
     set index 0
     foreach geometry $geometries {

@@ -147,6 +147,23 @@ proc tardy::wave::binary_values {path body names points} {
     return $columns
 }
 
+# A DC gate sweep from 0 to VDD must hold every step, or a peak or a
+# threshold could be taken from a sweep that stopped early. An empty
+# sweep name takes the scale vector.
+proc tardy::wave::read_sweep {path sweep step} {
+    set vectors [read_raw $path]
+    if {$sweep eq ""} {
+        set gates [scale $vectors]
+    } else {
+        set gates [vector $vectors $sweep]
+    }
+    set expected [expr {round([tardy::kit::get vdd] / $step) + 1}]
+    if {[llength $gates] != $expected} {
+        tardy::fail "$path: the gate sweep holds [llength $gates] points, not $expected"
+    }
+    return $vectors
+}
+
 # A vector by its bare name, as ngspice may wrap it in v() or i()
 proc tardy::wave::vector {vectors name} {
     set name [string tolower $name]
