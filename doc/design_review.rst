@@ -117,19 +117,19 @@ The cases below were found by simulation while the stages were built. Each chang
      - The printed Vdsat has a pole where Vgsth + Leff * Esat reaches zero. While the latch is written, pass device X3 sees Vgs = -1.214 V and Vbs = -1.216 V at 2.40 ns, and the first stress run of the latch stopped there.
      - Medium
      - Isub is evaluated over the two counted half cycles only. A run that meets the pole inside them still stops with the device named.
-     - The stress stage on all six cells, where the smallest margin to the pole inside the counted cycles is 0.156 V (X1 of the latch).
+     - The stress stage on all six cells with ``scenarios/eol_10y.tcl`` (``tclsh bin/tardy stress``), where the smallest margin to the pole inside the counted cycles was 0.156 V (X1 of the latch).
    * - 2
      - ``alter @m...[delvto]`` replaces the ``delvto`` that the kit's subcircuit sets rather than adding to it. For ``pfet_01v8_hvt`` at 1/0.15 um the kit value is -14 mV, so a PMOS showed a shift of about -10 mV with nothing applied.
      - Medium
      - The Id-Vg deck reads the kit value back and alters ``delvto`` to that value plus the assigned shift.
      - ``tests/idvg.test`` and the ``idvg`` bench, whose PMOS row holds every PMOS within 1 mV of zero.
    * - 3
-     - ngspice 45 stops with "Timestep too small" when a source edge falls an odd half of the 2 ps maximum step off the step grid (seen at 21.463 ns).
+     - ngspice 45 stops with "Timestep too small" when a source edge falls an odd half of the 2 ps maximum step off the step grid. The first characterisation of ``inputiso0p_1`` A to X at tt_plain stopped at 21.463 ns, where the repeat of its slowest point at four times the period put the falling input edge.
      - Low
      - Every half period of a characterisation point is a whole even number of maximum steps.
      - ``tests/characterise.test`` (characterise-half-1).
    * - 4
-     - XSPICE ``filesource`` sets no breakpoints, so a replay skipped 19,676 of 20,018 recorded time points.
+     - XSPICE ``filesource`` sets no breakpoints, so a test replay of a 20,018-row recording of the stress stage skipped 19,676 of its recorded time points.
      - Medium
      - The reference deck adds a PWL source with a corner at every recorded time and fails unless every row is visited.
      - ``tests/reference.test`` and the ``charge`` bench.
