@@ -13,7 +13,7 @@ Two commands cover normal use, from the project's root.
 | `make` | Runs the main job on the embedded default: netlists, stress and shifts of the six lpflow cells with `scenarios/eol_10y.tcl`, then characterisation, publishing, sign-off and the report for the characterised cells at tt_plain, tt_extracted and tt_aged. |
 | `make check` | Runs the tcltest suite, then the main job. It fails when a test fails that no `tardy:test:` row of `signoff/pending` names, or when the flow or `signoff run` fails. |
 
-The tools below must be on `PATH`. `.ci/run` installs the Debian packages among them and stops when any tool is missing.
+The tools below must be on `PATH`. `.ci/run` installs the Debian packages among them and stops when any tool is missing. HOME must be set, even to an empty folder, because Magic (run by `signoff extract`) stopped with a segmentation fault when it was unset.
 
 | Tool | Used for |
 |---|---|
