@@ -18,7 +18,7 @@ The tools below must be on `PATH`. `.ci/run` installs the Debian packages among 
 | Tool | Used for |
 |---|---|
 | ngspice 45 | every simulation, in batch mode, one thread per run |
-| OpenSTA (`sta`) | reading the written Liberty (through `signoff`), and timed paths |
+| OpenSTA (`sta`) | reading the written Liberty (through `signoff`), and the timed paths once they are built |
 | Yosys | reading and mapping onto the written Liberty (through `signoff`) |
 | Magic | layout extraction, run by `signoff extract` |
 | `signoff` | the project's sign-off, configured in `signoff/lpflow.toml` |
