@@ -20,13 +20,17 @@ proc tardy::deck::fill {template mapping} {
     return $filled
 }
 
-# Model load and simulator settings shared by every deck
+# Model load and simulator settings shared by every deck. ngspice 45
+# evaluates BSIM4 devices on two OpenMP threads unless num_threads says
+# otherwise, whatever OMP_NUM_THREADS holds. Two such runs on two cores
+# took 220 s in place of 15 s, so every deck asks for one thread.
 proc tardy::deck::header {} {
     set models [tardy::kit::path models]
     return [join [list \
         ".lib \"$models\" [tardy::kit::get process]" \
         ".option scale=[tardy::kit::get scale]" \
         ".option seed=1" \
+        ".option num_threads=1" \
         ".temp [tardy::kit::get temperature]"] \n]
 }
 

@@ -89,4 +89,22 @@ test pool-workers-1 {a worker count that is not a whole number fails} -body {
     set message
 } -result {TARDY_JOBS must be a whole number of at least 1, not 'two'}
 
+test deck-header-1 {every deck loads the kit at tt, one thread, fixed seed, 25 C} -body {
+    set header [tardy::deck::header]
+    list [regexp -line {^\.lib ".*/libs\.tech/combined/sky130\.lib\.spice" tt$} $header] \
+        [regexp -line {^\.option num_threads=1$} $header] [regexp -line {^\.option seed=1$} $header] \
+        [regexp -line {^\.temp 25$} $header]
+} -result {1 1 1 1}
+
+test deck-path-1 {a build file is named from its job folder, a kit file by its absolute path} -setup {
+    set folder [scratch_build deck-path-1]
+} -body {
+    list [tardy::deck::path [file join $folder netlists tt_aged cell.spice]] \
+        [string match /* [tardy::deck::path [tardy::kit::path models]]]
+} -result {../../netlists/tt_aged/cell.spice 1}
+
+test deck-fill-1 {a placeholder left unfilled fails with its name} -body {
+    tardy::deck::fill arc {CELL c}
+} -returnCodes error -match glob -result {deck template arc: placeholder * is not filled}
+
 cleanupTests
