@@ -133,3 +133,8 @@ The cases below were found by simulation while the stages were built. Each chang
      - Medium
      - The reference deck adds a PWL source with a corner at every recorded time and fails unless every row is visited.
      - ``tests/reference.test`` and the ``charge`` bench.
+   * - 5
+     - ngspice 45 evaluates BSIM4 devices on two OpenMP threads unless the ``num_threads`` option says otherwise, whatever ``OMP_NUM_THREADS`` holds. Two copies of a latch stress deck, run together and held to two cores with taskset, took 220 s where one alone took 15 s.
+     - High
+     - Every deck header sets ``.option num_threads=1``, so each run takes one core.
+     - ``tests/pool.test`` (deck-header-1) and the printed simulation time of every CI run.
