@@ -54,7 +54,7 @@ The project's own benches run as `tclsh bin/tardy bench NAME`, and `signoff run`
 
 `make samples` copies the published Liberty into `libs/`, which signoff compares with every rebuild. `reports/` holds a committed duty table and trajectory plot of the stress stage.
 
-Simulations run through a pool of two workers (`TARDY_JOBS` changes the count), each ngspice with `OMP_NUM_THREADS=1` in its own folder. Results are cached under `build/cache/` by the SHA-256 of the deck text, of every file that the deck reads (kit model files included), of ngspice's init file and of its version. Every stage prints its count of decks, points and cache hits and its simulation time.
+Simulations run through a pool of two workers (`TARDY_JOBS` changes the count), each ngspice on one thread (`OMP_NUM_THREADS=1` and `.option num_threads=1`) in its own folder. Results are cached under `build/cache/` by the SHA-256 of the deck text, of every file that the deck reads (kit model files included), of ngspice's init file and of its version. Every stage prints its count of decks, points and cache hits and its simulation time.
 
 ## 3. Layout
 
