@@ -19,7 +19,7 @@ proc tardy::idvg::bench {options} {
     variable forms
     set table [tardy::build shift idvg.tsv]
     file delete -force $table
-    set cells [bench_cells $options]
+    set cells [tardy::stressed_cells $options]
     if {[llength $cells] == 0} {
         tardy::fail "idvg: no stressed cell is given, so no device can be measured"
     }
@@ -92,22 +92,6 @@ proc tardy::idvg::bench {options} {
         puts stderr "idvg: $miss"
     }
     return [dict get $verdict figures]
-}
-
-# Stressed cells first, then characterised cells, as the shift stage ages them
-proc tardy::idvg::bench_cells {options} {
-    set cells {}
-    foreach key {stressed cells} {
-        if {![dict exists $options $key]} {
-            tardy::fail "idvg: bench options have no '$key'"
-        }
-        foreach cell [dict get $options $key] {
-            if {$cell ni $cells} {
-                lappend cells $cell
-            }
-        }
-    }
-    return $cells
 }
 
 # ------------------------------------------------------------------

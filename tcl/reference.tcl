@@ -14,12 +14,7 @@ namespace eval tardy::reference {
 # ------------------------------------------------------------------
 
 proc tardy::reference::bench {options} {
-    set cells [dict get $options stressed]
-    foreach cell [dict get $options cells] {
-        if {$cell ni $cells} {
-            lappend cells $cell
-        }
-    }
+    set cells [tardy::stressed_cells $options]
     if {[info commands ::tardy::stress::recordings] eq ""} {
         tardy::fail "the stress stage cannot read back recordings, so the charge reference has nothing to replay"
     }

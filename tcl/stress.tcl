@@ -867,12 +867,7 @@ proc tardy::stress::compare {coarse fine} {
 proc tardy::stress::convergence_bench {options} {
     variable max_step
     variable fine_step
-    set cells [dict get $options stressed]
-    foreach cell [dict get $options cells] {
-        if {$cell ni $cells} {
-            lappend cells $cell
-        }
-    }
+    set cells [tardy::stressed_cells $options]
     set scenario [tardy::scenario::load [dict get $options scenario]]
     set prepared [prepare $cells $scenario]
     set simulated [simulate $prepared $scenario [list $max_step $fine_step]]

@@ -68,6 +68,23 @@ proc tardy::write_file {path text} {
     return $path
 }
 
+# Cells that are stressed and aged: the stressed list, then every
+# characterised cell that it does not name
+proc tardy::stressed_cells {options} {
+    set cells {}
+    foreach key {stressed cells} {
+        if {![dict exists $options $key]} {
+            tardy::fail "run options have no '$key'"
+        }
+        foreach cell [dict get $options $key] {
+            if {$cell ni $cells} {
+                lappend cells $cell
+            }
+        }
+    }
+    return $cells
+}
+
 # A table that one stage writes for another: a header line of column
 # names, then rows of as many fields, split on tabs or spaces. Returns
 # {line fields} pairs, so that later checks can name the line.

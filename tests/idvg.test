@@ -384,12 +384,12 @@ test idvg-bench-2 {a bench without its aged netlist fails before any simulation}
 } -returnCodes error -match glob -result "netlist */tt_aged/$clkinv.spice is missing*"
 
 test idvg-bench-3 {stressed cells first, then the characterised cells} -body {
-    tardy::idvg::bench_cells [dict create cells [list $iso $clkinv] stressed [list $clkinv]]
+    tardy::stressed_cells [dict create cells [list $iso $clkinv] stressed [list $clkinv]]
 } -result [list $clkinv $iso]
 
 test idvg-bench-4 {options without the stressed cells fail} -body {
     tardy::idvg::bench [dict create cells [list $clkinv] corners {} scenario none]
-} -returnCodes error -result "idvg: bench options have no 'stressed'"
+} -returnCodes error -result "run options have no 'stressed'"
 
 test idvg-bench-5 {a failed bench leaves no table of an earlier run} -body {
     tardy::write_file [tardy::build shift idvg.tsv] "cell\tdevice\ttype\tassigned_mv\tmeasured_mv\tdelvto_mv\n"
