@@ -20,14 +20,18 @@ proc tardy::deck::fill {template mapping} {
     return $filled
 }
 
-# Model load and simulator settings shared by every deck. ngspice 45
-# evaluates BSIM4 devices on two OpenMP threads unless num_threads says
-# otherwise, whatever OMP_NUM_THREADS holds. Two such runs on two cores
-# took 220 s in place of 15 s, so every deck asks for one thread.
+# Model load and simulator settings shared by every deck. The process
+# section of the kit models file is written out in place of a .lib line,
+# because ngspice 45 reads every section of a .lib file. A one-point deck
+# took 4.4 s with the .lib line and 0.4 s with the section.
+#
+# ngspice 45 evaluates BSIM4 devices on two OpenMP threads unless
+# num_threads says otherwise, whatever OMP_NUM_THREADS holds. Two such
+# runs on two cores took 220 s in place of 15 s, so every deck asks for
+# one thread.
 proc tardy::deck::header {} {
-    set models [tardy::kit::path models]
     return [join [list \
-        ".lib \"$models\" [tardy::kit::get process]" \
+        {*}[tardy::kit::model_lines] \
         ".option scale=[tardy::kit::get scale]" \
         ".option seed=1" \
         ".option num_threads=1" \

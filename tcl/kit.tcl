@@ -82,6 +82,81 @@ proc tardy::kit::inner_device {model} {
 }
 
 # ------------------------------------------------------------------
+# Kit models
+# ------------------------------------------------------------------
+
+# Deck lines of one section of the models file: its .param lines as
+# written and its .include lines with absolute paths
+proc tardy::kit::model_lines {{models ""} {section ""}} {
+    variable cache
+    if {$models eq ""} {
+        set models [path models]
+    }
+    if {$section eq ""} {
+        set section [get process]
+    }
+    set models [file normalize $models]
+    if {[dict exists $cache models $models $section]} {
+        return [dict get $cache models $models $section]
+    }
+
+    # Section bounds
+    set lines [split [tardy::read_file $models] \n]
+    set first -1
+    set last -1
+    set number 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$first < 0 && $keyword eq ".lib" && [lrange $words 1 end] eq [list $section]} {
+            set first $number
+        } elseif {$first >= 0 && $keyword eq ".endl" && [lrange $words 1 end] in [list {} [list $section]]} {
+            set last $number
+            break
+        }
+        incr number
+    }
+    if {$first < 0} {
+        tardy::fail "$models has no section '.lib $section'"
+    }
+    if {$last < 0} {
+        tardy::fail "section $section of $models is not ended by '.endl $section'"
+    }
+
+    # Section lines
+    set result {}
+    set includes {}
+    set number $first
+    foreach line [lrange $lines $first+1 $last-1] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[regexp -nocase {^\.param\s} $line]} {
+            lappend result $line
+        } elseif {[regexp -nocase {^\.include\s+(?:"([^"]+)"|'([^']+)'|([^\s"']+))$} $line -> double single bare]} {
+            set file [file normalize [file join [file dirname $models] $double$single$bare]]
+            lappend includes $file
+            lappend result ".include \"$file\""
+        } else {
+            tardy::fail "$models line [expr {$number + 1}]: section $section holds a line other than .param, .include or a comment: $line"
+        }
+    }
+    if {[llength $includes] == 0} {
+        tardy::fail "section $section of $models includes no file"
+    }
+    foreach file $includes {
+        if {![file isfile $file]} {
+            tardy::fail "section $section of $models includes $file, which is missing"
+        }
+    }
+
+    dict set cache models $models $section $result
+    return $result
+}
+
+# ------------------------------------------------------------------
 # Kit SPICE
 # ------------------------------------------------------------------
 

@@ -4,6 +4,8 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
+set omp_saved [array get ::env OMP_NUM_THREADS]
+
 # A small tree of included files: deck -> top.spice -> inner/models.spice
 proc include_tree {folder} {
     file mkdir [file join $folder inner]
@@ -49,6 +51,38 @@ test pool-key-4 {a missing included file fails with its name} -setup {
     tardy::pool::key [dict create name k deck "* deck\n.include \"$folder/absent.spice\"\n.end\n" points 1]
 } -returnCodes error -match glob -result {cannot read */absent.spice, which a deck includes}
 
+# A kit of three files: models.spice -> corners/tt.spice -> ../../ref/devices.spice
+proc model_tree {folder} {
+    tardy::write_file [file join $folder tech models.spice] "* models\n.lib tt\n.param corner_factor=1\n.include corners/tt.spice\n.endl tt\n"
+    tardy::write_file [file join $folder tech corners tt.spice] "* corner\n.include \"../../ref/devices.spice\"\n"
+    tardy::write_file [file join $folder ref devices.spice] "* devices\n.param width=1\n"
+    tardy::kit::get top
+    dict set tardy::kit::facts top $folder
+    dict set tardy::kit::facts models tech/models.spice
+}
+
+test pool-key-5 {a deck with the header changes key when a file two levels below the models changes} -setup {
+    set folder [scratch_build pool-key-5]
+    model_tree $folder
+} -body {
+    set deck "* deck\n[tardy::deck::header]\n.end\n"
+    set job [dict create name k deck $deck points 1]
+    set before [tardy::pool::key $job]
+    tardy::write_file [file join $folder ref devices.spice] "* devices\n.param width=2\n"
+    set tardy::pool::hashes {}
+    list [expr {[file join $folder ref devices.spice] in [tardy::pool::included_files $deck $folder]}] \
+        [expr {$before ne [tardy::pool::key $job]}]
+} -cleanup {
+    tardy::kit::load
+} -result {1 1}
+
+test pool-key-6 {the kit header reaches the device models under libs.ref through the corner files} -body {
+    set files [tardy::pool::included_files [tardy::deck::header] [tardy::build cache job]]
+    set top [tardy::kit::get top]
+    list [expr {[file join $top libs.tech/combined/corners/tt.spice] in $files}] \
+        [expr {[lsearch -glob $files $top/libs.ref/sky130_fd_pr/spice/*.pm3.spice] >= 0}]
+} -result {1 1}
+
 test pool-log-1 {a clean log with its last line passes} -body {
     tardy::pool::log_errors "Circuit: x\ndelay1 = 1e-10\ntardy_done\n"
 } -result {}
@@ -81,20 +115,160 @@ test pool-run-2 {a second run of the same deck is a cache hit} -setup {
     list [expr {$first eq $second}] [dict get $tardy::pool::stats hits] [file exists [file join [lindex $first 0] done]]
 } -result {1 1 1}
 
-test pool-workers-1 {a worker count that is not a whole number fails} -body {
-    set saved [expr {[info exists ::env(TARDY_JOBS)] ? $::env(TARDY_JOBS) : ""}]
+test pool-workers-1 {a worker count that is not a whole number fails} -setup {
+    set saved [array get ::env TARDY_JOBS]
+} -body {
     set ::env(TARDY_JOBS) two
     catch {tardy::pool::workers} message
-    set ::env(TARDY_JOBS) $saved
     set message
+} -cleanup {
+    unset -nocomplain ::env(TARDY_JOBS)
+    array set ::env $saved
 } -result {TARDY_JOBS must be a whole number of at least 1, not 'two'}
 
 test deck-header-1 {every deck loads the kit at tt, one thread, fixed seed, 25 C} -body {
     set header [tardy::deck::header]
-    list [regexp -line {^\.lib ".*/libs\.tech/combined/sky130\.lib\.spice" tt$} $header] \
+    list [regexp -nocase -line {^\.lib\s} $header] [regexp -line {^\.include ".*/corners/tt\.spice"$} $header] \
         [regexp -line {^\.option num_threads=1$} $header] [regexp -line {^\.option seed=1$} $header] \
         [regexp -line {^\.temp 25$} $header]
+} -result {0 1 1 1 1}
+
+test deck-header-2 {the header holds the section's .param lines and its includes as existing absolute paths} -body {
+    set models [tardy::kit::path models]
+    set process [tardy::kit::get process]
+    regexp "\n\\.lib $process\n(.*?)\n\\.endl $process\n" [tardy::read_file $models] -> section
+    set includes {}
+    foreach {- name} [regexp -all -inline -line {^\.include (\S+)$} $section] {
+        lappend includes ".include \"[file normalize [file join [file dirname $models] $name]]\""
+    }
+    set lines [split [tardy::deck::header] \n]
+    set present 1
+    foreach {- path} [regexp -all -inline -line {^\.include "([^"]+)"$} [tardy::deck::header]] {
+        if {[file pathtype $path] ne "absolute" || ![file isfile $path]} {
+            set present 0
+        }
+    }
+    list [expr {[llength $includes] > 0}] $present \
+        [expr {[lsearch -all -inline -regexp $lines {^\.param\s}] eq [regexp -all -inline -line {^\.param .*$} $section]}] \
+        [expr {[lsearch -all -inline -regexp $lines {^\.include\s}] eq $includes}]
 } -result {1 1 1 1}
+
+# The kit models file copied into a folder with its includes made absolute,
+# then garbled by the given replacements
+proc models_copy {folder replacements} {
+    set models [tardy::kit::path models]
+    regsub -all -line {^(\.include\s+)(\S+)$} [tardy::read_file $models] "\\1[file dirname $models]/\\2" text
+    return [tardy::write_file [file join $folder sky130.lib.spice] [string map $replacements $text]]
+}
+
+test deck-models-1 {an intact copy of the kit models gives the kit's lines} -setup {
+    set folder [scratch_build deck-models-1]
+} -body {
+    expr {[tardy::kit::model_lines [models_copy $folder {}] tt] eq [tardy::kit::model_lines]}
+} -result 1
+
+test deck-models-2 {a models file without the section fails with its name} -setup {
+    set folder [scratch_build deck-models-2]
+} -body {
+    tardy::kit::model_lines [models_copy $folder [list ".lib tt\n" ""]] tt
+} -returnCodes error -match glob -result {*/tardy-deck-models-2-*/sky130.lib.spice has no section '.lib tt'}
+
+test deck-models-3 {a section that is never ended fails} -setup {
+    set folder [scratch_build deck-models-3]
+} -body {
+    tardy::kit::model_lines [models_copy $folder [list ".endl tt\n" ""]] tt
+} -returnCodes error -match glob -result {section tt of */tardy-deck-models-3-*/sky130.lib.spice is not ended by '.endl tt'}
+
+test deck-models-4 {a section line other than .param, .include or a comment fails with its line} -setup {
+    set folder [scratch_build deck-models-4]
+} -body {
+    tardy::kit::model_lines [models_copy $folder [list ".endl tt\n" ".option scale=1e-6\n.endl tt\n"]] tt
+} -returnCodes error -match glob -result {*/tardy-deck-models-4-*/sky130.lib.spice line *: section tt holds a line other than .param, .include or a comment: .option scale=1e-6}
+
+test deck-models-5 {an included file that is missing fails with its path} -setup {
+    set folder [scratch_build deck-models-5]
+} -body {
+    tardy::kit::model_lines [models_copy $folder {parameters_cap_nom.spice parameters_cap_absent.spice}] tt
+} -returnCodes error -match glob -result {section tt of */sky130.lib.spice includes */continuous/parameters_cap_absent.spice, which is missing}
+
+test deck-models-6 {a section that includes no file fails} -setup {
+    set folder [scratch_build deck-models-6]
+    set models [tardy::write_file [file join $folder models.spice] "* models\n.lib tt\n.param corner_factor=1\n.endl tt\n"]
+} -body {
+    tardy::kit::model_lines $models tt
+} -returnCodes error -match glob -result {section tt of */models.spice includes no file}
+
+test deck-models-7 {keywords match in any case and the section name exactly} -setup {
+    set folder [scratch_build deck-models-7]
+    tardy::write_file [file join $folder mm.spice] "* mismatch\n"
+    tardy::write_file [file join $folder corners tt.spice] "* typical\n"
+    set models [tardy::write_file [file join $folder models.spice] \
+        "* models\n.LIB tt_mm\n.include mm.spice\n.ENDL tt_mm\n\n.LIB tt\n* typical\n.PARAM corner_factor=1\n\n.Include 'corners/tt.spice'\n.ENDL\n"]
+} -body {
+    expr {[tardy::kit::model_lines $models tt] eq [list .PARAM\ corner_factor=1 ".include \"$folder/corners/tt.spice\""]}
+} -result 1
+
+test deck-models-8 {the lines are read once per models file until the kit is loaded again} -setup {
+    set folder [scratch_build deck-models-8]
+    set models [models_copy $folder {}]
+} -body {
+    set first [tardy::kit::model_lines $models tt]
+    tardy::write_file $models "* emptied\n"
+    set second [tardy::kit::model_lines $models tt]
+    tardy::kit::load
+    list [expr {$first eq $second}] [catch {tardy::kit::model_lines $models tt}]
+} -result {1 1}
+
+# ngspice in batch mode on one deck in its own folder, returning the log
+proc run_deck {folder deck} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    tardy::write_file [file join $folder deck.sp] $deck
+    set here [pwd]
+    cd $folder
+    try {
+        set log [exec ngspice -b deck.sp 2>@1]
+    } finally {
+        cd $here
+    }
+    set errors [tardy::pool::log_errors $log]
+    if {[llength $errors] > 0} {
+        error "$folder/deck.sp: [lindex $errors 0]"
+    }
+    return $log
+}
+
+# Delays and transitions of both edges as ngspice printed them, once
+# parse_points has found every value of the point a number
+proc printed_edges {log deck} {
+    tardy::characterise::parse_points $log $deck
+    if {![regexp -line {^tardy_point 0 (.*)$} $log -> values]} {
+        error "$deck: no point 0 in the log"
+    }
+    return [lrange [regexp -all -inline {\S+} $values] 0 3]
+}
+
+test deck-models-same-1 {the expanded section and the .lib line give the same inputiso0p_1 A to X point} -setup {
+    set folder [scratch_build deck-models-same-1]
+} -body {
+    set cell sky130_fd_sc_hd__lpflow_inputiso0p_1
+    set netlist [tardy::write_file [tardy::build netlists tt $cell.spice] [tardy::kit::subckt $cell]]
+    set arc [lsearch -inline -regexp [tardy::cells::arcs $cell] {^pin A output X }]
+    if {$arc eq ""} {
+        error "$cell has no arc from A to X"
+    }
+    set expanded [tardy::characterise::arc_deck $cell tt $netlist $arc {SLEEP 0} {{0 0.1e-9 0.005e-12 1}} \
+        [tardy::characterise::thresholds]]
+    set lines [join [tardy::kit::model_lines] \n]
+    set library [string map [list $lines ".lib \"[tardy::kit::path models]\" [tardy::kit::get process]"] $expanded]
+    if {[regexp -line {^\.lib\s} $expanded] || ![regexp -line {^\.lib\s} $library]} {
+        error "the two decks do not differ in their model load"
+    }
+    set first [printed_edges [run_deck [tardy::build runs expanded] $expanded] expanded]
+    set second [printed_edges [run_deck [tardy::build runs library] $library] library]
+    expr {$first eq $second ? "same" : "expanded $first, .lib $second"}
+} -result same
 
 test deck-path-1 {a build file is named from its job folder, a kit file by its absolute path} -setup {
     set folder [scratch_build deck-path-1]
@@ -106,5 +280,9 @@ test deck-path-1 {a build file is named from its job folder, a kit file by its a
 test deck-fill-1 {a placeholder left unfilled fails with its name} -body {
     tardy::deck::fill arc {CELL c}
 } -returnCodes error -match glob -result {deck template arc: placeholder * is not filled}
+
+# The pool sets OMP_NUM_THREADS for its runs
+unset -nocomplain ::env(OMP_NUM_THREADS)
+array set ::env $omp_saved
 
 cleanupTests
