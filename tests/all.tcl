@@ -9,10 +9,7 @@ set root [file dirname $here]
 set transcript [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] tardy-tests-[pid].out]
 
 tcltest::configure -testdir $here -tmpdir [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] -singleproc 1 -outfile $transcript -errfile $transcript {*}$argv
-if {[catch {tcltest::runAllTests} message]} {
-    puts "test run failed: $message"
-    exit 1
-}
+set broken [catch {tcltest::runAllTests} message]
 
 # Results from the transcript
 set channel [open $transcript r]
@@ -20,6 +17,10 @@ set text [read $channel]
 close $channel
 file delete $transcript
 puts -nonewline $text
+if {$broken} {
+    puts "test run failed: $message"
+    exit 1
+}
 
 set failed {}
 foreach {- name} [regexp -all -inline -line {^==== (\S+) .*FAILED\s*$} $text] {
@@ -36,6 +37,10 @@ if {$total == 0} {
 }
 if {[regexp -line {^Error in .*|^Test file error} $text line]} {
     puts "a test file did not load: $line"
+    exit 1
+}
+if {[regexp -line {^Warning: files left behind:} $text]} {
+    puts "test files left files behind in [tcltest::temporaryDirectory]"
     exit 1
 }
 
