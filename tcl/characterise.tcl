@@ -156,6 +156,18 @@ proc tardy::characterise::parse_points {text deck} {
     return $rows
 }
 
+# Results of one deck, which must hold every point that it was given
+proc tardy::characterise::point_rows {text points deck} {
+    set rows [parse_points $text $deck]
+    foreach point $points {
+        set index [lindex $point 0]
+        if {![dict exists $rows $index]} {
+            tardy::fail "$deck: no result for point $index at [tardy::deck::number [lindex $point 1]] s, [tardy::deck::number [lindex $point 2]] F"
+        }
+    }
+    return $rows
+}
+
 proc tardy::characterise::settled {sense values} {
     set vdd [tardy::kit::get vdd]
     lassign [edges $sense] first
@@ -181,46 +193,19 @@ proc tardy::characterise::round {requests thresholds} {
     return [tardy::pool::run $jobs]
 }
 
-# ------------------------------------------------------------------
-# Stage
-# ------------------------------------------------------------------
-
-proc tardy::characterise::run {cells corners} {
-    set thresholds [thresholds]
-    set requests {}
-    foreach cell $cells {
-        lassign [tardy::kit::grid $cell] slews loads
-        set points {}
-        set index 0
-        foreach slew $slews {
-            foreach load $loads {
-                lappend points [list $index [expr {$slew * 1e-9}] [expr {$load * 1e-12}] 1]
-                incr index
-            }
-        }
-        foreach corner $corners {
-            set netlist [tardy::netlists::path $corner $cell]
-            foreach arc [tardy::cells::arcs $cell] {
-                foreach state [dict get $arc states] {
-                    lappend requests [dict create cell $cell corner $corner netlist $netlist arc $arc state $state points $points]
-                }
-            }
-        }
-    }
-
-    # First round, then one repeat at four times the half period
+# Results of the requests in order, each a dict of point index and values.
+# Points whose output has not settled run once more at four times the
+# half period, and the run stops if they still have not.
+proc tardy::characterise::simulate {requests thresholds} {
     set folders [round $requests $thresholds]
     set results {}
     set repeats {}
     foreach request $requests folder $folders {
-        set rows [parse_points [tardy::pool::log_text $folder] $folder]
+        set rows [point_rows [tardy::pool::log_text $folder] [dict get $request points] [file join $folder deck.sp]]
         set sense [dict get $request arc sense]
         set again {}
         foreach point [dict get $request points] {
             set index [lindex $point 0]
-            if {![dict exists $rows $index]} {
-                tardy::fail "$folder: no result for point $index"
-            }
             if {![settled $sense [dict get $rows $index]]} {
                 lappend again [lreplace $point 3 3 4]
             }
@@ -233,28 +218,288 @@ proc tardy::characterise::run {cells corners} {
     if {[llength $repeats] > 0} {
         set folders [round [dict values $repeats] $thresholds]
         foreach {position request} $repeats folder $folders {
-            set rows [parse_points [tardy::pool::log_text $folder] $folder]
-            dict for {index values} $rows {
-                if {![settled [dict get $request arc sense] $values]} {
+            set rows [point_rows [tardy::pool::log_text $folder] [dict get $request points] [file join $folder deck.sp]]
+            foreach point [dict get $request points] {
+                set index [lindex $point 0]
+                if {![settled [dict get $request arc sense] [dict get $rows $index]]} {
                     tardy::fail "[dict get $request cell] [dict get $request corner] [dict get $request arc pin]: output did not settle at point $index with four times the stop time (deck $folder)"
                 }
             }
-            set merged [dict merge [lindex $results $position-1] $rows]
-            lset results $position-1 $merged
+            lset results $position-1 [dict merge [lindex $results $position-1] $rows]
+        }
+    }
+    return $results
+}
+
+# ------------------------------------------------------------------
+# Refinement
+# ------------------------------------------------------------------
+
+# Table names in the order of the measured values of a point
+proc tardy::characterise::table_names {sense} {
+    lassign [edges $sense] first second
+    return [list cell_$first ${first}_transition cell_$second ${second}_transition]
+}
+
+# Error ratio of every probe of one request, by table name, against the
+# linear interpolation along its side. rows holds the grid points at
+# i * loads + j and the probes from slews * loads on.
+proc tardy::characterise::probe_errors {sense rows slews loads probes what} {
+    set grid [tables $sense $rows [llength $slews] [llength $loads] $what]
+    set first [expr {[llength $slews] * [llength $loads]}]
+    set errors {}
+    foreach probe $probes {
+        set index [expr {$first + [llength $errors]}]
+        if {![dict exists $rows $index]} {
+            tardy::fail "$what: no result for probe point $index"
+        }
+        set ratios {}
+        foreach name [table_names $sense] column {0 1 2 3} {
+            set simulated [lindex [dict get $rows $index] $column]
+            set interpolated [tardy::refine::along_side $probe $slews $loads [dict get $grid $name]]
+            dict set ratios $name [list [tardy::refine::error_ratio $simulated $interpolated] [expr {$simulated - $interpolated}]]
+        }
+        lappend errors $ratios
+    }
+    return $errors
+}
+
+# Values that the slew and load axes of one arc gain, from the probes of
+# all of its corners and side states. members is a list of {sense rows what}.
+proc tardy::characterise::refined_grid {slews loads probes members} {
+    set worst [dict create slew {} load {}]
+    foreach member $members {
+        lassign $member sense rows what
+        foreach probe $probes errors [probe_errors $sense $rows $slews $loads $probes $what] {
+            set axis [dict get $probe axis]
+            set value [dict get $probe value]
+            dict for {name entry} $errors {
+                set ratio [lindex $entry 0]
+                if {![dict exists $worst $axis $value] || $ratio > [dict get $worst $axis $value]} {
+                    dict set worst $axis $value $ratio
+                }
+            }
+        }
+    }
+    return [dict create \
+        slews [tardy::refine::merge $slews [tardy::refine::pick [dict get $worst slew]]] \
+        loads [tardy::refine::merge $loads [tardy::refine::pick [dict get $worst load]]]]
+}
+
+# Points of a refined grid that no grid point or probe simulated: the
+# crossings of an added slew with an added load, numbered from first on
+proc tardy::characterise::crossings {slews loads refined first} {
+    set points {}
+    set index $first
+    foreach slew [dict get $refined slews] {
+        if {$slew in $slews} {
+            continue
+        }
+        foreach load [dict get $refined loads] {
+            if {$load in $loads} {
+                continue
+            }
+            lappend points [list $index $slew $load]
+            incr index
+        }
+    }
+    return $points
+}
+
+# Values of every simulated point of one request, keyed by slew and load
+proc tardy::characterise::values_at {rows slews loads probes crossings} {
+    set values {}
+    set index 0
+    foreach slew $slews {
+        foreach load $loads {
+            dict set values [list $slew $load] [dict get $rows $index]
+            incr index
+        }
+    }
+    foreach probe $probes {
+        dict set values [list [dict get $probe slew] [dict get $probe load]] [dict get $rows $index]
+        incr index
+    }
+    foreach point $crossings {
+        lassign $point index slew load
+        if {![dict exists $rows $index]} {
+            tardy::fail "no result for the added point $index at $slew ns, $load pF"
+        }
+        dict set values [list $slew $load] [dict get $rows $index]
+    }
+    return $values
+}
+
+# Delay and transition tables on a refined grid, rows by slew
+proc tardy::characterise::refined_tables {sense values slews loads what} {
+    set tables {}
+    foreach name [table_names $sense] column {0 1 2 3} {
+        set table {}
+        foreach slew $slews {
+            set row {}
+            foreach load $loads {
+                if {![dict exists $values [list $slew $load]]} {
+                    tardy::fail "$what: no simulated point at $slew ns, $load pF for $name"
+                }
+                lappend row [lindex [dict get $values [list $slew $load]] $column]
+            }
+            lappend table $row
+        }
+        dict set tables $name $table
+    }
+    return $tables
+}
+
+# Probe counts and the worst probe error left after refinement, by table
+proc tardy::characterise::remaining {sense rows slews loads probes refined what} {
+    set summary {}
+    foreach probe $probes errors [probe_errors $sense $rows $slews $loads $probes $what] {
+        set axis [dict get $probe axis]
+        set split [expr {[dict get $probe value] in [dict get $refined ${axis}s]}]
+        dict for {name entry} $errors {
+            lassign $entry ratio difference
+            if {![dict exists $summary $name]} {
+                dict set summary $name [dict create probes 0 split 0 worst 0.0 difference 0.0 slew - load -]
+            }
+            dict set summary $name probes [expr {[dict get $summary $name probes] + 1}]
+            if {$split} {
+                dict set summary $name split [expr {[dict get $summary $name split] + 1}]
+            } elseif {$ratio > [dict get $summary $name worst]} {
+                dict set summary $name worst $ratio
+                dict set summary $name difference $difference
+                dict set summary $name slew [dict get $probe slew]
+                dict set summary $name load [dict get $probe load]
+            }
+        }
+    }
+    return $summary
+}
+
+# Grid and probes of one cell as {slews loads probes}
+proc tardy::characterise::plan {plans cell} {
+    return [lmap key {slews loads probes} {dict get $plans $cell $key}]
+}
+
+proc tardy::characterise::added_values {index refined} {
+    set added {}
+    foreach value $refined {
+        if {$value ni $index} {
+            lappend added $value
+        }
+    }
+    return $added
+}
+
+# ------------------------------------------------------------------
+# Stage
+# ------------------------------------------------------------------
+
+proc tardy::characterise::run {cells corners} {
+    set thresholds [thresholds]
+
+    # Grid points and side-midpoint probes of every arc, in one deck
+    set requests {}
+    set plans {}
+    foreach cell $cells {
+        lassign [tardy::kit::grid $cell] slews loads
+        set probes [tardy::refine::probes $slews $loads]
+        set points {}
+        set index 0
+        foreach slew $slews {
+            foreach load $loads {
+                lappend points [list $index [expr {$slew * 1e-9}] [expr {$load * 1e-12}] 1]
+                incr index
+            }
+        }
+        foreach probe $probes {
+            lappend points [list $index [expr {[dict get $probe slew] * 1e-9}] [expr {[dict get $probe load] * 1e-12}] 1]
+            incr index
+        }
+        dict set plans $cell [dict create slews $slews loads $loads probes $probes]
+        foreach corner $corners {
+            set netlist [tardy::netlists::path $corner $cell]
+            foreach arc [tardy::cells::arcs $cell] {
+                foreach state [dict get $arc states] {
+                    lappend requests [dict create cell $cell corner $corner netlist $netlist arc $arc state $state points $points]
+                }
+            }
+        }
+    }
+    set results [simulate $requests $thresholds]
+
+    # One refined grid per cell and arc, shared by every corner and state
+    set groups {}
+    foreach request $requests rows $results {
+        set arc [dict get $request arc]
+        set what "[dict get $request cell] [dict get $arc pin] to [dict get $arc output] at [dict get $request corner]"
+        dict lappend groups [list [dict get $request cell] [dict get $arc pin] [dict get $arc output]] \
+            [list [dict get $arc sense] $rows $what]
+    }
+    set grids {}
+    set added {}
+    dict for {key members} $groups {
+        set cell [lindex $key 0]
+        lassign [plan $plans $cell] slews loads probes
+        set refined [refined_grid $slews $loads $probes $members]
+        set first [expr {[llength $slews] * [llength $loads] + [llength $probes]}]
+        dict set grids $key [dict create refined $refined crossings [crossings $slews $loads $refined $first]]
+        set extra_slews [added_values $slews [dict get $refined slews]]
+        set extra_loads [added_values $loads [dict get $refined loads]]
+        lappend added [list $cell [lindex $key 1] [lindex $key 2] $extra_slews $extra_loads]
+        tardy::say [format "refine: %s %s to %s: slew +%d {%s} ns, load +%d {%s} pF" $cell [lindex $key 1] [lindex $key 2] \
+            [llength $extra_slews] [join $extra_slews] [llength $extra_loads] [join $extra_loads]]
+    }
+
+    # Crossings of added values, simulated on every corner and state
+    set extra {}
+    set positions {}
+    set position 0
+    foreach request $requests {
+        set arc [dict get $request arc]
+        set crossings [dict get $grids [list [dict get $request cell] [dict get $arc pin] [dict get $arc output]] crossings]
+        if {[llength $crossings] > 0} {
+            set points {}
+            foreach point $crossings {
+                lassign $point index slew load
+                lappend points [list $index [expr {$slew * 1e-9}] [expr {$load * 1e-12}] 1]
+            }
+            lappend extra [dict replace $request points $points]
+            lappend positions $position
+        }
+        incr position
+    }
+    if {[llength $extra] > 0} {
+        foreach position $positions rows [simulate $extra $thresholds] {
+            lset results $position [dict merge [lindex $results $position] $rows]
         }
     }
 
-    # Tables per cell and corner
+    # Tables per cell and corner, and what refinement left
     set folder [tardy::stage_begin tables]
     set vdd [tardy::kit::get vdd]
     set grouped {}
+    set summary [list [join {cell pin output corner table probes split worst_ratio worst_ps slew_ns load_pf} \t]]
     foreach request $requests rows $results {
         dict with request {}
-        lassign [tardy::kit::grid $cell] slews loads
-        set tables [tables [dict get $arc sense] $rows [llength $slews] [llength $loads]]
+        set key [list $cell [dict get $arc pin] [dict get $arc output]]
+        set what "$cell [dict get $arc pin] to [dict get $arc output] at $corner"
+        set refined [dict get $grids $key refined]
+        lassign [plan $plans $cell] slews loads probes
+        set values [values_at $rows $slews $loads $probes [dict get $grids $key crossings]]
+        set left [remaining [dict get $arc sense] $rows $slews $loads $probes $refined $what]
         set capacitance [capacitance $rows [llength $slews] [llength $loads] $vdd]
+        set tables [refined_tables [dict get $arc sense] $values [dict get $refined slews] [dict get $refined loads] $what]
+        dict for {name figures} $left {
+            set fields [lmap field {probes split worst difference slew load} {dict get $figures $field}]
+            lassign $fields count split worst difference at_slew at_load
+            tardy::say [format "refine: %s %s %s: probes %d, split %d, worst remaining %.3f of the bound (%.2f ps at %s ns, %s pF)" \
+                $what [tardy::cells::when_text $state] $name $count $split $worst [expr {$difference * 1e12}] $at_slew $at_load]
+            lappend summary [join [list $cell [dict get $arc pin] [dict get $arc output] $corner $name $count $split \
+                [format %.4f $worst] [format %.3f [expr {$difference * 1e12}]] $at_slew $at_load] \t]
+        }
         dict lappend grouped [list $cell $corner] [dict create pin [dict get $arc pin] output [dict get $arc output] \
             sense [dict get $arc sense] function [dict get $arc function] state $state \
+            slews [dict get $refined slews] loads [dict get $refined loads] \
             tables $tables capacitance $capacitance]
     }
     dict for {key entries} $grouped {
@@ -269,21 +514,29 @@ proc tardy::characterise::run {cells corners} {
         set data [dict create cell $cell corner $corner slews $slews loads $loads pins $pins arcs $entries]
         tardy::write_file [file join $folder $corner $cell.tcl] "$data\n"
     }
+    set lines {}
+    foreach entry $added {
+        lassign $entry cell pin output extra_slews extra_loads
+        lappend lines [join [list $cell $pin $output [llength $extra_slews] [llength $extra_loads] [join $extra_slews ,] [join $extra_loads ,]] \t]
+    }
+    tardy::write_file [file join $folder refinement.tsv] "[join $summary \n]\n"
+    tardy::write_file [file join $folder added.tsv] "[join [concat [list [join {cell pin output slews_added loads_added slew_values_ns load_values_pf} \t]] $lines] \n]\n"
     tardy::stage_end tables
 }
 
 # Delay and transition tables in seconds, rows by slew, columns by load
-proc tardy::characterise::tables {sense rows slew_count load_count} {
-    lassign [edges $sense] first second
-    set names [dict create \
-        cell_$first 0 ${first}_transition 1 cell_$second 2 ${second}_transition 3]
+proc tardy::characterise::tables {sense rows slew_count load_count {what "tables"}} {
     set tables {}
-    dict for {name column} $names {
+    foreach name [table_names $sense] column {0 1 2 3} {
         set table {}
         for {set i 0} {$i < $slew_count} {incr i} {
             set row {}
             for {set j 0} {$j < $load_count} {incr j} {
-                lappend row [lindex [dict get $rows [expr {$i * $load_count + $j}]] $column]
+                set index [expr {$i * $load_count + $j}]
+                if {![dict exists $rows $index]} {
+                    tardy::fail "$what: no result for grid point $index"
+                }
+                lappend row [lindex [dict get $rows $index] $column]
             }
             lappend table $row
         }

@@ -76,6 +76,11 @@ proc tardy::liberty::write {path name data} {
     foreach cell $data {
         lappend sizes [list [llength [dict get $cell slews]] [llength [dict get $cell loads]]]
         lappend slews_all {*}[dict get $cell slews]
+        foreach arc [dict get $cell arcs] {
+            lassign [arc_index $cell $arc] slews loads
+            lappend sizes [list [llength $slews] [llength $loads]]
+            lappend slews_all {*}$slews
+        }
     }
     foreach size [lsort -unique $sizes] {
         lassign $size rows columns
@@ -125,6 +130,17 @@ proc tardy::liberty::lseq_text {count} {
 # Cell
 # ------------------------------------------------------------------
 
+# Index of an arc's tables: its own refined grid, else the cell's grid
+proc tardy::liberty::arc_index {cell arc} {
+    if {[dict exists $arc slews] != [dict exists $arc loads]} {
+        tardy::fail "[dict get $cell cell] [dict get $arc pin] to [dict get $arc output]: an arc grid needs both slews and loads"
+    }
+    if {[dict exists $arc slews]} {
+        return [list [dict get $arc slews] [dict get $arc loads]]
+    }
+    return [list [dict get $cell slews] [dict get $cell loads]]
+}
+
 proc tardy::liberty::cell_text {data units} {
     set name [dict get $data cell]
     set facts [tardy::cells::get $name]
@@ -136,7 +152,6 @@ proc tardy::liberty::cell_text {data units} {
     set farads [dict get $units capacitance]
     set slews [dict get $data slews]
     set loads [dict get $data loads]
-    set size "[llength $slews]x[llength $loads]"
 
     set out {}
     lappend out "    cell (\"$name\") {"
@@ -207,15 +222,21 @@ proc tardy::liberty::cell_text {data units} {
             if {[dict get $arc state] ne ""} {
                 lappend out "                when : \"[tardy::cells::when_text [dict get $arc state]]\";"
             }
+            lassign [arc_index $data $arc] arc_slews arc_loads
+            set size "[llength $arc_slews]x[llength $arc_loads]"
             foreach table {cell_rise rise_transition cell_fall fall_transition} {
                 if {![dict exists $arc tables $table]} {
                     tardy::fail "$name [dict get $arc pin] to $output has no $table"
                 }
+                set values [dict get $arc tables $table]
+                if {[llength $values] != [llength $arc_slews] || [llength [lindex $values 0]] != [llength $arc_loads]} {
+                    tardy::fail "$name [dict get $arc pin] to $output: $table does not fit its index of $size"
+                }
                 lappend out "                $table (\"delay_template_$size\") {"
-                lappend out "                    index_1 ([vector $slews 1.0]);"
-                lappend out "                    index_2 ([vector $loads 1.0]);"
+                lappend out "                    index_1 ([vector $arc_slews 1.0]);"
+                lappend out "                    index_2 ([vector $arc_loads 1.0]);"
                 set rows {}
-                foreach row [dict get $arc tables $table] {
+                foreach row $values {
                     lappend rows [vector $row $time]
                 }
                 lappend out "                    values ([join $rows ", \\\n                        "]);"
