@@ -87,7 +87,9 @@ Each shift is placed as a DC source in series with the gate of its device in the
 5. Characterisation
 ===================
 
-Every table uses the kit's own index values of the cell, shared by the three corners. The input is a straight ramp from rail to rail whose 20 to 80% time is the table slew, so its full duration is slew/0.6, and the Liberty driver waveform is written from the same ramp. Each grid point is one transient in which the input rises and then falls, with a maximum time step of 2 ps. An output that has not settled within 1% of VDD at the end of a half period is simulated again with four times the period, and the run stops if it still has not settled.
+Every deck loads the kit models from the ``tt`` section of ``libs.tech/combined/sky130.lib.spice``. The section is read from that file when the deck is written, and its ``.param`` lines and its ``.include`` lines, with absolute paths, are placed in the deck. A ``.lib`` line is not used because ngspice 45 then reads every section of the file, which took 4.4 s for a one-point deck against 0.4 s for the section alone. Both forms gave the same measurements to the last printed digit (test deck-models-same-1). The simulation cache key covers every file that these lines reach.
+
+Each arc starts from the kit's own index values of its cell, and its grid is shared by the three corners. The input is a straight ramp from rail to rail whose 20 to 80% time is the table slew, so its full duration is slew/0.6, and the Liberty driver waveform is written from the same ramp. Each grid point is one transient in which the input rises and then falls, with a maximum time step of 2 ps. An output that has not settled within 1% of VDD at the end of a half period is simulated again with four times the period, and the run stops if it still has not settled.
 
 The measurement thresholds are read from the kit's tt Liberty header and written unchanged.
 
@@ -107,12 +109,23 @@ The measurement thresholds are read from the kit's tt Liberty header and written
      - charge delivered by the input source over each half period
      - divided by VDD, at the middle slew and the smallest load
 
-6. Not built yet
+6. Grid refinement
+==================
+
+The midpoint of every side of every grid cell is simulated on all three corners in the same deck as the grid points. A 7 by 7 grid has 84 such probes per arc and corner. Each probe is compared with the linear interpolation along its side for all four tables of the arc (delay and transition of both output edges). The error is taken as a share of the bound of the arcs check, 5% of the simulated value or 2 ps, whichever is larger.
+
+An axis of an arc gains the midpoint value of a side where any probe on that value exceeds half the bound on any corner. At most two values are added per axis, the two worst, in one round. A value that any corner needs is added to the grid of all three, and the crossings of added slews with added loads are simulated on all three corners, so fresh and aged tables always share their index values. Midpoints are rounded to six significant digits before they are simulated, so the Liberty index holds the simulated value exactly. A table that still has probes above half the bound after the round is written as it stands. The new intervals that an added value makes are not probed again.
+
+The characterise stage prints, and writes to ``build/tables/refinement.tsv``, the number of probes of every table, how many of them became grid points, and the worst remaining probe error with its point. The values added per cell, arc and axis are written to ``build/tables/added.tsv``.
+
+Delay and slew between grid points are judged by the arcs check of ``signoff`` on every corner, the aged corner against the aged netlists. The project writes no judge of its own for them.
+
+7. Not built yet
 ================
 
-The parts below are not built, and each stands on ``signoff/pending`` except the off-grid validation gate, which is an accuracy gate and so is never listed there.
+The parts below are not built, and each stands on ``signoff/pending``.
 
-* Characterisation of inputiso1p_1, isobufsrc_4, clkbufkapwr_8 and inputisolatch_1, the latch group and its constraints.
-* Off-grid validation against direct aged and fresh runs (5% or 2 ps), grid refinement, and the aged over fresh ratio check (0.01).
-* ``derate.sdc``, the six timed paths, SDF and the Yosys mapping test.
+* Characterisation of inputisolatch_1, its latch group and its constraints.
+* The derate stage (stage 5), which writes ``derate.sdc`` and checks each factor against direct fresh and aged runs within 0.01.
+* The six timed paths, SDF and the Yosys mapping test.
 * Histograms per arc class against the kit's tables.

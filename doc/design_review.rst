@@ -2,7 +2,7 @@
 tardy-path design review table
 =============================
 
-The plan went through one design review before design work, and a second set of cases was read against it later. Each finding is listed with the case that showed it, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its part stands on ``signoff/pending``.
+The plan went through one design review before design work, a second set of cases was read against it later, and a third review followed once two cells were characterised. Each finding is listed with the case that showed it, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its part stands on ``signoff/pending``.
 
 1. First review
 ===============
@@ -27,17 +27,17 @@ The nine findings of the first review are listed below.
      - An aged table 6% off at a validation point stayed in the written library and in ``derate.sdc``, because the only error path stopped the whole run.
      - High
      - Characterisation writes candidate tables and the publish stage writes Liberty without every part that ``signoff/pending`` names. Stages write into temporary folders and clear later stages' outputs.
-     - ``tests/publish.test`` (publish-left-out-1 to -3) covers leaving out a listed cell, arc and corner. The off-grid validation stage that writes the miss list is not built yet, so a miss is not yet found by the project itself.
+     - ``tests/publish.test`` (publish-left-out-1 to -3) covers leaving out a listed cell, arc and corner. Delay and slew off the grid are judged by the arcs check of ``signoff`` on every corner, which fails the run on any miss that no row names.
    * - 3
      - One interval split on the aged corner but not on the fresh one, so the derate stage paired different slews by position.
      - Medium
-     - One grid per cell, arc and edge, shared by the three corners.
-     - Not covered yet. Refinement is not built, and every corner uses the kit's own index values of the cell, read once by ``tardy::kit::grid``.
+     - One grid per cell and arc, shared by the three corners. A value that any corner needs is simulated and written in all three.
+     - ``tests/refine.test`` (refine-corners-1: only the aged corner needs a slew value, and all three tables gain it with their own simulated values).
    * - 4
      - Refinement and latch constraints were under budget by a factor of three to five.
      - High
      - Centre-first probing, bracketed latch searches and a recounted budget. Every run prints its counts and time.
-     - The counts that ``bin/tardy`` prints for every stage and for the whole run. Refinement and latch searches are not built yet.
+     - The counts that ``bin/tardy`` prints for every stage and for the whole run, quoted with the two-core ``.ci/run`` time in the closing note of each issue. Latch searches are not built yet (``tardy:latch:*``).
    * - 5
      - A kit rebuilt in place with changed nfet parameters hit every cache entry.
      - Medium
@@ -99,7 +99,47 @@ The four cases below were found by reading the plan and the specification. Each 
      - Paths through a left-out arc are timed on the unpublished candidate tables and reported as such, six results per library are always required, and the later stages run on.
      - Not built yet (``tardy:paths:left_out_arcs``).
 
-3. Cases found while building
+3. Third review
+===============
+
+The third review read the revised plan against the two-cell build. Its five findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The direct run that checked a derate factor at its setting point repeated the characterisation deck, which the cache served, so its error was zero by construction.
+     - High
+     - Direct runs are single-point decks of their own at a 0.5 ps maximum step. A line is a bound by design, and the range of ratios it covers is reported.
+     - Not built yet (``tardy:derate:sdc``).
+   * - 2
+     - Scaling the two-cell CI run to six cells gave 46 minutes on two cores before refinement, latch searches, derate runs and paths.
+     - Medium
+     - Every deck loads the expanded ``tt`` section of the kit models file in place of a ``.lib`` line. A one-point deck loaded in 0.4 s against 4.4 s, with the same measurements. Each issue that adds work reports its two-core ``.ci/run`` time.
+     - ``tests/pool.test`` (deck-models-same-1 runs one point both ways and compares the printed measurements, deck-header-1 and -2, deck-models-1 to -8). The two-core time of the five-cell build is quoted in the closing note of the issue that added the three cells.
+   * - 3
+     - A latch constraint near zero cannot be shown to fail 30% short of it within a coarse bracket.
+     - Medium
+     - The functional boundary is found to below 0.05 ps, and the project's own transient 1 ps short of the written value stands in where the sign-off rule cannot serve.
+     - Not built yet (``tardy:latch:*``).
+   * - 4
+     - Refinement probed only cell centres, where a cell convex in slew and concave in load cancels its errors, while the sign-off check missed at a side.
+     - Medium
+     - The midpoint of every side of every grid cell is probed on all three corners, and an axis gains at most its two worst midpoint values in one round.
+     - ``tests/refine.test`` (refine-probes-1 and -2, refine-bound-1 and -2 just past and just inside half the bound, refine-pick-1 to -5, refine-corners-1 to -3, refine-remaining-1, refine-measure-1 to -3, refine-interpolate-1 to -6), and the between-point items of the arcs check on every corner, whose margins are quoted in the closing note of the same issue.
+   * - 5
+     - An arc left out of the aged library leaves its path without an arrival, which stopped the run before sign-off.
+     - Medium
+     - The paths are a bench that ``signoff run`` calls, and a path through a left-out arc is timed on the candidate tables.
+     - Not built yet (``tardy:paths:left_out_arcs``).
+
+4. Cases found while building
 =============================
 
 The cases below were found by simulation while the stages were built. Each changed the design or a stated fact.

@@ -37,12 +37,16 @@ One run takes the cells from transistor netlists to Liberty in the stages below.
 | 1 | `netlists` | `build/netlists/tt_plain/` (kit SPICE), `build/netlists/tt_extracted/` (`signoff extract`) |
 | 2 | `stress` | `build/stress/CELL/` duty ratios, charges per transition, rankings, recordings and trajectory plots |
 | 3 | `shift` | `build/shift/` calibration and shifts, `build/netlists/tt_aged/` |
-| 4 | `characterise` | `build/tables/CORNER/CELL.tcl` candidate tables |
+| 4 | `characterise` | `build/tables/CORNER/CELL.tcl` candidate tables, `build/tables/added.tsv` index values added by refinement, `build/tables/refinement.tsv` probe counts and errors |
 | 6 | `publish` | `build/lib/CORNER/tardy_lpflow_CORNER.lib` |
 | 8 | `signoff` | `build/signoff/lpflow/report.json` |
 | 9 | `report` | `build/reports/report.md` |
 
-Stage 7 (timed paths) is not built yet and stands on `signoff/pending`. Stage 5 (off-grid validation against direct aged and fresh runs) is not built yet either. It is an accuracy gate, so it is not listed there, and until it is built no miss of an off-grid point is found by the project itself. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all. `-cells LIST` (characterised cells), `-stressed LIST` (stressed and aged cells) and `-scenario FILE` replace the defaults. Only inputiso0p_1 and clkinvkapwr_2 are characterised so far, while all six cells are stressed, aged and confirmed.
+Stage 5 is the derate stage and stage 7 the timed paths. Neither is built yet, and they stand on `signoff/pending` as `tardy:derate:sdc` and `tardy:paths:*`. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all. `-cells LIST` (characterised cells), `-stressed LIST` (stressed and aged cells) and `-scenario FILE` replace the defaults. Five cells are characterised (inputiso0p_1, inputiso1p_1, isobufsrc_4, clkbufkapwr_8 and clkinvkapwr_2), while all six cells are stressed, aged and confirmed. The latch inputisolatch_1 is not characterised yet and is listed by name.
+
+Each arc is characterised on the kit's index values of its cell and then refined. The midpoint of every side of every grid cell is simulated on all three corners, and where it differs from the linear interpolation along that side by more than half of 5% or 2 ps on any corner, that axis of the arc gains the midpoint value, at most the two worst values per axis. The grid is shared by the three corners, and every probe, its error and the values added are printed and written under `build/tables/`.
+
+Delay and slew between grid points are judged by `signoff`'s arcs check on every corner, the aged corner against the aged netlists. The project writes no judge of its own for them and claims no more than that check reports.
 
 The project's own benches run as `tclsh bin/tardy bench NAME`, and `signoff run` calls them and holds their figures to the `[[spec]]` rows of `signoff/lpflow.toml`.
 
@@ -53,6 +57,8 @@ The project's own benches run as `tclsh bin/tardy bench NAME`, and `signoff run`
 | `idvg` | Id-Vg shift of every NMOS against its assigned shift, and of every PMOS against zero |
 
 `make samples` copies the published Liberty into `libs/`, which signoff compares with every rebuild. `reports/` holds a committed duty table and trajectory plot of the stress stage.
+
+Every deck loads the kit models from the `tt` section of `libs.tech/combined/sky130.lib.spice`. The section is read from that file when the deck is written and placed in the deck as its own `.param` and `.include` lines with absolute paths, so nothing of it is retyped into the project. A `.lib` line would make ngspice 45 read every section of the file, and a one-point deck took 4.4 s to load that way against 0.4 s with the section, with the same measurements (test deck-models-same-1).
 
 Simulations run through a pool of two workers (`TARDY_JOBS` changes the count), each ngspice on one thread (`OMP_NUM_THREADS=1` and `.option num_threads=1`) in its own folder. Results are cached under `build/cache/` by the SHA-256 of the deck text, of every file that the deck reads (kit model files included), of ngspice's init file and of its version. Every stage prints its count of decks, points and cache hits and its simulation time.
 
