@@ -8,7 +8,7 @@
 {{SIDES}}
 
 * stimulus and load
-Vin {{PIN}} 0 pulse(0 {{VDD}} 0.1n 10p 10p 1n 100n)
+{{STIMULUS}}
 Cload {{OUTPUT}} 0 1f
 {{INSTANCE}}
 

@@ -157,7 +157,7 @@ proc tardy::cells::when_text {state} {
 proc tardy::cells::arcs {cell} {
     set data [get $cell]
     if {[dict exists $data latch]} {
-        tardy::fail "arcs of the latch $cell are not built yet"
+        return [latch_arcs $cell]
     }
     set inputs [dict get $data inputs]
     set arcs {}
@@ -189,4 +189,29 @@ proc tardy::cells::arcs {cell} {
         }
     }
     return $arcs
+}
+
+# A latch has its data arc through the open latch, written with no when
+# as in the kit, and the opening edge of its enable as a rising_edge arc
+# whose output takes either level.
+proc tardy::cells::latch_arcs {cell} {
+    set data [get $cell]
+    set fields [lrange [dict get $data latch] 2 end]
+    foreach key {data_in enable} {
+        if {![dict exists $fields $key]} {
+            tardy::fail "latch of $cell has no $key"
+        }
+    }
+    set input [dict get $fields data_in]
+    set enable [dict get $fields enable]
+    set outputs [dict get $data outputs]
+    if {[dict size $outputs] != 1} {
+        tardy::fail "latch $cell must have one output, not [dict keys $outputs]"
+    }
+    lassign $outputs output function
+    return [list \
+        [dict create pin $input output $output function $function sense positive_unate type combinational \
+            states [list [list $enable 1]] when ""] \
+        [dict create pin $enable output $output function $function sense non_unate type rising_edge \
+            states [list {}] when "" data $input]]
 }

@@ -74,9 +74,25 @@ proc tardy::characterise::edges {sense} {
     }
 }
 
+# Output edges in the order that a point measures them. The opening
+# edge of a latch enable first raises its output, then lowers it.
+proc tardy::characterise::measure_sense {arc} {
+    if {[dict exists $arc type] && [dict get $arc type] eq "rising_edge"} {
+        return positive_unate
+    }
+    return [dict get $arc sense]
+}
+
+proc tardy::characterise::point_text {index arc slew load thresholds factor} {
+    if {[dict exists $arc type] && [dict get $arc type] eq "rising_edge"} {
+        return [enable_point_text $index $arc $slew $load $thresholds $factor]
+    }
+    return [input_point_text $index [dict get $arc pin] [dict get $arc output] [dict get $arc sense] $slew $load $thresholds $factor]
+}
+
 # One grid point: the input rises, then falls, and both output edges,
 # their transitions, the settled levels and the input charge are measured.
-proc tardy::characterise::point_text {index pin output sense slew load thresholds factor} {
+proc tardy::characterise::input_point_text {index pin output sense slew load thresholds factor} {
     variable max_step
     variable first_edge
     set vdd [tardy::kit::get vdd]
@@ -117,19 +133,98 @@ proc tardy::characterise::point_text {index pin output sense slew load threshold
     return [join $lines \n]
 }
 
+# A start time on the grid of two maximum steps, at or after the time given
+proc tardy::characterise::on_grid {time} {
+    variable max_step
+    return [expr {2 * $max_step * ceil($time / (2 * $max_step) - 1e-9)}]
+}
+
+# One grid point of a latch's opening edge. The latch is closed on the
+# level it holds, the data input moves to the other level, and the enable
+# rises, once to raise the output and once to lower it. The data input
+# always moves with the fastest grid slew, and only while the latch is
+# closed, so every measured edge starts from a stored value.
+proc tardy::characterise::enable_point_text {index arc slew load thresholds factor} {
+    variable first_edge
+    set vdd [tardy::kit::get vdd]
+    set number tardy::deck::number
+    set pin [dict get $arc pin]
+    set output [dict get $arc output]
+    set ramp [ramp $slew $thresholds]
+    set fast [ramp 0.01e-9 $thresholds]
+    set gap 0.5e-9
+    set half [half_period $ramp $load $factor]
+
+    set close1 [on_grid $first_edge]
+    set data1 [on_grid [expr {$close1 + $ramp + $gap}]]
+    set open1 [on_grid [expr {$data1 + $fast + $gap}]]
+    set close2 [expr {$open1 + $half}]
+    set data2 [on_grid [expr {$close2 + $ramp + $gap}]]
+    set open2 [on_grid [expr {$data2 + $fast + $gap}]]
+    set stop [expr {$open2 + $half}]
+
+    set enable {}
+    foreach {start from to} [list $close1 $vdd 0 $open1 0 $vdd $close2 $vdd 0 $open2 0 $vdd] {
+        lappend enable [$number $start] $from [$number [expr {$start + $ramp}]] $to
+    }
+    set data {}
+    foreach {start from to} [list $data1 0 $vdd $data2 $vdd 0] {
+        lappend data [$number $start] $from [$number [expr {$start + $fast}]] $to
+    }
+    set lines {}
+    lappend lines "alter @vin\[pwl\] = \[ 0 $vdd [join $enable { }] [$number [expr {4 * $stop}]] $vdd \]"
+    lappend lines "alter @vdata\[pwl\] = \[ 0 0 [join $data { }] [$number [expr {4 * $stop}]] 0 \]"
+    lappend lines "alter cload [$number $load]"
+    lappend lines "tran [$number [expr {$stop / 1000.0}]] [$number $stop] 0 [$number $tardy::characterise::max_step]"
+    set in_rise [expr {$vdd * [dict get $thresholds input_threshold_pct_rise] / 100.0}]
+    set measures {}
+    foreach tag {1 2} output_edge {rise fall} {
+        set out [expr {$vdd * [dict get $thresholds output_threshold_pct_$output_edge] / 100.0}]
+        set lower [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_$output_edge] / 100.0}]
+        set upper [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_$output_edge] / 100.0}]
+        if {$output_edge eq "fall"} {
+            lassign [list $upper $lower] lower upper
+        }
+        lappend lines "meas tran delay$tag trig v($pin) val=[$number $in_rise] rise=$tag targ v($output) val=[$number $out] $output_edge=1"
+        lappend lines "meas tran slew$tag trig v($output) val=[$number $lower] $output_edge=1 targ v($output) val=[$number $upper] $output_edge=1"
+        lappend measures delay$tag slew$tag
+    }
+    lappend lines "meas tran level1 find v($output) at=[$number [expr {$close2 - 1e-13}]]"
+    lappend lines "meas tran level2 find v($output) at=[$number [expr {$stop - 1e-13}]]"
+    lappend lines "meas tran charge1 integ i(vin) from=[$number $open1] to=[$number $close2]"
+    lappend lines "meas tran charge2 integ i(vin) from=[$number $close2] to=[$number $open2]"
+    lappend measures level1 level2 charge1 charge2
+    set values {}
+    foreach measure $measures {
+        lappend values "\$&$measure"
+    }
+    lappend lines "echo tardy_point $index [join $values { }]"
+    lappend lines "destroy all"
+    return [join $lines \n]
+}
+
+# Sources of the arc's input and, for a latch enable, of its data input
+proc tardy::characterise::stimulus_text {arc vdd} {
+    set pin [dict get $arc pin]
+    if {[dict exists $arc type] && [dict get $arc type] eq "rising_edge"} {
+        return "Vin $pin 0 pwl(0 $vdd 1n $vdd)\nVdata [dict get $arc data] 0 pwl(0 0 1n 0)"
+    }
+    return "Vin $pin 0 pulse(0 $vdd 0.1n 10p 10p 1n 100n)"
+}
+
 proc tardy::characterise::arc_deck {cell corner netlist arc state points thresholds} {
     set parsed [tardy::netlist::read $netlist]
     set blocks {}
     foreach point $points {
         lassign $point index slew load factor
-        lappend blocks [point_text $index [dict get $arc pin] [dict get $arc output] [dict get $arc sense] $slew $load $thresholds $factor]
+        lappend blocks [point_text $index $arc $slew $load $thresholds $factor]
     }
     return [tardy::deck::fill arc [dict create \
         CELL $cell CORNER $corner PIN [dict get $arc pin] OUTPUT [dict get $arc output] \
         STATE [expr {$state eq "" ? "no side inputs" : [tardy::cells::when_text $state]}] \
         HEADER [tardy::deck::header] NETLIST [tardy::deck::path $netlist] \
         SUPPLIES [supplies_text $parsed] SIDES [sides_text $state] \
-        VDD [tardy::kit::get vdd] INSTANCE [tardy::deck::instance $parsed] \
+        STIMULUS [stimulus_text $arc [tardy::kit::get vdd]] INSTANCE [tardy::deck::instance $parsed] \
         POINTS [join $blocks \n\n]]]
 }
 
@@ -202,7 +297,7 @@ proc tardy::characterise::simulate {requests thresholds} {
     set repeats {}
     foreach request $requests folder $folders {
         set rows [point_rows [tardy::pool::log_text $folder] [dict get $request points] [file join $folder deck.sp]]
-        set sense [dict get $request arc sense]
+        set sense [measure_sense [dict get $request arc]]
         set again {}
         foreach point [dict get $request points] {
             set index [lindex $point 0]
@@ -221,7 +316,7 @@ proc tardy::characterise::simulate {requests thresholds} {
             set rows [point_rows [tardy::pool::log_text $folder] [dict get $request points] [file join $folder deck.sp]]
             foreach point [dict get $request points] {
                 set index [lindex $point 0]
-                if {![settled [dict get $request arc sense] [dict get $rows $index]]} {
+                if {![settled [measure_sense [dict get $request arc]] [dict get $rows $index]]} {
                     tardy::fail "[dict get $request cell] [dict get $request corner] [dict get $request arc pin]: output did not settle at point $index with four times the stop time (deck $folder)"
                 }
             }
@@ -375,6 +470,18 @@ proc tardy::characterise::remaining {sense rows slews loads probes refined what}
     return $summary
 }
 
+proc tardy::characterise::arc_type {arc} {
+    return [expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}]
+}
+
+# The when of an arc: its own where it names one, else its side state
+proc tardy::characterise::when_of {arc state} {
+    if {[dict exists $arc when]} {
+        return [dict get $arc when]
+    }
+    return [tardy::cells::when_text $state]
+}
+
 # Grid and probes of one cell as {slews loads probes}
 proc tardy::characterise::plan {plans cell} {
     return [lmap key {slews loads probes} {dict get $plans $cell $key}]
@@ -433,7 +540,7 @@ proc tardy::characterise::run {cells corners} {
         set arc [dict get $request arc]
         set what "[dict get $request cell] [dict get $arc pin] to [dict get $arc output] at [dict get $request corner]"
         dict lappend groups [list [dict get $request cell] [dict get $arc pin] [dict get $arc output]] \
-            [list [dict get $arc sense] $rows $what]
+            [list [measure_sense $arc] $rows $what]
     }
     set grids {}
     set added {}
@@ -486,9 +593,9 @@ proc tardy::characterise::run {cells corners} {
         set refined [dict get $grids $key refined]
         lassign [plan $plans $cell] slews loads probes
         set values [values_at $rows $slews $loads $probes [dict get $grids $key crossings]]
-        set left [remaining [dict get $arc sense] $rows $slews $loads $probes $refined $what]
+        set left [remaining [measure_sense $arc] $rows $slews $loads $probes $refined $what]
         set capacitance [capacitance $rows [llength $slews] [llength $loads] $vdd]
-        set tables [refined_tables [dict get $arc sense] $values [dict get $refined slews] [dict get $refined loads] $what]
+        set tables [refined_tables [measure_sense $arc] $values [dict get $refined slews] [dict get $refined loads] $what]
         dict for {name figures} $left {
             set fields [lmap field {probes split worst difference slew load} {dict get $figures $field}]
             lassign $fields count split worst difference at_slew at_load
@@ -498,10 +605,32 @@ proc tardy::characterise::run {cells corners} {
                 [format %.4f $worst] [format %.3f [expr {$difference * 1e12}]] $at_slew $at_load] \t]
         }
         dict lappend grouped [list $cell $corner] [dict create pin [dict get $arc pin] output [dict get $arc output] \
-            sense [dict get $arc sense] function [dict get $arc function] state $state \
+            sense [dict get $arc sense] type [arc_type $arc] when [when_of $arc $state] \
+            function [dict get $arc function] state $state \
             slews [dict get $refined slews] loads [dict get $refined loads] \
             tables $tables capacitance $capacitance]
     }
+    # Latch constraints by bisection, every corner
+    set constraints {}
+    set searched [list [join {cell corner kind edge enable_slew_ns data_slew_ns value_ps failing_ps runs fallback} \t]]
+    foreach cell $cells {
+        if {![dict exists [tardy::cells::get $cell] latch]} {
+            continue
+        }
+        set found [tardy::constraint::run $cell $corners $thresholds]
+        foreach corner $corners {
+            dict set constraints [list $cell $corner] [tardy::constraint::tables $found $corner]
+        }
+        dict for {key figures} [dict get $found results] {
+            lassign $key corner kind edge i j
+            lappend searched [join [list $cell $corner $kind $edge [lindex [dict get $found related] $i] \
+                [expr {$kind eq "min_pulse_width" ? "-" : [lindex [dict get $found constrained] $j]}] \
+                [format %.4f [expr {[dict get $figures value] * 1e12}]] [format %.4f [expr {[dict get $figures failing] * 1e12}]] \
+                [dict get $figures runs] [dict get $figures fallback]] \t]
+        }
+    }
+    tardy::write_file [file join $folder constraints.tsv] "[join $searched \n]\n"
+
     dict for {key entries} $grouped {
         lassign $key cell corner
         lassign [tardy::kit::grid $cell] slews loads
@@ -512,6 +641,9 @@ proc tardy::characterise::run {cells corners} {
             }
         }
         set data [dict create cell $cell corner $corner slews $slews loads $loads pins $pins arcs $entries]
+        if {[dict exists $constraints $key]} {
+            dict set data constraints [dict get $constraints $key]
+        }
         tardy::write_file [file join $folder $corner $cell.tcl] "$data\n"
     }
     set lines {}

@@ -28,10 +28,10 @@ proc tardy::liberty::number {value} {
     return [format %.7g $value]
 }
 
-proc tardy::liberty::vector {values scale} {
+proc tardy::liberty::vector {values scale {digits 7}} {
     set out {}
     foreach value $values {
-        lappend out [number [expr {$value / $scale}]]
+        lappend out [format %.${digits}g [expr {$value / $scale}]]
     }
     return "\"[join $out {, }]\""
 }
@@ -92,6 +92,28 @@ proc tardy::liberty::write {path name data} {
         lappend out "    }"
     }
 
+    # Constraint templates, by related and constrained pin transition
+    set constraint_sizes {}
+    foreach cell $data {
+        if {[dict exists $cell constraints]} {
+            set found [dict get $cell constraints]
+            lappend constraint_sizes [list [llength [dict get $found related]] [llength [dict get $found constrained]]]
+        }
+    }
+    foreach size [lsort -unique $constraint_sizes] {
+        lassign $size rows columns
+        lappend out "    lu_table_template (\"constraint_template_${rows}x$columns\") {"
+        lappend out "        variable_1 : related_pin_transition;"
+        lappend out "        variable_2 : constrained_pin_transition;"
+        lappend out "        index_1 (\"[join [lseq_text $rows] {, }]\");"
+        lappend out "        index_2 (\"[join [lseq_text $columns] {, }]\");"
+        lappend out "    }"
+        lappend out "    lu_table_template (\"pulse_template_$rows\") {"
+        lappend out "        variable_1 : related_pin_transition;"
+        lappend out "        index_1 (\"[join [lseq_text $rows] {, }]\");"
+        lappend out "    }"
+    }
+
     # Driver waveform: the straight rail-to-rail ramp of every deck
     set slews_all [lsort -real -unique $slews_all]
     lappend out "    lu_table_template (\"driver_waveform_template\") {"
@@ -130,6 +152,57 @@ proc tardy::liberty::lseq_text {count} {
 # Cell
 # ------------------------------------------------------------------
 
+# Constraint groups of one input pin of a latch: setup and hold on the
+# data input, and the enable's own pulse width with the enable marked
+# as the latch's clock
+proc tardy::liberty::constraint_text {pin fields found time} {
+    set enable [dict get $fields enable]
+    set related [dict get $found related]
+    set constrained [dict get $found constrained]
+    set size "[llength $related]x[llength $constrained]"
+    set out {}
+    if {$pin eq $enable} {
+        lappend out "            clock : \"true\";"
+        lappend out "            timing () {"
+        lappend out "                related_pin : \"$enable\";"
+        lappend out "                timing_type : \"min_pulse_width\";"
+        lappend out "                rise_constraint (\"pulse_template_[llength $related]\") {"
+        lappend out "                    index_1 ([vector $related 1.0]);"
+        lappend out "                    values ([vector [dict get $found tables min_pulse_width rise] $time 10]);"
+        lappend out "                }"
+        lappend out "            }"
+        return $out
+    }
+    if {$pin ne [dict get $fields data_in]} {
+        return $out
+    }
+    lappend out "            clock : \"false\";"
+    foreach kind {setup_falling hold_falling} {
+        lappend out "            timing () {"
+        lappend out "                related_pin : \"$enable\";"
+        lappend out "                timing_type : \"$kind\";"
+        foreach edge {rise fall} {
+            set table [dict get $found tables $kind $edge]
+            if {[llength $table] != [llength $related] || [llength [lindex $table 0]] != [llength $constrained]} {
+                tardy::fail "$pin $kind ${edge}_constraint does not fit its index of $size"
+            }
+            lappend out "                ${edge}_constraint (\"constraint_template_$size\") {"
+            lappend out "                    index_1 ([vector $related 1.0]);"
+            lappend out "                    index_2 ([vector $constrained 1.0]);"
+            # Ten digits, so that rounding never moves a value off the
+            # passing end of its 0.012 ps bracket
+            set rows {}
+            foreach row $table {
+                lappend rows [vector $row $time 10]
+            }
+            lappend out "                    values ([join $rows ", \\\n                        "]);"
+            lappend out "                }"
+        }
+        lappend out "            }"
+    }
+    return $out
+}
+
 # Index of an arc's tables: its own refined grid, else the cell's grid
 proc tardy::liberty::arc_index {cell arc} {
     if {[dict exists $arc slews] != [dict exists $arc loads]} {
@@ -158,6 +231,18 @@ proc tardy::liberty::cell_text {data units} {
     lappend out "        area : [number [tardy::kit::area $name]];"
     dict for {key value} [dict get $facts attributes] {
         lappend out "        $key : \"$value\";"
+    }
+    set latch {}
+    if {[dict exists $facts latch]} {
+        set latch [dict get $facts latch]
+        set fields [lrange $latch 2 end]
+        lappend out "        latch (\"[lindex $latch 0]\",\"[lindex $latch 1]\") {"
+        lappend out "            data_in : \"[dict get $fields data_in]\";"
+        lappend out "            enable : \"[dict get $fields enable]\";"
+        lappend out "        }"
+        if {![dict exists $data constraints]} {
+            tardy::fail "$name: the latch has no constraint tables"
+        }
     }
 
     # Power and ground pins
@@ -199,6 +284,9 @@ proc tardy::liberty::cell_text {data units} {
         if {$pin in [dict get $facts data_pins]} {
             lappend out "            isolation_cell_data_pin : \"true\";"
         }
+        if {$latch ne ""} {
+            lappend out {*}[constraint_text $pin [lrange $latch 2 end] [dict get $data constraints] $time]
+        }
         lappend out "        }"
     }
 
@@ -218,9 +306,10 @@ proc tardy::liberty::cell_text {data units} {
             lappend out "            timing () {"
             lappend out "                related_pin : \"[dict get $arc pin]\";"
             lappend out "                timing_sense : \"[dict get $arc sense]\";"
-            lappend out "                timing_type : \"combinational\";"
-            if {[dict get $arc state] ne ""} {
-                lappend out "                when : \"[tardy::cells::when_text [dict get $arc state]]\";"
+            lappend out "                timing_type : \"[expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}]\";"
+            set when [expr {[dict exists $arc when] ? [dict get $arc when] : [tardy::cells::when_text [dict get $arc state]]}]
+            if {$when ne ""} {
+                lappend out "                when : \"$when\";"
             }
             lassign [arc_index $data $arc] arc_slews arc_loads
             set size "[llength $arc_slews]x[llength $arc_loads]"

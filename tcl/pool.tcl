@@ -152,7 +152,6 @@ proc tardy::pool::run {jobs} {
     variable running
     variable finished
     variable wake
-    set ::env(OMP_NUM_THREADS) 1
     set cache [tardy::build cache]
     file mkdir $cache
     set results {}
@@ -205,7 +204,7 @@ proc tardy::pool::start {job folder} {
     file delete -force $work
     file mkdir $work
     tardy::write_file [file join $work deck.sp] [dict get $job deck]
-    set command [list sh -c {cd "$1" && exec ngspice -b deck.sp > ngspice.log 2>&1} sh $work]
+    set command [list sh -c {cd "$1" && OMP_NUM_THREADS=1 exec ngspice -b deck.sp > ngspice.log 2>&1} sh $work]
     set channel [open |$command r]
     fconfigure $channel -blocking 0
     dict set running $channel [list $job $folder $work [clock milliseconds]]

@@ -107,6 +107,23 @@ test arcs-2 {an exclusive-or gives two states of opposite sense} -setup {
     set tardy::cells::library $saved
 } -result {non_unate {{B 0} {B 1}}}
 
+test arcs-4 {the latch has its data arc through the open latch and its opening edge} -body {
+    set rows {}
+    foreach arc [tardy::cells::arcs sky130_fd_sc_hd__lpflow_inputisolatch_1] {
+        lappend rows [dict get $arc pin] [dict get $arc type] [dict get $arc sense] [dict get $arc states] [dict get $arc when] \
+            [tardy::characterise::measure_sense $arc]
+    }
+    set rows
+} -result {D combinational positive_unate {{SLEEP_B 1}} {} positive_unate SLEEP_B rising_edge non_unate {{}} {} positive_unate}
+
+test characterise-enable-1 {an opening edge is measured on the first and second rise of the enable} -body {
+    set arc [lindex [tardy::cells::arcs sky130_fd_sc_hd__lpflow_inputisolatch_1] 1]
+    set text [tardy::characterise::point_text 7 $arc 0.1e-9 5e-15 $thresholds 1]
+    list [regexp -line {^meas tran delay1 trig v\(SLEEP_B\) val=0\.9 rise=1 targ v\(Q\) val=0\.9 rise=1$} $text] \
+         [regexp -line {^meas tran delay2 trig v\(SLEEP_B\) val=0\.9 rise=2 targ v\(Q\) val=0\.9 fall=1$} $text] \
+         [regexp -line {^alter @vdata\[pwl\] = \[ 0 0 } $text] [regexp -line {^echo tardy_point 7 } $text]
+} -result {1 1 1 1}
+
 test arcs-3 {a function naming an unknown pin fails} -body {
     tardy::cells::evaluate {(A&C)} {A 1 B 0}
 } -returnCodes error -match glob -result {*names C, which is not a pin}

@@ -4,8 +4,6 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set omp_saved [array get ::env OMP_NUM_THREADS]
-
 # A small tree of included files: deck -> top.spice -> inner/models.spice
 proc include_tree {folder} {
     file mkdir [file join $folder inner]
@@ -280,9 +278,5 @@ test deck-path-1 {a build file is named from its job folder, a kit file by its a
 test deck-fill-1 {a placeholder left unfilled fails with its name} -body {
     tardy::deck::fill arc {CELL c}
 } -returnCodes error -match glob -result {deck template arc: placeholder * is not filled}
-
-# The pool sets OMP_NUM_THREADS for its runs
-unset -nocomplain ::env(OMP_NUM_THREADS)
-array set ::env $omp_saved
 
 cleanupTests
