@@ -120,12 +120,77 @@ The characterise stage prints, and writes to ``build/tables/refinement.tsv``, th
 
 Delay and slew between grid points are judged by the arcs check of ``signoff`` on every corner, the aged corner against the aged netlists. The project writes no judge of its own for them.
 
-7. Not built yet
+7. Latch
+========
+
+The isolation latch inputisolatch_1 is transparent while SLEEP_B is high and holds on its fall. It is written with its ``latch ("IQ","IQ_N")`` group (``data_in`` D, ``enable`` SLEEP_B), Q with ``function : "IQ"``, and SLEEP_B marked as a clock. Its arcs and constraints are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Type
+     - Tables
+   * - D to Q
+     - ``combinational``, positive unate, no ``when`` (as in the kit)
+     - delay and transition, refined grid
+   * - SLEEP_B to Q
+     - ``rising_edge``, non unate
+     - delay and transition, refined grid
+   * - D against SLEEP_B
+     - ``setup_falling`` and ``hold_falling``
+     - ``rise_constraint`` and ``fall_constraint`` by SLEEP_B slew and D slew
+   * - SLEEP_B
+     - ``min_pulse_width``
+     - ``rise_constraint`` by SLEEP_B slew
+
+The D to Q arc is characterised with SLEEP_B held high, so the latch is transparent and its value is set by D from the operating point on. For SLEEP_B to Q, each point first closes the latch on the value it holds, moves D to the other level with the fastest grid slew while the latch is closed, and then opens it at the table slew, once to raise Q and once to lower it. No measured edge starts from an undefined stored value.
+
+Each constraint is the functional boundary, found by bisection, and the passing end of the final bracket is written. The criteria are given in the table below. A level counts as stored when Q ends within 10% of VDD of it, 1 ns after the last input edge. A latch that has not resolved by then counts as a fail, which moves the boundary only towards the safe side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Searched value
+     - Pass
+   * - Setup
+     - time from the D crossing to the falling SLEEP_B crossing
+     - Q stores the new value of D
+   * - Hold
+     - time from the falling SLEEP_B crossing to the D crossing
+     - Q keeps the old value and never moves by more than half its swing
+   * - Pulse width
+     - time between the two SLEEP_B crossings of a high pulse
+     - Q stores the new value, for either level (the larger width is written)
+
+The tt_extracted corner is searched first over a 6.4 ns bracket (0 to 6.4 ns for the pulse width). Both ends are run, and the bracket is halved 19 times to 0.012 ps, 21 runs in all. The other corners check a bracket of 50 ps either side of the tt_extracted value with two runs and halve it 11 times to 0.049 ps, 13 runs in all. Where that bracket does not hold the boundary, the search falls back to the wide bracket. A boundary outside the wide bracket stops the run with the search named.
+
+The searches run at a maximum time step of 0.5 ps. The setup of the plain latch (rising D, both slews 0.01 ns) was bisected 11 times with the lone-transient deck at four maximum steps, and the boundary moved as listed below. A first search at 2 ps wrote a value that a lone transient at 0.5 ps did not store.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - Setup boundary
+   * - 2 ps
+     - 4.543 ps
+   * - 0.5 ps
+     - 4.624 ps
+   * - 0.25 ps
+     - 4.623 ps
+   * - 0.1 ps
+     - 4.613 ps
+
+The test constraint-second-1 runs one search at 0.5 ps and checks the written value with lone transients from a deck of their own at 0.25 ps. The latch must store the new value at the written setup and fail to store it 1 ps short.
+
+Constraint values are written to ten significant digits, so that rounding cannot move a value off the passing end of its bracket. ``signoff`` simulates one grid point of each constraint table on every corner, where the cell must work 5% past the written value and be disturbed 30% short of it.
+
+8. Not built yet
 ================
 
 The parts below are not built, and each stands on ``signoff/pending``.
 
-* Characterisation of inputisolatch_1, its latch group and its constraints.
 * The derate stage (stage 5), which writes ``derate.sdc`` and checks each factor against direct fresh and aged runs within 0.01.
 * The six timed paths, SDF and the Yosys mapping test.
 * Histograms per arc class against the kit's tables.

@@ -37,7 +37,7 @@ The nine findings of the first review are listed below.
      - Refinement and latch constraints were under budget by a factor of three to five.
      - High
      - Centre-first probing, bracketed latch searches and a recounted budget. Every run prints its counts and time.
-     - The counts that ``bin/tardy`` prints for every stage and for the whole run, quoted with the two-core ``.ci/run`` time in the closing note of each issue. Latch searches are not built yet (``tardy:latch:*``).
+     - The counts that ``bin/tardy`` prints for every stage and for the whole run, quoted with the two-core ``.ci/run`` time in the closing note of each issue. The characterise stage also prints the bisection runs of every corner, and latch searches are bracketed around the tt_extracted values.
    * - 5
      - A kit rebuilt in place with changed nfet parameters hit every cache entry.
      - Medium
@@ -62,7 +62,7 @@ The nine findings of the first review are listed below.
      - The latch was stressed from an undefined stored value, and ``special_nfet_01v8`` devices were missed.
      - Medium
      - The latch is written through its open enable first, and every NMOS model of the kit is evaluated.
-     - ``tests/stress.test`` (stress-latch-run-1 and -2 stress the latch from both stored values and get the charges of the state each names, and stress-stored-1 to -6 cover the ``stored`` key). The latch's ``special_nfet_01v8`` devices stand in its duty table (``reports/stress_duty_sample.tsv``). The latch group and its constraints are not built yet (``tardy:latch:*``).
+     - ``tests/stress.test`` (stress-latch-run-1 and -2 stress the latch from both stored values and get the charges of the state each names, and stress-stored-1 to -6 cover the ``stored`` key). The latch's ``special_nfet_01v8`` devices stand in its duty table (``reports/stress_duty_sample.tsv``). The latch group, its arcs and its constraints are characterised from stored values as well (``tests/characterise.test`` arcs-4 and characterise-enable-1, and the SLEEP_B to Q stimulus of section 7 of the datasheet).
 
 2. Second set of cases
 ======================
@@ -124,10 +124,10 @@ The third review read the revised plan against the two-cell build. Its five find
      - Every deck loads the expanded ``tt`` section of the kit models file in place of a ``.lib`` line. A one-point deck loaded in 0.4 s against 4.4 s, with the same measurements. Each issue that adds work reports its two-core ``.ci/run`` time.
      - ``tests/pool.test`` (deck-models-same-1 runs one point both ways and compares the printed measurements, deck-header-1 and -2, deck-models-1 to -8). The two-core time of the five-cell build is quoted in the closing note of the issue that added the three cells.
    * - 3
-     - A latch constraint near zero cannot be shown to fail 30% short of it within a coarse bracket.
+     - The kit's setup of the latch is 0.78 ps at its first grid point. A bracket halved to 0.78 ps can leave the written value that far past the boundary, so the cell still captures 30% short of it.
      - Medium
-     - The functional boundary is found to below 0.05 ps, and the project's own transient 1 ps short of the written value stands in where the sign-off rule cannot serve.
-     - Not built yet (``tardy:latch:*``).
+     - Each constraint is the functional boundary, and the passing end of its bracket is written. tt_extracted halves a 6.4 ns bracket 19 times (0.012 ps) and the other corners a 100 ps bracket 11 times (0.049 ps), falling back to the wide bracket when it does not hold. The searches run at a 0.5 ps maximum step, because at 2 ps the boundary lay 0.08 ps off. Past a hold value the output must also stand within half its swing, as the sign-off check requires. The sign-off check served every constraint of the six-cell run, negative values included, so no 'tool:' row was needed.
+     - ``tests/constraint.test`` (constraint-bisect-1 to -9: known boundary, just past either end, fixed counts, fallback; constraint-deck-1 to -5: garbled and missing levels; constraint-pass-1 and -2; constraint-second-1: a lone transient stores at the written setup and not 1 ps short). constraint-second-2, the same for a hold value, misses by 0.2 mV of the half-swing rule and is listed as ``tardy:test:constraint-second-2``. The setup, hold and pulse width items of the arcs check on every corner, quoted in the closing note of the latch issue.
    * - 4
      - Refinement probed only cell centres, where a cell convex in slew and concave in load cancels its errors, while the sign-off check missed at a side.
      - Medium

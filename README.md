@@ -37,12 +37,12 @@ One run takes the cells from transistor netlists to Liberty in the stages below.
 | 1 | `netlists` | `build/netlists/tt_plain/` (kit SPICE), `build/netlists/tt_extracted/` (`signoff extract`) |
 | 2 | `stress` | `build/stress/CELL/` duty ratios, charges per transition, rankings, recordings and trajectory plots |
 | 3 | `shift` | `build/shift/` calibration and shifts, `build/netlists/tt_aged/` |
-| 4 | `characterise` | `build/tables/CORNER/CELL.tcl` candidate tables, `build/tables/added.tsv` index values added by refinement, `build/tables/refinement.tsv` probe counts and errors |
+| 4 | `characterise` | `build/tables/CORNER/CELL.tcl` candidate tables, `build/tables/added.tsv` index values added by refinement, `build/tables/refinement.tsv` probe counts and errors, `build/tables/constraints.tsv` latch constraint searches |
 | 6 | `publish` | `build/lib/CORNER/tardy_lpflow_CORNER.lib` |
 | 8 | `signoff` | `build/signoff/lpflow/report.json` |
 | 9 | `report` | `build/reports/report.md` |
 
-Stage 5 is the derate stage and stage 7 the timed paths. Neither is built yet, and they stand on `signoff/pending` as `tardy:derate:sdc` and `tardy:paths:*`. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all. `-cells LIST` (characterised cells), `-stressed LIST` (stressed and aged cells) and `-scenario FILE` replace the defaults. Five cells are characterised (inputiso0p_1, inputiso1p_1, isobufsrc_4, clkbufkapwr_8 and clkinvkapwr_2), while all six cells are stressed, aged and confirmed. The latch inputisolatch_1 is not characterised yet and is listed by name.
+Stage 5 is the derate stage and stage 7 the timed paths. Neither is built yet, and they stand on `signoff/pending` as `tardy:derate:sdc` and `tardy:paths:*`. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all. `-cells LIST` (characterised cells), `-stressed LIST` (stressed and aged cells) and `-scenario FILE` replace the defaults. All six cells are stressed, aged, confirmed and characterised. The latch inputisolatch_1 also gets its setup, hold and pulse width by bisection, and the characterise stage prints the number of bisection runs of every corner and writes each search to `build/tables/constraints.tsv`.
 
 Each arc is characterised on the kit's index values of its cell and then refined. The midpoint of every side of every grid cell is simulated on all three corners, and where it differs from the linear interpolation along that side by more than half of 5% or 2 ps on any corner, that axis of the arc gains the midpoint value, at most the two worst values per axis. The grid is shared by the three corners, and every probe, its error and the values added are printed and written under `build/tables/`.
 
