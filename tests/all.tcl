@@ -6,9 +6,15 @@ package require tcltest 2.5
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-set transcript [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] tardy-tests-[pid].out]
+# A temporary folder of this run alone, so that the check for files left
+# behind sees no other process's files
+set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+set scratch [file join $base tardy-tests-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+set transcript [file join $base tardy-tests-[pid].out]
 
-tcltest::configure -testdir $here -tmpdir [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] -singleproc 1 -outfile $transcript -errfile $transcript {*}$argv
+tcltest::configure -testdir $here -tmpdir $scratch -singleproc 1 -outfile $transcript -errfile $transcript {*}$argv
 set broken [catch {tcltest::runAllTests} message]
 
 # Results from the transcript
@@ -16,6 +22,7 @@ set channel [open $transcript r]
 set text [read $channel]
 close $channel
 file delete $transcript
+file delete -force $scratch
 puts -nonewline $text
 if {$broken} {
     puts "test run failed: $message"
@@ -40,7 +47,7 @@ if {[regexp -line {^Error in .*|^Test file error} $text line]} {
     exit 1
 }
 if {[regexp -line {^Warning: files left behind:} $text]} {
-    puts "test files left files behind in [tcltest::temporaryDirectory]"
+    puts "test files left files behind in their temporary folder"
     exit 1
 }
 
