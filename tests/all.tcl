@@ -14,6 +14,13 @@ file delete -force $scratch
 file mkdir $scratch
 set transcript [file join $base tardy-tests-[pid].out]
 
+# tcltest makes its temporary folder again when it is asked for, so the
+# folder is removed only on the way out
+proc finish {code} {
+    file delete -force $::scratch
+    exit $code
+}
+
 tcltest::configure -testdir $here -tmpdir $scratch -singleproc 1 -outfile $transcript -errfile $transcript {*}$argv
 set broken [catch {tcltest::runAllTests} message]
 
@@ -22,11 +29,10 @@ set channel [open $transcript r]
 set text [read $channel]
 close $channel
 file delete $transcript
-file delete -force $scratch
 puts -nonewline $text
 if {$broken} {
     puts "test run failed: $message"
-    exit 1
+    finish 1
 }
 
 set failed {}
@@ -36,19 +42,19 @@ foreach {- name} [regexp -all -inline -line {^==== (\S+) .*FAILED\s*$} $text] {
 set failed [lsort -unique $failed]
 if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text -> total passed skipped failures]} {
     puts "no tcltest totals were printed"
-    exit 1
+    finish 1
 }
 if {$total == 0} {
     puts "no test ran"
-    exit 1
+    finish 1
 }
 if {[regexp -line {^Error in .*|^Test file error} $text line]} {
     puts "a test file did not load: $line"
-    exit 1
+    finish 1
 }
 if {[regexp -line {^Warning: files left behind:} $text]} {
     puts "test files left files behind in their temporary folder"
-    exit 1
+    finish 1
 }
 
 # Listed misses are exact rows tardy:test:NAME, never a wildcard
@@ -79,17 +85,17 @@ foreach name $listed {
 puts "[expr {$passed}] passed, [expr {$failures}] failed"
 if {$skipped > 0} {
     puts "$skipped tests were skipped, which the project does not allow"
-    exit 1
+    finish 1
 }
 if {[llength $mended] > 0} {
     puts "listed in signoff/pending but passing, so the row must go: [join $mended {, }]"
-    exit 1
+    finish 1
 }
 if {[llength $unlisted] > 0} {
     puts "failed and not listed in signoff/pending: [join $unlisted {, }]"
-    exit 1
+    finish 1
 }
 if {[llength $failed] > 0} {
     puts "listed misses: [join $failed {, }]"
 }
-exit 0
+finish 0
