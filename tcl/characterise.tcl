@@ -36,10 +36,13 @@ proc tardy::characterise::ramp {slew thresholds} {
 # half period is a whole number of maximum steps, because ngspice 45 stops
 # with "Timestep too small" when a source edge falls half a step off that
 # grid (seen at 21.463 ns with a 2 ps step).
-proc tardy::characterise::half_period {ramp load {factor 1}} {
+proc tardy::characterise::half_period {ramp load {factor 1} {step ""}} {
     variable max_step
+    if {$step eq ""} {
+        set step $max_step
+    }
     set wanted [expr {$factor * ($ramp + 0.5e-9 + 40e-9 * $load / 1e-12)}]
-    return [expr {2 * $max_step * ceil($wanted / (2 * $max_step))}]
+    return [expr {2 * $step * ceil($wanted / (2 * $step))}]
 }
 
 # ------------------------------------------------------------------
@@ -83,21 +86,25 @@ proc tardy::characterise::measure_sense {arc} {
     return [dict get $arc sense]
 }
 
-proc tardy::characterise::point_text {index arc slew load thresholds factor} {
-    if {[dict exists $arc type] && [dict get $arc type] eq "rising_edge"} {
-        return [enable_point_text $index $arc $slew $load $thresholds $factor]
+# A point runs at the stage's maximum step unless another is given
+proc tardy::characterise::point_text {index arc slew load thresholds factor {step ""}} {
+    variable max_step
+    if {$step eq ""} {
+        set step $max_step
     }
-    return [input_point_text $index [dict get $arc pin] [dict get $arc output] [dict get $arc sense] $slew $load $thresholds $factor]
+    if {[dict exists $arc type] && [dict get $arc type] eq "rising_edge"} {
+        return [enable_point_text $index $arc $slew $load $thresholds $factor $step]
+    }
+    return [input_point_text $index [dict get $arc pin] [dict get $arc output] [dict get $arc sense] $slew $load $thresholds $factor $step]
 }
 
 # One grid point: the input rises, then falls, and both output edges,
 # their transitions, the settled levels and the input charge are measured.
-proc tardy::characterise::input_point_text {index pin output sense slew load thresholds factor} {
-    variable max_step
+proc tardy::characterise::input_point_text {index pin output sense slew load thresholds factor step} {
     variable first_edge
     set vdd [tardy::kit::get vdd]
     set ramp [ramp $slew $thresholds]
-    set half [half_period $ramp $load $factor]
+    set half [half_period $ramp $load $factor $step]
     set stop [expr {$first_edge + 2 * $half}]
     set in_rise [expr {$vdd * [dict get $thresholds input_threshold_pct_rise] / 100.0}]
     set in_fall [expr {$vdd * [dict get $thresholds input_threshold_pct_fall] / 100.0}]
@@ -105,7 +112,7 @@ proc tardy::characterise::input_point_text {index pin output sense slew load thr
     set lines {}
     lappend lines "alter @vin\[pulse\] = \[ 0 $vdd [$number $first_edge] [$number $ramp] [$number $ramp] [$number [expr {$half - $ramp}]] [$number [expr {4 * $stop}]] \]"
     lappend lines "alter cload [$number $load]"
-    lappend lines "tran [$number [expr {$stop / 1000.0}]] [$number $stop] 0 [$number $max_step]"
+    lappend lines "tran [$number [expr {$stop / 1000.0}]] [$number $stop] 0 [$number $step]"
     set measures {}
     foreach {tag input_edge threshold} [list 1 rise $in_rise 2 fall $in_fall] output_edge [edges $sense] {
         set out [expr {$vdd * [dict get $thresholds output_threshold_pct_$output_edge] / 100.0}]
@@ -134,9 +141,8 @@ proc tardy::characterise::input_point_text {index pin output sense slew load thr
 }
 
 # A start time on the grid of two maximum steps, at or after the time given
-proc tardy::characterise::on_grid {time} {
-    variable max_step
-    return [expr {2 * $max_step * ceil($time / (2 * $max_step) - 1e-9)}]
+proc tardy::characterise::on_grid {time step} {
+    return [expr {2 * $step * ceil($time / (2 * $step) - 1e-9)}]
 }
 
 # One grid point of a latch's opening edge. The latch is closed on the
@@ -144,7 +150,7 @@ proc tardy::characterise::on_grid {time} {
 # rises, once to raise the output and once to lower it. The data input
 # always moves with the fastest grid slew, and only while the latch is
 # closed, so every measured edge starts from a stored value.
-proc tardy::characterise::enable_point_text {index arc slew load thresholds factor} {
+proc tardy::characterise::enable_point_text {index arc slew load thresholds factor step} {
     variable first_edge
     set vdd [tardy::kit::get vdd]
     set number tardy::deck::number
@@ -153,14 +159,14 @@ proc tardy::characterise::enable_point_text {index arc slew load thresholds fact
     set ramp [ramp $slew $thresholds]
     set fast [ramp 0.01e-9 $thresholds]
     set gap 0.5e-9
-    set half [half_period $ramp $load $factor]
+    set half [half_period $ramp $load $factor $step]
 
-    set close1 [on_grid $first_edge]
-    set data1 [on_grid [expr {$close1 + $ramp + $gap}]]
-    set open1 [on_grid [expr {$data1 + $fast + $gap}]]
+    set close1 [on_grid $first_edge $step]
+    set data1 [on_grid [expr {$close1 + $ramp + $gap}] $step]
+    set open1 [on_grid [expr {$data1 + $fast + $gap}] $step]
     set close2 [expr {$open1 + $half}]
-    set data2 [on_grid [expr {$close2 + $ramp + $gap}]]
-    set open2 [on_grid [expr {$data2 + $fast + $gap}]]
+    set data2 [on_grid [expr {$close2 + $ramp + $gap}] $step]
+    set open2 [on_grid [expr {$data2 + $fast + $gap}] $step]
     set stop [expr {$open2 + $half}]
 
     set enable {}
@@ -175,7 +181,7 @@ proc tardy::characterise::enable_point_text {index arc slew load thresholds fact
     lappend lines "alter @vin\[pwl\] = \[ 0 $vdd [join $enable { }] [$number [expr {4 * $stop}]] $vdd \]"
     lappend lines "alter @vdata\[pwl\] = \[ 0 0 [join $data { }] [$number [expr {4 * $stop}]] 0 \]"
     lappend lines "alter cload [$number $load]"
-    lappend lines "tran [$number [expr {$stop / 1000.0}]] [$number $stop] 0 [$number $tardy::characterise::max_step]"
+    lappend lines "tran [$number [expr {$stop / 1000.0}]] [$number $stop] 0 [$number $step]"
     set in_rise [expr {$vdd * [dict get $thresholds input_threshold_pct_rise] / 100.0}]
     set measures {}
     foreach tag {1 2} output_edge {rise fall} {
@@ -212,12 +218,12 @@ proc tardy::characterise::stimulus_text {arc vdd} {
     return "Vin $pin 0 pulse(0 $vdd 0.1n 10p 10p 1n 100n)"
 }
 
-proc tardy::characterise::arc_deck {cell corner netlist arc state points thresholds} {
+proc tardy::characterise::arc_deck {cell corner netlist arc state points thresholds {step ""}} {
     set parsed [tardy::netlist::read $netlist]
     set blocks {}
     foreach point $points {
         lassign $point index slew load factor
-        lappend blocks [point_text $index $arc $slew $load $thresholds $factor]
+        lappend blocks [point_text $index $arc $slew $load $thresholds $factor $step]
     }
     return [tardy::deck::fill arc [dict create \
         CELL $cell CORNER $corner PIN [dict get $arc pin] OUTPUT [dict get $arc output] \
@@ -280,7 +286,8 @@ proc tardy::characterise::round {requests thresholds} {
     set jobs {}
     foreach request $requests {
         dict with request {
-            set deck [arc_deck $cell $corner $netlist $arc $state $points $thresholds]
+            set deck [arc_deck $cell $corner $netlist $arc $state $points $thresholds \
+                [expr {[dict exists $request step] ? [dict get $request step] : ""}]]
             set label "$cell.$corner.[dict get $arc pin].[join $state {}].[llength $points]x[lindex $points 0 3]"
             lappend jobs [dict create name $label deck $deck points [llength $points] reads [list $netlist]]
         }
