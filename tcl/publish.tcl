@@ -101,6 +101,16 @@ proc tardy::publish::run {cells corners} {
         tardy::liberty::write [file join $folder $corner $name.lib] $name $data
         lappend written $corner/$name.lib
     }
+
+    # The derate lines go with the aged library they stand for
+    if {"tt_aged" in $corners && "tt_aged" ni [dict get $omitted corners]} {
+        set sdc [tardy::build derate derate.sdc]
+        if {![file exists $sdc]} {
+            tardy::fail "publish: $sdc is missing; run the derate stage"
+        }
+        file copy $sdc [file join $folder tt_aged derate.sdc]
+        lappend written tt_aged/derate.sdc
+    }
     tardy::stage_end lib
     tardy::say "publish: wrote [join $written {, }]"
 }

@@ -25,6 +25,7 @@ proc candidate {folder corner cell} {
     }
     set data [dict create cell $cell corner $corner slews {0.01 0.1} loads {0.001 0.01} pins $pins arcs $arcs]
     tardy::write_file [file join $folder tables $corner $cell.tcl] $data
+    tardy::write_file [file join $folder derate derate.sdc] "[tardy::derate::sdc_line $cell rise late 1.05]\n"
 }
 
 proc published {folder corner} {
@@ -96,6 +97,22 @@ test publish-left-out-3 {a corner whose every cell is listed must be listed itse
 } -cleanup {
     proc tardy::publish::pending_rows {{path ""}} $saved
 } -returnCodes error -match glob -result {publish: every cell of corner tt_aged is left out*}
+
+test publish-derate-1 {the derate lines are published beside the aged library} -setup {
+    set folder [scratch_build publish-derate-1]
+    candidate $folder tt_aged $inverter
+} -body {
+    tardy::publish::run [list $inverter] tt_aged
+    tardy::read_file [file join $folder lib tt_aged derate.sdc]
+} -result "set_timing_derate -cell_delay -late -rise 1.0500 \[get_lib_cells */$inverter\]\n"
+
+test publish-derate-2 {an aged library without derate lines fails} -setup {
+    set folder [scratch_build publish-derate-2]
+    candidate $folder tt_aged $inverter
+    file delete [file join $folder derate derate.sdc]
+} -body {
+    tardy::publish::run [list $inverter] tt_aged
+} -returnCodes error -match glob -result {publish: */derate/derate.sdc is missing; run the derate stage}
 
 test publish-tables-1 {a candidate table file without arcs fails} -setup {
     set folder [scratch_build publish-tables-1]

@@ -1,0 +1,427 @@
+# ==========================================================================
+# derate.tcl  Stage 5: per-cell derate lines and their direct check
+# ==========================================================================
+
+namespace eval tardy::derate {
+    # Points whose fresh delay is below this are not covered, because the
+    # ratio of two small delays says nothing of the aging
+    variable least_delay 10e-12
+    variable fresh  tt_extracted
+    variable aged   tt_aged
+
+    # Direct runs are single-point decks at this maximum step
+    variable direct_step 0.5e-12
+
+    # OpenSTA 3.1.0 warns of any factor above this (warning 469)
+    variable largest_factor 2.0
+}
+
+# Lines that signoff/pending leaves out, as {cell edge bound} triples.
+# The locked list has one row for the derate file, so its reason names
+# each line it leaves out as CELL -late|-early -rise|-fall.
+proc tardy::derate::listed {rows} {
+    set lines {}
+    foreach {key reason} $rows {
+        if {$key ne "tardy:derate:sdc"} {
+            continue
+        }
+        foreach {- cell bound edge} [regexp -all -inline {(\S+) -(late|early) -(rise|fall)\M} $reason] {
+            lappend lines [list [string trimright $cell :] $edge $bound]
+        }
+    }
+    return $lines
+}
+
+# A line is written unless it is listed. A listed line must still lie
+# above the largest factor that OpenSTA reads without a warning, so the
+# list and the file always agree.
+proc tardy::derate::keep {cell edge bound factor listed} {
+    variable largest_factor
+    if {[list $cell $edge $bound] ni $listed} {
+        return 1
+    }
+    if {$factor <= $largest_factor} {
+        tardy::fail "derate: $cell -$bound -$edge is listed in signoff/pending, but its factor [factor_text $factor] is no more than $largest_factor, so the row must go"
+    }
+    return 0
+}
+
+# ------------------------------------------------------------------
+# Ratios
+# ------------------------------------------------------------------
+
+# Input edge of a delay table. OpenSTA picks a cell derate by the edge
+# of the arc's input, so an inverting arc's falling output takes -rise.
+proc tardy::derate::input_edge {arc table} {
+    if {[dict exists $arc type] && [dict get $arc type] eq "rising_edge"} {
+        return rise
+    }
+    set output [string map {cell_ ""} $table]
+    switch -- [dict get $arc sense] {
+        positive_unate { return $output }
+        negative_unate { return [expr {$output eq "rise" ? "fall" : "rise"}] }
+        default { tardy::fail "[dict get $arc pin] to [dict get $arc output]: sense [dict get $arc sense] has no input edge" }
+    }
+}
+
+proc tardy::derate::arc_name {arc} {
+    set name "[dict get $arc pin]-[dict get $arc output]"
+    if {[dict exists $arc state] && [dict get $arc state] ne ""} {
+        append name @[tardy::cells::when_text [dict get $arc state]]
+    }
+    return $name
+}
+
+# Ratios of aged over fresh delay at every grid point of every delay
+# table of one cell, as a list of dicts. Points below the least fresh
+# delay are returned apart, as not covered.
+proc tardy::derate::ratios {fresh aged} {
+    variable least_delay
+    set cell [dict get $fresh cell]
+    set covered {}
+    set uncovered {}
+    foreach arc [dict get $fresh arcs] {
+        set match {}
+        foreach other [dict get $aged arcs] {
+            if {[arc_name $other] eq [arc_name $arc]} {
+                set match $other
+            }
+        }
+        if {$match eq ""} {
+            tardy::fail "$cell [arc_name $arc] has no aged tables"
+        }
+        lassign [tardy::liberty::arc_index $fresh $arc] slews loads
+        if {[tardy::liberty::arc_index $aged $match] ne [list $slews $loads]} {
+            tardy::fail "$cell [arc_name $arc]: fresh and aged index values differ"
+        }
+        foreach table {cell_rise cell_fall} {
+            set edge [input_edge $arc $table]
+            foreach slew $slews fresh_row [dict get $arc tables $table] aged_row [dict get $match tables $table] {
+                foreach load $loads fresh_delay $fresh_row aged_delay $aged_row {
+                    foreach value [list $fresh_delay $aged_delay] {
+                        tardy::measured $value "$cell [arc_name $arc] $table at $slew ns, $load pF"
+                    }
+                    set point [dict create cell $cell arc [arc_name $arc] pin [dict get $arc pin] table $table edge $edge \
+                        slew $slew load $load fresh $fresh_delay aged $aged_delay]
+                    if {$fresh_delay < $least_delay} {
+                        lappend uncovered $point
+                    } else {
+                        dict set point ratio [expr {$aged_delay / $fresh_delay}]
+                        lappend covered $point
+                    }
+                }
+            }
+        }
+    }
+    return [list $covered $uncovered]
+}
+
+# One line per input edge and bound: the largest ratio is the late
+# factor and the smallest the early one, each with the point that set it
+proc tardy::derate::lines {covered} {
+    set lines {}
+    foreach point $covered {
+        set edge [dict get $point edge]
+        set ratio [dict get $point ratio]
+        foreach bound {late early} {
+            set key [list $edge $bound]
+            if {![dict exists $lines $key]} {
+                dict set lines $key [dict create factor $ratio point $point least $ratio most $ratio count 0]
+            }
+            set line [dict get $lines $key]
+            if {($bound eq "late" && $ratio > [dict get $line factor]) || ($bound eq "early" && $ratio < [dict get $line factor])} {
+                dict set line factor $ratio
+                dict set line point $point
+            }
+            dict set line least [expr {min([dict get $line least], $ratio)}]
+            dict set line most [expr {max([dict get $line most], $ratio)}]
+            dict incr line count
+            dict set lines $key $line
+        }
+    }
+    return $lines
+}
+
+proc tardy::derate::factor_text {factor} {
+    return [format %.4f $factor]
+}
+
+proc tardy::derate::sdc_line {cell edge bound factor} {
+    return "set_timing_derate -cell_delay -$bound -$edge [factor_text $factor] \[get_lib_cells */$cell\]"
+}
+
+# ------------------------------------------------------------------
+# Stage
+# ------------------------------------------------------------------
+
+proc tardy::derate::run {cells} {
+    variable fresh
+    variable aged
+    variable largest_factor
+    set rows [tardy::publish::pending_rows]
+    set omitted [tardy::publish::left_out $rows]
+    set listed [listed $rows]
+    set folder [tardy::stage_begin derate]
+    set sdc [list "# derate.sdc: written by tardy-path (tcl/derate.tcl) from the aged over fresh ($fresh) delay ratios."]
+    set header [join {cell edge bound factor arc table slew_ns load_pf fresh_ps aged_ps least most points} \t]
+    set rows [list $header]
+    set dropped [list $header]
+    set left [list [join {cell arc table edge slew_ns load_pf fresh_ps aged_ps} \t]]
+    set centres [list [join {cell arc pin table edge slew_ns load_pf} \t]]
+    foreach cell $cells {
+        if {[tardy::publish::cell_left_out $omitted $cell $fresh] || [tardy::publish::cell_left_out $omitted $cell $aged]} {
+            tardy::say "derate: $cell is left out of a library by signoff/pending, so it has no derate line"
+            continue
+        }
+        set fresh_data [tardy::characterise::load_tables $fresh $cell]
+        set aged_data [tardy::characterise::load_tables $aged $cell]
+        foreach arc [dict get $fresh_data arcs] {
+            foreach corner [list $fresh $aged] {
+                if {[list $cell $corner [dict get $arc pin] [dict get $arc output]] in [dict get $omitted arcs]} {
+                    tardy::fail "derate: $cell [arc_name $arc] is left out at $corner, which the derate stage does not handle yet"
+                }
+            }
+        }
+        lassign [ratios $fresh_data $aged_data] covered uncovered
+        foreach point $uncovered {
+            lappend left [join [list $cell [dict get $point arc] [dict get $point table] [dict get $point edge] \
+                [dict get $point slew] [dict get $point load] \
+                [format %.3f [expr {[dict get $point fresh] * 1e12}]] [format %.3f [expr {[dict get $point aged] * 1e12}]]] \t]
+        }
+        dict for {key line} [lines $covered] {
+            lassign $key edge bound
+            set point [dict get $line point]
+            set row [join [list $cell $edge $bound [factor_text [dict get $line factor]] [dict get $point arc] [dict get $point table] \
+                [dict get $point slew] [dict get $point load] \
+                [format %.3f [expr {[dict get $point fresh] * 1e12}]] [format %.3f [expr {[dict get $point aged] * 1e12}]] \
+                [format %.4f [dict get $line least]] [format %.4f [dict get $line most]] [dict get $line count]] \t]
+            set text [format "%s -%s -%s %s from %s %s at %s ns, %s pF; covers %.4f to %.4f over %d points" \
+                $cell $bound $edge [factor_text [dict get $line factor]] [dict get $point arc] [dict get $point table] \
+                [dict get $point slew] [dict get $point load] [dict get $line least] [dict get $line most] [dict get $line count]]
+            if {[keep $cell $edge $bound [dict get $line factor] $listed]} {
+                lappend sdc [sdc_line $cell $edge $bound [dict get $line factor]]
+                lappend rows $row
+                tardy::say "derate: $text"
+            } else {
+                lappend dropped $row
+                tardy::say "derate: left out by signoff/pending: $text"
+            }
+        }
+
+        # Centre of the last interval of both axes of every covered table
+        set tables {}
+        foreach point $covered {
+            dict set tables [list [dict get $point arc] [dict get $point table]] $point
+        }
+        foreach arc [dict get $fresh_data arcs] {
+            lassign [tardy::liberty::arc_index $fresh_data $arc] slews loads
+            foreach table {cell_rise cell_fall} {
+                if {![dict exists $tables [list [arc_name $arc] $table]]} {
+                    continue
+                }
+                set slew [tardy::refine::midpoint [lindex $slews end-1] [lindex $slews end]]
+                set load [tardy::refine::midpoint [lindex $loads end-1] [lindex $loads end]]
+                lappend centres [join [list $cell [arc_name $arc] [dict get $arc pin] $table [input_edge $arc $table] $slew $load] \t]
+            }
+        }
+        tardy::say "derate: $cell has [llength $covered] covered points and [llength $uncovered] below [expr {$tardy::derate::least_delay * 1e12}] ps"
+    }
+    tardy::write_file [file join $folder derate.sdc] "[join $sdc \n]\n"
+    tardy::write_file [file join $folder lines.tsv] "[join $rows \n]\n"
+    tardy::write_file [file join $folder left_out.tsv] "[join $dropped \n]\n"
+    tardy::write_file [file join $folder uncovered.tsv] "[join $left \n]\n"
+    tardy::write_file [file join $folder centres.tsv] "[join $centres \n]\n"
+    tardy::stage_end derate
+}
+
+# ------------------------------------------------------------------
+# Direct check
+# ------------------------------------------------------------------
+
+# The arc of a cell by its derate name, with the side state of that name
+proc tardy::derate::find_arc {cell name} {
+    foreach arc [tardy::cells::arcs $cell] {
+        foreach state [dict get $arc states] {
+            set candidate [dict replace $arc state $state]
+            if {[arc_name $candidate] eq $name} {
+                return $candidate
+            }
+        }
+    }
+    tardy::fail "derate: $cell has no arc $name"
+}
+
+# Worst difference between each written factor and the direct ratio at
+# the point that set it, and worst amount by which a late factor falls
+# below, or an early factor rises above, a direct ratio
+proc tardy::derate::setting_error {factor ratio} {
+    return [expr {abs($factor - $ratio)}]
+}
+
+proc tardy::derate::bound_shortfall {bound factor ratio} {
+    switch -- $bound {
+        late  { return [expr {max(0.0, $ratio - $factor)}] }
+        early { return [expr {max(0.0, $factor - $ratio)}] }
+        default { tardy::fail "derate bound must be late or early, not '$bound'" }
+    }
+}
+
+# Direct delays of single points, fresh and aged, in decks of their own
+# at the direct step. requests: list of {cell arc slew_ns load_pf}.
+# Returns a dict of {cell arc slew load corner} and {table delay}.
+proc tardy::derate::direct_delays {requests} {
+    variable fresh
+    variable aged
+    variable direct_step
+    set thresholds [tardy::characterise::thresholds]
+    set runs {}
+    set keys {}
+    foreach request [lsort -unique $requests] {
+        lassign $request cell name slew load
+        set arc [find_arc $cell $name]
+        foreach corner [list $fresh $aged] {
+            lappend runs [dict create cell $cell corner $corner netlist [tardy::netlists::path $corner $cell] \
+                arc $arc state [dict get $arc state] step $direct_step \
+                points [list [list 0 [expr {$slew * 1e-9}] [expr {$load * 1e-12}] 1]]]
+            lappend keys [list $cell $name $slew $load $corner]
+        }
+    }
+    set delays {}
+    foreach run $runs key $keys rows [tardy::characterise::simulate $runs $thresholds] {
+        set arc [dict get $run arc]
+        set values [dict get $rows 0]
+        foreach name [tardy::characterise::table_names [tardy::characterise::measure_sense $arc]] value $values {
+            if {[string match cell_* $name]} {
+                dict set delays $key $name $value
+            }
+        }
+    }
+    return $delays
+}
+
+proc tardy::derate::ratio_at {delays cell name slew load table} {
+    variable fresh
+    variable aged
+    foreach corner [list $fresh $aged] {
+        if {![dict exists $delays [list $cell $name $slew $load $corner] $table]} {
+            tardy::fail "derate: no direct $table of $cell $name at $slew ns, $load pF on $corner"
+        }
+    }
+    set fresh_delay [dict get $delays [list $cell $name $slew $load $fresh] $table]
+    set aged_delay [dict get $delays [list $cell $name $slew $load $aged] $table]
+    return [list $fresh_delay $aged_delay]
+}
+
+# The bench: every line against its setting point, and every line as a
+# bound at the last-interval centre of each covered table of its edge
+proc tardy::derate::bench {options} {
+    variable least_delay
+    variable fresh
+    variable aged
+    set lines [tardy::read_table [tardy::build derate lines.tsv] \
+        {cell edge bound factor arc table slew_ns load_pf fresh_ps aged_ps least most points} lines derate]
+    set centres [tardy::read_table [tardy::build derate centres.tsv] \
+        {cell arc pin table edge slew_ns load_pf} centres derate]
+    if {[llength $lines] == 0} {
+        tardy::fail "derate: [tardy::build derate lines.tsv] holds no line"
+    }
+
+    set requests {}
+    foreach {number fields} $lines {
+        lassign $fields cell edge bound factor name table slew load
+        tardy::measured $factor "[tardy::build derate lines.tsv] line $number factor"
+        lappend requests [list $cell $name $slew $load]
+    }
+    foreach {number fields} $centres {
+        lassign $fields cell name pin table edge slew load
+        lappend requests [list $cell $name $slew $load]
+    }
+    set delays [direct_delays $requests]
+
+    set setting 0.0
+    set shortfall 0.0
+    set checked 0
+    foreach {number fields} $lines {
+        lassign $fields cell edge bound factor name table slew load
+        lassign [ratio_at $delays $cell $name $slew $load $table] fresh_delay aged_delay
+        if {$fresh_delay < $least_delay} {
+            tardy::fail "derate: line $number of $cell sets its factor at a direct fresh delay of [format %.3f [expr {$fresh_delay * 1e12}]] ps"
+        }
+        set ratio [expr {$aged_delay / $fresh_delay}]
+        set setting [expr {max($setting, [setting_error $factor $ratio])}]
+        puts stderr [format "derate: %s -%s -%s %s, direct %.4f at its setting point" $cell $bound $edge $factor $ratio]
+        foreach {- centre} $centres {
+            lassign $centre centre_cell centre_name pin centre_table centre_edge centre_slew centre_load
+            if {$centre_cell ne $cell || $centre_edge ne $edge} {
+                continue
+            }
+            lassign [ratio_at $delays $cell $centre_name $centre_slew $centre_load $centre_table] fresh_delay aged_delay
+            if {$fresh_delay < $least_delay} {
+                puts stderr "derate: $cell $centre_name $centre_table at $centre_slew ns, $centre_load pF is not covered"
+                continue
+            }
+            set ratio [expr {$aged_delay / $fresh_delay}]
+            set shortfall [expr {max($shortfall, [bound_shortfall $bound $factor $ratio])}]
+            incr checked
+            puts stderr [format "derate: %s -%s -%s %s against %.4f at %s %s %s ns, %s pF" \
+                $cell $bound $edge $factor $ratio $centre_name $centre_table $centre_slew $centre_load]
+        }
+    }
+
+    # OpenSTA must read the written file with the fresh library
+    sta_edges [tardy::build lib $fresh [tardy::publish::library_name $fresh].lib] [tardy::build lib $aged derate.sdc]
+    return [dict create derate_lines [expr {[llength $lines] / 2}] derate_setting_worst $setting \
+        derate_centres $checked derate_bound_worst $shortfall]
+}
+
+# ------------------------------------------------------------------
+# OpenSTA
+# ------------------------------------------------------------------
+
+# Runs sta/derate_edge.tcl on a library and a derate file. Any warning
+# or error fails, and the u1 arcs are returned as a dict of section and
+# input edge (rise_from or fall_from) to the u1 delay in library units.
+proc tardy::derate::sta_edges {liberty sdc} {
+    if {[auto_execok sta] eq ""} {
+        tardy::fail "sta is not on PATH"
+    }
+    foreach file [list $liberty $sdc] {
+        if {![file readable $file]} {
+            tardy::fail "derate: cannot read $file"
+        }
+    }
+    set script [tardy::source_path sta derate_edge.tcl]
+    set saved [array get ::env TARDY_*]
+    set ::env(TARDY_LIBERTY) [file normalize $liberty]
+    set ::env(TARDY_SDC) [file normalize $sdc]
+    set status [catch {exec -ignorestderr sta -no_init -no_splash -exit $script 2>@1} text]
+    unset ::env(TARDY_LIBERTY) ::env(TARDY_SDC)
+    array set ::env $saved
+    if {$status} {
+        tardy::fail "derate: sta stopped on $sdc: $text"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(warning|error)} $line]} {
+            tardy::fail "derate: sta reading $sdc with $liberty: [string trim $line]"
+        }
+    }
+    set delays {}
+    set section ""
+    set count 0
+    foreach line [split $text \n] {
+        if {[regexp {^tardy_section (\S+)} $line -> section]} {
+            set count 0
+        } elseif {[regexp {^\s*([-0-9.]+)\s+[-0-9.]+\s+[v^]\s+u1/Y\s} $line -> delay]} {
+            dict set delays $section [lindex {rise_from fall_from} $count] [tardy::measured $delay "sta u1 delay"]
+            incr count
+        }
+    }
+    foreach section {fresh derated} {
+        foreach edge {rise_from fall_from} {
+            if {![dict exists $delays $section $edge]} {
+                tardy::fail "derate: sta printed no $section u1 delay for $edge in: $text"
+            }
+        }
+    }
+    return $delays
+}
