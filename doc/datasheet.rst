@@ -186,11 +186,37 @@ The test constraint-second-1 runs one search at 0.5 ps and checks the written va
 
 Constraint values are written to ten significant digits, so that rounding cannot move a value off the passing end of its bracket. ``signoff`` simulates one grid point of each constraint table on every corner, where the cell must work 5% past the written value and be disturbed 30% short of it.
 
-8. Not built yet
+8. Derate table
+===============
+
+The aged library comes with ``derate.sdc``, one ``set_timing_derate -cell_delay`` line for each cell, input edge and ``-early`` or ``-late``, written for use with the fresh (tt_extracted) library. Each line names the library cell as ``*/CELL``. The factor is the ratio of aged to fresh delay, taken at every grid point of every ``cell_rise`` and ``cell_fall`` table whose fresh delay is at least 10 ps. The ``-late`` factor is the largest ratio over the arcs of that input edge, and the ``-early`` factor the smallest. The edge of a line is the input edge of the arcs it covers, because OpenSTA selects a cell derate by the arc's input edge, so the falling output of an inverter is covered by its ``-rise`` line. A rising_edge arc of the latch enable is covered by the ``-rise`` line of its cell.
+
+One factor per cell, edge and bound cannot equal every ratio. The derate stage prints, and writes to ``build/derate/lines.tsv``, the smallest and largest ratio that each line covers and the point that set it. Points below 10 ps are written to ``build/derate/uncovered.tsv``.
+
+OpenSTA 3.1.0 warns of any derate factor above 2.0 (warning 469). A line above 2.0 is left out of ``derate.sdc`` when the ``tardy:derate:sdc`` row of ``signoff/pending`` names it (as ``CELL -late -rise``), with its factor written to ``build/derate/left_out.tsv``. A named line whose factor is no longer above 2.0 stops the stage, and an unnamed one above 2.0 is written, so the OpenSTA read fails the bench.
+
+The ``derate`` bench checks every line against direct runs of the fresh and aged netlists in single-point decks of their own at a maximum step of 0.5 ps, so no deck or cache entry of the characterisation can serve them. Its figures are listed below, each held by a ``[[spec]]`` row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Bound
+   * - ``derate_setting_worst``
+     - largest difference between a written factor and the direct ratio at the grid point that set it
+     - 0.01
+   * - ``derate_bound_worst``
+     - largest amount by which a ``-late`` factor falls below, or an ``-early`` factor rises above, the direct ratio at the centre of the last interval of both axes of a covered table of its edge
+     - 0.01
+   * - ``derate_lines``, ``derate_centres``
+     - lines checked, and line and centre pairs compared
+     - at least 23 and 39
+
+9. Not built yet
 ================
 
 The parts below are not built, and each stands on ``signoff/pending``.
 
-* The derate stage (stage 5), which writes ``derate.sdc`` and checks each factor against direct fresh and aged runs within 0.01.
 * The six timed paths, SDF and the Yosys mapping test.
 * Histograms per arc class against the kit's tables.

@@ -47,12 +47,12 @@ The nine findings of the first review are listed below.
      - ``derate.sdc`` wrote one line per timing sense, which OpenSTA overwrites.
      - High
      - One line per cell, edge and early or late.
-     - Not built yet (``tardy:derate:sdc``).
+     - ``tests/derate.test`` (derate-lines-2 and -3: one line per edge takes the extreme over two arcs of opposite sense, in both orders). The timed paths on the fresh library with ``derate.sdc`` are not built yet (``tardy:paths:*``).
    * - 7
      - The check of a derate factor could not fail, because it was judged only at the grid point it came from.
      - Medium
-     - Each factor is a bound judged at every off-grid validation point of its arcs.
-     - Not built yet (``tardy:derate:sdc``).
+     - Each factor is a bound judged at the centre of the last interval of both axes of every covered table of its edge, and must also match the direct ratio at its setting point.
+     - The ``derate`` bench with its ``derate_bound`` row, and ``tests/derate.test`` (derate-bound-1: a late and an early bound missed by 0.0101).
    * - 8
      - A guard at Vgsth = 0 made Isub jump from zero to about half its peak.
      - Medium
@@ -82,17 +82,17 @@ The four cases below were found by reading the plan and the specification. Each 
      - Where a fresh delay is negative (slow input, light load), an aged arc that is slower gives a ratio below one, and a ``-late`` factor above one moves the fresh delay the wrong way while the bound check still passes.
      - Medium
      - Factors are taken only from points whose fresh delay is clearly positive, the others are listed as not covered, and each line is judged as factor times fresh delay against the direct aged delay.
-     - Not built yet (``tardy:derate:sdc``). The rule is part of that row. No negative fresh delay occurs in the two characterised cells, but the committed samples show the divergence near zero delay: ``clkinvkapwr_2`` A to Y fall has a fresh delay of 31.3 ps at 1.5 ns slew and 0.5 fF in ``libs/tt_extracted/`` and 84.0 ps in ``libs/tt_aged/``, a ratio of 2.69, where the same arc at the heaviest load has 1.06.
+     - ``tests/derate.test`` (derate-cover-1: a fresh delay of 9.99 ps is not covered and one of 10.01 ps is). The derate stage of the six-cell run covered every grid point, the smallest fresh delay being above 10 ps. The divergence near small delays stands: ``clkinvkapwr_2`` A to Y fall goes from 31.3 ps to 80.7 ps at 1.5 ns and 0.5 fF, a ratio of 2.58, where the same arc has 1.05 at the fastest input. That line is above the 2.0 that OpenSTA reads without a warning, so it is left out of ``derate.sdc`` and named in the ``tardy:derate:sdc`` row.
    * - 2
      - A line keyed by output edge gives an inverting arc the other edge's factor, because OpenSTA selects a cell derate by the arc's input edge.
      - High
      - The edge of a derate line is the input edge of its arcs, in the writer and in the bench.
-     - OpenSTA 3.1.0 ran ``sta/derate_edge.tcl`` with ``TARDY_LIBERTY`` set to the committed sample ``libs/tt_extracted/tardy_lpflow_tt_extracted.lib`` (two ``clkinvkapwr_2`` in series, ``-rise 2.0 -fall 1.0`` on the first). The A-rise to Y-fall arc went from 0.0597 ns to 0.1194 ns and the A-fall arc stayed at 0.0677 ns, so the case holds. The writer is not built yet (``tardy:derate:sdc``).
+     - ``tests/derate.test`` (derate-edge-1 and derate-lines-1: an inverting arc's falling output lands on the ``-rise`` line; derate-sta-1: OpenSTA reads lines from the writer, ``-rise 2.0 -fall 1.0``, on the committed ``libs/tt_extracted/`` sample, and the A-rise arc of the first inverter doubles while the A-fall arc keeps its delay).
    * - 3
      - A factor far above every direct ratio (2.00 where the largest is 1.30) passes a one-sided bound.
      - Medium
      - Each factor must also match, within 0.01, the direct aged over fresh ratio at the grid point that set it.
-     - Not built yet (``tardy:derate:sdc``). The rule is part of that row.
+     - The ``derate`` bench with its ``derate_setting`` row (bound 0.01), and ``tests/derate.test`` (derate-setting-1: a factor 0.0101 from the direct ratio, each way, is past the bound).
    * - 4
      - An arc left out of the aged library leaves a path with no arrival, which either stops the run before the report or lets the path gate pass on fewer than six paths.
      - Medium
@@ -117,7 +117,7 @@ The third review read the revised plan against the two-cell build. Its five find
      - The direct run that checked a derate factor at its setting point repeated the characterisation deck, which the cache served, so its error was zero by construction.
      - High
      - Direct runs are single-point decks of their own at a 0.5 ps maximum step. A line is a bound by design, and the range of ratios it covers is reported.
-     - Not built yet (``tardy:derate:sdc``).
+     - The ``derate`` bench with its ``derate_setting`` and ``derate_bound`` rows, and ``tests/derate.test`` (derate-setting-1 and derate-bound-1, just past 0.01 each way; derate-lines-2 and -3, the largest and smallest ratio over two arcs in both orders).
    * - 2
      - Scaling the two-cell CI run to six cells gave 46 minutes on two cores before refinement, latch searches, derate runs and paths.
      - Medium

@@ -38,11 +38,12 @@ One run takes the cells from transistor netlists to Liberty in the stages below.
 | 2 | `stress` | `build/stress/CELL/` duty ratios, charges per transition, rankings, recordings and trajectory plots |
 | 3 | `shift` | `build/shift/` calibration and shifts, `build/netlists/tt_aged/` |
 | 4 | `characterise` | `build/tables/CORNER/CELL.tcl` candidate tables, `build/tables/added.tsv` index values added by refinement, `build/tables/refinement.tsv` probe counts and errors, `build/tables/constraints.tsv` latch constraint searches |
-| 6 | `publish` | `build/lib/CORNER/tardy_lpflow_CORNER.lib` |
+| 5 | `derate` | `build/derate/derate.sdc` and its lines with their setting points and covered ratios (`lines.tsv`), lines left out (`left_out.tsv`), points not covered (`uncovered.tsv`) and the last-interval centres of the covered tables (`centres.tsv`) |
+| 6 | `publish` | `build/lib/CORNER/tardy_lpflow_CORNER.lib`, `build/lib/tt_aged/derate.sdc` |
 | 8 | `signoff` | `build/signoff/lpflow/report.json` |
 | 9 | `report` | `build/reports/report.md` |
 
-Stage 5 is the derate stage and stage 7 the timed paths. Neither is built yet, and they stand on `signoff/pending` as `tardy:derate:sdc` and `tardy:paths:*`. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all. `-cells LIST` (characterised cells), `-stressed LIST` (stressed and aged cells) and `-scenario FILE` replace the defaults. All six cells are stressed, aged, confirmed and characterised. The latch inputisolatch_1 also gets its setup, hold and pulse width by bisection, and the characterise stage prints the number of bisection runs of every corner and writes each search to `build/tables/constraints.tsv`.
+Stage 7, the timed paths, is not built yet and stands on `signoff/pending` as `tardy:paths:*`. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all. `-cells LIST` (characterised cells), `-stressed LIST` (stressed and aged cells) and `-scenario FILE` replace the defaults. All six cells are stressed, aged, confirmed and characterised. The latch inputisolatch_1 also gets its setup, hold and pulse width by bisection, and the characterise stage prints the number of bisection runs of every corner and writes each search to `build/tables/constraints.tsv`.
 
 Each arc is characterised on the kit's index values of its cell and then refined. The midpoint of every side of every grid cell is simulated on all three corners, and where it differs from the linear interpolation along that side by more than half of 5% or 2 ps on any corner, that axis of the arc gains the midpoint value, at most the two worst values per axis. The grid is shared by the three corners, and every probe, its error and the values added are printed and written under `build/tables/`.
 
@@ -55,6 +56,7 @@ The project's own benches run as `tclsh bin/tardy bench NAME`, and `signoff run`
 | `charge` | worst disagreement of the Tcl hot-carrier charge with a behavioural-source reference in ngspice, every transition of every NMOS |
 | `convergence` | largest move of a normalised charge when the stress step falls from 0.5 ps to 0.125 ps |
 | `idvg` | Id-Vg shift of every NMOS against its assigned shift, and of every PMOS against zero |
+| `derate` | each `derate.sdc` factor against the direct aged over fresh ratio at the point that set it, and each line as a bound at the last-interval centres of its tables, from single-point decks at a 0.5 ps step. It also has OpenSTA read `derate.sdc` with the fresh library and fails on any warning. |
 
 `make samples` copies the published Liberty into `libs/`, which signoff compares with every rebuild. `reports/` holds a committed duty table and trajectory plot of the stress stage.
 
