@@ -193,7 +193,7 @@ The aged library comes with ``derate.sdc``, one ``set_timing_derate -cell_delay`
 
 One factor per cell, edge and bound cannot equal every ratio. The derate stage prints, and writes to ``build/derate/lines.tsv``, the smallest and largest ratio that each line covers and the point that set it. Points below 10 ps are written to ``build/derate/uncovered.tsv``.
 
-OpenSTA 3.1.0 warns of any derate factor above 2.0 (warning 469). A line above 2.0 is left out of ``derate.sdc`` when the ``tardy:derate:sdc`` row of ``signoff/pending`` names it (as ``CELL -late -rise``), with its factor written to ``build/derate/left_out.tsv``. A named line whose factor is no longer above 2.0 stops the stage, and an unnamed one above 2.0 is written, so the OpenSTA read fails the bench.
+OpenSTA 3.1.0 prints warning 469 for any derate factor above 2.0, and applies the factor all the same. The ``-late -rise`` line of clkinvkapwr_2 is such a line (2.5828 in the run of the derate bench on the six-cell build, set by A rise to Y fall at 1.5 ns and 0.5 fF, 31.3 ps fresh and 80.7 ps aged). It is written as found, because a smaller factor would no longer bound the ratio. When the bench has OpenSTA read ``derate.sdc`` with the fresh library, warning 469 is let through only on a line whose factor is above 2.0, and any other warning or error fails the bench.
 
 The ``derate`` bench checks every line against direct runs of the fresh and aged netlists in single-point decks of their own at a maximum step of 0.5 ps, so no deck or cache entry of the characterisation can serve them. Its figures are listed below, each held by a ``[[spec]]`` row.
 
@@ -211,7 +211,7 @@ The ``derate`` bench checks every line against direct runs of the fresh and aged
      - 0.01
    * - ``derate_lines``, ``derate_centres``
      - lines checked, and line and centre pairs compared
-     - at least 23 and 39
+     - at least 24 and 40
 
 9. Not built yet
 ================

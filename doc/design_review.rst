@@ -82,7 +82,7 @@ The four cases below were found by reading the plan and the specification. Each 
      - Where a fresh delay is negative (slow input, light load), an aged arc that is slower gives a ratio below one, and a ``-late`` factor above one moves the fresh delay the wrong way while the bound check still passes.
      - Medium
      - Factors are taken only from points whose fresh delay is clearly positive, the others are listed as not covered, and each line is judged as factor times fresh delay against the direct aged delay.
-     - ``tests/derate.test`` (derate-cover-1: a fresh delay of 9.99 ps is not covered and one of 10.01 ps is). The derate stage of the six-cell run covered every grid point, the smallest fresh delay being above 10 ps. The divergence near small delays stands: ``clkinvkapwr_2`` A to Y fall goes from 31.3 ps to 80.7 ps at 1.5 ns and 0.5 fF, a ratio of 2.58, where the same arc has 1.05 at the fastest input. That line is above the 2.0 that OpenSTA reads without a warning, so it is left out of ``derate.sdc`` and named in the ``tardy:derate:sdc`` row.
+     - ``tests/derate.test`` (derate-cover-1: a fresh delay of 9.99 ps is not covered and one of 10.01 ps is). The derate stage of the six-cell run covered every grid point, the smallest fresh delay being above 10 ps. The divergence near small delays stands: ``clkinvkapwr_2`` A to Y fall goes from 31.3 ps to 80.7 ps at 1.5 ns and 0.5 fF, a ratio of 2.58, where the same arc has 1.05 at the fastest input. That line is written as found, and OpenSTA applies it with its warning 469 for factors above 2.0 (``tests/derate.test`` derate-sta-4).
    * - 2
      - A line keyed by output edge gives an inverting arc the other edge's factor, because OpenSTA selects a cell derate by the arc's input edge.
      - High

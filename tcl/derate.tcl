@@ -12,38 +12,9 @@ namespace eval tardy::derate {
     # Direct runs are single-point decks at this maximum step
     variable direct_step 0.5e-12
 
-    # OpenSTA 3.1.0 warns of any factor above this (warning 469)
+    # OpenSTA 3.1.0 warns of any factor above this (warning 469), and
+    # applies the factor all the same
     variable largest_factor 2.0
-}
-
-# Lines that signoff/pending leaves out, as {cell edge bound} triples.
-# The locked list has one row for the derate file, so its reason names
-# each line it leaves out as CELL -late|-early -rise|-fall.
-proc tardy::derate::listed {rows} {
-    set lines {}
-    foreach {key reason} $rows {
-        if {$key ne "tardy:derate:sdc"} {
-            continue
-        }
-        foreach {- cell bound edge} [regexp -all -inline {(\S+) -(late|early) -(rise|fall)\M} $reason] {
-            lappend lines [list [string trimright $cell :] $edge $bound]
-        }
-    }
-    return $lines
-}
-
-# A line is written unless it is listed. A listed line must still lie
-# above the largest factor that OpenSTA reads without a warning, so the
-# list and the file always agree.
-proc tardy::derate::keep {cell edge bound factor listed} {
-    variable largest_factor
-    if {[list $cell $edge $bound] ni $listed} {
-        return 1
-    }
-    if {$factor <= $largest_factor} {
-        tardy::fail "derate: $cell -$bound -$edge is listed in signoff/pending, but its factor [factor_text $factor] is no more than $largest_factor, so the row must go"
-    }
-    return 0
 }
 
 # ------------------------------------------------------------------
@@ -157,15 +128,10 @@ proc tardy::derate::sdc_line {cell edge bound factor} {
 proc tardy::derate::run {cells} {
     variable fresh
     variable aged
-    variable largest_factor
-    set rows [tardy::publish::pending_rows]
-    set omitted [tardy::publish::left_out $rows]
-    set listed [listed $rows]
+    set omitted [tardy::publish::left_out [tardy::publish::pending_rows]]
     set folder [tardy::stage_begin derate]
     set sdc [list "# derate.sdc: written by tardy-path (tcl/derate.tcl) from the aged over fresh ($fresh) delay ratios."]
-    set header [join {cell edge bound factor arc table slew_ns load_pf fresh_ps aged_ps least most points} \t]
-    set rows [list $header]
-    set dropped [list $header]
+    set rows [list [join {cell edge bound factor arc table slew_ns load_pf fresh_ps aged_ps least most points} \t]]
     set left [list [join {cell arc table edge slew_ns load_pf fresh_ps aged_ps} \t]]
     set centres [list [join {cell arc pin table edge slew_ns load_pf} \t]]
     foreach cell $cells {
@@ -198,14 +164,9 @@ proc tardy::derate::run {cells} {
             set text [format "%s -%s -%s %s from %s %s at %s ns, %s pF; covers %.4f to %.4f over %d points" \
                 $cell $bound $edge [factor_text [dict get $line factor]] [dict get $point arc] [dict get $point table] \
                 [dict get $point slew] [dict get $point load] [dict get $line least] [dict get $line most] [dict get $line count]]
-            if {[keep $cell $edge $bound [dict get $line factor] $listed]} {
-                lappend sdc [sdc_line $cell $edge $bound [dict get $line factor]]
-                lappend rows $row
-                tardy::say "derate: $text"
-            } else {
-                lappend dropped $row
-                tardy::say "derate: left out by signoff/pending: $text"
-            }
+            lappend sdc [sdc_line $cell $edge $bound [dict get $line factor]]
+            lappend rows $row
+            tardy::say "derate: $text"
         }
 
         # Centre of the last interval of both axes of every covered table
@@ -228,7 +189,6 @@ proc tardy::derate::run {cells} {
     }
     tardy::write_file [file join $folder derate.sdc] "[join $sdc \n]\n"
     tardy::write_file [file join $folder lines.tsv] "[join $rows \n]\n"
-    tardy::write_file [file join $folder left_out.tsv] "[join $dropped \n]\n"
     tardy::write_file [file join $folder uncovered.tsv] "[join $left \n]\n"
     tardy::write_file [file join $folder centres.tsv] "[join $centres \n]\n"
     tardy::stage_end derate
@@ -378,6 +338,22 @@ proc tardy::derate::bench {options} {
 # OpenSTA
 # ------------------------------------------------------------------
 
+# Warning 469 of OpenSTA 3.1.0 says that a factor lies above 2.0, and
+# the factor is applied all the same. It is let through only where the
+# line it names holds such a factor, because a bound that the ratios
+# set must not be cut to keep the reader quiet.
+proc tardy::derate::large_factor_notice {warning lines} {
+    variable largest_factor
+    if {![regexp {^Warning 469: \S+ line (\d+), derating factor greater than} $warning -> number]} {
+        return 0
+    }
+    set line [lindex $lines $number-1]
+    if {![regexp {^set_timing_derate -cell_delay -(late|early) -(rise|fall) (\S+) } $line -> bound edge factor]} {
+        return 0
+    }
+    return [expr {[string is double -strict $factor] && $factor > $largest_factor}]
+}
+
 # Runs sta/derate_edge.tcl on a library and a derate file. Any warning
 # or error fails, and the u1 arcs are returned as a dict of section and
 # input edge (rise_from or fall_from) to the u1 delay in library units.
@@ -400,8 +376,9 @@ proc tardy::derate::sta_edges {liberty sdc} {
     if {$status} {
         tardy::fail "derate: sta stopped on $sdc: $text"
     }
+    set lines [split [tardy::read_file $sdc] \n]
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(warning|error)} $line]} {
+        if {[regexp -nocase {^\s*(warning|error)} $line] && ![large_factor_notice $line $lines]} {
             tardy::fail "derate: sta reading $sdc with $liberty: [string trim $line]"
         }
     }

@@ -84,25 +84,6 @@ test derate-sdc-1 {a line names the bound, the input edge and the library cell} 
     tardy::derate::sdc_line $inverter rise early 0.99996
 } -result "set_timing_derate -cell_delay -early -rise 1.0000 \[get_lib_cells */$inverter\]"
 
-test derate-listed-1 {the derate row names the lines it leaves out, other rows name none} -body {
-    tardy::derate::listed [list tardy:derate:sdc "left out of derate.sdc: $inverter -late -rise, whose ratio is 2.583, and $isolator -early -fall" \
-        tardy:derate:* "$inverter -late -fall" lpflow:liberty:$inverter/tt_aged/present "$inverter -late -fall misses"]
-} -result [list [list $inverter rise late] [list $isolator fall early]]
-
-test derate-listed-2 {a derate row that names no line leaves nothing out} -body {
-    tardy::derate::listed {tardy:derate:sdc {the derate file is not written yet}}
-} -result {}
-
-test derate-keep-1 {a listed line just above the largest factor is left out, an unlisted one is kept} -body {
-    set listed [list [list $inverter rise late]]
-    list [tardy::derate::keep $inverter rise late 2.0001 $listed] [tardy::derate::keep $inverter rise late 2.5 {}] \
-         [tardy::derate::keep $inverter fall late 2.5 $listed]
-} -result {0 1 1}
-
-test derate-keep-2 {a listed line at the largest factor or below means the row must go} -body {
-    tardy::derate::keep $inverter rise late 2.0 [list [list $inverter rise late]]
-} -returnCodes error -match glob -result {derate: *clkinvkapwr_2 -late -rise is listed in signoff/pending, but its factor 2.0000 is no more than 2.0, so the row must go}
-
 # ------------------------------------------------------------------
 # Direct figures
 # ------------------------------------------------------------------
@@ -175,6 +156,22 @@ test derate-sta-2 {a line naming a cell that the library lacks fails} -setup {
 } -body {
     tardy::derate::sta_edges [file join $::tardy_tests .. libs tt_extracted tardy_lpflow_tt_extracted.lib] $sdc
 } -returnCodes error -match glob -result {derate: sta *}
+
+test derate-sta-4 {a factor above 2.0 is read with warning 469 and applied} -setup {
+    set folder [scratch_build derate-sta-4]
+    set sdc [tardy::write_file [file join $folder derate.sdc] "# derate\n[tardy::derate::sdc_line $inverter rise late 2.5828]\n"]
+} -body {
+    set delays [tardy::derate::sta_edges [file join $::tardy_tests .. libs tt_extracted tardy_lpflow_tt_extracted.lib] $sdc]
+    format %.3f [expr {[dict get $delays derated rise_from] / [dict get $delays fresh rise_from]}]
+} -result 2.583
+
+test derate-notice-1 {warning 469 passes only on a line whose factor is above 2.0} -body {
+    set lines [list "# derate" [tardy::derate::sdc_line $inverter rise late 2.0001] [tardy::derate::sdc_line $inverter fall late 2.0]]
+    list [tardy::derate::large_factor_notice {Warning 469: derate.sdc line 2, derating factor greater than 2.0.} $lines] \
+         [tardy::derate::large_factor_notice {Warning 469: derate.sdc line 3, derating factor greater than 2.0.} $lines] \
+         [tardy::derate::large_factor_notice {Warning 469: derate.sdc line 1, derating factor greater than 2.0.} $lines] \
+         [tardy::derate::large_factor_notice {Warning 354: derate.sdc line 2, cell 'x' not found.} $lines]
+} -result {1 0 0 0}
 
 test derate-sta-3 {a missing derate file fails with its name} -body {
     tardy::derate::sta_edges [file join $::tardy_tests .. libs tt_extracted tardy_lpflow_tt_extracted.lib] /nonexistent/derate.sdc

@@ -56,7 +56,7 @@ The project's own benches run as `tclsh bin/tardy bench NAME`, and `signoff run`
 | `charge` | worst disagreement of the Tcl hot-carrier charge with a behavioural-source reference in ngspice, every transition of every NMOS |
 | `convergence` | largest move of a normalised charge when the stress step falls from 0.5 ps to 0.125 ps |
 | `idvg` | Id-Vg shift of every NMOS against its assigned shift, and of every PMOS against zero |
-| `derate` | each `derate.sdc` factor against the direct aged over fresh ratio at the point that set it, and each line as a bound at the last-interval centres of its tables, from single-point decks at a 0.5 ps step. It also has OpenSTA read `derate.sdc` with the fresh library and fails on any warning. |
+| `derate` | each `derate.sdc` factor against the direct aged over fresh ratio at the point that set it, and each line as a bound at the last-interval centres of its tables, from single-point decks at a 0.5 ps step. It also has OpenSTA read `derate.sdc` with the fresh library and fails on any warning but 469, which OpenSTA prints for a factor above 2.0 and which is let through only on such a line. |
 
 `make samples` copies the published Liberty into `libs/`, which signoff compares with every rebuild. `reports/` holds a committed duty table and trajectory plot of the stress stage.
 
