@@ -9,8 +9,10 @@ TCLSH ?= tclsh
 all:
 	$(TCLSH) bin/tardy run
 
+# Tests run in a temporary folder of their own, removed afterwards,
+# because tcltest makes its temporary folder again as the run exits
 test:
-	$(TCLSH) tests/all.tcl
+	@folder=$$(mktemp -d) && TMPDIR=$$folder $(TCLSH) tests/all.tcl; status=$$?; rm -rf $$folder; exit $$status
 
 check: test all
 

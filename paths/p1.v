@@ -1,0 +1,13 @@
+// ==========================================================================
+// p1.v  Isolation buffer chain with a three-way fanout
+// ==========================================================================
+module p1 (input in, input sleep, input sleep_b, output out, output spare, output held);
+  wire n1, n2, n3, n4;
+  sky130_fd_sc_hd__lpflow_inputiso0p_1     u1 (.A(in), .SLEEP(sleep), .X(n1));
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8    u2 (.A(n1), .X(n2));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2    u3 (.A(n2), .Y(n3));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2    f1 (.A(n2), .Y(spare));
+  sky130_fd_sc_hd__lpflow_inputisolatch_1  f2 (.D(n2), .SLEEP_B(sleep_b), .Q(held));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4      u4 (.A(n3), .SLEEP(sleep), .X(n4));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1     e1 (.A(n4), .SLEEP(sleep), .X(out));
+endmodule

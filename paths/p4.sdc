@@ -1,0 +1,12 @@
+# ==========================================================================
+# p4.sdc  Inactive isolation enables and one timed input
+# ==========================================================================
+
+# Enables held inactive
+set_case_analysis 0 [get_ports sleep]
+
+# A virtual clock gives the path a constrained start and end
+create_clock -name virtual -period 10
+set_input_delay 0 -clock virtual [get_ports in]
+set_output_delay 0 -clock virtual [get_ports out]
+set_input_transition 0.38 [get_ports in]
