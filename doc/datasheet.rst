@@ -213,10 +213,74 @@ The ``derate`` bench checks every line against direct runs of the fresh and aged
      - lines checked, and line and centre pairs compared
      - at least 24 and 40
 
-9. Not built yet
-================
+9. Timed paths
+==============
+
+Six short paths in ``paths/`` are timed by OpenSTA on the fresh (tt_extracted) and aged (tt_aged) libraries and simulated in ngspice through ``write_path_spice``. Each design has an SDC that holds SLEEP at 0 and SLEEP_B at 1 by ``set_case_analysis``, times the path from ``in`` to ``out`` against a virtual clock, and sets an input transition between grid values. Every path ends on the input pin of a further cell (instance ``e1``), and the arrival there is compared, because ``write_path_spice`` writes no capacitor for a port's ``set_load``. The paths are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Stages before ``e1``
+     - Fanout net
+     - Input transition
+   * - p1
+     - inputiso0p_1, clkbufkapwr_8, clkinvkapwr_2, isobufsrc_4
+     - 3 (an inverter and the latch)
+     - 0.08 ns
+   * - p2
+     - inputiso1p_1, clkinvkapwr_2, clkinvkapwr_2, clkbufkapwr_8, inputiso0p_1
+     - 2 (the latch)
+     - 0.035 ns
+   * - p3
+     - clkbufkapwr_8, isobufsrc_4, inputiso1p_1, clkinvkapwr_2
+     - 2
+     - 0.17 ns
+   * - p4
+     - clkinvkapwr_2, inputiso0p_1, inputiso1p_1, isobufsrc_4, clkbufkapwr_8, clkinvkapwr_2
+     - 4
+     - 0.38 ns
+   * - p5
+     - isobufsrc_4, clkbufkapwr_8, inputiso0p_1, clkinvkapwr_2
+     - 3 (an inverter and the latch)
+     - 0.09 ns
+   * - p6
+     - inputiso1p_1, inputiso0p_1, clkinvkapwr_2, isobufsrc_4
+     - 3
+     - 0.9 ns
+
+The latch inputisolatch_1 stands in p1, p2 and p5 as a load with SLEEP_B held at 1, not as a stage. ``write_path_spice`` of OpenSTA 3.1.0 stops with a segmentation fault on a path through the latch's D to Q arc, with the kit's Liberty as with the project's, so that arc is timed by no path and stands on ``signoff/pending``.
+
+The subcircuit file given to the export holds the netlists of the same corner (extracted for the fresh library, aged for the aged one). Every line of a cell ends in a ``$`` comment naming the cell, and a comment line ending in that name stands before each ``.ends``, because OpenSTA 3.1.0 takes the last token of every statement as a subcircuit to look up. All supply pins stay subcircuit ports, and ``write_path_spice`` drives each from the ``voltage_map`` of the library (KAPWR, VPWR and VPB at 1.80 V, VGND and VNB at 0 V). The model file holds the deck header of the characterisation.
+
+Lines are added before the ``.end`` of each export. A ``.measure`` takes the delay from 50% of ``in`` to 50% of ``e1``'s input pin. A control block runs the export's transient with a maximum step of 0.5 ps and then quits, because ngspice in batch mode would otherwise run the ``.tran`` line a second time. ``.option rshunt=1e12`` is added because OpenSTA joins the stages by 0.1 mOhm resistors, and the operating point of such an export failed gmin and source stepping and ran for minutes as a transient operating point without it.
+
+Each path is also timed on the fresh library with ``derate.sdc``. Its late arrival must be at least the arrival on the aged library, and its pessimism over that arrival is reported. A corner from which ``signoff/pending`` leaves out a cell or an arc is timed on a Liberty file written from its candidate tables, and the bench says so, so every library always has six paths. The ``paths`` bench prints the figures below, and writes every arrival to ``build/paths/paths.tsv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Bound
+   * - ``paths_fresh_worst_pct``, ``paths_aged_worst_pct``
+     - largest error of an OpenSTA arrival against ngspice, each library
+     - 10%
+   * - ``paths_fresh_count``, ``paths_aged_count``
+     - arrivals compared, six paths and both input edges
+     - at least 12
+   * - ``paths_derate_shortfall_ps``
+     - largest amount by which a derated fresh arrival falls short of the aged one
+     - 0 ps
+   * - ``paths_derate_pessimism_pct``
+     - largest excess of a derated fresh arrival over the aged one
+     - reported
+
+10. Not built yet
+=================
 
 The parts below are not built, and each stands on ``signoff/pending``.
 
-* The six timed paths, SDF and the Yosys mapping test.
+* SDF and the Yosys mapping test.
 * Histograms per arc class against the kit's tables.

@@ -47,7 +47,7 @@ The nine findings of the first review are listed below.
      - ``derate.sdc`` wrote one line per timing sense, which OpenSTA overwrites.
      - High
      - One line per cell, edge and early or late.
-     - ``tests/derate.test`` (derate-lines-2 and -3: one line per edge takes the extreme over two arcs of opposite sense, in both orders). The timed paths on the fresh library with ``derate.sdc`` are not built yet (``tardy:paths:*``).
+     - ``tests/derate.test`` (derate-lines-2 and -3: one line per edge takes the extreme over two arcs of opposite sense, in both orders). The ``paths`` bench times six paths on the fresh library with ``derate.sdc``, and its ``paths_derate`` row holds every late arrival at or above the aged one.
    * - 7
      - The check of a derate factor could not fail, because it was judged only at the grid point it came from.
      - Medium
@@ -97,7 +97,7 @@ The four cases below were found by reading the plan and the specification. Each 
      - An arc left out of the aged library leaves a path with no arrival, which either stops the run before the report or lets the path gate pass on fewer than six paths.
      - Medium
      - Paths through a left-out arc are timed on the unpublished candidate tables and reported as such, six results per library are always required, and the later stages run on.
-     - Not built yet (``tardy:paths:left_out_arcs``).
+     - The ``paths`` bench with its count rows (at least 12 arrivals, six paths and both edges, for each library), and ``tests/paths.test`` (paths-candidate-1 and -2: a corner with a listed cell, arc or corner is timed on its candidate tables).
 
 3. Third review
 ===============
@@ -137,7 +137,7 @@ The third review read the revised plan against the two-cell build. Its five find
      - An arc left out of the aged library leaves its path without an arrival, which stopped the run before sign-off.
      - Medium
      - The paths are a bench that ``signoff run`` calls, and a path through a left-out arc is timed on the candidate tables.
-     - Not built yet (``tardy:paths:left_out_arcs``).
+     - The ``paths`` bench, which fails sign-off rather than the run when a path cannot be timed, with its count rows, and ``tests/paths.test`` (paths-candidate-1 and -2).
 
 4. Cases found while building
 =============================

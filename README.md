@@ -18,7 +18,7 @@ The tools below must be on `PATH`. `.ci/run` installs the Debian packages among 
 | Tool | Used for |
 |---|---|
 | ngspice 45 | every simulation, in batch mode, one thread per run |
-| OpenSTA (`sta`) | reading the written Liberty (through `signoff`), and the timed paths once they are built |
+| OpenSTA (`sta`) | reading the written Liberty (through `signoff`), the derate lines and the timed paths with their `write_path_spice` exports |
 | Yosys | reading and mapping onto the written Liberty (through `signoff`) |
 | Magic | layout extraction, run by `signoff extract` |
 | `signoff` | the project's sign-off, configured in `signoff/lpflow.toml` |
@@ -43,7 +43,7 @@ One run takes the cells from transistor netlists to Liberty in the stages below.
 | 8 | `signoff` | `build/signoff/lpflow/report.json` |
 | 9 | `report` | `build/reports/report.md` |
 
-Stage 7, the timed paths, is not built yet and stands on `signoff/pending` as `tardy:paths:*`. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all. `-cells LIST` (characterised cells), `-stressed LIST` (stressed and aged cells) and `-scenario FILE` replace the defaults. All six cells are stressed, aged, confirmed and characterised. The latch inputisolatch_1 also gets its setup, hold and pulse width by bisection, and the characterise stage prints the number of bisection runs of every corner and writes each search to `build/tables/constraints.tsv`.
+Stage 7, the timed paths, runs as the `paths` bench that `signoff run` calls, so that a path that cannot be timed fails sign-off rather than stopping the run before it. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all. `-cells LIST` (characterised cells), `-stressed LIST` (stressed and aged cells) and `-scenario FILE` replace the defaults. All six cells are stressed, aged, confirmed and characterised. The latch inputisolatch_1 also gets its setup, hold and pulse width by bisection, and the characterise stage prints the number of bisection runs of every corner and writes each search to `build/tables/constraints.tsv`.
 
 Each arc is characterised on the kit's index values of its cell and then refined. The midpoint of every side of every grid cell is simulated on all three corners, and where it differs from the linear interpolation along that side by more than half of 5% or 2 ps on any corner, that axis of the arc gains the midpoint value, at most the two worst values per axis. The grid is shared by the three corners, and every probe, its error and the values added are printed and written under `build/tables/`.
 
@@ -56,6 +56,7 @@ The project's own benches run as `tclsh bin/tardy bench NAME`, and `signoff run`
 | `charge` | worst disagreement of the Tcl hot-carrier charge with a behavioural-source reference in ngspice, every transition of every NMOS |
 | `convergence` | largest move of a normalised charge when the stress step falls from 0.5 ps to 0.125 ps |
 | `idvg` | Id-Vg shift of every NMOS against its assigned shift, and of every PMOS against zero |
+| `paths` | the six designs of `paths/` timed by OpenSTA on the fresh and aged libraries against ngspice on their `write_path_spice` exports, and on the fresh library with `derate.sdc` against the aged one |
 | `derate` | each `derate.sdc` factor against the direct aged over fresh ratio at the point that set it, and each line as a bound at the last-interval centres of its tables, from single-point decks at a 0.5 ps step. It also has OpenSTA read `derate.sdc` with the fresh library and fails on any warning but 469, which OpenSTA prints for a factor above 2.0 and which is let through only on such a line. |
 
 `make samples` copies the published Liberty into `libs/`, which signoff compares with every rebuild. `reports/` holds a committed duty table and trajectory plot of the stress stage.
@@ -71,8 +72,10 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | `bin/tardy` | command line |
-| `tcl/` | package `tardy`, one file per stage plus kit, netlist, deck, pool, wave, hci, arcs, plot, reference, idvg and liberty |
+| `tcl/` | package `tardy`, one file per stage plus kit, netlist, deck, pool, wave, hci, arcs, plot, reference, idvg, refine, constraint, liberty and paths |
 | `decks/` | SPICE deck templates |
+| `sta/` | OpenSTA scripts for the derate check and the timed paths |
+| `paths/` | the six path designs and their SDC |
 | `cells/lpflow.tcl` | cell functions, pins and supplies |
 | `kits/sky130A.tcl` | kit facts |
 | `scenarios/` | shift scenarios |
