@@ -89,7 +89,7 @@ Each shift is placed as a DC source in series with the gate of its device in the
 
 Every deck loads the kit models from the ``tt`` section of ``libs.tech/combined/sky130.lib.spice``. The section is read from that file when the deck is written, and its ``.param`` lines and its ``.include`` lines, with absolute paths, are placed in the deck. A ``.lib`` line is not used because ngspice 45 then reads every section of the file, which took 4.4 s for a one-point deck against 0.4 s for the section alone. Both forms gave the same measurements to the last printed digit (test deck-models-same-1). The simulation cache key covers every file that these lines reach.
 
-Each arc starts from the kit's own index values of its cell, and its grid is shared by the three corners. The input is a straight ramp from rail to rail whose 20 to 80% time is the table slew, so its full duration is slew/0.6, and the Liberty driver waveform is written from the same ramp. Each grid point is one transient in which the input rises and then falls, with a maximum time step of 2 ps. An output that has not settled within 1% of VDD at the end of a half period is simulated again with four times the period, and the run stops if it still has not settled.
+Each arc starts from the kit's own index values of its cell, and its grid is shared by the three corners. The input is a straight ramp from rail to rail whose 20 to 80% time is the table slew, so its full duration is slew/0.6, and the Liberty driver waveform is written from the same ramp. Each grid point is one transient in which the input rises and then falls, with a maximum time step of 2 ps. A half period is the input ramp, 0.5 ns and a settle time that grows with the load, at 40 ns/pF or 8 ns at the cell's largest kit load, whichever is less. An output that has not settled within 1% of VDD at the end of a half period is simulated again with four times the period, and the run stops if it still has not settled.
 
 The measurement thresholds are read from the kit's tt Liberty header and written unchanged.
 

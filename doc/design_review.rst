@@ -178,3 +178,29 @@ The cases below were found by simulation while the stages were built. Each chang
      - High
      - Every deck header sets ``.option num_threads=1``, so each run takes one core.
      - ``tests/pool.test`` (deck-header-1) and the printed simulation time of every CI run.
+   * - 6
+     - The lone transient of the second simulation, at a 0.5 ps step, did not store the new value at the setup that a search at 2 ps had written. Bisected with lone transients, the boundary of the plain latch's setup (rising D, both slews 0.01 ns) was 4.543 ps at a 2 ps step and 4.624, 4.623 and 4.613 ps at 0.5, 0.25 and 0.1 ps.
+     - Medium
+     - Constraint searches run at a 0.5 ps maximum step, and the lone check at 0.25 ps.
+     - ``tests/constraint.test`` (constraint-second-1).
+   * - 7
+     - The sign-off check of a hold value failed at tt_extracted. It found the cell still failing 5% past the written hold, because Q kept the old value but moved by 54% of its swing on the way.
+     - Medium
+     - Past a hold value, Q must also stand within half its swing.
+     - ``tests/constraint.test`` (constraint-pass-2) and the hold items of the arcs check on every corner.
+   * - 8
+     - OpenSTA 3.1.0 times no path through the open latch from an unclocked input, and ``write_path_spice`` stops with a segmentation fault on a path through the latch's D to Q arc, with the kit's Liberty as with the project's.
+     - Medium
+     - The paths are timed against a virtual clock, and the latch stands in three paths as a load. Its D to Q arc is timed by no path and stands on ``signoff/pending`` (``tardy:paths:latch_d_to_q``).
+     - The ``paths`` bench.
+   * - 9
+     - A path export ran for minutes in ngspice. Its operating point failed gmin and source stepping across OpenSTA's 0.1 mOhm stage resistors, its 0.1 ps print step was also the maximum step, and ngspice in batch mode ran the ``.tran`` line again after the control block.
+     - Medium
+     - The added lines set ``rshunt=1e12``, run the transient with a 0.5 ps maximum step and quit.
+     - ``tests/paths.test`` (paths-export-1) and the run time of the ``paths`` bench.
+   * - 10
+     - OpenSTA 3.1.0 prints warning 469 for the derate factor 2.5828 of clkinvkapwr_2 (A rise to Y fall, 31.3 ps fresh and 80.7 ps aged at 1.5 ns and 0.5 fF), and applies it.
+     - Low
+     - The line is written as found. The read check lets warning 469 through only on a line whose factor is above 2.0.
+     - ``tests/derate.test`` (derate-sta-4 and derate-notice-1).
+

@@ -36,13 +36,23 @@ proc tardy::characterise::ramp {slew thresholds} {
 # half period is a whole number of maximum steps, because ngspice 45 stops
 # with "Timestep too small" when a source edge falls half a step off that
 # grid (seen at 21.463 ns with a 2 ps step).
-proc tardy::characterise::half_period {ramp load {factor 1} {step ""}} {
+proc tardy::characterise::half_period {ramp load {factor 1} {step ""} {rate 4e4}} {
     variable max_step
     if {$step eq ""} {
         set step $max_step
     }
-    set wanted [expr {$factor * ($ramp + 0.5e-9 + 40e-9 * $load / 1e-12)}]
+    set wanted [expr {$factor * ($ramp + 0.5e-9 + $rate * $load)}]
     return [expr {2 * $step * ceil($wanted / (2 * $step))}]
+}
+
+# Settle time per farad of load: 40 ns/pF, or 8 ns at the cell's largest
+# kit load where that is less. The slowest output of the six cells (a
+# weak cell at its largest load and fastest input) needed 27 ns/pF for
+# its delay and two transitions after the input midpoint, and a strong
+# cell at 40 ns/pF ran for 38 ns a point.
+proc tardy::characterise::settle_rate {cell} {
+    set largest [expr {[lindex [tardy::kit::grid $cell] 1 end] * 1e-12}]
+    return [expr {min(4e4, 8e-9 / $largest)}]
 }
 
 # ------------------------------------------------------------------
@@ -95,16 +105,17 @@ proc tardy::characterise::point_text {index arc slew load thresholds factor {ste
     if {[dict exists $arc type] && [dict get $arc type] eq "rising_edge"} {
         return [enable_point_text $index $arc $slew $load $thresholds $factor $step]
     }
-    return [input_point_text $index [dict get $arc pin] [dict get $arc output] [dict get $arc sense] $slew $load $thresholds $factor $step]
+    return [input_point_text $index [dict get $arc pin] [dict get $arc output] [dict get $arc sense] $slew $load $thresholds $factor $step \
+        [expr {[dict exists $arc settle] ? [dict get $arc settle] : 4e4}]]
 }
 
 # One grid point: the input rises, then falls, and both output edges,
 # their transitions, the settled levels and the input charge are measured.
-proc tardy::characterise::input_point_text {index pin output sense slew load thresholds factor step} {
+proc tardy::characterise::input_point_text {index pin output sense slew load thresholds factor step rate} {
     variable first_edge
     set vdd [tardy::kit::get vdd]
     set ramp [ramp $slew $thresholds]
-    set half [half_period $ramp $load $factor $step]
+    set half [half_period $ramp $load $factor $step $rate]
     set stop [expr {$first_edge + 2 * $half}]
     set in_rise [expr {$vdd * [dict get $thresholds input_threshold_pct_rise] / 100.0}]
     set in_fall [expr {$vdd * [dict get $thresholds input_threshold_pct_fall] / 100.0}]
@@ -113,31 +124,44 @@ proc tardy::characterise::input_point_text {index pin output sense slew load thr
     lappend lines "alter @vin\[pulse\] = \[ 0 $vdd [$number $first_edge] [$number $ramp] [$number $ramp] [$number [expr {$half - $ramp}]] [$number [expr {4 * $stop}]] \]"
     lappend lines "alter cload [$number $load]"
     lappend lines "tran [$number [expr {$stop / 1000.0}]] [$number $stop] 0 [$number $step]"
-    set measures {}
     foreach {tag input_edge threshold} [list 1 rise $in_rise 2 fall $in_fall] output_edge [edges $sense] {
-        set out [expr {$vdd * [dict get $thresholds output_threshold_pct_$output_edge] / 100.0}]
-        set lower [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_$output_edge] / 100.0}]
-        set upper [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_$output_edge] / 100.0}]
-        if {$output_edge eq "fall"} {
-            lassign [list $upper $lower] lower upper
-        }
-        lappend lines "meas tran delay$tag trig v($pin) val=[$number $threshold] $input_edge=1 targ v($output) val=[$number $out] $output_edge=1"
-        lappend lines "meas tran slew$tag trig v($output) val=[$number $lower] $output_edge=1 targ v($output) val=[$number $upper] $output_edge=1"
-        lappend measures delay$tag slew$tag
+        lappend lines {*}[edge_measures $tag $pin $threshold $input_edge=1 $output $output_edge $thresholds]
     }
     set mid [expr {$first_edge + $half}]
-    lappend lines "meas tran level1 find v($output) at=[$number [expr {$mid - 1e-13}]]"
-    lappend lines "meas tran level2 find v($output) at=[$number [expr {$stop - 1e-13}]]"
-    lappend lines "meas tran charge1 integ i(vin) from=[$number $first_edge] to=[$number $mid]"
-    lappend lines "meas tran charge2 integ i(vin) from=[$number $mid] to=[$number [expr {$stop - 1e-13}]]"
-    lappend measures level1 level2 charge1 charge2
+    lappend lines {*}[point_tail $index $output $mid $stop $first_edge $mid [expr {$stop - 1e-13}]]
+    return [join $lines \n]
+}
+
+# Delay and transition of one output edge, triggered at the input
+proc tardy::characterise::edge_measures {tag pin threshold trigger output output_edge thresholds} {
+    set vdd [tardy::kit::get vdd]
+    set number tardy::deck::number
+    set out [expr {$vdd * [dict get $thresholds output_threshold_pct_$output_edge] / 100.0}]
+    set lower [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_$output_edge] / 100.0}]
+    set upper [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_$output_edge] / 100.0}]
+    if {$output_edge eq "fall"} {
+        lassign [list $upper $lower] lower upper
+    }
+    return [list \
+        "meas tran delay$tag trig v($pin) val=[$number $threshold] $trigger targ v($output) val=[$number $out] $output_edge=1" \
+        "meas tran slew$tag trig v($output) val=[$number $lower] $output_edge=1 targ v($output) val=[$number $upper] $output_edge=1"]
+}
+
+# Settled levels at the end of each half, input charge of each half, and
+# the line that prints every measurement of the point
+proc tardy::characterise::point_tail {index output first_end stop charge_start charge_middle charge_end} {
+    set number tardy::deck::number
+    set lines [list \
+        "meas tran level1 find v($output) at=[$number [expr {$first_end - 1e-13}]]" \
+        "meas tran level2 find v($output) at=[$number [expr {$stop - 1e-13}]]" \
+        "meas tran charge1 integ i(vin) from=[$number $charge_start] to=[$number $charge_middle]" \
+        "meas tran charge2 integ i(vin) from=[$number $charge_middle] to=[$number $charge_end]"]
     set values {}
-    foreach measure $measures {
+    foreach measure {delay1 slew1 delay2 slew2 level1 level2 charge1 charge2} {
         lappend values "\$&$measure"
     }
-    lappend lines "echo tardy_point $index [join $values { }]"
-    lappend lines "destroy all"
-    return [join $lines \n]
+    lappend lines "echo tardy_point $index [join $values { }]" "destroy all"
+    return $lines
 }
 
 # A start time on the grid of two maximum steps, at or after the time given
@@ -159,7 +183,7 @@ proc tardy::characterise::enable_point_text {index arc slew load thresholds fact
     set ramp [ramp $slew $thresholds]
     set fast [ramp 0.01e-9 $thresholds]
     set gap 0.5e-9
-    set half [half_period $ramp $load $factor $step]
+    set half [half_period $ramp $load $factor $step [expr {[dict exists $arc settle] ? [dict get $arc settle] : 4e4}]]
 
     set close1 [on_grid $first_edge $step]
     set data1 [on_grid [expr {$close1 + $ramp + $gap}] $step]
@@ -183,29 +207,10 @@ proc tardy::characterise::enable_point_text {index arc slew load thresholds fact
     lappend lines "alter cload [$number $load]"
     lappend lines "tran [$number [expr {$stop / 1000.0}]] [$number $stop] 0 [$number $step]"
     set in_rise [expr {$vdd * [dict get $thresholds input_threshold_pct_rise] / 100.0}]
-    set measures {}
     foreach tag {1 2} output_edge {rise fall} {
-        set out [expr {$vdd * [dict get $thresholds output_threshold_pct_$output_edge] / 100.0}]
-        set lower [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_$output_edge] / 100.0}]
-        set upper [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_$output_edge] / 100.0}]
-        if {$output_edge eq "fall"} {
-            lassign [list $upper $lower] lower upper
-        }
-        lappend lines "meas tran delay$tag trig v($pin) val=[$number $in_rise] rise=$tag targ v($output) val=[$number $out] $output_edge=1"
-        lappend lines "meas tran slew$tag trig v($output) val=[$number $lower] $output_edge=1 targ v($output) val=[$number $upper] $output_edge=1"
-        lappend measures delay$tag slew$tag
+        lappend lines {*}[edge_measures $tag $pin $in_rise rise=$tag $output $output_edge $thresholds]
     }
-    lappend lines "meas tran level1 find v($output) at=[$number [expr {$close2 - 1e-13}]]"
-    lappend lines "meas tran level2 find v($output) at=[$number [expr {$stop - 1e-13}]]"
-    lappend lines "meas tran charge1 integ i(vin) from=[$number $open1] to=[$number $close2]"
-    lappend lines "meas tran charge2 integ i(vin) from=[$number $close2] to=[$number $open2]"
-    lappend measures level1 level2 charge1 charge2
-    set values {}
-    foreach measure $measures {
-        lappend values "\$&$measure"
-    }
-    lappend lines "echo tardy_point $index [join $values { }]"
-    lappend lines "destroy all"
+    lappend lines {*}[point_tail $index $output $close2 $stop $open1 $close2 $open2]
     return [join $lines \n]
 }
 
@@ -220,6 +225,7 @@ proc tardy::characterise::stimulus_text {arc vdd} {
 
 proc tardy::characterise::arc_deck {cell corner netlist arc state points thresholds {step ""}} {
     set parsed [tardy::netlist::read $netlist]
+    dict set arc settle [settle_rate $cell]
     set blocks {}
     foreach point $points {
         lassign $point index slew load factor
