@@ -22,3 +22,8 @@ foreach edge {rise fall} {
             -power VPWR -ground VGND -simulator ngspice
     }
 }
+
+# SDF of the design, read back by sta/sdf_read.tcl in a session of its own
+if {$::env(TARDY_SDF) ne ""} {
+    write_sdf -digits 5 $::env(TARDY_SDF)
+}

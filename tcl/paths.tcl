@@ -44,7 +44,7 @@ proc tardy::paths::subckt_text {corner cells} {
 
 # Runs sta/path.tcl on one design. derate and export may be empty.
 # Returns the report text. Any error or warning fails.
-proc tardy::paths::sta_run {liberty design derate export subckt models} {
+proc tardy::paths::sta_run {liberty design derate export subckt models {sdf ""}} {
     if {[auto_execok sta] eq ""} {
         tardy::fail "sta is not on PATH"
     }
@@ -57,7 +57,8 @@ proc tardy::paths::sta_run {liberty design derate export subckt models} {
         TARDY_DERATE [expr {$derate eq "" ? "" : [file normalize $derate]}] \
         TARDY_EXPORT [expr {$export eq "" ? "" : [file normalize $export]}] \
         TARDY_SUBCKT [expr {$subckt eq "" ? "" : [file normalize $subckt]}] \
-        TARDY_MODELS [expr {$models eq "" ? "" : [file normalize $models]}]]
+        TARDY_MODELS [expr {$models eq "" ? "" : [file normalize $models]}] \
+        TARDY_SDF [expr {$sdf eq "" ? "" : [file normalize $sdf]}]]
     set status [catch {exec -ignorestderr sta -no_init -no_splash -exit [tardy::source_path sta path.tcl] 2>@1} text]
     foreach name [array names ::env TARDY_*] {
         unset ::env($name)
@@ -73,6 +74,51 @@ proc tardy::paths::sta_run {liberty design derate export subckt models} {
         }
     }
     return $text
+}
+
+# Reads a written SDF file back onto its design in a session of its own.
+# Any error or warning fails.
+proc tardy::paths::sdf_read {liberty design sdf} {
+    if {![file readable $sdf]} {
+        tardy::fail "paths: cannot read $sdf"
+    }
+    set saved [array get ::env TARDY_*]
+    array set ::env [list \
+        TARDY_LIBERTY [file normalize $liberty] \
+        TARDY_VERILOG [file normalize [tardy::source_path paths $design.v]] \
+        TARDY_TOP $design \
+        TARDY_SDF [file normalize $sdf]]
+    set status [catch {exec -ignorestderr sta -no_init -no_splash -exit [tardy::source_path sta sdf_read.tcl] 2>@1} text]
+    foreach name {TARDY_LIBERTY TARDY_VERILOG TARDY_TOP TARDY_SDF} {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    if {$status} {
+        tardy::fail "paths: sta stopped reading $sdf: $text"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(warning|error)} $line]} {
+            tardy::fail "paths: sta reading $sdf: [string trim $line]"
+        }
+    }
+    if {![regexp -line "^tardy_sdf_read [file tail $sdf]\$" $text]} {
+        tardy::fail "paths: sta did not finish reading $sdf: $text"
+    }
+    return 1
+}
+
+# The delay of one IOPATH of an instance in an SDF file, rise or fall,
+# as its first value in library units
+proc tardy::paths::sdf_iopath {text instance from to edge} {
+    set at [string first "(INSTANCE $instance)" $text]
+    if {$at < 0} {
+        tardy::fail "the SDF file has no instance $instance"
+    }
+    set block [string range $text $at [string first "(CELL" $text $at+1]]
+    if {![regexp "\\(IOPATH $from $to \\((\[-0-9.\]+)\[^)\]*\\) \\((\[-0-9.\]+)\[^)\]*\\)\\)" $block -> rise fall]} {
+        tardy::fail "the SDF file has no IOPATH $from $to for $instance"
+    }
+    return [expr {$edge eq "rise" ? $rise : $fall}]
 }
 
 # Arrival at the further cell's input pin and its edge, for each edge of
@@ -264,7 +310,8 @@ proc tardy::paths::bench {options} {
         tardy::fail "paths: $derate is missing; run the publish stage"
     }
 
-    # OpenSTA arrivals and exports, both libraries, both input edges
+    # OpenSTA arrivals, exports and SDF, both libraries, both input edges
+    set sdf_files 0
     set jobs {}
     set keys {}
     set timed {}
@@ -278,8 +325,10 @@ proc tardy::paths::bench {options} {
                 tardy::write_file $subckt [subckt_text $corner $cells]
             }
             set what "paths: $design on $name"
-            set report [tardy::write_file [file join $export report.txt] [sta_run $liberty $design "" $export $subckt $models]]
+            set sdf [file join $folder $design $name.sdf]
+            set report [tardy::write_file [file join $export report.txt] [sta_run $liberty $design "" $export $subckt $models $sdf]]
             set found [arrivals [tardy::read_file $report] $what]
+            incr sdf_files [sdf_read $liberty $design $sdf]
             foreach edge {rise fall} {
                 set written [glob -nocomplain [file join $export $edge*.sp]]
                 if {[llength $written] != 1} {
@@ -344,5 +393,6 @@ proc tardy::paths::bench {options} {
         paths_aged_count [llength [dict get $errors aged]] \
         paths_aged_worst_pct [expr {abs([worst [dict get $errors aged]])}] \
         paths_derate_shortfall_ps [expr {max(0.0, $shortfall * 1e12)}] \
-        paths_derate_pessimism_pct [tcl::mathfunc::max {*}$pessimism]]
+        paths_derate_pessimism_pct [tcl::mathfunc::max {*}$pessimism] \
+        paths_sdf_files $sdf_files]
 }

@@ -133,6 +133,32 @@ test paths-candidate-2 {a listed cell or corner is timed on its candidate tables
 } -result {1 1}
 
 # ------------------------------------------------------------------
+# SDF
+# ------------------------------------------------------------------
+
+test paths-sdf-1 {an IOPATH of the written SDF equals the arc delay OpenSTA reports for that stage} -setup {
+    set folder [scratch_build paths-sdf-1]
+} -body {
+    set report [tardy::paths::sta_run $sample p3 "" "" "" "" [file join $folder p3.sdf]]
+    regexp -line {^\s+[0-9.]+\s+[0-9.]+\s+([0-9.]+)\s+[0-9.]+\s+\^\s+u1/X\s} $report -> reported
+    set written [tardy::paths::sdf_iopath [tardy::read_file [file join $folder p3.sdf]] u1 A X rise]
+    list $reported $written [tardy::paths::sdf_read $sample p3 [file join $folder p3.sdf]]
+} -result {0.14354 0.14354 1}
+
+test paths-sdf-2 {an SDF file naming an instance the design lacks fails the read} -setup {
+    set folder [scratch_build paths-sdf-2]
+    tardy::paths::sta_run $sample p3 "" "" "" "" [file join $folder p3.sdf]
+    set text [string map {"(INSTANCE u1)" "(INSTANCE nokit_u9)"} [tardy::read_file [file join $folder p3.sdf]]]
+    tardy::write_file [file join $folder bad.sdf] $text
+} -body {
+    tardy::paths::sdf_read $sample p3 [file join $folder bad.sdf]
+} -returnCodes error -match glob -result {paths: sta reading */bad.sdf: *}
+
+test paths-sdf-3 {an IOPATH the file lacks fails} -body {
+    tardy::paths::sdf_iopath "(CELL (CELLTYPE \"x\") (INSTANCE u1) (DELAY (ABSOLUTE (IOPATH A X (0.1::0.1) (0.2::0.2)))))" u1 SLEEP X rise
+} -returnCodes error -result {the SDF file has no IOPATH SLEEP X for u1}
+
+# ------------------------------------------------------------------
 # Hand check of one arrival
 # ------------------------------------------------------------------
 

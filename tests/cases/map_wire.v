@@ -1,0 +1,6 @@
+// ==========================================================================
+// map_wire.v  A design with no logic, which maps onto no cell
+// ==========================================================================
+module map_wire (input a, output y);
+  assign y = a;
+endmodule
