@@ -277,10 +277,17 @@ Each path is also timed on the fresh library with ``derate.sdc``. Its late arriv
      - largest excess of a derated fresh arrival over the aged one
      - reported
 
-10. Not built yet
+The same OpenSTA session writes SDF for each design on each library, and a separate session reads every file back onto its design, failing on any error or warning (``paths_sdf_files``, at least 12). The test paths-sdf-1 compares the IOPATH of one stage with the delay that OpenSTA reports for that arc.
+
+10. Mapping
+===========
+
+The ``mapping`` bench has Yosys map ``tests/cases/map_small.v``, a small design of logic and one latch, onto every written library. It synthesises without ABC, maps the latch with ``dfflibmap`` and the logic with ``abc -liberty``, then reads the mapped netlist back against the same library with ``hierarchy -check``. Any warning or error of Yosys or ABC fails, and so does an instance that is not a cell of the library or a design that maps onto no cell. The latch is written as the internal cell ``$_DLATCH_P_``, so Yosys has no latch to infer, and ABC runs a script without ``scorr`` and ``dretime``, which warn of a network with no registers. The bench prints the count of libraries mapped (at least 3) and the fewest kinds of cell in a mapped netlist (at least 4, the latch among them).
+
+11. Not built yet
 =================
 
 The parts below are not built, and each stands on ``signoff/pending``.
 
-* SDF and the Yosys mapping test.
 * Histograms per arc class against the kit's tables.
+* The report sections on how far the timing moves, the derate lines, the timed paths, the histograms and the measured error of each miss.

@@ -19,7 +19,7 @@ The tools below must be on `PATH`. `.ci/run` installs the Debian packages among 
 |---|---|
 | ngspice 45 | every simulation, in batch mode, one thread per run |
 | OpenSTA (`sta`) | reading the written Liberty (through `signoff`), the derate lines and the timed paths with their `write_path_spice` exports |
-| Yosys | reading and mapping onto the written Liberty (through `signoff`) |
+| Yosys | reading the written Liberty (through `signoff`) and mapping a small design onto it |
 | Magic | layout extraction, run by `signoff extract` |
 | `signoff` | the project's sign-off, configured in `signoff/lpflow.toml` |
 | gnuplot | Vgs-Vds trajectory plots of the stress stage |
@@ -56,7 +56,8 @@ The project's own benches run as `tclsh bin/tardy bench NAME`, and `signoff run`
 | `charge` | worst disagreement of the Tcl hot-carrier charge with a behavioural-source reference in ngspice, every transition of every NMOS |
 | `convergence` | largest move of a normalised charge when the stress step falls from 0.5 ps to 0.125 ps |
 | `idvg` | Id-Vg shift of every NMOS against its assigned shift, and of every PMOS against zero |
-| `paths` | the six designs of `paths/` timed by OpenSTA on the fresh and aged libraries against ngspice on their `write_path_spice` exports, and on the fresh library with `derate.sdc` against the aged one |
+| `paths` | the six designs of `paths/` timed by OpenSTA on the fresh and aged libraries against ngspice on their `write_path_spice` exports, and on the fresh library with `derate.sdc` against the aged one. Their SDF is written and read back by a separate OpenSTA session. |
+| `mapping` | Yosys maps `tests/cases/map_small.v` onto every written library, with every instance a cell of that library and no warning |
 | `derate` | each `derate.sdc` factor against the direct aged over fresh ratio at the point that set it, and each line as a bound at the last-interval centres of its tables, from single-point decks at a 0.5 ps step. It also has OpenSTA read `derate.sdc` with the fresh library and fails on any warning but 469, which OpenSTA prints for a factor above 2.0 and which is let through only on such a line. |
 
 `make samples` copies the published Liberty into `libs/`, which signoff compares with every rebuild. `reports/` holds a committed duty table and trajectory plot of the stress stage.
