@@ -109,8 +109,31 @@ proc tardy::report::run {cells scenario} {
     }
     lappend out "Each check of that run is listed with its status and figures." "" [table {Check Status Figures} $rows] ""
 
+    # Own tables against the kit's, by arc class
+    lappend out "## 5. Own tables against the kit's, by arc class" ""
+    lappend out "Every entry of the fresh tables is compared with the kit's entry at the same index, from signoff's models/reference.CORNER.csv. The aged corner has no kit table. Each class gets the count of entries, the median and the 90th percentile of the magnitude of its error, and a histogram of the signed error in 2% bins under histograms/." ""
+    file mkdir [file join $folder histograms]
+    foreach corner {tt_plain tt_extracted} {
+        set rows {}
+        foreach row [tardy::histogram::corner [tardy::build signoff lpflow models reference.$corner.csv] $corner [file join $folder histograms]] {
+            lassign $row class count median high image
+            lappend rows [list $class $count [format %.2f $median] [format %.2f $high] "!\[$class\](histograms/[file tail $image])"]
+        }
+        lappend out "The classes at $corner are listed below." "" [table {Class Entries {Median (%)} {90th percentile (%)} Histogram} $rows] ""
+        set rows {}
+        set checked [tardy::histogram::signoff_errors $signoff $corner]
+        foreach class $tardy::histogram::classes {
+            if {[dict exists $checked $class]} {
+                lassign [tardy::histogram::summary [dict get $checked $class]] count median high
+                lappend rows [list $class $count [format %.2f $median] [format %.2f $high]]
+            }
+        }
+        lappend out "The tables against ngspice at the points that signoff's arcs check simulated at $corner are listed below, by the same classes." "" \
+            [table {Class Points {Median (%)} {90th percentile (%)}} $rows] ""
+    }
+
     # Left out and not built
-    lappend out "## 5. Left out, missed and not built" ""
+    lappend out "## 6. Left out, missed and not built" ""
     lappend out "Every row of signoff/pending is listed. A cell, arc or corner named here is not in the written library." ""
     set rows {}
     foreach {key reason} [tardy::publish::pending_rows] {

@@ -155,7 +155,7 @@ proc tardy::measured {text what} {
     return [expr {double($text)}]
 }
 
-foreach part {kit netlist deck pool arcs scenario netlists wave hci stress plot reference shift idvg refine characterise constraint derate liberty publish paths mapping signoff report} {
+foreach part {kit netlist deck pool arcs scenario netlists wave hci stress plot reference shift idvg refine characterise constraint derate liberty publish paths mapping histogram signoff report} {
     source [file join $tardy::here $part.tcl]
 }
 unset -nocomplain part
