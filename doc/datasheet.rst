@@ -284,10 +284,34 @@ The same OpenSTA session writes SDF for each design on each library, and a separ
 
 The ``mapping`` bench has Yosys map ``tests/cases/map_small.v``, a small design of logic and one latch, onto every written library. It synthesises without ABC, maps the latch with ``dfflibmap`` and the logic with ``abc -liberty``, then reads the mapped netlist back against the same library with ``hierarchy -check``. Any warning or error of Yosys or ABC fails, and so does an instance that is not a cell of the library or a design that maps onto no cell. The latch is written as the internal cell ``$_DLATCH_P_``, so Yosys has no latch to infer, and ABC runs a script without ``scorr`` and ``dretime``, which warn of a network with no registers. The bench prints the count of libraries mapped (at least 3) and the fewest kinds of cell in a mapped netlist (at least 4, the latch among them).
 
-11. Not built yet
+11. Kit comparison by arc class
+===============================
+
+The report stage compares every entry of the fresh tables with the kit's entry at the same index, at tt_plain and tt_extracted, from ``models/reference.CORNER.csv`` that ``signoff`` writes. The error is signed and in percent of the kit's value. The classes are listed below, and each class gets its count of entries, the median and the 90th percentile of the magnitude of its error, and a gnuplot histogram in 2% bins. The same classes are given for the tables against ngspice at the points that the arcs check of ``signoff`` simulated (``table_ps`` and ``ngspice_ps`` of ``report.json``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Entries
+   * - ``isolation_data_delay``, ``isolation_data_transition``
+     - A to X of inputiso0p_1, inputiso1p_1 and isobufsrc_4
+   * - ``isolation_enable_delay``, ``isolation_enable_transition``
+     - SLEEP to X of the same cells
+   * - ``clock_delay``, ``clock_transition``
+     - clkbufkapwr_8 and clkinvkapwr_2
+   * - ``latch_d_q_delay``, ``latch_d_q_transition``
+     - D to Q of inputisolatch_1
+   * - ``latch_enable_q_delay``, ``latch_enable_q_transition``
+     - SLEEP_B to Q of inputisolatch_1
+   * - ``constraint``
+     - setup, hold and pulse width of inputisolatch_1
+
+The project's constraints are the functional boundary, while the kit's constraint groups carry ``violation_delay_degrade_pct : 10``, a boundary of 10% delay degradation. The constraint class therefore differs from the kit's by far more than the arcs do, and it is reported, not judged.
+
+12. Not built yet
 =================
 
 The parts below are not built, and each stands on ``signoff/pending``.
 
-* Histograms per arc class against the kit's tables.
-* The report sections on how far the timing moves, the derate lines, the timed paths, the histograms and the measured error of each miss.
+* The report sections on how far the timing moves, the derate lines, the timed paths and the measured error of each miss, and a committed sample of the report.

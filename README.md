@@ -22,7 +22,7 @@ The tools below must be on `PATH`. `.ci/run` installs the Debian packages among 
 | Yosys | reading the written Liberty (through `signoff`) and mapping a small design onto it |
 | Magic | layout extraction, run by `signoff extract` |
 | `signoff` | the project's sign-off, configured in `signoff/lpflow.toml` |
-| gnuplot | Vgs-Vds trajectory plots of the stress stage |
+| gnuplot | Vgs-Vds trajectory plots of the stress stage and the error histograms of the report |
 | tcllib, tcltest | JSON reading and the test suite |
 | `sha256sum` | keys of the simulation cache |
 
@@ -41,7 +41,7 @@ One run takes the cells from transistor netlists to Liberty in the stages below.
 | 5 | `derate` | `build/derate/derate.sdc` and its lines with their setting points and covered ratios (`lines.tsv`), lines left out (`left_out.tsv`), points not covered (`uncovered.tsv`) and the last-interval centres of the covered tables (`centres.tsv`) |
 | 6 | `publish` | `build/lib/CORNER/tardy_lpflow_CORNER.lib`, `build/lib/tt_aged/derate.sdc` |
 | 8 | `signoff` | `build/signoff/lpflow/report.json` |
-| 9 | `report` | `build/reports/report.md` |
+| 9 | `report` | `build/reports/report.md` with the kit comparison by arc class and its histograms under `build/reports/histograms/` |
 
 Stage 7, the timed paths, runs as the `paths` bench that `signoff run` calls, so that a path that cannot be timed fails sign-off rather than stopping the run before it. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all. `-cells LIST` (characterised cells), `-stressed LIST` (stressed and aged cells) and `-scenario FILE` replace the defaults. All six cells are stressed, aged, confirmed and characterised. The latch inputisolatch_1 also gets its setup, hold and pulse width by bisection, and the characterise stage prints the number of bisection runs of every corner and writes each search to `build/tables/constraints.tsv`.
 
