@@ -309,9 +309,14 @@ The report stage compares every entry of the fresh tables with the kit's entry a
 
 The project's constraints are the functional boundary, while the kit's constraint groups carry ``violation_delay_degrade_pct : 10``, a boundary of 10% delay degradation. The constraint class therefore differs from the kit's by far more than the arcs do, and it is reported, not judged.
 
-12. Not built yet
+12. Report
+==========
+
+The report stage writes ``build/reports/report.md`` after sign-off. It states the scenario as user input with no silicon behind it, lists the duty ratios, shifts and worst NMOS of each arc, gives the aged minus fresh change of every delay table over its grid (least, median and largest, in ps and percent) with one figure per cell, the derate lines with the range of ratios each covers, the timed paths, the sign-off checks, the kit comparison by arc class, and every row of ``signoff/pending`` with every failed sign-off item and what it measured. The stage stops when any of its inputs is missing. A sample is committed under ``reports/``.
+
+13. Not built yet
 =================
 
-The parts below are not built, and each stands on ``signoff/pending``.
+The part below is not built, and it stands on ``signoff/pending``.
 
-* The report sections on how far the timing moves, the derate lines, the timed paths and the measured error of each miss, and a committed sample of the report.
+* A path through the D to Q arc of the latch, which OpenSTA 3.1.0 cannot export (section 9).

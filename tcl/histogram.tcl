@@ -152,8 +152,11 @@ proc tardy::histogram::draw {base title errors} {
     foreach error $errors {
         lappend lines [format %.4f $error]
     }
+    set low [expr {2 * floor([tcl::mathfunc::min {*}$errors] / 2.0) - 2}]
+    set high [expr {2 * floor([tcl::mathfunc::max {*}$errors] / 2.0) + 4}]
     lappend lines EOD \
         "set terminal pngcairo size 640,420 font 'sans,10' noenhanced" \
+        "set xrange \[$low:$high\]" \
         "set output [tardy::plot::quote [file tail $image]]" \
         "set title [tardy::plot::quote $title]" \
         "set xlabel 'error against the kit (%)'" \

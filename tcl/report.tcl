@@ -92,8 +92,45 @@ proc tardy::report::run {cells scenario} {
     }
     lappend out [table {Cell Pin Edge First Second Third} $rows] ""
 
+    # Aged against fresh
+    lappend out "## 4. How far the timing moves" ""
+    lappend out "Each delay table of the aged library is compared with the fresh (tt_extracted) table at every grid point. The change is aged minus fresh, in ps and in percent of the fresh delay. The figure of each cell plots the change against the fresh delay of every point, under moves/." ""
+    file mkdir [file join $folder moves]
+    set rows {}
+    set figures {}
+    foreach cell $cells {
+        lassign [moves $cell] cell_rows series
+        lappend rows {*}$cell_rows
+        set image [draw_moves [file join $folder moves $cell] $cell $series]
+        lappend figures "!\[$cell\](moves/[file tail $image])"
+    }
+    lappend out "The changes of every arc and table are listed below." "" \
+        [table {Cell Arc Table Points {Least (ps)} {Median (ps)} {Largest (ps)} {Least (%)} {Median (%)} {Largest (%)}} $rows] ""
+    lappend out {*}$figures ""
+
+    # Derate lines
+    lappend out "## 5. Derate table" ""
+    lappend out "derate.sdc holds one line for each cell, input edge and bound, written for the fresh library. Each factor is the largest (late) or smallest (early) aged over fresh ratio of the arcs of that input edge, and each line covers the range of ratios given, so one factor is pessimistic for most of its arcs." ""
+    set rows {}
+    foreach {number fields} [tardy::read_table [tardy::build derate lines.tsv] \
+            {cell edge bound factor arc table slew_ns load_pf fresh_ps aged_ps least most points} lines derate] {
+        lassign $fields cell edge bound factor arc table slew load fresh aged least most points
+        lappend rows [list $cell -$edge -$bound $factor "$arc $table at $slew ns, $load pF" $least $most $points]
+    }
+    lappend out [table {Cell Edge Bound Factor {Set by} {Least ratio} {Largest ratio} Points} $rows] ""
+
+    # Timed paths
+    lappend out "## 6. Timed paths" ""
+    lappend out "Each path is timed by OpenSTA from its input to the input pin of its further cell, on both libraries, and simulated by ngspice on its write_path_spice export. The percent column is the error against ngspice, and for the derated rows the excess of the late arrival on the fresh library with derate.sdc over the arrival on the aged library. The figures come from the paths bench of the sign-off run." ""
+    set rows {}
+    foreach {number fields} [tardy::read_table [tardy::build paths paths.tsv] \
+            {design library edge pin sta_ps spice_ps percent tables} paths "sign-off (paths bench)"] {
+        lappend rows $fields
+    }
+    lappend out [table {Design Library Edge Pin {OpenSTA (ps)} {ngspice (ps)} {Percent} Tables} $rows] ""
+
     # Sign-off
-    lappend out "## 4. Sign-off" ""
+    lappend out "## 7. Sign-off" ""
     lappend out "The last sign-off run ended in SIGNOFF [dict get $signoff verdict]. Only SIGNOFF PASS is signed off." ""
     set rows {}
     dict for {name check} [dict get $signoff checks] {
@@ -110,7 +147,7 @@ proc tardy::report::run {cells scenario} {
     lappend out "Each check of that run is listed with its status and figures." "" [table {Check Status Figures} $rows] ""
 
     # Own tables against the kit's, by arc class
-    lappend out "## 5. Own tables against the kit's, by arc class" ""
+    lappend out "## 8. Own tables against the kit's, by arc class" ""
     lappend out "Every entry of the fresh tables is compared with the kit's entry at the same index, from signoff's models/reference.CORNER.csv. The aged corner has no kit table. Each class gets the count of entries, the median and the 90th percentile of the magnitude of its error, and a histogram of the signed error in 2% bins under histograms/." ""
     file mkdir [file join $folder histograms]
     foreach corner {tt_plain tt_extracted} {
@@ -133,15 +170,115 @@ proc tardy::report::run {cells scenario} {
     }
 
     # Left out and not built
-    lappend out "## 6. Left out, missed and not built" ""
-    lappend out "Every row of signoff/pending is listed. A cell, arc or corner named here is not in the written library." ""
+    lappend out "## 9. Left out, missed and not built" ""
+    lappend out "Every row of signoff/pending is listed with its reason, which gives the measured error of a miss. A cell, arc or corner named here is not in the written library." ""
     set rows {}
     foreach {key reason} [tardy::publish::pending_rows] {
         lappend rows [list "`$key`" $reason]
     }
     lappend out [table {Row Reason} $rows] ""
+    set rows {}
+    dict for {name check} [dict get $signoff checks] {
+        if {![dict exists $check items]} {
+            continue
+        }
+        foreach item [dict get $check items] {
+            if {[dict exists $item status] && [dict get $item status] ne "pass"} {
+                lappend rows [list $name [dict get $item name] [dict get $item status] \
+                    [expr {[dict exists $item text] ? [dict get $item text] : "-"}]]
+            }
+        }
+    }
+    if {[llength $rows] == 0} {
+        lappend out "No item of the sign-off run failed." ""
+    } else {
+        lappend out "The items that failed in the sign-off run are listed below with what it measured." "" [table {Check Item Status Measured} $rows] ""
+    }
 
     tardy::write_file [file join $folder report.md] "[join $out \n]\n"
     tardy::stage_end reports
     tardy::say "report: wrote [tardy::build reports report.md]"
+}
+
+# ------------------------------------------------------------------
+# Aged against fresh
+# ------------------------------------------------------------------
+
+# Rows of the changes of one cell, and the figure series of its points
+proc tardy::report::moves {cell} {
+    set fresh [tardy::characterise::load_tables tt_extracted $cell]
+    set aged [tardy::characterise::load_tables tt_aged $cell]
+    set rows {}
+    set series {}
+    foreach arc [dict get $fresh arcs] {
+        set match ""
+        foreach other [dict get $aged arcs] {
+            if {[tardy::derate::arc_name $other] eq [tardy::derate::arc_name $arc]} {
+                set match $other
+            }
+        }
+        if {$match eq ""} {
+            tardy::fail "report: $cell [tardy::derate::arc_name $arc] has no aged tables"
+        }
+        foreach table {cell_rise cell_fall} {
+            set changes {}
+            set shares {}
+            set points {}
+            foreach fresh_row [dict get $arc tables $table] aged_row [dict get $match tables $table] {
+                if {[llength $fresh_row] != [llength $aged_row]} {
+                    tardy::fail "report: $cell [tardy::derate::arc_name $arc] $table rows differ in length"
+                }
+                foreach before $fresh_row after $aged_row {
+                    set change [expr {($after - $before) * 1e12}]
+                    lappend changes $change
+                    lappend shares [expr {100.0 * ($after - $before) / $before}]
+                    lappend points [expr {$before * 1e12}] $change
+                }
+            }
+            set ps [list [tcl::mathfunc::min {*}$changes] [tardy::histogram::percentile $changes 50] [tcl::mathfunc::max {*}$changes]]
+            set pct [list [tcl::mathfunc::min {*}$shares] [tardy::histogram::percentile $shares 50] [tcl::mathfunc::max {*}$shares]]
+            lappend rows [list $cell [tardy::derate::arc_name $arc] $table [llength $changes] \
+                {*}[lmap value $ps {format %.2f $value}] {*}[lmap value $pct {format %.2f $value}]]
+            lappend series "[tardy::derate::arc_name $arc] $table" $points
+        }
+    }
+    return [list $rows $series]
+}
+
+proc tardy::report::draw_moves {base cell series} {
+    if {[auto_execok gnuplot] eq ""} {
+        tardy::fail "gnuplot is not on PATH, so $base.png cannot be drawn"
+    }
+    set image [file normalize $base.png]
+    set lines [list "# [file tail $base].gp  Aged minus fresh delay from tcl/report.tcl"]
+    set plots {}
+    set index 0
+    foreach {label points} $series {
+        incr index
+        lappend lines "\$points$index << EOD"
+        foreach {x y} $points {
+            lappend lines [format "%.3f %.3f" $x $y]
+        }
+        lappend lines EOD
+        lappend plots "\$points$index using 1:2 with points pt 7 ps 0.6 title [tardy::plot::quote $label]"
+    }
+    lappend lines \
+        "set terminal pngcairo size 720,460 font 'sans,10' noenhanced" \
+        "set output [tardy::plot::quote [file tail $image]]" \
+        "set title [tardy::plot::quote "$cell, aged minus fresh delay at every grid point"]" \
+        "set xlabel 'fresh delay (ps)'" \
+        "set ylabel 'aged minus fresh (ps)'" \
+        "set logscale x" \
+        "set grid" \
+        "set key top left box opaque" \
+        "plot [join $plots {, }]"
+    tardy::write_file $base.gp "[join $lines \n]\n"
+    file delete -force $image
+    if {[catch {exec gnuplot -e "cd [tardy::plot::quote [file dirname $image]]" [file normalize $base.gp]} message]} {
+        tardy::fail "gnuplot could not draw $image: $message"
+    }
+    if {![file exists $image] || [file size $image] == 0} {
+        tardy::fail "gnuplot wrote no figure $image"
+    }
+    return $image
 }

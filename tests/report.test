@@ -51,4 +51,68 @@ test report-signoff-5 {a report without checks fails} -setup {
     tardy::report::signoff_report
 } -returnCodes error -match glob -result {report: * has no checks}
 
+# ------------------------------------------------------------------
+# Whole report on a small build
+# ------------------------------------------------------------------
+
+set inverter sky130_fd_sc_hd__lpflow_clkinvkapwr_2
+
+# A build of one cell with every input of the report, made-up values
+proc small_build {name} {
+    global inverter
+    set folder [scratch_build $name]
+    published_library $folder
+    tardy::write_file [file join $folder shift calibration.txt] "scenario     eol_10y.tcl\n"
+    tardy::write_file [file join $folder shift shifts.tsv] "cell\tdevice\tmodel\tduty\tdvth_mv\n$inverter\tX0\tsky130_fd_pr__nfet_01v8\t0.0046\t47.01\n"
+    tardy::write_file [file join $folder stress $inverter ranking.tsv] "pin\tedge\trank\tdevice\tnormalised_charge\nA\trise\t1\tX0\t0.277\n"
+    foreach {corner scale} {tt_extracted 1.0 tt_aged 1.1} {
+        set table [list [list [expr {20e-12 * $scale}] [expr {30e-12 * $scale}]] [list [expr {40e-12 * $scale}] [expr {50e-12 * $scale}]]]
+        set arc [dict create pin A output Y sense negative_unate type combinational state {} slews {0.01 0.1} loads {0.001 0.01} \
+            tables [dict create cell_rise $table cell_fall $table rise_transition $table fall_transition $table]]
+        tardy::write_file [file join $folder tables $corner $inverter.tcl] \
+            [dict create cell $inverter corner $corner slews {0.01 0.1} loads {0.001 0.01} pins {A {rise 1e-15 fall 1e-15}} arcs [list $arc]]
+    }
+    tardy::write_file [file join $folder derate lines.tsv] \
+        "cell\tedge\tbound\tfactor\tarc\ttable\tslew_ns\tload_pf\tfresh_ps\taged_ps\tleast\tmost\tpoints\n$inverter\trise\tlate\t1.1000\tA-Y\tcell_fall\t0.01\t0.001\t20.0\t22.0\t1.1\t1.1\t4\n"
+    tardy::write_file [file join $folder paths paths.tsv] \
+        "design\tlibrary\tedge\tpin\tsta_ps\tspice_ps\tpercent\ttables\np1\tfresh\trise\te1/A\t417.80\t423.03\t-1.236\tpublished\n"
+    file mkdir [file join $folder signoff lpflow models]
+    foreach corner {tt_plain tt_extracted} {
+        file copy [case_path reference_small.csv] [file join $folder signoff lpflow models reference.$corner.csv]
+    }
+    set report [tardy::write_file [file join $folder signoff lpflow report.json] \
+        {{"verdict": "SIGNOFF OPEN", "checks": {"arcs": {"status": "fail", "items": [{"name": "x/tt_aged/delay/A-Y/fall", "status": "fail", "text": "the table gives 84 ps; ngspice 90 ps"}]}}}}]
+    file mtime $report [expr {[clock seconds] + 5}]
+    return $folder
+}
+
+test report-run-1 {the report lists a planted pending row with its error and a failed item} -setup {
+    set folder [small_build report-run-1]
+    set saved [info body tardy::publish::pending_rows]
+    proc tardy::publish::pending_rows {{path ""}} [list return [list tardy:arc:$inverter/tt_aged/A/Y {misses by 5.2% at 1.5 ns, 0.5 fF}]]
+} -body {
+    tardy::report::run [list $inverter] [tardy::scenario::load [tardy::source_path scenarios eol_10y.tcl]]
+    set text [tardy::read_file [file join $folder reports report.md]]
+    list [regexp {\| `tardy:arc:[^`]+` \| misses by 5\.2% at 1\.5 ns, 0\.5 fF \|} $text] \
+        [regexp {\| arcs \| x/tt_aged/delay/A-Y/fall \| fail \| the table gives 84 ps; ngspice 90 ps \|} $text] \
+        [regexp {\| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 \| A-Y \| cell_fall \| 4 \| 2\.00 \| 3\.50 \| 5\.00 \| 10\.00 \| 10\.00 \| 10\.00 \|} $text] \
+        [file exists [file join $folder reports moves $inverter.png]]
+} -cleanup {
+    proc tardy::publish::pending_rows {{path ""}} $saved
+} -result {1 1 1 1}
+
+test report-run-2 {a section whose input is missing stops the report} -setup {
+    set folder [small_build report-run-2]
+    file delete [file join $folder paths paths.tsv]
+} -body {
+    tardy::report::run [list $inverter] [tardy::scenario::load [tardy::source_path scenarios eol_10y.tcl]]
+} -returnCodes error -match glob -result {paths table */paths/paths.tsv is missing; run the sign-off (paths bench) stage}
+
+test report-run-3 {a missing kit reference table stops the report} -setup {
+    set folder [small_build report-run-3]
+    file delete [file join $folder signoff lpflow models reference.tt_extracted.csv]
+} -body {
+    tardy::report::run [list $inverter] [tardy::scenario::load [tardy::source_path scenarios eol_10y.tcl]]
+} -returnCodes error -match glob -result {histogram: */reference.tt_extracted.csv is missing; run the signoff stage}
+
 cleanupTests
