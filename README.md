@@ -73,7 +73,7 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | `bin/tardy` | command line |
-| `tcl/` | package `tardy`, one file per stage plus kit, netlist, deck, pool, wave, hci, arcs, plot, reference, idvg, refine, constraint, liberty and paths |
+| `tcl/` | package `tardy`, one file per stage plus kit, netlist, deck, pool, wave, hci, arcs, plot, reference, idvg, refine, constraint, liberty, paths, mapping and histogram |
 | `decks/` | SPICE deck templates |
 | `sta/` | OpenSTA scripts for the derate check and the timed paths |
 | `paths/` | the six path designs and their SDC |

@@ -1,13 +1,16 @@
-# Stress samples
+# Run samples
 
 ## 1. Samples
 
-This folder holds committed samples of the stress stage, copied from `build/stress/` of one real run on the six lpflow cells with `scenarios/eol_10y.tcl`. The run first wrote the extracted netlists with `tclsh bin/tardy netlists -stressed "<six cells>"` and then ran the stage that made both samples. Each sample is listed below with its generator and run.
+This folder holds committed samples of the stress stage and of the run report. The stress samples are copied from `build/stress/` of one real run on the six lpflow cells with `scenarios/eol_10y.tcl`. The run first wrote the extracted netlists with `tclsh bin/tardy netlists -stressed "<six cells>"` and then ran the stage that made both samples. Each sample is listed below with its generator and run.
 
 | File | Generator | Run (command, date) |
 |---|---|---|
 | `stress_duty_sample.tsv` | `tcl/stress.tcl`, copy of `build/stress/sky130_fd_sc_hd__lpflow_inputisolatch_1/duty.tsv` | `tclsh bin/tardy stress -stressed "<six cells>"`, 2026-12-19 23:24 UTC |
 | `stress_trajectory_sample.png` | `tcl/plot.tcl` through the stress stage, copy of `build/stress/sky130_fd_sc_hd__lpflow_inputisolatch_1/plots/D_fall.png` | `tclsh bin/tardy stress -stressed "<six cells>"`, 2026-12-19 23:24 UTC |
+| `run_report_sample.md` | `tcl/report.tcl`, copy of `build/reports/report.md` with the links of figures that are not committed replaced by their build path | `tclsh bin/tardy report` on the build of commit 495bce6, 2026-12-20 (its first lines name the runs behind its figures) |
+| `run_report_sample/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.png` | `tcl/report.tcl`, copy of `build/reports/moves/` | the same run |
+| `run_report_sample/tt_extracted.isolation_data_delay.png` | `tcl/histogram.tcl` through the report stage, copy of `build/reports/histograms/` | the same run |
 
 The six cells are sky130_fd_sc_hd__lpflow_inputiso0p_1, _inputiso1p_1, _isobufsrc_4, _clkbufkapwr_8, _clkinvkapwr_2 and _inputisolatch_1, in that order.
 
