@@ -664,13 +664,18 @@ proc tardy::stress::plot_pin {folder cell pin vectors netlist stimulus charges s
 # Recordings for the charge reference
 # ------------------------------------------------------------------
 
-# The data path is kept relative to the build folder, because sign-off
-# works on a copy of the project
+# The data file is copied beside the recording, so that the stage output
+# never names a file of the simulation cache, which may be removed at any
+# time. Its path is kept relative to the build folder, because sign-off
+# works on a copy of the project.
 proc tardy::stress::write_recording {path cell pin folder netlist stimulus thresholds peaks scenario} {
-    set data [file join cache [file tail $folder] stress.data]
-    if {![file exists [tardy::build $data]]} {
-        tardy::fail "stress run of $cell pin $pin wrote no [tardy::build $data]"
+    set written [file join $folder stress.data]
+    if {![file exists $written]} {
+        tardy::fail "stress run of $cell pin $pin wrote no $written"
     }
+    file mkdir [file dirname $path]
+    file copy -force $written [file join [file dirname $path] $pin.data]
+    set data [file join stress $cell $pin.data]
     set devices {}
     foreach device [tardy::netlist::nmos $netlist] {
         set geometry [tardy::netlist::geometry $device]

@@ -253,6 +253,19 @@ test reference-replay-2 {the replayed charge matches hci and the trapezoid over 
     list [expr {[dict get $result figures charge_worst_ratio] <= 1.0}] [dict get $result figures charge_transitions]
 } -result {1 4}
 
+test reference-replay-3 {the charge bench gives the same charges after the cache is removed} -body {
+    set before [tardy::reference::bench [dict create cells {} stressed [list $inverter] corners {} scenario {}]]
+    file delete -force [tardy::build cache]
+    set after [tardy::reference::bench [dict create cells {} stressed [list $inverter] corners {} scenario {}]]
+    list [expr {$before eq $after}] [dict get $after charge_transitions] \
+        [dict get [lindex [tardy::stress::recordings [list $inverter]] 0] data]
+} -result [list 1 4 stress/$inverter/A.data]
+
+test reference-replay-4 {a recording whose data file is missing fails with the file named} -body {
+    file delete [tardy::build stress $inverter A.data]
+    tardy::stress::recordings [list $inverter]
+} -returnCodes error -match glob -result "recording */stress/$inverter/A.recording names data file */stress/$inverter/A.data, which is missing"
+
 set tardy::build $saved_build
 file delete -force $scratch
 if {!$saved_threads} {

@@ -293,7 +293,7 @@ test stress-twins-3 {the recording of the run reads back and matches its data fi
     foreach device [dict get $recording devices] {
         lappend names [dict get $device name] [dict get $device drain] [dict get $device current]
     }
-    list [string match cache/*/stress.data [dict get $recording data]] \
+    list [expr {[dict get $recording data] eq "stress/$inverter/A.data"}] \
         [expr {[llength $first] == [llength [dict get $recording columns]] + 1}] \
         [dict get $recording windows] [dict get $recording cycle] $names
 } -result {1 1 {rise 0 5e-09 fall 5e-09 1e-08} 1e-08 {X3 v(vgnd) {@m.xdut.x3.msky130_fd_pr__nfet_01v8[id]} X4 v(y) {@m.xdut.x4.msky130_fd_pr__nfet_01v8[id]}}}

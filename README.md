@@ -64,6 +64,8 @@ The project's own benches run as `tclsh bin/tardy bench NAME`, and `signoff run`
 
 Every deck loads the kit models from the `tt` section of `libs.tech/combined/sky130.lib.spice`. The section is read from that file when the deck is written and placed in the deck as its own `.param` and `.include` lines with absolute paths, so nothing of it is retyped into the project. A `.lib` line would make ngspice 45 read every section of the file, and a one-point deck took 4.4 s to load that way against 0.4 s with the section, with the same measurements (test deck-models-same-1).
 
+`build/cache/` holds one folder for each deck that ngspice has run, named by its key, with the deck, its log and what it wrote. It is only a store of finished runs and can be removed at any time, which costs only simulation time, because no stage output names a file in it. The stress stage copies the data of each recording beside it under `build/stress/`.
+
 Simulations run through a pool of two workers (`TARDY_JOBS` changes the count), each ngspice on one thread (`OMP_NUM_THREADS=1` and `.option num_threads=1`) in its own folder. Results are cached under `build/cache/` by the SHA-256 of the deck text, of every file that the deck reads (kit model files included), of ngspice's init file and of its version. Every stage prints its count of decks, points and cache hits and its simulation time.
 
 ## 3. Layout
