@@ -358,24 +358,13 @@ proc tardy::derate::large_factor_notice {warning lines} {
 # or error fails, and the u1 arcs are returned as a dict of section and
 # input edge (rise_from or fall_from) to the u1 delay in library units.
 proc tardy::derate::sta_edges {liberty sdc} {
-    if {[auto_execok sta] eq ""} {
-        tardy::fail "sta is not on PATH"
-    }
     foreach file [list $liberty $sdc] {
         if {![file readable $file]} {
             tardy::fail "derate: cannot read $file"
         }
     }
-    set script [tardy::source_path sta derate_edge.tcl]
-    set saved [array get ::env TARDY_*]
-    set ::env(TARDY_LIBERTY) [file normalize $liberty]
-    set ::env(TARDY_SDC) [file normalize $sdc]
-    set status [catch {exec -ignorestderr sta -no_init -no_splash -exit $script 2>@1} text]
-    unset ::env(TARDY_LIBERTY) ::env(TARDY_SDC)
-    array set ::env $saved
-    if {$status} {
-        tardy::fail "derate: sta stopped on $sdc: $text"
-    }
+    set text [tardy::run_sta [tardy::source_path sta derate_edge.tcl] \
+        [list TARDY_LIBERTY [file normalize $liberty] TARDY_SDC [file normalize $sdc]] "derate: $sdc"]
     set lines [split [tardy::read_file $sdc] \n]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(warning|error)} $line] && ![large_factor_notice $line $lines]} {

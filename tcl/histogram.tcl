@@ -144,10 +144,6 @@ proc tardy::histogram::summary {errors} {
 
 # A gnuplot histogram of one class's signed errors, in 2% bins
 proc tardy::histogram::draw {base title errors} {
-    if {[auto_execok gnuplot] eq ""} {
-        tardy::fail "gnuplot is not on PATH, so $base.png cannot be drawn"
-    }
-    set image [file normalize $base.png]
     set lines [list "# [file tail $base].gp  Error histogram from tcl/histogram.tcl" "\$errors << EOD"]
     foreach error $errors {
         lappend lines [format %.4f $error]
@@ -156,8 +152,8 @@ proc tardy::histogram::draw {base title errors} {
     set high [expr {2 * floor([tcl::mathfunc::max {*}$errors] / 2.0) + 4}]
     lappend lines EOD \
         "set terminal pngcairo size 640,420 font 'sans,10' noenhanced" \
+        "set output [tardy::plot::quote [file tail $base].png]" \
         "set xrange \[$low:$high\]" \
-        "set output [tardy::plot::quote [file tail $image]]" \
         "set title [tardy::plot::quote $title]" \
         "set xlabel 'error against the kit (%)'" \
         "set ylabel 'table entries'" \
@@ -166,15 +162,7 @@ proc tardy::histogram::draw {base title errors} {
         "set grid ytics" \
         "bin(x) = 2 * floor(x / 2.0) + 1" \
         "plot \$errors using (bin(\$1)):(1.0) smooth frequency with boxes lc rgb '#3182bd' notitle"
-    tardy::write_file $base.gp "[join $lines \n]\n"
-    file delete -force $image
-    if {[catch {exec gnuplot -e "cd [tardy::plot::quote [file dirname $image]]" [file normalize $base.gp]} message]} {
-        tardy::fail "gnuplot could not draw $image: $message"
-    }
-    if {![file exists $image] || [file size $image] == 0} {
-        tardy::fail "gnuplot wrote no figure $image"
-    }
-    return $image
+    return [tardy::plot::render $base $lines]
 }
 
 # Rows of the class table of one corner, and a histogram of each class

@@ -45,11 +45,7 @@ proc tardy::paths::subckt_text {corner cells} {
 # Runs sta/path.tcl on one design. derate and export may be empty.
 # Returns the report text. Any error or warning fails.
 proc tardy::paths::sta_run {liberty design derate export subckt models {sdf ""}} {
-    if {[auto_execok sta] eq ""} {
-        tardy::fail "sta is not on PATH"
-    }
-    set saved [array get ::env TARDY_*]
-    array set ::env [list \
+    set text [tardy::run_sta [tardy::source_path sta path.tcl] [list \
         TARDY_LIBERTY [file normalize $liberty] \
         TARDY_VERILOG [file normalize [tardy::source_path paths $design.v]] \
         TARDY_TOP $design \
@@ -58,15 +54,7 @@ proc tardy::paths::sta_run {liberty design derate export subckt models {sdf ""}}
         TARDY_EXPORT [expr {$export eq "" ? "" : [file normalize $export]}] \
         TARDY_SUBCKT [expr {$subckt eq "" ? "" : [file normalize $subckt]}] \
         TARDY_MODELS [expr {$models eq "" ? "" : [file normalize $models]}] \
-        TARDY_SDF [expr {$sdf eq "" ? "" : [file normalize $sdf]}]]
-    set status [catch {exec -ignorestderr sta -no_init -no_splash -exit [tardy::source_path sta path.tcl] 2>@1} text]
-    foreach name [array names ::env TARDY_*] {
-        unset ::env($name)
-    }
-    array set ::env $saved
-    if {$status} {
-        tardy::fail "paths: sta stopped on $design with [file tail $liberty]: $text"
-    }
+        TARDY_SDF [expr {$sdf eq "" ? "" : [file normalize $sdf]}]] "paths: $design with [file tail $liberty]"]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(warning|error)} $line]
                 && ![tardy::derate::large_factor_notice $line [expr {$derate eq "" ? {} : [split [tardy::read_file $derate] \n]}]]} {
@@ -82,20 +70,11 @@ proc tardy::paths::sdf_read {liberty design sdf} {
     if {![file readable $sdf]} {
         tardy::fail "paths: cannot read $sdf"
     }
-    set saved [array get ::env TARDY_*]
-    array set ::env [list \
+    set text [tardy::run_sta [tardy::source_path sta sdf_read.tcl] [list \
         TARDY_LIBERTY [file normalize $liberty] \
         TARDY_VERILOG [file normalize [tardy::source_path paths $design.v]] \
         TARDY_TOP $design \
-        TARDY_SDF [file normalize $sdf]]
-    set status [catch {exec -ignorestderr sta -no_init -no_splash -exit [tardy::source_path sta sdf_read.tcl] 2>@1} text]
-    foreach name {TARDY_LIBERTY TARDY_VERILOG TARDY_TOP TARDY_SDF} {
-        unset ::env($name)
-    }
-    array set ::env $saved
-    if {$status} {
-        tardy::fail "paths: sta stopped reading $sdf: $text"
-    }
+        TARDY_SDF [file normalize $sdf]] "paths: reading $sdf"]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(warning|error)} $line]} {
             tardy::fail "paths: sta reading $sdf: [string trim $line]"

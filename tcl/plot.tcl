@@ -138,9 +138,6 @@ proc tardy::plot::interpolate {xs ys x} {
 proc tardy::plot::draw {base title series grid caption} {
     variable levels
     variable colours
-    if {[auto_execok gnuplot] eq ""} {
-        tardy::fail "gnuplot is not on PATH, so $base.png cannot be drawn"
-    }
     if {[llength $series] == 0 || [llength $series] > 2 * [llength $colours]} {
         tardy::fail "figure $base.png needs one to [llength $colours] trajectories, not [expr {[llength $series] / 2}]"
     }
@@ -152,12 +149,7 @@ proc tardy::plot::draw {base title series grid caption} {
     lappend lines "\$grid << EOD" $grid EOD
     set index 0
     foreach {label points} $series {
-        incr index
-        lappend lines "\$trajectory$index << EOD"
-        foreach {x y} $points {
-            lappend lines [format "%.4f %.4f" $x $y]
-        }
-        lappend lines EOD
+        lappend lines {*}[data_block trajectory[incr index] $points %.4f]
     }
 
     # Contour lines into a table, then the figure
@@ -189,12 +181,30 @@ proc tardy::plot::draw {base title series grid caption} {
             [incr index] [lindex $colours $index-1] [quote $label]]
     }
     lappend lines "plot [join $plots ", \\\n     "]"
-    tardy::write_file $script "[join $lines \n]\n"
+    return [render $base $lines]
+}
 
-    # The figure is named relative to the script, so the script still
-    # draws it once the stage folder has been renamed
+# A gnuplot data block of x and y pairs
+proc tardy::plot::data_block {name points format} {
+    set lines [list "\$$name << EOD"]
+    foreach {x y} $points {
+        lappend lines [format "$format $format" $x $y]
+    }
+    lappend lines EOD
+    return $lines
+}
+
+# Writes BASE.gp from its lines and draws BASE.png with it. The figure
+# is named relative to the script, so the script still draws it once a
+# stage folder has been renamed.
+proc tardy::plot::render {base lines} {
+    if {[auto_execok gnuplot] eq ""} {
+        tardy::fail "gnuplot is not on PATH, so $base.png cannot be drawn"
+    }
+    set image [file normalize $base.png]
+    tardy::write_file $base.gp "[join $lines \n]\n"
     file delete -force $image
-    if {[catch {exec gnuplot -e "cd [quote [file dirname $image]]" [file normalize $script]} message]} {
+    if {[catch {exec gnuplot -e "cd [quote [file dirname $image]]" [file normalize $base.gp]} message]} {
         tardy::fail "gnuplot could not draw $image: $message"
     }
     if {![file exists $image] || [file size $image] == 0} {

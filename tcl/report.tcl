@@ -246,25 +246,17 @@ proc tardy::report::moves {cell} {
 }
 
 proc tardy::report::draw_moves {base cell series} {
-    if {[auto_execok gnuplot] eq ""} {
-        tardy::fail "gnuplot is not on PATH, so $base.png cannot be drawn"
-    }
-    set image [file normalize $base.png]
     set lines [list "# [file tail $base].gp  Aged minus fresh delay from tcl/report.tcl"]
     set plots {}
     set index 0
     foreach {label points} $series {
         incr index
-        lappend lines "\$points$index << EOD"
-        foreach {x y} $points {
-            lappend lines [format "%.3f %.3f" $x $y]
-        }
-        lappend lines EOD
+        lappend lines {*}[tardy::plot::data_block points$index $points %.3f]
         lappend plots "\$points$index using 1:2 with points pt 7 ps 0.6 title [tardy::plot::quote $label]"
     }
     lappend lines \
         "set terminal pngcairo size 720,460 font 'sans,10' noenhanced" \
-        "set output [tardy::plot::quote [file tail $image]]" \
+        "set output [tardy::plot::quote [file tail $base].png]" \
         "set title [tardy::plot::quote "$cell, aged minus fresh delay at every grid point"]" \
         "set xlabel 'fresh delay (ps)'" \
         "set ylabel 'aged minus fresh (ps)'" \
@@ -272,13 +264,5 @@ proc tardy::report::draw_moves {base cell series} {
         "set grid" \
         "set key top left box opaque" \
         "plot [join $plots {, }]"
-    tardy::write_file $base.gp "[join $lines \n]\n"
-    file delete -force $image
-    if {[catch {exec gnuplot -e "cd [tardy::plot::quote [file dirname $image]]" [file normalize $base.gp]} message]} {
-        tardy::fail "gnuplot could not draw $image: $message"
-    }
-    if {![file exists $image] || [file size $image] == 0} {
-        tardy::fail "gnuplot wrote no figure $image"
-    }
-    return $image
+    return [tardy::plot::render $base $lines]
 }

@@ -127,6 +127,29 @@ proc tardy::stage_end {name} {
 }
 
 # ------------------------------------------------------------------
+# OpenSTA
+# ------------------------------------------------------------------
+
+# Runs an OpenSTA script with its TARDY_* settings in the environment
+# and returns what it printed. An error exit or a crash fails.
+proc tardy::run_sta {script settings what} {
+    if {[auto_execok sta] eq ""} {
+        tardy::fail "sta is not on PATH"
+    }
+    set saved [array get ::env TARDY_*]
+    array set ::env $settings
+    set status [catch {exec -ignorestderr sta -no_init -no_splash -exit $script 2>@1} text]
+    foreach name [dict keys $settings] {
+        unset -nocomplain ::env($name)
+    }
+    array set ::env $saved
+    if {$status} {
+        tardy::fail "$what: sta stopped: $text"
+    }
+    return $text
+}
+
+# ------------------------------------------------------------------
 # Numbers
 # ------------------------------------------------------------------
 

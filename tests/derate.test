@@ -173,8 +173,10 @@ test derate-notice-1 {warning 469 passes only on a line whose factor is above 2.
          [tardy::derate::large_factor_notice {Warning 354: derate.sdc line 2, cell 'x' not found.} $lines]
 } -result {1 0 0 0}
 
-test derate-sta-3 {a missing derate file fails with its name} -body {
-    tardy::derate::sta_edges [file join $::tardy_tests .. libs tt_extracted tardy_lpflow_tt_extracted.lib] /nonexistent/derate.sdc
-} -returnCodes error -result {derate: cannot read /nonexistent/derate.sdc}
+test derate-sta-3 {a missing derate file fails with its name} -setup {
+    set folder [scratch_build derate-sta-3]
+} -body {
+    tardy::derate::sta_edges [file join $::tardy_tests .. libs tt_extracted tardy_lpflow_tt_extracted.lib] [file join $folder absent.sdc]
+} -returnCodes error -match glob -result {derate: cannot read */absent.sdc}
 
 cleanupTests

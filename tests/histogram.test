@@ -49,7 +49,7 @@ test histogram-signoff-1 {table against ngspice from arcs items, nearest ngspice
     list [format %.3f [dict get $errors clock_delay]] [format %.3f [dict get $errors clock_transition]] [dict size $errors]
 } -result {4.762 -4.000 2}
 
-test histogram-percentile-1 {median and 90th percentile of five values, by hand} -body {
+test histogram-percentile-1 {median and 90th percentile of five values against a written-out calculation} -body {
     list [tardy::histogram::percentile {4 1 3 5 2} 50] [format %.2f [tardy::histogram::percentile {4 1 3 5 2} 90]] \
          [tardy::histogram::summary {-4 1 -3 5 2}]
 } -result {3.0 4.60 {5 3.0 4.6}}
