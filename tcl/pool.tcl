@@ -130,6 +130,113 @@ proc tardy::pool::log_errors {text} {
 }
 
 # ------------------------------------------------------------------
+# Cache entries
+# ------------------------------------------------------------------
+
+# Every file below an entry by its relative path, the marker left out.
+# Tcl 8.6 lists . and .. among hidden folders, so they are skipped.
+proc tardy::pool::entry_files {folder {prefix ""}} {
+    set names {}
+    set here [file join $folder $prefix]
+    foreach types {f {f hidden}} {
+        foreach path [glob -nocomplain -directory $here -types $types *] {
+            set name [file join $prefix [file tail $path]]
+            if {$name ne "done"} {
+                lappend names $name
+            }
+        }
+    }
+    foreach types {d {d hidden}} {
+        foreach path [glob -nocomplain -directory $here -types $types *] {
+            if {[file tail $path] ni {. ..}} {
+                lappend names {*}[entry_files $folder [file join $prefix [file tail $path]]]
+            }
+        }
+    }
+    return $names
+}
+
+# sha256sum lines of every file of an entry, sorted by path
+proc tardy::pool::marker_text {folder} {
+    set names [lsort [entry_files $folder]]
+    if {[llength $names] == 0} {
+        return ""
+    }
+    set lines [exec sh -c {cd "$1" && shift && exec sha256sum -- "$@"} sh $folder {*}$names]
+    return $lines\n
+}
+
+# The marker is renamed into place, so that another process never reads
+# half of it and removes a good entry
+proc tardy::pool::write_marker {folder} {
+    set partial [tardy::write_file [file join $folder done.partial] [marker_text $folder]]
+    file rename -force $partial [file join $folder done]
+}
+
+# What keeps an entry from being a hit, or "" when its files match its marker
+proc tardy::pool::entry_problem {folder} {
+    set marker [file join $folder done]
+    if {![file isfile $marker]} {
+        return "it has no marker"
+    }
+    set text [tardy::read_file $marker]
+    if {[string trim $text] eq ""} {
+        return "its marker is empty"
+    }
+    if {[catch {marker_text $folder} fresh]} {
+        return "its files cannot be hashed: [lindex [split $fresh \n] 0]"
+    }
+    if {$text eq $fresh} {
+        return ""
+    }
+
+    # Marker lines
+    set lines [split $text \n]
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    set recorded {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![regexp {^([0-9a-f]{64})  (.+)$} $line -> hash name]} {
+            return "marker line $number is not a SHA-256 and a path: [string range $line 0 79]"
+        }
+        dict set recorded $name $hash
+    }
+
+    # Files against the marker
+    set actual {}
+    foreach line [split $fresh \n] {
+        if {[regexp {^([0-9a-f]{64})  (.+)$} $line -> hash name]} {
+            dict set actual $name $hash
+        }
+    }
+    set reasons {}
+    dict for {name hash} $recorded {
+        if {![dict exists $actual $name]} {
+            lappend reasons "$name is missing"
+        } elseif {[dict get $actual $name] ne $hash} {
+            lappend reasons "$name differs from its marker"
+        }
+    }
+    foreach name [dict keys $actual] {
+        if {![dict exists $recorded $name]} {
+            lappend reasons "$name is not in its marker"
+        }
+    }
+    if {[llength $reasons] == 0} {
+        return "its marker does not match its files exactly"
+    }
+    return [join $reasons ", "]
+}
+
+proc tardy::pool::discard {folder name problem} {
+    tardy::say "cache: entry $folder of $name: $problem; removed and run again"
+    file delete -force $folder
+}
+
+# ------------------------------------------------------------------
 # Pool
 # ------------------------------------------------------------------
 
@@ -169,7 +276,16 @@ proc tardy::pool::run {jobs} {
         lappend results $folder
         dict incr stats decks
         dict incr stats points [dict get $job points]
+        set hit 0
         if {[file exists [file join $folder done]]} {
+            set problem [entry_problem $folder]
+            if {$problem eq ""} {
+                set hit 1
+            } else {
+                discard $folder [dict get $job name] $problem
+            }
+        }
+        if {$hit} {
             dict incr stats hits
         } elseif {[lsearch -exact -index 1 $queue $folder] < 0} {
             lappend queue [list $job $folder]
@@ -235,21 +351,25 @@ proc tardy::pool::collect {channel} {
     if {$status != 0} {
         set errors [linsert $errors 0 "ngspice exited with an error: $message"]
     }
+    set problem ""
     if {[llength $errors] > 0} {
         set kept [tardy::build failed $name]
         file delete -force $kept
         file mkdir [file dirname $kept]
         file rename $work $kept
         lappend finished $folder "$name: [lindex $errors 0] (deck [file join $kept deck.sp], log [file join $kept ngspice.log])"
-    } elseif {[file exists [file join $folder done]]} {
+    } elseif {[file exists [file join $folder done]] && [set problem [entry_problem $folder]] eq ""} {
 
         # Another process finished the same deck first, so its entry stands
         file delete -force $work
         lappend finished $folder ok
     } else {
+        if {$problem ne ""} {
+            discard $folder $name $problem
+        }
         file delete -force $folder
         file rename $work $folder
-        tardy::write_file [file join $folder done] "$name\n"
+        write_marker $folder
         lappend finished $folder ok
     }
     incr wake

@@ -113,6 +113,160 @@ test pool-run-2 {a second run of the same deck is a cache hit} -setup {
     list [expr {$first eq $second}] [dict get $tardy::pool::stats hits] [file exists [file join [lindex $first 0] done]]
 } -result {1 1 1}
 
+# A cache entry made by hand, with its marker written as collect writes it
+proc hand_entry {name} {
+    scratch_build $name
+    set entry [tardy::build cache entry]
+    tardy::write_file [file join $entry stress.data] "0 1\n1 2\n"
+    tardy::write_file [file join $entry raw z.data] "z\n"
+    tardy::write_file [file join $entry ngspice.log] "tardy_done\n"
+    tardy::write_file [file join $entry deck.sp] "* deck\n"
+    tardy::pool::write_marker $entry
+    return $entry
+}
+
+test pool-marker-1 {the marker lists every file below the entry with its hash, sorted, the marker left out} -setup {
+    set entry [hand_entry pool-marker-1]
+} -body {
+    tardy::pool::marker_text $entry
+} -result {6517c0d5b51485bf5917c4d2b3e5d2ecb0d4078f9078d43181741670e4128c63  deck.sp
+776f01fdc75b0f34e0458533bd4b789929a2324cb29809a9f8030928369de129  ngspice.log
+c865f6c5ab8d1b0bcd383a5e1e3879d22681c96bf462c269b7581d523fbe70ab  raw/z.data
+8ba65ee1bbe8297e30cab4c5fc9b62a8caa0dbe7b89298edf1da2609beb24ae1  stress.data
+}
+
+test pool-entry-1 {an intact entry has no problem} -setup {
+    set entry [hand_entry pool-entry-1]
+} -body {
+    list [file size [file join $entry done]] [tardy::pool::entry_problem $entry]
+} -result {307 {}}
+
+test pool-entry-2 {a file cut short differs from its marker} -setup {
+    set entry [hand_entry pool-entry-2]
+} -body {
+    tardy::write_file [file join $entry stress.data] "0 1\n"
+    tardy::pool::entry_problem $entry
+} -result {stress.data differs from its marker}
+
+test pool-entry-3 {a file changed at the same length differs from its marker} -setup {
+    set entry [hand_entry pool-entry-3]
+} -body {
+    tardy::write_file [file join $entry stress.data] "0 1\n1 3\n"
+    list [file size [file join $entry stress.data]] [tardy::pool::entry_problem $entry]
+} -result {8 {stress.data differs from its marker}}
+
+test pool-entry-4 {a file removed from a subfolder is missing} -setup {
+    set entry [hand_entry pool-entry-4]
+} -body {
+    file delete [file join $entry raw z.data]
+    tardy::pool::entry_problem $entry
+} -result {raw/z.data is missing}
+
+test pool-entry-5 {a file added is not in the marker} -setup {
+    set entry [hand_entry pool-entry-5]
+} -body {
+    tardy::write_file [file join $entry raw extra.data] "0\n"
+    tardy::pool::entry_problem $entry
+} -result {raw/extra.data is not in its marker}
+
+test pool-entry-6 {a marker in the old one-line form is rejected with its line} -setup {
+    set entry [hand_entry pool-entry-6]
+} -body {
+    tardy::write_file [file join $entry done] "stress_X_A\n"
+    tardy::pool::entry_problem $entry
+} -result {marker line 1 is not a SHA-256 and a path: stress_X_A}
+
+test pool-entry-7 {a marker cut in its second line is rejected with that line} -setup {
+    set entry [hand_entry pool-entry-7]
+} -body {
+    set marker [file join $entry done]
+    tardy::write_file $marker [string range [tardy::read_file $marker] 0 84]
+    tardy::pool::entry_problem $entry
+} -result {marker line 2 is not a SHA-256 and a path: 776f01fdc75}
+
+# A deck that writes its node voltages with wrdata
+set wave_deck "* wave deck\nV1 a 0 pwl(0 0 1n 1)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 0.1n 5n\nwrdata wave.data v(b)\necho tardy_done\n.endc\n.end\n"
+
+# Every value of a wrdata file, each of which must be a number
+proc data_values {path} {
+    set values [regexp -all -inline {\S+} [tardy::read_file $path]]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "$path holds '$value', which is not a number"
+        }
+    }
+    return $values
+}
+
+# Lines of tardy::say are kept in ::said until release_say
+proc hold_say {} {
+    set ::said {}
+    rename tardy::say ::held_say
+    proc tardy::say {message} {
+        lappend ::said $message
+    }
+}
+
+proc release_say {} {
+    rename tardy::say {}
+    rename ::held_say tardy::say
+}
+
+test pool-cache-1 {a data file cut short in its entry is reported, removed and run again} -setup {
+    scratch_build pool-cache-1
+    tardy::pool::reset
+    hold_say
+} -body {
+    set job [dict create name wave deck $wave_deck points 1]
+    set entry [lindex [tardy::pool::run [list $job]] 0]
+    set data [file join $entry wave.data]
+    set first [data_values $data]
+    tardy::write_file $data [string range [tardy::read_file $data] 0 99]
+    set second [tardy::pool::run [list $job]]
+    list [expr {$second eq [list $entry]}] [dict get $tardy::pool::stats decks] [dict get $tardy::pool::stats hits] \
+        [expr {$::said eq [list "cache: entry $entry of wave: wave.data differs from its marker; removed and run again"]}] \
+        [llength $first] [expr {[data_values $data] eq $first}] [tardy::pool::entry_problem $entry]
+} -cleanup {
+    release_say
+} -result {1 2 0 1 124 1 {}}
+
+test pool-cache-2 {a log cut short in its entry is reported, removed and run again} -setup {
+    scratch_build pool-cache-2
+    tardy::pool::reset
+    hold_say
+} -body {
+    set job [dict create name wave deck $wave_deck points 1]
+    set entry [lindex [tardy::pool::run [list $job]] 0]
+    set first [tardy::pool::log_text $entry]
+    tardy::write_file [file join $entry ngspice.log] [string range $first 0 99]
+    tardy::pool::run [list $job]
+    list [dict get $tardy::pool::stats hits] \
+        [expr {$::said eq [list "cache: entry $entry of wave: ngspice.log differs from its marker; removed and run again"]}] \
+        [llength [tardy::pool::log_errors $first]] [expr {[tardy::pool::log_text $entry] eq $first}]
+} -cleanup {
+    release_say
+} -result {0 1 0 1}
+
+test pool-cache-3 {an entry that another process placed during the run is replaced when it fails its check} -setup {
+    scratch_build pool-cache-3
+    hold_say
+} -body {
+    set job [dict create name wave deck $wave_deck points 1]
+    set entry [tardy::build cache [tardy::pool::key $job]]
+    set tardy::pool::finished {}
+    tardy::pool::start $job $entry
+    tardy::write_file [file join $entry wave.data] "0 0\n"
+    tardy::write_file [file join $entry done] "wave\n"
+    while {[llength $tardy::pool::finished] == 0} {
+        vwait tardy::pool::wake
+    }
+    list [expr {$tardy::pool::finished eq [list $entry ok]}] \
+        [expr {$::said eq [list "cache: entry $entry of wave: marker line 1 is not a SHA-256 and a path: wave; removed and run again"]}] \
+        [llength [data_values [file join $entry wave.data]]] [tardy::pool::entry_problem $entry]
+} -cleanup {
+    release_say
+} -result {1 1 124 {}}
+
 test pool-workers-1 {a worker count that is not a whole number fails} -setup {
     set saved [array get ::env TARDY_JOBS]
 } -body {
