@@ -47,24 +47,24 @@ proc tardy::scenario::load {path} {
     }
     foreach key {shift_mv years cycle_ns slew_ns exponent} {
         set value [dict get $scenario $key]
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || $value <= 0} {
-            tardy::fail "scenario $path: key '$key' must be a number above zero, not '$value'"
+        if {![decimal $value] || $value <= 0} {
+            tardy::fail "scenario $path: key '$key' must be a decimal number above zero, not '$value'"
         }
     }
     if {[dict get $scenario slew_ns] / 0.6 >= [dict get $scenario cycle_ns] / 2.0} {
         tardy::fail "scenario $path: key 'slew_ns' gives a ramp longer than half of cycle_ns"
     }
     set load [dict get $scenario load]
-    if {![regexp {^kit[1-7]$} $load] && !([string is double -strict $load] && $load > 0)} {
-        tardy::fail "scenario $path: key 'load' must be kit1 to kit7 or a capacitance in pF above zero, not '$load'"
+    if {![regexp {^kit[1-7]$} $load] && !([decimal $load] && $load > 0)} {
+        tardy::fail "scenario $path: key 'load' must be kit1 to kit7 or a decimal capacitance in pF above zero, not '$load'"
     }
     set toggles [dict get $scenario toggles]
     if {[catch {dict size $toggles}] || ![dict exists $toggles default]} {
         tardy::fail "scenario $path: key 'toggles' must be pin and count pairs with a default"
     }
     dict for {pin count} $toggles {
-        if {![string is double -strict $count] || $count < 0} {
-            tardy::fail "scenario $path: key 'toggles' gives pin $pin a count that is not a number of at least zero: '$count'"
+        if {![decimal $count] || $count < 0} {
+            tardy::fail "scenario $path: key 'toggles' gives pin $pin a count that is not a decimal number of at least zero: '$count'"
         }
     }
     set cells [dict get $scenario calibration_cells]
@@ -78,6 +78,12 @@ proc tardy::scenario::load {path} {
     }
     dict set scenario path $path
     return $scenario
+}
+
+# A number written in decimal, with no leading zero before other digits.
+# Tcl reads 0x10 as 16 and 010 as 8, which a scenario must never mean.
+proc tardy::scenario::decimal {text} {
+    return [regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
 # Transitions per cycle of one input pin and edge

@@ -36,8 +36,8 @@ test scenario-key-3 {a key given twice fails} -body {
 test scenario-shift-1 {a negative or zero shift fails} -body {
     list [load_fault scenario_shift_negative.tcl] [load_fault scenario_shift_zero.tcl]
 } -result [list \
-    "scenario scenario_shift_negative.tcl: key 'shift_mv' must be a number above zero, not '-5'" \
-    "scenario scenario_shift_zero.tcl: key 'shift_mv' must be a number above zero, not '0'"]
+    "scenario scenario_shift_negative.tcl: key 'shift_mv' must be a decimal number above zero, not '-5'" \
+    "scenario scenario_shift_zero.tcl: key 'shift_mv' must be a decimal number above zero, not '0'"]
 
 test scenario-shift-2 {a shift of 1 uV loads} -body {
     dict get [tardy::scenario::load [case_path scenario_shift_small.tcl]] shift_mv
@@ -46,8 +46,27 @@ test scenario-shift-2 {a shift of 1 uV loads} -body {
 test scenario-value-1 {a garbled value fails} -body {
     list [load_fault scenario_shift_unit.tcl] [load_fault scenario_toggles_garbled.tcl]
 } -result [list \
-    "scenario scenario_shift_unit.tcl: key 'shift_mv' must be a number above zero, not '50mV'" \
-    "scenario scenario_toggles_garbled.tcl: key 'toggles' gives pin SLEEP a count that is not a number of at least zero: 'none'"]
+    "scenario scenario_shift_unit.tcl: key 'shift_mv' must be a decimal number above zero, not '50mV'" \
+    "scenario scenario_toggles_garbled.tcl: key 'toggles' gives pin SLEEP a count that is not a decimal number of at least zero: 'none'"]
+
+# Tcl reads 0x10 as 16 and 010 as 8
+test scenario-decimal-1 {a hexadecimal or leading-zero number fails in every numeric key} -body {
+    list [load_fault scenario_exponent_hex.tcl] [load_fault scenario_years_octal.tcl] \
+         [load_fault scenario_load_hex.tcl] [load_fault scenario_toggles_hex.tcl]
+} -result [list \
+    "scenario scenario_exponent_hex.tcl: key 'exponent' must be a decimal number above zero, not '0x10'" \
+    "scenario scenario_years_octal.tcl: key 'years' must be a decimal number above zero, not '010'" \
+    "scenario scenario_load_hex.tcl: key 'load' must be kit1 to kit7 or a decimal capacitance in pF above zero, not '0x1'" \
+    "scenario scenario_toggles_hex.tcl: key 'toggles' gives pin SLEEP a count that is not a decimal number of at least zero: '0x0'"]
+
+test scenario-decimal-2 {an exponent, a bare fraction and a decimal count load} -body {
+    set scenario [tardy::scenario::load [case_path scenario_decimal_forms.tcl]]
+    list [expr {[dict get $scenario shift_mv] * 1}] [expr {[dict get $scenario exponent] * 1}] [tardy::scenario::toggles $scenario A]
+} -result {50.0 0.5 1.0}
+
+test scenario-decimal-3 {the decimal form, case by case} -body {
+    lmap text {0 0.5 .5 10 1e-3 2.5E+2 -1 010 0x10 0o7 1_0 {} . 1e 0b1 007.5} {tardy::scenario::decimal $text}
+} -result {1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0}
 
 # Tcl reads nan as a double and nan <= 0 is false
 test scenario-value-2 {years given as nan fails} -body {
