@@ -349,96 +349,8 @@ proc tardy::characterise::table_names {sense} {
     return [list cell_$first ${first}_transition cell_$second ${second}_transition]
 }
 
-# Error ratio of every probe of one request, by table name, against the
-# linear interpolation along its side. rows holds the grid points at
-# i * loads + j and the probes from slews * loads on.
-proc tardy::characterise::probe_errors {sense rows slews loads probes what} {
-    set grid [tables $sense $rows [llength $slews] [llength $loads] $what]
-    set first [expr {[llength $slews] * [llength $loads]}]
-    set errors {}
-    foreach probe $probes {
-        set index [expr {$first + [llength $errors]}]
-        if {![dict exists $rows $index]} {
-            tardy::fail "$what: no result for probe point $index"
-        }
-        set ratios {}
-        foreach name [table_names $sense] column {0 1 2 3} {
-            set simulated [lindex [dict get $rows $index] $column]
-            set interpolated [tardy::refine::along_side $probe $slews $loads [dict get $grid $name]]
-            dict set ratios $name [list [tardy::refine::error_ratio $simulated $interpolated] [expr {$simulated - $interpolated}]]
-        }
-        lappend errors $ratios
-    }
-    return $errors
-}
-
-# Values that the slew and load axes of one arc gain, from the probes of
-# all of its corners and side states. members is a list of {sense rows what}.
-proc tardy::characterise::refined_grid {slews loads probes members} {
-    set worst [dict create slew {} load {}]
-    foreach member $members {
-        lassign $member sense rows what
-        foreach probe $probes errors [probe_errors $sense $rows $slews $loads $probes $what] {
-            set axis [dict get $probe axis]
-            set value [dict get $probe value]
-            dict for {name entry} $errors {
-                set ratio [lindex $entry 0]
-                if {![dict exists $worst $axis $value] || $ratio > [dict get $worst $axis $value]} {
-                    dict set worst $axis $value $ratio
-                }
-            }
-        }
-    }
-    return [dict create \
-        slews [tardy::refine::merge $slews [tardy::refine::pick [dict get $worst slew]]] \
-        loads [tardy::refine::merge $loads [tardy::refine::pick [dict get $worst load]]]]
-}
-
-# Points of a refined grid that no grid point or probe simulated: the
-# crossings of an added slew with an added load, numbered from first on
-proc tardy::characterise::crossings {slews loads refined first} {
-    set points {}
-    set index $first
-    foreach slew [dict get $refined slews] {
-        if {$slew in $slews} {
-            continue
-        }
-        foreach load [dict get $refined loads] {
-            if {$load in $loads} {
-                continue
-            }
-            lappend points [list $index $slew $load]
-            incr index
-        }
-    }
-    return $points
-}
-
-# Values of every simulated point of one request, keyed by slew and load
-proc tardy::characterise::values_at {rows slews loads probes crossings} {
-    set values {}
-    set index 0
-    foreach slew $slews {
-        foreach load $loads {
-            dict set values [list $slew $load] [dict get $rows $index]
-            incr index
-        }
-    }
-    foreach probe $probes {
-        dict set values [list [dict get $probe slew] [dict get $probe load]] [dict get $rows $index]
-        incr index
-    }
-    foreach point $crossings {
-        lassign $point index slew load
-        if {![dict exists $rows $index]} {
-            tardy::fail "no result for the added point $index at $slew ns, $load pF"
-        }
-        dict set values [list $slew $load] [dict get $rows $index]
-    }
-    return $values
-}
-
-# Delay and transition tables on a refined grid, rows by slew
+# Delay and transition tables on a grid, rows by slew, from the values of
+# every simulated point keyed {slew load}
 proc tardy::characterise::refined_tables {sense values slews loads what} {
     set tables {}
     foreach name [table_names $sense] column {0 1 2 3} {
@@ -458,29 +370,79 @@ proc tardy::characterise::refined_tables {sense values slews loads what} {
     return $tables
 }
 
-# Probe counts and the worst probe error left after refinement, by table
-proc tardy::characterise::remaining {sense rows slews loads probes refined what} {
-    set summary {}
-    foreach probe $probes errors [probe_errors $sense $rows $slews $loads $probes $what] {
-        set axis [dict get $probe axis]
-        set split [expr {[dict get $probe value] in [dict get $refined ${axis}s]}]
-        dict for {name entry} $errors {
-            lassign $entry ratio difference
-            if {![dict exists $summary $name]} {
-                dict set summary $name [dict create probes 0 split 0 worst 0.0 difference 0.0 slew - load -]
+# Error of every probe of one corner and side state against the bilinear
+# interpolation of its tables, keyed {slew load}, then by table name, as
+# {ratio difference}
+proc tardy::characterise::probe_errors {sense values slews loads probes what} {
+    set tables [refined_tables $sense $values $slews $loads $what]
+    set errors {}
+    foreach probe $probes {
+        set key [list [dict get $probe slew] [dict get $probe load]]
+        if {![dict exists $values $key]} {
+            tardy::fail "$what: no result for the probe at [lindex $key 0] ns, [lindex $key 1] pF"
+        }
+        foreach name [table_names $sense] column {0 1 2 3} {
+            set simulated [lindex [dict get $values $key] $column]
+            set interpolated [tardy::refine::interpolate $slews $loads [dict get $tables $name] {*}$key]
+            dict set errors $key $name [list [tardy::refine::error_ratio $simulated $interpolated] [expr {$simulated - $interpolated}]]
+        }
+    }
+    return $errors
+}
+
+# Worst error ratio of each probe of the given cells over every member
+# (corner and side state) and table. members is a list of {sense values
+# what}.
+proc tardy::characterise::worst_ratios {members slews loads cells} {
+    set probes [tardy::refine::probes $cells]
+    set worst {}
+    foreach member $members {
+        lassign $member sense values what
+        dict for {key tables} [probe_errors $sense $values $slews $loads $probes $what] {
+            dict for {name entry} $tables {
+                set ratio [lindex $entry 0]
+                if {![dict exists $worst $key] || $ratio > [dict get $worst $key]} {
+                    dict set worst $key $ratio
+                }
             }
-            dict set summary $name probes [expr {[dict get $summary $name probes] + 1}]
-            if {$split} {
-                dict set summary $name split [expr {[dict get $summary $name split] + 1}]
-            } elseif {$ratio > [dict get $summary $name worst]} {
+        }
+    }
+    return $worst
+}
+
+# What refinement left in the tables of one member, over the probes of
+# the given cells: per table the probe count and the worst probe with its
+# error and point
+proc tardy::characterise::remaining {sense values slews loads cells what} {
+    set probes [tardy::refine::probes $cells]
+    set summary {}
+    foreach name [table_names $sense] {
+        dict set summary $name [dict create probes [llength $probes] worst 0.0 difference 0.0 simulated 0.0 slew - load -]
+    }
+    dict for {key tables} [probe_errors $sense $values $slews $loads $probes $what] {
+        dict for {name entry} $tables {
+            lassign $entry ratio difference
+            if {$ratio > [dict get $summary $name worst]} {
                 dict set summary $name worst $ratio
                 dict set summary $name difference $difference
-                dict set summary $name slew [dict get $probe slew]
-                dict set summary $name load [dict get $probe load]
+                dict set summary $name simulated [lindex [dict get $values $key] [lsearch [table_names $sense] $name]]
+                dict set summary $name slew [lindex $key 0]
+                dict set summary $name load [lindex $key 1]
             }
         }
     }
     return $summary
+}
+
+# Tables whose worst remaining probe lies past the full bound
+proc tardy::characterise::misses {summary} {
+    set missed {}
+    dict for {name figures} $summary {
+        if {[dict get $figures worst] > 1.0} {
+            lappend missed $name
+        }
+    }
+    return $missed
 }
 
 proc tardy::characterise::arc_type {arc} {
@@ -495,137 +457,172 @@ proc tardy::characterise::when_of {arc state} {
     return [tardy::cells::when_text $state]
 }
 
-# Grid and probes of one cell as {slews loads probes}
-proc tardy::characterise::plan {plans cell} {
-    return [lmap key {slews loads probes} {dict get $plans $cell $key}]
-}
-
-proc tardy::characterise::added_values {index refined} {
-    set added {}
-    foreach value $refined {
-        if {$value ni $index} {
-            lappend added $value
-        }
-    }
-    return $added
-}
-
 # ------------------------------------------------------------------
 # Stage
 # ------------------------------------------------------------------
 
-proc tardy::characterise::run {cells corners} {
-    set thresholds [thresholds]
+# Grid values in ns and pF as the simulator's seconds and farads
+proc tardy::characterise::point_list {points} {
+    set list {}
+    set index 0
+    foreach point $points {
+        lassign $point slew load
+        lappend list [list $index [expr {$slew * 1e-9}] [expr {$load * 1e-12}] 1]
+        incr index
+    }
+    return $list
+}
 
-    # Grid points and side-midpoint probes of every arc, in one deck
-    set requests {}
-    set plans {}
+# Refinement of every cell and arc in rounds. Each round simulates the
+# points that every unfinished arc needs, on every corner and side state,
+# in one pool call. Returns the members with their values and the groups
+# with their finished refinement.
+proc tardy::characterise::refine_all {cells corners thresholds} {
+    set groups {}
+    set members {}
     foreach cell $cells {
         lassign [tardy::kit::grid $cell] slews loads
-        set probes [tardy::refine::probes $slews $loads]
-        set points {}
-        set index 0
-        foreach slew $slews {
-            foreach load $loads {
-                lappend points [list $index [expr {$slew * 1e-9}] [expr {$load * 1e-12}] 1]
-                incr index
-            }
-        }
-        foreach probe $probes {
-            lappend points [list $index [expr {[dict get $probe slew] * 1e-9}] [expr {[dict get $probe load] * 1e-12}] 1]
-            incr index
-        }
-        dict set plans $cell [dict create slews $slews loads $loads probes $probes]
-        foreach corner $corners {
-            set netlist [tardy::netlists::path $corner $cell]
-            foreach arc [tardy::cells::arcs $cell] {
+        foreach arc [tardy::cells::arcs $cell] {
+            set key [list $cell [dict get $arc pin] [dict get $arc output]]
+            set indices {}
+            foreach corner $corners {
+                set netlist [tardy::netlists::path $corner $cell]
                 foreach state [dict get $arc states] {
-                    lappend requests [dict create cell $cell corner $corner netlist $netlist arc $arc state $state points $points]
+                    lappend indices [llength $members]
+                    lappend members [dict create cell $cell corner $corner netlist $netlist arc $arc state $state values {}]
                 }
             }
+            dict set groups $key [dict create refine [tardy::refine::start $slews $loads] members $indices kit [list $slews $loads]]
         }
     }
-    set results [simulate $requests $thresholds]
 
-    # One refined grid per cell and arc, shared by every corner and state
-    set groups {}
-    foreach request $requests rows $results {
-        set arc [dict get $request arc]
-        set what "[dict get $request cell] [dict get $arc pin] to [dict get $arc output] at [dict get $request corner]"
-        dict lappend groups [list [dict get $request cell] [dict get $arc pin] [dict get $arc output]] \
-            [list [measure_sense $arc] $rows $what]
-    }
-    set grids {}
-    set added {}
-    dict for {key members} $groups {
-        set cell [lindex $key 0]
-        lassign [plan $plans $cell] slews loads probes
-        set refined [refined_grid $slews $loads $probes $members]
-        set first [expr {[llength $slews] * [llength $loads] + [llength $probes]}]
-        dict set grids $key [dict create refined $refined crossings [crossings $slews $loads $refined $first]]
-        set extra_slews [added_values $slews [dict get $refined slews]]
-        set extra_loads [added_values $loads [dict get $refined loads]]
-        lappend added [list $cell [lindex $key 1] [lindex $key 2] $extra_slews $extra_loads]
-        tardy::say [format "refine: %s %s to %s: slew +%d {%s} ns, load +%d {%s} pF" $cell [lindex $key 1] [lindex $key 2] \
-            [llength $extra_slews] [join $extra_slews] [llength $extra_loads] [join $extra_loads]]
-    }
-
-    # Crossings of added values, simulated on every corner and state
-    set extra {}
-    set positions {}
-    set position 0
-    foreach request $requests {
-        set arc [dict get $request arc]
-        set crossings [dict get $grids [list [dict get $request cell] [dict get $arc pin] [dict get $arc output]] crossings]
-        if {[llength $crossings] > 0} {
-            set points {}
-            foreach point $crossings {
-                lassign $point index slew load
-                lappend points [list $index [expr {$slew * 1e-9}] [expr {$load * 1e-12}] 1]
+    while 1 {
+        set requests {}
+        set asked {}
+        dict for {key group} $groups {
+            if {[dict get $group refine finished]} {
+                continue
             }
-            lappend extra [dict replace $request points $points]
-            lappend positions $position
+            set first [lindex [dict get $group members] 0]
+            set points [tardy::refine::needed [dict get $group refine] [dict get [lindex $members $first] values]]
+            if {[llength $points] == 0} {
+                continue
+            }
+            foreach index [dict get $group members] {
+                set member [lindex $members $index]
+                lappend requests [dict create cell [dict get $member cell] corner [dict get $member corner] \
+                    netlist [dict get $member netlist] arc [dict get $member arc] state [dict get $member state] \
+                    points [point_list $points]]
+                lappend asked [list $index $points]
+            }
         }
-        incr position
-    }
-    if {[llength $extra] > 0} {
-        foreach position $positions rows [simulate $extra $thresholds] {
-            lset results $position [dict merge [lindex $results $position] $rows]
+        if {[dict size [dict filter $groups script {key group} {expr {![dict get $group refine finished]}}]] == 0} {
+            break
+        }
+        if {[llength $requests] > 0} {
+            foreach entry $asked rows [simulate $requests $thresholds] {
+                lassign $entry index points
+                set values [dict get [lindex $members $index] values]
+                set position 0
+                foreach point $points {
+                    dict set values $point [dict get $rows $position]
+                    incr position
+                }
+                lset members $index [dict replace [lindex $members $index] values $values]
+            }
+        }
+
+        # One round of every unfinished arc
+        dict for {key group} $groups {
+            set state [dict get $group refine]
+            if {[dict get $state finished]} {
+                continue
+            }
+            set inputs {}
+            foreach index [dict get $group members] {
+                set member [lindex $members $index]
+                lappend inputs [list [measure_sense [dict get $member arc]] [dict get $member values] \
+                    "[join $key { }] at [dict get $member corner]"]
+            }
+            set state [tardy::refine::advance $state [worst_ratios $inputs [dict get $state slews] [dict get $state loads] \
+                [tardy::refine::probed_cells $state]]]
+            dict set groups $key refine $state
+            set last [lindex [dict get $state history] end]
+            tardy::say [format "refine: %s %s to %s round %d: %d new probes, %d above half the bound, worst %.3f; slew +{%s} ns, load +{%s} pF" \
+                {*}$key [dict get $last round] [dict get $last probes] [dict get $last above] [dict get $last worst] \
+                [join [dict get $last slews]] [join [dict get $last loads]]]
         }
     }
+    return [dict create groups $groups members $members]
+}
+
+proc tardy::characterise::check {cells corners} {
+    if {[auto_execok ngspice] eq ""} {
+        tardy::fail "ngspice is not on PATH"
+    }
+    thresholds
+    foreach cell $cells {
+        tardy::kit::grid $cell
+        foreach corner $corners {
+            tardy::netlists::path $corner $cell
+        }
+    }
+}
+
+# Cells with candidate tables, in the order of the cell data
+proc tardy::characterise::cells_with_tables {} {
+    set found {}
+    foreach cell [tardy::cells::names] {
+        if {[file exists [tardy::build tables cells $cell.tcl]]} {
+            lappend found $cell
+        }
+    }
+    if {[llength $found] == 0} {
+        tardy::fail "no cell has candidate tables under [tardy::build tables]; run the characterise stage"
+    }
+    return $found
+}
+
+# Characterises the given cells and keeps the other cells' tables.
+# Returns the cells it characterised.
+proc tardy::characterise::run {cells corners} {
+    set thresholds [thresholds]
+    set refined [refine_all $cells $corners $thresholds]
+    set groups [dict get $refined groups]
+    set vdd [tardy::kit::get vdd]
 
     # Tables per cell and corner, and what refinement left
-    set folder [tardy::stage_begin tables]
-    set vdd [tardy::kit::get vdd]
     set grouped {}
-    set summary [list [join {cell pin output corner table probes split worst_ratio worst_ps slew_ns load_pf} \t]]
-    foreach request $requests rows $results {
-        dict with request {}
+    set summaries {}
+    foreach member [dict get $refined members] {
+        dict with member {}
         set key [list $cell [dict get $arc pin] [dict get $arc output]]
         set what "$cell [dict get $arc pin] to [dict get $arc output] at $corner"
-        set refined [dict get $grids $key refined]
-        lassign [plan $plans $cell] slews loads probes
-        set values [values_at $rows $slews $loads $probes [dict get $grids $key crossings]]
-        set left [remaining [measure_sense $arc] $rows $slews $loads $probes $refined $what]
-        set capacitance [capacitance $rows [llength $slews] [llength $loads] $vdd]
-        set tables [refined_tables [measure_sense $arc] $values [dict get $refined slews] [dict get $refined loads] $what]
+        set refinement [dict get $groups $key refine]
+        set slews [dict get $refinement slews]
+        set loads [dict get $refinement loads]
+        set sense [measure_sense $arc]
+        set tables [refined_tables $sense $values $slews $loads $what]
+        set left [remaining $sense $values $slews $loads [tardy::refine::probed_cells $refinement] $what]
+        lassign [dict get $groups $key kit] kit_slews kit_loads
+        set capacitance [capacitance [dict get $values [list [lindex $kit_slews [expr {[llength $kit_slews] / 2}]] [lindex $kit_loads 0]]] $vdd]
+        set when [tardy::cells::when_text $state]
         dict for {name figures} $left {
-            set fields [lmap field {probes split worst difference slew load} {dict get $figures $field}]
-            lassign $fields count split worst difference at_slew at_load
-            tardy::say [format "refine: %s %s %s: probes %d, split %d, worst remaining %.3f of the bound (%.2f ps at %s ns, %s pF)" \
-                $what [tardy::cells::when_text $state] $name $count $split $worst [expr {$difference * 1e12}] $at_slew $at_load]
-            lappend summary [join [list $cell [dict get $arc pin] [dict get $arc output] $corner $name $count $split \
-                [format %.4f $worst] [format %.3f [expr {$difference * 1e12}]] $at_slew $at_load] \t]
+            dict with figures {}
+            set flag [expr {$worst > 1.0 ? "past the bound" : ($worst > $tardy::refine::threshold ? "above half the bound" : "within half the bound")}]
+            tardy::say [format "refine: %s %s %s: %d probes, worst %.3f of the bound (%.2f ps at %s ns, %s pF), %s" \
+                $what $when $name $probes $worst [expr {$difference * 1e12}] $slew $load $flag]
         }
+        dict lappend summaries $cell [dict create pin [dict get $arc pin] output [dict get $arc output] corner $corner \
+            when $when left $left]
         dict lappend grouped [list $cell $corner] [dict create pin [dict get $arc pin] output [dict get $arc output] \
             sense [dict get $arc sense] type [arc_type $arc] when [when_of $arc $state] \
             function [dict get $arc function] state $state \
-            slews [dict get $refined slews] loads [dict get $refined loads] \
-            tables $tables capacitance $capacitance]
+            slews $slews loads $loads tables $tables capacitance $capacitance]
     }
     # Latch constraints by bisection, every corner
     set constraints {}
-    set searched [list [join {cell corner kind edge enable_slew_ns data_slew_ns value_ps failing_ps runs fallback} \t]]
+    set searches {}
     foreach cell $cells {
         if {![dict exists [tardy::cells::get $cell] latch]} {
             continue
@@ -636,14 +633,15 @@ proc tardy::characterise::run {cells corners} {
         }
         dict for {key figures} [dict get $found results] {
             lassign $key corner kind edge i j
-            lappend searched [join [list $cell $corner $kind $edge [lindex [dict get $found related] $i] \
+            dict lappend searches $cell [list $cell $corner $kind $edge [lindex [dict get $found related] $i] \
                 [expr {$kind eq "min_pulse_width" ? "-" : [lindex [dict get $found constrained] $j]}] \
                 [format %.4f [expr {[dict get $figures value] * 1e12}]] [format %.4f [expr {[dict get $figures failing] * 1e12}]] \
-                [dict get $figures runs] [dict get $figures fallback]] \t]
+                [dict get $figures runs] [dict get $figures fallback]]
         }
     }
-    tardy::write_file [file join $folder constraints.tsv] "[join $searched \n]\n"
 
+    # Candidate tables, replacing only the files of these cells
+    set folder [tardy::stage_begin tables $cells]
     dict for {key entries} $grouped {
         lassign $key cell corner
         lassign [tardy::kit::grid $cell] slews loads
@@ -659,41 +657,126 @@ proc tardy::characterise::run {cells corners} {
         }
         tardy::write_file [file join $folder $corner $cell.tcl] "$data\n"
     }
-    set lines {}
-    foreach entry $added {
-        lassign $entry cell pin output extra_slews extra_loads
-        lappend lines [join [list $cell $pin $output [llength $extra_slews] [llength $extra_loads] [join $extra_slews ,] [join $extra_loads ,]] \t]
-    }
-    tardy::write_file [file join $folder refinement.tsv] "[join $summary \n]\n"
-    tardy::write_file [file join $folder added.tsv] "[join [concat [list [join {cell pin output slews_added loads_added slew_values_ns load_values_pf} \t]] $lines] \n]\n"
-    tardy::stage_end tables
-}
 
-# Delay and transition tables in seconds, rows by slew, columns by load
-proc tardy::characterise::tables {sense rows slew_count load_count {what "tables"}} {
-    set tables {}
-    foreach name [table_names $sense] column {0 1 2 3} {
-        set table {}
-        for {set i 0} {$i < $slew_count} {incr i} {
-            set row {}
-            for {set j 0} {$j < $load_count} {incr j} {
-                set index [expr {$i * $load_count + $j}]
-                if {![dict exists $rows $index]} {
-                    tardy::fail "$what: no result for grid point $index"
-                }
-                lappend row [lindex [dict get $rows $index] $column]
+    # Refinement record of each cell
+    foreach cell $cells {
+        set rounds {}
+        dict for {key group} $groups {
+            if {[lindex $key 0] eq $cell} {
+                lassign [dict get $group kit] kit_slews kit_loads
+                set state [dict get $group refine]
+                lappend rounds [dict create pin [lindex $key 1] output [lindex $key 2] history [dict get $state history] \
+                    slews [added_values $kit_slews [dict get $state slews]] loads [added_values $kit_loads [dict get $state loads]]]
             }
-            lappend table $row
         }
-        dict set tables $name $table
+        set record [dict create rounds $rounds left [expr {[dict exists $summaries $cell] ? [dict get $summaries $cell] : {}}] \
+            searches [expr {[dict exists $searches $cell] ? [dict get $searches $cell] : {}}]]
+        tardy::write_file [file join $folder cells $cell.tcl] "$record\n"
     }
-    return $tables
+    write_summaries $folder
+    tardy::stage_end tables
+
+    set missed [read_misses]
+    foreach miss $missed {
+        tardy::say [format "refine: %s %s to %s at %s %s is %.2f ps (%.2f%%) from a probe at %s ns, %s pF after refinement, %.3f of the bound" \
+            {*}[lmap field {cell pin output corner table difference_ps error_pct slew_ns load_pf ratio} {dict get $miss $field}]]
+    }
+    return $cells
 }
 
-# Charge over swing at the middle slew and the smallest load
-proc tardy::characterise::capacitance {rows slew_count load_count vdd} {
-    set index [expr {($slew_count / 2) * $load_count}]
-    lassign [lrange [dict get $rows $index] 6 7] rising falling
+proc tardy::characterise::added_values {index refined} {
+    set added {}
+    foreach value $refined {
+        if {$value ni $index} {
+            lappend added $value
+        }
+    }
+    return $added
+}
+
+# ------------------------------------------------------------------
+# Summaries
+# ------------------------------------------------------------------
+
+# The tab-separated summaries of the stage, written anew from the record
+# of every cell that has tables, so that a run on some cells keeps the
+# other cells' rows
+proc tardy::characterise::write_summaries {folder} {
+    set refinement [list [join {cell pin output corner when table probes worst_ratio worst_ps slew_ns load_pf} \t]]
+    set rounds [list [join {cell pin output round probes above_half worst_ratio slews_added loads_added} \t]]
+    set added [list [join {cell pin output slews_added loads_added slew_values_ns load_values_pf} \t]]
+    set misses [list [join {cell corner pin output when table ratio difference_ps error_pct slew_ns load_pf} \t]]
+    set searched [list [join {cell corner kind edge enable_slew_ns data_slew_ns value_ps failing_ps runs fallback} \t]]
+    foreach path [lsort [glob -nocomplain [file join $folder cells *.tcl]]] {
+        set record [tardy::read_file $path]
+        foreach key {rounds left searches} {
+            if {[catch {dict exists $record $key} present] || !$present} {
+                tardy::fail "$path has no $key"
+            }
+        }
+        set cell [file rootname [file tail $path]]
+        foreach arc [dict get $record rounds] {
+            dict with arc {}
+            foreach entry $history {
+                lappend rounds [join [list $cell $pin $output [dict get $entry round] [dict get $entry probes] [dict get $entry above] \
+                    [format %.4f [dict get $entry worst]] [join [dict get $entry slews] ,] [join [dict get $entry loads] ,]] \t]
+            }
+            lappend added [join [list $cell $pin $output [llength $slews] [llength $loads] [join $slews ,] [join $loads ,]] \t]
+        }
+        foreach entry [dict get $record left] {
+            dict for {name figures} [dict get $entry left] {
+                set fields [list $cell [dict get $entry pin] [dict get $entry output] [dict get $entry corner] \
+                    [when_field [dict get $entry when]] $name [dict get $figures probes] [format %.4f [dict get $figures worst]] \
+                    [format %.3f [expr {[dict get $figures difference] * 1e12}]] [dict get $figures slew] [dict get $figures load]]
+                lappend refinement [join $fields \t]
+                if {[dict get $figures worst] > 1.0} {
+                    set simulated [dict get $figures simulated]
+                    lappend misses [join [list $cell [dict get $entry corner] [dict get $entry pin] [dict get $entry output] \
+                        [when_field [dict get $entry when]] $name [format %.4f [dict get $figures worst]] \
+                        [format %.3f [expr {[dict get $figures difference] * 1e12}]] \
+                        [format %.3f [expr {100.0 * abs([dict get $figures difference]) / abs($simulated)}]] \
+                        [dict get $figures slew] [dict get $figures load]] \t]
+                }
+            }
+        }
+        foreach fields [dict get $record searches] {
+            lappend searched [join $fields \t]
+        }
+    }
+    foreach {name rows} [list refinement.tsv $refinement rounds.tsv $rounds added.tsv $added misses.tsv $misses constraints.tsv $searched] {
+        tardy::write_file [file join $folder $name] "[join $rows \n]\n"
+    }
+}
+
+# A side state as one field of a summary, - where there is none
+proc tardy::characterise::when_field {when} {
+    return [expr {$when eq "" ? "-" : $when}]
+}
+
+# Arcs whose refined tables still hold a probe past the full bound, from
+# build/tables/misses.tsv, as dicts
+proc tardy::characterise::read_misses {{path ""}} {
+    if {$path eq ""} {
+        set path [tardy::build tables misses.tsv]
+    }
+    set header {cell corner pin output when table ratio difference_ps error_pct slew_ns load_pf}
+    set missed {}
+    foreach {number fields} [tardy::read_table $path $header misses characterise] {
+        set miss {}
+        foreach key $header value $fields {
+            dict set miss $key $value
+        }
+        foreach key {ratio difference_ps error_pct slew_ns load_pf} {
+            tardy::measured [dict get $miss $key] "$path line $number, $key"
+        }
+        lappend missed $miss
+    }
+    return $missed
+}
+
+# Charge over swing of one point: the input rises, then falls
+proc tardy::characterise::capacitance {values vdd} {
+    lassign [lrange $values 6 7] rising falling
     return [dict create rise [expr {abs($rising) / $vdd}] fall [expr {abs($falling) / $vdd}]]
 }
 

@@ -50,29 +50,35 @@ test characterise-parse-3 {a point line holding nan fails} -body {
     tardy::characterise::parse_points "tardy_point 3 1E-10 nan 3E-10 4E-11 1.8 0 -1E-15 1E-15\n" deck
 } -returnCodes error -match glob -result {deck point 3: not a number 'nan'}
 
-# Two slews by two loads, values numbered by point then column
+# Two slews by two loads, values keyed by point, distinct in every column
 proc two_by_two {} {
-    set rows {}
-    foreach index {0 1 2 3} {
-        dict set rows $index [list 1$index 2$index 3$index 4$index 1.8 0 -2e-15 1e-15]
+    set values {}
+    set index 0
+    foreach slew {0.01 0.1} {
+        foreach load {0.001 0.01} {
+            dict set values [list $slew $load] [list 1$index 2$index 3$index 4$index 1.8 0 -2e-15 1e-15]
+            incr index
+        }
     }
-    return $rows
+    return $values
 }
 
 test characterise-tables-1 {a positive arc takes the rising output from the first input edge} -body {
-    set tables [tardy::characterise::tables positive_unate [two_by_two] 2 2]
+    set tables [tardy::characterise::refined_tables positive_unate [two_by_two] {0.01 0.1} {0.001 0.01} nokit]
     list [dict get $tables cell_rise] [dict get $tables fall_transition]
 } -result {{{10 11} {12 13}} {{40 41} {42 43}}}
 
 test characterise-tables-2 {a negative arc takes the falling output from the first input edge} -body {
-    set tables [tardy::characterise::tables negative_unate [two_by_two] 2 2]
+    set tables [tardy::characterise::refined_tables negative_unate [two_by_two] {0.01 0.1} {0.001 0.01} nokit]
     list [dict get $tables cell_fall] [dict get $tables cell_rise] [dict get $tables rise_transition]
 } -result {{{10 11} {12 13}} {{30 31} {32 33}} {{40 41} {42 43}}}
 
-test characterise-capacitance-1 {charge over swing at the middle slew and smallest load} -body {
-    set rows [two_by_two]
-    dict set rows 2 {0 0 0 0 1.8 0 -3.6e-15 1.8e-15}
-    set capacitance [tardy::characterise::capacitance $rows 2 2 1.8]
+test characterise-tables-3 {a grid point with no result fails with its point} -body {
+    tardy::characterise::refined_tables positive_unate [two_by_two] {0.01 0.1 1.5} {0.001 0.01} nokit
+} -returnCodes error -result {nokit: no simulated point at 1.5 ns, 0.001 pF for cell_rise}
+
+test characterise-capacitance-1 {charge over swing of each input edge} -body {
+    set capacitance [tardy::characterise::capacitance {0 0 0 0 1.8 0 -3.6e-15 1.8e-15} 1.8]
     list [format %.3g [dict get $capacitance rise]] [format %.3g [dict get $capacitance fall]]
 } -result {2e-15 1e-15}
 

@@ -43,19 +43,23 @@ test refine-interpolate-6 {a table that does not fit its index fails} -body {
 # Probes
 # ------------------------------------------------------------------
 
-test refine-probes-1 {side midpoints of a 3 by 3 grid, six on each axis} -body {
-    set probes [tardy::refine::probes $slews $loads]
-    set counts [dict create slew 0 load 0]
+test refine-probes-1 {side midpoints and centres of a 3 by 3 grid, each once} -body {
+    set probes [tardy::refine::probes [tardy::refine::grid_cells $slews $loads]]
+    set counts [dict create slew 0 load 0 {slew load} 0]
     foreach probe $probes {
-        dict incr counts [dict get $probe axis]
+        dict incr counts [dict get $probe axes]
     }
-    list $counts [dict get [lindex $probes 0] slew] [dict get [lindex $probes 0] load] \
-        [dict get [lindex $probes end] slew] [dict get [lindex $probes end] load] [dict get [lindex $probes end] ends]
-} -result {{slew 6 load 6} 1.5 10 4 35.0 {{2 1} {2 2}}}
+    set centre [lsearch -inline -exact [lmap probe $probes {list [dict get $probe slew] [dict get $probe load] [dict get $probe axes]}] {3.0 35.0 {slew load}}]
+    list $counts $centre
+} -result {{slew 6 load 6 {slew load} 4} {3.0 35.0 {slew load}}}
 
 test refine-probes-2 {a midpoint is rounded to six digits} -body {
     tardy::refine::midpoint 0.0230506 0.0531329
 } -result 0.0380918
+
+test refine-cells-1 {a slew value added in the last interval makes four new cells} -body {
+    tardy::refine::new_cells $slews $loads {1 2 3.0 4} $loads
+} -result {{2 3.0 10 20} {2 3.0 20 50} {3.0 4 10 20} {3.0 4 20 50}}
 
 # 5% of 100 ps is 5 ps, so half the bound is 2.5 ps
 test refine-bound-1 {percentage part: just past half the bound and just inside} -body {
@@ -92,80 +96,156 @@ test refine-pick-5 {a garbled error fails} -body {
 } -returnCodes error -match glob -result {probe error 'nan' at '0.2' is not a number}
 
 # ------------------------------------------------------------------
-# One grid for three corners
+# Rounds
 # ------------------------------------------------------------------
 
-# Rows of a 3 by 3 grid and its 12 probes, where every measured value is
-# linear in slew and load, plus a bump at the probe of the given index
-proc linear_rows {slews loads probes offset {bump_index -1} {bump 0}} {
-    set rows {}
-    set index 0
-    set points {}
-    foreach slew $slews {
-        foreach load $loads {
-            lappend points [list $slew $load]
-        }
+# Error ratios of every probe of the 3 by 3 grid, all 0.1 but the given ones
+proc round_errors {changes} {
+    set worst {}
+    foreach probe [tardy::refine::probes [tardy::refine::grid_cells $::slews $::loads]] {
+        dict set worst [list [dict get $probe slew] [dict get $probe load]] 0.1
     }
-    foreach probe $probes {
-        lappend points [list [dict get $probe slew] [dict get $probe load]]
+    foreach {key ratio} $changes {
+        dict set worst $key $ratio
     }
-    foreach point $points {
-        lassign $point slew load
-        set delay [expr {($offset + 10.0 * $slew + 0.5 * $load) * 1e-12}]
-        if {$index == $bump_index} {
-            set delay [expr {$delay + $bump}]
-        }
-        dict set rows $index [list $delay [expr {2 * $delay}] [expr {1.5 * $delay}] [expr {3 * $delay}] 1.8 0 -1e-15 1e-15]
-        incr index
-    }
-    return $rows
+    return $worst
 }
 
-test refine-corners-1 {a value that only the aged corner needs is written in all three} -setup {
-    set probes [tardy::refine::probes $slews $loads]
+proc added {state} {
+    set last [lindex [dict get $state history] end]
+    list [dict get $last slews] [dict get $last loads]
+}
 
-    # Probe 3: the slew midpoint 3 between slews 2 and 4, at load 10
-    set members {}
-    set all_rows {}
-    foreach corner {tt_plain tt_extracted tt_aged} offset {5 6 7} bump {0 0 5e-12} {
-        set rows [linear_rows $slews $loads $probes $offset 12 $bump]
-        lappend members [list positive_unate $rows "nokit_cell A to X at $corner"]
-        lappend all_rows $rows
+test refine-round-1 {slew sides just above and just below half the bound decide, in both orders} -body {
+    set state [tardy::refine::start $slews $loads]
+    list [added [tardy::refine::advance $state [round_errors {{1.5 10} 0.501 {3.0 10} 0.499}]]] \
+         [added [tardy::refine::advance $state [round_errors {{1.5 10} 0.499 {3.0 10} 0.501}]]]
+} -result {{1.5 {}} {3.0 {}}}
+
+test refine-round-2 {a centre above half the bound adds to both axes, a side to its own} -body {
+    set state [tardy::refine::start $slews $loads]
+    list [added [tardy::refine::advance $state [round_errors {{3.0 35.0} 0.6}]]] \
+         [added [tardy::refine::advance $state [round_errors {{4 35.0} 0.6}]]]
+} -result {{3.0 35.0} {{} 35.0}}
+
+test refine-round-3 {a round with nothing above half the bound finishes the grid} -body {
+    set state [tardy::refine::advance [tardy::refine::start $slews $loads] [round_errors {}]]
+    list [dict get $state finished] [dict get $state round] [dict get $state slews] [tardy::refine::needed $state {}]
+} -result {1 1 {1 2 4} {{1 10} {1 20} {1 50} {2 10} {2 20} {2 50} {4 10} {4 20} {4 50}}}
+
+test refine-round-4 {a probe with no error or a garbled one fails} -body {
+    set state [tardy::refine::start $slews $loads]
+    set worst [round_errors {}]
+    list [catch {tardy::refine::advance $state [dict remove $worst {3.0 35.0}]} one] $one \
+         [catch {tardy::refine::advance $state [dict replace $worst {3.0 35.0} nan]} two] $two
+} -result {1 {round 1 has no error for the probe at 3.0 35.0} 1 {probe error 'nan' at 3.0 35.0 is not a number}}
+
+test refine-round-5 {the second round probes only new cells inside a cell that held a probe above half the bound} -body {
+    set state [tardy::refine::advance [tardy::refine::start $slews $loads] [round_errors {{3.0 10} 0.7}]]
+    set known {}
+    foreach point [tardy::refine::grid_points $slews $loads] {
+        dict set known $point 1
     }
-} -body {
-    set refined [tardy::characterise::refined_grid $slews $loads $probes $members]
-    set first [expr {[llength $slews] * [llength $loads] + [llength $probes]}]
-    set crossings [tardy::characterise::crossings $slews $loads $refined $first]
-    set out [list [dict get $refined slews] [dict get $refined loads] $crossings]
-    foreach rows $all_rows corner {tt_plain tt_extracted tt_aged} {
-        set values [tardy::characterise::values_at $rows $slews $loads $probes $crossings]
-        set tables [tardy::characterise::refined_tables positive_unate $values [dict get $refined slews] [dict get $refined loads] $corner]
-        lappend out [lmap value [lindex [dict get $tables cell_rise] 2] {format %.4g [expr {$value / 1e-12}]}]
+    foreach probe [tardy::refine::probes [tardy::refine::grid_cells $slews $loads]] {
+        dict set known [list [dict get $probe slew] [dict get $probe load]] 1
+    }
+    tardy::refine::needed $state $known
+} -result {{2.5 10} {2.5 20} {2.5 15.0} {3.5 10} {3.5 20} {3.5 15.0}}
+
+test refine-round-8 {a new cell inside a cell within half the bound stays unprobed and out of the next round} -body {
+    set state [tardy::refine::advance [tardy::refine::start $slews $loads] [round_errors {{3.0 10} 0.7}]]
+    list [dict get $state unprobed] [llength [tardy::refine::probed_cells $state]] [llength [dict get $state fresh]]
+} -result {{{2 3.0 20 50} {3.0 4 20 50}} 4 2}
+
+# Values of a made-up cell: delay, transitions and levels at every point,
+# from a delay function of slew and load in ps
+proc cell_values {function points {bumps {}}} {
+    set values {}
+    foreach point $points {
+        lassign $point slew load
+        set delay [expr "([string map [list SLEW $slew LOAD $load] $function]) * 1e-12"]
+        if {[dict exists $bumps $point]} {
+            set delay [expr {$delay + [dict get $bumps $point]}]
+        }
+        dict set values $point [list $delay [expr {2 * $delay}] [expr {1.5 * $delay}] [expr {3 * $delay}] 1.8 0 -1e-15 1e-15]
+    }
+    return $values
+}
+
+# Rounds of one arc on made-up corners, each a delay function and bumps
+proc refine_loop {corners} {
+    set state [tardy::refine::start $::slews $::loads]
+    set values {}
+    while {![dict get $state finished]} {
+        set points [tardy::refine::needed $state [lindex [concat $values {{}}] 0]]
+        set members {}
+        set next {}
+        foreach corner $corners known [concat $values [lrepeat [llength $corners] {}]] {
+            if {$corner eq ""} {
+                break
+            }
+            lassign $corner function bumps
+            set known [dict merge $known [cell_values $function $points $bumps]]
+            lappend next $known
+            lappend members [list positive_unate $known "nokit_cell A to X"]
+        }
+        set values $next
+        set state [tardy::refine::advance $state [tardy::characterise::worst_ratios $members [dict get $state slews] [dict get $state loads] \
+            [tardy::refine::probed_cells $state]]]
+    }
+    return [list $state $values]
+}
+
+proc history {state} {
+    lmap entry [dict get $state history] {list [dict get $entry round] [dict get $entry slews] [dict get $entry loads]}
+}
+
+# A centre lies between grid values on both axes, so it adds its load
+# value too, although only the slew curvature put it above half the bound
+test refine-round-6 {a curved table gains values in a second round and stops when it fits} -body {
+    lassign [refine_loop {{{20 + 12.0 * SLEW * SLEW + 0.5 * LOAD}}}] state
+    history $state
+} -result {{1 {3.0 1.5} {15.0 35.0}} {2 2.5 {12.5 17.5}} {3 {} {}}}
+
+test refine-round-7 {a kink that no round resolves stops after the third round, and its last cells are probed} -body {
+    lassign [refine_loop {{{20 + 60.0 * abs(SLEW - 2.7) + 0.5 * LOAD}}}] state values
+    set left [tardy::characterise::remaining positive_unate [lindex $values 0] [dict get $state slews] [dict get $state loads] \
+        [tardy::refine::probed_cells $state] nokit]
+    set last [lindex [dict get $state history] end]
+    list [history $state] [dict get $last probes] [tardy::characterise::misses $left] [format %.3f [dict get $left cell_rise worst]]
+} -result {{{1 3.0 {15.0 35.0}} {2 2.5 {12.5 17.5}} {3 2.75 {11.25 13.75}} {4 {} {}}} 58 {cell_rise rise_transition cell_fall fall_transition} 1.500}
+
+test refine-corners-1 {a value that only the aged corner needs is written in all three} -body {
+    set linear {20 + 4.0 * SLEW + 0.5 * LOAD}
+    lassign [refine_loop [list [list $linear] [list $linear] [list "$linear + 3.0 * SLEW * SLEW"]]] state values
+    set out [list [dict get $state slews] [dict get $state loads]]
+    set row [lsearch [dict get $state slews] 3.0]
+    foreach known $values {
+        set tables [tardy::characterise::refined_tables positive_unate $known [dict get $state slews] [dict get $state loads] nokit]
+        lappend out [lmap value [lindex [dict get $tables cell_rise] $row] {format %.4g [expr {$value / 1e-12}]}]
     }
     set out
-} -result {{1 2 3.0 4} {10 20 50} {} {40 45 60} {41 46 61} {47 47 62}}
+} -result {{1 2 3.0 4} {10 15.0 20 35.0 50} {37 39.5 42 49.5 57} {37 39.5 42 49.5 57} {64 66.5 69 76.5 84}}
 
-test refine-corners-2 {added values on both axes cross at a point of their own} -body {
-    set refined [dict create slews {1 1.5 2 4} loads {10 15 20 35.0 50}]
-    tardy::characterise::crossings $slews $loads $refined 21
-} -result {{21 1.5 15} {22 1.5 35.0}}
+# ------------------------------------------------------------------
+# Misses
+# ------------------------------------------------------------------
 
-test refine-corners-3 {a crossing with no result fails} -body {
-    set probes [tardy::refine::probes $slews $loads]
-    set rows [linear_rows $slews $loads $probes 5]
-    tardy::characterise::values_at $rows $slews $loads $probes {{21 1.5 15}}
-} -returnCodes error -result {no result for the added point 21 at 1.5 ns, 15 pF}
+test refine-miss-1 {tables just above and just below the full bound, in both orders} -body {
+    list [tardy::characterise::misses {cell_rise {worst 1.001} cell_fall {worst 0.999}}] \
+         [tardy::characterise::misses {cell_rise {worst 0.999} cell_fall {worst 1.001}}]
+} -result {cell_rise cell_fall}
 
-test refine-remaining-1 {a split side leaves the probe count and clears its error} -body {
-    set probes [tardy::refine::probes $slews $loads]
-    set rows [linear_rows $slews $loads $probes 5 12 5e-12]
-    set left [tardy::characterise::remaining positive_unate $rows $slews $loads $probes \
-        [dict create slews {1 2 3.0 4} loads $loads] nokit]
-    set before [tardy::characterise::remaining positive_unate $rows $slews $loads $probes \
-        [dict create slews $slews loads $loads] nokit]
-    list [dict get $left cell_rise probes] [dict get $left cell_rise split] [format %.3f [dict get $left cell_rise worst]] \
-        [dict get $before cell_rise split] [format %.3f [dict get $before cell_rise worst]]
-} -result {12 3 0.000 0 2.222}
+test refine-miss-2 {the misses table is read back, and a garbled one fails} -setup {
+    set folder [scratch_build refine-miss-2]
+    set header "cell\tcorner\tpin\toutput\twhen\ttable\tratio\tdifference_ps\terror_pct\tslew_ns\tload_pf\n"
+    tardy::write_file [file join $folder good.tsv] "${header}nokit_cell\ttt_aged\tA\tX\t!SLEEP\tcell_rise\t1.0222\t9.210\t5.109\t0.378493\t0.00160063\n"
+    tardy::write_file [file join $folder bad.tsv] "${header}nokit_cell\ttt_aged\tA\tX\t!SLEEP\tcell_rise\tnan\t9.210\t5.109\t0.378493\t0.00160063\n"
+} -body {
+    list [dict get [lindex [tardy::characterise::read_misses [file join $folder good.tsv]] 0] error_pct] \
+         [catch {tardy::characterise::read_misses [file join $folder bad.tsv]} message] $message \
+         [catch {tardy::characterise::read_misses [file join $folder absent.tsv]}]
+} -match glob -result {5.109 1 {*bad.tsv line 2, ratio: not a number 'nan'} 1}
 
 # ------------------------------------------------------------------
 # Probe measurements
@@ -182,10 +262,10 @@ test refine-measure-2 {a garbled probe line fails with its deck named} -body {
 } -returnCodes error -result {build/cache/abc/deck.sp point 9: not a number 'garbled'}
 
 test refine-measure-3 {probe errors stop on a probe without a result} -body {
-    set probes [tardy::refine::probes $slews $loads]
-    set rows [linear_rows $slews $loads $probes 5]
-    dict unset rows 15
-    tardy::characterise::probe_errors positive_unate $rows $slews $loads $probes "nokit_cell A to X at tt_aged"
-} -returnCodes error -result {nokit_cell A to X at tt_aged: no result for probe point 15}
+    set points [tardy::refine::grid_points $slews $loads]
+    set known [cell_values {20 + SLEW + LOAD} $points]
+    set probes [tardy::refine::probes [tardy::refine::grid_cells $slews $loads]]
+    tardy::characterise::probe_errors positive_unate $known $slews $loads $probes "nokit_cell A to X at tt_aged"
+} -returnCodes error -result {nokit_cell A to X at tt_aged: no result for the probe at 1.5 ns, 10 pF}
 
 cleanupTests
