@@ -4,17 +4,27 @@
 
 namespace eval tardy::netlists {}
 
+proc tardy::netlists::check {cells} {
+    if {[auto_execok signoff] eq ""} {
+        tardy::fail "signoff is not on PATH, and the extracted netlists come from signoff extract"
+    }
+    foreach cell $cells {
+        tardy::kit::subckt $cell
+    }
+}
+
+# Writes the netlists of the given cells and keeps the other cells'.
+# Returns the cells whose plain or extracted netlist changed.
 proc tardy::netlists::run {cells} {
-    set plain [tardy::stage_begin netlists/tt_plain]
+    set plain [tardy::stage_begin netlists/tt_plain $cells]
     foreach cell $cells {
         set text [tardy::kit::subckt $cell]
         tardy::netlist::parse $text
         tardy::write_file [file join $plain $cell.spice] "* $cell, plain netlist from [tardy::kit::get spice]\n$text"
     }
-    tardy::stage_end netlists/tt_plain
 
     # Magic extraction through signoff, the netlist that sign-off simulates
-    set extracted [tardy::stage_begin netlists/tt_extracted]
+    set extracted [tardy::stage_begin netlists/tt_extracted $cells]
     foreach cell $cells {
         set written [file join [tardy::source_path] build extracted $cell.spice]
         file delete -force $written
@@ -29,7 +39,11 @@ proc tardy::netlists::run {cells} {
         }
         tardy::write_file [file join $extracted $cell.spice] $text
     }
+
+    set changed [concat [tardy::changed_files netlists/tt_plain $cells .spice] [tardy::changed_files netlists/tt_extracted $cells .spice]]
+    tardy::stage_end netlists/tt_plain
     tardy::stage_end netlists/tt_extracted
+    return [lsort -unique $changed]
 }
 
 proc tardy::netlists::path {corner cell} {

@@ -40,7 +40,12 @@ proc tardy::report::table {header rows} {
     return [join $out \n]
 }
 
-proc tardy::report::run {cells scenario} {
+proc tardy::report::check {} {
+    signoff_report
+}
+
+proc tardy::report::run {scenario} {
+    set cells [tardy::characterise::cells_with_tables]
     set signoff [signoff_report]
     set folder [tardy::stage_begin reports]
     set out {}
@@ -110,7 +115,7 @@ proc tardy::report::run {cells scenario} {
 
     # Derate lines
     lappend out "## 5. Derate table" ""
-    lappend out "derate.sdc holds one line for each cell, input edge and bound, written for the fresh library. Each factor is the largest (late) or smallest (early) aged over fresh ratio of the arcs of that input edge, and each line covers the range of ratios given, so one factor is pessimistic for most of its arcs." ""
+    lappend out "build/lib/tt_extracted/[tardy::derate::file_name] holds one line for each cell, input edge and bound. It is read with the fresh library only, because with the aged library it counts the ageing twice. Each factor is the largest (late) or smallest (early) aged over fresh ratio of the arcs of that input edge, and each line covers the range of ratios given, so one factor is pessimistic for most of its arcs. Setup, hold and pulse width are not derated." ""
     set rows {}
     foreach {number fields} [tardy::read_table [tardy::build derate lines.tsv] \
             {cell edge bound factor arc table slew_ns load_pf fresh_ps aged_ps least most points} lines derate] {
@@ -121,7 +126,7 @@ proc tardy::report::run {cells scenario} {
 
     # Timed paths
     lappend out "## 6. Timed paths" ""
-    lappend out "Each path is timed by OpenSTA from its input to the input pin of its further cell, on both libraries, and simulated by ngspice on its write_path_spice export. The percent column is the error against ngspice, and for the derated rows the excess of the late arrival on the fresh library with derate.sdc over the arrival on the aged library. The figures come from the paths bench of the sign-off run." ""
+    lappend out "Each path is timed by OpenSTA from its input to the input pin of its further cell, on both libraries, and simulated by ngspice on its write_path_spice export. The percent column is the error against ngspice, and for the derated rows the excess of the late arrival on the fresh library with the derate file over the arrival on the aged library. The figures come from the paths bench of the sign-off run." ""
     set rows {}
     foreach {number fields} [tardy::read_table [tardy::build paths paths.tsv] \
             {design library edge pin sta_ps spice_ps percent tables} paths "sign-off (paths bench)"] {
@@ -169,8 +174,33 @@ proc tardy::report::run {cells scenario} {
             [table {Class Points {Median (%)} {90th percentile (%)}} $rows] ""
     }
 
+    # Refinement
+    lappend out "## 9. Grid refinement" ""
+    lappend out "Each arc's grid starts from the kit's index values and gains up to two values per axis in each of at most three rounds, where a side midpoint or cell centre of any corner lies more than half of 5% or 2 ps from the table. The cells that the third round makes are probed once more and gain nothing. The rounds of every arc are listed below." ""
+    set rows {}
+    foreach {number fields} [tardy::read_table [tardy::build tables rounds.tsv] \
+            {cell pin output round probes above_half worst_ratio slews_added loads_added} rounds characterise] {
+        lassign $fields cell pin output round probes above worst slews loads
+        lappend rows [list $cell "$pin-$output" $round $probes $above $worst [string map {, {, }} $slews] [string map {, {, }} $loads]]
+    }
+    lappend out [table {Cell Arc Round Probes {Above half} {Worst (of the bound)} {Slews added (ns)} {Loads added (pF)}} $rows] ""
+    set rows {}
+    foreach {number fields} [tardy::read_table [tardy::build tables refinement.tsv] \
+            {cell pin output corner when table probes worst_ratio worst_ps slew_ns load_pf} refinement characterise] {
+        lassign $fields cell pin output corner when table probes worst difference slew load
+        if {$worst > $tardy::refine::threshold} {
+            lappend rows [list $cell "$pin-$output" $corner $table $worst $difference $slew $load]
+        }
+    }
+    if {[llength $rows] == 0} {
+        lappend out "No table holds a probe above half the bound." ""
+    } else {
+        lappend out "The tables that still hold a probe above half the bound are listed below with their worst probe. A table above the full bound (1.0) is a miss, and its arc is left out of that corner's library." "" \
+            [table {Cell Arc Corner Table {Worst (of the bound)} {Error (ps)} {Slew (ns)} {Load (pF)}} $rows] ""
+    }
+
     # Left out and not built
-    lappend out "## 9. Left out, missed and not built" ""
+    lappend out "## 10. Left out, missed and not built" ""
     lappend out "Every row of signoff/pending is listed with its reason, which gives the measured error of a miss. A cell, arc or corner named here is not in the written library." ""
     set rows {}
     foreach {key reason} [tardy::publish::pending_rows] {

@@ -93,7 +93,40 @@ proc tardy::shift::shifts {calibration duties} {
 # Stage
 # ------------------------------------------------------------------
 
+# Cells that the shift stage ages: every cell with stress output, which
+# must hold the given cells and the calibration cells, each stressed with
+# the scenario's stress keys
+proc tardy::shift::cells {cells scenario} {
+    if {![dict exists $scenario calibration_cells]} {
+        tardy::fail "scenario key 'calibration_cells' is missing"
+    }
+    foreach cell [concat [dict get $scenario calibration_cells] $cells] {
+        if {![file exists [tardy::build stress $cell duty.tsv]]} {
+            tardy::fail "$cell was not stressed (no [tardy::build stress $cell duty.tsv]); run the stress stage"
+        }
+    }
+    set aged [tardy::stress::stressed]
+    foreach cell $aged {
+        tardy::stress::check_stamp $cell $scenario
+        tardy::netlists::path tt_extracted $cell
+    }
+    return $aged
+}
+
+proc tardy::shift::check {cells scenario} {
+    cells $cells $scenario
+}
+
+# Ages every stressed cell, because a change of A moves every shift.
+# Returns the cells whose aged netlist changed.
 proc tardy::shift::run {cells scenario} {
+    return [dict get [age [cells $cells $scenario] $scenario] changed]
+}
+
+# Calibrates on the scenario's calibration cells and writes the shift
+# table and the aged netlists of the given cells. Returns the calibration
+# and the cells whose aged netlist changed.
+proc tardy::shift::age {cells scenario} {
     if {![dict exists $scenario calibration_cells]} {
         tardy::fail "scenario key 'calibration_cells' is missing"
     }
@@ -137,9 +170,10 @@ proc tardy::shift::run {cells scenario} {
     tardy::write_file [file join $folder shifts.tsv] "[join $rows \n]\n"
     tardy::write_file [file join $folder calibration.txt] [record $scenario $calibration]
 
+    set changed [tardy::changed_files netlists/tt_aged $cells .spice]
     tardy::stage_end shift
     tardy::stage_end netlists/tt_aged
-    return $calibration
+    return [dict create calibration $calibration changed $changed]
 }
 
 # Every NMOS of the netlist must carry a duty and no other device may

@@ -6,10 +6,17 @@ namespace eval tardy::signoff {}
 
 # Only SIGNOFF PASS is signed off. OPEN means every failure is listed in
 # signoff/pending, and the run goes on so that the report can list them.
-proc tardy::signoff::run {} {
+proc tardy::signoff::check {} {
     if {[auto_execok signoff] eq ""} {
         tardy::fail "signoff is not on PATH"
     }
+    if {[llength [glob -nocomplain [tardy::build lib * *.lib]]] == 0} {
+        tardy::fail "no published Liberty under [tardy::build lib]; run the publish stage"
+    }
+}
+
+proc tardy::signoff::run {} {
+    check
     set config [tardy::source_path signoff lpflow.toml]
     set log [tardy::build signoff.log]
     file mkdir [file dirname $log]

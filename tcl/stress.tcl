@@ -23,13 +23,37 @@ proc tardy::stress::ramp {scenario} {
     return [expr {[dict get $scenario slew_ns] * 1e-9 / 0.6}]
 }
 
+proc tardy::stress::check {cells} {
+    foreach tool {ngspice gnuplot} {
+        if {[auto_execok $tool] eq ""} {
+            tardy::fail "$tool is not on PATH"
+        }
+    }
+    foreach cell $cells {
+        tardy::netlists::path tt_extracted $cell
+    }
+}
+
+# Scenario keys that shape the stress transients. A cell's stress is valid
+# for a scenario only if these keys are the same.
+proc tardy::stress::stamp {scenario} {
+    set stamp {}
+    foreach key {cycle_ns slew_ns load toggles} {
+        dict set stamp $key [dict get $scenario $key]
+    }
+    return $stamp
+}
+
+# Stresses the given cells and keeps the other cells' stress. Returns the
+# cells it stressed.
 proc tardy::stress::run {cells scenario} {
     variable max_step
     set prepared [prepare $cells $scenario]
     set simulated [simulate $prepared $scenario [list $max_step]]
     set thresholds [dict get $simulated thresholds]
     set peaks [dict get $simulated peaks]
-    set stage [tardy::stage_begin stress]
+    set stage [tardy::stage_begin stress $cells]
+    file delete [file join $stage convergence.tsv]
 
     # Charges, recordings and plots of each stressed pin
     set charges {}
@@ -44,12 +68,43 @@ proc tardy::stress::run {cells scenario} {
         plot_pin [file join $stage $cell plots] $cell $pin $vectors $netlist $stimulus $found $simulated $scenario
     }
 
-    # Tables
+    # Tables and the scenario they were stressed with
     foreach cell $cells {
         write_tables [file join $stage $cell] $cell [dict get $prepared parsed $cell] \
             [dict get $charges $cell] $thresholds $peaks $scenario [cycle $scenario]
+        tardy::write_file [file join $stage $cell scenario.tcl] "[stamp $scenario]\n"
     }
     tardy::stage_end stress
+    return $cells
+}
+
+# Cells with stress output, in the order of the cell data
+proc tardy::stress::stressed {} {
+    set found {}
+    foreach cell [tardy::cells::names] {
+        if {[file exists [tardy::build stress $cell duty.tsv]]} {
+            lappend found $cell
+        }
+    }
+    return $found
+}
+
+# The stress of a cell must have been run with the scenario's stress keys
+proc tardy::stress::check_stamp {cell scenario} {
+    set path [tardy::build stress $cell scenario.tcl]
+    if {![file exists $path]} {
+        tardy::fail "stress of $cell has no $path; stress it again"
+    }
+    set recorded [string trim [tardy::read_file $path]]
+    if {[catch {dict size $recorded}]} {
+        tardy::fail "$path is garbled; stress $cell again"
+    }
+    dict for {key value} [stamp $scenario] {
+        if {![dict exists $recorded $key] || [dict get $recorded $key] ne $value} {
+            set was [expr {[dict exists $recorded $key] ? "'[dict get $recorded $key]'" : "nothing"}]
+            tardy::fail "stress of $cell was run with $key $was, and scenario [tardy::shift::scenario_name $scenario] gives '$value'; stress $cell again"
+        }
+    }
 }
 
 proc tardy::stress::cycle {scenario} {

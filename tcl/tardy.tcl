@@ -8,6 +8,23 @@ namespace eval tardy {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
     variable build ""
+    variable deferred {}
+
+    # Stages in run order with the build outputs that each one writes:
+    # those kept per cell (files and folders named after the cell) and the
+    # whole ones, which cover every cell. The sign-off report folder is
+    # left to signoff, which empties it on every run, and the report stage
+    # refuses a report older than the published Liberty.
+    variable stages {
+        netlists      {cells {netlists/tt_plain netlists/tt_extracted} whole {extracted}}
+        stress        {cells {stress} whole {stress/convergence.tsv}}
+        shift         {cells {netlists/tt_aged} whole {shift}}
+        characterise  {cells {tables} whole {}}
+        derate        {cells {} whole {derate}}
+        publish       {cells {} whole {lib}}
+        signoff       {cells {} whole {signoff.log}}
+        report        {cells {} whole {reports}}
+    }
 }
 
 # ------------------------------------------------------------------
@@ -68,6 +85,39 @@ proc tardy::write_file {path text} {
     return $path
 }
 
+# A list of cells given on the command line: every name must be a cell
+# that cells/lpflow.tcl describes, each once
+proc tardy::check_cells {cells what} {
+    if {[catch {llength $cells} count] || $count == 0} {
+        tardy::fail "$what names no cell"
+    }
+    set known [tardy::cells::names]
+    set seen {}
+    foreach cell $cells {
+        if {$cell ni $known} {
+            tardy::fail "$what: unknown cell '$cell'; cells/lpflow.tcl describes [join $known {, }]"
+        }
+        if {$cell in $seen} {
+            tardy::fail "$what names $cell twice"
+        }
+        lappend seen $cell
+    }
+    return $cells
+}
+
+# Misses that a stage found and went on past, so that every miss of a run
+# is reported before the run fails
+proc tardy::defer {message} {
+    variable deferred
+    lappend deferred $message
+    tardy::say "miss: $message"
+}
+
+proc tardy::deferred {} {
+    variable deferred
+    return $deferred
+}
+
 # Cells that are stressed and aged: the stressed list, then every
 # characterised cell that it does not name
 proc tardy::stressed_cells {options} {
@@ -111,12 +161,81 @@ proc tardy::read_table {path header what stage} {
 
 # Stages write into a temporary folder that is renamed into place at the
 # end, so a stopped stage never leaves a mix of old and new files.
-proc tardy::stage_begin {name} {
+# A stage run on some cells starts from a copy of its last output less
+# the files of those cells, so the other cells' files are kept.
+proc tardy::stage_begin {name {cells ""}} {
     set final [tardy::build $name]
     set temporary $final.partial
     file delete -force $temporary
-    file mkdir $temporary
+    if {[llength $cells] > 0 && [file isdirectory $final]} {
+        file copy $final $temporary
+        forget_cells $temporary $cells
+    } else {
+        file mkdir $temporary
+    }
     return $temporary
+}
+
+# Removes every file or folder under a folder that is named after one of
+# the cells (CELL, CELL.tcl, CELL.spice)
+proc tardy::forget_cells {folder cells} {
+    foreach path [glob -nocomplain -directory $folder *] {
+        set tail [file tail $path]
+        if {$tail in $cells || [file rootname $tail] in $cells} {
+            file delete -force $path
+        } elseif {[file isdirectory $path]} {
+            forget_cells $path $cells
+        }
+    }
+}
+
+# Once a stage has finished, the later stages' files of the cells that it
+# changed and their whole outputs are deleted, so no mix of old and new
+# remains. Other cells keep their files.
+proc tardy::clear_after {stage changed} {
+    variable stages
+    set later 0
+    dict for {name outputs} $stages {
+        if {$later} {
+            foreach folder [dict get $outputs cells] {
+                if {[file isdirectory [tardy::build $folder]]} {
+                    forget_cells [tardy::build $folder] $changed
+                }
+            }
+            foreach output [dict get $outputs whole] {
+                file delete -force [tardy::build $output]
+            }
+            if {$name eq "characterise" && [file isdirectory [tardy::build tables]]} {
+                tardy::characterise::write_summaries [tardy::build tables]
+            }
+        }
+        if {$name eq $stage} {
+            set later 1
+        }
+    }
+}
+
+# A stage that stops removes its unfinished output, so the last finished
+# build stays as it was
+proc tardy::discard_partial {stage} {
+    variable stages
+    foreach output [concat [dict get $stages $stage cells] [dict get $stages $stage whole]] {
+        file delete -force [tardy::build $output].partial
+    }
+}
+
+# Cells whose file in a stage's unfinished output differs from the one
+# in its last finished output, or has none there
+proc tardy::changed_files {name cells suffix} {
+    set changed {}
+    foreach cell $cells {
+        set new [tardy::build $name.partial $cell$suffix]
+        set old [tardy::build $name $cell$suffix]
+        if {![file exists $old] || [tardy::read_file $new] ne [tardy::read_file $old]} {
+            lappend changed $cell
+        }
+    }
+    return $changed
 }
 
 proc tardy::stage_end {name} {

@@ -72,6 +72,8 @@ proc small_build {name} {
         tardy::write_file [file join $folder tables $corner $inverter.tcl] \
             [dict create cell $inverter corner $corner slews {0.01 0.1} loads {0.001 0.01} pins {A {rise 1e-15 fall 1e-15}} arcs [list $arc]]
     }
+    tardy::write_file [file join $folder tables cells $inverter.tcl] "rounds {} left {} searches {}\n"
+    tardy::characterise::write_summaries [file join $folder tables]
     tardy::write_file [file join $folder derate lines.tsv] \
         "cell\tedge\tbound\tfactor\tarc\ttable\tslew_ns\tload_pf\tfresh_ps\taged_ps\tleast\tmost\tpoints\n$inverter\trise\tlate\t1.1000\tA-Y\tcell_fall\t0.01\t0.001\t20.0\t22.0\t1.1\t1.1\t4\n"
     tardy::write_file [file join $folder paths paths.tsv] \
@@ -91,7 +93,7 @@ test report-run-1 {the report lists a planted pending row with its error and a f
     set saved [info body tardy::publish::pending_rows]
     proc tardy::publish::pending_rows {{path ""}} [list return [list tardy:arc:$inverter/tt_aged/A/Y {misses by 5.2% at 1.5 ns, 0.5 fF}]]
 } -body {
-    tardy::report::run [list $inverter] [tardy::scenario::load [tardy::source_path scenarios eol_10y.tcl]]
+    tardy::report::run [tardy::scenario::load [tardy::source_path scenarios eol_10y.tcl]]
     set text [tardy::read_file [file join $folder reports report.md]]
     list [regexp {\| `tardy:arc:[^`]+` \| misses by 5\.2% at 1\.5 ns, 0\.5 fF \|} $text] \
         [regexp {\| arcs \| x/tt_aged/delay/A-Y/fall \| fail \| the table gives 84 ps; ngspice 90 ps \|} $text] \
@@ -105,14 +107,14 @@ test report-run-2 {a section whose input is missing stops the report} -setup {
     set folder [small_build report-run-2]
     file delete [file join $folder paths paths.tsv]
 } -body {
-    tardy::report::run [list $inverter] [tardy::scenario::load [tardy::source_path scenarios eol_10y.tcl]]
+    tardy::report::run [tardy::scenario::load [tardy::source_path scenarios eol_10y.tcl]]
 } -returnCodes error -match glob -result {paths table */paths/paths.tsv is missing; run the sign-off (paths bench) stage}
 
 test report-run-3 {a missing kit reference table stops the report} -setup {
     set folder [small_build report-run-3]
     file delete [file join $folder signoff lpflow models reference.tt_extracted.csv]
 } -body {
-    tardy::report::run [list $inverter] [tardy::scenario::load [tardy::source_path scenarios eol_10y.tcl]]
+    tardy::report::run [tardy::scenario::load [tardy::source_path scenarios eol_10y.tcl]]
 } -returnCodes error -match glob -result {histogram: */reference.tt_extracted.csv is missing; run the signoff stage}
 
 cleanupTests

@@ -229,10 +229,10 @@ test shift-isolation-2 {a run with an added cell writes the same calibration row
     }
     write_duties $isobuf {*}$nmos
 
-    tardy::shift::run [list $clkinv $iso] $scenario
+    tardy::shift::age [list $clkinv $iso] $scenario
     set alone [tardy::read_file [tardy::build shift shifts.tsv]]
     set aged [tardy::read_file [tardy::build netlists tt_aged $clkinv.spice]]
-    tardy::shift::run [list $clkinv $iso $isobuf] $scenario
+    tardy::shift::age [list $clkinv $iso $isobuf] $scenario
     set joined [tardy::read_file [tardy::build shift shifts.tsv]]
     list [string equal $alone [join [lrange [split $joined \n] 0 6] \n]\n] \
         [llength [lsearch -all [split $joined \n] $isobuf\t*]] \
@@ -247,7 +247,7 @@ test shift-run-1 {shift table and calibration record} -body {
     write_extracted $clkinv $iso
     write_duties $clkinv X3 $nfet 0.01 X4 $nfet 0.0025
     write_duties $iso X2 $nfet 0.04 X3 $nfet 0.02 X6 $nfet 0 X7 $nfet 0.003
-    tardy::shift::run [list $clkinv $iso] [make_scenario 50 0.5 [list $clkinv $iso]]
+    tardy::shift::age [list $clkinv $iso] [make_scenario 50 0.5 [list $clkinv $iso]]
     set rows [split [string trim [tardy::read_file [tardy::build shift shifts.tsv]]] \n]
     set record [tardy::read_file [tardy::build shift calibration.txt]]
     list [lindex $rows 0] [lindex $rows 2] [lindex $rows 5] [lindex $rows 6] \
@@ -265,7 +265,7 @@ test shift-run-1 {shift table and calibration record} -body {
 test shift-run-2 {shift table holds 0.1 uV steps} -body {
     write_extracted $clkinv
     write_duties $clkinv X3 $nfet 0.04 X4 $nfet 0.0123
-    tardy::shift::run [list $clkinv] [make_scenario 50 0.5 [list $clkinv]]
+    tardy::shift::age [list $clkinv] [make_scenario 50 0.5 [list $clkinv]]
     set row [lindex [split [tardy::read_file [tardy::build shift shifts.tsv]] \n] 2]
     expr {abs([lindex [split $row \t] 4] - 50 * sqrt(0.0123 / 0.04)) < 1e-4}
 } -result 1
@@ -273,37 +273,37 @@ test shift-run-2 {shift table holds 0.1 uV steps} -body {
 test shift-run-3 {a missing duty file fails and keeps the last stage output} -body {
     write_extracted $clkinv
     write_duties $clkinv X3 $nfet 0.04 X4 $nfet 0.01
-    tardy::shift::run [list $clkinv] [make_scenario 50 0.5 [list $clkinv]]
+    tardy::shift::age [list $clkinv] [make_scenario 50 0.5 [list $clkinv]]
     set before [tardy::read_file [tardy::build shift shifts.tsv]]
     file delete [tardy::build stress $iso duty.tsv]
-    set status [catch {tardy::shift::run [list $clkinv $iso] [make_scenario 50 0.5 [list $clkinv $iso]]} message]
+    set status [catch {tardy::shift::age [list $clkinv $iso] [make_scenario 50 0.5 [list $clkinv $iso]]} message]
     list $status [string equal $before [tardy::read_file [tardy::build shift shifts.tsv]]]
 } -result {1 1}
 
 test shift-run-4 {an NMOS of the netlist without a duty fails} -body {
     write_extracted $clkinv
     write_duties $clkinv X3 $nfet 0.04
-    tardy::shift::run [list $clkinv] [make_scenario 50 0.5 [list $clkinv]]
+    tardy::shift::age [list $clkinv] [make_scenario 50 0.5 [list $clkinv]]
 } -returnCodes error -result "$clkinv: NMOS X4 has no stress duty"
 
 test shift-run-5 {a duty on a device the netlist does not hold fails} -body {
     write_extracted $clkinv
     write_duties $clkinv X3 $nfet 0.04 X4 $nfet 0.01 X9 $nfet 0.02
-    tardy::shift::run [list $clkinv] [make_scenario 50 0.5 [list $clkinv]]
+    tardy::shift::age [list $clkinv] [make_scenario 50 0.5 [list $clkinv]]
 } -returnCodes error -result "$clkinv: stress gives a duty for X9, which is not an NMOS of the extracted netlist"
 
 test shift-run-6 {a missing extracted netlist fails} -body {
     write_duties $isobuf X1 $nfet 0.04
     write_duties $clkinv X3 $nfet 0.04 X4 $nfet 0.01
     file delete [tardy::build netlists tt_extracted $isobuf.spice]
-    tardy::shift::run [list $isobuf] [make_scenario 50 0.5 [list $clkinv]]
+    tardy::shift::age [list $isobuf] [make_scenario 50 0.5 [list $clkinv]]
 } -returnCodes error -match glob -result "netlist */tt_extracted/$isobuf.spice is missing*"
 
 test shift-run-7 {a calibration cell that was not stressed fails naming the key} -body {
     write_extracted $clkinv
     write_duties $clkinv X3 $nfet 0.04 X4 $nfet 0.01
     file delete -force [tardy::build stress $isobuf]
-    tardy::shift::run [list $clkinv] [make_scenario 50 0.5 [list $clkinv $isobuf]]
+    tardy::shift::age [list $clkinv] [make_scenario 50 0.5 [list $clkinv $isobuf]]
 } -returnCodes error -match glob -result "scenario key 'calibration_cells' names $isobuf, which was not stressed (no */stress/$isobuf/duty.tsv)"
 
 test shift-run-8 {a zero, negative or missing shift_mv fails the stage naming the key} -body {
@@ -311,10 +311,10 @@ test shift-run-8 {a zero, negative or missing shift_mv fails the stage naming th
     write_duties $clkinv X3 $nfet 0.04 X4 $nfet 0.01
     set messages {}
     foreach shift {0 -0.001} {
-        catch {tardy::shift::run [list $clkinv] [make_scenario $shift 0.5 [list $clkinv]]} message
+        catch {tardy::shift::age [list $clkinv] [make_scenario $shift 0.5 [list $clkinv]]} message
         lappend messages $message
     }
-    catch {tardy::shift::run [list $clkinv] [dict remove [make_scenario 50 0.5 [list $clkinv]] shift_mv]} message
+    catch {tardy::shift::age [list $clkinv] [dict remove [make_scenario 50 0.5 [list $clkinv]] shift_mv]} message
     lappend messages $message
 } -result [list \
     "scenario key 'shift_mv' must be a number above zero, not '0'" \
@@ -325,7 +325,7 @@ test shift-run-9 {a stressed cell outside the calibration without duties fails} 
     write_extracted $clkinv $iso
     write_duties $clkinv X3 $nfet 0.04 X4 $nfet 0.01
     file delete -force [tardy::build stress $iso]
-    tardy::shift::run [list $clkinv $iso] [make_scenario 50 0.5 [list $clkinv]]
+    tardy::shift::age [list $clkinv $iso] [make_scenario 50 0.5 [list $clkinv]]
 } -returnCodes error -match glob -result "duty table */stress/$iso/duty.tsv is missing; run the stress stage"
 
 # ------------------------------------------------------------------
@@ -336,7 +336,7 @@ test shift-age-1 {one gate source per stressed NMOS, PMOS and idle NMOS fresh} -
     write_extracted $clkinv $iso
     write_duties $clkinv X3 $nfet 0.01 X4 $nfet 0.0025
     write_duties $iso X2 $nfet 0.04 X3 $nfet 0.02 X6 $nfet 0 X7 $nfet 0.003
-    tardy::shift::run [list $clkinv $iso] [make_scenario 50 0.5 [list $clkinv $iso]]
+    tardy::shift::age [list $clkinv $iso] [make_scenario 50 0.5 [list $clkinv $iso]]
     set shifted {}
     foreach row [lrange [split [string trim [tardy::read_file [tardy::build shift shifts.tsv]]] \n] 1 end] {
         lassign [split $row \t] cell device model duty shift
@@ -372,7 +372,7 @@ test shift-age-1 {one gate source per stressed NMOS, PMOS and idle NMOS fresh} -
 test shift-age-2 {the aged netlist holds each shift to 0.1 uV above 100 mV} -body {
     write_extracted $clkinv
     write_duties $clkinv X3 $nfet 0.04 X4 $nfet 0.03
-    tardy::shift::run [list $clkinv] [tardy::scenario::load [case_path scenario_shift_150mv.tcl]]
+    tardy::shift::age [list $clkinv] [tardy::scenario::load [case_path scenario_shift_150mv.tcl]]
     set text [tardy::read_file [tardy::build netlists tt_aged $clkinv.spice]]
     regexp -line {^Vhc_X4 \S+ \S+ (\S+)$} $text -> volts
     list $volts [expr {abs($volts - 0.150 * sqrt(0.03 / 0.04)) < 1e-7}]
@@ -386,7 +386,7 @@ test shift-duties-1 {a tab-separated duty file is read} -body {
     write_extracted $clkinv
     file mkdir [tardy::build stress $clkinv]
     file copy -force [case_path duty_clkinvkapwr_2.tsv] [tardy::build stress $clkinv duty.tsv]
-    set calibration [tardy::shift::run [list $clkinv] [make_scenario 50 0.5 [list $clkinv]]]
+    set calibration [dict get [tardy::shift::age [list $clkinv] [make_scenario 50 0.5 [list $clkinv]]] calibration]
     worst $calibration
 } -result [list $clkinv X3 0.0116]
 
@@ -394,7 +394,7 @@ test shift-duties-2 {a space-separated duty file is read} -body {
     write_extracted $clkinv
     file mkdir [tardy::build stress $clkinv]
     file copy -force [case_path duty_clkinvkapwr_2_spaces.tsv] [tardy::build stress $clkinv duty.tsv]
-    set calibration [tardy::shift::run [list $clkinv] [make_scenario 50 0.5 [list $clkinv]]]
+    set calibration [dict get [tardy::shift::age [list $clkinv] [make_scenario 50 0.5 [list $clkinv]]] calibration]
     worst $calibration
 } -result [list $clkinv X3 0.0116]
 
@@ -413,7 +413,7 @@ test shift-duties-3 {a missing or garbled duty file fails} -body {
             file mkdir [tardy::build stress $clkinv]
             file copy [case_path $name] [tardy::build stress $clkinv duty.tsv]
         }
-        set status [catch {tardy::shift::run [list $clkinv] [make_scenario 50 0.5 [list $clkinv]]} message]
+        set status [catch {tardy::shift::age [list $clkinv] [make_scenario 50 0.5 [list $clkinv]]} message]
         lappend failures [expr {$status == 1 && [string match $pattern $message]}]
     }
     set failures

@@ -1,0 +1,291 @@
+# ==========================================================================
+# rerun.test  Checks before clearing, one-cell reruns and stage outputs
+# ==========================================================================
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set cells [tardy::cells::names]
+set inverter sky130_fd_sc_hd__lpflow_clkinvkapwr_2
+set corners {tt_plain tt_extracted tt_aged}
+set scenario [tardy::scenario::load [tardy::source_path scenarios eol_10y.tcl]]
+
+# ------------------------------------------------------------------
+# A finished build of the six cells with made-up contents
+# ------------------------------------------------------------------
+
+proc fake_build {name} {
+    global cells corners scenario
+    set folder [scratch_build $name]
+    foreach cell $cells {
+        set text [tardy::kit::subckt $cell]
+        foreach corner $corners {
+            tardy::write_file [file join $folder netlists $corner $cell.spice] "* $corner\n$text"
+        }
+        set rows [list "device\tmodel\twidth_m\tlength_m\tvth_v\tisub_peak_a\tduty"]
+        foreach device [tardy::netlist::nmos [tardy::netlist::parse $text]] {
+            lappend rows "[dict get $device name]\t[dict get $device model]\t4.2e-07\t1.5e-07\t0.48\t1e-06\t0.01"
+        }
+        tardy::write_file [file join $folder stress $cell duty.tsv] "[join $rows \n]\n"
+        tardy::write_file [file join $folder stress $cell scenario.tcl] "[tardy::stress::stamp $scenario]\n"
+        foreach corner $corners {
+            tardy::write_file [file join $folder tables $corner $cell.tcl] "cell $cell corner $corner made-up\n"
+        }
+        tardy::write_file [file join $folder tables cells $cell.tcl] "rounds {} left {} searches {}\n"
+    }
+    tardy::characterise::write_summaries [file join $folder tables]
+    tardy::write_file [file join $folder shift shifts.tsv] "cell\tdevice\tmodel\tduty\tdvth_mv\n"
+    tardy::write_file [file join $folder derate derate_lpflow_tt_aged.sdc] "# made-up\n"
+    tardy::write_file [file join $folder lib tt_extracted tardy_lpflow_tt_extracted.lib] "library (made_up) {\n}\n"
+    tardy::write_file [file join $folder reports report.md] "# made-up\n"
+    return $folder
+}
+
+# Every file of a tree with its contents, so that any change shows
+proc snapshot {folder} {
+    set files {}
+    foreach path [glob -nocomplain -directory $folder *] {
+        if {[file isdirectory $path]} {
+            foreach {name text} [snapshot $path] {
+                lappend files [file tail $path]/$name $text
+            }
+        } else {
+            lappend files [file tail $path] [tardy::read_file $path]
+        }
+    }
+    return $files
+}
+
+proc partial_folders {folder} {
+    set found {}
+    foreach path [glob -nocomplain -directory $folder *] {
+        if {[string match *.partial [file tail $path]]} {
+            lappend found $path
+        } elseif {[file isdirectory $path]} {
+            lappend found {*}[partial_folders $path]
+        }
+    }
+    return $found
+}
+
+# Runs bin/tardy on a scratch build: exit code and what it printed
+proc tardy_command {folder args} {
+    set environment [list TARDY_BUILD $folder]
+    if {[lindex $args 0] eq "-env"} {
+        lappend environment {*}[lindex $args 1]
+        set args [lrange $args 2 end]
+    }
+    set saved [array get ::env TARDY_*]
+    array set ::env $environment
+    set status [catch {exec tclsh [tardy::source_path bin tardy] {*}$args 2>@1} text options]
+    foreach {name value} $environment {
+        unset -nocomplain ::env($name)
+    }
+    array set ::env $saved
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 2]
+        if {$code eq ""} {
+            set code error
+        }
+    }
+    return [list $code $text]
+}
+
+# ------------------------------------------------------------------
+# Nothing is deleted before the checks
+# ------------------------------------------------------------------
+
+test rerun-args-1 {an unknown cell is named and the finished build stays whole} -setup {
+    set folder [fake_build rerun-args-1]
+    set before [snapshot $folder]
+} -body {
+    lassign [tardy_command $folder netlists -cells nokit] code text
+    list $code [string match "*unknown cell 'nokit'*" $text] [expr {[snapshot $folder] eq $before}] [partial_folders $folder]
+} -result {1 1 1 {}}
+
+test rerun-args-2 {a garbled scenario is named and the finished build stays whole} -setup {
+    set folder [fake_build rerun-args-2]
+    set before [snapshot $folder]
+} -body {
+    lassign [tardy_command $folder stress -scenario [case_path scenario_exponent_hex.tcl]] code text
+    list $code [string match "*key 'exponent' must be a decimal number above zero, not '0x10'*" $text] \
+        [expr {[snapshot $folder] eq $before}] [partial_folders $folder]
+} -result {1 1 1 {}}
+
+test rerun-args-3 {a bad job count is named and the finished build stays whole} -setup {
+    set folder [fake_build rerun-args-3]
+    set before [snapshot $folder]
+} -body {
+    lassign [tardy_command $folder -env {TARDY_JOBS abc} characterise] code text
+    list $code [string match "*TARDY_JOBS must be a whole number of at least 1, not 'abc'*" $text] \
+        [expr {[snapshot $folder] eq $before}]
+} -result {1 1 1}
+
+test rerun-args-4 {an unknown stage, bench, option or last stage is named} -setup {
+    set folder [scratch_build rerun-args-4]
+} -body {
+    set found {}
+    foreach {words expected} {
+        {nosuchstage}              {*unknown stage 'nosuchstage'*}
+        {bench nosuchbench}        {*unknown bench 'nosuchbench'*}
+        {stress -cell X}           {*unknown option '-cell'*}
+        {run -to nosuchstage}      {*unknown stage 'nosuchstage' after -to*}
+        {netlists -cells}          {*option -cells needs a value*}
+        {stress -to report}        {*unknown option '-to'*}
+    } {
+        lassign [tardy_command $folder {*}$words] code text
+        lappend found $code [string match $expected $text]
+    }
+    set found
+} -result {2 1 2 1 2 1 2 1 2 1 2 1}
+
+test rerun-args-5 {an unknown stressed cell is named, not a missing netlist} -setup {
+    set folder [scratch_build rerun-args-5]
+} -body {
+    lassign [tardy_command $folder stress -cells nokit -stressed nokit] code text
+    list $code [string match "*-cells: unknown cell 'nokit'*" $text] [string match "*netlist*" $text]
+} -result {1 1 0}
+
+test rerun-args-6 {a cell named twice or an empty list fails} -body {
+    list [catch {tardy::check_cells [list $inverter $inverter] -cells} one] $one \
+         [catch {tardy::check_cells {} -stressed} two] $two
+} -result [list 1 "-cells names $inverter twice" 1 "-stressed names no cell"]
+
+test rerun-partial-1 {a stage that stops after it began leaves the last build as it was} -setup {
+    set folder [fake_build rerun-partial-1]
+    set before [snapshot $folder]
+} -body {
+    lassign [tardy_command $folder derate] code text
+    list $code [expr {[snapshot $folder] eq $before}] [partial_folders $folder]
+} -result {1 1 {}}
+
+# ------------------------------------------------------------------
+# One-cell reruns
+# ------------------------------------------------------------------
+
+test rerun-keep-1 {a stage begun on one cell keeps the other cells' files} -setup {
+    set folder [fake_build rerun-keep-1]
+} -body {
+    set partial [tardy::stage_begin tables [list $inverter]]
+    set kept [lsort [glob -tails -directory [file join $partial tt_aged] *.tcl]]
+    tardy::write_file [file join $partial tt_aged $inverter.tcl] "new\n"
+    tardy::stage_end tables
+    list [llength $kept] [expr {"$inverter.tcl" in $kept}] \
+        [llength [glob -directory [file join $folder tables tt_aged] *.tcl]] \
+        [tardy::read_file [file join $folder tables tt_aged $inverter.tcl]]
+} -result [list 5 0 6 "new\n"]
+
+test rerun-clear-1 {a finished stage clears the later files of its cells and every later whole output} -setup {
+    set folder [fake_build rerun-clear-1]
+} -body {
+    tardy::clear_after netlists [list $inverter]
+    set other sky130_fd_sc_hd__lpflow_inputiso0p_1
+    list [file exists [file join $folder stress $inverter]] [file exists [file join $folder stress $other duty.tsv]] \
+        [file exists [file join $folder netlists tt_aged $inverter.spice]] [file exists [file join $folder netlists tt_aged $other.spice]] \
+        [file exists [file join $folder tables tt_plain $inverter.tcl]] [file exists [file join $folder tables tt_plain $other.tcl]] \
+        [file exists [file join $folder tables cells $inverter.tcl]] \
+        [file exists [file join $folder shift]] [file exists [file join $folder derate]] \
+        [file exists [file join $folder lib]] [file exists [file join $folder reports]] \
+        [file exists [file join $folder netlists tt_plain $inverter.spice]]
+} -result {0 1 0 1 0 1 0 0 0 0 0 1}
+
+# The stage on one cell, with its simulation replaced by a made-up one
+test rerun-characterise-1 {characterising one cell keeps the other five cells' tables} -setup {
+    set folder [fake_build rerun-characterise-1]
+    set saved [list [info args tardy::characterise::refine_all] [info body tardy::characterise::refine_all]]
+    proc tardy::characterise::refine_all {cells corners thresholds} {
+        set groups {}
+        set members {}
+        foreach cell $cells {
+            lassign [tardy::kit::grid $cell] slews loads
+            foreach arc [tardy::cells::arcs $cell] {
+                set state [tardy::refine::start $slews $loads]
+                set points [tardy::refine::needed $state {}]
+                set values {}
+                foreach point $points {
+                    lassign $point slew load
+                    set delay [expr {(20 + 30 * $slew + 2000 * $load) * 1e-12}]
+                    dict set values $point [list $delay $delay $delay $delay 1.8 0 -1e-15 1e-15]
+                }
+                set indices {}
+                foreach corner $corners {
+                    lappend indices [llength $members]
+                    lappend members [dict create cell $cell corner $corner netlist - arc $arc state [lindex [dict get $arc states] 0] values $values]
+                }
+                set worst [tardy::characterise::worst_ratios [list [list [tardy::characterise::measure_sense $arc] $values x]] $slews $loads \
+                    [tardy::refine::grid_cells $slews $loads]]
+                dict set groups [list $cell [dict get $arc pin] [dict get $arc output]] \
+                    [dict create refine [tardy::refine::advance $state $worst] members $indices kit [list $slews $loads]]
+            }
+        }
+        return [dict create groups $groups members $members]
+    }
+} -body {
+    set others [lmap cell $cells {if {$cell eq $inverter} continue; tardy::read_file [file join $folder tables tt_aged $cell.tcl]}]
+    tardy::characterise::run [list $inverter] $corners
+    set written [tardy::characterise::load_tables tt_aged $inverter]
+    list [expr {$others eq [lmap cell $cells {if {$cell eq $inverter} continue; tardy::read_file [file join $folder tables tt_aged $cell.tcl]}]}] \
+        [llength [tardy::characterise::cells_with_tables]] [dict get $written cell] \
+        [llength [lsearch -all [split [tardy::read_file [file join $folder tables rounds.tsv]] \n] $inverter\t*]]
+} -cleanup {
+    proc tardy::characterise::refine_all {*}$saved
+} -result [list 1 6 $inverter 1]
+
+test rerun-netlists-1 {a one-cell netlist run keeps the other cells and clears the later files of its own} -setup {
+    set folder [fake_build rerun-netlists-1]
+    set other sky130_fd_sc_hd__lpflow_isobufsrc_4
+    set kept [tardy::read_file [file join $folder netlists tt_extracted $other.spice]]
+} -body {
+    lassign [tardy_command $folder netlists -cells $inverter -stressed $inverter] code text
+    list $code [string equal $kept [tardy::read_file [file join $folder netlists tt_extracted $other.spice]]] \
+        [regexp {\nC\S* } [tardy::read_file [file join $folder netlists tt_extracted $inverter.spice]]] \
+        [file exists [file join $folder stress $inverter]] [file exists [file join $folder stress $other duty.tsv]] \
+        [llength [glob -directory [file join $folder tables tt_aged] *.tcl]] [file exists [file join $folder lib]]
+} -result {0 1 1 0 1 5 0}
+
+test rerun-stress-1 {stressing one cell keeps the others, so the shift stage that follows calibrates on all six} -setup {
+    set folder [fake_build rerun-stress-1]
+    set other sky130_fd_sc_hd__lpflow_inputisolatch_1
+    set kept [tardy::read_file [file join $folder stress $other duty.tsv]]
+} -body {
+    lassign [tardy_command $folder stress -cells $inverter -stressed $inverter] stress_code stress_text
+    lassign [tardy_command $folder shift] shift_code shift_text
+    set aged {}
+    foreach row [lrange [split [string trim [tardy::read_file [file join $folder shift shifts.tsv]]] \n] 1 end] {
+        dict set aged [lindex [split $row \t] 0] 1
+    }
+    list $stress_code $shift_code [string equal $kept [tardy::read_file [file join $folder stress $other duty.tsv]]] \
+        [llength [dict keys $aged]] [file exists [file join $folder stress $inverter A.recording]]
+} -result {0 0 1 6 1}
+
+test rerun-shift-1 {a cell stressed with other stress keys fails the shift check with the key named} -setup {
+    set folder [fake_build rerun-shift-1]
+    set other sky130_fd_sc_hd__lpflow_inputiso1p_1
+    tardy::write_file [file join $folder stress $other scenario.tcl] "[dict replace [tardy::stress::stamp $scenario] slew_ns 0.2]\n"
+    set before [snapshot $folder]
+} -body {
+    lassign [tardy_command $folder shift] code text
+    list $code [string match "*stress of $other was run with slew_ns '0.2', and scenario eol_10y.tcl gives '0.1'*" $text] \
+        [expr {[snapshot $folder] eq $before}]
+} -result {1 1 1}
+
+test rerun-shift-2 {a cell with no stress record or a garbled one fails} -setup {
+    set folder [fake_build rerun-shift-2]
+    set other sky130_fd_sc_hd__lpflow_inputiso1p_1
+} -body {
+    file delete [file join $folder stress $other scenario.tcl]
+    set one [catch {tardy::stress::check_stamp $other $scenario} first]
+    tardy::write_file [file join $folder stress $other scenario.tcl] "cycle_ns \{10\n"
+    set two [catch {tardy::stress::check_stamp $other $scenario} second]
+    list $one [string match "*has no */scenario.tcl; stress it again" $first] $two [string match "*is garbled*" $second]
+} -result {1 1 1 1}
+
+test rerun-shift-3 {a scenario calibrated on one cell ages every stressed cell with its A} -setup {
+    set folder [fake_build rerun-shift-3]
+} -body {
+    set one [tardy::scenario::load [tardy::source_path scenarios eol_10y_clkinvkapwr_2.tcl]]
+    set aged [tardy::shift::cells [list $inverter] $one]
+    list [llength $aged] [dict get $one calibration_cells]
+} -result [list 6 $inverter]
+
+cleanupTests
