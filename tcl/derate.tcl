@@ -125,29 +125,66 @@ proc tardy::derate::sdc_line {cell edge bound factor} {
 # Stage
 # ------------------------------------------------------------------
 
-proc tardy::derate::run {cells} {
+proc tardy::derate::check {} {
     variable fresh
     variable aged
-    set omitted [tardy::publish::left_out [tardy::publish::pending_rows]]
+    foreach cell [tardy::characterise::cells_with_tables] {
+        foreach corner [list $fresh $aged] {
+            tardy::characterise::load_tables $corner $cell
+        }
+    }
+}
+
+# Lines of every cell with tables. An arc left out of the fresh or the
+# aged library gives no ratio, and is listed in left_out.tsv.
+proc tardy::derate::run {} {
+    variable fresh
+    variable aged
+    set omitted [tardy::publish::omissions]
     set folder [tardy::stage_begin derate]
-    set sdc [list "# derate.sdc: written by tardy-path (tcl/derate.tcl) from the aged over fresh ($fresh) delay ratios."]
+    set sdc [list \
+        "# derate_lpflow_$aged.sdc: written by tardy-path (tcl/derate.tcl) from the aged ($aged) over fresh ($fresh) delay ratios." \
+        "# Read it with the fresh library only. Read with the aged library it counts the ageing twice." \
+        "# Setup, hold and pulse width are not derated."]
     set rows [list [join {cell edge bound factor arc table slew_ns load_pf fresh_ps aged_ps least most points} \t]]
     set left [list [join {cell arc table edge slew_ns load_pf fresh_ps aged_ps} \t]]
     set centres [list [join {cell arc pin table edge slew_ns load_pf} \t]]
-    foreach cell $cells {
+    set dropped [list [join {cell arc corner reason} \t]]
+    foreach cell [tardy::characterise::cells_with_tables] {
         if {[tardy::publish::cell_left_out $omitted $cell $fresh] || [tardy::publish::cell_left_out $omitted $cell $aged]} {
-            tardy::say "derate: $cell is left out of a library by signoff/pending, so it has no derate line"
+            tardy::say "derate: $cell is left out of a library, so it has no derate line"
+            lappend dropped [join [list $cell - [expr {[tardy::publish::cell_left_out $omitted $cell $fresh] ? $fresh : $aged}] cell_left_out] \t]
             continue
         }
         set fresh_data [tardy::characterise::load_tables $fresh $cell]
         set aged_data [tardy::characterise::load_tables $aged $cell]
+        set kept {}
         foreach arc [dict get $fresh_data arcs] {
+            set out ""
             foreach corner [list $fresh $aged] {
                 if {[list $cell $corner [dict get $arc pin] [dict get $arc output]] in [dict get $omitted arcs]} {
-                    tardy::fail "derate: $cell [arc_name $arc] is left out at $corner, which the derate stage does not handle yet"
+                    set out $corner
                 }
             }
+            if {$out ne ""} {
+                tardy::say "derate: $cell [arc_name $arc] is left out at $out, so no ratio is taken from it"
+                lappend dropped [join [list $cell [arc_name $arc] $out arc_left_out] \t]
+            } else {
+                lappend kept [list [dict get $arc pin] [dict get $arc output]]
+            }
         }
+        dict set fresh_data arcs [lmap arc [dict get $fresh_data arcs] {
+            if {[list [dict get $arc pin] [dict get $arc output]] ni $kept} {
+                continue
+            }
+            set arc
+        }]
+        dict set aged_data arcs [lmap arc [dict get $aged_data arcs] {
+            if {[list [dict get $arc pin] [dict get $arc output]] ni $kept} {
+                continue
+            }
+            set arc
+        }]
         lassign [ratios $fresh_data $aged_data] covered uncovered
         foreach point $uncovered {
             lappend left [join [list $cell [dict get $point arc] [dict get $point table] [dict get $point edge] \
@@ -187,11 +224,24 @@ proc tardy::derate::run {cells} {
         }
         tardy::say "derate: $cell has [llength $covered] covered points and [llength $uncovered] below [expr {$tardy::derate::least_delay * 1e12}] ps"
     }
-    tardy::write_file [file join $folder derate.sdc] "[join $sdc \n]\n"
+    tardy::write_file [file join $folder [file_name]] "[join $sdc \n]\n"
     tardy::write_file [file join $folder lines.tsv] "[join $rows \n]\n"
     tardy::write_file [file join $folder uncovered.tsv] "[join $left \n]\n"
     tardy::write_file [file join $folder centres.tsv] "[join $centres \n]\n"
+    tardy::write_file [file join $folder left_out.tsv] "[join $dropped \n]\n"
     tardy::stage_end derate
+}
+
+# The derate file is named by the aged corner it stands for and is read
+# with the fresh library, beside which it is published
+proc tardy::derate::file_name {} {
+    variable aged
+    return derate_lpflow_$aged.sdc
+}
+
+proc tardy::derate::published {} {
+    variable fresh
+    return [tardy::build lib $fresh [file_name]]
 }
 
 # ------------------------------------------------------------------
@@ -329,7 +379,7 @@ proc tardy::derate::bench {options} {
     }
 
     # OpenSTA must read the written file with the fresh library
-    sta_edges [tardy::build lib $fresh [tardy::publish::library_name $fresh].lib] [tardy::build lib $aged derate.sdc]
+    sta_edges [tardy::build lib $fresh [tardy::publish::library_name $fresh].lib] [published]
     return [dict create derate_lines [expr {[llength $lines] / 2}] derate_setting_worst $setting \
         derate_centres $checked derate_bound_worst $shortfall]
 }

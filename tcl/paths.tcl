@@ -282,9 +282,9 @@ proc tardy::paths::bench {options} {
     set folder [tardy::build paths]
     file delete -force $folder
     file mkdir $folder
-    set omitted [tardy::publish::left_out [tardy::publish::pending_rows]]
+    set omitted [tardy::publish::omissions]
     set models [tardy::write_file [file join $folder models.spice] "* tardy-path models for the path exports\n[tardy::deck::header]\n"]
-    set derate [tardy::build lib tt_aged derate.sdc]
+    set derate [tardy::derate::published]
     if {![file exists $derate]} {
         tardy::fail "paths: $derate is missing; run the publish stage"
     }
@@ -325,7 +325,7 @@ proc tardy::paths::bench {options} {
         # The fresh library with the derate lines, late arrivals
         set text [sta_run [lindex [library tt_extracted $cells $folder $omitted] 0] $design $derate "" "" ""]
         tardy::write_file [file join $folder $design derated.txt] $text
-        set found [arrivals $text "paths: $design on fresh with derate.sdc"]
+        set found [arrivals $text "paths: $design on fresh with [file tail $derate]"]
         foreach edge {rise fall} {
             dict set timed $design derated $edge [dict get $found $edge]
         }

@@ -27,6 +27,47 @@ proc tardy::publish::pending_rows {{path ""}} {
     return $rows
 }
 
+# Configurations of signoff, named by their locked limits files
+proc tardy::publish::configurations {} {
+    set names [lmap path [lsort [glob -nocomplain [tardy::source_path signoff *.limits.toml]]] {
+        file rootname [file rootname [file tail $path]]
+    }]
+    if {[llength $names] == 0} {
+        tardy::fail "no limits file under [tardy::source_path signoff]"
+    }
+    return $names
+}
+
+# Rows that name an accuracy gate of a configuration: its arcs, reference
+# or spec check, by name, variant or wildcard. Such a row must never
+# stand on the list. A row of no configuration and no project key fails.
+proc tardy::publish::gate_rows {rows configurations} {
+    set gates {}
+    foreach {key reason} $rows {
+        set parts [split $key :]
+        set name [lindex $parts 0]
+        set check [expr {[llength $parts] > 1 ? [lindex $parts 1] : "*"}]
+        if {$name eq "tardy"} {
+            continue
+        }
+        set configuration ""
+        foreach candidate $configurations {
+            if {$name eq $candidate || [string match $candidate-* $name] || [string match $name $candidate]} {
+                set configuration $candidate
+                foreach gate {arcs reference spec} {
+                    if {[string match $check $gate] && $key ni $gates} {
+                        lappend gates $key
+                    }
+                }
+            }
+        }
+        if {$configuration eq ""} {
+            tardy::fail "signoff/pending row $key names no configuration ([join $configurations {, }]) and no project key"
+        }
+    }
+    return $gates
+}
+
 # What a row leaves out of the written library. A row whose item is a
 # wildcard for every cell leaves nothing out, because a miss is listed by
 # name before its part is dropped.
@@ -59,6 +100,42 @@ proc tardy::publish::cell_left_out {omitted cell corner} {
     return 0
 }
 
+# Everything that the written libraries leave out: the parts that rows
+# name and every arc whose refined tables still miss, listed or not
+proc tardy::publish::omissions {} {
+    set omitted [left_out [pending_rows]]
+    foreach miss [tardy::characterise::read_misses] {
+        set arc [lmap field {cell corner pin output} {dict get $miss $field}]
+        if {$arc ni [dict get $omitted arcs]} {
+            dict lappend omitted arcs $arc
+        }
+    }
+    return $omitted
+}
+
+# Rows and misses that disagree: a miss that no row names, and an arc row
+# under which nothing missed. Each is a message.
+proc tardy::publish::disagreements {rows missed} {
+    set listed [dict get [left_out $rows] arcs]
+    set found {}
+    set messages {}
+    foreach miss $missed {
+        set arc [lmap field {cell corner pin output} {dict get $miss $field}]
+        lappend found $arc
+        if {$arc ni $listed} {
+            lappend messages [format "%s %s to %s at %s: %s misses by %s ps (%s%%) at %s ns, %s pF, and no row of signoff/pending names tardy:arc:%s" \
+                [dict get $miss cell] [dict get $miss pin] [dict get $miss output] [dict get $miss corner] [dict get $miss table] \
+                [dict get $miss difference_ps] [dict get $miss error_pct] [dict get $miss slew_ns] [dict get $miss load_pf] [join $arc /]]
+        }
+    }
+    foreach arc $listed {
+        if {$arc ni $found} {
+            lappend messages "signoff/pending names tardy:arc:[join $arc /], but its tables miss nowhere; remove the row"
+        }
+    }
+    return [lsort -unique $messages]
+}
+
 # ------------------------------------------------------------------
 # Stage
 # ------------------------------------------------------------------
@@ -67,8 +144,22 @@ proc tardy::publish::library_name {corner} {
     return tardy_lpflow_$corner
 }
 
-proc tardy::publish::run {cells corners} {
-    set omitted [left_out [pending_rows]]
+proc tardy::publish::check {corners} {
+    pending_rows
+    tardy::characterise::read_misses
+    foreach cell [tardy::characterise::cells_with_tables] {
+        foreach corner $corners {
+            tardy::characterise::load_tables $corner $cell
+        }
+    }
+    if {![file exists [tardy::build derate [tardy::derate::file_name]]]} {
+        tardy::fail "publish: [tardy::build derate [tardy::derate::file_name]] is missing; run the derate stage"
+    }
+}
+
+proc tardy::publish::run {corners} {
+    set rows [pending_rows]
+    set omitted [omissions]
     set folder [tardy::stage_begin lib]
     set written {}
     foreach corner $corners {
@@ -77,7 +168,7 @@ proc tardy::publish::run {cells corners} {
             continue
         }
         set data {}
-        foreach cell $cells {
+        foreach cell [tardy::characterise::cells_with_tables] {
             if {[cell_left_out $omitted $cell $corner]} {
                 tardy::say "publish: $cell at $corner is left out by signoff/pending"
                 continue
@@ -86,7 +177,7 @@ proc tardy::publish::run {cells corners} {
             set kept {}
             foreach arc [dict get $tables arcs] {
                 if {[list $cell $corner [dict get $arc pin] [dict get $arc output]] in [dict get $omitted arcs]} {
-                    tardy::say "publish: $cell [dict get $arc pin] to [dict get $arc output] at $corner is left out by signoff/pending"
+                    tardy::say "publish: $cell [dict get $arc pin] to [dict get $arc output] at $corner is left out"
                     continue
                 }
                 lappend kept $arc
@@ -102,15 +193,18 @@ proc tardy::publish::run {cells corners} {
         lappend written $corner/$name.lib
     }
 
-    # The derate lines go with the aged library they stand for
-    if {"tt_aged" in $corners && "tt_aged" ni [dict get $omitted corners]} {
-        set sdc [tardy::build derate derate.sdc]
-        if {![file exists $sdc]} {
-            tardy::fail "publish: $sdc is missing; run the derate stage"
-        }
-        file copy $sdc [file join $folder tt_aged derate.sdc]
-        lappend written tt_aged/derate.sdc
+    # The derate lines go beside the fresh library they are read with
+    set fresh $tardy::derate::fresh
+    if {$fresh in $corners && $fresh ni [dict get $omitted corners]} {
+        file copy [tardy::build derate [tardy::derate::file_name]] [file join $folder $fresh [tardy::derate::file_name]]
+        lappend written $fresh/[tardy::derate::file_name]
+    } else {
+        tardy::say "publish: the $fresh library is not written, so [tardy::derate::file_name] is not published"
     }
     tardy::stage_end lib
     tardy::say "publish: wrote [join $written {, }]"
+
+    foreach message [disagreements $rows [tardy::characterise::read_misses]] {
+        tardy::defer "publish: $message"
+    }
 }

@@ -135,6 +135,56 @@ test derate-bench-3 {the bench fails on a factor that is not a number} -setup {
 } -returnCodes error -match glob -result {*/derate/lines.tsv line 2 factor: not a number 'x1.5'}
 
 # ------------------------------------------------------------------
+# Stage
+# ------------------------------------------------------------------
+
+# Fresh and aged tables of inputiso0p_1, its SLEEP arc 1.3 times slower
+# aged and its A arc 1.1 times, with an empty refinement record
+proc derate_build {name} {
+    global isolator
+    set folder [scratch_build $name]
+    foreach corner {tt_extracted tt_aged} scale {1.0 1.0} {
+        set arcs {}
+        foreach pin {A SLEEP} sense {positive_unate negative_unate} aged {1.1 1.3} {
+            set factor [expr {$corner eq "tt_aged" ? $aged : 1.0}]
+            set table [list [list [expr {20e-12 * $factor}] [expr {30e-12 * $factor}]] [list [expr {40e-12 * $factor}] [expr {50e-12 * $factor}]]]
+            lappend arcs [arc_tables $pin X $sense $table $table]
+        }
+        tardy::write_file [file join $folder tables $corner $isolator.tcl] "[dict replace [cell_tables $isolator $arcs] corner $corner pins {}]\n"
+    }
+    tardy::write_file [file join $folder tables cells $isolator.tcl] "rounds {} left {} searches {}\n"
+    tardy::characterise::write_summaries [file join $folder tables]
+    return $folder
+}
+
+test derate-run-1 {the derate file says it is read with the fresh library only} -setup {
+    set folder [derate_build derate-run-1]
+    set saved [info body tardy::publish::pending_rows]
+    proc tardy::publish::pending_rows {{path ""}} {return {}}
+} -body {
+    tardy::derate::run
+    set lines [split [string trim [tardy::read_file [file join $folder derate derate_lpflow_tt_aged.sdc]]] \n]
+    list [lindex $lines 1] [lindex $lines 2] [llength [lsearch -all $lines set_timing_derate*]] \
+        [lindex [lsearch -inline $lines "*-late -rise*"] 4]
+} -cleanup {
+    proc tardy::publish::pending_rows {{path ""}} $saved
+} -result [list "# Read it with the fresh library only. Read with the aged library it counts the ageing twice." \
+    "# Setup, hold and pulse width are not derated." 4 1.3000]
+
+test derate-run-2 {an arc left out of the aged library gives no ratio and is listed} -setup {
+    set folder [derate_build derate-run-2]
+    set saved [info body tardy::publish::pending_rows]
+    proc tardy::publish::pending_rows {{path ""}} [list return [list tardy:arc:$isolator/tt_aged/SLEEP/X {misses by 5.2%}]]
+} -body {
+    tardy::derate::run
+    set lines [split [string trim [tardy::read_file [file join $folder derate derate_lpflow_tt_aged.sdc]]] \n]
+    list [lindex [lsearch -inline $lines "*-late -rise*"] 4] [lindex [lsearch -inline $lines "*-late -fall*"] 4] \
+        [lindex [split [string trim [tardy::read_file [file join $folder derate left_out.tsv]]] \n] 1]
+} -cleanup {
+    proc tardy::publish::pending_rows {{path ""}} $saved
+} -result [list 1.1000 1.1000 "$isolator\tSLEEP-X\ttt_aged\tarc_left_out"]
+
+# ------------------------------------------------------------------
 # OpenSTA
 # ------------------------------------------------------------------
 

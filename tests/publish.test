@@ -25,7 +25,17 @@ proc candidate {folder corner cell} {
     }
     set data [dict create cell $cell corner $corner slews {0.01 0.1} loads {0.001 0.01} pins $pins arcs $arcs]
     tardy::write_file [file join $folder tables $corner $cell.tcl] $data
-    tardy::write_file [file join $folder derate derate.sdc] "[tardy::derate::sdc_line $cell rise late 1.05]\n"
+    tardy::write_file [file join $folder tables cells $cell.tcl] "rounds {} left {} searches {}\n"
+    tardy::characterise::write_summaries [file join $folder tables]
+    tardy::write_file [file join $folder derate [tardy::derate::file_name]] "[tardy::derate::sdc_line $cell rise late 1.05]\n"
+}
+
+# A refinement record of one cell whose tables miss at one corner
+proc missing {folder cell corner pin output} {
+    set left [dict create cell_rise [dict create probes 84 worst 1.0222 difference 9.21e-12 simulated 180.27e-12 slew 0.378493 load 0.00160063]]
+    tardy::write_file [file join $folder tables cells $cell.tcl] \
+        "[dict create rounds {} left [list [dict create pin $pin output $output corner $corner when !SLEEP left $left]] searches {}]\n"
+    tardy::characterise::write_summaries [file join $folder tables]
 }
 
 proc published {folder corner} {
@@ -64,7 +74,7 @@ test publish-left-out-1 {a listed arc is not written, the other arc is} -setup {
 } -body {
     set tardy::build $folder
     proc tardy::publish::pending_rows {{path ""}} [list return [list tardy:arc:$isolator/tt_aged/SLEEP/X {misses by 5.5%}]]
-    tardy::publish::run [list $isolator] tt_aged
+    tardy::publish::run tt_aged
     set text [published $folder tt_aged]
     list [regexp {related_pin : "A"} $text] [regexp {related_pin : "SLEEP"} $text]
 } -cleanup {
@@ -81,7 +91,7 @@ test publish-left-out-2 {a listed cell is not written at its corner only} -setup
     set saved [info body tardy::publish::pending_rows]
 } -body {
     proc tardy::publish::pending_rows {{path ""}} [list return [list lpflow:liberty:$inverter/tt_aged/present {misses by 6%}]]
-    tardy::publish::run [list $inverter $isolator] {tt_extracted tt_aged}
+    tardy::publish::run {tt_extracted tt_aged}
     list [regexp -all {cell \("} [published $folder tt_aged]] [regexp -all {cell \("} [published $folder tt_extracted]]
 } -cleanup {
     proc tardy::publish::pending_rows {{path ""}} $saved
@@ -93,26 +103,81 @@ test publish-left-out-3 {a corner whose every cell is listed must be listed itse
     set saved [info body tardy::publish::pending_rows]
 } -body {
     proc tardy::publish::pending_rows {{path ""}} [list return [list lpflow:liberty:$inverter/*/present {not characterised}]]
-    tardy::publish::run [list $inverter] tt_aged
+    tardy::publish::run tt_aged
 } -cleanup {
     proc tardy::publish::pending_rows {{path ""}} $saved
 } -returnCodes error -match glob -result {publish: every cell of corner tt_aged is left out*}
 
-test publish-derate-1 {the derate lines are published beside the aged library} -setup {
+test publish-derate-1 {the derate lines are published beside the fresh library} -setup {
     set folder [scratch_build publish-derate-1]
+    candidate $folder tt_extracted $inverter
     candidate $folder tt_aged $inverter
 } -body {
-    tardy::publish::run [list $inverter] tt_aged
-    tardy::read_file [file join $folder lib tt_aged derate.sdc]
-} -result "set_timing_derate -cell_delay -late -rise 1.0500 \[get_lib_cells */$inverter\]\n"
+    tardy::publish::run {tt_extracted tt_aged}
+    list [tardy::read_file [file join $folder lib tt_extracted derate_lpflow_tt_aged.sdc]] \
+        [file exists [file join $folder lib tt_aged derate.sdc]] [glob -nocomplain -tails -directory [file join $folder lib tt_aged] *]
+} -result [list "set_timing_derate -cell_delay -late -rise 1.0500 \[get_lib_cells */$inverter\]\n" 0 tardy_lpflow_tt_aged.lib]
 
-test publish-derate-2 {an aged library without derate lines fails} -setup {
+test publish-derate-2 {a missing derate file fails the check of the stage} -setup {
     set folder [scratch_build publish-derate-2]
     candidate $folder tt_aged $inverter
-    file delete [file join $folder derate derate.sdc]
+    file delete [file join $folder derate derate_lpflow_tt_aged.sdc]
 } -body {
-    tardy::publish::run [list $inverter] tt_aged
-} -returnCodes error -match glob -result {publish: */derate/derate.sdc is missing; run the derate stage}
+    tardy::publish::check tt_aged
+} -returnCodes error -match glob -result {publish: */derate/derate_lpflow_tt_aged.sdc is missing; run the derate stage}
+
+test publish-miss-1 {a refinement miss is left out even where no row names it} -setup {
+    set folder [scratch_build publish-miss-1]
+    candidate $folder tt_aged $isolator
+    missing $folder $isolator tt_aged SLEEP X
+    set saved [info body tardy::publish::pending_rows]
+} -body {
+    proc tardy::publish::pending_rows {{path ""}} {return {}}
+    tardy::publish::run tt_aged
+    set text [published $folder tt_aged]
+    list [regexp {related_pin : "A"} $text] [regexp {related_pin : "SLEEP"} $text]
+} -cleanup {
+    proc tardy::publish::pending_rows {{path ""}} $saved
+} -result {1 0}
+
+test publish-miss-2 {a miss without a row and a row without a miss each disagree} -setup {
+    set folder [scratch_build publish-miss-2]
+    candidate $folder tt_aged $isolator
+    missing $folder $isolator tt_aged SLEEP X
+} -body {
+    set missed [tardy::characterise::read_misses]
+    list [tardy::publish::disagreements [list tardy:arc:$isolator/tt_aged/SLEEP/X {misses by 5.1%}] $missed] \
+         [tardy::publish::disagreements {} $missed] \
+         [tardy::publish::disagreements [list tardy:arc:$isolator/tt_aged/A/X {misses by 5.1%}] {}]
+} -result [list {} \
+    [list "$isolator SLEEP to X at tt_aged: cell_rise misses by 9.210 ps (5.109%) at 0.378493 ns, 0.00160063 pF, and no row of signoff/pending names tardy:arc:$isolator/tt_aged/SLEEP/X"] \
+    [list "signoff/pending names tardy:arc:$isolator/tt_aged/A/X, but its tables miss nowhere; remove the row"]]
+
+# ------------------------------------------------------------------
+# Accuracy gates on the pending list
+# ------------------------------------------------------------------
+
+set configurations {lpflow lpflow_ss_bti lpflow_ss_bti_ci sg13g2 sg13g2_ci}
+
+test publish-gates-1 {a gate of every configuration, by name, variant, wildcard check or wildcard name} -body {
+    tardy::publish::gate_rows [list \
+        lpflow:arcs:x/tt_aged/delay {r} lpflow_ss_bti:* {r} lpflow_ss_bti_ci:reference {r} \
+        sg13g2-dense:spec:paths {r} sg13g2_ci:s* {r} *:arcs {r} sg13g2 {r}] $configurations
+} -result {lpflow:arcs:x/tt_aged/delay lpflow_ss_bti:* lpflow_ss_bti_ci:reference sg13g2-dense:spec:paths sg13g2_ci:s* *:arcs sg13g2}
+
+test publish-gates-2 {narrowed rows and project rows are no gate} -body {
+    tardy::publish::gate_rows [list \
+        lpflow_ss_bti:liberty:*/present {r} sg13g2_ci:liberty:tt_aged/present {r} lpflow:rebuilt {r} \
+        tardy:arc:* {r} tardy:spec:x {r}] $configurations
+} -result {}
+
+test publish-gates-3 {a row of no configuration fails} -body {
+    tardy::publish::gate_rows [list nokit:liberty:x {r}] $configurations
+} -returnCodes error -result {signoff/pending row nokit:liberty:x names no configuration (lpflow, lpflow_ss_bti, lpflow_ss_bti_ci, sg13g2, sg13g2_ci) and no project key}
+
+test publish-gates-4 {the configurations are those of the limits files} -body {
+    tardy::publish::configurations
+} -result {lpflow lpflow_ss_bti lpflow_ss_bti_ci sg13g2 sg13g2_ci}
 
 test publish-tables-1 {a candidate table file without arcs fails} -setup {
     set folder [scratch_build publish-tables-1]
