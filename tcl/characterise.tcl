@@ -109,26 +109,36 @@ proc tardy::characterise::point_text {index arc slew load thresholds factor {ste
         [expr {[dict exists $arc settle] ? [dict get $arc settle] : 4e4}]]
 }
 
-# One grid point: the input rises, then falls, and both output edges,
-# their transitions, the settled levels and the input charge are measured.
+# One grid point: two transients, the input rising from the operating
+# point at its low level and falling from the one at its high level, each
+# measuring its output edge, the settled level and the input charge. Each
+# edge starts from an operating point because a stack node can take far
+# longer than the half period to settle. With both edges in one transient,
+# SLEEP to X of isobufsrc_4 at tt_aged (0.378 ns, 1.6 fF) rose in 172.2 ps
+# where the same edge from its operating point took 180.3 ps.
 proc tardy::characterise::input_point_text {index pin output sense slew load thresholds factor step rate} {
     variable first_edge
     set vdd [tardy::kit::get vdd]
     set ramp [ramp $slew $thresholds]
-    set half [half_period $ramp $load $factor $step $rate]
-    set stop [expr {$first_edge + 2 * $half}]
-    set in_rise [expr {$vdd * [dict get $thresholds input_threshold_pct_rise] / 100.0}]
-    set in_fall [expr {$vdd * [dict get $thresholds input_threshold_pct_fall] / 100.0}]
+    set stop [expr {$first_edge + [half_period $ramp $load $factor $step $rate]}]
+    set end [expr {$stop - 1e-13}]
     set number tardy::deck::number
-    set lines {}
-    lappend lines "alter @vin\[pulse\] = \[ 0 $vdd [$number $first_edge] [$number $ramp] [$number $ramp] [$number [expr {$half - $ramp}]] [$number [expr {4 * $stop}]] \]"
-    lappend lines "alter cload [$number $load]"
-    lappend lines "tran [$number [expr {$stop / 1000.0}]] [$number $stop] 0 [$number $step]"
-    foreach {tag input_edge threshold} [list 1 rise $in_rise 2 fall $in_fall] output_edge [edges $sense] {
+    set lines [list "alter cload [$number $load]"]
+    foreach tag {1 2} from [list 0 $vdd] to [list $vdd 0] input_edge {rise fall} output_edge [edges $sense] {
+        set threshold [expr {$vdd * [dict get $thresholds input_threshold_pct_$input_edge] / 100.0}]
+        lappend lines "alter @vin\[pulse\] = \[ $from $to [$number $first_edge] [$number $ramp] [$number $ramp] [$number [expr {4 * $stop}]] [$number [expr {8 * $stop}]] \]"
+        lappend lines "tran [$number [expr {$stop / 1000.0}]] [$number $stop] 0 [$number $step]"
         lappend lines {*}[edge_measures $tag $pin $threshold $input_edge=1 $output $output_edge $thresholds]
+        lappend lines "meas tran level$tag find v($output) at=[$number $end]"
+        lappend lines "meas tran charge$tag integ i(vin) from=[$number $first_edge] to=[$number $end]"
+        if {$tag == 1} {
+            foreach measure {delay1 slew1 level1 charge1} {
+                lappend lines "set tardy_$measure = \"\$&$measure\""
+            }
+            lappend lines "destroy all"
+        }
     }
-    set mid [expr {$first_edge + $half}]
-    lappend lines {*}[point_tail $index $output $mid $stop $first_edge $mid [expr {$stop - 1e-13}]]
+    lappend lines "echo tardy_point $index \$tardy_delay1 \$tardy_slew1 \$&delay2 \$&slew2 \$tardy_level1 \$&level2 \$tardy_charge1 \$&charge2" "destroy all"
     return [join $lines \n]
 }
 

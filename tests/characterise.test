@@ -130,6 +130,34 @@ test characterise-enable-1 {an opening edge is measured on the first and second 
          [regexp -line {^alter @vdata\[pwl\] = \[ 0 0 } $text] [regexp -line {^echo tardy_point 7 } $text]
 } -result {1 1 1 1}
 
+test characterise-point-1 {each edge of a point is a transient of its own from the operating point at its rail} -body {
+    set arc [lindex [tardy::cells::arcs sky130_fd_sc_hd__lpflow_isobufsrc_4] 1]
+    dict set arc settle 4e4
+    set text [tardy::characterise::point_text 3 $arc 0.378493e-9 1.60063e-15 $thresholds 1]
+    list [llength [regexp -all -inline -line {^tran } $text]] \
+        [regexp -line {^alter @vin\[pulse\] = \[ 0 1\.8 1e-10 } $text] [regexp -line {^alter @vin\[pulse\] = \[ 1\.8 0 1e-10 } $text] \
+        [regexp -line {^meas tran delay2 trig v\(SLEEP\) val=0\.9 fall=1 targ v\(X\) val=0\.9 rise=1$} $text] \
+        [regexp -line {^echo tardy_point 3 \$tardy_delay1 \$tardy_slew1 \$&delay2 \$&slew2 \$tardy_level1 \$&level2 \$tardy_charge1 \$&charge2$} $text]
+} -result {2 1 1 1 1}
+
+# The kit netlist of isobufsrc_4 stands in for the aged one. Its second
+# edge moved by 8 ps with the time since the first edge while both edges
+# shared one transient.
+test characterise-history-1 {the second edge of a point does not depend on how long the first had to settle} -setup {
+    set folder [scratch_build characterise-history-1]
+    set cell sky130_fd_sc_hd__lpflow_isobufsrc_4
+    tardy::write_file [file join $folder netlists tt_aged $cell.spice] [tardy::kit::subckt $cell]
+} -body {
+    set arc [lindex [tardy::cells::arcs $cell] 1]
+    set delays {}
+    foreach factor {1 4} {
+        set request [dict create cell $cell corner tt_aged netlist [tardy::netlists::path tt_aged $cell] arc $arc \
+            state [lindex [dict get $arc states] 0] points [list [list 0 0.378493e-9 1.60063e-15 $factor]] step 0.5e-12]
+        lappend delays [lindex [dict get [lindex [tardy::characterise::simulate [list $request] $thresholds] 0] 0] 2]
+    }
+    expr {abs([lindex $delays 0] - [lindex $delays 1]) < 0.01e-12}
+} -result 1
+
 test arcs-3 {a function naming an unknown pin fails} -body {
     tardy::cells::evaluate {(A&C)} {A 1 B 0}
 } -returnCodes error -match glob -result {*names C, which is not a pin}
