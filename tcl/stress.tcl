@@ -89,6 +89,26 @@ proc tardy::stress::stressed {} {
     return $found
 }
 
+# Two scenario values are the same when they are equal numbers, equal
+# words or pin and count lists with the same counts
+proc tardy::stress::same_value {first second} {
+    if {[string is double -strict $first] && [string is double -strict $second]} {
+        return [expr {$first == $second}]
+    }
+    if {$first eq $second} {
+        return 1
+    }
+    if {[catch {dict size $first} size] || [catch {dict size $second} other] || $size != $other} {
+        return 0
+    }
+    dict for {key value} $first {
+        if {![dict exists $second $key] || ![same_value $value [dict get $second $key]]} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # The stress of a cell must have been run with the scenario's stress keys
 proc tardy::stress::check_stamp {cell scenario} {
     set path [tardy::build stress $cell scenario.tcl]
@@ -100,7 +120,7 @@ proc tardy::stress::check_stamp {cell scenario} {
         tardy::fail "$path is garbled; stress $cell again"
     }
     dict for {key value} [stamp $scenario] {
-        if {![dict exists $recorded $key] || [dict get $recorded $key] ne $value} {
+        if {![dict exists $recorded $key] || ![same_value [dict get $recorded $key] $value]} {
             set was [expr {[dict exists $recorded $key] ? "'[dict get $recorded $key]'" : "nothing"}]
             tardy::fail "stress of $cell was run with $key $was, and scenario [tardy::shift::scenario_name $scenario] gives '$value'; stress $cell again"
         }

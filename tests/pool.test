@@ -113,8 +113,8 @@ test pool-run-2 {a second run of the same deck is a cache hit} -setup {
     list [expr {$first eq $second}] [dict get $tardy::pool::stats hits] [file exists [file join [lindex $first 0] done]]
 } -result {1 1 1}
 
-# A cache entry made by hand, with its marker written as collect writes it
-proc hand_entry {name} {
+# A cache entry written by the test, with its marker written as collect writes it
+proc sample_entry {name} {
     scratch_build $name
     set entry [tardy::build cache entry]
     tardy::write_file [file join $entry stress.data] "0 1\n1 2\n"
@@ -126,7 +126,7 @@ proc hand_entry {name} {
 }
 
 test pool-marker-1 {the marker lists every file below the entry with its hash, sorted, the marker left out} -setup {
-    set entry [hand_entry pool-marker-1]
+    set entry [sample_entry pool-marker-1]
 } -body {
     tardy::pool::marker_text $entry
 } -result {6517c0d5b51485bf5917c4d2b3e5d2ecb0d4078f9078d43181741670e4128c63  deck.sp
@@ -136,48 +136,48 @@ c865f6c5ab8d1b0bcd383a5e1e3879d22681c96bf462c269b7581d523fbe70ab  raw/z.data
 }
 
 test pool-entry-1 {an intact entry has no problem} -setup {
-    set entry [hand_entry pool-entry-1]
+    set entry [sample_entry pool-entry-1]
 } -body {
     list [file size [file join $entry done]] [tardy::pool::entry_problem $entry]
 } -result {307 {}}
 
 test pool-entry-2 {a file cut short differs from its marker} -setup {
-    set entry [hand_entry pool-entry-2]
+    set entry [sample_entry pool-entry-2]
 } -body {
     tardy::write_file [file join $entry stress.data] "0 1\n"
     tardy::pool::entry_problem $entry
 } -result {stress.data differs from its marker}
 
 test pool-entry-3 {a file changed at the same length differs from its marker} -setup {
-    set entry [hand_entry pool-entry-3]
+    set entry [sample_entry pool-entry-3]
 } -body {
     tardy::write_file [file join $entry stress.data] "0 1\n1 3\n"
     list [file size [file join $entry stress.data]] [tardy::pool::entry_problem $entry]
 } -result {8 {stress.data differs from its marker}}
 
 test pool-entry-4 {a file removed from a subfolder is missing} -setup {
-    set entry [hand_entry pool-entry-4]
+    set entry [sample_entry pool-entry-4]
 } -body {
     file delete [file join $entry raw z.data]
     tardy::pool::entry_problem $entry
 } -result {raw/z.data is missing}
 
 test pool-entry-5 {a file added is not in the marker} -setup {
-    set entry [hand_entry pool-entry-5]
+    set entry [sample_entry pool-entry-5]
 } -body {
     tardy::write_file [file join $entry raw extra.data] "0\n"
     tardy::pool::entry_problem $entry
 } -result {raw/extra.data is not in its marker}
 
 test pool-entry-6 {a marker in the old one-line form is rejected with its line} -setup {
-    set entry [hand_entry pool-entry-6]
+    set entry [sample_entry pool-entry-6]
 } -body {
     tardy::write_file [file join $entry done] "stress_X_A\n"
     tardy::pool::entry_problem $entry
 } -result {marker line 1 is not a SHA-256 and a path: stress_X_A}
 
 test pool-entry-7 {a marker cut in its second line is rejected with that line} -setup {
-    set entry [hand_entry pool-entry-7]
+    set entry [sample_entry pool-entry-7]
 } -body {
     set marker [file join $entry done]
     tardy::write_file $marker [string range [tardy::read_file $marker] 0 84]

@@ -280,6 +280,12 @@ test rerun-shift-2 {a cell with no stress record or a garbled one fails} -setup 
     list $one [string match "*has no */scenario.tcl; stress it again" $first] $two [string match "*is garbled*" $second]
 } -result {1 1 1 1}
 
+test rerun-shift-4 {stress keys compare as numbers and as pin counts in any order} -body {
+    list [tardy::stress::same_value 10 10.0] [tardy::stress::same_value 0.1 0.10001] [tardy::stress::same_value kit4 kit4] \
+        [tardy::stress::same_value kit4 kit5] [tardy::stress::same_value {default 1 SLEEP 0} {SLEEP 0.0 default 1}] \
+        [tardy::stress::same_value {default 1 SLEEP 0} {default 1 SLEEP 1}] [tardy::stress::same_value {default 1} {default 1 SLEEP 0}]
+} -result {1 0 1 0 1 0 0}
+
 test rerun-shift-3 {a scenario calibrated on one cell ages every stressed cell with its A} -setup {
     set folder [fake_build rerun-shift-3]
 } -body {
