@@ -729,9 +729,9 @@ proc tardy::characterise::write_summaries {folder} {
             dict with arc {}
             foreach entry $history {
                 lappend rounds [join [list $cell $pin $output [dict get $entry round] [dict get $entry probes] [dict get $entry above] \
-                    [format %.4f [dict get $entry worst]] [join [dict get $entry slews] ,] [join [dict get $entry loads] ,]] \t]
+                    [format %.4f [dict get $entry worst]] [values_field [dict get $entry slews]] [values_field [dict get $entry loads]]] \t]
             }
-            lappend added [join [list $cell $pin $output [llength $slews] [llength $loads] [join $slews ,] [join $loads ,]] \t]
+            lappend added [join [list $cell $pin $output [llength $slews] [llength $loads] [values_field $slews] [values_field $loads]] \t]
         }
         foreach entry [dict get $record left] {
             dict for {name figures} [dict get $entry left] {
@@ -756,6 +756,11 @@ proc tardy::characterise::write_summaries {folder} {
     foreach {name rows} [list refinement.tsv $refinement rounds.tsv $rounds added.tsv $added misses.tsv $misses constraints.tsv $searched] {
         tardy::write_file [file join $folder $name] "[join $rows \n]\n"
     }
+}
+
+# Index values as one field of a summary, - where there are none
+proc tardy::characterise::values_field {values} {
+    return [expr {[llength $values] == 0 ? "-" : [join $values ,]}]
 }
 
 # A side state as one field of a summary, - where there is none

@@ -181,7 +181,7 @@ proc tardy::report::run {scenario} {
     foreach {number fields} [tardy::read_table [tardy::build tables rounds.tsv] \
             {cell pin output round probes above_half worst_ratio slews_added loads_added} rounds characterise] {
         lassign $fields cell pin output round probes above worst slews loads
-        lappend rows [list $cell "$pin-$output" $round $probes $above $worst [string map {, {, }} $slews] [string map {, {, }} $loads]]
+        lappend rows [list $cell "$pin-$output" $round $probes $above $worst [string map {, {, } - none} $slews] [string map {, {, } - none} $loads]]
     }
     lappend out [table {Cell Arc Round Probes {Above half} {Worst (of the bound)} {Slews added (ns)} {Loads added (pF)}} $rows] ""
     set rows {}

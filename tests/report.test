@@ -72,7 +72,10 @@ proc small_build {name} {
         tardy::write_file [file join $folder tables $corner $inverter.tcl] \
             [dict create cell $inverter corner $corner slews {0.01 0.1} loads {0.001 0.01} pins {A {rise 1e-15 fall 1e-15}} arcs [list $arc]]
     }
-    tardy::write_file [file join $folder tables cells $inverter.tcl] "rounds {} left {} searches {}\n"
+    set history [list [dict create round 1 probes 120 above 3 worst 0.61 slews 1.07537 loads {}] [dict create round 2 probes 12 above 0 worst 0.2 slews {} loads {}]]
+    set left [list [dict create pin A output Y corner tt_aged when {} left [dict create cell_fall [dict create probes 124 worst 0.61 difference 2e-12 simulated 40e-12 slew 1.07537 load 0.001]]]]
+    tardy::write_file [file join $folder tables cells $inverter.tcl] \
+        "[dict create rounds [list [dict create pin A output Y history $history slews 1.07537 loads {}]] left $left searches {}]\n"
     tardy::characterise::write_summaries [file join $folder tables]
     tardy::write_file [file join $folder derate lines.tsv] \
         "cell\tedge\tbound\tfactor\tarc\ttable\tslew_ns\tload_pf\tfresh_ps\taged_ps\tleast\tmost\tpoints\n$inverter\trise\tlate\t1.1000\tA-Y\tcell_fall\t0.01\t0.001\t20.0\t22.0\t1.1\t1.1\t4\n"
@@ -98,10 +101,12 @@ test report-run-1 {the report lists a planted pending row with its error and a f
     list [regexp {\| `tardy:arc:[^`]+` \| misses by 5\.2% at 1\.5 ns, 0\.5 fF \|} $text] \
         [regexp {\| arcs \| x/tt_aged/delay/A-Y/fall \| fail \| the table gives 84 ps; ngspice 90 ps \|} $text] \
         [regexp {\| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 \| A-Y \| cell_fall \| 4 \| 2\.00 \| 3\.50 \| 5\.00 \| 10\.00 \| 10\.00 \| 10\.00 \|} $text] \
-        [file exists [file join $folder reports moves $inverter.png]]
+        [file exists [file join $folder reports moves $inverter.png]] \
+        [regexp {\| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 \| A-Y \| 2 \| 12 \| 0 \| 0\.2000 \| none \| none \|} $text] \
+        [regexp {\| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 \| A-Y \| tt_aged \| cell_fall \| 0\.6100 \| 2\.000 \| 1\.07537 \| 0\.001 \|} $text]
 } -cleanup {
     proc tardy::publish::pending_rows {{path ""}} $saved
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test report-run-2 {a section whose input is missing stops the report} -setup {
     set folder [small_build report-run-2]
