@@ -11,11 +11,11 @@ set_max_delay 10 -from [get_ports in] -to [get_ports out]
 
 # Fresh arrivals
 puts "tardy_section fresh"
-report_checks -rise_from in -digits 4
-report_checks -fall_from in -digits 4
+report_checks -rise_from in -digits 6
+report_checks -fall_from in -digits 6
 
 # Derated arrivals
 read_sdc $::env(TARDY_SDC)
 puts "tardy_section derated"
-report_checks -rise_from in -digits 4
-report_checks -fall_from in -digits 4
+report_checks -rise_from in -digits 6
+report_checks -fall_from in -digits 6
