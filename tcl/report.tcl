@@ -57,7 +57,7 @@ proc tardy::report::run {scenario} {
     lappend out "The shift scenario [file tail [dict get $scenario path]] is user input with no silicon behind it. Every aged figure below follows from it." ""
     set rows {}
     foreach key {shift_mv years exponent cycle_ns slew_ns load toggles calibration_cells} {
-        lappend rows [list $key [dict get $scenario $key]]
+        lappend rows [list $key [regsub -all {\s+} [string trim [dict get $scenario $key]] { }]]
     }
     lappend out "The scenario holds these values." "" [table {Key Value} $rows] ""
     lappend out "The calibration of the shift model was written by the shift stage as follows." ""
