@@ -89,7 +89,9 @@ Each shift is placed as a DC source in series with the gate of its device in the
 
 Every deck loads the kit models from the ``tt`` section of ``libs.tech/combined/sky130.lib.spice``. The section is read from that file when the deck is written, and its ``.param`` lines and its ``.include`` lines, with absolute paths, are placed in the deck. A ``.lib`` line is not used because ngspice 45 then reads every section of the file, which took 4.4 s for a one-point deck against 0.4 s for the section alone. Both forms gave the same measurements to the last printed digit (test deck-models-same-1). The simulation cache key covers every file that these lines reach.
 
-Each arc starts from the kit's own index values of its cell, and its grid is shared by the three corners. The input is a straight ramp from rail to rail whose 20 to 80% time is the table slew, so its full duration is slew/0.6, and the Liberty driver waveform is written from the same ramp. Each grid point is one transient in which the input rises and then falls, with a maximum time step of 2 ps. A half period is the input ramp, 0.5 ns and a settle time that grows with the load, at 40 ns/pF or 8 ns at the cell's largest kit load, whichever is less. An output that has not settled within 1% of VDD at the end of a half period is simulated again with four times the period, and the run stops if it still has not settled.
+Each arc starts from the kit's own index values of its cell, and its grid is shared by the three corners. The input is a straight ramp from rail to rail whose 20 to 80% time is the table slew, so its full duration is slew/0.6, and the Liberty driver waveform is written from the same ramp. Each grid point is two transients with a maximum time step of 2 ps, one in which the input rises from the operating point at its low level and one in which it falls from the operating point at its high level. Each transient lasts the input ramp, 0.5 ns and a settle time that grows with the load, at 40 ns/pF or 8 ns at the cell's largest kit load, whichever is less. An output that has not settled within 1% of VDD at the end of a transient is simulated again with four times the time, and the run stops if it still has not settled.
+
+Each edge starts from an operating point because an internal stack node can take far longer than a transient to settle. When both edges shared one transient, SLEEP to X of isobufsrc_4 at tt_aged (0.378 ns, 1.6 fF) rose in 172.2 ps when it began 0.55 ns after the end of the rising ramp, in 175.7 ps with ten times the half period, and 180.3 ps from its operating point, which a review of the first release had measured as 180.27 ps. The table had been built from the same biased edge, so its own probes agreed with it (test characterise-history-1).
 
 The measurement thresholds are read from the kit's tt Liberty header and written unchanged.
 
@@ -112,11 +114,13 @@ The measurement thresholds are read from the kit's tt Liberty header and written
 6. Grid refinement
 ==================
 
-The midpoint of every side of every grid cell is simulated on all three corners in the same deck as the grid points. A 7 by 7 grid has 84 such probes per arc and corner. Each probe is compared with the linear interpolation along its side for all four tables of the arc (delay and transition of both output edges). The error is taken as a share of the bound of the arcs check, 5% of the simulated value or 2 ps, whichever is larger.
+Each arc starts from the kit's index values of its cell, and one grid serves its three corners and every side state. The grid is refined in rounds. The first round simulates, on all three corners, the midpoint of every side and the centre of every grid cell, 84 sides and 36 centres on a 7 by 7 grid. Each probe is compared with the bilinear interpolation of all four tables of the arc (delay and transition of both output edges), and the error is taken as a share of the bound of the arcs check, 5% of the simulated value or 2 ps, whichever is larger.
 
-An axis of an arc gains the midpoint value of a side where any probe on that value exceeds half the bound on any corner. At most two values are added per axis, the two worst, in one round. A value that any corner needs is added to the grid of all three, and the crossings of added slews with added loads are simulated on all three corners, so fresh and aged tables always share their index values. Midpoints are rounded to six significant digits before they are simulated, so the Liberty index holds the simulated value exactly. A table that still has probes above half the bound after the round is written as it stands. The new intervals that an added value makes are not probed again.
+A probe above half the bound on any corner adds its value to each axis along which it lies between grid values, so a side midpoint adds to one axis and a centre to both. At most two values are added per axis in a round, the two worst. A value that any corner needs is simulated on all three, so fresh and aged tables always share their index values. Midpoints are rounded to six significant digits before they are simulated, so the Liberty index holds the simulated value exactly.
 
-The characterise stage prints, and writes to ``build/tables/refinement.tsv``, the number of probes of every table, how many of them became grid points, and the worst remaining probe error with its point. The values added per cell, arc and axis are written to ``build/tables/added.tsv``.
+Each later round simulates the new grid points and the probes of the new grid cells that lie inside a cell that held a probe above half the bound. A new cell inside a cell whose every probe was within half the bound is left unprobed, because halving an interval of a smooth table lowers its error. The later rounds of the six-cell build of commit 2861b2a held 1,317 probe points, each simulated on three corners, where a characterisation of the same cells made while this rule was built, which probed every new cell, held 2,754. The probes of older cells keep their errors, because the corners of their cells have not moved, and they take part in the next pick. The rounds stop when no probe is above half the bound, or after the third round that added values. The new cells that the third round made are then probed once more and nothing is added, so no cell made beside a probe above half the bound goes unprobed. A cell centre matters because the error of a cell whose slew and load curvatures interact can be largest at its centre. In the characterise stage of the six-cell build of commit 2861b2a, the first round found centres of isobufsrc_4 SLEEP to X and clkinvkapwr_2 A to Y at 2.01 and 1.71 times the bound.
+
+The rounds of every arc are printed and written to ``build/tables/rounds.tsv`` (new probes, probes above half the bound, worst error and the values added), and the worst probe left in every table to ``build/tables/refinement.tsv``. A table whose worst probe is still past the full bound is a miss. Its arc is written to ``build/tables/misses.tsv`` with the error, left out of that corner's Liberty and of the derate ratios, and it must stand on ``signoff/pending`` as ``tardy:arc:CELL/CORNER/PIN/OUTPUT``. A miss that no row names, and a row under which no miss was found, fail the run at its end, after every stage has reported.
 
 Delay and slew between grid points are judged by the arcs check of ``signoff`` on every corner, the aged corner against the aged netlists. The project writes no judge of its own for them.
 
@@ -189,11 +193,11 @@ Constraint values are written to ten significant digits, so that rounding cannot
 8. Derate table
 ===============
 
-The aged library comes with ``derate.sdc``, one ``set_timing_derate -cell_delay`` line for each cell, input edge and ``-early`` or ``-late``, written for use with the fresh (tt_extracted) library. Each line names the library cell as ``*/CELL``. The factor is the ratio of aged to fresh delay, taken at every grid point of every ``cell_rise`` and ``cell_fall`` table whose fresh delay is at least 10 ps. The ``-late`` factor is the largest ratio over the arcs of that input edge, and the ``-early`` factor the smallest. The edge of a line is the input edge of the arcs it covers, because OpenSTA selects a cell derate by the arc's input edge, so the falling output of an inverter is covered by its ``-rise`` line. A rising_edge arc of the latch enable is covered by the ``-rise`` line of its cell.
+The derate file ``derate_lpflow_tt_aged.sdc`` holds one ``set_timing_derate -cell_delay`` line for each cell, input edge and ``-early`` or ``-late``. It is read with the fresh (tt_extracted) library, so it is published beside it as ``build/lib/tt_extracted/derate_lpflow_tt_aged.sdc``, and its header says that it must not be read with the aged library, where it would count the ageing twice (a review of the first release timed an inverter chain at 0.324 ns on the aged library and at 0.656 ns with the file as well). Setup, hold and pulse width are not derated, because constraints near zero or below have no meaningful ratio. Each line names the library cell as ``*/CELL``. The factor is the ratio of aged to fresh delay, taken at every grid point of every ``cell_rise`` and ``cell_fall`` table whose fresh delay is at least 10 ps. The ``-late`` factor is the largest ratio over the arcs of that input edge, and the ``-early`` factor the smallest. The edge of a line is the input edge of the arcs it covers, because OpenSTA selects a cell derate by the arc's input edge, so the falling output of an inverter is covered by its ``-rise`` line. A rising_edge arc of the latch enable is covered by the ``-rise`` line of its cell. An arc left out of the fresh or the aged library gives no ratio and is listed in ``build/derate/left_out.tsv``.
 
 One factor per cell, edge and bound cannot equal every ratio. The derate stage prints, and writes to ``build/derate/lines.tsv``, the smallest and largest ratio that each line covers and the point that set it. Points below 10 ps are written to ``build/derate/uncovered.tsv``.
 
-OpenSTA 3.1.0 prints warning 469 for any derate factor above 2.0, and applies the factor all the same. The ``-late -rise`` line of clkinvkapwr_2 is such a line (2.5828 in the run of the derate bench on the six-cell build, set by A rise to Y fall at 1.5 ns and 0.5 fF, 31.3 ps fresh and 80.7 ps aged). It is written as found, because a smaller factor would no longer bound the ratio. When the bench has OpenSTA read ``derate.sdc`` with the fresh library, warning 469 is let through only on a line whose factor is above 2.0, and any other warning or error fails the bench.
+OpenSTA 3.1.0 prints warning 469 for any derate factor above 2.0, and applies the factor all the same. The ``-late -rise`` line of clkinvkapwr_2 is such a line (2.5828 in the run of the derate bench on the six-cell build, set by A rise to Y fall at 1.5 ns and 0.5 fF, 31.3 ps fresh and 80.7 ps aged). It is written as found, because a smaller factor would no longer bound the ratio. When the bench has OpenSTA read the derate file with the fresh library, warning 469 is let through only on a line whose factor is above 2.0, and any other warning or error fails the bench.
 
 The ``derate`` bench checks every line against direct runs of the fresh and aged netlists in single-point decks of their own at a maximum step of 0.5 ps, so no deck or cache entry of the characterisation can serve them. Its figures are listed below, each held by a ``[[spec]]`` row.
 
@@ -256,7 +260,7 @@ The subcircuit file given to the export holds the netlists of the same corner (e
 
 Lines are added before the ``.end`` of each export. A ``.measure`` takes the delay from 50% of ``in`` to 50% of ``e1``'s input pin. A control block runs the export's transient with a maximum step of 0.5 ps and then quits, because ngspice in batch mode would otherwise run the ``.tran`` line a second time. ``.option rshunt=1e12`` is added because OpenSTA joins the stages by 0.1 mOhm resistors, and the operating point of such an export failed gmin and source stepping and ran for minutes as a transient operating point without it.
 
-Each path is also timed on the fresh library with ``derate.sdc``. Its late arrival must be at least the arrival on the aged library, and its pessimism over that arrival is reported. A corner from which ``signoff/pending`` leaves out a cell or an arc is timed on a Liberty file written from its candidate tables, and the bench says so, so every library always has six paths. The ``paths`` bench prints the figures below, and writes every arrival to ``build/paths/paths.tsv``.
+Each path is also timed on the fresh library with the derate file. Its late arrival must be at least the arrival on the aged library, and its pessimism over that arrival is reported. A corner from which ``signoff/pending`` leaves out a cell or an arc is timed on a Liberty file written from its candidate tables, and the bench says so, so every library always has six paths. The ``paths`` bench prints the figures below, and writes every arrival to ``build/paths/paths.tsv``.
 
 .. list-table::
    :header-rows: 1
@@ -314,9 +318,43 @@ The project's constraints are the functional boundary, while the kit's constrain
 
 The report stage writes ``build/reports/report.md`` after sign-off. It states the scenario as user input with no silicon behind it, lists the duty ratios, shifts and worst NMOS of each arc, gives the aged minus fresh change of every delay table over its grid (least, median and largest, in ps and percent) with one figure per cell, the derate lines with the range of ratios each covers, the timed paths, the sign-off checks, the kit comparison by arc class, and every row of ``signoff/pending`` with every failed sign-off item and what it measured. The stage stops when any of its inputs is missing. A sample is committed under ``reports/``.
 
-13. Not built yet
+13. Runs and reruns
+===================
+
+A stage checks its arguments, the scenario, the cell names, ``TARDY_JOBS`` and its inputs before it writes anything, and names the unknown stage, option, cell or key, or the missing file, when it stops. Scenario numbers are decimal only, because Tcl reads ``0x10`` as 16 and ``010`` as 8. A stage writes into a temporary folder that is renamed into place when it has finished, and a stage that stops removes that folder, so the last finished build stays whole.
+
+A stage run on some cells starts from a copy of its last output less those cells' files, so the other cells keep theirs. Once it has finished, it deletes the later stages' files of the cells it changed and every later output that covers all cells. The netlist and shift stages count a cell as changed only where its netlist text changed. The later stages work on every cell that has outputs. The outputs are listed below by how they are kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Kept per cell
+     - Covering all cells
+   * - netlists
+     - ``netlists/tt_plain/CELL.spice``, ``netlists/tt_extracted/CELL.spice``
+     - ``extracted/``
+   * - stress
+     - ``stress/CELL/``
+     - ``stress/convergence.tsv``
+   * - shift
+     - ``netlists/tt_aged/CELL.spice``
+     - ``shift/``
+   * - characterise
+     - ``tables/CORNER/CELL.tcl``, ``tables/cells/CELL.tcl``
+     - the summaries in ``tables/``, written anew from the cell records
+   * - derate, publish, signoff, report
+     - none
+     - ``derate/``, ``lib/``, ``signoff.log``, ``reports/``
+
+The shift stage ages every cell that has stress output, because A is calibrated on the scenario's calibration cells and a new A moves every shift. Each cell's stress output records the scenario keys that shape the stress transients (``cycle_ns``, ``slew_ns``, ``load`` and ``toggles``), and the shift stage refuses a cell stressed with other values, naming the cell and the key.
+
+A simulation cache entry is complete only when its marker file, written last, exists. The marker lists the SHA-256 and the relative path of every file of the entry. A hit whose files differ from the marker (cut short, changed, missing or added) is reported, removed and run again, and so is an entry with a garbled marker or one written before markers held hashes.
+
+14. Not built yet
 =================
 
-The part below is not built, and it stands on ``signoff/pending``.
+The parts below are not built, and each stands on ``signoff/pending``.
 
 * A path through the D to Q arc of the latch, which OpenSTA 3.1.0 cannot export (section 9).
+* The next release: PMOS bias-temperature shift with its duty reference and the tt_aged_bti netlists, the ss corner (ss_extracted and ss_aged_bti at 1.60 V and 100 C), the six sg13g2 cells, the configurations ``lpflow_ss_bti``, ``lpflow_ss_bti_ci``, ``sg13g2`` and ``sg13g2_ci`` whose locked limits files are in ``signoff/``, and the planted faults ``bti_nmos`` and ``bti_duty_sense``.

@@ -2,7 +2,7 @@
 tardy-path design review table
 =============================
 
-The plan went through one design review before design work, a second set of cases was read against it later, and a third review followed once two cells were characterised. Each finding is listed with the case that showed it, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its part stands on ``signoff/pending``.
+The plan went through one design review before design work, a second set of cases was read against it later, a third review followed once two cells were characterised, and a fourth review read the plan of the next release against the first one. Each finding is listed with the case that showed it, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its part stands on ``signoff/pending``.
 
 1. First review
 ===============
@@ -204,3 +204,68 @@ The cases below were found by simulation while the stages were built. Each chang
      - The line is written as found. The read check lets warning 469 through only on a line whose factor is above 2.0.
      - ``tests/derate.test`` (derate-sta-4 and derate-notice-1).
 
+
+5. Fourth review
+================
+
+The fourth review read the plan of the next release and the revised sections 1, 5.1, 5.4 and 8 against the first release. Its findings are listed below, followed by what a review of the first release found outside the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The release does not fit in 60 minutes on two cores. Its 252 lpflow and 126 sg13g2 latch searches at 13 to 21 runs of 0.9 s (tt) to 2.2 s (ss) take about 31 minutes alone.
+     - High
+     - CI builds a fixed sample of two cells at the new corners in configurations of their own, and ``make`` builds the whole release. The latch searches must drop to a third of today's runs.
+     - Not built yet. The sample configurations stand on ``signoff/pending`` (``lpflow_ss_bti_ci:liberty:*/present``, ``sg13g2_ci:liberty:*/present``), and the latch searches are the next issue's. The two-core times of ``.ci/run`` and ``make`` of this release are quoted in the README (section 1) with the run that made them.
+   * - 2
+     - Impossible latch states in the bias-temperature duty: with the enable open, a stored value other than D cannot be held, so the operating point check and the duty reference fail.
+     - Medium
+     - Both stored values are states only while the enable is closed. While it is open, the stored value equals D and the state is counted once.
+     - Not built yet (``tardy:bti:*``).
+   * - 3
+     - Refinement could publish a table with a measured miss, because a probe above the full bound after the round was only printed.
+     - Medium
+     - Rounds of side and centre probes, at most three that add values, and a closing round on the cells that the third made. An arc with a probe past the full bound is left out of that corner's library and its derate ratios, and must stand on ``signoff/pending`` with its error. A miss with no row, and a row with no miss, fail the run at its end.
+     - ``tests/refine.test`` (refine-round-1 to -8: a probe just above and just below half the bound in both orders, centres adding to both axes, a second round that adds and a third that is the last, a kink that stays past the bound after the closing round; refine-miss-1 and -2: just above and below the full bound in both orders, a garbled misses table), ``tests/publish.test`` (publish-miss-1 and -2), ``tests/derate.test`` (derate-run-2) and the six-cell build of commit 2861b2a (``make`` held to two cores), where no table stayed past the bound after the closing round and the worst left were 0.626 (clkinvkapwr_2 A to Y) and 0.605 (isobufsrc_4 SLEEP to X) of the bound.
+   * - 4
+     - A path through the D to Q arc of sg13g2_dlhq_1 would crash ``write_path_spice`` as inputisolatch_1 does, and the export copy was written for SLEEP_B alone.
+     - Low
+     - The export copy writes each latch output as ``(E&D)|(!E&IQ)`` from the pins that ``cells/`` names, and the bench checks every latch enable of the path at VDD.
+     - Not built yet (``tardy:paths:latch_d_to_q``, ``tardy:sg13g2:*``).
+   * - 5
+     - A draw of 432 points between grid values (seed 20261221) found isobufsrc_4 SLEEP to X ``cell_rise`` at tt_aged (0.378493 ns, 1.60063 fF) at 171.06 ps in the table against 180.27 ps in ngspice, 5.11%.
+     - High
+     - Refinement in rounds with cell centres, as in row 3. The larger part of the error was in the measurement, not the interpolation. Both edges of a grid point shared one transient, and the second edge started 0.55 ns after the first had ended, while a stack node (a_27_297#, between the two series PMOS) was still settling. That edge took 172.2 ps, against 180.3 ps from an operating point, and the table's own probes, measured the same way, agreed with it. Each edge of a point now starts from its own operating point.
+     - ``tests/characterise.test`` (characterise-point-1, and characterise-history-1: the second edge at that point is the same after one and four times the half period, where it moved by 1.3 ps before). A direct run at the point from its operating point against the new tt_aged table of the six-cell build of commit 2861b2a gave 180.27 ps at a 2 ps step (180.27 ps at 0.5 ps, 180.28 ps at 0.1 ps) against 179.08 ps in the table, 1.19 ps or 0.66%, 0.13 of the bound, so the arc stays in the library. The first round of that build found centres at 2.01 (isobufsrc_4 SLEEP to X) and 1.71 (clkinvkapwr_2 A to Y) times the bound.
+   * - 6
+     - ``tclsh bin/tardy netlists -cells nokit`` deleted every later output, Liberty included, before it stopped, and left ``build/netlists/tt_plain.partial``. A garbled ``-scenario`` or ``TARDY_JOBS=abc`` did the same from its own stage on.
+     - High
+     - Every stage checks its arguments, scenario, cell names, job count and inputs before it writes anything, removes its unfinished output when it stops, and deletes later outputs only once it has finished.
+     - ``tests/rerun.test`` (rerun-args-1 to -3: nothing changes after an unknown cell, a hexadecimal exponent or a bad job count; rerun-partial-1: a stage that stops after it began leaves the build as it was and no unfinished folder).
+   * - 7
+     - ``tclsh bin/tardy characterise -cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2`` left tables for one cell, and ``stress -cells X -stressed X`` followed by ``shift`` failed with either shipped scenario.
+     - High
+     - A stage run on some cells keeps the other cells' files, deletes only the later files of the cells it changed with the later outputs that cover all cells, and the later stages work on every cell that has outputs. The shift stage ages every stressed cell and refuses one stressed with other stress keys.
+     - ``tests/rerun.test`` (rerun-keep-1, rerun-clear-1, rerun-characterise-1: one cell characterised keeps the other five cells' tables; rerun-netlists-1 with ``signoff extract``; rerun-stress-1: a one-cell stress and the shift stage after it, in ngspice, age all six cells; rerun-shift-1 to -3).
+   * - 8
+     - A cache entry whose ``stress.data`` was cut short was reused without a word, and a cut-short log or raw file failed every rerun without saying that the entry should be removed.
+     - High
+     - The marker of each entry, written last, lists the SHA-256 of every file. A hit that differs is reported, removed and run again.
+     - ``tests/pool.test`` (pool-marker-1, pool-entry-1 to -7: a file cut short, changed, removed or added, an old or garbled marker; pool-cache-1 to -3: a cut data file and a cut log are run again in ngspice with results equal to the first run's).
+   * - 9
+     - ``exponent 0x10`` in a scenario was read as 16. ``tclsh bin/tardy nosuchstage`` printed the usage without naming the word, and ``stress -cells nokit -stressed nokit`` said that a netlist was missing.
+     - Medium
+     - Scenario numbers are decimal only. The unknown stage, bench, option and cell are named.
+     - ``tests/scenario.test`` (scenario-decimal-1 to -3), ``tests/rerun.test`` (rerun-args-4 to -6).
+   * - 10
+     - The derate file lay beside the aged library (``build/lib/tt_aged/derate.sdc``). Read with it, an inverter chain went from 0.324 ns to 0.656 ns, with no warning.
+     - Medium
+     - The file is ``build/lib/tt_extracted/derate_lpflow_tt_aged.sdc``, beside the fresh library it is read with, and its header says that it must not be read with the aged library and that constraints are not derated. The README says so too.
+     - ``tests/publish.test`` (publish-derate-1 and -2), ``tests/derate.test`` (derate-run-1), and the ``derate`` and ``paths`` benches, which read it from there.

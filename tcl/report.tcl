@@ -176,7 +176,7 @@ proc tardy::report::run {scenario} {
 
     # Refinement
     lappend out "## 9. Grid refinement" ""
-    lappend out "Each arc's grid starts from the kit's index values and gains up to two values per axis in each of at most three rounds, where a side midpoint or cell centre of any corner lies more than half of 5% or 2 ps from the table. The cells that the third round makes are probed once more and gain nothing. The rounds of every arc are listed below." ""
+    lappend out "Each arc's grid starts from the kit's index values and gains up to two values per axis in each of at most three rounds, where a side midpoint or cell centre of any corner lies more than half of 5% or 2 ps from the table. Later rounds probe the new cells inside a cell that held such a probe, and the cells that the third round makes there are probed once more and gain nothing. The rounds of every arc are listed below." ""
     set rows {}
     foreach {number fields} [tardy::read_table [tardy::build tables rounds.tsv] \
             {cell pin output round probes above_half worst_ratio slews_added loads_added} rounds characterise] {

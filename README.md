@@ -1,19 +1,21 @@
 # tardy-path
 
-tardy-path measures how far the timing of the sky130_fd_sc_hd lpflow cells moves after hot-carrier stress, and whether OpenSTA still agrees with transistor-level paths once it has. It is a Tcl 8.6 tool. It drives ngspice 45 in batch mode against `$PDK_ROOT/sky130A` with `libs.tech/combined/sky130.lib.spice` at `tt`, and writes fresh and aged Liberty for OpenSTA and Yosys.
+tardy-path measures how far the timing of the sky130_fd_sc_hd lpflow cells moves after hot-carrier stress, and whether OpenSTA still agrees with transistor-level paths once it has. It is a Tcl 8.6 tool. It drives ngspice 45 in batch mode against `$PDK_ROOT/sky130A` with `libs.tech/combined/sky130.lib.spice` at `tt`, and writes fresh and aged Liberty for OpenSTA and Yosys, with an SDC derate file for the fresh library.
 
-Every shift scenario is user input with no silicon behind it. The aged library shows what a stated threshold shift of the most stressed NMOS does to timing, not what a part will do in the field. Two scenarios are shipped, `scenarios/eol_10y.tcl` (50 mV) and `scenarios/eol_10y_20mv.tcl` (20 mV).
+Every shift scenario is user input with no silicon behind it. The aged library shows what a stated threshold shift of the most stressed NMOS does to timing, not what a part will do in the field. Three scenarios are shipped: `scenarios/eol_10y.tcl` (50 mV), `scenarios/eol_10y_20mv.tcl` (20 mV) and `scenarios/eol_10y_clkinvkapwr_2.tcl` (50 mV, calibrated on clkinvkapwr_2 alone).
 
 ## 1. Set-up
 
-Two commands cover normal use, from the project's root.
+`PDK_ROOT` must point at the folder that holds the kits, with `sky130A` below it. HOME must be set, even to an empty folder, because Magic (run by `signoff extract`) stopped with a segmentation fault when it was unset. Two commands cover normal use, from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the main job on the embedded default: netlists, stress and shifts of the six lpflow cells with `scenarios/eol_10y.tcl`, then characterisation, publishing, sign-off and the report for the characterised cells at tt_plain, tt_extracted and tt_aged. |
-| `make check` | Runs the tcltest suite, then the main job. It fails when a test fails that no `tardy:test:` row of `signoff/pending` names, or when the flow or `signoff run` fails. |
+| `make` | Runs the main job on the embedded default: netlists, stress and shifts of the six lpflow cells with `scenarios/eol_10y.tcl`, then characterisation, the derate file, publishing, sign-off and the report at tt_plain, tt_extracted and tt_aged. |
+| `make check` | Runs the tcltest suite, then the main job. It fails when a test fails that no `tardy:test:` row of `signoff/pending` names, or when the flow or `signoff run` fails. CI runs it. |
 
-The tools below must be on `PATH`. `.ci/run` installs the Debian packages among them and stops when any tool is missing. HOME must be set, even to an empty folder, because Magic (run by `signoff extract`) stopped with a segmentation fault when it was unset.
+From an empty `build/`, held to two cores with `taskset`, `make` ran for 43 min 21 s at commit 2861b2a, of which the characterise stage took 34 min 37 s and `signoff run` about 8 min, and `.ci/run` on a fresh clone of commit a6ad60c ran for 45 min 14 s with its tests. In both runs the committed Liberty samples were older than the build, so `signoff run` failed its rebuilt check alone and the report stage (2 s) did not run. A second run reads its simulations from `build/cache/` and takes minutes.
+
+The tools below must be on `PATH`. `.ci/run` installs the Debian packages among them and stops when any tool is missing.
 
 | Tool | Used for |
 |---|---|
@@ -22,32 +24,53 @@ The tools below must be on `PATH`. `.ci/run` installs the Debian packages among 
 | Yosys | reading the written Liberty (through `signoff`) and mapping a small design onto it |
 | Magic | layout extraction, run by `signoff extract` |
 | `signoff` | the project's sign-off, configured in `signoff/lpflow.toml` |
-| gnuplot | Vgs-Vds trajectory plots of the stress stage and the error histograms of the report |
+| gnuplot | Vgs-Vds trajectory plots of the stress stage and the figures of the report |
 | tcllib, tcltest | JSON reading and the test suite |
-| `sha256sum` | keys of the simulation cache |
+| `sha256sum` | keys and contents of the simulation cache |
 
-Sign-off is the command `signoff run signoff/lpflow.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending` with its reason. CI prints that list on every run.
+Sign-off is the command `signoff run signoff/lpflow.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending` with its reason. `tclsh bin/tardy pending` prints that list and fails when a row names an accuracy gate (the arcs, reference or spec check) of any configuration, and CI runs it first.
+
+### 1.1 Reading the results
+
+How far each cell's timing moved is in section 4 of `build/reports/report.md`, which gives the aged minus fresh change of every delay table over its grid with one figure per cell, and in the derate file `build/lib/tt_extracted/derate_lpflow_tt_aged.sdc`, whose lines are listed with the range of ratios they cover in section 5 of the report. The derate file is read with the fresh (tt_extracted) library only. Read with the aged library it counts the ageing twice, and its header says so. Setup, hold and pulse width are not derated, because constraints near zero or below have no meaningful ratio.
+
+### 1.2 One cell
+
+A single cell runs through the stages up to the library with a scenario calibrated on that cell, because the shift model calibrates A on the scenario's calibration cells and each of them must be stressed. On a fresh clone the command below builds clkinvkapwr_2 at the three corners in a few minutes on two cores. Sign-off and the report need all six cells, so `-to publish` stops after the library.
+
+    tclsh bin/tardy run -to publish -cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2 \
+        -stressed sky130_fd_sc_hd__lpflow_clkinvkapwr_2 -scenario scenarios/eol_10y_clkinvkapwr_2.tcl
 
 ## 2. Flow
 
-One run takes the cells from transistor netlists to Liberty in the stages below. Each stage reads only what earlier stages of the same run wrote under `build/`, clears what later stages wrote, and renames its output folder into place only when it has finished.
+One run takes the cells from transistor netlists to Liberty in the stages below. Each stage reads only what earlier stages wrote under `build/`, and renames its output folder into place only when it has finished.
 
 | No. | Stage | Writes |
 |---|---|---|
 | 1 | `netlists` | `build/netlists/tt_plain/` (kit SPICE), `build/netlists/tt_extracted/` (`signoff extract`) |
-| 2 | `stress` | `build/stress/CELL/` duty ratios, charges per transition, rankings, recordings and trajectory plots |
+| 2 | `stress` | `build/stress/CELL/` duty ratios, charges per transition, rankings, recordings, trajectory plots and the scenario keys it was stressed with |
 | 3 | `shift` | `build/shift/` calibration and shifts, `build/netlists/tt_aged/` |
-| 4 | `characterise` | `build/tables/CORNER/CELL.tcl` candidate tables, `build/tables/added.tsv` index values added by refinement, `build/tables/refinement.tsv` probe counts and errors, `build/tables/constraints.tsv` latch constraint searches |
-| 5 | `derate` | `build/derate/derate.sdc` and its lines with their setting points and covered ratios (`lines.tsv`), lines left out (`left_out.tsv`), points not covered (`uncovered.tsv`) and the last-interval centres of the covered tables (`centres.tsv`) |
-| 6 | `publish` | `build/lib/CORNER/tardy_lpflow_CORNER.lib`, `build/lib/tt_aged/derate.sdc` |
+| 4 | `characterise` | `build/tables/CORNER/CELL.tcl` candidate tables, `build/tables/cells/CELL.tcl` the refinement record of each cell, and the summaries `rounds.tsv` (probes and values of every round), `refinement.tsv` (worst probe left in each table), `misses.tsv` (tables past the bound), `added.tsv` and `constraints.tsv` (latch constraint searches) |
+| 5 | `derate` | `build/derate/derate_lpflow_tt_aged.sdc` and its lines with their setting points and covered ratios (`lines.tsv`), arcs left out (`left_out.tsv`), points not covered (`uncovered.tsv`) and the last-interval centres of the covered tables (`centres.tsv`) |
+| 6 | `publish` | `build/lib/CORNER/tardy_lpflow_CORNER.lib`, `build/lib/tt_extracted/derate_lpflow_tt_aged.sdc` |
 | 8 | `signoff` | `build/signoff/lpflow/report.json` |
 | 9 | `report` | `build/reports/report.md` with the kit comparison by arc class and its histograms under `build/reports/histograms/` |
 
-Stage 7, the timed paths, runs as the `paths` bench that `signoff run` calls, so that a path that cannot be timed fails sign-off rather than stopping the run before it. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all. `-cells LIST` (characterised cells), `-stressed LIST` (stressed and aged cells) and `-scenario FILE` replace the defaults. All six cells are stressed, aged, confirmed and characterised. The latch inputisolatch_1 also gets its setup, hold and pulse width by bisection, and the characterise stage prints the number of bisection runs of every corner and writes each search to `build/tables/constraints.tsv`.
+Stage 7, the timed paths, runs as the `paths` bench that `signoff run` calls, so that a path that cannot be timed fails sign-off rather than stopping the run before it. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all, or up to the stage that `-to` names. `-cells LIST` (characterised cells), `-stressed LIST` (stressed and aged cells) and `-scenario FILE` replace the defaults. All six cells are stressed, aged, confirmed and characterised. The latch inputisolatch_1 also gets its setup, hold and pulse width by bisection, and the characterise stage prints the number of bisection runs of every corner.
 
-Each arc is characterised on the kit's index values of its cell and then refined. The midpoint of every side of every grid cell is simulated on all three corners, and where it differs from the linear interpolation along that side by more than half of 5% or 2 ps on any corner, that axis of the arc gains the midpoint value, at most the two worst values per axis. The grid is shared by the three corners, and every probe, its error and the values added are printed and written under `build/tables/`.
+### 2.1 Reruns
+
+A stage first checks its arguments, the scenario, the cell names, `TARDY_JOBS` and its inputs, and stops with the unknown word or missing file named before it writes anything. A scenario number must be written in decimal (`0x10` and `010` are refused). A stage that stops removes its unfinished output, so the last finished build stays as it was. Once a stage has finished, it deletes the later stages' files of the cells it changed and every later output that covers all cells (shifts, derate file, libraries, report).
+
+A stage run on some cells replaces those cells' files and keeps the other cells', and the later stages work on every cell that has outputs. `tclsh bin/tardy characterise -cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2` on a six-cell build therefore leaves six cells' tables, and the derate, publish, signoff and report stages that follow write six-cell results. The shift stage ages every stressed cell, because a change of the calibration moves every shift, and it refuses a cell whose stress was run with other stress keys (`cycle_ns`, `slew_ns`, `load`, `toggles`) than the scenario's.
+
+### 2.2 Characterisation and refinement
+
+Each arc is characterised on the kit's index values of its cell and then refined in rounds. The first round simulates the midpoint of every side and the centre of every grid cell on all three corners. Where a probe of any corner differs from the bilinear interpolation of the table by more than half of 5% or 2 ps, each axis along which it lies between grid values gains its value, at most the two worst values per axis in a round. A value that any corner needs is simulated on all three, so fresh and aged tables share their index values. Each later round probes the grid cells that the last one made inside a cell that held a probe above half the bound, and the rounds stop when no probe is above half the bound or after the third. The cells that the third round makes there are probed once more, and an arc whose tables still hold a probe past the full bound is left out of that corner's library and must stand on `signoff/pending` as `tardy:arc:CELL/CORNER/PIN/OUTPUT` with its error. A miss that no row names, and a row under which nothing missed, fail the run at its end, after every stage has reported.
 
 Delay and slew between grid points are judged by `signoff`'s arcs check on every corner, the aged corner against the aged netlists. The project writes no judge of its own for them and claims no more than that check reports.
+
+### 2.3 Benches
 
 The project's own benches run as `tclsh bin/tardy bench NAME`, and `signoff run` calls them and holds their figures to the `[[spec]]` rows of `signoff/lpflow.toml`.
 
@@ -56,17 +79,17 @@ The project's own benches run as `tclsh bin/tardy bench NAME`, and `signoff run`
 | `charge` | worst disagreement of the Tcl hot-carrier charge with a behavioural-source reference in ngspice, every transition of every NMOS |
 | `convergence` | largest move of a normalised charge when the stress step falls from 0.5 ps to 0.125 ps |
 | `idvg` | Id-Vg shift of every NMOS against its assigned shift, and of every PMOS against zero |
-| `paths` | the six designs of `paths/` timed by OpenSTA on the fresh and aged libraries against ngspice on their `write_path_spice` exports, and on the fresh library with `derate.sdc` against the aged one. Their SDF is written and read back by a separate OpenSTA session. |
+| `paths` | the six designs of `paths/` timed by OpenSTA on the fresh and aged libraries against ngspice on their `write_path_spice` exports, and on the fresh library with the derate file against the aged one. Their SDF is written and read back by a separate OpenSTA session. |
 | `mapping` | Yosys maps `tests/cases/map_small.v` onto every written library, with every instance a cell of that library and no warning |
-| `derate` | each `derate.sdc` factor against the direct aged over fresh ratio at the point that set it, and each line as a bound at the last-interval centres of its tables, from single-point decks at a 0.5 ps step. It also has OpenSTA read `derate.sdc` with the fresh library and fails on any warning but 469, which OpenSTA prints for a factor above 2.0 and which is let through only on such a line. |
+| `derate` | each derate factor against the direct aged over fresh ratio at the point that set it, and each line as a bound at the last-interval centres of its tables, from single-point decks at a 0.5 ps step. It also has OpenSTA read the derate file with the fresh library and fails on any warning but 469, which OpenSTA prints for a factor above 2.0 and which is let through only on such a line. |
 
-`make samples` copies the published Liberty into `libs/`, which signoff compares with every rebuild. `reports/` holds a committed duty table and trajectory plot of the stress stage.
+`make samples` copies the published Liberty into `libs/`, which signoff compares with every rebuild. `reports/` holds a committed duty table, a trajectory plot and a run report.
+
+### 2.4 Simulation
 
 Every deck loads the kit models from the `tt` section of `libs.tech/combined/sky130.lib.spice`. The section is read from that file when the deck is written and placed in the deck as its own `.param` and `.include` lines with absolute paths, so nothing of it is retyped into the project. A `.lib` line would make ngspice 45 read every section of the file, and a one-point deck took 4.4 s to load that way against 0.4 s with the section, with the same measurements (test deck-models-same-1).
 
-`build/cache/` holds one folder for each deck that ngspice has run, named by its key, with the deck, its log and what it wrote. It is only a store of finished runs and can be removed at any time, which costs only simulation time, because no stage output names a file in it. The stress stage copies the data of each recording beside it under `build/stress/`.
-
-Simulations run through a pool of two workers (`TARDY_JOBS` changes the count), each ngspice on one thread (`OMP_NUM_THREADS=1` and `.option num_threads=1`) in its own folder. Results are cached under `build/cache/` by the SHA-256 of the deck text, of every file that the deck reads (kit model files included), of ngspice's init file and of its version. Every stage prints its count of decks, points and cache hits and its simulation time.
+Simulations run through a pool of two workers (`TARDY_JOBS` changes the count), each ngspice on one thread (`OMP_NUM_THREADS=1` and `.option num_threads=1`) in its own folder. Results are cached under `build/cache/` by the SHA-256 of the deck text, of every file that the deck reads (kit model files included), of ngspice's init file and of its version. The marker of each entry, written last, lists the SHA-256 of every file the entry holds, and an entry whose files no longer match it is reported, removed and run again. The cache is only a store of finished runs and can be removed at any time, which costs only simulation time, because no stage output names a file in it. Every stage prints its count of decks, points and cache hits and its simulation time.
 
 ## 3. Layout
 
@@ -82,6 +105,6 @@ The repository is laid out as follows.
 | `cells/lpflow.tcl` | cell functions, pins and supplies |
 | `kits/sky130A.tcl` | kit facts |
 | `scenarios/` | shift scenarios |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configuration, the locked limits of this release and the next, and the pending list |
 | `tests/` | tcltest files, `cases/` (inputs written for the tests), `fixtures/` (files from elsewhere), `faults/` (planted test bugs) |
 | `doc/` | datasheet and design review table |

@@ -1,6 +1,6 @@
 # tardy-path run report
 
-This is a copy of `build/reports/report.md`, written by `tcl/report.tcl` (`tclsh bin/tardy report`) on the build of commit 495bce6 in the project's working tree on 2026-12-20. Its sign-off figures come from a `signoff run` on the same build at commit 77a03c7, before the SDF and mapping benches were added, and its paths table from the `paths` bench of commit 036e7fa. Two of its figures are copied beside it, and the others are named by their path in the build.
+This is a copy of `build/reports/report.md`, written by `tcl/report.tcl` (`tclsh bin/tardy report`) on the six-cell build of commit 2861b2a (`make`, held to two cores, 2026-12-20). Its sign-off figures come from a `signoff run` on the same build with the Liberty samples of that build committed, and the report stage was run on it at commit 32ea7f6, with the summaries of the characterise stage written again from the same refinement records. Two of its figures are copied beside it, and the others are named by their path in the build.
 
 Written by tcl/report.tcl from the files of this run under build/.
 
@@ -19,7 +19,7 @@ The scenario holds these values.
 | slew_ns | 0.1 |
 | load | kit4 |
 | toggles | default 1 SLEEP 0 SLEEP_B 0 |
-| calibration_cells | sky130_fd_sc_hd__lpflow_inputiso0p_1 sky130_fd_sc_hd__lpflow_inputiso1p_1                     sky130_fd_sc_hd__lpflow_isobufsrc_4 sky130_fd_sc_hd__lpflow_clkbufkapwr_8                     sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputisolatch_1 |
+| calibration_cells | sky130_fd_sc_hd__lpflow_inputiso0p_1 sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_isobufsrc_4 sky130_fd_sc_hd__lpflow_clkbufkapwr_8 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputisolatch_1 |
 
 The calibration of the shift model was written by the shift stage as follows.
 
@@ -118,24 +118,24 @@ The changes of every arc and table are listed below.
 
 | Cell | Arc | Table | Points | Least (ps) | Median (ps) | Largest (ps) | Least (%) | Median (%) | Largest (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A-X@!SLEEP | cell_rise | 63 | 0.35 | 2.78 | 13.75 | 0.03 | 0.82 | 6.33 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A-X@!SLEEP | cell_fall | 63 | 3.21 | 6.28 | 29.41 | 0.95 | 2.04 | 4.10 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP-X@A | cell_rise | 56 | 0.44 | 0.61 | 1.07 | 0.03 | 0.17 | 0.35 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP-X@A | cell_fall | 56 | 2.97 | 4.15 | 28.51 | 1.40 | 2.08 | 4.02 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A-X@!SLEEP | cell_rise | 63 | 1.24 | 9.61 | 48.74 | 0.10 | 3.16 | 29.68 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A-X@!SLEEP | cell_fall | 63 | 4.68 | 7.49 | 33.66 | 0.67 | 2.70 | 4.25 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP-X@!A | cell_rise | 63 | -0.66 | -0.20 | 0.03 | -0.36 | -0.05 | 0.05 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP-X@!A | cell_fall | 63 | 6.30 | 9.88 | 35.63 | 1.56 | 2.54 | 4.15 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X@!SLEEP | cell_rise | 63 | 2.13 | 7.43 | 52.38 | 0.20 | 3.11 | 19.18 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X@!SLEEP | cell_fall | 63 | 3.12 | 4.01 | 11.36 | 0.52 | 1.80 | 3.16 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X@A | cell_rise | 81 | -0.03 | 0.06 | 0.13 | -0.01 | 0.01 | 0.15 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X@A | cell_fall | 81 | -0.00 | 0.03 | 0.17 | -0.00 | 0.02 | 0.67 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A-X | cell_rise | 63 | 2.98 | 7.95 | 56.29 | 0.34 | 3.84 | 18.93 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A-X | cell_fall | 63 | 2.61 | 4.08 | 29.01 | 0.55 | 1.76 | 3.87 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | cell_rise | 81 | -18.52 | -0.05 | 0.10 | -8.88 | -0.01 | 0.41 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | cell_fall | 81 | 0.91 | 19.07 | 85.65 | 4.92 | 6.70 | 158.28 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D-Q@SLEEP_B | cell_rise | 56 | 0.56 | 2.17 | 14.57 | 0.04 | 0.69 | 4.39 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D-Q@SLEEP_B | cell_fall | 56 | 10.45 | 13.12 | 37.57 | 1.65 | 2.97 | 4.07 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A-X@!SLEEP | cell_rise | 81 | 0.35 | 2.79 | 13.75 | 0.03 | 0.93 | 6.33 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A-X@!SLEEP | cell_fall | 81 | 3.21 | 5.02 | 29.41 | 0.95 | 1.84 | 4.10 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP-X@A | cell_rise | 72 | 0.44 | 0.61 | 1.07 | 0.03 | 0.17 | 0.35 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP-X@A | cell_fall | 72 | 2.97 | 3.42 | 28.51 | 1.40 | 1.97 | 4.02 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A-X@!SLEEP | cell_rise | 100 | 1.24 | 11.09 | 48.74 | 0.10 | 4.29 | 29.68 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A-X@!SLEEP | cell_fall | 100 | 4.68 | 6.75 | 33.67 | 0.67 | 2.19 | 4.25 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP-X@!A | cell_rise | 81 | -0.67 | -0.19 | 0.03 | -0.36 | -0.05 | 0.05 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP-X@!A | cell_fall | 81 | 6.30 | 8.01 | 35.61 | 1.55 | 2.46 | 4.14 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X@!SLEEP | cell_rise | 100 | 2.13 | 8.84 | 52.38 | 0.20 | 3.67 | 19.19 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X@!SLEEP | cell_fall | 100 | 3.12 | 3.80 | 11.40 | 0.52 | 1.54 | 3.16 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X@A | cell_rise | 169 | -0.01 | 0.05 | 0.13 | -0.00 | 0.01 | 0.16 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X@A | cell_fall | 169 | -0.00 | 0.05 | 0.18 | -0.00 | 0.03 | 0.68 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A-X | cell_rise | 100 | 2.98 | 9.52 | 56.29 | 0.34 | 4.22 | 18.93 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A-X | cell_fall | 100 | 2.61 | 3.72 | 29.01 | 0.55 | 1.70 | 3.87 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | cell_rise | 169 | -18.52 | -0.22 | 0.10 | -8.88 | -0.06 | 0.41 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | cell_fall | 169 | 0.91 | 24.47 | 85.65 | 4.92 | 9.24 | 158.28 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D-Q@SLEEP_B | cell_rise | 72 | 0.56 | 2.17 | 14.57 | 0.04 | 0.80 | 4.39 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D-Q@SLEEP_B | cell_fall | 72 | 10.47 | 12.29 | 37.70 | 1.67 | 2.97 | 4.06 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-Q | cell_rise | 49 | 0.63 | 0.71 | 0.82 | 0.04 | 0.19 | 0.29 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-Q | cell_fall | 49 | 10.58 | 11.84 | 37.20 | 2.25 | 3.12 | 4.07 |
 
@@ -148,77 +148,77 @@ The changes of every arc and table are listed below.
 
 ## 5. Derate table
 
-derate.sdc holds one line for each cell, input edge and bound, written for the fresh library. Each factor is the largest (late) or smallest (early) aged over fresh ratio of the arcs of that input edge, and each line covers the range of ratios given, so one factor is pessimistic for most of its arcs.
+build/lib/tt_extracted/derate_lpflow_tt_aged.sdc holds one line for each cell, input edge and bound. It is read with the fresh library only, because with the aged library it counts the ageing twice. Each factor is the largest (late) or smallest (early) aged over fresh ratio of the arcs of that input edge, and each line covers the range of ratios given, so one factor is pessimistic for most of its arcs. Setup, hold and pulse width are not derated.
 
 | Cell | Edge | Bound | Factor | Set by | Least ratio | Largest ratio | Points |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | -rise | -late | 1.0633 | A-X@!SLEEP cell_rise at 1.5 ns, 0.0005 pF | 1.0003 | 1.0633 | 119 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | -rise | -early | 1.0003 | A-X@!SLEEP cell_rise at 0.01 ns, 0.169383 pF | 1.0003 | 1.0633 | 119 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | -fall | -late | 1.0410 | A-X@!SLEEP cell_fall at 0.01 ns, 0.169383 pF | 1.0003 | 1.0410 | 119 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | -fall | -early | 1.0003 | SLEEP-X@A cell_rise at 0.122474 ns, 0.169383 pF | 1.0003 | 1.0410 | 119 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | -rise | -late | 1.2968 | A-X@!SLEEP cell_rise at 1.5 ns, 0.0005 pF | 0.9964 | 1.2968 | 126 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | -rise | -early | 0.9964 | SLEEP-X@!A cell_rise at 1.5 ns, 0.0005 pF | 0.9964 | 1.2968 | 126 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | -fall | -late | 1.0425 | A-X@!SLEEP cell_fall at 0.0230506 ns, 0.164805 pF | 1.0067 | 1.0425 | 126 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | -fall | -early | 1.0067 | A-X@!SLEEP cell_fall at 1.5 ns, 0.00907758 pF | 1.0067 | 1.0425 | 126 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | -rise | -late | 1.1918 | A-X@!SLEEP cell_rise at 1.5 ns, 0.0005 pF | 1.0000 | 1.1918 | 144 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | -rise | -early | 1.0000 | SLEEP-X@A cell_fall at 0.01 ns, 0.0112811 pF | 1.0000 | 1.1918 | 144 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | -fall | -late | 1.0316 | A-X@!SLEEP cell_fall at 0.01 ns, 0.254527 pF | 0.9999 | 1.0316 | 144 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | -fall | -early | 0.9999 | SLEEP-X@A cell_rise at 1.5 ns, 0.0005 pF | 0.9999 | 1.0316 | 144 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | -rise | -late | 1.1893 | A-X cell_rise at 1.5 ns, 0.0005 pF | 1.0034 | 1.1893 | 63 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | -rise | -early | 1.0034 | A-X cell_rise at 0.01 ns, 0.950327 pF | 1.0034 | 1.1893 | 63 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | -fall | -late | 1.0387 | A-X cell_fall at 0.01 ns, 0.950327 pF | 1.0055 | 1.0387 | 63 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | -fall | -early | 1.0055 | A-X cell_fall at 1.5 ns, 0.0005 pF | 1.0055 | 1.0387 | 63 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -fall | -late | 1.0041 | A-Y cell_rise at 0.01 ns, 0.0005 pF | 0.9112 | 1.0041 | 81 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -fall | -early | 0.9112 | A-Y cell_rise at 1.5 ns, 0.0005 pF | 0.9112 | 1.0041 | 81 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -rise | -late | 2.5828 | A-Y cell_fall at 1.5 ns, 0.0005 pF | 1.0492 | 2.5828 | 81 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -rise | -early | 1.0492 | A-Y cell_fall at 0.01 ns, 0.0005 pF | 1.0492 | 2.5828 | 81 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | -rise | -late | 1.0439 | D-Q@SLEEP_B cell_rise at 1.5 ns, 0.0005 pF | 1.0004 | 1.0439 | 154 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | -rise | -early | 1.0004 | SLEEP_B-Q cell_rise at 0.650743 ns, 0.162058 pF | 1.0004 | 1.0439 | 154 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | -fall | -late | 1.0407 | D-Q@SLEEP_B cell_fall at 0.01 ns, 0.162058 pF | 1.0165 | 1.0407 | 56 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | -fall | -early | 1.0165 | D-Q@SLEEP_B cell_fall at 1.5 ns, 0.0235923 pF | 1.0165 | 1.0407 | 56 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | -rise | -late | 1.0633 | A-X@!SLEEP cell_rise at 1.5 ns, 0.0005 pF | 1.0003 | 1.0633 | 153 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | -rise | -early | 1.0003 | A-X@!SLEEP cell_rise at 0.01 ns, 0.169383 pF | 1.0003 | 1.0633 | 153 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | -fall | -late | 1.0410 | A-X@!SLEEP cell_fall at 0.01 ns, 0.169383 pF | 1.0003 | 1.0410 | 153 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | -fall | -early | 1.0003 | SLEEP-X@A cell_rise at 0.122474 ns, 0.169383 pF | 1.0003 | 1.0410 | 153 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | -rise | -late | 1.2968 | A-X@!SLEEP cell_rise at 1.5 ns, 0.0005 pF | 0.9964 | 1.2968 | 181 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | -rise | -early | 0.9964 | SLEEP-X@!A cell_rise at 1.5 ns, 0.0005 pF | 0.9964 | 1.2968 | 181 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | -fall | -late | 1.0425 | A-X@!SLEEP cell_fall at 0.0230506 ns, 0.164805 pF | 1.0067 | 1.0425 | 181 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | -fall | -early | 1.0067 | A-X@!SLEEP cell_fall at 1.5 ns, 0.00907758 pF | 1.0067 | 1.0425 | 181 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | -rise | -late | 1.1919 | A-X@!SLEEP cell_rise at 1.5 ns, 0.0005 pF | 1.0000 | 1.1919 | 269 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | -rise | -early | 1.0000 | SLEEP-X@A cell_fall at 0.01 ns, 0.0112811 pF | 1.0000 | 1.1919 | 269 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | -fall | -late | 1.0316 | A-X@!SLEEP cell_fall at 0.01 ns, 0.254527 pF | 1.0000 | 1.0316 | 269 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | -fall | -early | 1.0000 | SLEEP-X@A cell_rise at 1.5 ns, 0.0005 pF | 1.0000 | 1.0316 | 269 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | -rise | -late | 1.1893 | A-X cell_rise at 1.5 ns, 0.0005 pF | 1.0034 | 1.1893 | 100 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | -rise | -early | 1.0034 | A-X cell_rise at 0.01 ns, 0.950327 pF | 1.0034 | 1.1893 | 100 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | -fall | -late | 1.0387 | A-X cell_fall at 0.01 ns, 0.950327 pF | 1.0055 | 1.0387 | 100 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | -fall | -early | 1.0055 | A-X cell_fall at 1.5 ns, 0.0492588 pF | 1.0055 | 1.0387 | 100 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -fall | -late | 1.0041 | A-Y cell_rise at 0.01 ns, 0.0005 pF | 0.9112 | 1.0041 | 169 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -fall | -early | 0.9112 | A-Y cell_rise at 1.5 ns, 0.0005 pF | 0.9112 | 1.0041 | 169 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -rise | -late | 2.5828 | A-Y cell_fall at 1.5 ns, 0.0005 pF | 1.0492 | 2.5828 | 169 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -rise | -early | 1.0492 | A-Y cell_fall at 0.01 ns, 0.0005 pF | 1.0492 | 2.5828 | 169 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | -rise | -late | 1.0439 | D-Q@SLEEP_B cell_rise at 1.5 ns, 0.0005 pF | 1.0004 | 1.0439 | 170 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | -rise | -early | 1.0004 | SLEEP_B-Q cell_rise at 0.650743 ns, 0.162058 pF | 1.0004 | 1.0439 | 170 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | -fall | -late | 1.0406 | D-Q@SLEEP_B cell_fall at 0.01 ns, 0.162058 pF | 1.0167 | 1.0406 | 72 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | -fall | -early | 1.0167 | D-Q@SLEEP_B cell_fall at 1.5 ns, 0.0235923 pF | 1.0167 | 1.0406 | 72 |
 
 ## 6. Timed paths
 
-Each path is timed by OpenSTA from its input to the input pin of its further cell, on both libraries, and simulated by ngspice on its write_path_spice export. The percent column is the error against ngspice, and for the derated rows the excess of the late arrival on the fresh library with derate.sdc over the arrival on the aged library. The figures come from the paths bench of the sign-off run.
+Each path is timed by OpenSTA from its input to the input pin of its further cell, on both libraries, and simulated by ngspice on its write_path_spice export. The percent column is the error against ngspice, and for the derated rows the excess of the late arrival on the fresh library with the derate file over the arrival on the aged library. The figures come from the paths bench of the sign-off run.
 
 | Design | Library | Edge | Pin | OpenSTA (ps) | ngspice (ps) | Percent | Tables |
 |---|---|---|---|---|---|---|---|
-| p1 | fresh | rise | e1/A | 417.80 | 423.03 | -1.236 | published |
-| p1 | fresh | fall | e1/A | 442.70 | 439.66 | 0.691 | published |
-| p1 | aged | rise | e1/A | 428.20 | 434.07 | -1.352 | published |
-| p1 | aged | fall | e1/A | 452.27 | 449.37 | 0.644 | published |
-| p1 | derated | rise | e1/A | 504.94 | - | 17.922 | derate.sdc |
-| p1 | derated | fall | e1/A | 473.95 | - | 4.794 | derate.sdc |
-| p2 | fresh | rise | e1/A | 406.90 | 409.16 | -0.552 | published |
-| p2 | fresh | fall | e1/A | 595.22 | 588.93 | 1.067 | published |
-| p2 | aged | rise | e1/A | 416.40 | 419.30 | -0.692 | published |
-| p2 | aged | fall | e1/A | 611.62 | 605.57 | 0.998 | published |
-| p2 | derated | rise | e1/A | 555.76 | - | 33.468 | derate.sdc |
-| p2 | derated | fall | e1/A | 676.96 | - | 10.683 | derate.sdc |
-| p3 | fresh | rise | e1/A | 414.35 | 417.28 | -0.702 | published |
-| p3 | fresh | fall | e1/A | 603.58 | 595.39 | 1.376 | published |
-| p3 | aged | rise | e1/A | 429.10 | 432.83 | -0.862 | published |
-| p3 | aged | fall | e1/A | 617.52 | 609.19 | 1.368 | published |
-| p3 | derated | rise | e1/A | 574.13 | - | 33.799 | derate.sdc |
-| p3 | derated | fall | e1/A | 625.15 | - | 1.236 | derate.sdc |
-| p4 | fresh | rise | e1/A | 762.37 | 747.31 | 2.015 | published |
-| p4 | fresh | fall | e1/A | 591.09 | 599.10 | -1.337 | published |
-| p4 | aged | rise | e1/A | 795.34 | 780.08 | 1.956 | published |
-| p4 | aged | fall | e1/A | 602.04 | 611.33 | -1.520 | published |
-| p4 | derated | rise | e1/A | 893.71 | - | 12.368 | derate.sdc |
-| p4 | derated | fall | e1/A | 724.98 | - | 20.421 | derate.sdc |
-| p5 | fresh | rise | e1/A | 423.01 | 430.77 | -1.801 | published |
-| p5 | fresh | fall | e1/A | 487.37 | 480.16 | 1.502 | published |
-| p5 | aged | rise | e1/A | 434.92 | 442.97 | -1.818 | published |
-| p5 | aged | fall | e1/A | 497.94 | 490.55 | 1.507 | published |
-| p5 | derated | rise | e1/A | 541.04 | - | 24.400 | derate.sdc |
-| p5 | derated | fall | e1/A | 504.22 | - | 1.261 | derate.sdc |
-| p6 | fresh | rise | e1/A | 566.51 | 560.69 | 1.037 | published |
-| p6 | fresh | fall | e1/A | 907.15 | 897.83 | 1.038 | published |
-| p6 | aged | rise | e1/A | 606.15 | 599.78 | 1.063 | published |
-| p6 | aged | fall | e1/A | 921.67 | 912.13 | 1.046 | published |
-| p6 | derated | rise | e1/A | 721.99 | - | 19.111 | derate.sdc |
-| p6 | derated | fall | e1/A | 960.80 | - | 4.246 | derate.sdc |
+| p1 | fresh | rise | e1/A | 418.31 | 423.03 | -1.116 | published |
+| p1 | fresh | fall | e1/A | 443.42 | 439.66 | 0.855 | published |
+| p1 | aged | rise | e1/A | 428.73 | 434.04 | -1.222 | published |
+| p1 | aged | fall | e1/A | 452.99 | 449.37 | 0.805 | published |
+| p1 | derated | rise | e1/A | 505.55 | - | 17.918 | derate.sdc |
+| p1 | derated | fall | e1/A | 474.71 | - | 4.795 | derate.sdc |
+| p2 | fresh | rise | e1/A | 407.38 | 409.16 | -0.435 | published |
+| p2 | fresh | fall | e1/A | 595.69 | 588.97 | 1.141 | published |
+| p2 | aged | rise | e1/A | 416.88 | 419.30 | -0.577 | published |
+| p2 | aged | fall | e1/A | 612.10 | 605.57 | 1.078 | published |
+| p2 | derated | rise | e1/A | 556.61 | - | 33.518 | derate.sdc |
+| p2 | derated | fall | e1/A | 677.37 | - | 10.663 | derate.sdc |
+| p3 | fresh | rise | e1/A | 414.36 | 417.28 | -0.700 | published |
+| p3 | fresh | fall | e1/A | 603.64 | 595.39 | 1.386 | published |
+| p3 | aged | rise | e1/A | 429.12 | 432.83 | -0.858 | published |
+| p3 | aged | fall | e1/A | 617.58 | 609.19 | 1.378 | published |
+| p3 | derated | rise | e1/A | 574.15 | - | 33.797 | derate.sdc |
+| p3 | derated | fall | e1/A | 625.21 | - | 1.235 | derate.sdc |
+| p4 | fresh | rise | e1/A | 763.16 | 747.31 | 2.121 | published |
+| p4 | fresh | fall | e1/A | 591.24 | 599.10 | -1.312 | published |
+| p4 | aged | rise | e1/A | 796.14 | 780.08 | 2.059 | published |
+| p4 | aged | fall | e1/A | 602.20 | 611.33 | -1.494 | published |
+| p4 | derated | rise | e1/A | 894.54 | - | 12.360 | derate.sdc |
+| p4 | derated | fall | e1/A | 725.17 | - | 20.420 | derate.sdc |
+| p5 | fresh | rise | e1/A | 423.22 | 430.77 | -1.752 | published |
+| p5 | fresh | fall | e1/A | 487.69 | 480.16 | 1.569 | published |
+| p5 | aged | rise | e1/A | 435.13 | 442.97 | -1.771 | published |
+| p5 | aged | fall | e1/A | 498.25 | 490.55 | 1.570 | published |
+| p5 | derated | rise | e1/A | 541.30 | - | 24.400 | derate.sdc |
+| p5 | derated | fall | e1/A | 504.54 | - | 1.262 | derate.sdc |
+| p6 | fresh | rise | e1/A | 567.36 | 560.69 | 1.189 | published |
+| p6 | fresh | fall | e1/A | 907.62 | 897.83 | 1.090 | published |
+| p6 | aged | rise | e1/A | 607.00 | 599.78 | 1.205 | published |
+| p6 | aged | fall | e1/A | 922.13 | 912.13 | 1.096 | published |
+| p6 | derated | rise | e1/A | 723.71 | - | 19.227 | derate.sdc |
+| p6 | derated | fall | e1/A | 961.30 | - | 4.248 | derate.sdc |
 
 ## 7. Sign-off
 
@@ -232,8 +232,8 @@ Each check of that run is listed with its status and figures.
 | logic | pass |  |
 | liberty | pass |  |
 | arcs | pass |  |
-| reference | pass | kit_median_error_tt_plain_constraints_pct = 19.8, kit_median_error_tt_plain_plain_pct = 13.8, kit_median_error_tt_extracted_constraints_pct = 29.1, kit_median_error_tt_extracted_extracted_pct = 5.52 |
-| spec | pass | spec.charge_reference = 0.0266, spec.charge_transitions = 120, spec.convergence = 0.117, spec.convergence_charges = 40, spec.idvg_nmos = 0.000341, spec.idvg_pmos = 2.56e-08, spec.idvg_devices = 73, spec.derate_setting = 0.000933, spec.derate_bound = 0, spec.derate_lines = 24, spec.derate_centres = 40, spec.paths_fresh = 2.02, spec.paths_aged = 1.96, spec.paths_fresh_count = 12, spec.paths_aged_count = 12, spec.paths_derate = 0 |
+| reference | pass | kit_median_error_tt_plain_constraints_pct = 19.8, kit_median_error_tt_plain_plain_pct = 13.9, kit_median_error_tt_extracted_constraints_pct = 29.1, kit_median_error_tt_extracted_extracted_pct = 5.28 |
+| spec | pass | spec.charge_reference = 0.0266, spec.charge_transitions = 120, spec.convergence = 0.117, spec.convergence_charges = 40, spec.idvg_nmos = 0.000341, spec.idvg_pmos = 2.56e-08, spec.idvg_devices = 73, spec.derate_setting = 0.000936, spec.derate_bound = 0, spec.derate_lines = 24, spec.derate_centres = 40, spec.paths_fresh = 2.12, spec.paths_aged = 2.06, spec.paths_fresh_count = 12, spec.paths_aged_count = 12, spec.paths_derate = 0, spec.paths_sdf = 12, spec.mapping_libraries = 3, spec.mapping_cells = 4 |
 | rebuilt | pass |  |
 | goals | n/a |  |
 | faults | pass |  |
@@ -246,14 +246,14 @@ The classes at tt_plain are listed below.
 
 | Class | Entries | Median (%) | 90th percentile (%) | Histogram |
 |---|---|---|---|---|
-| isolation_data_delay | 378 | 12.20 | 25.57 | `build/reports/histograms/tt_plain.isolation_data_delay.png` |
-| isolation_data_transition | 378 | 14.13 | 26.13 | `build/reports/histograms/tt_plain.isolation_data_transition.png` |
-| isolation_enable_delay | 400 | 14.14 | 32.04 | `build/reports/histograms/tt_plain.isolation_enable_delay.png` |
-| isolation_enable_transition | 400 | 12.67 | 30.59 | `build/reports/histograms/tt_plain.isolation_enable_transition.png` |
-| clock_delay | 288 | 11.91 | 25.02 | `build/reports/histograms/tt_plain.clock_delay.png` |
-| clock_transition | 288 | 15.11 | 27.55 | `build/reports/histograms/tt_plain.clock_transition.png` |
-| latch_d_q_delay | 112 | 12.55 | 22.55 | `build/reports/histograms/tt_plain.latch_d_q_delay.png` |
-| latch_d_q_transition | 112 | 14.01 | 26.75 | `build/reports/histograms/tt_plain.latch_d_q_transition.png` |
+| isolation_data_delay | 562 | 13.41 | 26.48 | `build/reports/histograms/tt_plain.isolation_data_delay.png` |
+| isolation_data_transition | 562 | 15.82 | 28.90 | `build/reports/histograms/tt_plain.isolation_data_transition.png` |
+| isolation_enable_delay | 644 | 14.45 | 31.74 | `build/reports/histograms/tt_plain.isolation_enable_delay.png` |
+| isolation_enable_transition | 644 | 12.19 | 28.43 | `build/reports/histograms/tt_plain.isolation_enable_transition.png` |
+| clock_delay | 538 | 11.35 | 26.51 | `build/reports/histograms/tt_plain.clock_delay.png` |
+| clock_transition | 538 | 13.07 | 25.20 | `build/reports/histograms/tt_plain.clock_transition.png` |
+| latch_d_q_delay | 144 | 14.18 | 23.19 | `build/reports/histograms/tt_plain.latch_d_q_delay.png` |
+| latch_d_q_transition | 144 | 17.17 | 26.72 | `build/reports/histograms/tt_plain.latch_d_q_transition.png` |
 | latch_enable_q_delay | 98 | 22.58 | 37.49 | `build/reports/histograms/tt_plain.latch_enable_q_delay.png` |
 | latch_enable_q_transition | 98 | 14.66 | 26.74 | `build/reports/histograms/tt_plain.latch_enable_q_transition.png` |
 | constraint | 39 | 19.81 | 115.84 | `build/reports/histograms/tt_plain.constraint.png` |
@@ -262,14 +262,14 @@ The tables against ngspice at the points that signoff's arcs check simulated at 
 
 | Class | Points | Median (%) | 90th percentile (%) |
 |---|---|---|---|
-| isolation_data_delay | 12 | 0.18 | 0.42 |
-| isolation_data_transition | 12 | 0.40 | 0.65 |
-| isolation_enable_delay | 12 | 0.47 | 0.93 |
-| isolation_enable_transition | 12 | 0.34 | 0.94 |
-| clock_delay | 11 | 0.12 | 0.38 |
-| clock_transition | 11 | 0.44 | 0.91 |
-| latch_d_q_delay | 4 | 0.61 | 0.99 |
-| latch_d_q_transition | 4 | 0.17 | 0.49 |
+| isolation_data_delay | 12 | 0.07 | 0.29 |
+| isolation_data_transition | 12 | 0.35 | 0.62 |
+| isolation_enable_delay | 12 | 0.24 | 1.12 |
+| isolation_enable_transition | 12 | 0.44 | 0.83 |
+| clock_delay | 8 | 0.21 | 1.31 |
+| clock_transition | 8 | 0.46 | 0.94 |
+| latch_d_q_delay | 4 | 0.08 | 0.69 |
+| latch_d_q_transition | 4 | 0.25 | 1.11 |
 | latch_enable_q_delay | 4 | 0.30 | 0.64 |
 | latch_enable_q_transition | 4 | 0.54 | 1.74 |
 
@@ -277,14 +277,14 @@ The classes at tt_extracted are listed below.
 
 | Class | Entries | Median (%) | 90th percentile (%) | Histogram |
 |---|---|---|---|---|
-| isolation_data_delay | 378 | 7.37 | 16.72 | ![isolation_data_delay](run_report_sample/tt_extracted.isolation_data_delay.png) |
-| isolation_data_transition | 378 | 6.68 | 18.93 | `build/reports/histograms/tt_extracted.isolation_data_transition.png` |
-| isolation_enable_delay | 400 | 6.31 | 14.96 | `build/reports/histograms/tt_extracted.isolation_enable_delay.png` |
-| isolation_enable_transition | 400 | 6.31 | 16.98 | `build/reports/histograms/tt_extracted.isolation_enable_transition.png` |
-| clock_delay | 288 | 5.27 | 14.95 | `build/reports/histograms/tt_extracted.clock_delay.png` |
-| clock_transition | 288 | 3.89 | 12.53 | `build/reports/histograms/tt_extracted.clock_transition.png` |
-| latch_d_q_delay | 112 | 5.20 | 9.54 | `build/reports/histograms/tt_extracted.latch_d_q_delay.png` |
-| latch_d_q_transition | 112 | 5.20 | 14.41 | `build/reports/histograms/tt_extracted.latch_d_q_transition.png` |
+| isolation_data_delay | 562 | 7.19 | 17.56 | ![isolation_data_delay](run_report_sample/tt_extracted.isolation_data_delay.png) |
+| isolation_data_transition | 562 | 6.68 | 17.18 | `build/reports/histograms/tt_extracted.isolation_data_transition.png` |
+| isolation_enable_delay | 644 | 5.82 | 15.30 | `build/reports/histograms/tt_extracted.isolation_enable_delay.png` |
+| isolation_enable_transition | 644 | 5.13 | 16.49 | `build/reports/histograms/tt_extracted.isolation_enable_transition.png` |
+| clock_delay | 538 | 5.36 | 20.42 | `build/reports/histograms/tt_extracted.clock_delay.png` |
+| clock_transition | 538 | 3.34 | 11.08 | `build/reports/histograms/tt_extracted.clock_transition.png` |
+| latch_d_q_delay | 144 | 6.08 | 10.01 | `build/reports/histograms/tt_extracted.latch_d_q_delay.png` |
+| latch_d_q_transition | 144 | 5.05 | 14.26 | `build/reports/histograms/tt_extracted.latch_d_q_transition.png` |
 | latch_enable_q_delay | 98 | 3.03 | 9.08 | `build/reports/histograms/tt_extracted.latch_enable_q_delay.png` |
 | latch_enable_q_transition | 98 | 6.15 | 14.26 | `build/reports/histograms/tt_extracted.latch_enable_q_transition.png` |
 | constraint | 39 | 29.11 | 143.57 | `build/reports/histograms/tt_extracted.constraint.png` |
@@ -293,18 +293,72 @@ The tables against ngspice at the points that signoff's arcs check simulated at 
 
 | Class | Points | Median (%) | 90th percentile (%) |
 |---|---|---|---|
-| isolation_data_delay | 12 | 0.18 | 0.63 |
-| isolation_data_transition | 12 | 0.28 | 1.01 |
-| isolation_enable_delay | 12 | 0.24 | 1.85 |
-| isolation_enable_transition | 12 | 0.29 | 1.08 |
-| clock_delay | 8 | 0.30 | 1.68 |
-| clock_transition | 8 | 0.43 | 1.30 |
-| latch_d_q_delay | 4 | 0.42 | 0.78 |
-| latch_d_q_transition | 4 | 0.21 | 0.44 |
+| isolation_data_delay | 12 | 0.10 | 0.52 |
+| isolation_data_transition | 12 | 0.28 | 0.43 |
+| isolation_enable_delay | 12 | 0.15 | 0.63 |
+| isolation_enable_transition | 12 | 0.25 | 0.69 |
+| clock_delay | 8 | 0.16 | 0.70 |
+| clock_transition | 8 | 0.46 | 0.89 |
+| latch_d_q_delay | 4 | 0.24 | 0.68 |
+| latch_d_q_transition | 4 | 0.28 | 0.29 |
 | latch_enable_q_delay | 4 | 0.50 | 0.67 |
 | latch_enable_q_transition | 4 | 0.39 | 0.56 |
 
-## 9. Left out, missed and not built
+## 9. Grid refinement
+
+Each arc's grid starts from the kit's index values and gains up to two values per axis in each of at most three rounds, where a side midpoint or cell centre of any corner lies more than half of 5% or 2 ps from the table. The cells that the third round makes are probed once more and gain nothing. The rounds of every arc are listed below.
+
+| Cell | Arc | Round | Probes | Above half | Worst (of the bound) | Slews added (ns) | Loads added (pF) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A-X | 1 | 120 | 18 | 0.7433 | 1.07537, 0.466527 | 0.0139959, 0.0492588 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A-X | 2 | 89 | 4 | 0.5361 | 0.202392 | 0.00112988 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A-X | 3 | 30 | 0 | 0.2982 | none | none |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 1 | 120 | 44 | 1.7059 | 1.07537, 0.466527 | 0.00307238, 0.00934344 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 2 | 135 | 44 | 1.0101 | 0.863056, 1.28768 | 0.0284144, 0.0864116 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 3 | 156 | 25 | 0.7414 | 0.202392, 1.39384 | 0.00698381, 0.00101028 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 4 | 90 | 17 | 0.6263 | none | none |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A-X | 1 | 120 | 9 | 0.8342 | 1.07537, 0.466527 | 0.00091007, 0.00240284 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A-X | 2 | 63 | 0 | 0.3720 | none | none |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP-X | 1 | 120 | 6 | 0.6263 | 1.07537 | 0.00091007, 0.00240284 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP-X | 2 | 37 | 0 | 0.3740 | none | none |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A-X | 1 | 120 | 12 | 1.0407 | 1.07537, 0.466527 | 0.000907065, 0.00238399 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A-X | 2 | 76 | 2 | 0.5468 | 0.374419 | 0.000703532 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A-X | 3 | 16 | 0 | 0.3699 | none | none |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP-X | 1 | 120 | 11 | 0.9257 | 1.07537, 0.466527 | 0.000907065, 0.00238399 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP-X | 2 | 70 | 0 | 0.3935 | none | none |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D-Q | 1 | 120 | 6 | 0.6422 | 1.07537 | 0.000905225, 0.0023725 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D-Q | 2 | 37 | 0 | 0.4295 | none | none |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-Q | 1 | 120 | 0 | 0.4765 | none | none |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 1 | 120 | 14 | 0.6744 | 1.07537, 0.202392 | 0.00270258, 0.000956425 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 2 | 86 | 3 | 0.5109 | 0.466527 | 0.000728212 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 3 | 23 | 0 | 0.3091 | none | none |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 1 | 120 | 52 | 2.0135 | 1.07537, 0.466527 | 0.00270258, 0.000956425 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 2 | 134 | 63 | 0.9167 | 0.202392, 0.863056 | 0.0215791, 0.0609762 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 3 | 192 | 26 | 0.8158 | 1.28768, 0.969213 | 0.172301, 0.00763671 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 4 | 83 | 14 | 0.6047 | none | none |
+
+The tables that still hold a probe above half the bound are listed below with their worst probe. A table above the full bound (1.0) is a miss, and its arc is left out of that corner's library.
+
+| Cell | Arc | Corner | Table | Worst (of the bound) | Error (ps) | Slew (ns) | Load (pF) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_plain | cell_fall | 0.5569 | 1.114 | 0.0878035 | 0.00229647 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_plain | fall_transition | 0.6223 | -30.061 | 1.34076 | 0.262788 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_plain | rise_transition | 0.6193 | -30.636 | 1.5 | 0.262788 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_extracted | cell_fall | 0.5040 | 1.145 | 0.0878035 | 0.00229647 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_extracted | fall_transition | 0.6158 | -29.863 | 1.34076 | 0.262788 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_extracted | rise_transition | 0.6116 | -30.379 | 1.5 | 0.262788 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_aged | fall_transition | 0.6263 | -32.051 | 1.5 | 0.262788 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_aged | rise_transition | 0.6153 | -30.570 | 1.5 | 0.262788 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_plain | cell_fall | 0.6047 | 1.636 | 0.0878035 | 0.0164301 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_plain | fall_transition | 0.5867 | -1.765 | 0.0878035 | 0.0464266 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_extracted | cell_fall | 0.5495 | 1.599 | 0.0878035 | 0.0164301 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_extracted | fall_transition | 0.5550 | -1.748 | 0.0878035 | 0.0464266 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_extracted | rise_transition | 0.5265 | -1.053 | 0.0878035 | 0.0005 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_aged | cell_fall | 0.5493 | 1.599 | 0.0878035 | 0.0164301 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_aged | fall_transition | 0.5547 | -1.748 | 0.0878035 | 0.0464266 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_aged | rise_transition | 0.5249 | -1.050 | 0.0878035 | 0.0005 |
+
+## 10. Left out, missed and not built
 
 Every row of signoff/pending is listed with its reason, which gives the measured error of a miss. A cell, arc or corner named here is not in the written library.
 
@@ -312,6 +366,15 @@ Every row of signoff/pending is listed with its reason, which gives the measured
 |---|---|
 | `tardy:paths:latch_d_to_q` | write_path_spice of OpenSTA 3.1.0 stops with a segmentation fault on a path through the D to Q arc of inputisolatch_1 (enable held at 1 by set_case_analysis), with the kit's Liberty as with the project's, so the latch stands in three paths only as a load on their fanout nets and its D to Q arc is timed by no path |
 | `tardy:test:constraint-second-2` | at the written hold of the plain latch (falling D, both slews 0.5 ns) a lone transient at a 0.25 ps step moves Q down to 0.8998 V, 0.2 mV more than half its swing, and it stands 0.05 ps later; the 0.5 ps search places the hold boundary within 0.05 ps of the finer simulation's, not exactly on it |
+| `tardy:bti:*` | PMOS bias-temperature shift is not built yet: no PMOS duty, calibration, duty reference or tt_aged_bti netlists |
+| `tardy:ss:*` | the ss corner is not built yet: no ss model section, grids, characterisation, derate file or paths at 1.60 V and 100 C |
+| `tardy:sg13g2:*` | stress, shift and characterisation of the sg13g2 cells are not built yet: no kit data file, cell data, netlists or paths for ihp-sg13g2 |
+| `lpflow_ss_bti:liberty:*/present` | the lpflow corners tt_aged_bti, ss_extracted and ss_aged_bti are not built yet, and signoff/lpflow_ss_bti.toml is not written |
+| `lpflow_ss_bti_ci:liberty:*/present` | the CI sample of the lpflow corners tt_aged_bti, ss_extracted and ss_aged_bti is not built yet, and signoff/lpflow_ss_bti_ci.toml is not written |
+| `sg13g2:liberty:*/present` | the sg13g2 library is not built yet, and signoff/sg13g2.toml is not written |
+| `sg13g2_ci:liberty:*/present` | the CI sample of the sg13g2 library is not built yet, and signoff/sg13g2_ci.toml is not written |
+| `tardy:fault:bti_nmos` | the planted fault is not built yet: the bias-temperature shift placed on NMOS instead of PMOS, to be caught by the Id-Vg bench |
+| `tardy:fault:bti_duty_sense` | the planted fault is not built yet: the duty counted while the PMOS is off, to be caught by the duty reference |
 
 No item of the sign-off run failed.
 
