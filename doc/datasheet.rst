@@ -316,7 +316,7 @@ The project's constraints are the functional boundary, while the kit's constrain
 12. Report
 ==========
 
-The report stage writes ``build/reports/report.md`` after sign-off. It states the scenario as user input with no silicon behind it, lists the duty ratios, shifts and worst NMOS of each arc, gives the aged minus fresh change of every delay table over its grid (least, median and largest, in ps and percent) with one figure per cell, the derate lines with the range of ratios each covers, the timed paths, the sign-off checks, the kit comparison by arc class, and every row of ``signoff/pending`` with every failed sign-off item and what it measured. The stage stops when any of its inputs is missing. A sample is committed under ``reports/``.
+The report stage writes ``build/reports/report.md`` after sign-off. It states the scenario as user input with no silicon behind it, lists the duty ratios, shifts and worst NMOS of each arc, gives the aged minus fresh change of every delay table over its grid (least, median and largest, in ps and percent) with one figure per cell, the derate lines with the range of ratios each covers, the timed paths, the sign-off checks, the kit comparison by arc class, the rounds of grid refinement with the tables left above half the bound, and every row of ``signoff/pending`` with every failed sign-off item and what it measured. The stage stops when any of its inputs is missing. A sample is committed under ``reports/``.
 
 13. Runs and reruns
 ===================

@@ -36,7 +36,7 @@ How far each cell's timing moved is in section 4 of `build/reports/report.md`, w
 
 ### 1.2 One cell
 
-A single cell runs through the stages up to the library with a scenario calibrated on that cell, because the shift model calibrates A on the scenario's calibration cells and each of them must be stressed. On a fresh clone the command below builds clkinvkapwr_2 at the three corners in a few minutes on two cores. Sign-off and the report need all six cells, so `-to publish` stops after the library.
+A single cell runs through the stages up to the library with a scenario calibrated on that cell, because the shift model calibrates A on the scenario's calibration cells and each of them must be stressed. On a fresh clone of commit a6ad60c the command below built clkinvkapwr_2 at the three corners in 111 s on two cores. Sign-off and the report need all six cells, so `-to publish` stops after the library.
 
     tclsh bin/tardy run -to publish -cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2 \
         -stressed sky130_fd_sc_hd__lpflow_clkinvkapwr_2 -scenario scenarios/eol_10y_clkinvkapwr_2.tcl
