@@ -336,7 +336,7 @@ A stage run on some cells starts from a copy of its last output less those cells
      - ``extracted/``
    * - stress
      - ``stress/CELL/``
-     - ``stress/convergence.tsv``
+     - ``stress/convergence.tsv``, ``stress/reference.tsv`` (bench tables)
    * - shift
      - ``netlists/tt_aged/CELL.spice``
      - ``shift/``
@@ -345,7 +345,7 @@ A stage run on some cells starts from a copy of its last output less those cells
      - the summaries in ``tables/``, written anew from the cell records
    * - derate, publish, signoff, report
      - none
-     - ``derate/``, ``lib/``, ``signoff.log``, ``reports/``
+     - ``derate/``, ``lib/``, ``signoff.log``, ``paths/`` and ``mapping/`` (bench outputs), ``reports/``
 
 The shift stage ages every cell that has stress output, because A is calibrated on the scenario's calibration cells and a new A moves every shift. Each cell's stress output records the scenario keys that shape the stress transients (``cycle_ns``, ``slew_ns``, ``load`` and ``toggles``), and the shift stage refuses a cell stressed with other values, naming the cell and the key.
 

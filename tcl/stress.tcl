@@ -53,7 +53,7 @@ proc tardy::stress::run {cells scenario} {
     set thresholds [dict get $simulated thresholds]
     set peaks [dict get $simulated peaks]
     set stage [tardy::stage_begin stress $cells]
-    file delete [file join $stage convergence.tsv]
+    file delete [file join $stage convergence.tsv] [file join $stage reference.tsv]
 
     # Charges, recordings and plots of each stressed pin
     set charges {}

@@ -12,17 +12,18 @@ namespace eval tardy {
 
     # Stages in run order with the build outputs that each one writes:
     # those kept per cell (files and folders named after the cell) and the
-    # whole ones, which cover every cell. The sign-off report folder is
-    # left to signoff, which empties it on every run, and the report stage
-    # refuses a report older than the published Liberty.
+    # whole ones, which cover every cell. The benches write theirs into
+    # the outputs of the stage whose files they check. The sign-off report
+    # folder is left to signoff, which empties it on every run, and the
+    # report stage refuses a report older than the published Liberty.
     variable stages {
         netlists      {cells {netlists/tt_plain netlists/tt_extracted} whole {extracted}}
-        stress        {cells {stress} whole {stress/convergence.tsv}}
+        stress        {cells {stress} whole {stress/convergence.tsv stress/reference.tsv}}
         shift         {cells {netlists/tt_aged} whole {shift}}
         characterise  {cells {tables} whole {}}
         derate        {cells {} whole {derate}}
         publish       {cells {} whole {lib}}
-        signoff       {cells {} whole {signoff.log}}
+        signoff       {cells {} whole {signoff.log paths mapping}}
         report        {cells {} whole {reports}}
     }
 }

@@ -37,6 +37,8 @@ proc fake_build {name} {
     tardy::write_file [file join $folder derate derate_lpflow_tt_aged.sdc] "# made-up\n"
     tardy::write_file [file join $folder lib tt_extracted tardy_lpflow_tt_extracted.lib] "library (made_up) {\n}\n"
     tardy::write_file [file join $folder reports report.md] "# made-up\n"
+    tardy::write_file [file join $folder paths paths.tsv] "design\n"
+    tardy::write_file [file join $folder stress reference.tsv] "cell\n"
     return $folder
 }
 
@@ -186,8 +188,9 @@ test rerun-clear-1 {a finished stage clears the later files of its cells and eve
         [file exists [file join $folder tables cells $inverter.tcl]] \
         [file exists [file join $folder shift]] [file exists [file join $folder derate]] \
         [file exists [file join $folder lib]] [file exists [file join $folder reports]] \
-        [file exists [file join $folder netlists tt_plain $inverter.spice]]
-} -result {0 1 0 1 0 1 0 0 0 0 0 1}
+        [file exists [file join $folder netlists tt_plain $inverter.spice]] \
+        [file exists [file join $folder paths]] [file exists [file join $folder stress reference.tsv]]
+} -result {0 1 0 1 0 1 0 0 0 0 0 1 0 0}
 
 # The stage on one cell, with its simulation replaced by a made-up one
 test rerun-characterise-1 {characterising one cell keeps the other five cells' tables} -setup {
