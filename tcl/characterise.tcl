@@ -509,10 +509,12 @@ proc tardy::characterise::refine_all {cells corners thresholds} {
     while 1 {
         set requests {}
         set asked {}
+        set active 0
         dict for {key group} $groups {
             if {[dict get $group refine finished]} {
                 continue
             }
+            incr active
             set first [lindex [dict get $group members] 0]
             set points [tardy::refine::needed [dict get $group refine] [dict get [lindex $members $first] values]]
             if {[llength $points] == 0} {
@@ -526,7 +528,7 @@ proc tardy::characterise::refine_all {cells corners thresholds} {
                 lappend asked [list $index $points]
             }
         }
-        if {[dict size [dict filter $groups script {key group} {expr {![dict get $group refine finished]}}]] == 0} {
+        if {$active == 0} {
             break
         }
         if {[llength $requests] > 0} {
@@ -619,7 +621,7 @@ proc tardy::characterise::run {cells corners} {
         set when [tardy::cells::when_text $state]
         dict for {name figures} $left {
             dict with figures {}
-            set flag [expr {$worst > 1.0 ? "past the bound" : ($worst > $tardy::refine::threshold ? "above half the bound" : "within half the bound")}]
+            set flag [expr {$name in [misses $left] ? "past the bound" : ($worst > $tardy::refine::threshold ? "above half the bound" : "within half the bound")}]
             tardy::say [format "refine: %s %s %s: %d probes, worst %.3f of the bound (%.2f ps at %s ns, %s pF), %s" \
                 $what $when $name $probes $worst [expr {$difference * 1e12}] $slew $load $flag]
         }
@@ -734,12 +736,13 @@ proc tardy::characterise::write_summaries {folder} {
             lappend added [join [list $cell $pin $output [llength $slews] [llength $loads] [values_field $slews] [values_field $loads]] \t]
         }
         foreach entry [dict get $record left] {
+            set missed [misses [dict get $entry left]]
             dict for {name figures} [dict get $entry left] {
                 set fields [list $cell [dict get $entry pin] [dict get $entry output] [dict get $entry corner] \
                     [when_field [dict get $entry when]] $name [dict get $figures probes] [format %.4f [dict get $figures worst]] \
                     [format %.3f [expr {[dict get $figures difference] * 1e12}]] [dict get $figures slew] [dict get $figures load]]
                 lappend refinement [join $fields \t]
-                if {[dict get $figures worst] > 1.0} {
+                if {$name in $missed} {
                     set simulated [dict get $figures simulated]
                     lappend misses [join [list $cell [dict get $entry corner] [dict get $entry pin] [dict get $entry output] \
                         [when_field [dict get $entry when]] $name [format %.4f [dict get $figures worst]] \

@@ -97,10 +97,8 @@ proc tardy::shift::shifts {calibration duties} {
 # must hold the given cells and the calibration cells, each stressed with
 # the scenario's stress keys
 proc tardy::shift::cells {cells scenario} {
-    if {![dict exists $scenario calibration_cells]} {
-        tardy::fail "scenario key 'calibration_cells' is missing"
-    }
-    foreach cell [concat [dict get $scenario calibration_cells] $cells] {
+    calibration_stressed $scenario
+    foreach cell $cells {
         if {![file exists [tardy::build stress $cell duty.tsv]]} {
             tardy::fail "$cell was not stressed (no [tardy::build stress $cell duty.tsv]); run the stress stage"
         }
@@ -111,6 +109,18 @@ proc tardy::shift::cells {cells scenario} {
         tardy::netlists::path tt_extracted $cell
     }
     return $aged
+}
+
+# Every calibration cell of the scenario must have been stressed
+proc tardy::shift::calibration_stressed {scenario} {
+    if {![dict exists $scenario calibration_cells]} {
+        tardy::fail "scenario key 'calibration_cells' is missing"
+    }
+    foreach cell [dict get $scenario calibration_cells] {
+        if {![file exists [tardy::build stress $cell duty.tsv]]} {
+            tardy::fail "scenario key 'calibration_cells' names $cell, which was not stressed (no [tardy::build stress $cell duty.tsv])"
+        }
+    }
 }
 
 proc tardy::shift::check {cells scenario} {
@@ -127,14 +137,7 @@ proc tardy::shift::run {cells scenario} {
 # table and the aged netlists of the given cells. Returns the calibration
 # and the cells whose aged netlist changed.
 proc tardy::shift::age {cells scenario} {
-    if {![dict exists $scenario calibration_cells]} {
-        tardy::fail "scenario key 'calibration_cells' is missing"
-    }
-    foreach cell [dict get $scenario calibration_cells] {
-        if {![file exists [tardy::build stress $cell duty.tsv]]} {
-            tardy::fail "scenario key 'calibration_cells' names $cell, which was not stressed (no [tardy::build stress $cell duty.tsv])"
-        }
-    }
+    calibration_stressed $scenario
     set duties_by_cell {}
     foreach cell [concat $cells [dict get $scenario calibration_cells]] {
         if {![dict exists $duties_by_cell $cell]} {

@@ -787,11 +787,7 @@ proc tardy::stress::write_recording {path cell pin folder netlist stimulus thres
 # back and checked; a list of dicts
 proc tardy::stress::recordings {{cells ""}} {
     if {$cells eq ""} {
-        foreach folder [lsort [glob -nocomplain -type d [tardy::build stress *]]] {
-            if {[file exists [file join $folder duty.tsv]]} {
-                lappend cells [file tail $folder]
-            }
-        }
+        set cells [stressed]
         if {[llength $cells] == 0} {
             tardy::fail "no stressed cell under [tardy::build stress]; run the stress stage"
         }
