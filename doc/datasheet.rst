@@ -91,7 +91,7 @@ Every deck loads the kit models from the ``tt`` section of ``libs.tech/combined/
 
 Each arc starts from the kit's own index values of its cell, and its grid is shared by the three corners. The input is a straight ramp from rail to rail whose 20 to 80% time is the table slew, so its full duration is slew/0.6, and the Liberty driver waveform is written from the same ramp. Each grid point is two transients with a maximum time step of 2 ps, one in which the input rises from the operating point at its low level and one in which it falls from the operating point at its high level. Each transient lasts the input ramp, 0.5 ns and a settle time that grows with the load, at 40 ns/pF or 8 ns at the cell's largest kit load, whichever is less. An output that has not settled within 1% of VDD at the end of a transient is simulated again with four times the time, and the run stops if it still has not settled.
 
-Each edge starts from an operating point because an internal stack node can take far longer than a transient to settle. When both edges shared one transient, SLEEP to X of isobufsrc_4 at tt_aged (0.378 ns, 1.6 fF) rose in 172.2 ps when it began 0.55 ns after the end of the rising ramp, in 175.7 ps with ten times the half period, and 180.3 ps from its operating point, which a review of the first release had measured as 180.27 ps. The table had been built from the same biased edge, so its own probes agreed with it (test characterise-history-1).
+Each edge starts from an operating point because an internal stack node can take far longer than a transient to settle. In single-point decks at a 0.5 ps step on the tt_aged netlist of the first release's build (commit 2201cbf), with both edges in one transient, SLEEP to X of isobufsrc_4 (0.378 ns, 1.6 fF) rose in 172.2 ps when it began 0.55 ns after the end of the rising ramp, in 175.7 ps with ten times the half period, and 180.3 ps from its operating point, which a review of the first release had measured as 180.27 ps. The table had been built from the same biased edge, so its own probes agreed with it (test characterise-history-1).
 
 The measurement thresholds are read from the kit's tt Liberty header and written unchanged.
 

@@ -242,8 +242,8 @@ The fourth review read the plan of the next release and the revised sections 1, 
    * - 5
      - A draw of 432 points between grid values (seed 20261221) found isobufsrc_4 SLEEP to X ``cell_rise`` at tt_aged (0.378493 ns, 1.60063 fF) at 171.06 ps in the table against 180.27 ps in ngspice, 5.11%.
      - High
-     - Refinement in rounds with cell centres, as in row 3. The larger part of the error was in the measurement, not the interpolation. Both edges of a grid point shared one transient, and the second edge started 0.55 ns after the first had ended, while a stack node (a_27_297#, between the two series PMOS) was still settling. That edge took 172.2 ps, against 180.3 ps from an operating point, and the table's own probes, measured the same way, agreed with it. Each edge of a point now starts from its own operating point.
-     - ``tests/characterise.test`` (characterise-point-1, and characterise-history-1: the second edge at that point is the same after one and four times the half period, where it moved by 1.3 ps before). A direct run at the point from its operating point against the new tt_aged table of the six-cell build of commit 2861b2a gave 180.27 ps at a 2 ps step (180.27 ps at 0.5 ps, 180.28 ps at 0.1 ps) against 179.08 ps in the table, 1.19 ps or 0.66%, 0.13 of the bound, so the arc stays in the library. The first round of that build found centres at 2.01 (isobufsrc_4 SLEEP to X) and 1.71 (clkinvkapwr_2 A to Y) times the bound.
+     - Refinement in rounds with cell centres, as in row 3. The larger part of the error was in the measurement, not the interpolation. Both edges of a grid point shared one transient, and the second edge started 0.55 ns after the first had ended, while a stack node (a_27_297#, between the two series PMOS) was still settling. In single-point decks at a 0.5 ps step on the tt_aged netlist of the first release's build (commit 2201cbf), that edge took 172.2 ps, against 180.3 ps from an operating point, and the table's own probes, measured the same way, agreed with it. Each edge of a point now starts from its own operating point.
+     - ``tests/characterise.test`` (characterise-point-1, and characterise-history-1: the second edge at that point is the same after one and four times the half period, where the deck of commit 9d9b0dd moved it by 1.3 ps on the plain netlist). A direct run at the point from its operating point against the new tt_aged table of the six-cell build of commit 2861b2a gave 180.27 ps at a 2 ps step (180.27 ps at 0.5 ps, 180.28 ps at 0.1 ps) against 179.08 ps in the table, 1.19 ps or 0.66%, 0.13 of the bound, so the arc stays in the library. The first round of that build found centres at 2.01 (isobufsrc_4 SLEEP to X) and 1.71 (clkinvkapwr_2 A to Y) times the bound.
    * - 6
      - ``tclsh bin/tardy netlists -cells nokit`` deleted every later output, Liberty included, before it stopped, and left ``build/netlists/tt_plain.partial``. A garbled ``-scenario`` or ``TARDY_JOBS=abc`` did the same from its own stage on.
      - High
