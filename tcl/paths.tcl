@@ -184,6 +184,13 @@ proc tardy::paths::measured_deck {text folder input_edge target target_edge what
     }
     set trig [expr {$vdd * [dict get $thresholds input_threshold_pct_$input_edge] / 100.0}]
     set targ [expr {$vdd * [dict get $thresholds output_threshold_pct_$target_edge] / 100.0}]
+
+    # The export counts its stop time from the path's start, but its
+    # source crosses the input threshold only part way along its ramp.
+    # The run is lengthened by that offset, because the falling path of
+    # p7 reached its further cell about 4 ps after the export's stop time.
+    set stop [expr {[tardy::spice_number $stop] + [source_crossing $text $trig $what]}]
+
     # OpenSTA joins the stages by 0.1 mOhm resistors. The operating point
     # of such an export failed gmin and source stepping in ngspice and ran
     # for minutes as a transient operating point, where a 1e12 Ohm shunt
@@ -191,8 +198,44 @@ proc tardy::paths::measured_deck {text folder input_edge target target_edge what
     # shunt draws less than 2 pA from a node.
     lappend out "" "* tardy-path delay from the path input to the further cell's input" ".option rshunt=1e12" \
         ".measure tran tardy_delay trig v(in) val=[tardy::deck::number $trig] $input_edge=1 targ v($target) val=[tardy::deck::number $targ] $target_edge=1" \
-        ".control" "tran $step $stop 0 [tardy::deck::number $direct_step]" "echo tardy_done" "quit" ".endc" ".end"
+        ".control" "tran $step [tardy::deck::number $stop] 0 [tardy::deck::number $direct_step]" "echo tardy_done" "quit" ".endc" ".end"
     return "[join $out \n]\n"
+}
+
+# Time at which the pwl source on the path input crosses a level
+proc tardy::paths::source_crossing {text level what} {
+    set points {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^v1 in 0 pwl\($} $line]} {
+            set inside 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$line eq "+)"} {
+            set inside 0
+            break
+        }
+        if {![regexp {^\+(\S+)\s+(\S+)$} $line -> time volts]
+                || [catch {list [tardy::spice_number $time] [tardy::spice_number $volts]} point]} {
+            tardy::fail "$what: garbled point of the input source: $line"
+        }
+        lappend points $point
+    }
+    if {$inside || [llength $points] < 2} {
+        tardy::fail "$what: the input source on in is not a closed pwl of two points or more"
+    }
+    foreach first [lrange $points 0 end-1] second [lrange $points 1 end] {
+        lassign $first t0 v0
+        lassign $second t1 v1
+        if {($v0 - $level) * ($v1 - $level) <= 0 && $v0 != $v1} {
+            return [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+        }
+    }
+    tardy::fail "$what: the input source never crosses $level V"
 }
 
 proc tardy::paths::spice_delay {text what} {

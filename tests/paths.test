@@ -70,7 +70,7 @@ test paths-export-1 {the measure and its run are added before .end, with absolut
     list [lrange $lines end-5 end-1] \
         [regexp -line {^\.measure tran tardy_delay trig v\(in\) val=0\.9 rise=1 targ v\(e1/A\) val=0\.9 fall=1$} $deck] \
         [llength [regexp -all -inline -line "^\\.include \"[file normalize $folder]/\[a-z_0-9.\]+\"$" $deck]]
-} -result {{.control {tran 1e-13 6.18e-10 0 5e-13} {echo tardy_done} quit .endc} 1 2}
+} -result {{.control {tran 1e-13 7.5965e-10 0 5e-13} {echo tardy_done} quit .endc} 1 2}
 
 test paths-export-2 {a truncated export fails} -setup {
     set folder [export_folder paths-export-2]
@@ -97,6 +97,20 @@ test paths-export-4 {an export whose subcircuit file is missing fails} -setup {
 } -body {
     tardy::paths::measured_deck [tardy::read_file [case_path path_export.sp]] $folder rise e1/A fall sample
 } -returnCodes error -match glob -result {sample: the export includes */rise_1.subckt, which is missing}
+
+test paths-source-1 {the crossing of a rising and a falling input source} -body {
+    set rising [tardy::read_file [case_path path_export.sp]]
+    set falling [string map {"+0.000e+00 0.000e+00\n+2.833e-10 1.800e+00\n+6.182e-10 1.800e+00" "+0.000e+00 1.800e+00\n+2.833e-10 0.000e+00\n+6.182e-10 0.000e+00"} $rising]
+    list [format %.5g [tardy::paths::source_crossing $rising 0.9 sample]] [format %.5g [tardy::paths::source_crossing $falling 0.9 sample]] \
+         [format %.5g [tardy::paths::source_crossing $rising 0.45 sample]] [format %.5g [tardy::paths::source_crossing $falling 0.45 sample]]
+} -result {1.4165e-10 1.4165e-10 7.0825e-11 2.1247e-10}
+
+test paths-source-2 {a garbled, unclosed or flat input source fails} -body {
+    set text [tardy::read_file [case_path path_export.sp]]
+    list [catch {tardy::paths::source_crossing [string map {"+2.833e-10 1.800e+00" "+2.833e-10 high"} $text] 0.9 sample} one] $one \
+         [catch {tardy::paths::source_crossing [string range $text 0 [string first "\n+)" $text]-1] 0.9 sample} two] $two \
+         [catch {tardy::paths::source_crossing [string map {"+2.833e-10 1.800e+00" "+2.833e-10 0.000e+00" "+6.182e-10 1.800e+00" "+6.182e-10 0.000e+00"} $text] 0.9 sample} three] $three
+} -result {1 {sample: garbled point of the input source: +2.833e-10 high} 1 {sample: the input source on in is not a closed pwl of two points or more} 1 {sample: the input source never crosses 0.9 V}}
 
 test paths-delay-1 {a missing or garbled ngspice delay fails} -body {
     list [catch {tardy::paths::spice_delay "tardy_delay = failed\n" sample} one] $one \
