@@ -138,6 +138,329 @@ proc tardy::paths::arrivals {text what} {
 }
 
 # ------------------------------------------------------------------
+# Export copy of a library
+# ------------------------------------------------------------------
+
+# write_path_spice of OpenSTA 3.1.0 crashes on a stage whose output
+# function does not name the stage's input pin, as Q (IQ) of a latch.
+# The export therefore reads a copy of the library in which each latch
+# output is written as a mux of data and stored value under the enable,
+# which equals the stored value on every state the latch can hold.
+
+# Data pin, enable and output function of a latch cell of cells/
+proc tardy::paths::latch_pins {cell} {
+    if {![dict exists [tardy::cells::get $cell] latch]} {
+        tardy::fail "$cell is no latch in cells/"
+    }
+    foreach arc [tardy::cells::latch_arcs $cell] {
+        switch -- [dict get $arc type] {
+            combinational {
+                set data [dict get $arc pin]
+                set output [dict get $arc output]
+                set function [dict get $arc function]
+            }
+            rising_edge {
+                set enable [dict get $arc pin]
+            }
+        }
+    }
+    return [dict create data $data enable $enable output $output function $function]
+}
+
+proc tardy::paths::mux_function {cell} {
+    set pins [latch_pins $cell]
+    set enable [dict get $pins enable]
+    return "($enable&[dict get $pins data])|(!$enable&[dict get $pins function])"
+}
+
+# Input levels and stored values that a latch can hold. While the enable
+# is open the stored value follows D, so it is not free there.
+proc tardy::paths::latch_states {cell} {
+    set data [tardy::cells::get $cell]
+    set pins [latch_pins $cell]
+    lassign [dict get $data latch] stored inverted
+    set names [concat [dict get $data inputs] [list $stored]]
+    set count [llength $names]
+    set states {}
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set state {}
+        for {set bit 0} {$bit < $count} {incr bit} {
+            dict set state [lindex $names $bit] [expr {($code >> ($count - 1 - $bit)) & 1}]
+        }
+        if {[dict get $state [dict get $pins enable]] && [dict get $state $stored] != [dict get $state [dict get $pins data]]} {
+            continue
+        }
+        dict set state $inverted [expr {![dict get $state $stored]}]
+        lappend states $state
+    }
+    return $states
+}
+
+# Output function lines of the latch cells of a Liberty text, as
+# {index cell pin function}. The text must open and close each group on
+# a line of its own, as tardy::liberty::write does.
+proc tardy::paths::latch_function_lines {lines what} {
+    set stack {}
+    set functions {}
+    set latches {}
+    set index -1
+    foreach line $lines {
+        incr index
+        set number [expr {$index + 1}]
+        if {[regexp {^\s*(\w+)\s*\(([^)]*)\)\s*\{\s*$} $line -> group argument]} {
+            lappend stack [list $group [string trim $argument "\" "]]
+            if {$group eq "latch"} {
+                if {[lindex $stack end-1 0] ne "cell"} {
+                    tardy::fail "$what: line $number: a latch group outside a cell"
+                }
+                dict set latches [lindex $stack end-1 1] 1
+            }
+            continue
+        }
+        if {[regexp {^\s*\}\s*$} $line]} {
+            if {[llength $stack] == 0} {
+                tardy::fail "$what: line $number closes a group that never opened"
+            }
+            set stack [lrange $stack 0 end-1]
+            continue
+        }
+        if {[string first "\{" $line] >= 0 || [string first "\}" $line] >= 0} {
+            tardy::fail "$what: line $number is not a group line: [string trim $line]"
+        }
+        if {[regexp {^\s*function\s*:} $line]} {
+            if {![regexp {^\s*function : "([^"]*)";$} $line -> function]} {
+                tardy::fail "$what: line $number is a garbled function: [string trim $line]"
+            }
+            if {[lindex $stack end 0] ne "pin" || [lindex $stack end-1 0] ne "cell"} {
+                tardy::fail "$what: line $number: a function outside a pin of a cell"
+            }
+            lappend functions [list $index [lindex $stack end-1 1] [lindex $stack end 1] $function]
+        }
+    }
+    if {[llength $stack] != 0} {
+        tardy::fail "$what: [llength $stack] groups are left open at the end"
+    }
+
+    # Every output of each latch, once
+    set result {}
+    dict for {cell -} $latches {
+        set outputs [dict keys [tardy::cells::get $cell outputs]]
+        set found {}
+        foreach entry $functions {
+            if {[lindex $entry 1] eq $cell} {
+                lappend found [lindex $entry 2]
+                lappend result $entry
+            }
+        }
+        if {[lsort $found] ne [lsort $outputs]} {
+            tardy::fail "$what: latch $cell has functions on pins {$found}, not on its outputs {$outputs}"
+        }
+    }
+    return [lsort -integer -index 0 $result]
+}
+
+proc tardy::paths::export_copy_text {text what} {
+    set lines [split $text \n]
+    foreach entry [latch_function_lines $lines $what] {
+        lassign $entry index cell
+        regexp {^\s*} [lindex $lines $index] indent
+        lset lines $index "${indent}function : \"[mux_function $cell]\";"
+    }
+    return [join $lines \n]
+}
+
+# A copy function must name the data pin and the enable, or the export
+# crashes as before, and must equal the source function on every state.
+# Returns the count of states compared.
+proc tardy::paths::check_function {cell source copy what} {
+    set pins [latch_pins $cell]
+    set names [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $copy]
+    foreach key {data enable} {
+        if {[dict get $pins $key] ni $names} {
+            tardy::fail "$what: '$copy' does not name the $key pin [dict get $pins $key] of $cell"
+        }
+    }
+    set states [latch_states $cell]
+    foreach state $states {
+        set want [tardy::cells::evaluate $source $state]
+        set got [tardy::cells::evaluate $copy $state]
+        if {$got != $want} {
+            tardy::fail "$what: '$copy' is $got where '$source' is $want, at [join [lmap {name level} $state {expr {"$name=$level"}}] {, }]"
+        }
+    }
+    return [llength $states]
+}
+
+# The copy may differ from its source in the function lines of latch
+# outputs alone. Returns the count of lines that differ.
+proc tardy::paths::check_copy {source copy what} {
+    set from [split $source \n]
+    set to [split $copy \n]
+    if {[llength $from] != [llength $to]} {
+        tardy::fail "$what: the copy has [llength $to] lines and its source [llength $from]"
+    }
+    set allowed {}
+    foreach entry [latch_function_lines $from "$what, source"] {
+        dict set allowed [lindex $entry 0] $entry
+    }
+    set changed 0
+    set index -1
+    foreach old $from new $to {
+        incr index
+        set number [expr {$index + 1}]
+        if {$old eq $new && ![dict exists $allowed $index]} {
+            continue
+        }
+        if {![dict exists $allowed $index]} {
+            tardy::fail "$what: line $number differs from its source: [string trim $new]"
+        }
+        lassign [dict get $allowed $index] - cell pin function
+        regexp {^\s*} $old indent
+        if {![regexp {^(\s*)function : "([^"]*)";$} $new -> written expression] || $written ne $indent} {
+            tardy::fail "$what: line $number is not the function of $cell/$pin: [string trim $new]"
+        }
+        check_function $cell $function $expression "$what, line $number"
+        if {$old ne $new} {
+            incr changed
+        }
+    }
+    return $changed
+}
+
+# Writes the copy beside the path designs and checks it as read back
+proc tardy::paths::export_library {liberty folder} {
+    set source [tardy::read_file $liberty]
+    set path [file join $folder export_[file tail $liberty]]
+    tardy::write_file $path [export_copy_text $source $liberty]
+    check_copy $source [tardy::read_file $path] $path
+    return $path
+}
+
+# ------------------------------------------------------------------
+# Latch enables of an export
+# ------------------------------------------------------------------
+
+# Latch instances on the path of one section of a report of
+# sta/path.tcl, with their cells
+proc tardy::paths::path_latches {text section what} {
+    set current ""
+    set stages 0
+    set latches {}
+    foreach line [split $text \n] {
+        if {[regexp {^tardy_section (rise|fall)$} $line -> current]} {
+            continue
+        }
+        if {$current ne $section} {
+            continue
+        }
+        if {[regexp {\s[v^]\s+([^/\s]+)/\w+\s+\((\S+)\)\s*$} $line -> instance cell]} {
+            incr stages
+            if {[dict exists [tardy::cells::get $cell] latch]} {
+                dict set latches $instance $cell
+            }
+        }
+    }
+    if {$stages == 0} {
+        tardy::fail "$what: the report has no cell on the path for a $section at the path input"
+    }
+    return $latches
+}
+
+# Ports of every subcircuit of a SPICE file
+proc tardy::paths::subckt_ports {text} {
+    set ports {}
+    foreach line [tardy::netlist::logical_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt"} {
+            dict set ports [lindex $words 1] [lrange $words 2 end]
+        }
+    }
+    return $ports
+}
+
+# Every latch stage of an export must hold its enable at VDD, driven by
+# one source to ground in the stage's subcircuit, as write_path_spice
+# writes side inputs (v3 u3/SLEEP_B 0 1.800). Returns instance, enable
+# and volts of each latch.
+proc tardy::paths::check_enables {deck ports latches vdd what} {
+    set blocks {}
+    set block {}
+    foreach line [split $deck \n] {
+        set line [string trim $line]
+        if {[string match -nocase ".subckt *" $line]} {
+            set block [list $line]
+        } elseif {[string match -nocase ".ends*" $line]} {
+            if {[llength $block] > 0} {
+                lappend blocks $block
+            }
+            set block {}
+        } elseif {[llength $block] > 0} {
+            lappend block $line
+        }
+    }
+
+    set result {}
+    dict for {instance cell} $latches {
+        set stages {}
+        foreach lines $blocks {
+            foreach line $lines {
+                if {[regexp {^\* Gate (\S+) \S+ -> \S+$} $line -> gate] && $gate eq $instance} {
+                    lappend stages $lines
+                }
+            }
+        }
+        if {[llength $stages] != 1} {
+            tardy::fail "$what: the export has [llength $stages] stages for latch $instance, not one"
+        }
+        set lines [lindex $stages 0]
+        set calls {}
+        foreach line $lines {
+            if {[string equal -nocase [lindex [regexp -all -inline {\S+} $line] 0] x$instance]} {
+                lappend calls $line
+            }
+        }
+        if {[llength $calls] != 1} {
+            tardy::fail "$what: the stage of latch $instance has [llength $calls] lines for the instance, not one"
+        }
+        set words [regexp -all -inline {\S+} [lindex $calls 0]]
+        if {[lindex $words end] ne $cell} {
+            tardy::fail "$what: $instance is written as [lindex $words end], not $cell"
+        }
+        if {![dict exists $ports $cell]} {
+            tardy::fail "$what: the subcircuit file has no $cell"
+        }
+        set nets [lrange $words 1 end-1]
+        if {[llength $nets] != [llength [dict get $ports $cell]]} {
+            tardy::fail "$what: $instance has [llength $nets] nets and $cell [llength [dict get $ports $cell]] ports"
+        }
+        set enable [dict get [latch_pins $cell] enable]
+        set net [lindex $nets [lsearch -exact [dict get $ports $cell] $enable]]
+
+        # The one source on the enable net
+        set sources {}
+        foreach line $lines {
+            set words [regexp -all -inline {\S+} $line]
+            if {[string match -nocase v* [lindex $words 0]] && $net in [lrange $words 1 2]} {
+                lappend sources $line
+            }
+        }
+        if {[llength $sources] != 1} {
+            tardy::fail "$what: the enable $enable of latch $instance ($net) is driven by [llength $sources] sources, not one"
+        }
+        set words [regexp -all -inline {\S+} [lindex $sources 0]]
+        if {[llength $words] != 4 || [lindex $words 1] ne $net || [lindex $words 2] ne "0"
+                || [catch {tardy::spice_number [lindex $words 3]} volts]} {
+            tardy::fail "$what: the source on the enable $enable of latch $instance is garbled: [lindex $sources 0]"
+        }
+        if {abs($volts - $vdd) > 1e-6} {
+            tardy::fail "$what: the enable $enable of latch $instance is held at $volts V, not at VDD ($vdd V)"
+        }
+        lappend result [list $instance $enable $volts]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------
 # Exports
 # ------------------------------------------------------------------
 

@@ -1,5 +1,5 @@
 # ==========================================================================
-# paths.test  Path subcircuits, reports, exports, errors and a hand check
+# paths.test  Path subcircuits, reports, exports, copies and checks
 # ==========================================================================
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -117,6 +117,156 @@ test paths-delay-1 {a missing or garbled ngspice delay fails} -body {
          [catch {tardy::paths::spice_delay "no such line\n" sample} two] $two \
          [tardy::paths::spice_delay "tardy_delay         =  4.192997e-10 targ=  4.48e-10 trig=  2.9e-11\n" sample]
 } -result {1 {sample tardy_delay: not a number 'failed'} 1 {sample: ngspice printed no tardy_delay} 4.192997e-10}
+
+# ------------------------------------------------------------------
+# Export copy of a library
+# ------------------------------------------------------------------
+
+set latch sky130_fd_sc_hd__lpflow_inputisolatch_1
+set source_text [tardy::read_file $sample]
+set copy_text [tardy::paths::export_copy_text $source_text sample]
+
+# The copy with one line replaced: the first line equal to old, or the
+# line number given
+proc copy_with {old new {number ""}} {
+    set lines [split $::copy_text \n]
+    if {$number eq ""} {
+        set number [expr {[lsearch -exact $lines $old] + 1}]
+        if {$number == 0} {
+            error "the copy has no line '$old'"
+        }
+    }
+    return [join [lreplace $lines $number-1 $number-1 $new] \n]
+}
+
+test paths-copy-1 {the copy differs from the sample in the function of Q alone} -body {
+    set changed {}
+    foreach old [split $source_text \n] new [split $copy_text \n] {
+        if {$old ne $new} {
+            lappend changed [string trim $old] [string trim $new]
+        }
+    }
+    list $changed [tardy::paths::check_copy $source_text $copy_text sample]
+} -result {{{function : "IQ";} {function : "(SLEEP_B&D)|(!SLEEP_B&IQ)";}} 1}
+
+test paths-copy-2 {the mux form equals IQ on every input and stored value the latch can hold} -body {
+    set rows {}
+    foreach state [tardy::paths::latch_states $latch] {
+        lappend rows [list [dict get $state D] [dict get $state SLEEP_B] [dict get $state IQ] [dict get $state IQ_N] \
+            [tardy::cells::evaluate {(SLEEP_B&D)|(!SLEEP_B&IQ)} $state] [tardy::cells::evaluate IQ $state]]
+    }
+    list $rows [tardy::paths::check_function $latch IQ [tardy::paths::mux_function $latch] sample]
+} -result {{{0 0 0 1 0 0} {0 0 1 0 1 1} {0 1 0 1 0 0} {1 0 0 1 0 0} {1 0 1 0 1 1} {1 1 1 0 1 1}} 6}
+
+test paths-copy-3 {a copy with a changed table value fails} -body {
+    set line [lsearch -regexp [split $copy_text \n] {^\s+"0\.}]
+    set old [lindex [split $copy_text \n] $line]
+    set new [regsub {"0\.(\d)} $old {"0.9}]
+    tardy::paths::check_copy $source_text [copy_with $old $new] sample
+} -returnCodes error -match glob -result {sample: line * differs from its source: "0.9*}
+
+test paths-copy-4 {a copy with a changed function of another cell fails} -body {
+    tardy::paths::check_copy $source_text [copy_with {            function : "(A&!SLEEP)";} {            function : "(A&SLEEP)";}] sample
+} -returnCodes error -match glob -result {sample: line 160 differs from its source: function : "(A&SLEEP)";}
+
+test paths-copy-5 {a copy with a changed latch group fails} -body {
+    set group "        latch (\"IQ\",\"IQ_N\") \{"
+    list [catch {tardy::paths::check_copy $source_text [copy_with {            enable : "SLEEP_B";} {            enable : "D";}] sample} one] $one \
+         [catch {tardy::paths::check_copy $source_text [copy_with $group [string map {IQ\",\"IQ_N IQ_N\",\"IQ} $group]] sample} two] $two
+} -result [list 1 {sample: line 868 differs from its source: enable : "D";} 1 "sample: line 866 differs from its source: latch (\"IQ_N\",\"IQ\") \{"]
+
+test paths-copy-6 {a copy whose Q names a wrong enable or data pin, or the other stored value, fails} -body {
+    set results {}
+    foreach function {(D&SLEEP_B)|(!D&IQ) (SLEEP_B&SLEEP_B)|(!SLEEP_B&IQ) (SLEEP_B&D)|(!SLEEP_B&IQ_N) (SLEEP_B&D)|(!SLEEP_B&VPWR) IQ} {
+        catch {tardy::paths::check_copy $source_text [copy_with {} "            function : \"$function\";" 958] sample} message
+        lappend results $message
+    }
+    set results
+} -result {{sample, line 958: '(D&SLEEP_B)|(!D&IQ)' is 0 where 'IQ' is 1, at D=1, SLEEP_B=0, IQ=1, IQ_N=0} {sample, line 958: '(SLEEP_B&SLEEP_B)|(!SLEEP_B&IQ)' does not name the data pin D of sky130_fd_sc_hd__lpflow_inputisolatch_1} {sample, line 958: '(SLEEP_B&D)|(!SLEEP_B&IQ_N)' is 1 where 'IQ' is 0, at D=0, SLEEP_B=0, IQ=0, IQ_N=1} {function '(SLEEP_B&D)|(!SLEEP_B&VPWR)' names VPWR, which is not a pin} {sample, line 958: 'IQ' does not name the data pin D of sky130_fd_sc_hd__lpflow_inputisolatch_1}}
+
+test paths-copy-7 {a copy cut short, a garbled function or an unclosed group fails} -body {
+    set lines [split $copy_text \n]
+    list [catch {tardy::paths::check_copy $source_text [join [lrange $lines 0 end-10] \n] sample} one] $one \
+         [catch {tardy::paths::check_copy $source_text [copy_with {} {            function : (SLEEP_B&D)|(!SLEEP_B&IQ);} 958] sample} two] $two \
+         [catch {tardy::paths::export_copy_text [string map {"function : \"IQ\";" "function : IQ;"} $source_text] sample} three] $three \
+         [catch {tardy::paths::export_copy_text [join [lrange [split $source_text \n] 0 end-3] \n] sample} four] $four
+} -result [list 1 "sample: the copy has [expr {[llength [split $copy_text \n]] - 10}] lines and its source [llength [split $copy_text \n]]" \
+    1 {sample: line 958 is not the function of sky130_fd_sc_hd__lpflow_inputisolatch_1/Q: function : (SLEEP_B&D)|(!SLEEP_B&IQ);} \
+    1 {sample: line 958 is a garbled function: function : IQ;} 1 {sample: 2 groups are left open at the end}]
+
+test paths-copy-8 {a missing library fails, and the written copy passes its check} -setup {
+    set folder [scratch_build paths-copy-8]
+} -body {
+    set written [tardy::paths::export_library $sample $folder]
+    list [catch {tardy::paths::export_library [file join $folder nokit.lib] $folder} message] $message \
+         [file tail $written] [string equal [tardy::read_file $written] $copy_text]
+} -result [list 1 "cannot read [file join [tcltest::temporaryDirectory] tardy-paths-copy-8-[pid] nokit.lib]" export_tardy_lpflow_tt_extracted.lib 1]
+
+# ------------------------------------------------------------------
+# Latch enables of an export
+# ------------------------------------------------------------------
+
+set latch_report [tardy::read_file [case_path path_report_latch.txt]]
+set latch_export [tardy::read_file [case_path path_export_latch.sp]]
+set ports [tardy::paths::subckt_ports [tardy::read_file [case_path path_export_latch.subckt]]]
+
+# The export with a second latch stage u6, a copy of the stage of u3
+proc two_latches {u3 u6} {
+    set start [string first ".subckt stage4 " $::latch_export]
+    set block [string range $::latch_export $start [expr {[string first ".ends" $::latch_export $start] + 4}]]
+    set second [string map {u3/ u6/ xu3 xu6 "Gate u3" "Gate u6" stage4 stage9} $block]
+    set text [string map [list "v1 u3/SLEEP_B 0 1.800" "v1 u3/SLEEP_B 0 $u3"] $::latch_export]
+    set second [string map [list "v1 u6/SLEEP_B 0 1.800" "v1 u6/SLEEP_B 0 $u6"] $second]
+    return [string map [list "\n.end\n" "\n$second\n\n.end\n"] $text]
+}
+
+test paths-latches-1 {the latch of p7 is found on both edges, and no latch on p3} -body {
+    list [tardy::paths::path_latches $latch_report rise sample] [tardy::paths::path_latches $latch_report fall sample] \
+         [tardy::paths::path_latches $report rise sample]
+} -result [list [list u3 $latch] [list u3 $latch] {}]
+
+test paths-latches-2 {a report without the section fails} -body {
+    tardy::paths::path_latches [string range $latch_report 0 [string first "tardy_section fall" $latch_report]-1] fall sample
+} -returnCodes error -result {sample: the report has no cell on the path for a fall at the path input}
+
+test paths-enable-1 {the p7 export holds the enable of u3 at VDD} -body {
+    tardy::paths::check_enables $latch_export $ports [list u3 $latch] 1.8 sample
+} -result {{u3 SLEEP_B 1.8}}
+
+test paths-enable-2 {an enable driven at 0, or one printed digit off VDD either way, fails} -body {
+    set results {}
+    foreach volts {0.000 1.799 1.801} {
+        catch {tardy::paths::check_enables [string map [list "v1 u3/SLEEP_B 0 1.800" "v1 u3/SLEEP_B 0 $volts"] $latch_export] $ports [list u3 $latch] 1.8 sample} message
+        lappend results $message
+    }
+    set results
+} -result {{sample: the enable SLEEP_B of latch u3 is held at 0.0 V, not at VDD (1.8 V)} {sample: the enable SLEEP_B of latch u3 is held at 1.799 V, not at VDD (1.8 V)} {sample: the enable SLEEP_B of latch u3 is held at 1.801 V, not at VDD (1.8 V)}}
+
+test paths-enable-3 {a missing, doubled or garbled enable source fails} -body {
+    set results {}
+    foreach replacement [list "" "v1 u3/SLEEP_B 0 1.800\nv9 u3/SLEEP_B 0 1.800" "v1 u3/SLEEP_B 0 high" "v1 u3/SLEEP_B 0 pwl(0 0 1n 1.8)" "v1 0 u3/SLEEP_B 1.800"] {
+        catch {tardy::paths::check_enables [string map [list "v1 u3/SLEEP_B 0 1.800" $replacement] $latch_export] $ports [list u3 $latch] 1.8 sample} message
+        lappend results $message
+    }
+    set results
+} -result {{sample: the enable SLEEP_B of latch u3 (u3/SLEEP_B) is driven by 0 sources, not one} {sample: the enable SLEEP_B of latch u3 (u3/SLEEP_B) is driven by 2 sources, not one} {sample: the source on the enable SLEEP_B of latch u3 is garbled: v1 u3/SLEEP_B 0 high} {sample: the source on the enable SLEEP_B of latch u3 is garbled: v1 u3/SLEEP_B 0 pwl(0 0 1n 1.8)} {sample: the source on the enable SLEEP_B of latch u3 is garbled: v1 0 u3/SLEEP_B 1.800}}
+
+test paths-enable-4 {two latches, one enable at 0, in both orders} -body {
+    set latches [list u3 $latch u6 $latch]
+    list [tardy::paths::check_enables [two_latches 1.800 1.800] $ports $latches 1.8 sample] \
+         [catch {tardy::paths::check_enables [two_latches 1.800 0.000] $ports $latches 1.8 sample} one] $one \
+         [catch {tardy::paths::check_enables [two_latches 0.000 1.800] $ports $latches 1.8 sample} two] $two
+} -result {{{u3 SLEEP_B 1.8} {u6 SLEEP_B 1.8}} 1 {sample: the enable SLEEP_B of latch u6 is held at 0.0 V, not at VDD (1.8 V)} 1 {sample: the enable SLEEP_B of latch u3 is held at 0.0 V, not at VDD (1.8 V)}}
+
+test paths-enable-5 {an export without the latch stage, an empty export or no ports of the latch fails} -body {
+    set start [string first ".subckt stage4 " $latch_export]
+    set cut [string replace $latch_export $start [expr {[string first ".ends" $latch_export $start] + 4}] ""]
+    list [catch {tardy::paths::check_enables $cut $ports [list u3 $latch] 1.8 sample} one] $one \
+         [catch {tardy::paths::check_enables "" $ports [list u3 $latch] 1.8 sample} two] $two \
+         [catch {tardy::paths::check_enables $latch_export [dict remove $ports $latch] [list u3 $latch] 1.8 sample} three] $three \
+         [catch {tardy::paths::check_enables [string map {"xu3 u3/D u3/SLEEP_B" "xu3 u3/SLEEP_B"} $latch_export] $ports [list u3 $latch] 1.8 sample} four] $four
+} -result [list 1 {sample: the export has 0 stages for latch u3, not one} 1 {sample: the export has 0 stages for latch u3, not one} \
+    1 "sample: the subcircuit file has no $latch" 1 "sample: u3 has 6 nets and $latch 7 ports"]
 
 # ------------------------------------------------------------------
 # Errors
