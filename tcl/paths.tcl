@@ -598,7 +598,7 @@ proc tardy::paths::worst {errors} {
 # ------------------------------------------------------------------
 
 # A corner from which signoff/pending leaves out anything is timed on
-# its candidate tables, so every library always has six paths
+# its candidate tables, so every library always has every path
 proc tardy::paths::needs_candidate {omitted corner cells} {
     if {$corner in [dict get $omitted corners]} {
         return 1
@@ -655,41 +655,55 @@ proc tardy::paths::bench {options} {
         tardy::fail "paths: $derate is missing; run the publish stage"
     }
 
-    # OpenSTA arrivals, exports and SDF, both libraries, both input edges
+    # Libraries and their export copies
+    set timing {}
+    foreach {name corner} $libraries {
+        lassign [library $corner $cells $folder $omitted] liberty source
+        dict set timing $name [dict create liberty $liberty source $source export [export_library $liberty $folder]]
+        set subckt [tardy::write_file [file join $folder $name.cells.spice] [subckt_text $corner $cells]]
+        dict set timing $name subckt $subckt
+        dict set timing $name ports [subckt_ports [tardy::read_file $subckt]]
+    }
+    set vdd [tardy::kit::get vdd]
+
+    # OpenSTA arrivals and SDF on each library, exports from its copy,
+    # both input edges
     set sdf_files 0
     set jobs {}
     set keys {}
     set timed {}
     foreach design [designs] {
         foreach {name corner} $libraries {
-            lassign [library $corner $cells $folder $omitted] liberty source
+            set liberty [dict get $timing $name liberty]
             set export [file join $folder $design $name]
             file mkdir $export
-            set subckt [file join $folder $name.cells.spice]
-            if {![file exists $subckt]} {
-                tardy::write_file $subckt [subckt_text $corner $cells]
-            }
             set what "paths: $design on $name"
             set sdf [file join $folder $design $name.sdf]
-            set report [tardy::write_file [file join $export report.txt] [sta_run $liberty $design "" $export $subckt $models $sdf]]
-            set found [arrivals [tardy::read_file $report] $what]
+            set report [tardy::read_file [tardy::write_file [file join $export report.txt] [sta_run $liberty $design "" "" "" "" $sdf]]]
+            set found [arrivals $report $what]
             incr sdf_files [sdf_read $liberty $design $sdf]
+            tardy::write_file [file join $export export.txt] \
+                [sta_run [dict get $timing $name export] $design "" $export [dict get $timing $name subckt] $models]
             foreach edge {rise fall} {
                 set written [glob -nocomplain [file join $export $edge*.sp]]
                 if {[llength $written] != 1} {
                     tardy::fail "$what: write_path_spice wrote [llength $written] decks for the $edge path, not one"
                 }
+                set text [tardy::read_file [lindex $written 0]]
+                foreach latch [check_enables $text [dict get $timing $name ports] [path_latches $report $edge $what] $vdd "$what, $edge"] {
+                    lassign $latch instance enable volts
+                    puts stderr "paths: $design $name $edge latch $instance $enable at $volts V"
+                }
                 set entry [dict get $found $edge]
-                set deck [measured_deck [tardy::read_file [lindex $written 0]] $export $edge \
-                    [dict get $entry pin] [dict get $entry edge] "$what, $edge"]
+                set deck [measured_deck $text $export $edge [dict get $entry pin] [dict get $entry edge] "$what, $edge"]
                 lappend jobs [dict create name "path.$design.$name.$edge" deck $deck points 1]
                 lappend keys [list $design $name $edge]
-                dict set timed $design $name $edge [dict replace $entry source $source]
+                dict set timed $design $name $edge [dict replace $entry source [dict get $timing $name source]]
             }
         }
 
         # The fresh library with the derate lines, late arrivals
-        set text [sta_run [lindex [library tt_extracted $cells $folder $omitted] 0] $design $derate "" "" ""]
+        set text [sta_run [dict get $timing fresh liberty] $design $derate "" "" ""]
         tardy::write_file [file join $folder $design derated.txt] $text
         set found [arrivals $text "paths: $design on fresh with [file tail $derate]"]
         foreach edge {rise fall} {

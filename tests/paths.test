@@ -268,6 +268,29 @@ test paths-enable-5 {an export without the latch stage, an empty export or no po
 } -result [list 1 {sample: the export has 0 stages for latch u3, not one} 1 {sample: the export has 0 stages for latch u3, not one} \
     1 "sample: the subcircuit file has no $latch" 1 "sample: u3 has 6 nets and $latch 7 ports"]
 
+# The sample itself stops OpenSTA 3.1.0 in write_path_spice, and its
+# copy exports p7 with the enable of the latch at VDD
+test paths-enable-6 {p7 exports from the copy of the sample with the latch enable at VDD} -setup {
+    set folder [scratch_build paths-enable-6]
+    set cells [tardy::cells::names]
+    foreach cell $cells {
+        tardy::write_file [file join $folder netlists tt_plain $cell.spice] [tardy::kit::subckt $cell]
+    }
+    set subckt [tardy::write_file [file join $folder cells.spice] [tardy::paths::subckt_text tt_plain $cells]]
+    set models [tardy::write_file [file join $folder models.spice] "* models\n"]
+    file mkdir [file join $folder crash] [file join $folder copy]
+} -body {
+    set crash [catch {tardy::paths::sta_run $sample p7 "" [file join $folder crash] $subckt $models} message]
+    set copy [tardy::paths::export_library $sample $folder]
+    set text [tardy::paths::sta_run $copy p7 "" [file join $folder copy] $subckt $models]
+    set checked {}
+    foreach edge {rise fall} {
+        lappend checked [tardy::paths::check_enables [tardy::read_file [file join $folder copy ${edge}_1.sp]] \
+            [tardy::paths::subckt_ports [tardy::read_file $subckt]] [tardy::paths::path_latches $text $edge sample] 1.8 sample]
+    }
+    list $crash [string match "paths: p7 with *: sta stopped: *" $message] $checked
+} -result {1 1 {{{u3 SLEEP_B 1.8}} {{u3 SLEEP_B 1.8}}}}
+
 # ------------------------------------------------------------------
 # Errors
 # ------------------------------------------------------------------
