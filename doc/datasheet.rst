@@ -220,7 +220,7 @@ The ``derate`` bench checks every line against direct runs of the fresh and aged
 9. Timed paths
 ==============
 
-Six short paths in ``paths/`` are timed by OpenSTA on the fresh (tt_extracted) and aged (tt_aged) libraries and simulated in ngspice through ``write_path_spice``. Each design has an SDC that holds SLEEP at 0 and SLEEP_B at 1 by ``set_case_analysis``, times the path from ``in`` to ``out`` against a virtual clock, and sets an input transition between grid values. Every path ends on the input pin of a further cell (instance ``e1``), and the arrival there is compared, because ``write_path_spice`` writes no capacitor for a port's ``set_load``. The paths are listed below.
+Seven short paths in ``paths/`` are timed by OpenSTA on the fresh (tt_extracted) and aged (tt_aged) libraries and simulated in ngspice through ``write_path_spice``. Each design has an SDC that holds SLEEP at 0 and SLEEP_B at 1 by ``set_case_analysis``, times the path from ``in`` to ``out`` against a virtual clock, and sets an input transition between grid values. Every path ends on the input pin of a further cell (instance ``e1``), and the arrival there is compared, because ``write_path_spice`` writes no capacitor for a port's ``set_load``. The paths are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -253,14 +253,22 @@ Six short paths in ``paths/`` are timed by OpenSTA on the fresh (tt_extracted) a
      - inputiso1p_1, inputiso0p_1, clkinvkapwr_2, isobufsrc_4
      - 3
      - 0.9 ns
+   * - p7
+     - clkinvkapwr_2, inputiso0p_1, inputisolatch_1 (D to Q), clkbufkapwr_8, isobufsrc_4
+     - 2 (an inverter on the latch's Q)
+     - 0.23 ns
 
-The latch inputisolatch_1 stands in p1, p2 and p5 as a load with SLEEP_B held at 1, not as a stage. ``write_path_spice`` of OpenSTA 3.1.0 stops with a segmentation fault on a path through the latch's D to Q arc, with the kit's Liberty as with the project's, so that arc is timed by no path and stands on ``signoff/pending``.
+The latch inputisolatch_1 is a stage of p7, whose path runs through its D to Q arc with SLEEP_B held at 1, and it stands in p1, p2 and p5 as a load. ``write_path_spice`` of OpenSTA 3.1.0 stops with a segmentation fault on a stage whose output function does not name the stage's input pin, which is the case for Q (``IQ``) of the latch. Every design is therefore exported by a second OpenSTA run that reads a copy of its library, ``build/paths/export_LIBRARY.lib``, in which the function of each latch output is written as ``(E&D)|(!E&IQ)`` with the enable and data pin that ``cells/lpflow.tcl`` names (``(SLEEP_B&D)|(!SLEEP_B&IQ)`` for inputisolatch_1). The expression equals IQ on every state the latch can hold. The copy serves only the export. The arrivals compared with ngspice and the SDF come from the library itself, and the latch groups of the published libraries are unchanged.
+
+The bench checks each copy as written. It must differ from its source only in the function lines of latch outputs, and each new function must name the data pin and the enable and give the source's value on every level of the inputs and of IQ, except the states where the enable is high and IQ differs from D (six states for inputisolatch_1). Each export must then hold the enable of every latch on its path at the kit's VDD, driven by one source to ground in the stage of that latch. This is the form in which ``write_path_spice`` drives every side input (``v1 u3/SLEEP_B 0 1.800``), and a missing, doubled or garbled source fails the bench.
+
+The copy does not time exactly as its source. OpenSTA reads the D to Q arc of the copy as a combinational arc rather than a latch arc, and its slew at Q then comes from the larger of the D and the SLEEP_B arcs, where on the source it came from the SLEEP_B arc. In the paths bench run at commit ab93d99 on the build of commit dfcc1f9, the copy put the arrival of p7 at ``e1`` for a rising input 0.13 ps later than the library on both corners (864.79 ps against 864.66 ps fresh), and every other arrival of the seven designs was the same in both runs.
 
 The subcircuit file given to the export holds the netlists of the same corner (extracted for the fresh library, aged for the aged one). Every line of a cell ends in a ``$`` comment naming the cell, and a comment line ending in that name stands before each ``.ends``, because OpenSTA 3.1.0 takes the last token of every statement as a subcircuit to look up. All supply pins stay subcircuit ports, and ``write_path_spice`` drives each from the ``voltage_map`` of the library (KAPWR, VPWR and VPB at 1.80 V, VGND and VNB at 0 V). The model file holds the deck header of the characterisation.
 
-Lines are added before the ``.end`` of each export. A ``.measure`` takes the delay from 50% of ``in`` to 50% of ``e1``'s input pin. A control block runs the export's transient with a maximum step of 0.5 ps and then quits, because ngspice in batch mode would otherwise run the ``.tran`` line a second time. ``.option rshunt=1e12`` is added because OpenSTA joins the stages by 0.1 mOhm resistors, and the operating point of such an export failed gmin and source stepping and ran for minutes as a transient operating point without it.
+Lines are added before the ``.end`` of each export. A ``.measure`` takes the delay from 50% of ``in`` to 50% of ``e1``'s input pin. A control block runs the export's transient with a maximum step of 0.5 ps and then quits, because ngspice in batch mode would otherwise run the ``.tran`` line a second time. The transient runs to the export's stop time plus the time at which the input source crosses its threshold, because ``write_path_spice`` counts its stop time from the start of the path while its source reaches the threshold part way along its ramp. Without that offset the falling path of p7 reached ``e1`` about 4 ps after the end of the transient, and its measurement failed. ``.option rshunt=1e12`` is added because OpenSTA joins the stages by 0.1 mOhm resistors, and the operating point of such an export failed gmin and source stepping and ran for minutes as a transient operating point without it.
 
-Each path is also timed on the fresh library with the derate file. Its late arrival must be at least the arrival on the aged library, and its pessimism over that arrival is reported. A corner from which ``signoff/pending`` leaves out a cell or an arc is timed on a Liberty file written from its candidate tables, and the bench says so, so every library always has six paths. The ``paths`` bench prints the figures below, and writes every arrival to ``build/paths/paths.tsv``.
+Each path is also timed on the fresh library with the derate file. Its late arrival must be at least the arrival on the aged library, and its pessimism over that arrival is reported. A corner from which ``signoff/pending`` leaves out a cell or an arc is timed on a Liberty file written from its candidate tables, and the bench says so, so every library always has seven paths. The ``paths`` bench prints the figures below, and writes every arrival to ``build/paths/paths.tsv``.
 
 .. list-table::
    :header-rows: 1
@@ -272,8 +280,8 @@ Each path is also timed on the fresh library with the derate file. Its late arri
      - largest error of an OpenSTA arrival against ngspice, each library
      - 10%
    * - ``paths_fresh_count``, ``paths_aged_count``
-     - arrivals compared, six paths and both input edges
-     - at least 12
+     - arrivals compared, seven paths and both input edges
+     - at least 14
    * - ``paths_derate_shortfall_ps``
      - largest amount by which a derated fresh arrival falls short of the aged one
      - 0 ps
@@ -281,7 +289,7 @@ Each path is also timed on the fresh library with the derate file. Its late arri
      - largest excess of a derated fresh arrival over the aged one
      - reported
 
-The same OpenSTA session writes SDF for each design on each library, and a separate session reads every file back onto its design, failing on any error or warning (``paths_sdf_files``, at least 12). The test paths-sdf-1 compares the IOPATH of one stage with the delay that OpenSTA reports for that arc.
+The same OpenSTA session writes SDF for each design on each library, and a separate session reads every file back onto its design, failing on any error or warning (``paths_sdf_files``, at least 14). The test paths-sdf-1 compares the IOPATH of one stage with the delay that OpenSTA reports for that arc.
 
 10. Mapping
 ===========
@@ -356,5 +364,4 @@ A simulation cache entry is complete only when its marker file, written last, ex
 
 The parts below are not built, and each stands on ``signoff/pending``.
 
-* A path through the D to Q arc of the latch, which OpenSTA 3.1.0 cannot export (section 9).
 * The next release: PMOS bias-temperature shift with its duty reference and the tt_aged_bti netlists, the ss corner (ss_extracted and ss_aged_bti at 1.60 V and 100 C), the six sg13g2 cells, the configurations ``lpflow_ss_bti``, ``lpflow_ss_bti_ci``, ``sg13g2`` and ``sg13g2_ci`` whose locked limits files are in ``signoff/``, and the planted faults ``bti_nmos`` and ``bti_duty_sense``.

@@ -47,7 +47,7 @@ The nine findings of the first review are listed below.
      - ``derate.sdc`` wrote one line per timing sense, which OpenSTA overwrites.
      - High
      - One line per cell, edge and early or late.
-     - ``tests/derate.test`` (derate-lines-2 and -3: one line per edge takes the extreme over two arcs of opposite sense, in both orders). The ``paths`` bench times six paths on the fresh library with ``derate.sdc``, and its ``paths_derate`` row holds every late arrival at or above the aged one.
+     - ``tests/derate.test`` (derate-lines-2 and -3: one line per edge takes the extreme over two arcs of opposite sense, in both orders). The ``paths`` bench times seven paths on the fresh library with ``derate.sdc``, and its ``paths_derate`` row holds every late arrival at or above the aged one.
    * - 7
      - The check of a derate factor could not fail, because it was judged only at the grid point it came from.
      - Medium
@@ -96,8 +96,8 @@ The four cases below were found by reading the plan and the specification. Each 
    * - 4
      - An arc left out of the aged library leaves a path with no arrival, which either stops the run before the report or lets the path gate pass on fewer than six paths.
      - Medium
-     - Paths through a left-out arc are timed on the unpublished candidate tables and reported as such, six results per library are always required, and the later stages run on.
-     - The ``paths`` bench with its count rows (at least 12 arrivals, six paths and both edges, for each library), and ``tests/paths.test`` (paths-candidate-1 and -2: a corner with a listed cell, arc or corner is timed on its candidate tables).
+     - Paths through a left-out arc are timed on the unpublished candidate tables and reported as such, seven results per library are always required, and the later stages run on.
+     - The ``paths`` bench with its count rows (at least 14 arrivals, seven paths and both edges, for each library), and ``tests/paths.test`` (paths-candidate-1 and -2: a corner with a listed cell, arc or corner is timed on its candidate tables).
 
 3. Third review
 ===============
@@ -191,8 +191,8 @@ The cases below were found by simulation while the stages were built. Each chang
    * - 8
      - OpenSTA 3.1.0 times no path through the open latch from an unclocked input, and ``write_path_spice`` stops with a segmentation fault on a path through the latch's D to Q arc, with the kit's Liberty as with the project's.
      - Medium
-     - The paths are timed against a virtual clock, and the latch stands in three paths as a load. Its D to Q arc is timed by no path and stands on ``signoff/pending`` (``tardy:paths:latch_d_to_q``).
-     - The ``paths`` bench.
+     - The paths are timed against a virtual clock. p7 runs through the latch's D to Q arc, and every design is exported from a checked copy of its library in which Q is written as ``(SLEEP_B&D)|(!SLEEP_B&IQ)``, with SLEEP_B held at VDD in the export.
+     - The ``paths`` bench (p7) and ``tests/paths.test`` (paths-copy-1 to -8, paths-enable-1 to -6).
    * - 9
      - A path export ran for minutes in ngspice. Its operating point failed gmin and source stepping across OpenSTA's 0.1 mOhm stage resistors, its 0.1 ps print step was also the maximum step, and ngspice in batch mode ran the ``.tran`` line again after the control block.
      - Medium
@@ -238,7 +238,7 @@ The fourth review read the plan of the next release and the revised sections 1, 
      - A path through the D to Q arc of sg13g2_dlhq_1 would crash ``write_path_spice`` as inputisolatch_1 does, and the export copy was written for SLEEP_B alone.
      - Low
      - The export copy writes each latch output as ``(E&D)|(!E&IQ)`` from the pins that ``cells/`` names, and the bench checks every latch enable of the path at VDD.
-     - Not built yet (``tardy:paths:latch_d_to_q``, ``tardy:sg13g2:*``).
+     - For inputisolatch_1, p7 of the ``paths`` bench and ``tests/paths.test`` (paths-copy-1 to -8, and paths-enable-1 to -6 with two latches in paths-enable-4). sg13g2_dlhq_1 is not built yet (``tardy:sg13g2:*``).
    * - 5
      - A draw of 432 points between grid values (seed 20261221) found isobufsrc_4 SLEEP to X ``cell_rise`` at tt_aged (0.378493 ns, 1.60063 fF) at 171.06 ps in the table against 180.27 ps in ngspice, 5.11%.
      - High

@@ -79,7 +79,7 @@ The project's own benches run as `tclsh bin/tardy bench NAME`, and `signoff run`
 | `charge` | worst disagreement of the Tcl hot-carrier charge with a behavioural-source reference in ngspice, every transition of every NMOS |
 | `convergence` | largest move of a normalised charge when the stress step falls from 0.5 ps to 0.125 ps |
 | `idvg` | Id-Vg shift of every NMOS against its assigned shift, and of every PMOS against zero |
-| `paths` | the six designs of `paths/` timed by OpenSTA on the fresh and aged libraries against ngspice on their `write_path_spice` exports, and on the fresh library with the derate file against the aged one. Their SDF is written and read back by a separate OpenSTA session. |
+| `paths` | the seven designs of `paths/` timed by OpenSTA on the fresh and aged libraries against ngspice on their `write_path_spice` exports, and on the fresh library with the derate file against the aged one. Their SDF is written and read back by a separate OpenSTA session. |
 | `mapping` | Yosys maps `tests/cases/map_small.v` onto every written library, with every instance a cell of that library and no warning |
 | `derate` | each derate factor against the direct aged over fresh ratio at the point that set it, and each line as a bound at the last-interval centres of its tables, from single-point decks at a 0.5 ps step. It also has OpenSTA read the derate file with the fresh library and fails on any warning but 469, which OpenSTA prints for a factor above 2.0 and which is let through only on such a line. |
 
@@ -101,7 +101,7 @@ The repository is laid out as follows.
 | `tcl/` | package `tardy`, one file per stage plus kit, netlist, deck, pool, wave, hci, arcs, plot, reference, idvg, refine, constraint, liberty, paths, mapping and histogram |
 | `decks/` | SPICE deck templates |
 | `sta/` | OpenSTA scripts for the derate check and the timed paths |
-| `paths/` | the six path designs and their SDC |
+| `paths/` | the seven path designs and their SDC |
 | `cells/lpflow.tcl` | cell functions, pins and supplies |
 | `kits/sky130A.tcl` | kit facts |
 | `scenarios/` | shift scenarios |
