@@ -632,7 +632,7 @@ proc tardy::characterise::run {cells corners} {
             function [dict get $arc function] state $state \
             slews $slews loads $loads tables $tables capacitance $capacitance]
     }
-    # Latch constraints by bisection, every corner
+    # Latch constraint searches, every corner
     set constraints {}
     set searches {}
     foreach cell $cells {
@@ -648,7 +648,7 @@ proc tardy::characterise::run {cells corners} {
             dict lappend searches $cell [list $cell $corner $kind $edge [lindex [dict get $found related] $i] \
                 [expr {$kind eq "min_pulse_width" ? "-" : [lindex [dict get $found constrained] $j]}] \
                 [format %.4f [expr {[dict get $figures value] * 1e12}]] [format %.4f [expr {[dict get $figures failing] * 1e12}]] \
-                [dict get $figures runs] [dict get $figures fallback]]
+                [dict get $figures runs] [dict get $figures fallback] [dict get $figures start]]
         }
     }
 
@@ -718,7 +718,7 @@ proc tardy::characterise::write_summaries {folder} {
     set rounds [list [join {cell pin output round probes above_half worst_ratio slews_added loads_added} \t]]
     set added [list [join {cell pin output slews_added loads_added slew_values_ns load_values_pf} \t]]
     set misses [list [join {cell corner pin output when table ratio difference_ps error_pct slew_ns load_pf} \t]]
-    set searched [list [join {cell corner kind edge enable_slew_ns data_slew_ns value_ps failing_ps runs fallback} \t]]
+    set searched [list [join {cell corner kind edge enable_slew_ns data_slew_ns value_ps failing_ps runs fallback start} \t]]
     foreach path [lsort [glob -nocomplain [file join $folder cells *.tcl]]] {
         set record [tardy::read_file $path]
         foreach key {rounds left searches} {
