@@ -39,6 +39,7 @@ namespace eval tardy::constraint {
     variable fit_nearest   0.1e-12
     variable law_span      200e-12
     variable time_noise    3e-12
+    variable fit_nearest_count 2
 
     # Error of a margin estimate as a share of its distance to the
     # nearest probe that set it, from two sides or from one
@@ -427,12 +428,15 @@ proc tardy::constraint::time_fit {search low high} {
     variable fit_span
     variable time_noise
     variable near
+    variable fit_nearest_count
     set prior [dict get $search prior]
+
+    # The probes nearest the boundary on each side, because the law holds
+    # best there
     set points {}
     set sides {0 0}
-    foreach probe [dict get $search probes] {
-        if {[dict get $probe time] ne "" && [dict get $probe time] > 0} {
-            set pass [dict get $probe pass]
+    foreach pass {0 1} {
+        foreach probe [nearest $search $pass time $fit_nearest_count] {
             lappend points [list [expr {[dict get $probe value] * 1e12}] [expr {[dict get $probe time] * 1e12}] $pass]
             lset sides $pass 1
         }

@@ -242,6 +242,26 @@ test constraint-outcome-2 {a hold that keeps its level has a dip margin, a captu
     set margins
 } -result {{0.300 V} {-0.200 V} -}
 
+# The band lines of a probe on known outputs: one glitches out of the
+# low band until 0.564 ns and then rises into the high band at 1.18 ns,
+# the other ends low after the same glitch
+test constraint-outcome-3 {the deck's band times match known outputs in ngspice} -setup {
+    set folder [scratch_build constraint-outcome-3]
+} -body {
+    set text [tardy::constraint::probe_text 0 Q setup_falling rise 0.01e-9 0.01e-9 0.0 0.5e-15 $thresholds]
+    set bands [lsearch -all -inline -regexp [split $text \n] {^let settle}]
+    set times {}
+    foreach tail {{1n 0 1.2n 1.8 3n 1.8} {3n 0}} {
+        set deck [join [list "* band times of a known output" \
+            "Vq Q 0 pwl(0 0 0.3n 0 0.4n 0.5 0.5n 0.5 0.6n 0 $tail)" \
+            ".control" "tran 1p 3n 0 0.5p" {*}$bands "echo tardy_bands \$&settle_high \$&settle_low" "echo tardy_done" ".endc" ".end"] \n]
+        set run [lindex [tardy::pool::run [list [dict create name bands deck $deck points 1]]] 0]
+        regexp -line {^tardy_bands\s+(\S+)\s+(\S+)} [tardy::pool::log_text $run] -> high low
+        lappend times [format %.0f [expr {$high * 1e12}]] [format %.0f [expr {$low * 1e12}]]
+    }
+    set times
+} -result {1180 3000 3000 564}
+
 # ------------------------------------------------------------------
 # Starts
 # ------------------------------------------------------------------
@@ -359,6 +379,23 @@ test constraint-pass-2 {past a hold value the output may move by half its swing,
 test constraint-grid-1 {the kit's constraint index values of the latch} -body {
     tardy::constraint::grid $latch
 } -result {{0.01 0.5 1.5} {0.01 0.5 1.5}}
+
+# ------------------------------------------------------------------
+# Budget
+# ------------------------------------------------------------------
+
+# The searches of a build, from its constraints.tsv, against a third of
+# the 2,154 runs that bisection took in the run at commit dfcc1f9
+test constraint-budget-1 {the latch searches of the recorded build take at most a third of the bisection's runs} -body {
+    set header {cell corner kind edge enable_slew_ns data_slew_ns value_ps failing_ps runs fallback start}
+    set runs 0
+    set searches 0
+    foreach {number fields} [tardy::read_table [case_path constraints_record.tsv] $header "latch search" characterise] {
+        incr runs [lindex $fields 8]
+        incr searches
+    }
+    list $searches [expr {$runs <= 2154 / 3}]
+} -result {126 1}
 
 # ------------------------------------------------------------------
 # Second simulation
