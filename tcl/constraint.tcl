@@ -265,6 +265,16 @@ proc tardy::constraint::plan {search} {
         }
     }
 
+    # An estimate within one resolution of a fine end is tried there
+    if {$fine && $estimated ne "" && $error <= $resolution} {
+        if {$fine_high ne "" && $estimated < $fine_high && $estimated >= $fine_high - $resolution && $fine_high - $resolution > $low} {
+            return [dict replace $search next [list [expr {$fine_high - $resolution}]] placed [list [expr {$fine_high - $resolution}]]]
+        }
+        if {$fine_low ne "" && $estimated > $fine_low && $estimated <= $fine_low + $resolution && $fine_low + $resolution < $high} {
+            return [dict replace $search next [list [expr {$fine_low + $resolution}]] placed [list [expr {$fine_low + $resolution}]]]
+        }
+    }
+
     # A fine end that is still missing is sought one resolution from the
     # other once the bracket is that narrow
     if {$fine && $fine_high eq "" && $fine_low ne "" && $high - $fine_low <= 2 * $resolution} {
@@ -284,11 +294,15 @@ proc tardy::constraint::plan {search} {
             set estimated [expr {$estimated + $error}]
         }
 
-        # Probes that keep landing on one side step out further each time,
-        # and halve the bracket after four
+        # Probes that keep landing on one side step out to the geometric
+        # mean of the estimate's step and the far end's distance, and
+        # halve the bracket after four
         if {$streak >= 2 && $streak < 4} {
             set closest [expr {[dict get [lindex [dict get $search probes] end] pass] ? $high : $low}]
-            set estimated [expr {$closest + ($estimated - $closest) * 2 ** ($streak - 1)}]
+            set far [expr {$closest == $high ? $low : $high}]
+            set toward [expr {$far > $closest ? 1 : -1}]
+            set step [expr {sqrt(abs($estimated - $closest) * abs($far - $closest))}]
+            set estimated [expr {$closest + $toward * $step}]
         }
         set inner [expr {max(1e-3 * ($high - $low), 1e-3 * $resolution)}]
         if {$streak < 4 && $estimated > $low + $inner && $estimated < $high - $inner} {
