@@ -150,7 +150,7 @@ The isolation latch inputisolatch_1 is transparent while SLEEP_B is high and hol
 
 The D to Q arc is characterised with SLEEP_B held high, so the latch is transparent and its value is set by D from the operating point on. For SLEEP_B to Q, each point first closes the latch on the value it holds, moves D to the other level with the fastest grid slew while the latch is closed, and then opens it at the table slew, once to raise Q and once to lower it. No measured edge starts from an undefined stored value.
 
-Each constraint is the functional boundary, found by bisection, and the passing end of the final bracket is written. The criteria are given in the table below. A level counts as stored when Q ends within 10% of VDD of it, 1 ns after the last input edge. A latch that has not resolved by then counts as a fail, which moves the boundary only towards the safe side.
+Each constraint is the functional boundary. The passing end of a final bracket no wider than 0.05 ps is written, and both ends of that bracket are simulated, so the latch works at the written value and fails short of it. The criteria are given in the table below. A level counts as stored when Q ends within 10% of VDD of it, 1 ns after the last input edge. A latch that has not resolved by then counts as a fail, which moves the boundary only towards the safe side.
 
 .. list-table::
    :header-rows: 1
@@ -168,9 +168,48 @@ Each constraint is the functional boundary, found by bisection, and the passing 
      - time between the two SLEEP_B crossings of a high pulse
      - Q stores the new value, for either level (the larger width is written)
 
-The tt_extracted corner is searched first over a 6.4 ns bracket (0 to 6.4 ns for the pulse width). Both ends are run, and the bracket is halved 19 times to 0.012 ps, 21 runs in all. The other corners check a bracket of 50 ps either side of the tt_extracted value with two runs and halve it 11 times to 0.049 ps, 13 runs in all. Where that bracket does not hold the boundary, the search falls back to the wide bracket. A boundary outside the wide bracket stops the run with the search named.
+Every probe also reports two figures from its transient. The resolution time is the time from the closing SLEEP_B crossing to the last moment at which Q stood outside the 10% band of the rail where it ends. Near a boundary where the latch captures or loses the new value it follows t = a - tau ln|x - x0| on each side, with tau the regeneration time constant of the latch's loop. The dip margin of a hold is half the swing less the largest movement of Q, and it falls in a nearly straight line through a hold boundary set by the dip. A search places its next probe where these figures put the boundary: on the line through the margins on both sides, or at the x0 that best fits the resolution times by weighted least squares, with tau and the offset between the two sides drawn towards the values of finished searches of the corner. Where no figure gives an estimate inside the bracket, the bracket is halved. Probes that land on one side twice in a row step further out, and the bracket is halved after four. Once the estimate is within 0.2 ps, the search runs at a maximum step of 0.25 ps instead of 0.5 ps, and the final pair is placed 0.02 ps below and 0.025 ps above the estimate, so that the written value lies a little past the boundary of the finer step. A search that has not ended after 40 runs stops the run.
 
-The searches run at a maximum time step of 0.5 ps. The setup of the plain latch (rising D, both slews 0.01 ns) was bisected 11 times with the lone-transient deck at four maximum steps, and the boundary moved as listed below. A first search at 2 ps wrote a value that a lone transient at 0.5 ps did not store.
+Searches start as listed below. A start whose two ends do not bracket the boundary, and a single probe that stays on one side for three further probes, fall back to a 6.4 ns bracket (0 to 6.4 ns for the pulse width). A boundary outside that bracket stops the run with the search named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Start
+   * - tt_extracted, first point of a table
+     - 400 ps either side of zero (0 to 800 ps for the pulse width)
+   * - tt_extracted, other points
+     - the plane through three finished neighbours, with a bracket of a quarter of their steps and 20 ps either side, or one step on along an axis with the step and 20 ps, or a finished neighbour with 300 ps
+   * - tt_extracted, hold
+     - from the capture point of the setup of the same point, which a hold must lie past, up to 60 ps past it, or 10 ps either side of the margin by which the neighbours' holds lay past theirs
+   * - tt_plain and tt_aged
+     - one probe at the same point of tt_extracted, moved by the difference between the corners at finished neighbours (on their plane where there are three), a hold by the difference of the setup of its own point
+
+A search waits for its neighbours at the lower enable and data slews, a hold for the setup of its point, and a search of a later corner for the same point of tt_extracted. The characterise stage prints the searches, runs and fallbacks of each corner, and ``build/tables/constraints.tsv`` lists each search with its runs and start. The runs of the latch searches are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Runs, bisection (run at commit dfcc1f9)
+     - Runs, this search (``make`` run at commit 13d47c8)
+   * - tt_extracted
+     - 882
+     - 379
+   * - tt_plain
+     - 726
+     - 322
+   * - tt_aged
+     - 546
+     - 214
+   * - all
+     - 2,154
+     - 915
+
+The budget of the release (tardy-path architecture, section 13.6) is a third of the bisection's runs, 718. The search above does not reach it, and the test constraint-budget-1 stands on ``signoff/pending`` with the count. Setup and pulse width searches at tt_extracted and tt_plain take the most runs (10 to 13 and 9 to 11 each), because their starts lie tens to hundreds of picoseconds from the boundary and the logarithmic law brings an estimate only about four times closer at each probe. Holds, which start from their setups, take five to seven runs, and the searches of tt_aged about five.
+
+The searches begin at a maximum time step of 0.5 ps. The setup of the plain latch (rising D, both slews 0.01 ns) was bisected 11 times with the lone-transient deck at four maximum steps, and the boundary moved as listed below. A first search at 2 ps wrote a value that a lone transient at 0.5 ps did not store.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +225,7 @@ The searches run at a maximum time step of 0.5 ps. The setup of the plain latch 
    * - 0.1 ps
      - 4.613 ps
 
-The test constraint-second-1 runs one search at 0.5 ps and checks the written value with lone transients from a deck of their own at 0.25 ps. The latch must store the new value at the written setup and fail to store it 1 ps short.
+The tests constraint-second-1 and constraint-second-2 each run one search and check the written setup of the plain latch (rising D, both slews 0.01 ns) and its hold (falling D, both slews 0.5 ns) with lone transients from a deck of their own at 0.25 ps. The latch must store the new value at the written setup and keep the old one at the written hold, and fail 1 ps short of either. The hold was written 0.05 ps short of the lone transient's boundary while the whole search ran at 0.5 ps.
 
 Constraint values are written to ten significant digits, so that rounding cannot move a value off the passing end of its bracket. ``signoff`` simulates one grid point of each constraint table on every corner, where the cell must work 5% past the written value and be disturbed 30% short of it.
 
@@ -364,4 +403,5 @@ A simulation cache entry is complete only when its marker file, written last, ex
 
 The parts below are not built, and each stands on ``signoff/pending``.
 
+* The latch searches at a third of the 2,154 runs of bisection. They take 915 runs in the ``make`` run at commit 13d47c8 (section 7), and the test constraint-budget-1 stands as a listed miss.
 * The next release: PMOS bias-temperature shift with its duty reference and the tt_aged_bti netlists, the ss corner (ss_extracted and ss_aged_bti at 1.60 V and 100 C), the six sg13g2 cells, the configurations ``lpflow_ss_bti``, ``lpflow_ss_bti_ci``, ``sg13g2`` and ``sg13g2_ci`` whose locked limits files are in ``signoff/``, and the planted faults ``bti_nmos`` and ``bti_duty_sense``.

@@ -37,7 +37,7 @@ The nine findings of the first review are listed below.
      - Refinement and latch constraints were under budget by a factor of three to five.
      - High
      - Centre-first probing, bracketed latch searches and a recounted budget. Every run prints its counts and time.
-     - The counts that ``bin/tardy`` prints for every stage and for the whole run, quoted with the two-core ``.ci/run`` time in the closing note of each issue. The characterise stage also prints the bisection runs of every corner, and latch searches are bracketed around the tt_extracted values.
+     - The counts that ``bin/tardy`` prints for every stage and for the whole run, quoted with the two-core ``.ci/run`` time in the closing note of each issue. The characterise stage also prints the runs of the latch searches of every corner, whose starts follow finished searches (section 6, row 3).
    * - 5
      - A kit rebuilt in place with changed nfet parameters hit every cache entry.
      - Medium
@@ -126,8 +126,8 @@ The third review read the revised plan against the two-cell build. Its five find
    * - 3
      - The kit's setup of the latch is 0.78 ps at its first grid point. A bracket halved to 0.78 ps can leave the written value that far past the boundary, so the cell still captures 30% short of it.
      - Medium
-     - Each constraint is the functional boundary, and the passing end of its bracket is written. tt_extracted halves a 6.4 ns bracket 19 times (0.012 ps) and the other corners a 100 ps bracket 11 times (0.049 ps), falling back to the wide bracket when it does not hold. The searches run at a 0.5 ps maximum step, because at 2 ps the boundary lay 0.08 ps off. Past a hold value the output must also stand within half its swing, as the sign-off check requires. The sign-off check served every constraint of the six-cell run, negative values included, so no 'tool:' row was needed.
-     - ``tests/constraint.test`` (constraint-bisect-1 to -9: known boundary, just past either end, fixed counts, fallback; constraint-deck-1 to -5: garbled and missing levels; constraint-pass-1 and -2; constraint-second-1: a lone transient stores at the written setup and not 1 ps short). constraint-second-2, the same for a hold value, misses by 0.2 mV of the half-swing rule and is listed as ``tardy:test:constraint-second-2``. The setup, hold and pulse width items of the arcs check on every corner, quoted in the closing note of the latch issue.
+     - Each constraint is the functional boundary, and the passing end of a final bracket no wider than 0.05 ps, both of whose ends were simulated, is written. The first release halved brackets to 0.012 ps and 0.049 ps. The searches now follow the resolution time and end at a 0.25 ps step (section 6, rows 2 and 3). Past a hold value the output must also stand, moving by no more than half its swing.
+     - ``tests/constraint.test`` (constraint-search-1 to -15: known boundaries, just past and just inside a start, a bracket just wider than 0.05 ps, the count limit; constraint-deck-1 to -5: garbled and missing levels; constraint-pass-1 and -2; constraint-second-1 and -2: lone transients store at the written setup and keep the old value at the written hold, and not 1 ps short). The setup, hold and pulse width items of the arcs check on every corner, in ``signoff run`` of each CI run.
    * - 4
      - Refinement probed only cell centres, where a cell convex in slew and concave in load cancels its errors, while the sign-off check missed at a side.
      - Medium
@@ -223,7 +223,7 @@ The fourth review read the plan of the next release and the revised sections 1, 
      - The release does not fit in 60 minutes on two cores. Its 252 lpflow and 126 sg13g2 latch searches at 13 to 21 runs of 0.9 s (tt) to 2.2 s (ss) take about 31 minutes alone.
      - High
      - CI builds a fixed sample of two cells at the new corners in configurations of their own, and ``make`` builds the whole release. The latch searches must drop to a third of today's runs.
-     - Not built yet. The sample configurations stand on ``signoff/pending`` (``lpflow_ss_bti_ci:liberty:*/present``, ``sg13g2_ci:liberty:*/present``), and the latch searches are the next issue's. The two-core times of ``.ci/run`` and ``make`` of this release are quoted in the README (section 1) with the run that made them.
+     - Not built yet for the new corners. The sample configurations stand on ``signoff/pending`` (``lpflow_ss_bti_ci:liberty:*/present``, ``sg13g2_ci:liberty:*/present``). The latch searches fell from 2,154 to 915 runs (row 3 of section 6), short of the third, and ``tardy:test:constraint-budget-1`` stands on ``signoff/pending`` with the count. The two-core times of ``.ci/run`` and ``make`` are quoted in the README (section 1) with the run that made them.
    * - 2
      - Impossible latch states in the bias-temperature duty: with the enable open, a stored value other than D cannot be held, so the operating point check and the duty reference fail.
      - Medium
@@ -269,3 +269,33 @@ The fourth review read the plan of the next release and the revised sections 1, 
      - Medium
      - The file is ``build/lib/tt_extracted/derate_lpflow_tt_aged.sdc``, beside the fresh library it is read with, and its header says that it must not be read with the aged library and that constraints are not derated. The README says so too.
      - ``tests/publish.test`` (publish-derate-1 and -2), ``tests/derate.test`` (derate-run-1), and the ``derate`` and ``paths`` benches, which read it from there.
+
+6. The latch in a timed path, its hold and its searches
+=======================================================
+
+Three findings about the latch were made while the next release was planned, each reproduced on the build of the first release. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``write_path_spice`` of OpenSTA 3.1.0 stops with a segmentation fault on a path through the D to Q arc of inputisolatch_1, because Q's function ``IQ`` does not name D and ``WriteSpice::gatePortValues`` dereferences a null BDD node. No option of the command avoided it, so the arc was timed by no path.
+     - High
+     - A seventh path design, p7, runs through the D to Q arc with SLEEP_B held at 1. Its arrivals are taken from the published library. The export is written by a second OpenSTA run on a copy of the library in which only each latch output's function is written as ``(E&D)|(!E&IQ)`` from the pins that ``cells/`` names. The copy is checked line by line against its source, the new function is checked against IQ on every state the latch can hold, and the bench fails unless the export drives every latch enable of the path at VDD. The count rows of the ``paths`` bench ask for 14 arrivals per library.
+     - ``tests/paths.test`` (paths-copy-1 to -8, paths-latches-1 and -2, paths-enable-1 to -6, where paths-enable-6 shows the crash on the published library and the export from the copy), and the ``paths`` bench of the ``make`` run at commit 13d47c8, where p7 arrived within 1.594% (rise) and 1.196% (fall) of ngspice on the fresh library and within 1.534% and 1.298% on the aged one.
+   * - 2
+     - The written hold of the plain latch (falling D, both slews 0.5 ns) was 0.05 ps short of where a lone transient at 0.25 ps keeps the old value. Q dipped to 0.8998 V, 0.2 mV past half its swing. The search ran at 0.5 ps, which places the dip boundary about 0.01 ps from the finer step's.
+     - Medium
+     - A search runs at 0.25 ps once its estimate is within 0.2 ps, so both ends of the written bracket are simulated at the step of the lone check, and the final pair sits 0.02 ps below and 0.025 ps above the estimate.
+     - ``tests/constraint.test`` (constraint-second-1 and -2, unchanged, both passing, and constraint-search-5: a rule whose fine boundary lies 0.01 ps above the coarse one ends on the fine one). The row ``tardy:test:constraint-second-2`` is gone from ``signoff/pending``.
+   * - 3
+     - The latch searches took 2,154 bisection runs of about 0.9 s for 126 searches, about half of the CI run, and the next release doubles the searches.
+     - High
+     - Each probe reports its resolution time and, for a hold, its dip margin. A search places its next probe where a fit of the logarithmic law of the resolution time, or the line through the margins, puts the boundary, and halves the bracket only where neither gives an estimate. Searches start from finished neighbours, a hold from the setup of its point, and a later corner with one probe from the same point of tt_extracted.
+     - ``tests/constraint.test`` (constraint-search-1 to -15 on rules with a known boundary: fewer runs than halving the same bracket, a boundary just inside and just outside a start, a rule with no resolution time, the count limit, a bracket just wider than 0.05 ps; constraint-fit-1 to -3, constraint-start-1 to -3), and the characterise stage of the ``make`` run at commit 13d47c8: 915 runs (379, 322 and 214 at tt_extracted, tt_plain and tt_aged), against 718 for a third. The miss stands on ``signoff/pending`` as ``tardy:test:constraint-budget-1``.

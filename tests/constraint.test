@@ -384,8 +384,9 @@ test constraint-grid-1 {the kit's constraint index values of the latch} -body {
 # Budget
 # ------------------------------------------------------------------
 
-# The searches of a build, from its constraints.tsv, against a third of
-# the 2,154 runs that bisection took in the run at commit dfcc1f9
+# The searches of a build against a third of the 2,154 runs that
+# bisection took in the run at commit dfcc1f9. constraints_record.tsv is
+# build/tables/constraints.tsv of the make run at commit 13d47c8.
 test constraint-budget-1 {the latch searches of the recorded build take at most a third of the bisection's runs} -body {
     set header {cell corner kind edge enable_slew_ns data_slew_ns value_ps failing_ps runs fallback start}
     set runs 0

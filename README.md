@@ -13,7 +13,7 @@ Every shift scenario is user input with no silicon behind it. The aged library s
 | `make` | Runs the main job on the embedded default: netlists, stress and shifts of the six lpflow cells with `scenarios/eol_10y.tcl`, then characterisation, the derate file, publishing, sign-off and the report at tt_plain, tt_extracted and tt_aged. |
 | `make check` | Runs the tcltest suite, then the main job. It fails when a test fails that no `tardy:test:` row of `signoff/pending` names, or when the flow or `signoff run` fails. CI runs it. |
 
-From an empty `build/`, held to two cores with `taskset`, `make` ran for 43 min 21 s at commit 2861b2a, of which the characterise stage took 34 min 37 s and `signoff run` about 8 min, and `.ci/run` on a fresh clone of commit a6ad60c ran for 45 min 14 s with its tests. In both runs the committed Liberty samples were older than the build, so `signoff run` failed its rebuilt check alone and the report stage (2 s) did not run. A second run reads its simulations from `build/cache/` and takes minutes.
+From an empty `build/`, held to two cores with `taskset`, `make` ran for 42 min 7 s at commit 13d47c8, of which the characterise stage took 31 min 51 s (the latch searches 915 runs) and `signoff run` 9 min 22 s, and ended in SIGNOFF PASS. `.ci/run` on a fresh clone of commit dfcc1f9, before the latch searches of datasheet section 7, ran for 46 min 16 s with its tests. A second run reads its simulations from `build/cache/` and takes minutes.
 
 The tools below must be on `PATH`. `.ci/run` installs the Debian packages among them and stops when any tool is missing.
 
@@ -56,7 +56,7 @@ One run takes the cells from transistor netlists to Liberty in the stages below.
 | 8 | `signoff` | `build/signoff/lpflow/report.json` |
 | 9 | `report` | `build/reports/report.md` with the kit comparison by arc class and its histograms under `build/reports/histograms/` |
 
-Stage 7, the timed paths, runs as the `paths` bench that `signoff run` calls, so that a path that cannot be timed fails sign-off rather than stopping the run before it. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all, or up to the stage that `-to` names. `-cells LIST` (characterised cells), `-stressed LIST` (stressed and aged cells) and `-scenario FILE` replace the defaults. All six cells are stressed, aged, confirmed and characterised. The latch inputisolatch_1 also gets its setup, hold and pulse width by bisection, and the characterise stage prints the number of bisection runs of every corner.
+Stage 7, the timed paths, runs as the `paths` bench that `signoff run` calls, so that a path that cannot be timed fails sign-off rather than stopping the run before it. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all, or up to the stage that `-to` names. `-cells LIST` (characterised cells), `-stressed LIST` (stressed and aged cells) and `-scenario FILE` replace the defaults. All six cells are stressed, aged, confirmed and characterised. The latch inputisolatch_1 also gets its setup, hold and pulse width by searches that follow its resolution time (datasheet section 7), and the characterise stage prints the runs of every corner.
 
 ### 2.1 Reruns
 
