@@ -1027,24 +1027,26 @@ proc tardy::constraint::indices {count} {
     return $indices
 }
 
+# One round of every active search, after which a start that missed its
+# boundary starts again wide
+proc tardy::constraint::step {cell netlists searches related constrained load thresholds} {
+    set searches [round $cell $netlists $searches $related $constrained $load $thresholds]
+    dict for {key search} $searches {
+        dict set searches $key [fall_back $search [lindex $key 1]]
+    }
+    return $searches
+}
+
 # Runs rounds until every search has ended. Every round adds a run to
 # each active search, and a search ends within a fixed count of runs.
 proc tardy::constraint::finish {cell netlists searches related constrained load thresholds} {
     variable most_runs
     set limit [expr {2 * $most_runs + 2}]
     for {set rounds 0} {$rounds < $limit} {incr rounds} {
-        set active 0
-        dict for {key search} $searches {
-            set search [fall_back $search [lindex $key 1]]
-            dict set searches $key $search
-            if {[dict get $search status] eq "active"} {
-                incr active
-            }
-        }
-        if {$active == 0} {
+        if {[llength [lsearch -all -exact [lmap search [dict values $searches] {dict get $search status}] active]] == 0} {
             return $searches
         }
-        set searches [round $cell $netlists $searches $related $constrained $load $thresholds]
+        set searches [step $cell $netlists $searches $related $constrained $load $thresholds]
     }
     tardy::fail "$cell: constraint searches did not end within $limit rounds"
 }
@@ -1280,13 +1282,11 @@ proc tardy::constraint::run {cell corners thresholds} {
             tardy::fail "$cell: constraint searches wait on one another"
         }
 
-        set searches [round $cell $netlists $searches $related $constrained $load $thresholds]
+        set searches [step $cell $netlists $searches $related $constrained $load $thresholds]
 
-        # Finished searches, and starts that missed the boundary
+        # Finished searches
         dict for {item search} $searches {
             lassign $item corner kind edge i j
-            set search [fall_back $search $kind]
-            dict set searches $item $search
             if {[dict get $search status] eq "active"} {
                 continue
             }
