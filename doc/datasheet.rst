@@ -207,7 +207,7 @@ A search waits for its neighbours at the lower enable and data slews, a hold for
      - 2,154
      - 915
 
-The budget of the release (tardy-path architecture, section 13.6) is a third of the bisection's runs, 718. The search above does not reach it, and the test constraint-budget-1 stands on ``signoff/pending`` with the count. Setup and pulse width searches at tt_extracted and tt_plain take the most runs (10 to 13 and 9 to 11 each), because their starts lie tens to hundreds of picoseconds from the boundary and the logarithmic law brings an estimate only about four times closer at each probe. Holds, which start from their setups, take five to seven runs, and the searches of tt_aged about five.
+The budget of the release (tardy-path architecture, section 13.6) is a third of the bisection's runs, 718. The search above does not reach it, and the test constraint-budget-1 stands on ``signoff/pending`` with the count. Setup and pulse width searches at tt_extracted and tt_plain take the most runs in that run (10 to 13 and 9 to 11 each), because their starts lie tens to hundreds of picoseconds from the boundary and the logarithmic law brings an estimate only about four times closer at each probe. Holds, which start from their setups, take five to seven runs, and the searches of tt_aged about five.
 
 The searches begin at a maximum time step of 0.5 ps. The setup of the plain latch (rising D, both slews 0.01 ns) was bisected 11 times with the lone-transient deck at four maximum steps, and the boundary moved as listed below. A first search at 2 ps wrote a value that a lone transient at 0.5 ps did not store.
 
@@ -225,7 +225,7 @@ The searches begin at a maximum time step of 0.5 ps. The setup of the plain latc
    * - 0.1 ps
      - 4.613 ps
 
-The tests constraint-second-1 and constraint-second-2 each run one search and check the written setup of the plain latch (rising D, both slews 0.01 ns) and its hold (falling D, both slews 0.5 ns) with lone transients from a deck of their own at 0.25 ps. The latch must store the new value at the written setup and keep the old one at the written hold, and fail 1 ps short of either. The hold was written 0.05 ps short of the lone transient's boundary while the whole search ran at 0.5 ps.
+The tests constraint-second-1 and constraint-second-2 each run one search and check the written setup of the plain latch (rising D, both slews 0.01 ns) and its hold (falling D, both slews 0.5 ns) with lone transients from a deck of their own at 0.25 ps. The latch must store the new value at the written setup and keep the old one at the written hold, and fail 1 ps short of either. In the test run at commit dfcc1f9, where the whole search ran at 0.5 ps, the hold was written 0.05 ps short of the lone transient's boundary.
 
 Constraint values are written to ten significant digits, so that rounding cannot move a value off the passing end of its bracket. ``signoff`` simulates one grid point of each constraint table on every corner, where the cell must work 5% past the written value and be disturbed 30% short of it.
 

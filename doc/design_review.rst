@@ -290,12 +290,12 @@ Three findings about the latch were made while the next release was planned, eac
      - A seventh path design, p7, runs through the D to Q arc with SLEEP_B held at 1. Its arrivals are taken from the published library. The export is written by a second OpenSTA run on a copy of the library in which only each latch output's function is written as ``(E&D)|(!E&IQ)`` from the pins that ``cells/`` names. The copy is checked line by line against its source, the new function is checked against IQ on every state the latch can hold, and the bench fails unless the export drives every latch enable of the path at VDD. The count rows of the ``paths`` bench ask for 14 arrivals per library.
      - ``tests/paths.test`` (paths-copy-1 to -8, paths-latches-1 and -2, paths-enable-1 to -6, where paths-enable-6 shows the crash on the published library and the export from the copy), and the ``paths`` bench of the ``make`` run at commit 13d47c8, where p7 arrived within 1.594% (rise) and 1.196% (fall) of ngspice on the fresh library and within 1.534% and 1.298% on the aged one.
    * - 2
-     - The written hold of the plain latch (falling D, both slews 0.5 ns) was 0.05 ps short of where a lone transient at 0.25 ps keeps the old value. Q dipped to 0.8998 V, 0.2 mV past half its swing. The search ran at 0.5 ps, which places the dip boundary about 0.01 ps from the finer step's.
+     - The written hold of the plain latch (falling D, both slews 0.5 ns) was 0.05 ps short of where a lone transient at 0.25 ps keeps the old value in the test run at commit dfcc1f9. Q dipped to 0.8998 V, 0.2 mV past half its swing. The search ran at 0.5 ps, which places the dip boundary about 0.01 ps from the finer step's.
      - Medium
      - A search runs at 0.25 ps once its estimate is within 0.2 ps, so both ends of the written bracket are simulated at the step of the lone check, and the final pair sits 0.02 ps below and 0.025 ps above the estimate.
      - ``tests/constraint.test`` (constraint-second-1 and -2, unchanged, both passing, and constraint-search-5: a rule whose fine boundary lies 0.01 ps above the coarse one ends on the fine one). The row ``tardy:test:constraint-second-2`` is gone from ``signoff/pending``.
    * - 3
-     - The latch searches took 2,154 bisection runs of about 0.9 s for 126 searches, about half of the CI run, and the next release doubles the searches.
+     - In the CI run at commit dfcc1f9 the latch searches took 2,154 bisection runs of about 0.9 s for 126 searches, about half of the run, and the next release doubles the searches.
      - High
      - Each probe reports its resolution time and, for a hold, its dip margin. A search places its next probe where a fit of the logarithmic law of the resolution time, or the line through the margins, puts the boundary, and halves the bracket only where neither gives an estimate. Searches start from finished neighbours, a hold from the setup of its point, and a later corner with one probe from the same point of tt_extracted.
      - ``tests/constraint.test`` (constraint-search-1 to -15 on rules with a known boundary: fewer runs than halving the same bracket, a boundary just inside and just outside a start, a rule with no resolution time, the count limit, a bracket just wider than 0.05 ps; constraint-fit-1 to -3, constraint-start-1 to -3), and the characterise stage of the ``make`` run at commit 13d47c8: 915 runs (379, 322 and 214 at tt_extracted, tt_plain and tt_aged), against 718 for a third. The miss stands on ``signoff/pending`` as ``tardy:test:constraint-budget-1``.
