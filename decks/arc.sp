@@ -1,4 +1,4 @@
-* tardy arc deck {{CELL}} {{CORNER}} {{PIN}} to {{OUTPUT}} {{STATE}}
+* tardy {{KIND}} deck {{CELL}} {{CORNER}} {{PIN}} to {{OUTPUT}} {{STATE}}
 {{HEADER}}
 .option method=gear
 .include "{{NETLIST}}"

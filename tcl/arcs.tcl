@@ -15,19 +15,11 @@ proc tardy::cells::load {{path ""}} {
     if {$path eq ""} {
         set path [tardy::source_path cells lpflow.tcl]
     }
-    set text [tardy::read_file $path]
-    set reader [interp create -safe]
-    set collected [dict create supplies {} pg_types {} cells {}]
-    foreach command {supplies pg_types} {
-        $reader alias $command [namespace current]::collect_section $command
-    }
-    $reader alias cell [namespace current]::collect_cell
     variable pending {}
-    set status [catch {$reader eval $text} message]
-    interp delete $reader
-    if {$status} {
-        tardy::fail "cannot read $path: $message"
-    }
+    tardy::read_data $path [dict create \
+        supplies [list [namespace current]::collect_section supplies] \
+        pg_types [list [namespace current]::collect_section pg_types] \
+        cell [namespace current]::collect_cell]
     set library $pending
     foreach key {supplies pg_types cells} {
         if {![dict exists $library $key]} {

@@ -3,11 +3,23 @@
 # ==========================================================================
 
 namespace eval tardy::characterise {
-    # Maximum time step. Against a 0.5 ps run it moved no delay or
-    # transition of inputiso0p_1 A to X by more than 0.3%, where a step
-    # tied to the input ramp missed slow-input transitions by up to 35%.
-    variable max_step 2e-12
-    variable first_edge 0.1e-9
+    # Maximum step of a transient: a seventieth of the shorter of its
+    # input ramp and its expected output transition, never below the
+    # floor. A run above the floor whose output transition comes out
+    # shorter than fifty of its steps is run once more at the step that
+    # the measured transition gives. The floor is the step that the rule
+    # was measured against, so a run there is never repeated.
+    variable floor_step     2e-12
+    variable steps_per_edge 70
+    variable repeat_steps   50
+
+    # Stop time: the ramp and three expected delays and transitions
+    # after the first edge, which itself lies on the step grid
+    variable first_edge     0.1e-9
+    variable stop_edges     3
+
+    # Repeats of the current stage, for its summary
+    variable repeats        {step 0 settle 0}
 }
 
 # ------------------------------------------------------------------
@@ -31,28 +43,129 @@ proc tardy::characterise::ramp {slew thresholds} {
     return [expr {$slew * [dict get $thresholds slew_derate_from_library] / $span}]
 }
 
-# Half period of one point: ramp, then time for the output to settle.
-# The load term is generous, and the settle check catches the rest. The
-# half period is a whole number of maximum steps, because ngspice 45 stops
-# with "Timestep too small" when a source edge falls half a step off that
-# grid (seen at 21.463 ns with a 2 ps step).
-proc tardy::characterise::half_period {ramp load {factor 1} {step ""} {rate 4e4}} {
-    variable max_step
-    if {$step eq ""} {
-        set step $max_step
-    }
-    set wanted [expr {$factor * ($ramp + 0.5e-9 + $rate * $load)}]
-    return [expr {2 * $step * ceil($wanted / (2 * $step))}]
+# ------------------------------------------------------------------
+# Step and stop time
+# ------------------------------------------------------------------
+
+# Maximum step for an edge of the given duration. The step divides the
+# first edge time exactly, because ngspice 45 stops with "Timestep too
+# small" when a source edge falls half a step off the step grid (seen at
+# 21.463 ns with a 2 ps step), so the step is rounded down to such a
+# divisor.
+proc tardy::characterise::step_for {duration} {
+    variable floor_step
+    variable steps_per_edge
+    variable first_edge
+    set wanted [expr {max($floor_step, $duration / double($steps_per_edge))}]
+    return [expr {$first_edge / ceil($first_edge / $wanted - 1e-6)}]
 }
 
-# Settle time per farad of load: 40 ns/pF, or 8 ns at the cell's largest
-# kit load where that is less. The slowest output of the six cells (a
-# weak cell at its largest load and fastest input) needed 27 ns/pF for
-# its delay and two transitions after the input midpoint, and a strong
-# cell at 40 ns/pF ran for 38 ns a point.
-proc tardy::characterise::settle_rate {cell} {
-    set largest [expr {[lindex [tardy::kit::grid $cell] 1 end] * 1e-12}]
-    return [expr {min(4e4, 8e-9 / $largest)}]
+proc tardy::characterise::at_floor {step} {
+    variable floor_step
+    return [expr {$step <= $floor_step * (1 + 1e-6)}]
+}
+
+# Stop time of a transient whose input edge starts at the first edge:
+# the ramp and three expected delays and transitions, times the factor,
+# as a whole even number of steps
+proc tardy::characterise::stop_time {ramp expected factor step} {
+    variable first_edge
+    return [expr {$first_edge + [settle_time $ramp $expected $factor $step]}]
+}
+
+proc tardy::characterise::settle_time {ramp expected factor step} {
+    variable stop_edges
+    lassign $expected delay transition
+    set wanted [expr {$factor * ($ramp + $stop_edges * (max($delay, 0.0) + $transition))}]
+    return [expr {2 * $step * ceil($wanted / (2 * $step) - 1e-9)}]
+}
+
+# Expected delay and transition of one output edge of an arc at a point,
+# in seconds: the kit's tables interpolated, or else the nearest point of
+# the same table that has been simulated (known, keyed {slew_ns load_pf})
+proc tardy::characterise::expected {cell arc edge slew load known} {
+    set pin [dict get $arc pin]
+    set output [dict get $arc output]
+    set result {}
+    foreach name [list cell_$edge ${edge}_transition] {
+        if {[catch {tardy::kit::estimate $cell $pin $output $name $slew $load} value options]} {
+            if {[dict get $options -errorcode] ne {TARDY KIT NONE}} {
+                return -options $options $value
+            }
+            set problem $value
+            set value [nearest_known $arc $name $slew $load $known]
+            if {$value eq ""} {
+                tardy::fail "$problem, and no point of the table has been simulated"
+            }
+        }
+        lappend result $value
+    }
+    return $result
+}
+
+# Value of a table at the simulated point nearest to a point, by the
+# relative distance on both axes, or "" where none has been simulated
+proc tardy::characterise::nearest_known {arc name slew load known} {
+    set column [lsearch [table_names [measure_sense $arc]] $name]
+    set best ""
+    set closest ""
+    dict for {key values} $known {
+        lassign $key known_slew known_load
+        set distance [expr {abs(log($known_slew * 1e-9 / $slew)) + abs(log($known_load * 1e-12 / $load))}]
+        if {$closest eq "" || $distance < $closest} {
+            set closest $distance
+            set best [lindex $values $column]
+        }
+    }
+    return $best
+}
+
+# Steps and expected edges of a point. An input point runs one transient
+# per output edge, each with its own step; the opening edge of a latch
+# enable runs both edges in one transient, at the step of the faster.
+proc tardy::characterise::plan {cell arc slew load thresholds {known {}}} {
+    set ramp [ramp $slew $thresholds]
+    set expected {}
+    set steps {}
+    foreach edge [edges [measure_sense $arc]] {
+        set edge_expected [expected $cell $arc $edge $slew $load $known]
+        lappend expected $edge_expected
+        lappend steps [step_for [expr {min($ramp, [lindex $edge_expected 1])}]]
+    }
+    if {[enable_arc $arc]} {
+        set steps [lrepeat 2 [tcl::mathfunc::min {*}$steps]]
+    }
+    return [dict create steps $steps expected $expected]
+}
+
+# The plan of a point to run again, or "" where none is needed. An edge
+# run above the floor whose measured transition is shorter than fifty
+# steps takes the step of its measured transition; an output that has
+# not settled takes four times the stop time. values are the measured
+# values of the point (delay1 slew1 delay2 slew2 level1 level2 charge1
+# charge2).
+proc tardy::characterise::repeat_plan {arc plan values ramp settled} {
+    variable repeat_steps
+    set steps {}
+    set faster 0
+    foreach step [dict get $plan steps] measured [list [lindex $values 1] [lindex $values 3]] {
+        if {![at_floor $step] && $measured < $repeat_steps * $step} {
+            set step [step_for [expr {min($ramp, $measured)}]]
+            set faster 1
+        }
+        lappend steps $step
+    }
+    if {[enable_arc $arc]} {
+        set steps [lrepeat 2 [tcl::mathfunc::min {*}$steps]]
+    }
+    if {!$faster && $settled} {
+        return ""
+    }
+    return [dict create steps $steps expected [dict get $plan expected] faster $faster settle [expr {!$settled}]]
+}
+
+proc tardy::characterise::enable_arc {arc} {
+    return [expr {[dict exists $arc type] && [dict get $arc type] eq "rising_edge"}]
 }
 
 # ------------------------------------------------------------------
@@ -96,17 +209,12 @@ proc tardy::characterise::measure_sense {arc} {
     return [dict get $arc sense]
 }
 
-# A point runs at the stage's maximum step unless another is given
-proc tardy::characterise::point_text {index arc slew load thresholds factor {step ""}} {
-    variable max_step
-    if {$step eq ""} {
-        set step $max_step
+# A point as deck text, with the steps and stop times of its plan
+proc tardy::characterise::point_text {index arc slew load thresholds factor plan} {
+    if {[enable_arc $arc]} {
+        return [enable_point_text $index $arc $slew $load $thresholds $factor $plan]
     }
-    if {[dict exists $arc type] && [dict get $arc type] eq "rising_edge"} {
-        return [enable_point_text $index $arc $slew $load $thresholds $factor $step]
-    }
-    return [input_point_text $index [dict get $arc pin] [dict get $arc output] [dict get $arc sense] $slew $load $thresholds $factor $step \
-        [expr {[dict exists $arc settle] ? [dict get $arc settle] : 4e4}]]
+    return [input_point_text $index [dict get $arc pin] [dict get $arc output] [dict get $arc sense] $slew $load $thresholds $factor $plan]
 }
 
 # One grid point: two transients, the input rising from the operating
@@ -116,15 +224,16 @@ proc tardy::characterise::point_text {index arc slew load thresholds factor {ste
 # longer than the half period to settle. With both edges in one transient,
 # SLEEP to X of isobufsrc_4 at tt_aged (0.378 ns, 1.6 fF) rose in 172.2 ps
 # where the same edge from its operating point took 180.3 ps.
-proc tardy::characterise::input_point_text {index pin output sense slew load thresholds factor step rate} {
+proc tardy::characterise::input_point_text {index pin output sense slew load thresholds factor plan} {
     variable first_edge
     set vdd [tardy::kit::get vdd]
     set ramp [ramp $slew $thresholds]
-    set stop [expr {$first_edge + [half_period $ramp $load $factor $step $rate]}]
-    set end [expr {$stop - 1e-13}]
     set number tardy::deck::number
     set lines [list "alter cload [$number $load]"]
-    foreach tag {1 2} from [list 0 $vdd] to [list $vdd 0] input_edge {rise fall} output_edge [edges $sense] {
+    foreach tag {1 2} from [list 0 $vdd] to [list $vdd 0] input_edge {rise fall} output_edge [edges $sense] \
+            step [dict get $plan steps] expected [dict get $plan expected] {
+        set stop [stop_time $ramp $expected $factor $step]
+        set end [expr {$stop - 1e-13}]
         set threshold [expr {$vdd * [dict get $thresholds input_threshold_pct_$input_edge] / 100.0}]
         lappend lines "alter @vin\[pulse\] = \[ $from $to [$number $first_edge] [$number $ramp] [$number $ramp] [$number [expr {4 * $stop}]] [$number [expr {8 * $stop}]] \]"
         lappend lines "tran [$number [expr {$stop / 1000.0}]] [$number $stop] 0 [$number $step]"
@@ -184,7 +293,7 @@ proc tardy::characterise::on_grid {time step} {
 # rises, once to raise the output and once to lower it. The data input
 # always moves with the fastest grid slew, and only while the latch is
 # closed, so every measured edge starts from a stored value.
-proc tardy::characterise::enable_point_text {index arc slew load thresholds factor step} {
+proc tardy::characterise::enable_point_text {index arc slew load thresholds factor plan} {
     variable first_edge
     set vdd [tardy::kit::get vdd]
     set number tardy::deck::number
@@ -193,7 +302,11 @@ proc tardy::characterise::enable_point_text {index arc slew load thresholds fact
     set ramp [ramp $slew $thresholds]
     set fast [ramp 0.01e-9 $thresholds]
     set gap 0.5e-9
-    set half [half_period $ramp $load $factor $step [expr {[dict exists $arc settle] ? [dict get $arc settle] : 4e4}]]
+    set step [lindex [dict get $plan steps] 0]
+    set half 0.0
+    foreach expected [dict get $plan expected] {
+        set half [expr {max($half, [settle_time $ramp $expected $factor $step])}]
+    }
 
     set close1 [on_grid $first_edge $step]
     set data1 [on_grid [expr {$close1 + $ramp + $gap}] $step]
@@ -233,15 +346,17 @@ proc tardy::characterise::stimulus_text {arc vdd} {
     return "Vin $pin 0 pulse(0 $vdd 0.1n 10p 10p 1n 100n)"
 }
 
-proc tardy::characterise::arc_deck {cell corner netlist arc state points thresholds {step ""}} {
+# A deck of points, each {index slew load factor plan}. The kind names
+# the deck's purpose in its title, so that decks of other purposes never
+# share a cache entry.
+proc tardy::characterise::arc_deck {cell corner netlist arc state points thresholds {kind arc}} {
     set parsed [tardy::netlist::read $netlist]
-    dict set arc settle [settle_rate $cell]
     set blocks {}
     foreach point $points {
-        lassign $point index slew load factor
-        lappend blocks [point_text $index $arc $slew $load $thresholds $factor $step]
+        lassign $point index slew load factor plan
+        lappend blocks [point_text $index $arc $slew $load $thresholds $factor $plan]
     }
-    return [tardy::deck::fill arc [dict create \
+    return [tardy::deck::fill arc [dict create KIND $kind \
         CELL $cell CORNER $corner PIN [dict get $arc pin] OUTPUT [dict get $arc output] \
         STATE [expr {$state eq "" ? "no side inputs" : [tardy::cells::when_text $state]}] \
         HEADER [tardy::deck::header] NETLIST [tardy::deck::path $netlist] \
@@ -303,7 +418,7 @@ proc tardy::characterise::round {requests thresholds} {
     foreach request $requests {
         dict with request {
             set deck [arc_deck $cell $corner $netlist $arc $state $points $thresholds \
-                [expr {[dict exists $request step] ? [dict get $request step] : ""}]]
+                [expr {[dict exists $request kind] ? [dict get $request kind] : "arc"}]]
             set label "$cell.$corner.[dict get $arc pin].[join $state {}].[llength $points]x[lindex $points 0 3]"
             lappend jobs [dict create name $label deck $deck points [llength $points] reads [list $netlist]]
         }
@@ -311,42 +426,86 @@ proc tardy::characterise::round {requests thresholds} {
     return [tardy::pool::run $jobs]
 }
 
-# Results of the requests in order, each a dict of point index and values.
-# Points whose output has not settled run once more at four times the
-# half period, and the run stops if they still have not.
+# Results of the requests in order, each a dict of point index and
+# values. Each point is planned from the edges expected there, unless it
+# brings a plan. A point that the step rule or the settle check sends
+# back runs once more and that run is kept, but a repeat whose output
+# has still not settled stops the run.
 proc tardy::characterise::simulate {requests thresholds} {
-    set folders [round $requests $thresholds]
-    set results {}
-    set repeats {}
-    foreach request $requests folder $folders {
-        set rows [point_rows [tardy::pool::log_text $folder] [dict get $request points] [file join $folder deck.sp]]
-        set sense [measure_sense [dict get $request arc]]
-        set again {}
+    variable repeats
+    set planned {}
+    foreach request $requests {
+        set known [expr {[dict exists $request known] ? [dict get $request known] : {}}]
+        set points {}
         foreach point [dict get $request points] {
-            set index [lindex $point 0]
-            if {![settled $sense [dict get $rows $index]]} {
-                lappend again [lreplace $point 3 3 4]
+            lassign $point index slew load factor plan
+            if {$plan eq ""} {
+                set plan [plan [dict get $request cell] [dict get $request arc] $slew $load $thresholds $known]
             }
+            lappend points [list $index $slew $load $factor $plan]
         }
+        lappend planned [dict replace $request points $points]
+    }
+
+    set results {}
+    set again {}
+    foreach request $planned folder [round $planned $thresholds] {
+        set rows [point_rows [tardy::pool::log_text $folder] [dict get $request points] [file join $folder deck.sp]]
         lappend results $rows
-        if {[llength $again] > 0} {
-            lappend repeats [llength $results] [dict replace $request points $again]
+        set points [repeats_of $request $rows $thresholds]
+        if {[llength $points] > 0} {
+            lappend again [llength $results] [dict replace $request points $points]
         }
     }
-    if {[llength $repeats] > 0} {
-        set folders [round [dict values $repeats] $thresholds]
-        foreach {position request} $repeats folder $folders {
-            set rows [point_rows [tardy::pool::log_text $folder] [dict get $request points] [file join $folder deck.sp]]
-            foreach point [dict get $request points] {
-                set index [lindex $point 0]
-                if {![settled [measure_sense [dict get $request arc]] [dict get $rows $index]]} {
-                    tardy::fail "[dict get $request cell] [dict get $request corner] [dict get $request arc pin]: output did not settle at point $index with four times the stop time (deck $folder)"
+    if {[llength $again] == 0} {
+        return $results
+    }
+
+    # Repeats, counted by cause
+    foreach {position request} $again {
+        foreach point [dict get $request points] {
+            set plan [lindex $point 4]
+            foreach cause {faster settle} key {step settle} {
+                if {[dict get $plan $cause]} {
+                    dict incr repeats $key
                 }
             }
-            lset results $position-1 [dict merge [lindex $results $position-1] $rows]
+            tardy::pool::count_repeat
         }
     }
+    foreach {position request} $again folder [round [dict values $again] $thresholds] {
+        set rows [point_rows [tardy::pool::log_text $folder] [dict get $request points] [file join $folder deck.sp]]
+        foreach point [dict get $request points] {
+            set index [lindex $point 0]
+            if {![settled [measure_sense [dict get $request arc]] [dict get $rows $index]]} {
+                tardy::fail "[dict get $request cell] [dict get $request corner] [dict get $request arc pin]: output did not settle at point $index with four times the stop time (deck $folder)"
+            }
+        }
+        lset results $position-1 [dict merge [lindex $results $position-1] $rows]
+    }
     return $results
+}
+
+# Points of one request that run again, each with its new plan, and with
+# four times the stop time where its output has not settled
+proc tardy::characterise::repeats_of {request rows thresholds} {
+    set arc [dict get $request arc]
+    set sense [measure_sense $arc]
+    set again {}
+    foreach point [dict get $request points] {
+        lassign $point index slew load factor plan
+        set values [dict get $rows $index]
+        set settled [settled $sense $values]
+        set repeat [repeat_plan $arc $plan $values [ramp $slew $thresholds] $settled]
+        if {$repeat ne ""} {
+            lappend again [list $index $slew $load [expr {$settled ? $factor : 4}] $repeat]
+        }
+    }
+    return $again
+}
+
+proc tardy::characterise::reset_repeats {} {
+    variable repeats {step 0 settle 0}
 }
 
 # ------------------------------------------------------------------
@@ -524,7 +683,7 @@ proc tardy::characterise::refine_all {cells corners thresholds} {
                 set member [lindex $members $index]
                 lappend requests [dict create cell [dict get $member cell] corner [dict get $member corner] \
                     netlist [dict get $member netlist] arc [dict get $member arc] state [dict get $member state] \
-                    points [point_list $points]]
+                    points [point_list $points] known [dict get $member values]]
                 lappend asked [list $index $points]
             }
         }
@@ -598,8 +757,15 @@ proc tardy::characterise::cells_with_tables {} {
 # Characterises the given cells and keeps the other cells' tables.
 # Returns the cells it characterised.
 proc tardy::characterise::run {cells corners} {
+    variable repeats
     set thresholds [thresholds]
+    reset_repeats
+    set before $tardy::pool::stats
     set refined [refine_all $cells $corners $thresholds]
+    set after $tardy::pool::stats
+    tardy::say [format "characterise: refinement %d decks, %d points, %.1f s of simulation; %d point(s) repeated by the step rule, %d by the settle check" \
+        [expr {[dict get $after decks] - [dict get $before decks]}] [expr {[dict get $after points] - [dict get $before points]}] \
+        [expr {[dict get $after seconds] - [dict get $before seconds]}] [dict get $repeats step] [dict get $repeats settle]]
     set groups [dict get $refined groups]
     set vdd [tardy::kit::get vdd]
 

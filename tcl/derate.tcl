@@ -9,9 +9,6 @@ namespace eval tardy::derate {
     variable fresh  tt_extracted
     variable aged   tt_aged
 
-    # Direct runs are single-point decks at this maximum step
-    variable direct_step 0.5e-12
-
     # OpenSTA 3.1.0 warns of any factor above this (warning 469), and
     # applies the factor all the same
     variable largest_factor 2.0
@@ -277,12 +274,12 @@ proc tardy::derate::bound_shortfall {bound factor ratio} {
 }
 
 # Direct delays of single points, fresh and aged, in decks of their own
-# at the direct step. requests: list of {cell arc slew_ns load_pf}.
-# Returns a dict of {cell arc slew load corner} and {table delay}.
+# under the step rule of the characterisation. requests: list of {cell
+# arc slew_ns load_pf}. Returns a dict of {cell arc slew load corner} and
+# {table delay}.
 proc tardy::derate::direct_delays {requests} {
     variable fresh
     variable aged
-    variable direct_step
     set thresholds [tardy::characterise::thresholds]
     set runs {}
     set keys {}
@@ -291,7 +288,7 @@ proc tardy::derate::direct_delays {requests} {
         set arc [find_arc $cell $name]
         foreach corner [list $fresh $aged] {
             lappend runs [dict create cell $cell corner $corner netlist [tardy::netlists::path $corner $cell] \
-                arc $arc state [dict get $arc state] step $direct_step \
+                arc $arc state [dict get $arc state] kind derate \
                 points [list [list 0 [expr {$slew * 1e-9}] [expr {$load * 1e-12}] 1]]]
             lappend keys [list $cell $name $slew $load $corner]
         }
@@ -346,7 +343,10 @@ proc tardy::derate::bench {options} {
         lassign $fields cell name pin table edge slew load
         lappend requests [list $cell $name $slew $load]
     }
+    tardy::characterise::reset_repeats
     set delays [direct_delays $requests]
+    set repeats $tardy::characterise::repeats
+    puts stderr "derate: [llength [lsort -unique $requests]] direct points, [dict get $repeats step] repeated by the step rule, [dict get $repeats settle] by the settle check"
 
     set setting 0.0
     set shortfall 0.0

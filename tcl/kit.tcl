@@ -280,6 +280,139 @@ proc tardy::kit::grid {cell} {
 }
 
 # ------------------------------------------------------------------
+# Kit tables
+# ------------------------------------------------------------------
+
+# Position of the brace that closes the one at open
+proc tardy::kit::close_brace {text open} {
+    set depth 0
+    foreach pair [regexp -all -inline -indices -start $open {[{}]} $text] {
+        set at [lindex $pair 0]
+        if {[string index $text $at] eq "\{"} {
+            incr depth
+        } elseif {[incr depth -1] == 0} {
+            return $at
+        }
+    }
+    return -1
+}
+
+# Groups of one name in a Liberty text, outermost only, as pairs of
+# argument and body
+proc tardy::kit::groups {text name what} {
+    set found {}
+    set start 0
+    set pattern "(?:^|\[^A-Za-z0-9_\])$name\\s*\\((\[^)\]*)\\)\\s*\\\{"
+    while {[regexp -indices -start $start -- $pattern $text match argument]} {
+        set open [lindex $match 1]
+        set close [close_brace $text $open]
+        if {$close < 0} {
+            tardy::fail "$what: a $name group is not closed"
+        }
+        lappend found [string trim [string range $text {*}$argument] "\" "] [string range $text $open+1 $close-1]
+        set start [expr {$close + 1}]
+    }
+    return $found
+}
+
+# A simple attribute of a group body, nested groups left out
+proc tardy::kit::attribute {body key} {
+    set flat ""
+    set start 0
+    while {[set open [string first "\{" $body $start]] >= 0} {
+        append flat [string range $body $start $open-1]
+        set close [close_brace $body $open]
+        if {$close < 0} {
+            return ""
+        }
+        set start [expr {$close + 1}]
+    }
+    append flat [string range $body $start end]
+    if {[regexp "(?:^|\[^A-Za-z0-9_\])$key\\s*:\\s*\"?(\[^\";\]*?)\"?\\s*;" $flat -> value]} {
+        return $value
+    }
+    return ""
+}
+
+# Numbers of a quoted, comma-separated Liberty list
+proc tardy::kit::numbers {text what} {
+    set values {}
+    foreach word [split $text ,] {
+        lappend values [tardy::measured [string trim $word] $what]
+    }
+    return $values
+}
+
+# One table of an arc in the kit Liberty, in its units: index values of
+# the input slew and the load, and rows by slew
+proc tardy::kit::table {cell pin output name} {
+    variable cache
+    if {[dict exists $cache tables $cell $pin $output $name]} {
+        return [dict get $cache tables $cell $pin $output $name]
+    }
+    set what "kit Liberty $name table of $cell $pin to $output"
+    set bodies {}
+    foreach {argument body} [groups [cell_text $cell] pin $what] {
+        if {$argument ne $output} {
+            continue
+        }
+        foreach {- timing} [groups $body timing $what] {
+            if {[attribute $timing related_pin] eq $pin} {
+                foreach {- table} [groups $timing $name $what] {
+                    lappend bodies $table
+                }
+            }
+        }
+    }
+    if {[llength $bodies] == 0} {
+        return -code error -errorcode {TARDY KIT NONE} "$what: the kit has no such table"
+    }
+    if {[llength $bodies] > 1} {
+        tardy::fail "$what: [llength $bodies] such tables, not one"
+    }
+    set body [lindex $bodies 0]
+    foreach key {index_1 index_2 values} {
+        if {![regexp "$key\\s*\\((\[^)\]*)\\)" $body -> $key]} {
+            tardy::fail "$what: no $key"
+        }
+    }
+    set slews [numbers [string trim $index_1 {" }] "$what index_1"]
+    set loads [numbers [string trim $index_2 {" }] "$what index_2"]
+    set rows {}
+    foreach {- row} [regexp -all -inline {"([^"]*)"} $values] {
+        lappend rows [numbers $row "$what values"]
+    }
+    if {[llength $rows] != [llength $slews]} {
+        tardy::fail "$what: [llength $rows] rows for [llength $slews] slews"
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength $loads]} {
+            tardy::fail "$what: a row of [llength $row] values for [llength $loads] loads"
+        }
+    }
+    set table [dict create slews $slews loads $loads values $rows]
+    dict set cache tables $cell $pin $output $name $table
+    return $table
+}
+
+# A kit table at a point in seconds and farads, interpolated, and held
+# at the table's edge outside its index
+proc tardy::kit::estimate {cell pin output name slew load} {
+    variable cache
+    if {![dict exists $cache units]} {
+        dict set cache units [tardy::liberty::units [liberty_header]]
+    }
+    set time [dict get $cache units time]
+    set farads [dict get $cache units capacitance]
+    set table [table $cell $pin $output $name]
+    set slews [dict get $table slews]
+    set loads [dict get $table loads]
+    set x [expr {min(max($slew / $time, [lindex $slews 0]), [lindex $slews end])}]
+    set y [expr {min(max($load / $farads, [lindex $loads 0]), [lindex $loads end])}]
+    return [expr {[tardy::refine::interpolate $slews $loads [dict get $table values] $x $y] * $time}]
+}
+
+# ------------------------------------------------------------------
 # Kit LEF
 # ------------------------------------------------------------------
 

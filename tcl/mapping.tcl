@@ -5,7 +5,7 @@
 namespace eval tardy::mapping {}
 
 # Runs a Yosys script and fails on any warning or error, ABC's included
-proc tardy::mapping::yosys {script log what} {
+proc tardy::mapping::yosys {script log what {tolerated {}}} {
     if {[auto_execok yosys] eq ""} {
         tardy::fail "yosys is not on PATH"
     }
@@ -15,7 +15,7 @@ proc tardy::mapping::yosys {script log what} {
         tardy::fail "$what: yosys stopped: $message"
     }
     foreach line [split $text \n] {
-        if {[regexp -nocase {warning|error} $line]} {
+        if {[regexp -nocase {warning|error} $line] && [string trim $line] ni $tolerated} {
             tardy::fail "$what: [string trim $line]"
         }
     }
@@ -45,6 +45,84 @@ proc tardy::mapping::instance_types {text} {
     return $types
 }
 
+# ------------------------------------------------------------------
+# Combinational cells for ABC
+# ------------------------------------------------------------------
+
+# The combinational cells of a written library as a genlib file: each
+# cell with its area and the function of its one output. ABC's Liberty
+# mapper refuses a library of fewer than three combinational functions
+# ("Library with only 2 cell classes cannot be used"), which the CI
+# sample is (an inverter and A&!SLEEP), so every library is mapped from
+# its own functions this way. Latches are left to dfflibmap.
+proc tardy::mapping::genlib_text {text what} {
+    set gates {}
+    foreach {name body} [tardy::kit::groups $text cell $what] {
+        if {[llength [tardy::kit::groups $body latch $what]] > 0 || [llength [tardy::kit::groups $body ff $what]] > 0} {
+            continue
+        }
+        set area [tardy::kit::attribute $body area]
+        if {![string is double -strict $area]} {
+            tardy::fail "$what: cell $name has no area"
+        }
+        set outputs {}
+        foreach {pin pin_body} [tardy::kit::groups $body pin $what] {
+            if {[tardy::kit::attribute $pin_body direction] eq "output"} {
+                lappend outputs $pin [tardy::kit::attribute $pin_body function]
+            }
+        }
+        if {[llength $outputs] != 2} {
+            tardy::fail "$what: cell $name has [expr {[llength $outputs] / 2}] outputs, not one"
+        }
+        lassign $outputs pin function
+        if {![regexp {^[A-Za-z0-9_!&|*+() ]+$} $function] || [regexp {[A-Za-z0-9_)]\s+[A-Za-z0-9_!(]} $function]} {
+            tardy::fail "$what: cell $name output $pin has a function that genlib cannot hold: '$function'"
+        }
+        lappend gates "GATE $name $area $pin=[string map {& * | + { } {}} $function]; PIN * UNKNOWN 1 999 1 0 1 0"
+    }
+    if {[llength $gates] == 0} {
+        tardy::fail "$what: the library has no combinational cell"
+    }
+    return "[join $gates \n]\n"
+}
+
+# ABC's genlib reader warns of a buffer, or a two-input AND, NAND, OR or
+# NOR, that a library lacks, which is true of the CI sample and harmless
+# to the map command. Each warning is let through only where no gate of
+# the genlib text has such a function.
+proc tardy::mapping::tolerated {genlib} {
+    set buffer 0
+    set basic 0
+    foreach line [split [string trim $genlib] \n] {
+        if {![regexp {^GATE \S+ \S+ \w+=([^;]+);} $line -> function]} {
+            tardy::fail "garbled genlib line: $line"
+        }
+        set pins [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function]]
+        set table {}
+        for {set code 0} {$code < (1 << [llength $pins])} {incr code} {
+            set assignment {}
+            foreach pin $pins bit [lrange [split [format %08b $code] ""] end-[expr {[llength $pins] - 1}] end] {
+                lappend assignment $pin $bit
+            }
+            lappend table [tardy::cells::evaluate [string map {* & + |} $function] $assignment]
+        }
+        if {$table eq {0 1}} {
+            set buffer 1
+        }
+        if {$table in {{0 0 0 1} {1 1 1 0} {0 1 1 1} {1 0 0 0}}} {
+            set basic 1
+        }
+    }
+    set lines {}
+    if {!$buffer} {
+        lappend lines "ABC: Warnings: genlib library reader cannot detect the buffer gate."
+    }
+    if {!$basic} {
+        lappend lines "ABC: Warnings: genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate."
+    }
+    return $lines
+}
+
 # Maps a design onto one library, reads the result back against the same
 # library, and returns the library cells it holds. Every instance must be
 # a cell of the library, and a design that maps onto none fails.
@@ -57,15 +135,17 @@ proc tardy::mapping::map {liberty design folder} {
 
     # ABC's own script leaves out scorr and dretime, which warn of a
     # network with no registers
+    set genlib [tardy::write_file [file join $folder [file rootname [file tail $liberty]].genlib] \
+        [genlib_text [tardy::read_file $liberty] $what]]
     tardy::write_file [file join $folder map.ys] [join [list \
         "read_liberty -lib $liberty" \
         "read_verilog -icells [file normalize $design]" \
         "synth -top $top -noabc" \
         "dfflibmap -liberty $liberty" \
-        "abc -liberty $liberty -script +strash;dc2;map;topo" \
+        "abc -genlib [file normalize $genlib] -script +strash;dc2;map;topo" \
         "opt_clean" \
         "write_verilog -noattr [file normalize $mapped]"] \n]\n
-    yosys [file join $folder map.ys] [file join $folder map.log] $what
+    yosys [file join $folder map.ys] [file join $folder map.log] $what [tolerated [tardy::read_file $genlib]]
 
     tardy::write_file [file join $folder check.ys] [join [list \
         "read_liberty -lib $liberty" \

@@ -464,14 +464,74 @@ proc tardy::paths::check_enables {deck ports latches vdd what} {
 # Exports
 # ------------------------------------------------------------------
 
-# Adds the delay measurement before .end of an export and makes its two
-# includes absolute. A control block runs the export's transient with a
-# maximum step of 0.5 ps, as the direct runs of the derate bench, and
-# quits, because ngspice in batch mode would run the .tran line once
-# more after it. The export's 0.1 ps print step is otherwise also the
-# maximum step, and a 3 ns path took two minutes at it.
-proc tardy::paths::measured_deck {text folder input_edge target target_edge what} {
-    set direct_step $tardy::derate::direct_step
+# Stage outputs on the path of one section of a report of sta/path.tcl,
+# before the further cell, each as {pin edge slew} with the slew that
+# OpenSTA gives in seconds. An output pin line has a load, a slew, a
+# delay and a time.
+proc tardy::paths::stage_outputs {text section what} {
+    variable further
+    set current ""
+    set outputs {}
+    foreach line [split $text \n] {
+        if {[regexp {^tardy_section (rise|fall)$} $line -> current]} {
+            continue
+        }
+        if {$current ne $section} {
+            continue
+        }
+        if {[regexp {^\s*[-0-9.]+\s+([-0-9.]+)\s+[-0-9.]+\s+[-0-9.]+\s+([v^])\s+([^/\s]+)/(\w+)\s+\(} $line -> slew edge instance pin]
+                && $instance ne $further} {
+            lappend outputs [list $instance/$pin [expr {$edge eq "^" ? "rise" : "fall"}] [expr {[tardy::measured $slew "$what slew"] * 1e-9}]]
+        }
+    }
+    if {[llength $outputs] == 0} {
+        tardy::fail "$what: the report has no stage output on the path for a $section at the path input"
+    }
+    return $outputs
+}
+
+# Full duration of the ramp of the pwl source on the path input
+proc tardy::paths::source_ramp {text what} {
+    set points [source_points $text $what]
+    foreach first [lrange $points 0 end-1] second [lrange $points 1 end] {
+        lassign $first t0 v0
+        lassign $second t1 v1
+        if {$v1 != $v0} {
+            return [expr {$t1 - $t0}]
+        }
+    }
+    tardy::fail "$what: the input source on in never moves"
+}
+
+# First maximum step of an export under the rule of the characterisation:
+# a seventieth of the shorter of the input ramp and the fastest stage
+# output that OpenSTA expects, never below the floor
+proc tardy::paths::first_step {text stages what} {
+    set shortest [source_ramp $text $what]
+    foreach stage $stages {
+        set shortest [expr {min($shortest, [lindex $stage 2])}]
+    }
+    return [tardy::characterise::step_for $shortest]
+}
+
+# Step of the repeat of an export, or "" where the run stands: a run
+# above the floor whose fastest measured stage output is shorter than
+# fifty steps runs once more at the step that output gives
+proc tardy::paths::repeat_step {step ramp slews} {
+    set fastest [tcl::mathfunc::min {*}$slews]
+    if {[tardy::characterise::at_floor $step] || $fastest >= $tardy::characterise::repeat_steps * $step} {
+        return ""
+    }
+    return [tardy::characterise::step_for [expr {min($ramp, $fastest)}]]
+}
+
+# Adds the delay measurement and the transition of every stage output
+# before .end of an export and makes its two includes absolute. A control
+# block runs the export's transient at the given maximum step and quits,
+# because ngspice in batch mode would run the .tran line once more after
+# it. The export's 0.1 ps print step is otherwise also the maximum step,
+# and a 3 ns path took two minutes at it.
+proc tardy::paths::measured_deck {text folder input_edge target target_edge stages step what} {
     set vdd [tardy::kit::get vdd]
     set thresholds [tardy::characterise::thresholds]
     set lines [split [string trimright $text \n] \n]
@@ -481,10 +541,12 @@ proc tardy::paths::measured_deck {text folder input_edge target target_edge what
     if {![regexp -line {^v1 in 0 pwl\(} $text]} {
         tardy::fail "$what: the export has no input source on in"
     }
-    if {![regexp -line "^\\.print tran .*v\\($target\\)" $text]} {
-        tardy::fail "$what: the export does not hold node $target"
+    foreach node [concat [list $target] [lmap stage $stages {lindex $stage 0}]] {
+        if {![regexp -line "^\\.print tran .*v\\($node\\)" $text]} {
+            tardy::fail "$what: the export does not hold node $node"
+        }
     }
-    if {![regexp -line {^\.tran\s+(\S+)\s+(\S+)\s*$} $text -> step stop]} {
+    if {![regexp -line {^\.tran\s+(\S+)\s+(\S+)\s*$} $text -> print stop]} {
         tardy::fail "$what: the export has no .tran line"
     }
     set includes 0
@@ -505,6 +567,7 @@ proc tardy::paths::measured_deck {text folder input_edge target target_edge what
     if {$includes != 2} {
         tardy::fail "$what: the export has $includes include lines, not the models and the subcircuits"
     }
+    set number tardy::deck::number
     set trig [expr {$vdd * [dict get $thresholds input_threshold_pct_$input_edge] / 100.0}]
     set targ [expr {$vdd * [dict get $thresholds output_threshold_pct_$target_edge] / 100.0}]
 
@@ -520,13 +583,24 @@ proc tardy::paths::measured_deck {text folder input_edge target target_edge what
     # from every node to ground let it converge in 83 iterations. The
     # shunt draws less than 2 pA from a node.
     lappend out "" "* tardy-path delay from the path input to the further cell's input" ".option rshunt=1e12" \
-        ".measure tran tardy_delay trig v(in) val=[tardy::deck::number $trig] $input_edge=1 targ v($target) val=[tardy::deck::number $targ] $target_edge=1" \
-        ".control" "tran $step [tardy::deck::number $stop] 0 [tardy::deck::number $direct_step]" "echo tardy_done" "quit" ".endc" ".end"
+        ".measure tran tardy_delay trig v(in) val=[$number $trig] $input_edge=1 targ v($target) val=[$number $targ] $target_edge=1"
+    set index 0
+    foreach stage $stages {
+        lassign $stage node edge
+        incr index
+        set lower [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_$edge] / 100.0}]
+        set upper [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_$edge] / 100.0}]
+        if {$edge eq "fall"} {
+            lassign [list $upper $lower] lower upper
+        }
+        lappend out ".measure tran tardy_slew_$index trig v($node) val=[$number $lower] $edge=1 targ v($node) val=[$number $upper] $edge=1"
+    }
+    lappend out ".control" "tran $print [$number $stop] 0 [$number $step]" "echo tardy_done" "quit" ".endc" ".end"
     return "[join $out \n]\n"
 }
 
-# Time at which the pwl source on the path input crosses a level
-proc tardy::paths::source_crossing {text level what} {
+# Points of the pwl source on the path input, each {time volts}
+proc tardy::paths::source_points {text what} {
     set points {}
     set inside 0
     foreach line [split $text \n] {
@@ -551,6 +625,12 @@ proc tardy::paths::source_crossing {text level what} {
     if {$inside || [llength $points] < 2} {
         tardy::fail "$what: the input source on in is not a closed pwl of two points or more"
     }
+    return $points
+}
+
+# Time at which the pwl source on the path input crosses a level
+proc tardy::paths::source_crossing {text level what} {
+    set points [source_points $text $what]
     foreach first [lrange $points 0 end-1] second [lrange $points 1 end] {
         lassign $first t0 v0
         lassign $second t1 v1
@@ -566,6 +646,27 @@ proc tardy::paths::spice_delay {text what} {
         tardy::fail "$what: ngspice printed no tardy_delay"
     }
     return [tardy::measured $value "$what tardy_delay"]
+}
+
+# Measured transitions of the stage outputs, in stage order
+proc tardy::paths::spice_slews {text count what} {
+    set slews {}
+    for {set index 1} {$index <= $count} {incr index} {
+        if {![regexp -line "^tardy_slew_$index\\s*=\\s*(\\S+)" $text -> value]} {
+            tardy::fail "$what: ngspice printed no tardy_slew_$index"
+        }
+        lappend slews [tardy::measured $value "$what tardy_slew_$index"]
+    }
+    return $slews
+}
+
+# The pool job of one export run at a maximum step
+proc tardy::paths::export_job {run design name step} {
+    set entry [dict get $run entry]
+    set edge [dict get $run edge]
+    set deck [measured_deck [dict get $run text] [dict get $run folder] $edge [dict get $entry pin] [dict get $entry edge] \
+        [dict get $run stages] $step [dict get $run what]]
+    return [dict create name "path.$design.$name.$edge" deck $deck points 1]
 }
 
 # ------------------------------------------------------------------
@@ -633,10 +734,15 @@ proc tardy::paths::library {corner cells folder omitted} {
 # Bench
 # ------------------------------------------------------------------
 
+# Path designs of the configuration in use, each with its Verilog and SDC
 proc tardy::paths::designs {} {
-    set designs [lsort [lmap file [glob -nocomplain [tardy::source_path paths *.v]] {file rootname [file tail $file]}]]
-    if {[llength $designs] == 0} {
-        tardy::fail "paths: no design under [tardy::source_path paths]"
+    set designs [tardy::configuration::paths]
+    foreach design $designs {
+        foreach suffix {v sdc} {
+            if {![file readable [tardy::source_path paths $design.$suffix]]} {
+                tardy::fail "paths: configuration [tardy::configuration::current] names design $design, but paths/$design.$suffix is missing"
+            }
+        }
     }
     return $designs
 }
@@ -671,6 +777,7 @@ proc tardy::paths::bench {options} {
     set sdf_files 0
     set jobs {}
     set keys {}
+    set runs {}
     set timed {}
     foreach design [designs] {
         foreach {name corner} $libraries {
@@ -695,9 +802,13 @@ proc tardy::paths::bench {options} {
                     puts stderr "paths: $design $name $edge latch $instance $enable at $volts V"
                 }
                 set entry [dict get $found $edge]
-                set deck [measured_deck $text $export $edge [dict get $entry pin] [dict get $entry edge] "$what, $edge"]
-                lappend jobs [dict create name "path.$design.$name.$edge" deck $deck points 1]
+                set stages [stage_outputs $report $edge "$what, $edge"]
+                set step [first_step $text $stages "$what, $edge"]
+                set export_run [dict create text $text folder $export edge $edge entry $entry stages $stages \
+                    ramp [source_ramp $text "$what, $edge"] step $step what "$what, $edge"]
+                lappend jobs [export_job $export_run $design $name $step]
                 lappend keys [list $design $name $edge]
+                lappend runs $export_run
                 dict set timed $design $name $edge [dict replace $entry source [dict get $timing $name source]]
             }
         }
@@ -711,11 +822,28 @@ proc tardy::paths::bench {options} {
         }
     }
 
-    # ngspice on every export
-    foreach key $keys folder_of_run [tardy::pool::run $jobs] {
+    # ngspice on every export, and once more on those whose stage outputs
+    # came out faster than their step allows
+    set again {}
+    foreach key $keys run $runs folder_of_run [tardy::pool::run $jobs] {
         lassign $key design name edge
-        dict set timed $design $name $edge spice [spice_delay [tardy::pool::log_text $folder_of_run] "paths: $design on $name, $edge"]
+        set log [tardy::pool::log_text $folder_of_run]
+        set slews [spice_slews $log [llength [dict get $run stages]] [dict get $run what]]
+        set step [repeat_step [dict get $run step] [dict get $run ramp] $slews]
+        if {$step ne ""} {
+            lappend again $key [export_job $run $design $name $step]
+            tardy::pool::count_repeat
+            continue
+        }
+        dict set timed $design $name $edge spice [spice_delay $log [dict get $run what]]
     }
+    if {[llength $again] > 0} {
+        foreach {key job} $again folder_of_run [tardy::pool::run [dict values $again]] {
+            lassign $key design name edge
+            dict set timed $design $name $edge spice [spice_delay [tardy::pool::log_text $folder_of_run] "paths: $design on $name, $edge"]
+        }
+    }
+    puts stderr "paths: [expr {[llength $again] / 2}] export(s) repeated by the step rule"
 
     # Errors, counts and the derate check
     set rows [list [join {design library edge pin sta_ps spice_ps percent tables} \t]]

@@ -3,7 +3,7 @@
 # ==========================================================================
 
 namespace eval tardy::pool {
-    variable stats {decks 0 points 0 hits 0 seconds 0.0}
+    variable stats {decks 0 points 0 hits 0 seconds 0.0 repeats 0}
     variable hashes {}
     variable running {}
     variable queue {}
@@ -380,13 +380,19 @@ proc tardy::pool::collect {channel} {
 # ------------------------------------------------------------------
 
 proc tardy::pool::reset {} {
-    variable stats {decks 0 points 0 hits 0 seconds 0.0}
+    variable stats {decks 0 points 0 hits 0 seconds 0.0 repeats 0}
+}
+
+# A point run again by the step rule or the settle check
+proc tardy::pool::count_repeat {} {
+    variable stats
+    dict incr stats repeats
 }
 
 proc tardy::pool::summary {} {
     variable stats
-    return [format "decks %d (cache hits %d), points %d, simulation time %.1f s on %d workers" \
-        [dict get $stats decks] [dict get $stats hits] [dict get $stats points] [dict get $stats seconds] [workers]]
+    return [format "decks %d (cache hits %d), points %d, repeats %d, simulation time %.1f s on %d workers" \
+        [dict get $stats decks] [dict get $stats hits] [dict get $stats points] [dict get $stats repeats] [dict get $stats seconds] [workers]]
 }
 
 proc tardy::pool::log_text {folder} {

@@ -68,20 +68,23 @@ proc tardy::publish::gate_rows {rows configurations} {
     return $gates
 }
 
-# What a row leaves out of the written library. A row whose item is a
-# wildcard for every cell leaves nothing out, because a miss is listed by
-# name before its part is dropped.
-proc tardy::publish::left_out {rows} {
+# What a row leaves out of the written library of a configuration. A row
+# whose item is a wildcard for every cell leaves nothing out, because a
+# miss is listed by name before its part is dropped.
+proc tardy::publish::left_out {rows {configuration ""}} {
+    if {$configuration eq ""} {
+        set configuration [tardy::configuration::current]
+    }
     set cells {}
     set corners {}
     set arcs {}
     foreach {key reason} $rows {
-        if {[regexp {^lpflow:liberty:([^/*]+)/([^/]+)/present$} $key -> cell corner]} {
-            lappend cells [list $cell $corner]
-        } elseif {[regexp {^lpflow:liberty:([^/*]+)/present$} $key -> corner]} {
-            lappend corners $corner
-        } elseif {[regexp {^tardy:arc:([^/*]+)/([^/*]+)/([^/*]+)/([^/*]+)$} $key -> cell corner pin output]} {
+        if {[regexp {^tardy:arc:([^/*]+)/([^/*]+)/([^/*]+)/([^/*]+)$} $key -> cell corner pin output]} {
             lappend arcs [list $cell $corner $pin $output]
+        } elseif {[regexp {^([^:]+):liberty:([^/*]+)/([^/]+)/present$} $key -> name cell corner] && $name eq $configuration} {
+            lappend cells [list $cell $corner]
+        } elseif {[regexp {^([^:]+):liberty:([^/*]+)/present$} $key -> name corner] && $name eq $configuration} {
+            lappend corners $corner
         }
     }
     return [dict create cells $cells corners $corners arcs $arcs]
@@ -114,8 +117,8 @@ proc tardy::publish::omissions {} {
 }
 
 # Rows and misses that disagree: a miss that no row names, and an arc row
-# under which nothing missed. Each is a message.
-proc tardy::publish::disagreements {rows missed} {
+# of a built cell under which nothing missed. Each is a message.
+proc tardy::publish::disagreements {rows missed {built *}} {
     set listed [dict get [left_out $rows] arcs]
     set found {}
     set messages {}
@@ -129,7 +132,7 @@ proc tardy::publish::disagreements {rows missed} {
         }
     }
     foreach arc $listed {
-        if {$arc ni $found} {
+        if {$arc ni $found && ($built eq "*" || [lindex $arc 0] in $built)} {
             lappend messages "signoff/pending names tardy:arc:[join $arc /], but its tables miss nowhere; remove the row"
         }
     }
@@ -157,6 +160,32 @@ proc tardy::publish::check {corners} {
     }
 }
 
+# Candidate tables of one corner's library, less what is left out
+proc tardy::publish::library_data {corner cells omitted} {
+    set data {}
+    foreach cell $cells {
+        if {[cell_left_out $omitted $cell $corner]} {
+            tardy::say "publish: $cell at $corner is left out by signoff/pending"
+            continue
+        }
+        set tables [tardy::characterise::load_tables $corner $cell]
+        set kept {}
+        foreach arc [dict get $tables arcs] {
+            if {[list $cell $corner [dict get $arc pin] [dict get $arc output]] in [dict get $omitted arcs]} {
+                tardy::say "publish: $cell [dict get $arc pin] to [dict get $arc output] at $corner is left out"
+                continue
+            }
+            lappend kept $arc
+        }
+        dict set tables arcs $kept
+        lappend data $tables
+    }
+    if {[llength $data] == 0} {
+        tardy::fail "publish: every cell of corner $corner is left out, so list the corner itself"
+    }
+    return $data
+}
+
 proc tardy::publish::run {corners} {
     set rows [pending_rows]
     set omitted [omissions]
@@ -167,29 +196,9 @@ proc tardy::publish::run {corners} {
             tardy::say "publish: corner $corner is left out by signoff/pending"
             continue
         }
-        set data {}
-        foreach cell [tardy::characterise::cells_with_tables] {
-            if {[cell_left_out $omitted $cell $corner]} {
-                tardy::say "publish: $cell at $corner is left out by signoff/pending"
-                continue
-            }
-            set tables [tardy::characterise::load_tables $corner $cell]
-            set kept {}
-            foreach arc [dict get $tables arcs] {
-                if {[list $cell $corner [dict get $arc pin] [dict get $arc output]] in [dict get $omitted arcs]} {
-                    tardy::say "publish: $cell [dict get $arc pin] to [dict get $arc output] at $corner is left out"
-                    continue
-                }
-                lappend kept $arc
-            }
-            dict set tables arcs $kept
-            lappend data $tables
-        }
-        if {[llength $data] == 0} {
-            tardy::fail "publish: every cell of corner $corner is left out, so list the corner itself"
-        }
         set name [library_name $corner]
-        tardy::liberty::write [file join $folder $corner $name.lib] $name $data
+        tardy::liberty::write [file join $folder $corner $name.lib] $name \
+            [library_data $corner [tardy::characterise::cells_with_tables] $omitted]
         lappend written $corner/$name.lib
     }
 
@@ -204,7 +213,41 @@ proc tardy::publish::run {corners} {
     tardy::stage_end lib
     tardy::say "publish: wrote [join $written {, }]"
 
-    foreach message [disagreements $rows [tardy::characterise::read_misses]] {
+    foreach message [disagreements $rows [tardy::characterise::read_misses] [tardy::characterise::cells_with_tables]] {
         tardy::defer "publish: $message"
     }
 }
+
+# ------------------------------------------------------------------
+# Samples
+# ------------------------------------------------------------------
+
+# The committed samples of a configuration that samples a larger one,
+# written from the larger build's tables, so that its CI build is
+# compared with what make wrote for the same cells
+proc tardy::publish::samples {folder} {
+    set configuration [tardy::configuration::current]
+    if {[tardy::configuration::get $configuration sample] eq ""} {
+        tardy::fail "samples: configuration $configuration samples no other, so its samples are the published libraries"
+    }
+    set cells [tardy::configuration::get $configuration cells]
+    set built [tardy::characterise::cells_with_tables]
+    foreach cell $cells {
+        if {$cell ni $built} {
+            tardy::fail "samples: $cell of configuration $configuration has no tables under [tardy::build tables]"
+        }
+    }
+    set omitted [omissions]
+    set written {}
+    foreach corner [tardy::configuration::get $configuration corners] {
+        if {$corner in [dict get $omitted corners]} {
+            continue
+        }
+        set name [library_name $corner]
+        set path [file join $folder $configuration $corner $name.lib]
+        tardy::liberty::write $path $name [library_data $corner $cells $omitted]
+        lappend written $path
+    }
+    return $written
+}
+

@@ -7,7 +7,7 @@ namespace eval tardy::report {}
 # The sign-off report must be newer than every published library, so that
 # a report never quotes an earlier build's figures.
 proc tardy::report::signoff_report {} {
-    set path [tardy::build signoff lpflow report.json]
+    set path [tardy::build signoff [tardy::configuration::current] report.json]
     if {![file exists $path]} {
         tardy::fail "report: $path is missing; run the signoff stage first"
     }
@@ -157,7 +157,7 @@ proc tardy::report::run {scenario} {
     file mkdir [file join $folder histograms]
     foreach corner {tt_plain tt_extracted} {
         set rows {}
-        foreach row [tardy::histogram::corner [tardy::build signoff lpflow models reference.$corner.csv] $corner [file join $folder histograms]] {
+        foreach row [tardy::histogram::corner [tardy::build signoff [tardy::configuration::current] models reference.$corner.csv] $corner [file join $folder histograms]] {
             lassign $row class count median high image
             lappend rows [list $class $count [format %.2f $median] [format %.2f $high] "!\[$class\](histograms/[file tail $image])"]
         }

@@ -17,7 +17,7 @@ proc tardy::signoff::check {} {
 
 proc tardy::signoff::run {} {
     check
-    set config [tardy::source_path signoff lpflow.toml]
+    set config [tardy::source_path signoff [tardy::configuration::current].toml]
     set log [tardy::build signoff.log]
     file mkdir [file dirname $log]
     set status [catch {exec -ignorestderr signoff run $config > $log 2>@1} message]

@@ -86,6 +86,21 @@ proc tardy::write_file {path text} {
     return $path
 }
 
+# Evaluates a data file in a safe interpreter in which each command of
+# the aliases (a dict of command and target) calls its target
+proc tardy::read_data {path aliases} {
+    set text [tardy::read_file $path]
+    set reader [interp create -safe]
+    dict for {command target} $aliases {
+        $reader alias $command {*}$target
+    }
+    set status [catch {$reader eval $text} message]
+    interp delete $reader
+    if {$status} {
+        tardy::fail "cannot read $path: $message"
+    }
+}
+
 # A list of cells given on the command line: every name must be a cell
 # that cells/lpflow.tcl describes, each once
 proc tardy::check_cells {cells what} {
@@ -298,7 +313,7 @@ proc tardy::measured {text what} {
     return [expr {double($text)}]
 }
 
-foreach part {kit netlist deck pool arcs scenario netlists wave hci stress plot reference shift idvg refine characterise constraint derate liberty publish paths mapping histogram signoff report} {
+foreach part {configuration kit netlist deck pool arcs scenario netlists wave hci stress plot reference shift idvg refine characterise constraint derate liberty publish paths mapping histogram signoff report} {
     source [file join $tardy::here $part.tcl]
 }
 unset -nocomplain part

@@ -55,6 +55,11 @@ test paths-report-4 {a report of one edge only fails} -body {
 # Exports
 # ------------------------------------------------------------------
 
+# Stage outputs of the rising path of the sample report, before the further cell
+proc sample_stages {} {
+    return [tardy::paths::stage_outputs [tardy::read_file [case_path path_report.txt]] rise sample]
+}
+
 proc export_folder {name} {
     set folder [scratch_build $name]
     tardy::write_file [file join $folder models.spice] "* models\n"
@@ -65,37 +70,83 @@ proc export_folder {name} {
 test paths-export-1 {the measure and its run are added before .end, with absolute includes} -setup {
     set folder [export_folder paths-export-1]
 } -body {
-    set deck [tardy::paths::measured_deck [tardy::read_file [case_path path_export.sp]] $folder rise e1/A fall sample]
+    set deck [tardy::paths::measured_deck [tardy::read_file [case_path path_export.sp]] $folder rise e1/A fall [sample_stages] 2e-12 sample]
     set lines [split [string trim $deck] \n]
     list [lrange $lines end-5 end-1] \
         [regexp -line {^\.measure tran tardy_delay trig v\(in\) val=0\.9 rise=1 targ v\(e1/A\) val=0\.9 fall=1$} $deck] \
-        [llength [regexp -all -inline -line "^\\.include \"[file normalize $folder]/\[a-z_0-9.\]+\"$" $deck]]
-} -result {{.control {tran 1e-13 7.5965e-10 0 5e-13} {echo tardy_done} quit .endc} 1 2}
+        [llength [regexp -all -inline -line "^\\.include \"[file normalize $folder]/\[a-z_0-9.\]+\"$" $deck]] \
+        [regexp -line {^\.measure tran tardy_slew_1 trig v\(u1/X\) val=0\.36 rise=1 targ v\(u1/X\) val=1\.44 rise=1$} $deck] \
+        [regexp -line {^\.measure tran tardy_slew_4 trig v\(u4/Y\) val=1\.44 fall=1 targ v\(u4/Y\) val=0\.36 fall=1$} $deck] \
+        [llength [regexp -all -inline -line {^\.measure tran tardy_slew_} $deck]]
+} -result {{.control {tran 1e-13 7.5965e-10 0 2e-12} {echo tardy_done} quit .endc} 1 2 1 1 4}
 
 test paths-export-2 {a truncated export fails} -setup {
     set folder [export_folder paths-export-2]
 } -body {
     set text [tardy::read_file [case_path path_export.sp]]
-    tardy::paths::measured_deck [string range $text 0 [expr {[string length $text] / 2}]] $folder rise e1/A fall sample
+    tardy::paths::measured_deck [string range $text 0 [expr {[string length $text] / 2}]] $folder rise e1/A fall [sample_stages] 2e-12 sample
 } -returnCodes error -result {sample: the export does not end in .end}
 
 test paths-export-3 {an export without its target node fails} -setup {
     set folder [export_folder paths-export-3]
 } -body {
-    tardy::paths::measured_deck [tardy::read_file [case_path path_export.sp]] $folder rise e9/A fall sample
+    tardy::paths::measured_deck [tardy::read_file [case_path path_export.sp]] $folder rise e9/A fall [sample_stages] 2e-12 sample
 } -returnCodes error -result {sample: the export does not hold node e9/A}
 
 test paths-export-5 {an export without its transient line fails} -setup {
     set folder [export_folder paths-export-5]
 } -body {
-    tardy::paths::measured_deck [regsub -line {^\.tran .*$} [tardy::read_file [case_path path_export.sp]] ""] $folder rise e1/A fall sample
+    tardy::paths::measured_deck [regsub -line {^\.tran .*$} [tardy::read_file [case_path path_export.sp]] ""] $folder rise e1/A fall [sample_stages] 2e-12 sample
 } -returnCodes error -result {sample: the export has no .tran line}
+
+test paths-export-6 {an export without a stage output of the path fails} -setup {
+    set folder [export_folder paths-export-6]
+} -body {
+    tardy::paths::measured_deck [tardy::read_file [case_path path_export.sp]] $folder rise e1/A fall \
+        [concat [sample_stages] {{u9/X rise 3e-11}}] 2e-12 sample
+} -returnCodes error -result {sample: the export does not hold node u9/X}
+
+test paths-stages-1 {stage outputs come from the report with their edges and slews, the further cell left out} -body {
+    lmap stage [sample_stages] {list [lindex $stage 0] [lindex $stage 1] [format %.5g [lindex $stage 2]]}
+} -result {{u1/X rise 2.567e-11} {u2/X rise 5.47e-11} {u3/X rise 7.594e-11} {u4/Y fall 3.094e-11}}
+
+test paths-stages-2 {a report section with no stage output fails} -body {
+    tardy::paths::stage_outputs "tardy_section rise\n   0.00425    0.17000    0.00000    0.00000 ^ in (in)\n" rise sample
+} -returnCodes error -result {sample: the report has no stage output on the path for a rise at the path input}
+
+test paths-step-1 {an export takes a seventieth of its fastest expected edge, never below 2 ps} -body {
+    set text [tardy::read_file [case_path path_export.sp]]
+    set slow [lmap stage [sample_stages] {lreplace $stage 2 2 [expr {20 * [lindex $stage 2]}]}]
+    list [format %.3g [tardy::paths::first_step $text [sample_stages] sample]] \
+         [expr {[tardy::paths::first_step $text $slow sample] == [tardy::characterise::step_for 0.2833e-9]}] \
+         [format %.4g [tardy::paths::source_ramp $text sample]]
+} -result {2e-12 1 2.833e-10}
+
+test paths-repeat-1 {an export at the floor is never repeated} -body {
+    tardy::paths::repeat_step 2e-12 0.2833e-9 {1e-12 2e-12}
+} -result {}
+
+test paths-repeat-2 {an export whose fastest stage is just under fifty steps repeats, in both orders, and one just over does not} -body {
+    set step [tardy::characterise::step_for 0.7e-9]
+    set under [expr {49.99 * $step}]
+    set over [expr {50.01 * $step}]
+    set again [tardy::characterise::step_for $under]
+    list [expr {[tardy::paths::repeat_step $step 1e-9 [list $under $over]] == $again}] \
+         [expr {[tardy::paths::repeat_step $step 1e-9 [list $over $under]] == $again}] \
+         [tardy::paths::repeat_step $step 1e-9 [list $over $over]]
+} -result {1 1 {}}
+
+test paths-slews-1 {stage transitions are read in order, and a missing or failed one fails} -body {
+    list [tardy::paths::spice_slews "tardy_slew_2 = 3e-11\ntardy_slew_1 = 2.5e-11 targ= 1 trig= 0\n" 2 sample] \
+         [catch {tardy::paths::spice_slews "tardy_slew_1 = 2.5e-11\n" 2 sample} one] $one \
+         [catch {tardy::paths::spice_slews "tardy_slew_1 = failed\n" 1 sample} two] $two
+} -result {{2.5e-11 3e-11} 1 {sample: ngspice printed no tardy_slew_2} 1 {sample tardy_slew_1: not a number 'failed'}}
 
 test paths-export-4 {an export whose subcircuit file is missing fails} -setup {
     set folder [export_folder paths-export-4]
     file delete [file join $folder rise_1.subckt]
 } -body {
-    tardy::paths::measured_deck [tardy::read_file [case_path path_export.sp]] $folder rise e1/A fall sample
+    tardy::paths::measured_deck [tardy::read_file [case_path path_export.sp]] $folder rise e1/A fall [sample_stages] 2e-12 sample
 } -returnCodes error -match glob -result {sample: the export includes */rise_1.subckt, which is missing}
 
 test paths-source-1 {the crossing of a rising and a falling input source} -body {

@@ -410,8 +410,9 @@ test deck-models-same-1 {the expanded section and the .lib line give the same in
     if {$arc eq ""} {
         error "$cell has no arc from A to X"
     }
-    set expanded [tardy::characterise::arc_deck $cell tt $netlist $arc {SLEEP 0} {{0 0.1e-9 0.005e-12 1}} \
-        [tardy::characterise::thresholds]]
+    set thresholds [tardy::characterise::thresholds]
+    set plan [tardy::characterise::plan $cell $arc 0.1e-9 0.005e-12 $thresholds]
+    set expanded [tardy::characterise::arc_deck $cell tt $netlist $arc {SLEEP 0} [list [list 0 0.1e-9 0.005e-12 1 $plan]] $thresholds]
     set lines [join [tardy::kit::model_lines] \n]
     set library [string map [list $lines ".lib \"[tardy::kit::path models]\" [tardy::kit::get process]"] $expanded]
     if {[regexp -line {^\.lib\s} $expanded] || ![regexp -line {^\.lib\s} $library]} {

@@ -24,6 +24,14 @@ proc candidate {folder corner cell} {
         dict set pins $pin {rise 1e-15 fall 1.2e-15}
     }
     set data [dict create cell $cell corner $corner slews {0.01 0.1} loads {0.001 0.01} pins $pins arcs $arcs]
+    if {[dict exists [tardy::cells::get $cell] latch]} {
+        set tables {}
+        foreach kind {setup_falling hold_falling} {
+            dict set tables $kind [dict create rise {{1e-11 2e-11} {3e-11 4e-11}} fall {{5e-11 6e-11} {7e-11 8e-11}}]
+        }
+        dict set tables min_pulse_width rise {2e-10 3e-10}
+        dict set data constraints [dict create related {0.01 0.5} constrained {0.01 0.5} tables $tables]
+    }
     tardy::write_file [file join $folder tables $corner $cell.tcl] $data
     tardy::write_file [file join $folder tables cells $cell.tcl] "rounds {} left {} searches {}\n"
     tardy::characterise::write_summaries [file join $folder tables]
@@ -153,11 +161,63 @@ test publish-miss-2 {a miss without a row and a row without a miss each disagree
     [list "$isolator SLEEP to X at tt_aged: cell_rise misses by 9.210 ps (5.109%) at 0.378493 ns, 0.00160063 pF, and no row of signoff/pending names tardy:arc:$isolator/tt_aged/SLEEP/X"] \
     [list "signoff/pending names tardy:arc:$isolator/tt_aged/A/X, but its tables miss nowhere; remove the row"]]
 
+test publish-rows-3 {a liberty row leaves its part out of its own configuration's library only} -setup {
+    scratch_build publish-rows-3
+} -body {
+    set pending [tardy::write_file [file join $tardy::build pending] [join [list \
+        "lpflow_ci:liberty:$isolator/tt_aged/present   misses by 6.1%" \
+        "lpflow:liberty:tt_plain/present               corner not built"] \n]]
+    set rows [tardy::publish::pending_rows $pending]
+    list [tardy::publish::left_out $rows lpflow_ci] [tardy::publish::left_out $rows lpflow]
+} -result [list [dict create cells [list [list $isolator tt_aged]] corners {} arcs {}] [dict create cells {} corners tt_plain arcs {}]]
+
+test publish-miss-3 {a row without a miss is judged only where its cell was built} -body {
+    list [tardy::publish::disagreements [list tardy:arc:$isolator/tt_aged/A/X {misses by 5.1%}] {} [list $inverter]] \
+         [tardy::publish::disagreements [list tardy:arc:$isolator/tt_aged/A/X {misses by 5.1%}] {} [list $inverter $isolator]]
+} -result [list {} [list "signoff/pending names tardy:arc:$isolator/tt_aged/A/X, but its tables miss nowhere; remove the row"]]
+
+proc samples_of {folder cells} {
+    foreach cell $cells {
+        foreach corner {tt_plain tt_extracted tt_aged} {
+            candidate $folder $corner $cell
+        }
+    }
+    set saved [tardy::configuration::current]
+    set saved_rows [info body tardy::publish::pending_rows]
+    proc tardy::publish::pending_rows {{path ""}} {return {}}
+    try {
+        tardy::configuration::use lpflow_ci
+        return [tardy::publish::samples [file join $folder samples]]
+    } finally {
+        tardy::configuration::use $saved
+        proc tardy::publish::pending_rows {{path ""}} $saved_rows
+    }
+}
+
+test publish-samples-1 {the samples of a CI configuration hold its own cells alone, from the larger build's tables} -setup {
+    set folder [scratch_build publish-samples-1]
+} -body {
+    set written [samples_of $folder [list $isolator $inverter sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputisolatch_1]]
+    set text [tardy::read_file [lindex $written 0]]
+    list [lmap path $written {file join {*}[lrange [file split $path] end-2 end]}] \
+        [llength [regexp -all -inline {\n\s*cell \(} $text]] [regexp {inputiso1p_1} $text] [regexp {inputisolatch_1} $text]
+} -result {{lpflow_ci/tt_plain/tardy_lpflow_tt_plain.lib lpflow_ci/tt_extracted/tardy_lpflow_tt_extracted.lib lpflow_ci/tt_aged/tardy_lpflow_tt_aged.lib} 3 0 1}
+
+test publish-samples-3 {a cell of the sample without tables fails} -setup {
+    set folder [scratch_build publish-samples-3]
+} -body {
+    samples_of $folder [list $isolator $inverter]
+} -returnCodes error -match glob -result {samples: sky130_fd_sc_hd__lpflow_inputisolatch_1 of configuration lpflow_ci has no tables under */tables}
+
+test publish-samples-2 {a configuration that samples no other has no samples of its own} -body {
+    tardy::publish::samples /nonexistent
+} -returnCodes error -result {samples: configuration lpflow samples no other, so its samples are the published libraries}
+
 # ------------------------------------------------------------------
 # Accuracy gates on the pending list
 # ------------------------------------------------------------------
 
-set configurations {lpflow lpflow_ss_bti lpflow_ss_bti_ci sg13g2 sg13g2_ci}
+set configurations {lpflow lpflow_ci lpflow_ss_bti lpflow_ss_bti_ci sg13g2 sg13g2_ci}
 
 test publish-gates-1 {a gate of every configuration, by name, variant, wildcard check or wildcard name} -body {
     tardy::publish::gate_rows [list \
@@ -173,11 +233,11 @@ test publish-gates-2 {narrowed rows and project rows are no gate} -body {
 
 test publish-gates-3 {a row of no configuration fails} -body {
     tardy::publish::gate_rows [list nokit:liberty:x {r}] $configurations
-} -returnCodes error -result {signoff/pending row nokit:liberty:x names no configuration (lpflow, lpflow_ss_bti, lpflow_ss_bti_ci, sg13g2, sg13g2_ci) and no project key}
+} -returnCodes error -result {signoff/pending row nokit:liberty:x names no configuration (lpflow, lpflow_ci, lpflow_ss_bti, lpflow_ss_bti_ci, sg13g2, sg13g2_ci) and no project key}
 
 test publish-gates-4 {the configurations are those of the limits files} -body {
     tardy::publish::configurations
-} -result {lpflow lpflow_ss_bti lpflow_ss_bti_ci sg13g2 sg13g2_ci}
+} -result {lpflow lpflow_ci lpflow_ss_bti lpflow_ss_bti_ci sg13g2 sg13g2_ci}
 
 test publish-tables-1 {a candidate table file without arcs fails} -setup {
     set folder [scratch_build publish-tables-1]

@@ -123,6 +123,15 @@ test rerun-args-3 {a bad job count is named and the finished build stays whole} 
         [expr {[snapshot $folder] eq $before}]
 } -result {1 1 1}
 
+test rerun-args-5 {an unknown configuration is named and the finished build stays whole} -setup {
+    set folder [fake_build rerun-args-5]
+    set before [snapshot $folder]
+} -body {
+    lassign [tardy_command $folder derate -configuration noconfig] code text
+    list $code [string match "*unknown configuration 'noconfig'; signoff/configurations.tcl names lpflow, lpflow_ci*" $text] \
+        [expr {[snapshot $folder] eq $before}] [partial_folders $folder]
+} -result {1 1 1 {}}
+
 test rerun-args-4 {an unknown stage, bench, option or last stage is named} -setup {
     set folder [scratch_build rerun-args-4]
 } -body {
