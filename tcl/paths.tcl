@@ -340,19 +340,27 @@ proc tardy::paths::export_library {liberty folder} {
 # Latch enables of an export
 # ------------------------------------------------------------------
 
-# Latch instances on the path of one section of a report of
-# sta/path.tcl, with their cells
-proc tardy::paths::path_latches {text section what} {
+# Lines of one section (rise or fall) of a report of sta/path.tcl
+proc tardy::paths::section_lines {text section} {
     set current ""
-    set stages 0
-    set latches {}
+    set lines {}
     foreach line [split $text \n] {
         if {[regexp {^tardy_section (rise|fall)$} $line -> current]} {
             continue
         }
-        if {$current ne $section} {
-            continue
+        if {$current eq $section} {
+            lappend lines $line
         }
+    }
+    return $lines
+}
+
+# Latch instances on the path of one section of a report of
+# sta/path.tcl, with their cells
+proc tardy::paths::path_latches {text section what} {
+    set stages 0
+    set latches {}
+    foreach line [section_lines $text $section] {
         if {[regexp {\s[v^]\s+([^/\s]+)/\w+\s+\((\S+)\)\s*$} $line -> instance cell]} {
             incr stages
             if {[dict exists [tardy::cells::get $cell] latch]} {
@@ -470,15 +478,8 @@ proc tardy::paths::check_enables {deck ports latches vdd what} {
 # delay and a time.
 proc tardy::paths::stage_outputs {text section what} {
     variable further
-    set current ""
     set outputs {}
-    foreach line [split $text \n] {
-        if {[regexp {^tardy_section (rise|fall)$} $line -> current]} {
-            continue
-        }
-        if {$current ne $section} {
-            continue
-        }
+    foreach line [section_lines $text $section] {
         if {[regexp {^\s*[-0-9.]+\s+([-0-9.]+)\s+[-0-9.]+\s+[-0-9.]+\s+([v^])\s+([^/\s]+)/(\w+)\s+\(} $line -> slew edge instance pin]
                 && $instance ne $further} {
             lappend outputs [list $instance/$pin [expr {$edge eq "^" ? "rise" : "fall"}] [expr {[tardy::measured $slew "$what slew"] * 1e-9}]]
