@@ -89,7 +89,49 @@ Each shift is placed as a DC source in series with the gate of its device in the
 
 Every deck loads the kit models from the ``tt`` section of ``libs.tech/combined/sky130.lib.spice``. The section is read from that file when the deck is written, and its ``.param`` lines and its ``.include`` lines, with absolute paths, are placed in the deck. A ``.lib`` line is not used because ngspice 45 then reads every section of the file, which took 4.4 s for a one-point deck against 0.4 s for the section alone. Both forms gave the same measurements to the last printed digit (test deck-models-same-1). The simulation cache key covers every file that these lines reach.
 
-Each arc starts from the kit's own index values of its cell, and its grid is shared by the three corners. The input is a straight ramp from rail to rail whose 20 to 80% time is the table slew, so its full duration is slew/0.6, and the Liberty driver waveform is written from the same ramp. Each grid point is two transients with a maximum time step of 2 ps, one in which the input rises from the operating point at its low level and one in which it falls from the operating point at its high level. Each transient lasts the input ramp, 0.5 ns and a settle time that grows with the load, at 40 ns/pF or 8 ns at the cell's largest kit load, whichever is less. An output that has not settled within 1% of VDD at the end of a transient is simulated again with four times the time, and the run stops if it still has not settled.
+Each arc starts from the kit's own index values of its cell, and its grid is shared by the three corners. The input is a straight ramp from rail to rail whose 20 to 80% time is the table slew, so its full duration is slew/0.6, and the Liberty driver waveform is written from the same ramp. Each grid point is two transients, one in which the input rises from the operating point at its low level and one in which it falls from the operating point at its high level. An opening edge of the latch enable is one transient that raises and then lowers Q.
+
+ngspice 45 with ``method=gear`` takes every step of these decks at the maximum step, so the maximum step and the stop time of each transient are set from the edges expected at its point. The expected delay and transition of each output edge are the kit's tables of the arc in the corner's kit Liberty, interpolated at the point, or the nearest simulated point of the same table where the kit has none. The rules are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Rule
+   * - Maximum step
+     - a seventieth of the shorter of the input ramp and the expected output transition, at least 2 ps, rounded down to a whole fraction of the 0.1 ns before the input edge (an opening edge of the latch enable takes the smaller step of its two edges)
+   * - Repeat
+     - a run above 2 ps whose measured transition is shorter than fifty of its steps runs once more at a seventieth of the shorter of the ramp and the measured transition, and that run stands
+   * - Stop time
+     - 0.1 ns, the ramp and three times the sum of the expected delay (negative taken as zero) and transition, as a whole even number of steps
+   * - Settle check
+     - an output more than 1% of VDD from its rail at the stop runs once more with four times the time after the first edge, and the run stops if it still has not settled
+
+A run at 2 ps is the reference the rule was measured against and is never repeated. The step is rounded to a whole fraction of the first edge time because ngspice 45 stopped with "Timestep too small" when a source edge fell half a step off the step grid. Every stage prints its repeats. The latch constraint searches keep their fixed steps (section 7).
+
+The rule was measured against a build at a fixed 2 ps step. Both builds were made from empty build folders at commit d05c1ef (the rule) and at f4c2411, the commit before it (2 ps), and every table value of the six cells at the 3,972 grid points of each corner was compared as a share of the bound of the arcs check (5% or 2 ps). The grids came out the same, and the figures are listed below. No point moved by more than 2% of the bound, no point was repeated, and the kit medians of ``signoff`` were the same to four digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_plain
+     - tt_extracted
+     - tt_aged
+   * - Largest change of a delay, share of the bound
+     - 1.30% (inputiso0p_1 SLEEP to X ``cell_fall``, 0.651 ns, 169 fF)
+     - 1.17% (inputisolatch_1 SLEEP_B to Q ``cell_fall``, 0.651 ns, 162 fF)
+     - 1.05% (inputisolatch_1 SLEEP_B to Q ``cell_fall``, 0.651 ns, 162 fF)
+   * - Largest change of a transition, share of the bound
+     - 1.03% (clkbufkapwr_8 A to X ``rise_transition``, 0.122 ns, 1.13 fF)
+     - 1.60% (clkbufkapwr_8 A to X ``rise_transition``, 0.122 ns, 1.13 fF)
+     - 0.78% (isobufsrc_4 SLEEP to X ``fall_transition``, 0.053 ns, 7.64 fF)
+   * - Largest change of a pin capacitance
+     - 0.25%
+     - 0.56%
+     - 0.56%
+
+Over the grid decks of the characterise stage the rule wrote 17.3 million time points against 22.6 million, 0.766 of them, and their simulation time fell from 786 s to 586 s (each build beside other builds on other cores). Points whose input ramp is short (0.01 ns, a 16.7 ps ramp) stay at 2 ps whatever their load, which is why the share is larger than the 0.651 measured on the first-round grid decks of the combinational arcs alone.
 
 Each edge starts from an operating point because an internal stack node can take far longer than a transient to settle. In single-point decks at a 0.5 ps step on the tt_aged netlist of the first release's build (commit 2201cbf), with both edges in one transient, SLEEP to X of isobufsrc_4 (0.378 ns, 1.6 fF) rose in 172.2 ps when it began 0.55 ns after the end of the rising ramp, in 175.7 ps with ten times the half period, and 180.3 ps from its operating point, which a review of the first release had measured as 180.27 ps. The table had been built from the same biased edge, so its own probes agreed with it (test characterise-history-1).
 
@@ -238,7 +280,7 @@ One factor per cell, edge and bound cannot equal every ratio. The derate stage p
 
 OpenSTA 3.1.0 prints warning 469 for any derate factor above 2.0, and applies the factor all the same. The ``-late -rise`` line of clkinvkapwr_2 is such a line (2.5828 in the run of the derate bench on the six-cell build, set by A rise to Y fall at 1.5 ns and 0.5 fF, 31.3 ps fresh and 80.7 ps aged). It is written as found, because a smaller factor would no longer bound the ratio. When the bench has OpenSTA read the derate file with the fresh library, warning 469 is let through only on a line whose factor is above 2.0, and any other warning or error fails the bench.
 
-The ``derate`` bench checks every line against direct runs of the fresh and aged netlists in single-point decks of their own at a maximum step of 0.5 ps, so no deck or cache entry of the characterisation can serve them. Its figures are listed below, each held by a ``[[spec]]`` row.
+The ``derate`` bench checks every line against direct runs of the fresh and aged netlists in single-point decks of their own, titled as derate decks so that no cache entry of the characterisation can serve them. They run under the step rule of section 5, and print their repeats. A factor taken from the wrong table, point or edge still fails, and the worst setting error fell from 0.00094 (0.5 ps step) to 0.00005 in the ``make`` runs of the study in section 5, where no written factor moved by more than 0.0001. Its figures are listed below, each held by a ``[[spec]]`` row.
 
 .. list-table::
    :header-rows: 1
@@ -254,12 +296,12 @@ The ``derate`` bench checks every line against direct runs of the fresh and aged
      - 0.01
    * - ``derate_lines``, ``derate_centres``
      - lines checked, and line and centre pairs compared
-     - at least 24 and 40
+     - at least 24 and 40 in ``lpflow``, 12 and 20 in ``lpflow_ci``
 
 9. Timed paths
 ==============
 
-Seven short paths in ``paths/`` are timed by OpenSTA on the fresh (tt_extracted) and aged (tt_aged) libraries and simulated in ngspice through ``write_path_spice``. Each design has an SDC that holds SLEEP at 0 and SLEEP_B at 1 by ``set_case_analysis``, times the path from ``in`` to ``out`` against a virtual clock, and sets an input transition between grid values. Every path ends on the input pin of a further cell (instance ``e1``), and the arrival there is compared, because ``write_path_spice`` writes no capacitor for a port's ``set_load``. The paths are listed below.
+The path designs in ``paths/`` are timed by OpenSTA on the fresh (tt_extracted) and aged (tt_aged) libraries and simulated in ngspice through ``write_path_spice``. Each design has an SDC that holds SLEEP at 0 and SLEEP_B at 1 by ``set_case_analysis``, times the path from ``in`` to ``out`` against a virtual clock, and sets an input transition between grid values. Every path ends on the input pin of a further cell (instance ``e1``), and the arrival there is compared, because ``write_path_spice`` writes no capacitor for a port's ``set_load``. ``lpflow`` times p1 to p7 and ``lpflow_ci`` times s1, which uses the CI sample's three cells alone. The paths are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -296,6 +338,10 @@ Seven short paths in ``paths/`` are timed by OpenSTA on the fresh (tt_extracted)
      - clkinvkapwr_2, inputiso0p_1, inputisolatch_1 (D to Q), clkbufkapwr_8, isobufsrc_4
      - 2 (an inverter on the latch's Q)
      - 0.23 ns
+   * - s1
+     - clkinvkapwr_2, inputiso0p_1, inputisolatch_1 (D to Q), clkinvkapwr_2, inputiso0p_1
+     - 2 (an inverter on the latch's Q)
+     - 0.15 ns
 
 The latch inputisolatch_1 is a stage of p7, whose path runs through its D to Q arc with SLEEP_B held at 1, and it stands in p1, p2 and p5 as a load. ``write_path_spice`` of OpenSTA 3.1.0 stops with a segmentation fault on a stage whose output function does not name the stage's input pin, which is the case for Q (``IQ``) of the latch. Every design is therefore exported by a second OpenSTA run that reads a copy of its library, ``build/paths/export_LIBRARY.lib``, in which the function of each latch output is written as ``(E&D)|(!E&IQ)`` with the enable and data pin that ``cells/lpflow.tcl`` names (``(SLEEP_B&D)|(!SLEEP_B&IQ)`` for inputisolatch_1). The expression equals IQ on every state the latch can hold. The copy serves only the export. The arrivals compared with ngspice and the SDF come from the library itself, and the latch groups of the published libraries are unchanged.
 
@@ -305,9 +351,9 @@ The copy does not time exactly as its source. OpenSTA reads the D to Q arc of th
 
 The subcircuit file given to the export holds the netlists of the same corner (extracted for the fresh library, aged for the aged one). Every line of a cell ends in a ``$`` comment naming the cell, and a comment line ending in that name stands before each ``.ends``, because OpenSTA 3.1.0 takes the last token of every statement as a subcircuit to look up. All supply pins stay subcircuit ports, and ``write_path_spice`` drives each from the ``voltage_map`` of the library (KAPWR, VPWR and VPB at 1.80 V, VGND and VNB at 0 V). The model file holds the deck header of the characterisation.
 
-Lines are added before the ``.end`` of each export. A ``.measure`` takes the delay from 50% of ``in`` to 50% of ``e1``'s input pin. A control block runs the export's transient with a maximum step of 0.5 ps and then quits, because ngspice in batch mode would otherwise run the ``.tran`` line a second time. The transient runs to the export's stop time plus the time at which the input source crosses its threshold, because ``write_path_spice`` counts its stop time from the start of the path while its source reaches the threshold part way along its ramp. Without that offset the falling path of p7 reached ``e1`` about 4 ps after the end of the transient, and its measurement failed. ``.option rshunt=1e12`` is added because OpenSTA joins the stages by 0.1 mOhm resistors, and the operating point of such an export failed gmin and source stepping and ran for minutes as a transient operating point without it.
+Lines are added before the ``.end`` of each export. A ``.measure`` takes the delay from 50% of ``in`` to 50% of ``e1``'s input pin, and one more takes the 20 to 80% transition of every stage output before ``e1``. A control block runs the export's transient under the step rule of section 5, with the expected transitions taken from the slews that OpenSTA reports along the path, and then quits, because ngspice in batch mode would otherwise run the ``.tran`` line a second time. Every export of p1 to p7 and s1 ran at 2 ps, because each path holds a stage output faster than 140 ps, and in the ``make`` runs of the study of section 5 no path error moved by more than 0.008 points against a 0.5 ps step (p7 on the aged library, rising input). The transient runs to the export's stop time plus the time at which the input source crosses its threshold, because ``write_path_spice`` counts its stop time from the start of the path while its source reaches the threshold part way along its ramp. Without that offset the falling path of p7 reached ``e1`` about 4 ps after the end of the transient, and its measurement failed. ``.option rshunt=1e12`` is added because OpenSTA joins the stages by 0.1 mOhm resistors, and the operating point of such an export failed gmin and source stepping and ran for minutes as a transient operating point without it.
 
-Each path is also timed on the fresh library with the derate file. Its late arrival must be at least the arrival on the aged library, and its pessimism over that arrival is reported. A corner from which ``signoff/pending`` leaves out a cell or an arc is timed on a Liberty file written from its candidate tables, and the bench says so, so every library always has seven paths. The ``paths`` bench prints the figures below, and writes every arrival to ``build/paths/paths.tsv``.
+Each path is also timed on the fresh library with the derate file. Its late arrival must be at least the arrival on the aged library, and its pessimism over that arrival is reported. A corner from which ``signoff/pending`` leaves out a cell or an arc is timed on a Liberty file written from its candidate tables, and the bench says so, so every library always has every path of its configuration. The ``paths`` bench prints the figures below, and writes every arrival to ``build/paths/paths.tsv``.
 
 .. list-table::
    :header-rows: 1
@@ -319,8 +365,8 @@ Each path is also timed on the fresh library with the derate file. Its late arri
      - largest error of an OpenSTA arrival against ngspice, each library
      - 10%
    * - ``paths_fresh_count``, ``paths_aged_count``
-     - arrivals compared, seven paths and both input edges
-     - at least 14
+     - arrivals compared, every path of the configuration and both input edges
+     - at least 14 in ``lpflow``, 2 in ``lpflow_ci``
    * - ``paths_derate_shortfall_ps``
      - largest amount by which a derated fresh arrival falls short of the aged one
      - 0 ps
@@ -328,12 +374,12 @@ Each path is also timed on the fresh library with the derate file. Its late arri
      - largest excess of a derated fresh arrival over the aged one
      - reported
 
-The same OpenSTA session writes SDF for each design on each library, and a separate session reads every file back onto its design, failing on any error or warning (``paths_sdf_files``, at least 14). The test paths-sdf-1 compares the IOPATH of one stage with the delay that OpenSTA reports for that arc.
+The same OpenSTA session writes SDF for each design on each library, and a separate OpenSTA run reads every file back onto its design, failing on any error or warning (``paths_sdf_files``, at least 14 in ``lpflow`` and 2 in ``lpflow_ci``). The test paths-sdf-1 compares the IOPATH of one stage with the delay that OpenSTA reports for that arc.
 
 10. Mapping
 ===========
 
-The ``mapping`` bench has Yosys map ``tests/cases/map_small.v``, a small design of logic and one latch, onto every written library. It synthesises without ABC, maps the latch with ``dfflibmap`` and the logic with ``abc -liberty``, then reads the mapped netlist back against the same library with ``hierarchy -check``. Any warning or error of Yosys or ABC fails, and so does an instance that is not a cell of the library or a design that maps onto no cell. The latch is written as the internal cell ``$_DLATCH_P_``, so Yosys has no latch to infer, and ABC runs a script without ``scorr`` and ``dretime``, which warn of a network with no registers. The bench prints the count of libraries mapped (at least 3) and the fewest kinds of cell in a mapped netlist (at least 4, the latch among them).
+The ``mapping`` bench has Yosys map ``tests/cases/map_small.v``, a small design of logic and one latch, onto every written library. It synthesises without ABC, maps the latch with ``dfflibmap`` and the logic with ABC from a genlib file written from the library's own combinational cells (the function of each output and the area), then reads the mapped netlist back against the same library with ``hierarchy -check``. ABC's Liberty mapper is not used because it refuses a library of fewer than three combinational functions ("Library with only 2 cell classes cannot be used"), which the CI sample is. Any warning or error of Yosys or ABC fails, and so does an instance that is not a cell of the library or a design that maps onto no cell. ABC's genlib reader notes a library that holds no buffer, or no two-input AND, NAND, OR or NOR gate, and each note passes only where the genlib holds no such function, which is true of the CI sample alone. The latch is written as the internal cell ``$_DLATCH_P_``, so Yosys has no latch to infer, and ABC runs a script without ``scorr`` and ``dretime``, which warn of a network with no registers. The bench prints the count of libraries mapped (at least 3) and the fewest kinds of cell in a mapped netlist (at least 4 in ``lpflow`` and 3 in ``lpflow_ci``, the latch among them).
 
 11. Kit comparison by arc class
 ===============================
@@ -367,6 +413,8 @@ The report stage writes ``build/reports/report.md`` after sign-off. It states th
 
 13. Runs and reruns
 ===================
+
+A run builds one configuration, named by ``-configuration`` and listed with its cells, corners and path designs in ``signoff/configurations.tcl``. ``make`` builds ``lpflow``, the six cells, and ``make check`` builds ``lpflow_ci``, the fixed CI sample of inputiso0p_1, clkinvkapwr_2 and inputisolatch_1. Both stress and age all six cells, because A is calibrated on all of them and the sample's aged tables must equal those of the release. Each arc is refined over its own corners alone, so the sample's tables equal the release's, and ``make samples`` writes the sample's committed libraries into ``libs/lpflow_ci/`` from the tables of the ``make`` run. A test compares each configuration's cells and corners with its locked limits file.
 
 A stage checks its arguments, the scenario, the cell names, ``TARDY_JOBS`` and its inputs before it writes anything, and names the unknown stage, option, cell or key, or the missing file, when it stops. Scenario numbers are decimal only, because Tcl reads ``0x10`` as 16 and ``010`` as 8. A stage writes into a temporary folder that is renamed into place when it has finished, and a stage that stops removes that folder, so the last finished build stays whole.
 

@@ -2,7 +2,7 @@
 tardy-path design review table
 =============================
 
-The plan went through one design review before design work, a second set of cases was read against it later, a third review followed once two cells were characterised, and a fourth review read the plan of the next release against the first one. Each finding is listed with the case that showed it, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its part stands on ``signoff/pending``.
+The plan went through one design review before design work, a second set of cases was read against it later, a third review followed once two cells were characterised, a fourth review read the plan of the next release against the first one, and a fifth review read the changes made when the release's budget was measured. Each finding is listed with the case that showed it, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its part stands on ``signoff/pending``.
 
 1. First review
 ===============
@@ -299,3 +299,79 @@ Three findings about the latch were made while the next release was planned, eac
      - High
      - Each probe reports its resolution time and, for a hold, its dip margin. A search places its next probe where a fit of the logarithmic law of the resolution time, or the line through the margins, puts the boundary, and halves the bracket only where neither gives an estimate. Searches start from finished neighbours, a hold from the setup of its point, and a later corner with one probe from the same point of tt_extracted.
      - ``tests/constraint.test`` (constraint-search-1 to -15 on rules with a known boundary: fewer runs than halving the same bracket, a boundary just inside and just outside a start, a rule with no resolution time, the count limit, a bracket just wider than 0.05 ps; constraint-fit-1 to -3, constraint-start-1 to -3), and the characterise stage of the ``make`` run at commit 13d47c8: 915 runs (379, 322 and 214 at tt_extracted, tt_plain and tt_aged), against 718 for a third. The miss stands on ``signoff/pending`` as ``tardy:test:constraint-budget-1``.
+
+7. Fifth review
+===============
+
+The fifth review read the changes to the plan's step and stop time, path counts, grid groups and CI sample. Its findings that the budget issue covers are listed below. Finding 5.4 (latch constraints at the functional boundary) belongs to the latch criteria, which are not built yet and stand on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 5.1
+     - clkinvkapwr_2 at 0.01 ns and its lightest load runs at the 2 ps floor with an output transition under 100 ps, so a repeat test of fifty steps fires and the repeat is the same deck with the same result. Above the floor a repeat tested again can chain.
+     - High
+     - The first run takes a seventieth of the shorter of the ramp and the expected transition, the test at fifty steps fires only on an edge about 30% faster than expected, a run at 2 ps is never repeated, and a repeat stands without a further test.
+     - ``tests/characterise.test`` (characterise-repeat-1: a floor run is not repeated; -2: just under and just over fifty steps; -4: two points of one deck in both orders; -5: a repeat is kept without a further test), ``tests/paths.test`` (paths-repeat-1 and -2 for the exports), and the ``make`` and CI runs at commit d05c1ef, where no point was repeated.
+   * - 5.2
+     - The CI estimate took the arcs at half of the measured simulation and left out the sg13g2 stress, so the release's samples did not fit in CI.
+     - High
+     - CI builds the fixed sample ``lpflow_ci`` and ``make`` the whole release. The estimate is recomputed from the measured cost per arc-corner unit.
+     - The two-core times of ``.ci/run`` and ``make`` at commit d05c1ef in the README.
+   * - 5.3
+     - The latch grid could be refined over different corners in CI and in ``make``, so CI's tables would differ from the committed samples.
+     - Medium
+     - A grid is refined over the corners that both builds make for the cell. The samples of ``lpflow_ci`` are written by ``make samples`` from the tables of the ``make`` run, and ``lpflow_ci`` compares its build with them.
+     - The ``[[rebuilt]]`` entries of ``signoff/lpflow_ci.toml``. At commit d05c1ef the three libraries of the CI build were byte for byte those written from the ``make`` build.
+   * - 5.5
+     - The paths bench failed unless it reported six paths per library, while a CI configuration times one design of its own cells.
+     - Medium
+     - Each configuration names its path designs in ``signoff/configurations.tcl``, and its ``[[spec]]`` rows hold its own counts (14 arrivals in ``lpflow``, 2 in ``lpflow_ci``).
+     - ``tests/configuration.test`` (configuration-paths-1: each design uses only its configuration's cells; -paths-2: s1 runs through at least four stages and the latch's D pin; configuration-sample-1: a CI configuration names only its full configuration's cells and corners), and the ``paths`` bench of each configuration.
+
+8. The CI budget
+================
+
+The budget of the first release was measured on commit f4c2411 and its CI build was found to fill the 60 minutes. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The 16,107 characterisation transients of the CI build wrote 22.6 million time points, as many as a 2 ps grid over their stop times, because ngspice with ``method=gear`` takes every step at the maximum step. The stop times were about 1.4 times what the edges needed.
+     - High
+     - The step and stop time of each transient follow its edges (datasheet section 5).
+     - The study of datasheet section 5: 0.766 of the time points, no table value moved by more than 1.60% of the bound, the same grids and kit medians. ``tests/characterise.test`` (characterise-step-1 and -2, characterise-stop-1 and -2, characterise-plan-1 and -2).
+   * - 2
+     - A flat 10 ps cap moved a fast transition by 1.44 times the bound, and a step tied to the input ramp alone missed slow-input transitions by up to 35%.
+     - High
+     - The step takes the shorter of the ramp and the expected output transition, from the kit's table of the arc.
+     - ``tests/characterise.test`` (characterise-expected-1: a kit table at a grid point, and between points against the bilinear interpolation worked out in the test; -2 to -4: a garbled table fails, a missing one fails where nothing was simulated and takes the nearest simulated point where something was).
+   * - 3
+     - A transient cut to its expected edges could end before its output settles.
+     - Medium
+     - The settle check stays: an output more than 1% of VDD from its rail at the stop runs again at four times the time.
+     - ``tests/characterise.test`` (characterise-repeat-3 and -6).
+   * - 4
+     - The derate and paths benches ran every transient at a fixed 0.5 ps and took more than half of ``signoff run``.
+     - Medium
+     - Both benches follow the step rule, each direct run still a deck of its own.
+     - The ``make`` runs of the study: no derate factor moved by more than 0.0001 and no path error by more than 0.008 points, while the benches' simulation fell from 143 s to 23 s (derate) and from 263 s to 80 s (paths).
+   * - 5
+     - The first release alone filled CI, and the release adds three lpflow corners and a second library.
+     - High
+     - CI builds and signs off ``lpflow_ci`` (inputiso0p_1, clkinvkapwr_2 and inputisolatch_1 at the three tt corners) after the stress and shifts of all six cells. ABC's Liberty mapper refuses the sample's two combinational functions, so the mapping bench maps from a genlib file written from each library's own cells.
+     - The ``.ci/run`` time at commit d05c1ef in the README, ``tests/mapping.test`` (mapping-map-3, mapping-genlib-1 and -2, mapping-tolerated-1) and ``tests/publish.test`` (publish-samples-1 to -3, publish-rows-3, publish-miss-3).
+

@@ -10,10 +10,12 @@ Every shift scenario is user input with no silicon behind it. The aged library s
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the main job on the embedded default: netlists, stress and shifts of the six lpflow cells with `scenarios/eol_10y.tcl`, then characterisation, the derate file, publishing, sign-off and the report at tt_plain, tt_extracted and tt_aged. |
-| `make check` | Runs the tcltest suite, then the main job. It fails when a test fails that no `tardy:test:` row of `signoff/pending` names, or when the flow or `signoff run` fails. CI runs it. |
+| `make` | Runs the main job on the embedded default, the configuration `lpflow`: netlists, stress and shifts of the six lpflow cells with `scenarios/eol_10y.tcl`, then characterisation of the six cells, the derate file, publishing, `signoff run signoff/lpflow.toml` and the report at tt_plain, tt_extracted and tt_aged. |
+| `make check` | Runs the tcltest suite, then the CI sample `lpflow_ci`: netlists, stress and shifts of all six cells, then characterisation, derate file, publishing, `signoff run signoff/lpflow_ci.toml` and the report for inputiso0p_1, clkinvkapwr_2 and inputisolatch_1 at the same three corners. It fails when a test fails that no `tardy:test:` row of `signoff/pending` names, or when the flow or `signoff run` fails. CI runs it. |
 
-From an empty `build/`, held to two cores with `taskset`, `make` ran for 42 min 7 s at commit 13d47c8, of which the characterise stage took 31 min 51 s (the latch searches 915 runs) and `signoff run` 9 min 22 s, and ended in SIGNOFF PASS. `.ci/run` on a fresh clone of commit dfcc1f9, before the latch searches of datasheet section 7, ran for 46 min 16 s with its tests. A second run reads its simulations from `build/cache/` and takes minutes.
+The configurations, their cells, corners and path designs are listed in `signoff/configurations.tcl`, and `-configuration NAME` selects one for any command of `bin/tardy`. The CI sample covers both netlist variants, the aged corner, the isolation arcs with `when`, the KAPWR supply and the latch with its constraint searches. CI does not characterise or sign off inputiso1p_1, isobufsrc_4 and clkbufkapwr_8, their derate lines and the path designs p1 to p7, and it compares only its three cells with the committed samples. Those are covered by `make` alone. The stress, shift, charge, convergence and Id-Vg figures cover all six cells in both.
+
+From an empty `build/`, held to two cores with `taskset`, `make` ran for 12 min 43 s at commit d05c1ef and ended in SIGNOFF PASS for `lpflow`. Its characterise stage took 9 min 58 s (654.7 s of simulation for the refinement of the ten arcs and the latch searches' 915 runs) and `signoff run` 2 min 26 s. `.ci/run` on a fresh clone of the same commit, with an empty HOME and two other cores, ran for 9 min 29 s at the same time and ended in SIGNOFF PASS for `lpflow_ci`, with the tests in 44 s, the characterise stage in 6 min 45 s (267.6 s of simulation for the refinement of five arcs, and the same 915 runs) and `signoff run` in 1 min 42 s. On the same machine `make` at commit f4c2411, before the step rule of section 2.2, took 17 min 5 s beside two other builds. A second run reads its simulations from `build/cache/` and takes minutes.
 
 The tools below must be on `PATH`. `.ci/run` installs the Debian packages among them and stops when any tool is missing.
 
@@ -23,12 +25,12 @@ The tools below must be on `PATH`. `.ci/run` installs the Debian packages among 
 | OpenSTA (`sta`) | reading the written Liberty (through `signoff`), the derate lines and the timed paths with their `write_path_spice` exports |
 | Yosys | reading the written Liberty (through `signoff`) and mapping a small design onto it |
 | Magic | layout extraction, run by `signoff extract` |
-| `signoff` | the project's sign-off, configured in `signoff/lpflow.toml` |
+| `signoff` | the project's sign-off, configured in `signoff/lpflow.toml` and `signoff/lpflow_ci.toml` |
 | gnuplot | Vgs-Vds trajectory plots of the stress stage and the figures of the report |
 | tcllib, tcltest | JSON reading and the test suite |
 | `sha256sum` | keys and contents of the simulation cache |
 
-Sign-off is the command `signoff run signoff/lpflow.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending` with its reason. `tclsh bin/tardy pending` prints that list and fails when a row names an accuracy gate (the arcs, reference or spec check) of any configuration, and CI runs it first.
+Sign-off is the command `signoff run signoff/lpflow.toml` (or `signoff/lpflow_ci.toml` for the CI sample). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending` with its reason. `tclsh bin/tardy pending` prints that list and fails when a row names an accuracy gate (the arcs, reference or spec check) of any configuration, and CI runs it first.
 
 ### 1.1 Reading the results
 
@@ -36,7 +38,7 @@ How far each cell's timing moved is in section 4 of `build/reports/report.md`, w
 
 ### 1.2 One cell
 
-A single cell runs through the stages up to the library with a scenario calibrated on that cell, because the shift model calibrates A on the scenario's calibration cells and each of them must be stressed. On a fresh clone of commit a6ad60c the command below built clkinvkapwr_2 at the three corners in 111 s on two cores. Sign-off and the report need all six cells, so `-to publish` stops after the library.
+A single cell runs through the stages up to the library with a scenario calibrated on that cell, because the shift model calibrates A on the scenario's calibration cells and each of them must be stressed. On a fresh clone of commit a6ad60c the command below built clkinvkapwr_2 at the three corners in 111 s on two cores. Sign-off and the report need every cell of the configuration, so `-to publish` stops after the library.
 
     tclsh bin/tardy run -to publish -cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2 \
         -stressed sky130_fd_sc_hd__lpflow_clkinvkapwr_2 -scenario scenarios/eol_10y_clkinvkapwr_2.tcl
@@ -53,10 +55,10 @@ One run takes the cells from transistor netlists to Liberty in the stages below.
 | 4 | `characterise` | `build/tables/CORNER/CELL.tcl` candidate tables, `build/tables/cells/CELL.tcl` the refinement record of each cell, and the summaries `rounds.tsv` (probes and values of every round), `refinement.tsv` (worst probe left in each table), `misses.tsv` (tables past the bound), `added.tsv` and `constraints.tsv` (latch constraint searches) |
 | 5 | `derate` | `build/derate/derate_lpflow_tt_aged.sdc` and its lines with their setting points and covered ratios (`lines.tsv`), arcs left out (`left_out.tsv`), points not covered (`uncovered.tsv`) and the last-interval centres of the covered tables (`centres.tsv`) |
 | 6 | `publish` | `build/lib/CORNER/tardy_lpflow_CORNER.lib`, `build/lib/tt_extracted/derate_lpflow_tt_aged.sdc` |
-| 8 | `signoff` | `build/signoff/lpflow/report.json` |
+| 8 | `signoff` | `build/signoff/CONFIGURATION/report.json` |
 | 9 | `report` | `build/reports/report.md` with the kit comparison by arc class and its histograms under `build/reports/histograms/` |
 
-Stage 7, the timed paths, runs as the `paths` bench that `signoff run` calls, so that a path that cannot be timed fails sign-off rather than stopping the run before it. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all, or up to the stage that `-to` names. `-cells LIST` (characterised cells), `-stressed LIST` (stressed and aged cells) and `-scenario FILE` replace the defaults. All six cells are stressed, aged, confirmed and characterised. The latch inputisolatch_1 also gets its setup, hold and pulse width by searches that follow its resolution time (datasheet section 7), and the characterise stage prints the runs of every corner.
+Stage 7, the timed paths, runs as the `paths` bench that `signoff run` calls, so that a path that cannot be timed fails sign-off rather than stopping the run before it. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all, or up to the stage that `-to` names. `-configuration NAME` (default `lpflow`) gives the characterised cells, the corners, the sign-off file and the path designs, and `-cells LIST` (characterised cells), `-stressed LIST` (stressed and aged cells) and `-scenario FILE` replace the defaults. All six cells are stressed, aged and confirmed in both configurations, and `lpflow` characterises all six while `lpflow_ci` characterises its three. The latch inputisolatch_1 also gets its setup, hold and pulse width by searches that follow its resolution time (datasheet section 7), and the characterise stage prints the runs of every corner.
 
 ### 2.1 Reruns
 
@@ -70,26 +72,28 @@ Each arc is characterised on the kit's index values of its cell and then refined
 
 Delay and slew between grid points are judged by `signoff`'s arcs check on every corner, the aged corner against the aged netlists. The project writes no judge of its own for them and claims no more than that check reports.
 
+The maximum step of each transient follows its fastest edge. It is a seventieth of the shorter of the input ramp and the output transition that the kit's table of the arc gives at the point (interpolated in the kit Liberty of the corner), and never less than 2 ps. A run above 2 ps whose measured output transition is shorter than fifty of its steps is run once more at a seventieth of the shorter of the ramp and the measured transition, and that repeat stands. A run at 2 ps is never repeated. Each transient stops after the ramp and three times the expected delay and transition, and an output that has not settled within 1% of VDD there is run once more with four times that time. Every stage prints its repeats. The latch constraint searches keep their fixed steps (datasheet section 7).
+
 ### 2.3 Benches
 
-The project's own benches run as `tclsh bin/tardy bench NAME`, and `signoff run` calls them and holds their figures to the `[[spec]]` rows of `signoff/lpflow.toml`.
+The project's own benches run as `tclsh bin/tardy bench BENCH -configuration NAME`, and `signoff run` calls them and holds their figures to the `[[spec]]` rows of the configuration's file. The charge, convergence and Id-Vg benches cover all six stressed cells, and run in `lpflow` (for `make`) and `lpflow_ci` (for CI) alone.
 
 | Bench | Figure held by signoff |
 |---|---|
 | `charge` | worst disagreement of the Tcl hot-carrier charge with a behavioural-source reference in ngspice, every transition of every NMOS |
 | `convergence` | largest move of a normalised charge when the stress step falls from 0.5 ps to 0.125 ps |
 | `idvg` | Id-Vg shift of every NMOS against its assigned shift, and of every PMOS against zero |
-| `paths` | the seven designs of `paths/` timed by OpenSTA on the fresh and aged libraries against ngspice on their `write_path_spice` exports, and on the fresh library with the derate file against the aged one. Their SDF is written and read back by a separate OpenSTA session. |
-| `mapping` | Yosys maps `tests/cases/map_small.v` onto every written library, with every instance a cell of that library and no warning |
-| `derate` | each derate factor against the direct aged over fresh ratio at the point that set it, and each line as a bound at the last-interval centres of its tables, from single-point decks at a 0.5 ps step. It also has OpenSTA read the derate file with the fresh library and fails on any warning but 469, which OpenSTA prints for a factor above 2.0 and which is let through only on such a line. |
+| `paths` | the path designs of the configuration (p1 to p7 in `lpflow`, s1 in `lpflow_ci`) timed by OpenSTA on the fresh and aged libraries against ngspice on their `write_path_spice` exports, and on the fresh library with the derate file against the aged one. Each export runs under the step rule of section 2.2 with the slews that OpenSTA gives. Their SDF is written and read back by a separate OpenSTA session. |
+| `mapping` | Yosys maps `tests/cases/map_small.v` onto every written library, with every instance a cell of that library and no warning. ABC maps from the library's own cell functions and areas, and its notes that a library holds no buffer or no two-input AND, NAND, OR or NOR gate pass only where that is so (the CI sample). |
+| `derate` | each derate factor against the direct aged over fresh ratio at the point that set it, and each line as a bound at the last-interval centres of its tables, from single-point decks of their own under the step rule of section 2.2. It also has OpenSTA read the derate file with the fresh library and fails on any warning but 469, which OpenSTA prints for a factor above 2.0 and which is let through only on such a line. |
 
-`make samples` copies the published Liberty into `libs/`, which signoff compares with every rebuild. `reports/` holds a committed duty table, a trajectory plot and a run report.
+`make samples` copies the published Liberty of a `make` run into `libs/`, and writes from the same tables the libraries of the CI sample's three cells into `libs/lpflow_ci/`. `signoff` compares each configuration's rebuild with its own samples. `reports/` holds a committed duty table, a trajectory plot and a run report.
 
 ### 2.4 Simulation
 
 Every deck loads the kit models from the `tt` section of `libs.tech/combined/sky130.lib.spice`. The section is read from that file when the deck is written and placed in the deck as its own `.param` and `.include` lines with absolute paths, so nothing of it is retyped into the project. A `.lib` line would make ngspice 45 read every section of the file, and a one-point deck took 4.4 s to load that way against 0.4 s with the section, with the same measurements (test deck-models-same-1).
 
-Simulations run through a pool of two workers (`TARDY_JOBS` changes the count), each ngspice on one thread (`OMP_NUM_THREADS=1` and `.option num_threads=1`) in its own folder. Results are cached under `build/cache/` by the SHA-256 of the deck text, of every file that the deck reads (kit model files included), of ngspice's init file and of its version. The marker of each entry, written last, lists the SHA-256 of every file the entry holds, and an entry whose files no longer match it is reported, removed and run again. The cache is only a store of finished runs and can be removed at any time, which costs only simulation time, because no stage output names a file in it. Every stage prints its count of decks, points and cache hits and its simulation time.
+Simulations run through a pool of two workers (`TARDY_JOBS` changes the count), each ngspice on one thread (`OMP_NUM_THREADS=1` and `.option num_threads=1`) in its own folder. Results are cached under `build/cache/` by the SHA-256 of the deck text, of every file that the deck reads (kit model files included), of ngspice's init file and of its version. The marker of each entry, written last, lists the SHA-256 of every file the entry holds, and an entry whose files no longer match it is reported, removed and run again. The cache is only a store of finished runs and can be removed at any time, which costs only simulation time, because no stage output names a file in it. Every stage prints its count of decks, points, cache hits and repeats and its simulation time.
 
 ## 3. Layout
 
@@ -98,13 +102,13 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | `bin/tardy` | command line |
-| `tcl/` | package `tardy`, one file per stage plus kit, netlist, deck, pool, wave, hci, arcs, plot, reference, idvg, refine, constraint, liberty, paths, mapping and histogram |
+| `tcl/` | package `tardy`, one file per stage plus configuration, kit, netlist, deck, pool, wave, hci, arcs, plot, reference, idvg, refine, constraint, liberty, paths, mapping and histogram |
 | `decks/` | SPICE deck templates |
 | `sta/` | OpenSTA scripts for the derate check and the timed paths |
-| `paths/` | the seven path designs and their SDC |
+| `paths/` | the path designs and their SDC |
 | `cells/lpflow.tcl` | cell functions, pins and supplies |
 | `kits/sky130A.tcl` | kit facts |
 | `scenarios/` | shift scenarios |
-| `signoff/` | sign-off configuration, the locked limits of this release and the next, and the pending list |
+| `signoff/` | sign-off configurations with their cells, corners and path designs (`configurations.tcl`), the locked limits of this release and the next, and the pending list |
 | `tests/` | tcltest files, `cases/` (inputs written for the tests), `fixtures/` (files from elsewhere), `faults/` (planted test bugs) |
 | `doc/` | datasheet and design review table |
