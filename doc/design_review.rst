@@ -303,7 +303,7 @@ Three findings about the latch were made while the next release was planned, eac
 7. Fifth review
 ===============
 
-The fifth review read the changes to the plan's step and stop time, path counts, grid groups and CI sample. Its findings that the budget issue covers are listed below. Finding 5.4 (latch constraints at the functional boundary) belongs to the latch criteria, which are not built yet and stand on ``signoff/pending``.
+The fifth review read the changes to the plan's step and stop time, path counts, grid groups and CI sample. The findings that the budget work covers are listed below. Finding 5.4 (latch constraints at the functional boundary) is not mended yet: setup, hold and pulse width are still written at the functional boundary of datasheet section 7, not at the kit's 10% delay degradation.
 
 .. list-table::
    :header-rows: 1
