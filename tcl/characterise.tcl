@@ -145,12 +145,12 @@ proc tardy::characterise::plan {cell arc slew load thresholds {known {}}} {
 # values of the point (delay1 slew1 delay2 slew2 level1 level2 charge1
 # charge2).
 proc tardy::characterise::repeat_plan {arc plan values ramp settled} {
-    variable repeat_steps
     set steps {}
     set faster 0
     foreach step [dict get $plan steps] measured [list [lindex $values 1] [lindex $values 3]] {
-        if {![at_floor $step] && $measured < $repeat_steps * $step} {
-            set step [step_for [expr {min($ramp, $measured)}]]
+        set again [repeat_step $step $ramp $measured]
+        if {$again ne ""} {
+            set step $again
             set faster 1
         }
         lappend steps $step
@@ -162,6 +162,17 @@ proc tardy::characterise::repeat_plan {arc plan values ramp settled} {
         return ""
     }
     return [dict create steps $steps expected [dict get $plan expected] faster $faster settle [expr {!$settled}]]
+}
+
+# Step of the repeat of a run, or "" where the run stands: a run above
+# the floor whose measured transition is shorter than fifty steps runs
+# once more at the step that the transition gives
+proc tardy::characterise::repeat_step {step ramp measured} {
+    variable repeat_steps
+    if {[at_floor $step] || $measured >= $repeat_steps * $step} {
+        return ""
+    }
+    return [step_for [expr {min($ramp, $measured)}]]
 }
 
 proc tardy::characterise::enable_arc {arc} {
@@ -203,7 +214,7 @@ proc tardy::characterise::edges {sense} {
 # Output edges in the order that a point measures them. The opening
 # edge of a latch enable first raises its output, then lowers it.
 proc tardy::characterise::measure_sense {arc} {
-    if {[dict exists $arc type] && [dict get $arc type] eq "rising_edge"} {
+    if {[enable_arc $arc]} {
         return positive_unate
     }
     return [dict get $arc sense]
@@ -340,7 +351,7 @@ proc tardy::characterise::enable_point_text {index arc slew load thresholds fact
 # Sources of the arc's input and, for a latch enable, of its data input
 proc tardy::characterise::stimulus_text {arc vdd} {
     set pin [dict get $arc pin]
-    if {[dict exists $arc type] && [dict get $arc type] eq "rising_edge"} {
+    if {[enable_arc $arc]} {
         return "Vin $pin 0 pwl(0 $vdd 1n $vdd)\nVdata [dict get $arc data] 0 pwl(0 0 1n 0)"
     }
     return "Vin $pin 0 pulse(0 $vdd 0.1n 10p 10p 1n 100n)"

@@ -21,7 +21,7 @@ namespace eval tardy::derate {
 # Input edge of a delay table. OpenSTA picks a cell derate by the edge
 # of the arc's input, so an inverting arc's falling output takes -rise.
 proc tardy::derate::input_edge {arc table} {
-    if {[dict exists $arc type] && [dict get $arc type] eq "rising_edge"} {
+    if {[tardy::characterise::enable_arc $arc]} {
         return rise
     }
     set output [string map {cell_ ""} $table]

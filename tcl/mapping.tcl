@@ -101,8 +101,9 @@ proc tardy::mapping::tolerated {genlib} {
         set table {}
         for {set code 0} {$code < (1 << [llength $pins])} {incr code} {
             set assignment {}
-            foreach pin $pins bit [lrange [split [format %08b $code] ""] end-[expr {[llength $pins] - 1}] end] {
-                lappend assignment $pin $bit
+            set bit [llength $pins]
+            foreach pin $pins {
+                lappend assignment $pin [expr {($code >> [incr bit -1]) & 1}]
             }
             lappend table [tardy::cells::evaluate [string map {* & + |} $function] $assignment]
         }

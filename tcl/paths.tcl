@@ -515,15 +515,10 @@ proc tardy::paths::first_step {text stages what} {
     return [tardy::characterise::step_for $shortest]
 }
 
-# Step of the repeat of an export, or "" where the run stands: a run
-# above the floor whose fastest measured stage output is shorter than
-# fifty steps runs once more at the step that output gives
+# Step of the repeat of an export, or "" where the run stands, from its
+# fastest measured stage output
 proc tardy::paths::repeat_step {step ramp slews} {
-    set fastest [tcl::mathfunc::min {*}$slews]
-    if {[tardy::characterise::at_floor $step] || $fastest >= $tardy::characterise::repeat_steps * $step} {
-        return ""
-    }
-    return [tardy::characterise::step_for [expr {min($ramp, $fastest)}]]
+    return [tardy::characterise::repeat_step $step $ramp [tcl::mathfunc::min {*}$slews]]
 }
 
 # Adds the delay measurement and the transition of every stage output
