@@ -2,7 +2,7 @@
 tardy-path design review table
 =============================
 
-The plan went through one design review before design work, a second set of cases was read against it later, a third review followed once two cells were characterised, a fourth review read the plan of the next release against the first one, and a fifth review read the changes made when the release's budget was measured. Each finding is listed with the case that showed it, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its part stands on ``signoff/pending``.
+The plan went through one design review before design work, a second set of cases was read against it later, a third review followed once two cells were characterised, a fourth review read the plan of the next release against the first one, and a fifth review read the changes made when the release's budget was measured. The landed head was then tried as a new user would try it (section 9). Each finding is listed with the case that showed it, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its part stands on ``signoff/pending``.
 
 1. First review
 ===============
@@ -375,3 +375,53 @@ The budget of the first release was measured on commit f4c2411 and its CI build 
      - CI builds and signs off ``lpflow_ci`` (inputiso0p_1, clkinvkapwr_2 and inputisolatch_1 at the three tt corners) after the stress and shifts of all six cells. ABC's Liberty mapper refuses the sample's two combinational functions, so the mapping bench maps from a genlib file written from each library's own cells.
      - The ``.ci/run`` time at commit d05c1ef in the README, ``tests/mapping.test`` (mapping-map-3, mapping-genlib-1 and -2, mapping-tolerated-1) and ``tests/publish.test`` (publish-samples-1 to -3, publish-rows-3, publish-miss-3).
 
+
+9. Reruns tried as a new user
+=============================
+
+The landed head f4c2411 was tried as a new user would try it, on copies of a one-cell build of clkinvkapwr_2. Plan sections 1 (reruns) and 8 (cache) say what must hold. The cases that lost a finished build or gave a wrong result without a word are listed below, each with its test on a scratch build under ``TARDY_BUILD``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A stress rerun with byte-identical outputs reported every cell as changed and deleted the tables, the aged netlist, the shifts, the derate file and the libraries, so every ``tardy run`` cleared the finished tables before it characterised.
+     - High
+     - Every stage reports a cell as changed only when one of its own files for that cell differs from the last finished build. A stage whose outputs all came out as before keeps its last folder with its file times and clears nothing. The rename into place goes through ``FOLDER.old``, which the next stage run puts back if a stop fell between the two renames.
+     - ``tests/rerun.test`` (rerun-equal-1: the stress rerun keeps every later file byte for byte; rerun-equal-2 and -3: a changed stress clears only that cell's later files, in both orders of two cells; rerun-equal-4 and -5).
+   * - 2
+     - ``run -to publish -cells C -stressed C`` without ``-scenario`` ran netlists and stress and cleared the later files before shift found that the calibration cell inputiso0p_1 was not stressed.
+     - High
+     - ``tardy run`` makes every check of its arguments, scenario and environment that its stages will make before its first stage writes, the calibration cells and the stress keys of every cell it does not stress again among them.
+     - ``tests/rerun.test`` (rerun-calibration-1 and -2).
+   * - 3
+     - A ``tardy:arc:`` row under which nothing missed made publish write a library without a good arc, and the run then ended with a message about misses that no row names.
+     - High
+     - Publish checks the rows before it writes and stops, naming the row and saying that nothing missed under it.
+     - ``tests/publish.test`` (publish-miss-2 to -4, publish-left-out-1).
+   * - 4
+     - ``signoff extract`` wrote ``build/extracted/`` and ``build/signoff/`` under the project's root whatever ``TARDY_BUILD`` said, so a scratch run and the test rerun-netlists-1 wrote into the real build.
+     - Medium
+     - The netlists stage passes ``--to`` and ``--out`` under the build folder. The signoff stage refuses a moved build, because ``signoff run`` judges ``build/`` under the root and runs its faults on copies of the project that inherit the environment.
+     - ``tests/rerun.test`` (rerun-build-1 and -2, rerun-netlists-1).
+   * - 5
+     - ``.option methd=gear`` in ``decks/arc.sp`` ran silently with the default method and moved every table by up to 1.06%. A bad value (``method=gaer``) printed a line that the log check did not catch.
+     - High
+     - Every option word of every deck is checked against the words the project uses and the form of each value when the deck is written, and the log check fails a run on ngspice's lines for a setting it did not take.
+     - ``tests/deck.test`` (deck-options-1 to -8, deck-fill-2) and ``tests/pool.test`` (pool-log-4 to -6, pool-run-3, -6 and -7).
+   * - 6
+     - ``shift_mv 1e400`` wrote ``inf`` into an aged netlist, ``shift_mv 5000`` was taken on a 1.8 V kit, a misspelt pin under ``toggles`` took the default count, and a zero duty stopped shift without naming a pin. ``TARDY_JOBS=010`` ran 8 workers.
+     - Medium
+     - Scenario numbers must be finite, ``shift_mv`` must lie below the kit's VDD, every pin under ``toggles`` must be an input pin of a stressed cell, and a zero worst duty names the device and the pin that stresses it most with its count. ``TARDY_JOBS`` is read in decimal only.
+     - ``tests/scenario.test`` (scenario-finite-1, scenario-shift-3, scenario-pins-1), ``tests/shift.test`` (shift-calibrate-4 and -8), ``tests/rerun.test`` (rerun-scenario-1, rerun-env-1) and ``tests/pool.test`` (pool-workers-2 and -3).
+   * - 7
+     - A signal to the tclsh process alone left its ngspice runs going for 9 to 14 s and left work folders that no later run removed. An unset HOME first showed as ``magic exited with -11``. A failing deck was reported by its exit status, a folder given as the scenario was not named, and a control character in a row of ``signoff/pending`` passed ``tardy pending`` while ``signoff`` read another key.
+     - Medium
+     - Each ngspice is started through ``setpriv --pdeathsig KILL``, and a run removes the work folders of processes that no longer exist. HOME and the kit files are checked first. A failing deck is reported with ngspice's first error line. A folder given as a file is named. A row with a control character fails.
+     - ``tests/pool.test`` (pool-signal-1 to -3, pool-orphan-1, pool-setpriv-1, pool-run-4 and -5), ``tests/rerun.test`` (rerun-env-2 and -3) and ``tests/publish.test`` (publish-rows-4).

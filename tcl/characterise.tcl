@@ -766,7 +766,7 @@ proc tardy::characterise::cells_with_tables {} {
 }
 
 # Characterises the given cells and keeps the other cells' tables.
-# Returns the cells it characterised.
+# Returns the cells whose tables changed.
 proc tardy::characterise::run {cells corners} {
     variable repeats
     set thresholds [thresholds]
@@ -863,6 +863,7 @@ proc tardy::characterise::run {cells corners} {
         tardy::write_file [file join $folder cells $cell.tcl] "$record\n"
     }
     write_summaries $folder
+    set changed [tardy::changed_cells tables $cells]
     tardy::stage_end tables
 
     set missed [read_misses]
@@ -870,7 +871,7 @@ proc tardy::characterise::run {cells corners} {
         tardy::say [format "refine: %s %s to %s at %s %s is %.2f ps (%.2f%%) from a probe at %s ns, %s pF after refinement, %.3f of the bound" \
             {*}[lmap field {cell pin output corner table difference_ps error_pct slew_ns load_pf ratio} {dict get $miss $field}]]
     }
-    return $cells
+    return $changed
 }
 
 proc tardy::characterise::added_values {index refined} {

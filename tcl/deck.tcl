@@ -1,8 +1,20 @@
 # ==========================================================================
-# deck.tcl  SPICE deck templates and their placeholders
+# deck.tcl  SPICE deck templates, placeholders and option words
 # ==========================================================================
 
-namespace eval tardy::deck {}
+namespace eval tardy::deck {
+
+    # Option words of ngspice 45 that decks may set, with the form of each
+    # value. ngspice says nothing of a word that it does not know and runs
+    # on with its default, so a deck with a word not listed here fails.
+    variable options {
+        method       {gear trap}
+        scale        number
+        seed         whole
+        num_threads  count
+        rshunt       positive
+    }
+}
 
 # Placeholders are {{NAME}}. A template that still holds one after the map
 # is an error, so a deck never runs with a hole in it.
@@ -17,6 +29,7 @@ proc tardy::deck::fill {template mapping} {
     if {[regexp {\{\{([A-Z_0-9]+)\}\}} $filled -> left]} {
         tardy::fail "deck template $template: placeholder $left is not filled"
     }
+    check_options $filled "deck template $template"
     return $filled
 }
 
@@ -58,4 +71,85 @@ proc tardy::deck::instance {parsed {prefix xdut}} {
 # Numbers in decks are written in seconds, farads and volts
 proc tardy::deck::number {value} {
     return [format %.10g $value]
+}
+
+# ------------------------------------------------------------------
+# Option lines
+# ------------------------------------------------------------------
+
+# Every word of the .option and .options lines of a deck, with their
+# continuation lines (+), must be in the option list with a value of its
+# form. Numbers are taken in plain decimal form only, so a SPICE suffix
+# (1meg) is refused.
+proc tardy::deck::check_options {text what} {
+    variable options
+    set lines [split $text \n]
+    set count [llength $lines]
+    for {set index 0} {$index < $count} {incr index} {
+        set line [lindex $lines $index]
+        if {![regexp -nocase {^\s*\.options?(\s.*)?$} $line -> words]} {
+            continue
+        }
+        set number [expr {$index + 1}]
+        while {$index + 1 < $count && [regexp {^\s*\+(.*)$} [lindex $lines $index+1] -> more]} {
+            incr index
+            append line " " [string trim [lindex $lines $index]]
+            append words " " $more
+        }
+        set line [string trim $line]
+
+        # Words with their values
+        regsub -all {\s*=\s*} [string trim $words] = words
+        if {$words eq ""} {
+            tardy::fail "$what line $number: option line without a word: $line"
+        }
+        foreach word [regexp -all -inline {\S+} $words] {
+            set value ""
+            set valued [regexp {^([^=]*)=(.*)$} $word -> word value]
+            set word [string tolower $word]
+            if {![dict exists $options $word]} {
+                tardy::fail "$what line $number: unknown option word '$word': $line"
+            }
+            if {!$valued} {
+                tardy::fail "$what line $number: option word '$word' has no value: $line"
+            }
+            set problem [option_problem [dict get $options $word] $value]
+            if {$problem ne ""} {
+                tardy::fail "$what line $number: option $word=$value $problem: $line"
+            }
+        }
+    }
+}
+
+# What is wrong with an option value of the given form, or ""
+proc tardy::deck::option_problem {form value} {
+    set decimal {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
+    switch -- $form {
+        number {
+            if {![regexp $decimal $value]} {
+                return "must be a number"
+            }
+        }
+        positive {
+            if {![regexp $decimal $value] || [scan $value %g] <= 0} {
+                return "must be a positive number"
+            }
+        }
+        whole {
+            if {![regexp {^(0|[1-9][0-9]*)$} $value]} {
+                return "must be a whole number"
+            }
+        }
+        count {
+            if {![regexp {^[1-9][0-9]*$} $value]} {
+                return "must be a whole number of at least 1"
+            }
+        }
+        default {
+            if {[string tolower $value] ni $form} {
+                return "must be [join $form { or }]"
+            }
+        }
+    }
+    return ""
 }

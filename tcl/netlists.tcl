@@ -26,9 +26,10 @@ proc tardy::netlists::run {cells} {
     # Magic extraction through signoff, the netlist that sign-off simulates
     set extracted [tardy::stage_begin netlists/tt_extracted $cells]
     foreach cell $cells {
-        set written [file join [tardy::source_path] build extracted $cell.spice]
+        set written [tardy::build extracted $cell.spice]
         file delete -force $written
-        set status [catch {exec -ignorestderr signoff extract [tardy::source_path signoff lpflow.toml] $cell 2>@1} message]
+        set status [catch {exec -ignorestderr signoff extract --to [tardy::build extracted] --out [tardy::build extracted log] \
+            [tardy::source_path signoff lpflow.toml] $cell 2>@1} message]
         if {$status || ![file exists $written]} {
             tardy::fail "signoff extract of $cell failed: $message"
         }
@@ -40,7 +41,7 @@ proc tardy::netlists::run {cells} {
         tardy::write_file [file join $extracted $cell.spice] $text
     }
 
-    set changed [concat [tardy::changed_files netlists/tt_plain $cells .spice] [tardy::changed_files netlists/tt_extracted $cells .spice]]
+    set changed [concat [tardy::changed_cells netlists/tt_plain $cells] [tardy::changed_cells netlists/tt_extracted $cells]]
     tardy::stage_end netlists/tt_plain
     tardy::stage_end netlists/tt_extracted
     return [lsort -unique $changed]

@@ -9,6 +9,7 @@ namespace eval tardy::pool {
     variable queue {}
     variable finished {}
     variable wake 0
+    variable cut_short "the deck did not reach its last line"
 }
 
 # ------------------------------------------------------------------
@@ -66,6 +67,9 @@ proc tardy::pool::simulator_identity {} {
         if {$program eq ""} {
             tardy::fail "ngspice is not on PATH"
         }
+        if {[auto_execok setpriv] eq ""} {
+            tardy::fail "setpriv (util-linux) is not on PATH, and every ngspice run is started through it"
+        }
         catch {exec ngspice --version} version
         if {![regexp {ngspice-[0-9]+} $version line]} {
             tardy::fail "ngspice --version printed no version: $version"
@@ -115,16 +119,22 @@ proc tardy::pool::key_name {path} {
 # Log checks
 # ------------------------------------------------------------------
 
-# Every deck ends with 'echo tardy_done', so a run cut short is caught
+# Every deck ends with 'echo tardy_done', so a run cut short is caught.
+# ngspice 45 only warns of a setting that it does not take (an unsupported
+# integration method, an option value it cannot convert, a small rshunt),
+# so those lines fail the run too. Its warnings on gmin and source
+# stepping are normal and pass.
 proc tardy::pool::log_errors {text} {
+    variable cut_short
     set errors {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|timestep too small|simulation\(s\) aborted|doAnalyses:|no such vector|cannot open} $line]} {
+        if {[regexp -nocase {^\s*error|timestep too small|simulation\(s\) aborted|doAnalyses:|no such vector|cannot open} $line]
+            || [regexp -nocase {unsupported|unknown|bad type given for option|cannot convert|ignored} $line]} {
             lappend errors [string trim $line]
         }
     }
     if {![regexp -line {^tardy_done\s*$} $text]} {
-        lappend errors "the deck did not reach its last line"
+        lappend errors $cut_short
     }
     return $errors
 }
@@ -236,15 +246,27 @@ proc tardy::pool::discard {folder name problem} {
     file delete -force $folder
 }
 
+# Work folders (KEY.workPID) of processes that are no longer running. A
+# folder of a live process is kept, because another tardy may be at work.
+proc tardy::pool::remove_orphans {cache} {
+    foreach folder [lsort [glob -nocomplain -directory $cache -types d *.work*]] {
+        if {[regexp {\.work([0-9]+)$} $folder -> owner] && ![file exists /proc/$owner]} {
+            tardy::say "cache: work folder $folder of process $owner, which is not running; removed"
+            file delete -force $folder
+        }
+    }
+}
+
 # ------------------------------------------------------------------
 # Pool
 # ------------------------------------------------------------------
 
+# Decimal only, because Tcl reads 010 as 8 and 0x10 as 16
 proc tardy::pool::workers {} {
     set count 2
     if {[info exists ::env(TARDY_JOBS)] && $::env(TARDY_JOBS) ne ""} {
         set count $::env(TARDY_JOBS)
-        if {![string is integer -strict $count] || $count < 1} {
+        if {![regexp {^[1-9][0-9]*$} $count]} {
             tardy::fail "TARDY_JOBS must be a whole number of at least 1, not '$count'"
         }
     }
@@ -261,9 +283,9 @@ proc tardy::pool::run {jobs} {
     variable wake
     set cache [tardy::build cache]
     file mkdir $cache
-    set results {}
-    set queue {}
-    set finished {}
+    remove_orphans $cache
+
+    # Jobs checked before any runs
     set index 0
     foreach job $jobs {
         foreach field {name deck points} {
@@ -271,6 +293,15 @@ proc tardy::pool::run {jobs} {
                 tardy::fail "job $index has no $field"
             }
         }
+        tardy::deck::check_options [dict get $job deck] [dict get $job name]
+        incr index
+    }
+
+    # Cache hits and the queue
+    set results {}
+    set queue {}
+    set finished {}
+    foreach job $jobs {
         set key [key $job]
         set folder [file join $cache $key]
         lappend results $folder
@@ -290,7 +321,6 @@ proc tardy::pool::run {jobs} {
         } elseif {[lsearch -exact -index 1 $queue $folder] < 0} {
             lappend queue [list $job $folder]
         }
-        incr index
     }
     set running {}
     set limit [workers]
@@ -320,7 +350,11 @@ proc tardy::pool::start {job folder} {
     file delete -force $work
     file mkdir $work
     tardy::write_file [file join $work deck.sp] [dict get $job deck]
-    set command [list sh -c {cd "$1" && OMP_NUM_THREADS=1 exec ngspice -b deck.sp > ngspice.log 2>&1} sh $work]
+
+    # The shell execs setpriv, which sets the parent-death signal and execs
+    # ngspice, so ngspice is a child of this tclsh and is killed when it ends
+    # by any signal. Without it a run went on for 9 to 14 s.
+    set command [list sh -c {cd "$1" && OMP_NUM_THREADS=1 exec setpriv --pdeathsig KILL ngspice -b deck.sp > ngspice.log 2>&1} sh $work]
     set channel [open |$command r]
     fconfigure $channel -blocking 0
     dict set running $channel [list $job $folder $work [clock milliseconds]]
@@ -328,6 +362,7 @@ proc tardy::pool::start {job folder} {
 }
 
 proc tardy::pool::collect {channel} {
+    variable cut_short
     variable running
     variable finished
     variable stats
@@ -348,8 +383,14 @@ proc tardy::pool::collect {channel} {
         set text [tardy::read_file $log]
     }
     set errors [log_errors $text]
+
+    # ngspice's own error lines are put ahead of its exit status
     if {$status != 0} {
-        set errors [linsert $errors 0 "ngspice exited with an error: $message"]
+        set place [lsearch -exact $errors $cut_short]
+        if {$place < 0} {
+            set place end
+        }
+        set errors [linsert $errors $place "ngspice exited with an error: $message"]
     }
     set problem ""
     if {[llength $errors] > 0} {

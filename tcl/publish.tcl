@@ -14,7 +14,16 @@ proc tardy::publish::pending_rows {{path ""}} {
         set path [tardy::source_path signoff pending]
     }
     set rows {}
+    set number 0
     foreach line [split [tardy::read_file $path] \n] {
+        incr number
+
+        # signoff splits a row on characters that Tcl does not count as
+        # space (0x1c to 0x1f among them), so it would read another key
+        if {[regexp {[\x00-\x08\x0b-\x1f\x7f]} $line control]} {
+            tardy::fail [format "%s line %d holds the control character 0x%02x: %s" $path $number [scan $control %c] \
+                [regsub -all {[\x00-\x1f\x7f]} $line ?]]
+        }
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
@@ -116,27 +125,34 @@ proc tardy::publish::omissions {} {
     return $omitted
 }
 
-# Rows and misses that disagree: a miss that no row names, and an arc row
-# of a built cell under which nothing missed. Each is a message.
-proc tardy::publish::disagreements {rows missed {built *}} {
+# Misses that no arc row of signoff/pending names, each as a message
+proc tardy::publish::disagreements {rows missed} {
     set listed [dict get [left_out $rows] arcs]
-    set found {}
     set messages {}
     foreach miss $missed {
         set arc [lmap field {cell corner pin output} {dict get $miss $field}]
-        lappend found $arc
         if {$arc ni $listed} {
             lappend messages [format "%s %s to %s at %s: %s misses by %s ps (%s%%) at %s ns, %s pF, and no row of signoff/pending names tardy:arc:%s" \
                 [dict get $miss cell] [dict get $miss pin] [dict get $miss output] [dict get $miss corner] [dict get $miss table] \
                 [dict get $miss difference_ps] [dict get $miss error_pct] [dict get $miss slew_ns] [dict get $miss load_pf] [join $arc /]]
         }
     }
-    foreach arc $listed {
+    return [lsort -unique $messages]
+}
+
+# An arc row of a built cell under which nothing missed would drop a good
+# arc from the library, so it stops the stage before anything is written
+proc tardy::publish::stale_rows {rows missed {built *}} {
+    set found [lmap miss $missed {lmap field {cell corner pin output} {dict get $miss $field}}]
+    set stale {}
+    foreach arc [dict get [left_out $rows] arcs] {
         if {$arc ni $found && ($built eq "*" || [lindex $arc 0] in $built)} {
-            lappend messages "signoff/pending names tardy:arc:[join $arc /], but its tables miss nowhere; remove the row"
+            lappend stale "tardy:arc:[join $arc /]"
         }
     }
-    return [lsort -unique $messages]
+    if {[llength $stale] > 0} {
+        tardy::fail "publish: nothing missed under the row(s) [join $stale {, }] of signoff/pending, so the arc would be left out of a library it passes; remove the row(s)"
+    }
 }
 
 # ------------------------------------------------------------------
@@ -148,8 +164,7 @@ proc tardy::publish::library_name {corner} {
 }
 
 proc tardy::publish::check {corners} {
-    pending_rows
-    tardy::characterise::read_misses
+    stale_rows [pending_rows] [tardy::characterise::read_misses] [tardy::characterise::cells_with_tables]
     foreach cell [tardy::characterise::cells_with_tables] {
         foreach corner $corners {
             tardy::characterise::load_tables $corner $cell
@@ -188,6 +203,7 @@ proc tardy::publish::library_data {corner cells omitted} {
 
 proc tardy::publish::run {corners} {
     set rows [pending_rows]
+    stale_rows $rows [tardy::characterise::read_misses] [tardy::characterise::cells_with_tables]
     set omitted [omissions]
     set folder [tardy::stage_begin lib]
     set written {}
@@ -213,7 +229,7 @@ proc tardy::publish::run {corners} {
     tardy::stage_end lib
     tardy::say "publish: wrote [join $written {, }]"
 
-    foreach message [disagreements $rows [tardy::characterise::read_misses] [tardy::characterise::cells_with_tables]] {
+    foreach message [disagreements $rows [tardy::characterise::read_misses]] {
         tardy::defer "publish: $message"
     }
 }

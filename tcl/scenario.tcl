@@ -6,6 +6,12 @@ namespace eval tardy::scenario {
     variable keys {shift_mv years exponent cycle_ns slew_ns load toggles calibration_cells}
 }
 
+# A shift of the kit's VDD or more leaves a device off at full gate drive,
+# so no aged arc of it switches and no shift that large can be asked for
+proc tardy::scenario::shift_limit_mv {} {
+    return [expr {[tardy::kit::get vdd] * 1000.0}]
+}
+
 # A scenario is a file of key and value lines. Every key is required and
 # an unknown key is an error, so a misspelt key never falls to a default.
 proc tardy::scenario::load {path} {
@@ -48,8 +54,11 @@ proc tardy::scenario::load {path} {
     foreach key {shift_mv years cycle_ns slew_ns exponent} {
         set value [dict get $scenario $key]
         if {![decimal $value] || $value <= 0} {
-            tardy::fail "scenario $path: key '$key' must be a decimal number above zero, not '$value'"
+            tardy::fail "scenario $path: key '$key' must be a finite decimal number above zero, not '$value'"
         }
+    }
+    if {[dict get $scenario shift_mv] >= [shift_limit_mv]} {
+        tardy::fail "scenario $path: key 'shift_mv' must be below the kit's VDD of [shift_limit_mv] mV, not '[dict get $scenario shift_mv]'"
     }
     if {[dict get $scenario slew_ns] / 0.6 >= [dict get $scenario cycle_ns] / 2.0} {
         tardy::fail "scenario $path: key 'slew_ns' gives a ramp longer than half of cycle_ns"
@@ -64,7 +73,7 @@ proc tardy::scenario::load {path} {
     }
     dict for {pin count} $toggles {
         if {![decimal $count] || $count < 0} {
-            tardy::fail "scenario $path: key 'toggles' gives pin $pin a count that is not a decimal number of at least zero: '$count'"
+            tardy::fail "scenario $path: key 'toggles' gives pin $pin a count that is not a finite decimal number of at least zero: '$count'"
         }
     }
     set cells [dict get $scenario calibration_cells]
@@ -80,10 +89,26 @@ proc tardy::scenario::load {path} {
     return $scenario
 }
 
-# A number written in decimal, with no leading zero before other digits.
-# Tcl reads 0x10 as 16 and 010 as 8, which a scenario must never mean.
+# A finite number written in decimal, with no leading zero before other
+# digits. Tcl reads 0x10 as 16 and 010 as 8, which a scenario must never
+# mean, and 1e400 as Inf.
 proc tardy::scenario::decimal {text} {
-    return [regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+    return [expr {[regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+        && abs(double($text)) < Inf}]
+}
+
+# Every pin under toggles, the default aside, must be an input pin of a
+# stressed cell, because a misspelt pin would take the default count
+proc tardy::scenario::check_pins {scenario cells} {
+    set inputs {}
+    foreach cell $cells {
+        lappend inputs {*}[tardy::cells::get $cell inputs]
+    }
+    foreach pin [dict keys [dict get $scenario toggles]] {
+        if {$pin ne "default" && $pin ni $inputs} {
+            tardy::fail "scenario [dict get $scenario path]: key 'toggles' names pin $pin, which is not an input pin of a stressed cell ([join [lsort -unique $inputs] {, }])"
+        }
+    }
 }
 
 # Transitions per cycle of one input pin and edge

@@ -56,7 +56,8 @@ proc tardy::shift::calibrate {scenario duties_by_cell} {
         }
     }
     if {!([dict get $worst duty] > 0)} {
-        tardy::fail "worst 'duty' of the calibration cells is zero ([dict get $worst cell] [dict get $worst device]), so A cannot be calibrated"
+        set pin [tardy::stress::stressing_pin [dict get $worst cell] [dict get $worst device]]
+        tardy::fail "worst 'duty' of the calibration cells is zero at [dict get $worst cell] [dict get $worst device], whose stress comes most from pin $pin, which toggles gives [tardy::scenario::toggles $scenario $pin] transitions per cycle, so the shift model's A cannot be calibrated"
     }
 
     # Power law in stress time, n = 0.5 for two-edged NMOS ("Hot carrier
@@ -173,7 +174,7 @@ proc tardy::shift::age {cells scenario} {
     tardy::write_file [file join $folder shifts.tsv] "[join $rows \n]\n"
     tardy::write_file [file join $folder calibration.txt] [record $scenario $calibration]
 
-    set changed [tardy::changed_files netlists/tt_aged $cells .spice]
+    set changed [tardy::changed_cells netlists/tt_aged $cells]
     tardy::stage_end shift
     tardy::stage_end netlists/tt_aged
     return [dict create calibration $calibration changed $changed]

@@ -10,8 +10,21 @@ proc tardy::signoff::check {} {
     if {[auto_execok signoff] eq ""} {
         tardy::fail "signoff is not on PATH"
     }
+    check_build
     if {[llength [glob -nocomplain [tardy::build lib * *.lib]]] == 0} {
         tardy::fail "no published Liberty under [tardy::build lib]; run the publish stage"
+    }
+}
+
+# signoff reads build/ under the project's root, where the configuration
+# names the libraries, and runs the planted faults on copies of the
+# project that inherit the environment. A build moved by TARDY_BUILD
+# would be judged in the wrong place or patched by a fault, so the stage
+# refuses it.
+proc tardy::signoff::check_build {} {
+    set own [file normalize [tardy::source_path build]]
+    if {[file normalize [tardy::build]] ne $own} {
+        tardy::fail "the signoff stage judges $own, where signoff/[tardy::configuration::current].toml names the libraries, and cannot run on the build that TARDY_BUILD moves to [tardy::build]"
     }
 }
 

@@ -45,7 +45,7 @@ proc tardy::stress::stamp {scenario} {
 }
 
 # Stresses the given cells and keeps the other cells' stress. Returns the
-# cells it stressed.
+# cells whose stress output changed.
 proc tardy::stress::run {cells scenario} {
     variable max_step
     set prepared [prepare $cells $scenario]
@@ -53,7 +53,6 @@ proc tardy::stress::run {cells scenario} {
     set thresholds [dict get $simulated thresholds]
     set peaks [dict get $simulated peaks]
     set stage [tardy::stage_begin stress $cells]
-    file delete [file join $stage convergence.tsv] [file join $stage reference.tsv]
 
     # Charges, recordings and plots of each stressed pin
     set charges {}
@@ -74,8 +73,15 @@ proc tardy::stress::run {cells scenario} {
             [dict get $charges $cell] $thresholds $peaks $scenario [cycle $scenario]
         tardy::write_file [file join $stage $cell scenario.tcl] "[stamp $scenario]\n"
     }
+
+    # The charge and convergence benches read the stress, so their tables
+    # go when the stress of a cell moved
+    set changed [tardy::changed_cells stress $cells]
+    if {[llength $changed] > 0} {
+        file delete [file join $stage convergence.tsv] [file join $stage reference.tsv]
+    }
     tardy::stage_end stress
-    return $cells
+    return $changed
 }
 
 # Cells with stress output, in the order of the cell data
@@ -1004,4 +1010,28 @@ proc tardy::stress::duties {cell} {
         tardy::fail "$path holds no device rows"
     }
     return $duties
+}
+
+# The input pin whose transitions put the most charge on a device, from
+# the charge table of the cell
+proc tardy::stress::stressing_pin {cell device} {
+    set path [tardy::build stress $cell charges.tsv]
+    set charges {}
+    foreach {number fields} [tardy::read_table $path {pin edge device charge_c normalised_charge} charge stress] {
+        lassign $fields pin edge name charge
+        if {$name eq $device} {
+            set value [tardy::measured $charge "$path line $number, charge of $device"]
+            dict set charges $pin [expr {([dict exists $charges $pin] ? [dict get $charges $pin] : 0.0) + $value}]
+        }
+    }
+    if {[dict size $charges] == 0} {
+        tardy::fail "$path has no charge of $device"
+    }
+    set best ""
+    dict for {pin charge} $charges {
+        if {$best eq "" || $charge > [dict get $charges $best]} {
+            set best $pin
+        }
+    }
+    return $best
 }

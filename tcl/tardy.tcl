@@ -9,6 +9,7 @@ namespace eval tardy {
     variable root [file dirname $here]
     variable build ""
     variable deferred {}
+    variable replaced {}
 
     # Stages in run order with the build outputs that each one writes:
     # those kept per cell (files and folders named after the cell) and the
@@ -69,6 +70,9 @@ proc tardy::fail {message} {
 # ------------------------------------------------------------------
 
 proc tardy::read_file {path} {
+    if {[file isdirectory $path]} {
+        tardy::fail "cannot read $path: it is a folder, not a file"
+    }
     if {![file readable $path]} {
         tardy::fail "cannot read $path"
     }
@@ -181,6 +185,7 @@ proc tardy::read_table {path header what stage} {
 # the files of those cells, so the other cells' files are kept.
 proc tardy::stage_begin {name {cells ""}} {
     set final [tardy::build $name]
+    restore $final
     set temporary $final.partial
     file delete -force $temporary
     if {[llength $cells] > 0 && [file isdirectory $final]} {
@@ -192,12 +197,26 @@ proc tardy::stage_begin {name {cells ""}} {
     return $temporary
 }
 
+# A stage stopped between the two renames of stage_end leaves its last
+# output as FOLDER.old, which is put back
+proc tardy::restore {final} {
+    if {![file exists $final] && [file isdirectory $final.old]} {
+        file rename $final.old $final
+    }
+    file delete -force $final.old
+}
+
+# True when a file or folder is named after one of the cells (CELL,
+# CELL.tcl, CELL.spice)
+proc tardy::named_after {tail cells} {
+    return [expr {$tail in $cells || [file rootname $tail] in $cells}]
+}
+
 # Removes every file or folder under a folder that is named after one of
-# the cells (CELL, CELL.tcl, CELL.spice)
+# the cells
 proc tardy::forget_cells {folder cells} {
     foreach path [glob -nocomplain -directory $folder *] {
-        set tail [file tail $path]
-        if {$tail in $cells || [file rootname $tail] in $cells} {
+        if {[named_after [file tail $path] $cells]} {
             file delete -force $path
         } elseif {[file isdirectory $path]} {
             forget_cells $path $cells
@@ -205,11 +224,31 @@ proc tardy::forget_cells {folder cells} {
     }
 }
 
+# Every file under a folder as relative path and contents
+proc tardy::tree {folder {prefix ""}} {
+    set files {}
+    foreach path [lsort [glob -nocomplain -directory [file join $folder $prefix] *]] {
+        set name [string trimleft $prefix/[file tail $path] /]
+        if {[file isdirectory $path]} {
+            lappend files {*}[tree $folder $name]
+        } else {
+            set channel [open $path rb]
+            lappend files $name [read $channel]
+            close $channel
+        }
+    }
+    return $files
+}
+
 # Once a stage has finished, the later stages' files of the cells that it
 # changed and their whole outputs are deleted, so no mix of old and new
-# remains. Other cells keep their files.
-proc tardy::clear_after {stage changed} {
+# remains. Other cells keep their files, and a stage whose outputs came
+# out as they were clears nothing.
+proc tardy::clear_after {stage changed {whole 0}} {
     variable stages
+    if {[llength $changed] == 0 && !$whole} {
+        return
+    }
     set later 0
     dict for {name outputs} $stages {
         if {$later} {
@@ -240,25 +279,62 @@ proc tardy::discard_partial {stage} {
     }
 }
 
-# Cells whose file in a stage's unfinished output differs from the one
-# in its last finished output, or has none there
-proc tardy::changed_files {name cells suffix} {
+# Cells of which some file in a stage's unfinished output differs from
+# the last finished output, or is new, or is gone
+proc tardy::changed_cells {name cells} {
+    set old [tree [tardy::build $name]]
+    set new [tree [tardy::build $name.partial]]
     set changed {}
     foreach cell $cells {
-        set new [tardy::build $name.partial $cell$suffix]
-        set old [tardy::build $name $cell$suffix]
-        if {![file exists $old] || [tardy::read_file $new] ne [tardy::read_file $old]} {
-            lappend changed $cell
+        set mine [list $cell]
+        foreach files [list $old $new] other [list $new $old] {
+            dict for {file text} $files {
+                set owned 0
+                foreach part [file split $file] {
+                    if {[named_after $part $mine]} {
+                        set owned 1
+                    }
+                }
+                if {$owned && (![dict exists $other $file] || [dict get $other $file] ne $text)} {
+                    lappend changed $cell
+                    break
+                }
+            }
+            if {$cell in $changed} {
+                break
+            }
         }
     }
     return $changed
 }
 
+# Renames the unfinished output into place, or keeps the last one where
+# every file came out as it was, so that its times stay and the report
+# stage still finds the sign-off report newer than the libraries.
+# Returns 1 when the output was replaced.
 proc tardy::stage_end {name} {
+    variable replaced
     set final [tardy::build $name]
-    file delete -force $final
+    if {[file isdirectory $final] && [tree $final] eq [tree $final.partial]} {
+        file delete -force $final.partial
+        return 0
+    }
+    file delete -force $final.old
+    if {[file exists $final]} {
+        file rename $final $final.old
+    }
     file rename $final.partial $final
-    return $final
+    file delete -force $final.old
+    lappend replaced $name
+    return 1
+}
+
+# Outputs that stage_end replaced since the last call
+proc tardy::replaced {} {
+    variable replaced
+    set names $replaced
+    set replaced {}
+    return $names
 }
 
 # ------------------------------------------------------------------

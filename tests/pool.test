@@ -93,6 +93,43 @@ test pool-log-3 {an aborted transient fails} -body {
     llength [tardy::pool::log_errors "doAnalyses: TRAN:  Timestep too small; time = 2.1463e-08\ntran simulation(s) aborted\ntardy_done\n"]
 } -result 2
 
+test pool-log-4 {ngspice's lines for a setting that it does not take fail} -body {
+    set rows {}
+    foreach line {
+        "setAnalysisParm(options) ci_curOpt: unsupported integration method"
+        "Error: bad type given for option reltol --"
+        "Warning: Cannot convert 'option seed=abc' to seed value, skipped!"
+        "WARNING - Rshunt option too small.  Ignored."
+    } {
+        lappend rows [expr {[tardy::pool::log_errors "Circuit: x\n$line\ntardy_done\n"] eq [list $line]}]
+    }
+    set rows
+} -result {1 1 1 1}
+
+test pool-log-5 {the warnings of a normal run on gmin and source stepping pass} -body {
+    tardy::pool::log_errors "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nWarning: True gmin stepping failed\ntardy_done\n"
+} -result {}
+
+test pool-log-6 {ngspice 45 runs with a bad option value give their own line as the first error} -setup {
+    set folder [scratch_build pool-log-6]
+} -body {
+    set rows {}
+    foreach setting {method=euler reltol=abc seed=abc rshunt=1e-30} {
+        set deck "* option $setting\n.option $setting\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho tardy_done\n.endc\n.end\n"
+        set here [tardy::write_file [file join $folder $setting deck.sp] $deck]
+        catch {exec sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh [file dirname $here]} log
+        lappend rows $setting [lindex [tardy::pool::log_errors $log] 0]
+    }
+    join $rows \n
+} -result {method=euler
+setAnalysisParm(options) ci_curOpt: unsupported integration method
+reltol=abc
+Error: bad type given for option reltol --
+seed=abc
+Warning: Cannot convert 'option seed=abc' to seed value, skipped!
+rshunt=1e-30
+WARNING - Rshunt option too small.  Ignored.}
+
 test pool-run-1 {a deck that errs fails with its deck and log named, and is not cached} -setup {
     set folder [scratch_build pool-run-1]
 } -body {
@@ -112,6 +149,52 @@ test pool-run-2 {a second run of the same deck is a cache hit} -setup {
     set second [tardy::pool::run [list $job]]
     list [expr {$first eq $second}] [dict get $tardy::pool::stats hits] [file exists [file join [lindex $first 0] done]]
 } -result {1 1 1}
+
+test pool-run-3 {a run in which ngspice ignores a setting fails with the deck and the line} -setup {
+    scratch_build pool-run-3
+} -body {
+    set deck "* small rshunt\n.option rshunt=1e-30\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho tardy_done\n.endc\n.end\n"
+    catch {tardy::pool::run [list [dict create name small deck $deck points 1]]} message
+    set message
+} -match glob -result {1 ngspice run(s) failed:
+small: WARNING - Rshunt option too small.  Ignored. (deck */failed/small/deck.sp, log */failed/small/ngspice.log)}
+
+test pool-run-4 {a deck that ngspice stops on is reported by its first error line, not its exit status} -setup {
+    scratch_build pool-run-4
+} -body {
+    set deck "* unknown subcircuit\nV1 a 0 1\nX1 a 0 nosuch\n.control\nop\necho tardy_done\n.endc\n.end\n"
+    catch {tardy::pool::run [list [dict create name nosuch deck $deck points 1]]} message
+    set message
+} -match glob -result {1 ngspice run(s) failed:
+nosuch: Error: unknown subckt: x1 a 0 nosuch (deck */failed/nosuch/deck.sp, log */failed/nosuch/ngspice.log)}
+
+test pool-run-5 {a deck that exits with an error and no error line is reported by its exit status} -setup {
+    scratch_build pool-run-5
+} -body {
+    set deck "* quits\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nquit 3\necho tardy_done\n.endc\n.end\n"
+    catch {tardy::pool::run [list [dict create name quits deck $deck points 1]]} message
+    set message
+} -match glob -result {1 ngspice run(s) failed:
+quits: ngspice exited with an error: child process exited abnormally (deck */failed/quits/deck.sp, log */failed/quits/ngspice.log)}
+
+test pool-run-6 {an unknown option word fails the run before any deck runs, naming the job} -setup {
+    set folder [scratch_build pool-run-6]
+} -body {
+    set good [dict create name good deck "* good\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho tardy_done\n.endc\n.end\n" points 1]
+    set typo [dict create name typo deck "* typo\n.option methd=gear\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho tardy_done\n.endc\n.end\n" points 1]
+    list [catch {tardy::pool::run [list $good $typo]} message options] $message [dict get $options -errorcode] \
+        [glob -nocomplain -directory [file join $folder cache] *]
+} -result {1 {typo line 2: unknown option word 'methd': .option methd=gear} {TARDY FAIL} {}}
+
+test pool-run-7 {a deck with an unknown option word fails even when its entry is in the cache} -setup {
+    scratch_build pool-run-7
+} -body {
+    set job [dict create name typo deck "* typo\n.option methd=gear\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho tardy_done\n.endc\n.end\n" points 1]
+    set entry [tardy::build cache [tardy::pool::key $job]]
+    tardy::write_file [file join $entry ngspice.log] "tardy_done\n"
+    tardy::pool::write_marker $entry
+    list [tardy::pool::entry_problem $entry] [catch {tardy::pool::run [list $job]} message] $message
+} -result {{} 1 {typo line 2: unknown option word 'methd': .option methd=gear}}
 
 # A cache entry written by the test, with its marker written as collect writes it
 proc sample_entry {name} {
@@ -277,6 +360,134 @@ test pool-workers-1 {a worker count that is not a whole number fails} -setup {
     unset -nocomplain ::env(TARDY_JOBS)
     array set ::env $saved
 } -result {TARDY_JOBS must be a whole number of at least 1, not 'two'}
+
+test pool-workers-2 {a worker count in octal, hex, signed or spaced form or below 1 fails} -setup {
+    set saved [array get ::env TARDY_JOBS]
+} -body {
+    set messages {}
+    foreach count {010 0x10 0 +3 { 3}} {
+        set ::env(TARDY_JOBS) $count
+        catch {tardy::pool::workers} message
+        lappend messages $message
+    }
+    join $messages \n
+} -cleanup {
+    unset -nocomplain ::env(TARDY_JOBS)
+    array set ::env $saved
+} -result {TARDY_JOBS must be a whole number of at least 1, not '010'
+TARDY_JOBS must be a whole number of at least 1, not '0x10'
+TARDY_JOBS must be a whole number of at least 1, not '0'
+TARDY_JOBS must be a whole number of at least 1, not '+3'
+TARDY_JOBS must be a whole number of at least 1, not ' 3'}
+
+test pool-workers-3 {a decimal worker count from 1 up is taken, and 2 when it is empty or unset} -setup {
+    set saved [array get ::env TARDY_JOBS]
+} -body {
+    set counts {}
+    foreach count {1 10 {}} {
+        set ::env(TARDY_JOBS) $count
+        lappend counts [tardy::pool::workers]
+    }
+    unset ::env(TARDY_JOBS)
+    lappend counts [tardy::pool::workers]
+} -cleanup {
+    unset -nocomplain ::env(TARDY_JOBS)
+    array set ::env $saved
+} -result {1 10 2 2}
+
+# ------------------------------------------------------------------
+# Work folders and stopping
+# ------------------------------------------------------------------
+
+test pool-orphan-1 {a work folder of a process that has ended is removed and said, others kept} -setup {
+    set folder [scratch_build pool-orphan-1]
+    set channel [open |[list true] r]
+    set ended [pid $channel]
+    close $channel
+    set cache [file join $folder cache]
+    foreach name [list key key.work$ended key.work[pid] key.workother] {
+        file mkdir [file join $cache $name]
+    }
+    hold_say
+} -body {
+    tardy::pool::run {}
+    list [lsort [glob -tails -directory $cache *]] \
+        [expr {$::said eq [list "cache: work folder $cache/key.work$ended of process $ended, which is not running; removed"]}]
+} -cleanup {
+    release_say
+} -result [list [lsort [list key key.work[pid] key.workother]] 1]
+
+test pool-setpriv-1 {a PATH without setpriv fails the run with its name} -setup {
+    set folder [scratch_build pool-setpriv-1]
+    file mkdir [file join $folder bin]
+    file link -symbolic [file join $folder bin ngspice] [lindex [auto_execok ngspice] 0]
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $folder bin]
+    unset -nocomplain ::auto_execs
+    set tardy::pool::hashes {}
+} -body {
+    tardy::pool::run [list [dict create name good deck "* good\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho tardy_done\n.endc\n.end\n" points 1]]
+} -cleanup {
+    set ::env(PATH) $saved
+    unset -nocomplain ::auto_execs
+    set tardy::pool::hashes {}
+} -returnCodes error -result {setpriv (util-linux) is not on PATH, and every ngspice run is started through it}
+
+# State letter of a process, or "" once it has gone. A zombie has ended.
+proc process_state {id} {
+    if {[catch {tardy::read_file /proc/$id/stat} text] || ![regexp {\) (\S)} $text -> state] || $state eq "Z"} {
+        return ""
+    }
+    return $state
+}
+
+# Starts a tclsh of its own on one pool job of the long deck, sends it the
+# signal once its ngspice runs, and gives the ngspice left 1 s later
+proc signal_run {name signal} {
+    set folder [scratch_build $name]
+    set script [tardy::write_file [file join $folder run.tcl] [join [list \
+        [list lappend auto_path [file join [file dirname $::tardy_tests] tcl]] \
+        [list package require tardy] \
+        [list set tardy::build $folder] \
+        [list tardy::pool::run [list [dict create name long deck [tardy::read_file [case_path pool_long.sp]] points 1]]]] \n]]
+    set runner [exec [info nameofexecutable] $script > [file join $folder run.out] 2>@1 &]
+
+    # ngspice is named so only after setpriv has set its signal
+    set ngspice ""
+    for {set tries 0} {$tries < 200 && $ngspice eq ""} {incr tries} {
+        if {[catch {exec pgrep -P $runner -x ngspice} ngspice]} {
+            set ngspice ""
+            after 50
+        }
+    }
+    if {$ngspice eq ""} {
+        catch {exec kill -KILL $runner}
+        error "no ngspice ran under $runner: [tardy::read_file [file join $folder run.out]]"
+    }
+
+    exec kill -$signal $runner
+    set limit [expr {[clock milliseconds] + 1000}]
+    while {[process_state $ngspice] ne "" && [clock milliseconds] < $limit} {
+        after 20
+    }
+    set left [expr {[process_state $ngspice] eq "" ? "" : $ngspice}]
+    if {$left ne ""} {
+        exec kill -KILL $left
+    }
+    return $left
+}
+
+test pool-signal-1 {the ngspice of a tclsh ended by SIGTERM stops within 1 s} -body {
+    signal_run pool-signal-1 TERM
+} -result {}
+
+test pool-signal-2 {the ngspice of a tclsh ended by SIGINT stops within 1 s} -body {
+    signal_run pool-signal-2 INT
+} -result {}
+
+test pool-signal-3 {the ngspice of a tclsh ended by SIGKILL stops within 1 s} -body {
+    signal_run pool-signal-3 KILL
+} -result {}
 
 test deck-header-1 {every deck loads the kit at tt, one thread, fixed seed, 25 C} -body {
     set header [tardy::deck::header]

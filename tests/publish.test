@@ -74,9 +74,10 @@ test publish-rows-2 {a row without a reason fails} -setup {
     publish_with "tardy:arc:$inverter/tt_aged/A/Y\n"
 } -returnCodes error -match glob -result {*row has no reason*}
 
-test publish-left-out-1 {a listed arc is not written, the other arc is} -setup {
+test publish-left-out-1 {a listed arc that misses is not written, the other arc is} -setup {
     set folder [scratch_build publish-left-out-1]
     candidate $folder tt_aged $isolator
+    missing $folder $isolator tt_aged SLEEP X
     set saved [info body tardy::publish::pending_rows]
     set rows "tardy:arc:$isolator/tt_aged/SLEEP/X   misses by 5.5%\n"
 } -body {
@@ -148,7 +149,7 @@ test publish-miss-1 {a refinement miss is left out even where no row names it} -
     proc tardy::publish::pending_rows {{path ""}} $saved
 } -result {1 0}
 
-test publish-miss-2 {a miss without a row and a row without a miss each disagree} -setup {
+test publish-miss-2 {a miss without a row disagrees, and a row without a miss stops the stage} -setup {
     set folder [scratch_build publish-miss-2]
     candidate $folder tt_aged $isolator
     missing $folder $isolator tt_aged SLEEP X
@@ -156,10 +157,11 @@ test publish-miss-2 {a miss without a row and a row without a miss each disagree
     set missed [tardy::characterise::read_misses]
     list [tardy::publish::disagreements [list tardy:arc:$isolator/tt_aged/SLEEP/X {misses by 5.1%}] $missed] \
          [tardy::publish::disagreements {} $missed] \
-         [tardy::publish::disagreements [list tardy:arc:$isolator/tt_aged/A/X {misses by 5.1%}] {}]
+         [catch {tardy::publish::stale_rows [list tardy:arc:$isolator/tt_aged/SLEEP/X {misses by 5.1%}] $missed} none] $none \
+         [catch {tardy::publish::stale_rows [list tardy:arc:$isolator/tt_aged/A/X {misses by 5.1%}] {}} message] $message
 } -result [list {} \
     [list "$isolator SLEEP to X at tt_aged: cell_rise misses by 9.210 ps (5.109%) at 0.378493 ns, 0.00160063 pF, and no row of signoff/pending names tardy:arc:$isolator/tt_aged/SLEEP/X"] \
-    [list "signoff/pending names tardy:arc:$isolator/tt_aged/A/X, but its tables miss nowhere; remove the row"]]
+    0 {} 1 "publish: nothing missed under the row(s) tardy:arc:$isolator/tt_aged/A/X of signoff/pending, so the arc would be left out of a library it passes; remove the row(s)"]
 
 test publish-rows-3 {a liberty row leaves its part out of its own configuration's library only} -setup {
     scratch_build publish-rows-3
@@ -172,9 +174,37 @@ test publish-rows-3 {a liberty row leaves its part out of its own configuration'
 } -result [list [dict create cells [list [list $isolator tt_aged]] corners {} arcs {}] [dict create cells {} corners tt_plain arcs {}]]
 
 test publish-miss-3 {a row without a miss is judged only where its cell was built} -body {
-    list [tardy::publish::disagreements [list tardy:arc:$isolator/tt_aged/A/X {misses by 5.1%}] {} [list $inverter]] \
-         [tardy::publish::disagreements [list tardy:arc:$isolator/tt_aged/A/X {misses by 5.1%}] {} [list $inverter $isolator]]
-} -result [list {} [list "signoff/pending names tardy:arc:$isolator/tt_aged/A/X, but its tables miss nowhere; remove the row"]]
+    list [catch {tardy::publish::stale_rows [list tardy:arc:$isolator/tt_aged/A/X {misses by 5.1%}] {} [list $inverter]}] \
+         [catch {tardy::publish::stale_rows [list tardy:arc:$isolator/tt_aged/A/X {misses by 5.1%}] {} [list $inverter $isolator]}]
+} -result {0 1}
+
+test publish-miss-4 {a stale arc row stops publish before the last library is touched} -setup {
+    set folder [scratch_build publish-miss-4]
+    candidate $folder tt_aged $isolator
+    tardy::write_file [file join $folder lib tt_aged [tardy::publish::library_name tt_aged].lib] "library (last) {\n}\n"
+    set saved [info body tardy::publish::pending_rows]
+} -body {
+    proc tardy::publish::pending_rows {{path ""}} [list return [list tardy:arc:$isolator/tt_aged/A/X {misses by 5.1%}]]
+    set code [catch {tardy::publish::run tt_aged} message]
+    list $code [string match "publish: nothing missed under the row(s) tardy:arc:$isolator/tt_aged/A/X of signoff/pending*" $message] \
+        [tardy::read_file [file join $folder lib tt_aged [tardy::publish::library_name tt_aged].lib]] [file exists [file join $folder lib.partial]]
+} -cleanup {
+    proc tardy::publish::pending_rows {{path ""}} $saved
+} -result [list 1 1 "library (last) {\n}\n" 0]
+
+test publish-rows-4 {a pending row holding a control character fails, and a tab does not} -setup {
+    scratch_build publish-rows-4
+} -body {
+    set found {}
+    foreach character [list \x1c \x1f \x01 \t] {
+        set pending [tardy::write_file [file join $tardy::build pending] "tardy:test:one${character}the reason\n"]
+        lappend found [catch {tardy::publish::pending_rows $pending} message]
+        if {$character eq "\x01"} {
+            lappend found [string match "*pending line 1 holds the control character 0x01: tardy:test:one?the reason" $message]
+        }
+    }
+    set found
+} -result {1 1 1 1 0}
 
 proc samples_of {folder cells} {
     foreach cell $cells {

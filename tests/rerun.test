@@ -13,10 +13,13 @@ set scenario [tardy::scenario::load [tardy::source_path scenarios eol_10y.tcl]]
 # A finished build of the six cells with made-up contents
 # ------------------------------------------------------------------
 
-proc fake_build {name} {
+proc fake_build {name {built ""}} {
     global cells corners scenario
     set folder [scratch_build $name]
-    foreach cell $cells {
+    if {$built eq ""} {
+        set built $cells
+    }
+    foreach cell $built {
         set text [tardy::kit::subckt $cell]
         foreach corner $corners {
             tardy::write_file [file join $folder netlists $corner $cell.spice] "* $corner\n$text"
@@ -110,7 +113,7 @@ test rerun-args-2 {a garbled scenario is named and the finished build stays whol
     set before [snapshot $folder]
 } -body {
     lassign [tardy_command $folder stress -scenario [case_path scenario_exponent_hex.tcl]] code text
-    list $code [string match "*key 'exponent' must be a decimal number above zero, not '0x10'*" $text] \
+    list $code [string match "*key 'exponent' must be a finite decimal number above zero, not '0x10'*" $text] \
         [expr {[snapshot $folder] eq $before}] [partial_folders $folder]
 } -result {1 1 1 {}}
 
@@ -305,5 +308,198 @@ test rerun-shift-3 {a scenario calibrated on one cell ages every stressed cell w
     set aged [tardy::shift::cells [list $inverter] $one]
     list [llength $aged] [dict get $one calibration_cells]
 } -result [list 6 $inverter]
+
+# ------------------------------------------------------------------
+# Reruns with equal and changed results
+# ------------------------------------------------------------------
+
+# Made-up files of the stages after stress for one cell, and whole
+# outputs of the stages after it
+proc later_files {folder cell} {
+    global corners
+    tardy::write_file [file join $folder netlists tt_aged $cell.spice] "* made-up aged\n"
+    foreach corner $corners {
+        tardy::write_file [file join $folder tables $corner $cell.tcl] "cell $cell corner $corner made-up\n"
+    }
+    tardy::write_file [file join $folder tables cells $cell.tcl] "rounds {} left {} searches {}\n"
+    tardy::characterise::write_summaries [file join $folder tables]
+    tardy::write_file [file join $folder shift shifts.tsv] "cell\tdevice\tmodel\tduty\tdvth_mv\n"
+    tardy::write_file [file join $folder derate derate_lpflow_tt_aged.sdc] "# made-up\n"
+    tardy::write_file [file join $folder lib tt_extracted tardy_lpflow_tt_extracted.lib] "library (made_up) {\n}\n"
+}
+
+test rerun-equal-1 {a stress rerun with equal results keeps every later file byte for byte} -setup {
+    set folder [fake_build rerun-equal-1 [list $inverter]]
+    set one [tardy::source_path scenarios eol_10y_clkinvkapwr_2.tcl]
+    lassign [tardy_command $folder stress -cells $inverter -stressed $inverter -scenario $one] first
+    later_files $folder $inverter
+    set before [snapshot $folder]
+} -body {
+    lassign [tardy_command $folder stress -cells $inverter -stressed $inverter -scenario $one] code text
+    list $first $code [expr {[snapshot $folder] eq $before}] [partial_folders $folder]
+} -result {0 0 1 {}}
+
+# The stress stage on two cells, of which the build holds the stress of
+# one as the stage writes it and of the other made up, so only the
+# made-up one changes
+proc two_cell_rerun {name changed order} {
+    global cells
+    set folder [fake_build $name]
+    lassign [tardy_command $folder stress -cells $order -stressed $order] first
+    foreach cell $order {
+        later_files $folder $cell
+    }
+    tardy::write_file [file join $folder stress $changed duty.tsv] "made-up\n"
+    set before [snapshot $folder]
+    lassign [tardy_command $folder stress -cells $order -stressed $order] code text
+    set after [snapshot $folder]
+
+    # Files of the kept cell and of the four cells not named, against
+    # the later files of the changed cell
+    set same 1
+    set cleared 1
+    foreach {file text} $before {
+        set owner ""
+        foreach cell $cells {
+            if {[string first $cell $file] >= 0} {
+                set owner $cell
+            }
+        }
+        if {$owner eq $changed} {
+            if {[string match stress/* $file] || [string match netlists/tt_plain/* $file] || [string match netlists/tt_extracted/* $file]} {
+                continue
+            }
+            if {[dict exists $after $file]} {
+                set cleared 0
+            }
+        } elseif {$owner ne "" && (![dict exists $after $file] || [dict get $after $file] ne $text)} {
+            set same 0
+        }
+    }
+    list $first $code $same $cleared [file exists [file join $folder lib]] [file exists [file join $folder derate]]
+}
+
+test rerun-equal-2 {a changed stress clears only that cell's later files, with the cells in one order} -body {
+    two_cell_rerun rerun-equal-2 sky130_fd_sc_hd__lpflow_inputiso0p_1 [list $inverter sky130_fd_sc_hd__lpflow_inputiso0p_1]
+} -result {0 0 1 1 0 0}
+
+test rerun-equal-3 {a changed stress clears only that cell's later files, with the cells in the other order} -body {
+    two_cell_rerun rerun-equal-3 $inverter [list sky130_fd_sc_hd__lpflow_inputiso0p_1 $inverter]
+} -result {0 0 1 1 0 0}
+
+test rerun-equal-4 {an output that came out as it was keeps its old files and times} -setup {
+    set folder [fake_build rerun-equal-4]
+    set path [file join $folder lib tt_extracted tardy_lpflow_tt_extracted.lib]
+    file mtime $path 1000000000
+    tardy::replaced
+} -body {
+    set partial [tardy::stage_begin lib]
+    tardy::write_file [file join $partial tt_extracted tardy_lpflow_tt_extracted.lib] [tardy::read_file $path]
+    set kept [tardy::stage_end lib]
+    set partial [tardy::stage_begin lib]
+    tardy::write_file [file join $partial tt_extracted tardy_lpflow_tt_extracted.lib] "library (other) {\n}\n"
+    set replaced [tardy::stage_end lib]
+    list $kept [expr {$replaced && [file mtime $path] > 1000000000}] [tardy::replaced] [partial_folders $folder]
+} -result {0 1 lib {}}
+
+test rerun-equal-5 {a stage stopped between its two renames gets its last output back} -setup {
+    set folder [fake_build rerun-equal-5]
+    file rename [file join $folder lib] [file join $folder lib.old]
+} -body {
+    set partial [tardy::stage_begin lib]
+    list [file exists [file join $folder lib tt_extracted tardy_lpflow_tt_extracted.lib]] [file exists [file join $folder lib.old]]
+} -cleanup {
+    tardy::discard_partial publish
+} -result {1 0}
+
+# ------------------------------------------------------------------
+# Everything checked before the first stage writes
+# ------------------------------------------------------------------
+
+test rerun-calibration-1 {a calibration cell that the run does not stress stops it before it writes} -setup {
+    set folder [fake_build rerun-calibration-1 [list $inverter]]
+    set before [snapshot $folder]
+} -body {
+    lassign [tardy_command $folder run -to publish -cells $inverter -stressed $inverter] code text
+    list $code [string match "*scenario key 'calibration_cells' names sky130_fd_sc_hd__lpflow_inputiso0p_1, which this run does not stress*" $text] \
+        [expr {[snapshot $folder] eq $before}] [partial_folders $folder] [string match "*netlists:*" $text]
+} -result {1 1 1 {} 0}
+
+test rerun-calibration-2 {a cell left stressed with other stress keys stops a run before it writes} -setup {
+    set folder [fake_build rerun-calibration-2]
+    set other sky130_fd_sc_hd__lpflow_inputiso1p_1
+    tardy::write_file [file join $folder stress $other scenario.tcl] "[dict replace [tardy::stress::stamp $scenario] cycle_ns 20]\n"
+    set before [snapshot $folder]
+} -body {
+    lassign [tardy_command $folder run -to shift -cells $inverter -stressed $inverter] code text
+    list $code [string match "*stress of $other was run with cycle_ns '20'*" $text] [expr {[snapshot $folder] eq $before}]
+} -result {1 1 1}
+
+test rerun-build-1 {extraction writes under the moved build and the project's build is left alone} -setup {
+    set folder [fake_build rerun-build-1]
+    set own [tardy::source_path build extracted $inverter.spice]
+    set was [expr {[file exists $own] ? [file mtime $own] : "none"}]
+} -body {
+    lassign [tardy_command $folder netlists -cells $inverter -stressed $inverter] code text
+    list $code [file exists [file join $folder extracted $inverter.spice]] \
+        [expr {([file exists $own] ? [file mtime $own] : "none") eq $was}]
+} -result {0 1 1}
+
+test rerun-build-2 {the signoff stage refuses a moved build, and so does a run that would reach it} -setup {
+    set folder [fake_build rerun-build-2]
+    set before [snapshot $folder]
+} -body {
+    lassign [tardy_command $folder signoff] one first
+    lassign [tardy_command $folder run -cells $inverter -stressed $inverter] two second
+    list $one [string match "*cannot run on the build that TARDY_BUILD moves to $folder*" $first] \
+        $two [string match "*cannot run on the build that TARDY_BUILD moves to $folder*" $second] [expr {[snapshot $folder] eq $before}]
+} -result {1 1 1 1 1}
+
+test rerun-scenario-1 {an infinite or too large shift and a toggles pin of no cell stop the stage before it writes} -setup {
+    set folder [fake_build rerun-scenario-1]
+    set before [snapshot $folder]
+} -body {
+    set found {}
+    foreach {name expected} {
+        scenario_shift_infinite.tcl      {*key 'shift_mv' must be a finite decimal number above zero, not '1e400'*}
+        scenario_shift_at_vdd.tcl        {*key 'shift_mv' must be below the kit's VDD of 1800.0 mV, not '1800'*}
+        scenario_toggles_pin_unknown.tcl {*key 'toggles' names pin SLEEPB, which is not an input pin of a stressed cell*}
+    } {
+        lassign [tardy_command $folder shift -scenario [case_path $name]] code text
+        lappend found $code [string match $expected $text]
+    }
+    lappend found [expr {[snapshot $folder] eq $before}]
+} -result {1 1 1 1 1 1 1}
+
+test rerun-env-1 {a job count in octal or hexadecimal form fails} -setup {
+    set folder [fake_build rerun-env-1]
+} -body {
+    set found {}
+    foreach count {010 0x10 8} {
+        lassign [tardy_command $folder -env [list TARDY_JOBS $count] shift -scenario [case_path scenario_shift_at_vdd.tcl]] code text
+        lappend found [string match "*TARDY_JOBS must be a whole number of at least 1, not '$count'*" $text]
+    }
+    set found
+} -result {1 1 0}
+
+test rerun-env-2 {an unset HOME is named before magic runs} -setup {
+    set folder [fake_build rerun-env-2]
+    set home $::env(HOME)
+    set before [snapshot $folder]
+} -body {
+    unset ::env(HOME)
+    lassign [tardy_command $folder netlists -cells $inverter -stressed $inverter] code text
+    set ::env(HOME) $home
+    list $code [string match "*HOME is not set to a folder; magic*" $text] [expr {[snapshot $folder] eq $before}]
+} -cleanup {
+    set ::env(HOME) $home
+} -result {1 1 1}
+
+test rerun-env-3 {a scenario that is a folder is named} -setup {
+    set folder [fake_build rerun-env-3]
+} -body {
+    lassign [tardy_command $folder shift -scenario [tardy::source_path scenarios]] code text
+    list $code [string match "*cannot read [tardy::source_path scenarios]: it is a folder, not a file*" $text]
+} -result {1 1}
 
 cleanupTests

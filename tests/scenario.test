@@ -36,8 +36,27 @@ test scenario-key-3 {a key given twice fails} -body {
 test scenario-shift-1 {a negative or zero shift fails} -body {
     list [load_fault scenario_shift_negative.tcl] [load_fault scenario_shift_zero.tcl]
 } -result [list \
-    "scenario scenario_shift_negative.tcl: key 'shift_mv' must be a decimal number above zero, not '-5'" \
-    "scenario scenario_shift_zero.tcl: key 'shift_mv' must be a decimal number above zero, not '0'"]
+    "scenario scenario_shift_negative.tcl: key 'shift_mv' must be a finite decimal number above zero, not '-5'" \
+    "scenario scenario_shift_zero.tcl: key 'shift_mv' must be a finite decimal number above zero, not '0'"]
+
+test scenario-shift-3 {a shift at the kit's VDD fails and one just below it loads} -body {
+    list [load_fault scenario_shift_at_vdd.tcl] [dict get [tardy::scenario::load [case_path scenario_shift_below_vdd.tcl]] shift_mv]
+} -result [list \
+    "scenario scenario_shift_at_vdd.tcl: key 'shift_mv' must be below the kit's VDD of 1800.0 mV, not '1800'" 1799.999]
+
+test scenario-finite-1 {a number past the double range fails in a key and in a toggle count} -body {
+    list [load_fault scenario_shift_infinite.tcl] [load_fault scenario_toggles_infinite.tcl]
+} -result [list \
+    "scenario scenario_shift_infinite.tcl: key 'shift_mv' must be a finite decimal number above zero, not '1e400'" \
+    "scenario scenario_toggles_infinite.tcl: key 'toggles' gives pin A a count that is not a finite decimal number of at least zero: '1e400'"]
+
+test scenario-pins-1 {a toggles pin that no stressed cell has fails, and one that a stressed cell has passes} -body {
+    set scenario [tardy::scenario::load [case_path scenario_toggles_pin_unknown.tcl]]
+    set shipped [tardy::scenario::load [tardy::source_path scenarios eol_10y.tcl]]
+    list [catch {tardy::scenario::check_pins $scenario [tardy::cells::names]} message] [string map [list [case_path]/ {}] $message] \
+        [catch {tardy::scenario::check_pins $shipped [tardy::cells::names]}] \
+        [catch {tardy::scenario::check_pins $shipped {sky130_fd_sc_hd__lpflow_clkinvkapwr_2}}]
+} -result [list 1 "scenario scenario_toggles_pin_unknown.tcl: key 'toggles' names pin SLEEPB, which is not an input pin of a stressed cell (A, D, SLEEP, SLEEP_B)" 0 1]
 
 test scenario-shift-2 {a shift of 1 uV loads} -body {
     dict get [tardy::scenario::load [case_path scenario_shift_small.tcl]] shift_mv
@@ -46,18 +65,18 @@ test scenario-shift-2 {a shift of 1 uV loads} -body {
 test scenario-value-1 {a garbled value fails} -body {
     list [load_fault scenario_shift_unit.tcl] [load_fault scenario_toggles_garbled.tcl]
 } -result [list \
-    "scenario scenario_shift_unit.tcl: key 'shift_mv' must be a decimal number above zero, not '50mV'" \
-    "scenario scenario_toggles_garbled.tcl: key 'toggles' gives pin SLEEP a count that is not a decimal number of at least zero: 'none'"]
+    "scenario scenario_shift_unit.tcl: key 'shift_mv' must be a finite decimal number above zero, not '50mV'" \
+    "scenario scenario_toggles_garbled.tcl: key 'toggles' gives pin SLEEP a count that is not a finite decimal number of at least zero: 'none'"]
 
 # Tcl reads 0x10 as 16 and 010 as 8
 test scenario-decimal-1 {a hexadecimal or leading-zero number fails in every numeric key} -body {
     list [load_fault scenario_exponent_hex.tcl] [load_fault scenario_years_octal.tcl] \
          [load_fault scenario_load_hex.tcl] [load_fault scenario_toggles_hex.tcl]
 } -result [list \
-    "scenario scenario_exponent_hex.tcl: key 'exponent' must be a decimal number above zero, not '0x10'" \
-    "scenario scenario_years_octal.tcl: key 'years' must be a decimal number above zero, not '010'" \
+    "scenario scenario_exponent_hex.tcl: key 'exponent' must be a finite decimal number above zero, not '0x10'" \
+    "scenario scenario_years_octal.tcl: key 'years' must be a finite decimal number above zero, not '010'" \
     "scenario scenario_load_hex.tcl: key 'load' must be kit1 to kit7 or a decimal capacitance in pF above zero, not '0x1'" \
-    "scenario scenario_toggles_hex.tcl: key 'toggles' gives pin SLEEP a count that is not a decimal number of at least zero: '0x0'"]
+    "scenario scenario_toggles_hex.tcl: key 'toggles' gives pin SLEEP a count that is not a finite decimal number of at least zero: '0x0'"]
 
 test scenario-decimal-2 {an exponent, a bare fraction and a decimal count load} -body {
     set scenario [tardy::scenario::load [case_path scenario_decimal_forms.tcl]]

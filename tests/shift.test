@@ -115,9 +115,35 @@ test shift-calibrate-3 {a calibration cell without duties fails} -body {
     tardy::shift::calibrate [make_scenario 50 0.5 [list $clkinv $iso]] [dict create $clkinv [nmos_duties X3 0.01]]
 } -returnCodes error -result "scenario key 'calibration_cells' names $iso, which has no stress duties"
 
-test shift-calibrate-4 {a worst duty of zero fails} -body {
-    tardy::shift::calibrate [make_scenario 50 0.5 [list $clkinv]] [dict create $clkinv [nmos_duties X3 0 X4 0]]
-} -returnCodes error -match glob -result "worst 'duty' of the calibration cells is zero*"
+test shift-calibrate-4 {a worst duty of zero fails, naming the device and the pin that stresses it} -setup {
+    set folder [scratch_build shift-calibrate-4]
+    tardy::write_file [file join $folder stress $clkinv charges.tsv] [join [list \
+        [join {pin edge device charge_c normalised_charge} \t] \
+        [join {A rise X3 1e-15 0.1} \t] [join {A fall X3 2e-15 0.2} \t] \
+        [join {A rise X4 0 0} \t] [join {A fall X4 0 0} \t]] \n]\n
+} -body {
+    set scenario [dict replace [make_scenario 50 0.5 [list $clkinv]] toggles {default 0}]
+    tardy::shift::calibrate $scenario [dict create $clkinv [nmos_duties X3 0 X4 0]]
+} -returnCodes error -result "worst 'duty' of the calibration cells is zero at $clkinv X3, whose stress comes most from pin A, which toggles gives 0 transitions per cycle, so the shift model's A cannot be calibrated"
+
+test shift-calibrate-8 {the pin that stresses a device most is picked whichever pin comes first} -setup {
+    set folder [scratch_build shift-calibrate-8]
+} -body {
+    set found {}
+    foreach order {{SLEEP A} {A SLEEP}} {
+        set rows [list [join {pin edge device charge_c normalised_charge} \t]]
+        foreach pin $order {
+            set charge [expr {$pin eq "A" ? 3e-15 : 1e-15}]
+            lappend rows [join [list $pin rise X1 $charge 0.1] \t]
+        }
+        tardy::write_file [file join $folder stress $iso charges.tsv] "[join $rows \n]\n"
+        lappend found [tardy::stress::stressing_pin $iso X1]
+    }
+    lappend found [catch {tardy::stress::stressing_pin $iso X9} message] \
+        [string equal $message "[file join $folder stress $iso charges.tsv] has no charge of X9"]
+    tardy::write_file [file join $folder stress $iso charges.tsv] "pin edge device charge_c normalised_charge\nA rise X1 nan 0\n"
+    lappend found [catch {tardy::stress::stressing_pin $iso X1} message] [string match "*not a number 'nan'" $message]
+} -result {A A 1 1 1 1}
 
 test shift-calibrate-5 {a worst duty just above zero calibrates} -body {
     set calibration [tardy::shift::calibrate [make_scenario 50 0.5 [list $clkinv]] [dict create $clkinv [nmos_duties X3 0 X4 1e-12]]]

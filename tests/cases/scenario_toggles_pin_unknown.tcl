@@ -1,0 +1,12 @@
+# ==========================================================================
+# scenario_toggles_pin_unknown.tcl  Toggles for a pin that no cell has
+# ==========================================================================
+
+shift_mv           50
+years              10
+exponent           0.5
+cycle_ns           10
+slew_ns            0.1
+load               kit4
+toggles            {default 1 SLEEPB 0}
+calibration_cells  {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso0p_1}

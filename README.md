@@ -29,6 +29,7 @@ The tools below must be on `PATH`. `.ci/run` installs the Debian packages among 
 | gnuplot | Vgs-Vds trajectory plots of the stress stage and the figures of the report |
 | tcllib, tcltest | JSON reading and the test suite |
 | `sha256sum` | keys and contents of the simulation cache |
+| `setpriv` (util-linux) | starting each ngspice run so that it ends with its tclsh |
 
 Sign-off is the command `signoff run signoff/lpflow.toml` (or `signoff/lpflow_ci.toml` for the CI sample). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending` with its reason. `tclsh bin/tardy pending` prints that list and fails when a row names an accuracy gate (the arcs, reference or spec check) of any configuration, and CI runs it first.
 
@@ -62,9 +63,13 @@ Stage 7, the timed paths, runs as the `paths` bench that `signoff run` calls, so
 
 ### 2.1 Reruns
 
-A stage first checks its arguments, the scenario, the cell names, `TARDY_JOBS` and its inputs, and stops with the unknown word or missing file named before it writes anything. A scenario number must be written in decimal (`0x10` and `010` are refused). A stage that stops removes its unfinished output, so the last finished build stays as it was. Once a stage has finished, it deletes the later stages' files of the cells it changed and every later output that covers all cells (shifts, derate file, libraries, report).
+A stage first checks its arguments, the scenario, the cell names, `TARDY_JOBS`, HOME, the kit files under `PDK_ROOT` and its inputs, and stops with the unknown word or missing file named before it writes anything. `tclsh bin/tardy run` makes every check of its arguments, scenario and environment that any of its stages up to `-to` will make before its first stage writes. Those are the programs each stage runs, the kit's netlist and grid of each cell, the calibration cells (each stressed by this run or already stressed with the scenario's stress keys), the stress keys of every cell that the run does not stress again, and the rows of `signoff/pending`. A scenario number must be finite and written in decimal (`0x10`, `010` and `1e400` are refused), `shift_mv` must lie below the kit's VDD of 1,800 mV, and every pin under `toggles` must be an input pin of a stressed cell. `TARDY_JOBS` must be a decimal whole number of at least 1.
 
-A stage run on some cells replaces those cells' files and keeps the other cells', and the later stages work on every cell that has outputs. `tclsh bin/tardy characterise -cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2` on a six-cell build therefore leaves six cells' tables, and the derate, publish, signoff and report stages that follow write six-cell results. The shift stage ages every stressed cell, because a change of the calibration moves every shift, and it refuses a cell whose stress was run with other stress keys (`cycle_ns`, `slew_ns`, `load`, `toggles`) than the scenario's.
+A stage writes into `FOLDER.partial` and renames it into place when it has finished, so a stage that stops or is interrupted leaves the last finished output as it was. A cell counts as changed only when one of the stage's own files for that cell differs from the last finished build. Once a stage has finished, it deletes the later stages' files of the cells it changed and every later output that covers all cells (shifts, derate file, libraries, report). A stage whose outputs all came out as before keeps its last output folder, file times included, and clears nothing, so a rerun with equal results (a second `tclsh bin/tardy run`, for example) keeps the finished tables, derate file and libraries until a stage actually changes them. A run that fails or is stopped at any stage therefore leaves every library, table and derate file as the last finished run or the finished earlier stages of this run left it (tests rerun-equal-1 to rerun-equal-5).
+
+A stage run on some cells replaces those cells' files and keeps the other cells', and the later stages work on every cell that has outputs. `tclsh bin/tardy characterise -cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2` on a six-cell build therefore leaves six cells' tables, and the derate, publish, signoff and report stages that follow write six-cell results. The shift stage ages every stressed cell, because a change of the calibration moves every shift, and it refuses a cell whose stress was run with other stress keys (`cycle_ns`, `slew_ns`, `load`, `toggles`) than the scenario's. Publish stops before it writes when a `tardy:arc:` row of `signoff/pending` names an arc of a built cell under which nothing missed, because that row would drop a good arc from the library.
+
+`TARDY_BUILD` moves the whole build, the extraction by `signoff extract` included, and the tests use it for scratch builds. The signoff stage refuses a moved build, because `signoff run` judges `build/` under the project's root, where the configuration names the libraries, and runs its planted faults on copies of the project that inherit the environment.
 
 ### 2.2 Characterisation and refinement
 
@@ -93,7 +98,7 @@ The project's own benches run as `tclsh bin/tardy bench BENCH -configuration NAM
 
 Every deck loads the kit models from the `tt` section of `libs.tech/combined/sky130.lib.spice`. The section is read from that file when the deck is written and placed in the deck as its own `.param` and `.include` lines with absolute paths, so nothing of it is retyped into the project. A `.lib` line would make ngspice 45 read every section of the file, and a one-point deck took 4.4 s to load that way against 0.4 s with the section, with the same measurements (test deck-models-same-1).
 
-Simulations run through a pool of two workers (`TARDY_JOBS` changes the count), each ngspice on one thread (`OMP_NUM_THREADS=1` and `.option num_threads=1`) in its own folder. Results are cached under `build/cache/` by the SHA-256 of the deck text, of every file that the deck reads (kit model files included), of ngspice's init file and of its version. The marker of each entry, written last, lists the SHA-256 of every file the entry holds, and an entry whose files no longer match it is reported, removed and run again. The cache is only a store of finished runs and can be removed at any time, which costs only simulation time, because no stage output names a file in it. Every stage prints its count of decks, points, cache hits and repeats and its simulation time.
+Simulations run through a pool of two workers (`TARDY_JOBS` changes the count), each ngspice on one thread (`OMP_NUM_THREADS=1` and `.option num_threads=1`) in its own folder. Each ngspice is started through `setpriv --pdeathsig KILL`, so it stops within milliseconds of its tclsh ending by any signal (tests pool-signal-1 to pool-signal-3), and a run removes the work folders (`build/cache/KEY.workPID`) of processes that no longer exist. The option words of every deck are checked when it is written against the words the project uses (`method`, `scale`, `seed`, `num_threads`, `rshunt`) and the form of each value, because ngspice 45 runs on silently with its default for a word it does not know. A run fails on ngspice's lines for a setting it did not take (`unsupported`, `unknown`, `bad type given for option`, `cannot convert`, `ignored`), and a failing deck is reported with ngspice's first error line, its deck and its log. Results are cached under `build/cache/` by the SHA-256 of the deck text, of every file that the deck reads (kit model files included), of ngspice's init file and of its version. The marker of each entry, written last, lists the SHA-256 of every file the entry holds, and an entry whose files no longer match it is reported, removed and run again. The cache is only a store of finished runs and can be removed at any time, which costs only simulation time, because no stage output names a file in it. Every stage prints its count of decks, points, cache hits and repeats and its simulation time.
 
 ## 3. Layout
 
