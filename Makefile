@@ -4,21 +4,29 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all check test samples clean
+.PHONY: all check test built samples clean
 
-# The whole first release, signed off as lpflow
+# The whole first release, signed off as lpflow, then the tests that
+# read its build
 all:
 	$(TCLSH) bin/tardy run
+	$(MAKE) built
 
 # Tests run in a temporary folder of their own, removed afterwards,
-# because tcltest makes its temporary folder again as the run exits
+# because tcltest makes its temporary folder again as the run exits.
+# build.test reads a finished build, so it runs after the flow.
 test:
-	@folder=$$(mktemp -d) && TMPDIR=$$folder $(TCLSH) tests/all.tcl; status=$$?; rm -rf $$folder; exit $$status
+	@folder=$$(mktemp -d) && TMPDIR=$$folder $(TCLSH) tests/all.tcl -notfile build.test; status=$$?; rm -rf $$folder; exit $$status
+
+built:
+	@folder=$$(mktemp -d) && TMPDIR=$$folder $(TCLSH) tests/all.tcl -file build.test; status=$$?; rm -rf $$folder; exit $$status
 
 # The tests, then the CI sample: every cell stressed and aged, the
-# sample's cells characterised and signed off as lpflow_ci
+# sample's cells characterised and signed off as lpflow_ci, then the
+# tests that read its build
 check: test
 	$(TCLSH) bin/tardy run -configuration lpflow_ci
+	$(MAKE) built
 
 # Refreshes the committed Liberty samples from the last make run, the
 # CI sample's cells among them

@@ -6,18 +6,15 @@
 * supplies
 {{SUPPLIES}}
 
-* enable falls once, data moves once
+* enable and data, placed from a fixed closing time
 Venable {{ENABLE}} 0 {{ENABLE_WAVE}}
 Vdata {{DATA}} 0 {{DATA_WAVE}}
-Cload {{OUTPUT}} 0 0.5f
+Cload {{OUTPUT}} 0 {{LOAD}}
 {{INSTANCE}}
 
 .control
 tran 1p {{STOP}} 0 {{STEP}}
-meas tran level find v({{OUTPUT}}) at={{AT}}
-meas tran lowest min v({{OUTPUT}})
-meas tran highest max v({{OUTPUT}})
-echo tardy_lone $&level $&lowest $&highest
+{{MEASURE}}
 echo tardy_done
 .endc
 .end

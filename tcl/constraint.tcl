@@ -5,35 +5,52 @@
 namespace eval tardy::constraint {
     # Start brackets. The wide bracket is 6.4 ns, the fallback of every
     # start that misses. The first search of a table brackets 400 ps
-    # either side of zero. A hold brackets 60 ps past its capture point,
-    # or 10 ps either side of where its neighbours' margins place it. A
-    # guess that stays on one side steps out by 100, 200 and 400 ps.
+    # either side of zero. A hold brackets 60 ps past its capture point
+    # where no neighbour has finished. A guess that stays on one side
+    # steps out by 4, 16, 64 and 256 ps.
     variable wide          {-3.2e-9 3.2e-9}
     variable pulse_wide    {0 6.4e-9}
     variable near          50e-12
+    variable step_out      4e-12
     variable first_half    400e-12
     variable hold_reach    60e-12
-    variable hold_half     10e-12
 
-    # A search ends on a bracket no wider than the resolution whose two
-    # ends ran at the fine step, which takes over once the estimate is
-    # within the switch distance. The final pair sits either side of the
-    # estimate, its passing end further out, so that the written value
-    # clears the boundary of a lone check by a little.
+    # A search ends on a bracket no wider than the resolution. Once an
+    # estimate is good to the pair spacing, probes are placed on either
+    # side of it, the passing one further out.
     variable resolution    0.05e-12
     variable pair_below    0.02e-12
     variable pair_above    0.025e-12
-    variable switch        0.2e-12
     variable most_runs     40
-    variable most_crossings 3
+    variable most_crossings 4
+    variable most_streak   3
 
-    # Resolution time grows as tau times the logarithm of the distance to
-    # the boundary. The seed tau serves until a search of the corner has
-    # fitted its own. A finished search fits its constants on the probes
-    # within the fit span, leaving out those too close to its bracket to
-    # know their distance. Estimates weigh probes less beyond the law
-    # span, where the law bends into the plain propagation delay, and
-    # take 3 ps as the scatter of a resolution time about the law.
+    # Error of an estimate as a share of its distance to the nearest probe
+    # that set it, from probes on both sides or on one
+    variable share_both    0.1
+    variable share_one     0.25
+    variable share_least   0.02
+
+    # Far on the passing side a measure settles on a plateau near minus the
+    # criterion's own margin (the delay equals its reference, Q stands),
+    # where its slope says nothing of the distance to the crossing. A
+    # passing probe below this level sets no estimate from one side.
+    variable plateau       -0.05
+
+    # A failing probe more than this far past the criterion lies on the
+    # steep rise of the delay next to the capture edge
+    variable hug_level     0.5
+
+    # Where the latch stops capturing, the resolution time of Q grows as
+    # tau times the logarithm of the distance to that edge, on each side.
+    # Where the criterion lies at that edge, which the measure cannot
+    # show from the side that does not capture, the law places the probes.
+    # The seed tau serves until a search of the corner has fitted its own.
+    # A finished search fits its constants on the probes within the fit
+    # span, leaving out those too close to its bracket to know their
+    # distance. Estimates weigh probes less beyond the law span, where the
+    # law bends into the plain propagation delay, and take 3 ps as the
+    # scatter of a resolution time about the law.
     variable tau_seed      50e-12
     variable fit_span      30e-12
     variable fit_nearest   0.1e-12
@@ -41,27 +58,91 @@ namespace eval tardy::constraint {
     variable time_noise    3e-12
     variable fit_nearest_count 2
 
-    # Error of a margin estimate as a share of its distance to the
-    # nearest probe that set it, from two sides or from one
-    variable share_level   0.05
-    variable share_one     0.5
-
-    # Stimulus timing in seconds. A latch left near its metastable point
-    # may not resolve within the settle time, and then counts as a fail
-    # on either side, which moves a boundary only to the safe side.
+    # Stimulus timing in seconds. The reference of a setup puts the data
+    # edge this far ahead of the closing enable ramp, and the reference
+    # pulse is as much wider than two enable ramps.
     variable write_time 0.3e-9
     variable gap        0.5e-9
     variable settle     1e-9
+    variable far        1e-9
 
-    # The boundary moved by 0.08 ps when the maximum step fell from 2 ps
-    # to 0.5 ps and by 0.01 ps from 0.5 ps to 0.1 ps. Searches start at
-    # 0.5 ps and end at 0.25 ps, the step of the lone check.
-    variable max_step   0.5e-12
-    variable fine_step  0.25e-12
-    variable lone_step  0.25e-12
+    # Every probe and every lone check runs at one maximum step, so the
+    # two ends of a final bracket ran at the same step. The boundary moved
+    # by 0.08 ps when the step fell from 2 ps to 0.5 ps and by 0.01 ps from
+    # 0.5 ps to 0.1 ps.
+    variable step       0.25e-12
 
-    # An output counts as storing a level within 10% of VDD of its rail
-    variable resolved 0.1
+    # A stored level lies within 10% of VDD of its rail, and past a hold
+    # the output moves from its stored level by no more than 10% of VDD
+    variable resolved   0.1
+    variable excursion  0.1
+}
+
+# ------------------------------------------------------------------
+# Criteria
+# ------------------------------------------------------------------
+
+# The kit's delay degradation of a latch's constraints, as a fraction.
+# Every constraint group of the cell must state the same value.
+proc tardy::constraint::degradation {cell} {
+    set values [regexp -all -inline {violation_delay_degrade_pct\s*:\s*([^;\s]+)\s*;} [tardy::kit::cell_text $cell]]
+    if {[llength $values] == 0} {
+        tardy::fail "$cell states no violation_delay_degrade_pct in [tardy::kit::path liberty]"
+    }
+    set found {}
+    foreach {- value} $values {
+        set number [tardy::measured $value "violation_delay_degrade_pct of $cell"]
+        if {!($number > 0 && $number < 100)} {
+            tardy::fail "violation_delay_degrade_pct of $cell must lie between 0 and 100, not $value"
+        }
+        if {$found ne "" && $number != $found} {
+            tardy::fail "$cell states violation_delay_degrade_pct $found and $number"
+        }
+        set found $number
+    }
+    return [expr {$found / 100.0}]
+}
+
+# The measure of one probe against its criterion, negative where it
+# passes: for a setup or a pulse width the delay over its reference less
+# one and the degradation, for a hold the largest move of the output from
+# its stored level as a share of VDD less the excursion. A probe whose
+# output does not store the level, or never crosses, has no measure. levels is {final lowest highest crossing}, crossing being
+# -1 where the output never crossed its threshold towards the level.
+proc tardy::constraint::measure {kind levels check input reference degradation} {
+    variable resolved
+    variable excursion
+    set vdd [tardy::kit::get vdd]
+    if {[llength $levels] != 4} {
+        tardy::fail "a probe gives four levels, not '$levels'"
+    }
+    lassign [lmap level $levels {tardy::measured $level "probe level"}] final lowest highest crossing
+    set stored [expr {abs($final - $check) <= $resolved * $vdd}]
+    switch -- $kind {
+        setup_falling - min_pulse_width {
+            if {!($reference > 0)} {
+                tardy::fail "$kind: the reference delay must be above zero, not '$reference'"
+            }
+            if {!$stored || $crossing < 0 || $crossing <= $input} {
+                return [dict create pass 0 measure "" stored $stored]
+            }
+            set value [expr {($crossing - $input) / $reference - 1 - $degradation}]
+        }
+        hold_falling {
+
+            # A hold that lost its level has moved by the whole swing, a
+            # figure that says nothing of the distance to the crossing
+            if {!$stored} {
+                return [dict create pass 0 measure "" stored 0]
+            }
+            set moved [expr {$check > $vdd / 2.0 ? $check - $lowest : $highest - $check}]
+            set value [expr {$moved / $vdd - $excursion}]
+        }
+        default {
+            tardy::fail "constraint kind $kind is not known"
+        }
+    }
+    return [dict create pass [expr {$stored && $value <= 0}] measure $value stored $stored]
 }
 
 # ------------------------------------------------------------------
@@ -71,19 +152,19 @@ namespace eval tardy::constraint {
 # A search for the smallest value that passes. It starts from two ends
 # that must bracket the boundary (the high end passes, the low end
 # fails), or from one guess, and each probe returns a pass or fail with
-# the resolution time of the output and, for a hold, the margin of its
-# dip. prior holds fitted constants of a finished search.
+# the measure of its criterion. prior holds the slope of the measure at
+# the boundary of a finished search.
 proc tardy::constraint::search_new {low high {prior {}}} {
     if {!($low < $high)} {
         tardy::fail "a search bracket needs its low end below its high end, not $low to $high"
     }
     return [dict create low $low high $high start ends phase ends status active runs 0 probes {} \
-        prior $prior next [list $low $high] fine 0 crossings 0 floor "" placed {}]
+        prior $prior next [list $low $high] crossings 0 floor "" placed {}]
 }
 
 proc tardy::constraint::search_guess {value {prior {}} {floor ""}} {
     return [dict create low $value high $value start guess phase guess status active runs 0 probes {} \
-        prior $prior next [list $value] fine 0 crossings 0 floor $floor placed {}]
+        prior $prior next [list $value] crossings 0 floor $floor placed {}]
 }
 
 proc tardy::constraint::probes {search} {
@@ -93,26 +174,28 @@ proc tardy::constraint::probes {search} {
     return [dict get $search next]
 }
 
-# 1 when the probes of this round run at the fine step
-proc tardy::constraint::fine {search} {
-    return [dict get $search fine]
-}
-
-# An outcome is 0 or 1, or a dict with pass, time (seconds from the
-# closing edge, empty where the output never left its final rail) and
-# margin (volts to spare in a hold's dip, empty where there is none)
+# An outcome is 0 or 1, or a dict with pass, measure (empty where the
+# probe has none), stored (whether Q ended at the level at stake, the
+# pass where it is not given) and time (the resolution time from the
+# closing edge, empty where Q never left its final rail)
 proc tardy::constraint::outcome_dict {outcome} {
     if {$outcome in {0 1}} {
-        return [dict create pass $outcome time "" margin ""]
+        return [dict create pass $outcome measure "" stored $outcome time ""]
     }
     if {[catch {dict size $outcome}] || ![dict exists $outcome pass] || [dict get $outcome pass] ni {0 1}} {
         tardy::fail "an outcome must be 0, 1 or a dict with pass 0 or 1, not '$outcome'"
     }
-    set result [dict create pass [dict get $outcome pass] time "" margin ""]
-    foreach key {time margin} {
+    set result [dict create pass [dict get $outcome pass] measure "" stored [dict get $outcome pass] time ""]
+    foreach key {measure time} {
         if {[dict exists $outcome $key] && [dict get $outcome $key] ne ""} {
             dict set result $key [tardy::measured [dict get $outcome $key] "outcome $key"]
         }
+    }
+    if {[dict exists $outcome stored]} {
+        if {[dict get $outcome stored] ni {0 1}} {
+            tardy::fail "an outcome's stored must be 0 or 1, not '[dict get $outcome stored]'"
+        }
+        dict set result stored [dict get $outcome stored]
     }
     return $result
 }
@@ -127,11 +210,13 @@ proc tardy::constraint::advance {search outcomes} {
         tardy::fail "the search needs [llength $values] outcome(s), not [llength $outcomes]"
     }
     set parsed [lmap outcome $outcomes {outcome_dict $outcome}]
+    set hugging [expr {[dict exists $search hugging] ? [dict get $search hugging] : {}}]
     foreach value $values outcome $parsed {
-        dict lappend search probes [dict replace $outcome value $value fine [dict get $search fine] \
-            placed [expr {$value in [dict get $search placed]}]]
+        dict lappend search probes [dict replace $outcome value $value placed [expr {$value in [dict get $search placed]}] \
+            hugged [expr {$value in $hugging}]]
     }
     dict set search placed {}
+    dict set search hugging {}
     dict incr search runs [llength $values]
 
     if {[dict get $search phase] eq "ends"} {
@@ -153,15 +238,12 @@ proc tardy::constraint::advance {search outcomes} {
     return $search
 }
 
-# Highest failing and lowest passing value among the probes of one step,
-# empty where there is none. A fail above a pass is not a boundary.
-proc tardy::constraint::ends {search fine} {
+# Highest failing and lowest passing value among the probes, empty where
+# there is none. A fail above a pass is not a boundary.
+proc tardy::constraint::ends {search} {
     set low ""
     set high ""
     foreach probe [dict get $search probes] {
-        if {[dict get $probe fine] != $fine} {
-            continue
-        }
         set value [dict get $probe value]
         if {[dict get $probe pass]} {
             if {$high eq "" || $value < $high} {
@@ -182,35 +264,23 @@ proc tardy::constraint::plan {search} {
     variable resolution
     variable pair_below
     variable pair_above
-    variable switch
     variable most_crossings
-    variable near
-    lassign [ends $search 1] fine_low fine_high
-    if {$fine_low ne "" && $fine_high ne "" && $fine_high - $fine_low <= $resolution * (1 + 1e-9)} {
-        return [dict replace $search status done next {} low $fine_low high $fine_high]
+    variable most_streak
+    variable step_out
+    variable hug_level
+    lassign [ends $search] low high
+    if {$low ne "" && $high ne "" && $high - $low <= $resolution * (1 + 1e-9)} {
+        return [dict replace $search status done next {} low $low high $high]
     }
-    lassign [ends $search 0] low high
-    set fine [dict get $search fine]
-
-    # At the fine step its ends stand in for the coarse ones, and a coarse
-    # end on the wrong side of a fine one is dropped
-    if {$fine} {
-        if {$fine_low ne ""} {
-            set low $fine_low
-        } elseif {$low >= $fine_high} {
-            set low [expr {$fine_high - $resolution}]
-        }
-        if {$fine_high ne ""} {
-            set high $fine_high
-        } elseif {$high <= $fine_low} {
-            set high [expr {$fine_low + $resolution}]
-        }
+    set guess [estimate $search $low $high]
+    if {[llength $guess] > 0} {
+        lassign $guess estimated error
+    } else {
+        lassign {"" ""} estimated error
     }
-    set guess [estimate $search $low $high $fine]
-    set streak [streak $search]
 
-    # One side only: cross to the other side past the estimate, or step
-    # away by doubling distances, a fixed count of times
+    # One side only: a pair across a good estimate, or a step across it,
+    # or away by doubling distances, a fixed count of times
     if {$low eq "" || $high eq ""} {
         if {[dict get $search crossings] >= $most_crossings} {
             return [dict replace $search status [expr {$low eq "" ? "below" : "above"}] next {}]
@@ -218,94 +288,77 @@ proc tardy::constraint::plan {search} {
         dict incr search crossings
         set known [expr {$low eq "" ? $high : $low}]
         set away [expr {$low eq "" ? -1 : 1}]
-        set step [expr {$near * 2 ** [dict get $search crossings]}]
-        if {[llength $guess] > 0} {
-            lassign $guess value error
-            set step [expr {min($step, abs($value + $away * ($error + $resolution) - $known))}]
+        set floor [dict get $search floor]
+        if {$estimated ne "" && $error <= $pair_below} {
+            set next {}
+            foreach value [list [expr {$estimated - $pair_below}] [expr {$estimated + $pair_above}]] {
+                if {($low eq "" || $value > $low) && ($high eq "" || $value < $high) && ($floor eq "" || $value >= $floor)} {
+                    lappend next $value
+                }
+            }
+            if {[llength $next] > 0} {
+                return [dict replace $search next $next placed $next]
+            }
+        }
+        set step [expr {$step_out * 4 ** ([dict get $search crossings] - 1)}]
+        if {$estimated ne ""} {
+            set step [expr {min($step, abs($estimated + $away * ($error + $resolution) - $known))}]
         }
         set value [expr {$known + $away * $step}]
-        if {[dict get $search floor] ne "" && $value < [dict get $search floor]} {
-            if {$known <= [dict get $search floor]} {
+        if {$floor ne "" && $value < $floor} {
+            if {$known <= $floor} {
                 return [dict replace $search status below next {}]
             }
-            set value [dict get $search floor]
+            set value $floor
         }
         return [dict replace $search next [list $value]]
     }
 
-    # The fine step takes over once the estimate or the bracket is close
-    if {[llength $guess] > 0} {
-        lassign $guess estimated error side
-    } else {
-        lassign {"" "" ""} estimated error side
-    }
-    set sure [expr {$side eq "both" && $streak < 2}]
-    if {!$fine && (($sure && $error <= $switch) || $high - $low <= $switch)} {
-        set fine 1
-        dict set search fine 1
+    # Estimates that keep landing on one side are set aside for a halving
+    if {[streak $search] >= $most_streak} {
+        return [dict replace $search next [list [expr {($low + $high) / 2.0}]]]
     }
 
-    # Near the end a fine probe just past the estimate needs only one on
-    # the other side, otherwise a pair sits either side of the estimate
-    if {$fine && $sure && $error <= $pair_below} {
-        if {$fine_high ne "" && $fine_high > $estimated && $fine_high - $estimated <= $resolution - $pair_below} {
-            return [dict replace $search next [list [expr {$fine_high - $resolution}]] placed [list [expr {$fine_high - $resolution}]]]
-        }
-        if {$fine_low ne "" && $fine_low < $estimated && $estimated - $fine_low <= $resolution - $pair_above} {
-            return [dict replace $search next [list [expr {$fine_low + $resolution}]] placed [list [expr {$fine_low + $resolution}]]]
-        }
-        set next {}
-        foreach value [list [expr {$estimated - $pair_below}] [expr {$estimated + $pair_above}]] {
-            if {$value > $low && $value < $high} {
-                lappend next $value
-            }
-        }
-        if {[llength $next] > 0} {
-            return [dict replace $search next $next placed $next]
-        }
+    # A bracket of two resolutions closes with one probe on either side
+    if {$high - $low <= 2 * $resolution * (1 + 1e-9)} {
+        set from [expr {$high - $resolution}]
+        set to [expr {$low + $resolution}]
+        set value [expr {$estimated eq "" ? ($low + $high) / 2.0 : min(max($estimated + ($pair_above - $pair_below) / 2.0, $from), $to)}]
+        return [dict replace $search next [list $value]]
     }
 
-    # An estimate within one resolution of a fine end is tried there
-    if {$fine && $estimated ne "" && $error <= $resolution} {
-        if {$fine_high ne "" && $estimated < $fine_high && $estimated >= $fine_high - $resolution && $fine_high - $resolution > $low} {
-            return [dict replace $search next [list [expr {$fine_high - $resolution}]] placed [list [expr {$fine_high - $resolution}]]]
+    # A failing end far into the delay's rise lies within a few hundredths
+    # of a picosecond of the capture edge, where the crossing hugs it, so
+    # the next probe goes two resolutions past it, which either closes
+    # the bracket soon or gives a second point on the steep part
+    set failing [lindex [measured_probes $search 0] 0]
+    if {[dict exists $search law] && [llength $failing] > 0 && [lindex $failing 0] == $low && [lindex $failing 2] > $hug_level
+            && !([dict exists [lindex [dict get $search probes] end] hugged] && [dict get [lindex [dict get $search probes] end] hugged])} {
+        set value [expr {$low + 2 * $resolution}]
+        return [dict replace $search next [list $value] hugging [list $value]]
+    }
+
+    # Across a good estimate the passing side is probed first, just past
+    # it, and the failing side next, one resolution below the new passing
+    # end, so that two runs close the bracket where the estimate holds
+    # and a miss is seen after one
+    if {$estimated ne "" && $error <= $pair_below} {
+        set above [expr {$estimated + $pair_above}]
+        set below [expr {max($estimated - $pair_below, $high - $resolution)}]
+        if {$above < $high && ($above - $low <= $resolution || $high - $estimated > $pair_above + $resolution / 2.0)} {
+            return [dict replace $search next [list $above] placed [list $above]]
         }
-        if {$fine_low ne "" && $estimated > $fine_low && $estimated <= $fine_low + $resolution && $fine_low + $resolution < $high} {
-            return [dict replace $search next [list [expr {$fine_low + $resolution}]] placed [list [expr {$fine_low + $resolution}]]]
+        if {$below > $low && $below < $high} {
+            return [dict replace $search next [list $below] placed [list $below]]
         }
     }
 
-    # A fine end that is still missing is sought one resolution from the
-    # other once the bracket is that narrow
-    if {$fine && $fine_high eq "" && $fine_low ne "" && $high - $fine_low <= 2 * $resolution} {
-        return [dict replace $search next [list [expr {$fine_low + $resolution}]]]
-    }
-    if {$fine && $fine_low eq "" && $fine_high ne "" && $fine_high - $low <= 2 * $resolution} {
-        return [dict replace $search next [list [expr {$fine_high - $resolution}]]]
-    }
-
-    # Secant step, past the estimate by its error where the probes of one
-    # side set it, or halving where there is no estimate inside the bracket
+    # The estimate, or halving where there is none inside the bracket or
+    # where estimates keep landing on one side
     set value [expr {($low + $high) / 2.0}]
-    if {$estimated ne ""} {
-        if {$side eq "pass"} {
-            set estimated [expr {$estimated - $error}]
-        } elseif {$side eq "fail"} {
-            set estimated [expr {$estimated + $error}]
-        }
-
-        # Probes that keep landing on one side step out to the geometric
-        # mean of the estimate's step and the far end's distance, and
-        # halve the bracket after four
-        if {$streak >= 2 && $streak < 4} {
-            set closest [expr {[dict get [lindex [dict get $search probes] end] pass] ? $high : $low}]
-            set far [expr {$closest == $high ? $low : $high}]
-            set toward [expr {$far > $closest ? 1 : -1}]
-            set step [expr {sqrt(abs($estimated - $closest) * abs($far - $closest))}]
-            set estimated [expr {$closest + $toward * $step}]
-        }
+    if {$estimated ne "" && [streak $search] < $most_streak} {
         set inner [expr {max(1e-3 * ($high - $low), 1e-3 * $resolution)}]
-        if {$streak < 4 && $estimated > $low + $inner && $estimated < $high - $inner} {
+        if {$estimated > $low + $inner && $estimated < $high - $inner} {
             set value $estimated
             dict set search placed [list $value]
         }
@@ -313,13 +366,13 @@ proc tardy::constraint::plan {search} {
     return [dict replace $search next [list $value]]
 }
 
-# Count of the latest probes at the present step in a row that an
-# estimate placed and that fell on one side
+# Count of the latest probes in a row that an estimate placed and that
+# fell on one side
 proc tardy::constraint::streak {search} {
     set count 0
     set side ""
     foreach probe [lreverse [dict get $search probes]] {
-        if {[dict get $probe fine] != [dict get $search fine] || ![dict get $probe placed]} {
+        if {![dict get $probe placed]} {
             break
         }
         if {$side ne "" && [dict get $probe pass] != $side} {
@@ -335,14 +388,168 @@ proc tardy::constraint::streak {search} {
 # Estimates
 # ------------------------------------------------------------------
 
-# Probes nearest the boundary on one side that carry a field, nearest first
+# Probes that carry a measure, as {value measure}, nearest the bracket
+# first on the given side (1 passing, 0 failing)
+proc tardy::constraint::measured_probes {search pass} {
+    set found {}
+    foreach probe [dict get $search probes] {
+        if {[dict get $probe pass] == $pass && [dict get $probe measure] ne ""} {
+            set measure [dict get $probe measure]
+            lappend found [list [dict get $probe value] [straightened $search $measure] $measure]
+        }
+    }
+    return [lsort -real -index 0 [expr {$pass ? "-increasing" : "-decreasing"}] $found]
+}
+
+# A delay measure taken onto a scale on which it is close to a straight
+# line near the capture edge, where the delay grows as tau times the
+# logarithm of the distance: exp(-delay / tau) falls in a line to zero at
+# the edge. The result is zero at the criterion and falls as the measure
+# does. A search without a law (a hold) keeps its measure.
+proc tardy::constraint::straightened {search measure} {
+    variable tau_seed
+    if {![dict exists $search law]} {
+        return $measure
+    }
+    lassign [dict get $search law] reference scale
+    set tau [expr {[dict exists $search prior tau] ? [dict get $search prior tau] : $tau_seed}]
+    return [expr {exp(-$scale * $reference / $tau) - exp(-($measure + $scale) * $reference / $tau)}]
+}
+
+# Where the measure crosses zero, with its likely error, as {value error},
+# or empty. Between the bracket's ends the line through them is taken, or
+# the parabola in the measure through a third probe where it falls inside;
+# from one side the line through its two nearest probes, or through the
+# nearest with the slope of a finished search.
+proc tardy::constraint::measure_estimate {search low high} {
+    variable share_both
+    variable share_one
+    variable share_least
+    variable plateau
+    set passing [measured_probes $search 1]
+    set failing [measured_probes $search 0]
+    set slope ""
+    if {[dict exists $search prior slope]} {
+        set slope [dict get $search prior slope]
+    }
+    set nearest_pass [lindex $passing 0]
+    set nearest_fail [lindex $failing 0]
+
+    # Both sides, each end with its measure. Where estimates keep landing
+    # on one side, the measure of the end that stays is halved for each
+    # further landing (the Illinois rule), because on a curved measure the
+    # line alone creeps up on the crossing from one side.
+    if {$low ne "" && $high ne "" && [lindex $nearest_pass 0] == $high && [lindex $nearest_fail 0] == $low} {
+        lassign $nearest_fail x0 y0
+        lassign $nearest_pass x1 y1
+        if {!($y0 > $y1)} {
+            return {}
+        }
+        set streak [streak $search]
+        if {$streak >= 2} {
+            set scale [expr {0.5 ** ($streak - 1)}]
+            if {[dict get [lindex [dict get $search probes] end] pass]} {
+                set y0 [expr {$y0 * $scale}]
+            } else {
+                set y1 [expr {$y1 * $scale}]
+            }
+        }
+        set line [expr {$x0 - $y0 * ($x1 - $x0) / ($y1 - $y0)}]
+        set third [lindex [lsort -real -index 0 [lmap point [concat [lrange $passing 1 1] [lrange $failing 1 1]] {
+            list [expr {min(abs([lindex $point 0] - $low), abs([lindex $point 0] - $high))}] {*}$point
+        }]] 0]
+        set distance [expr {min($line - $low, $high - $line)}]
+        if {[llength $third] >= 3 && $streak < 2} {
+            lassign $third - x2 y2
+            set curve [inverse_quadratic $x0 $y0 $x1 $y1 $x2 $y2]
+            if {$curve ne "" && $curve > $low && $curve < $high} {
+                set distance [expr {min($curve - $low, $high - $curve)}]
+                return [list $curve [expr {max(abs($curve - $line), $share_least * $distance)}]]
+            }
+        }
+        return [list $line [expr {$share_both * $distance}]]
+    }
+
+    # One side, from its two nearest probes or from one with the slope,
+    # passing probes only off their plateau
+    set passing [lmap point $passing {expr {[lindex $point 2] >= $plateau ? $point : [continue]}}]
+    foreach side [list $passing $failing] {
+        if {[llength $side] >= 2} {
+            lassign [lindex $side 0] x0 y0
+            lassign [lindex $side 1] x1 y1
+            if {$y0 != $y1 && ($y1 - $y0) / ($x1 - $x0) < 0} {
+                set value [expr {$x0 - $y0 * ($x1 - $x0) / ($y1 - $y0)}]
+            } elseif {$slope ne ""} {
+                set value [expr {$x0 - $y0 / $slope}]
+            } else {
+                continue
+            }
+        } elseif {[llength $side] == 1 && $slope ne ""} {
+            lassign [lindex $side 0] x0 y0
+            set value [expr {$x0 - $y0 / $slope}]
+        } else {
+            continue
+        }
+        if {($low ne "" && $value <= $low) || ($high ne "" && $value >= $high)} {
+            continue
+        }
+        return [list $value [expr {$share_one * abs($value - $x0)}]]
+    }
+    return {}
+}
+
+# The estimate inside the bracket with the smaller error, from the
+# measure or from the resolution times, as {value error} or empty. The
+# resolution times place the capture edge, so they are asked only while
+# the highest failing probe did not store the level, where the criterion
+# lies at that edge as far as the probes can tell.
+proc tardy::constraint::estimate {search low high} {
+    set candidates [list [measure_estimate $search $low $high]]
+    set edge 1
+    foreach probe [dict get $search probes] {
+        if {$low ne "" && [dict get $probe value] == $low && [dict get $probe stored]} {
+            set edge 0
+        }
+    }
+    if {$edge} {
+        lappend candidates [time_fit $search $low $high]
+    }
+    set best {}
+    foreach candidate $candidates {
+        if {[llength $candidate] == 0} {
+            continue
+        }
+        lassign $candidate x error
+        if {($low ne "" && $x <= $low) || ($high ne "" && $x >= $high)} {
+            continue
+        }
+        if {[llength $best] == 0 || $error < [lindex $best 1]} {
+            set best [list $x $error]
+        }
+    }
+    return $best
+}
+
+# Value at which the parabola in the measure through three probes gives
+# zero (inverse quadratic interpolation), or empty where two measures are
+# equal
+proc tardy::constraint::inverse_quadratic {x0 y0 x1 y1 x2 y2} {
+    if {$y0 == $y1 || $y0 == $y2 || $y1 == $y2} {
+        return ""
+    }
+    return [expr {$x0 * $y1 * $y2 / (($y0 - $y1) * ($y0 - $y2)) + $x1 * $y0 * $y2 / (($y1 - $y0) * ($y1 - $y2)) \
+        + $x2 * $y0 * $y1 / (($y2 - $y0) * ($y2 - $y1))}]
+}
+
+# Probes nearest the capture edge on one side (1 stored, 0 not) that
+# carry a field, nearest first
 proc tardy::constraint::nearest {search pass field {count 2}} {
     set chosen {}
     foreach probe [dict get $search probes] {
         if {$field eq "time" && [dict get $probe time] ne "" && [dict get $probe time] <= 0} {
             continue
         }
-        if {[dict get $probe pass] == $pass && [dict get $probe $field] ne ""} {
+        if {[dict get $probe stored] == $pass && [dict get $probe $field] ne ""} {
             lappend chosen [list [dict get $probe value] $probe]
         }
     }
@@ -350,87 +557,7 @@ proc tardy::constraint::nearest {search pass field {count 2}} {
     return [lmap pair [lrange [lsort -real $order -index 0 $chosen] 0 [expr {$count - 1}]] {lindex $pair 1}]
 }
 
-# Estimate of the boundary, its likely error and the side of the probes
-# that set it (fail, pass or both), or empty. A hold's
-# dip margin falls in a straight line through the boundary. The
-# resolution time follows t = a - tau ln|x - x0| on each side, with its
-# own a on each side.
-proc tardy::constraint::estimate {search low high {fine 0}} {
-    if {$fine} {
-        set probes {}
-        foreach probe [dict get $search probes] {
-            if {[dict get $probe fine]} {
-                lappend probes $probe
-            }
-        }
-        set own [dict replace $search probes $probes]
-        set guess [estimate_from $own $low $high]
-        if {[llength $guess] > 0} {
-            return $guess
-        }
-    }
-    return [estimate_from $search $low $high]
-}
-
-proc tardy::constraint::estimate_from {search low high} {
-    variable share_level
-    variable share_one
-    set prior [dict get $search prior]
-    set candidates {}
-
-    # Dip margin
-    set failing [nearest $search 0 margin]
-    set passing [nearest $search 1 margin]
-    if {[llength $failing] > 0 && [llength $passing] > 0} {
-        set f [lindex $failing 0]
-        set p [lindex $passing 0]
-        lassign [list [dict get $f value] [dict get $f margin] [dict get $p value] [dict get $p margin]] xf mf xp mp
-        if {$mf < 0 && $mp >= 0} {
-
-            # A dip on both sides sets the boundary alone
-            set x [expr {$xf + ($xp - $xf) * (-$mf) / ($mp - $mf)}]
-            return [list $x [expr {$share_level * min($x - $xf, $xp - $x)}] both]
-        }
-    }
-    foreach side [list $failing $passing] name {fail pass} {
-        if {[llength $side] == 2} {
-            lassign $side one two
-            set m1 [dict get $one margin]
-            set m2 [dict get $two margin]
-            if {$m1 != $m2} {
-                set x1 [dict get $one value]
-                set x2 [dict get $two value]
-                set x [expr {$x1 - $m1 * ($x1 - $x2) / ($m1 - $m2)}]
-                lappend candidates [list $x [expr {$share_one * abs($x - $x1)}] $name]
-            }
-        } elseif {[llength $side] == 1 && [dict exists $prior slope] && [dict get $prior slope] > 0} {
-            set one [lindex $side 0]
-            set x [expr {[dict get $one value] - [dict get $one margin] / [dict get $prior slope]}]
-            lappend candidates [list $x [expr {$share_one * abs($x - [dict get $one value])}] $name]
-        }
-    }
-
-    # Resolution time
-    set timed [time_fit $search $low $high]
-    if {[llength $timed] > 0} {
-        lappend candidates $timed
-    }
-
-    # The closest estimate inside the bracket
-    set best {}
-    foreach candidate $candidates {
-        lassign $candidate x error
-        if {($low ne "" && $x <= $low) || ($high ne "" && $x >= $high)} {
-            continue
-        }
-        if {[llength $best] == 0 || $error < [lindex $best 1]} {
-            set best $candidate
-        }
-    }
-    return $best
-}
-
-# Estimate from the resolution times: the boundary x0 at which
+# Estimate from the resolution times: the capture edge x0 at which
 # t = a - tau ln|x - x0|, with its own a on each side, fits the timed
 # probes best. tau, the offset between the two sides and the two a come
 # with weights from the prior of a finished search, or from the seed, so
@@ -535,13 +662,17 @@ proc tardy::constraint::time_fit {search low high} {
         }
     }
 
-    # A misfit that stays low across every place tried says nothing
+    # A misfit that stays low across every place tried says nothing, and
+    # nor does a best place pressed against an end of the bracket, which
+    # only says that the edge lies beyond it
     set spread [expr {[lindex [lsort -real -index 0 $tried] end 0] - [lindex [lsort -real -index 0 $tried] 0 0]}]
     if {$reach >= 0.45 * $spread} {
         return {}
     }
-    set side [expr {[lindex $sides 0] && [lindex $sides 1] ? "both" : ([lindex $sides 1] ? "pass" : "fail")}]
-    return [list [expr {$x * 1e-12}] [expr {$reach * 1e-12}] $side]
+    if {$low ne "" && $high ne "" && min($x - $low * 1e12, $high * 1e12 - $x) < 1e-3 * ($high - $low) * 1e12} {
+        return {}
+    }
+    return [list [expr {$x * 1e-12}] [expr {$reach * 1e-12}]]
 }
 
 # Weighted misfit of the law at one place of x0, in units of the spread
@@ -577,30 +708,56 @@ proc tardy::constraint::time_misfit {points rows place} {
 
 # Constants of a finished search for the searches that start from it:
 # tau and the two intercepts of the resolution time, by least squares
-# over the probes within the fit span, and the slope of the dip margin
+# over the probes within the fit span of the capture edge, and the slope
+# of the measure at the crossing, from the nearest probes with measures
+# either side that lie at least half a picosecond apart, or the nearest
+# pair
 proc tardy::constraint::fit {search} {
     variable fit_span
     variable fit_nearest
-    set boundary [expr {([dict get $search low] + [dict get $search high]) / 2.0}]
-    set rows {}
-    set margins {}
-    foreach probe [dict get $search probes] {
-        set distance [expr {abs([dict get $probe value] - $boundary)}]
-        if {$distance > $fit_span} {
-            continue
+    set model {}
+    set passing [measured_probes $search 1]
+    set failing [measured_probes $search 0]
+    if {[llength $passing] > 0 && [llength $failing] > 0} {
+        lassign [lindex $passing 0] x1 y1
+        lassign [lindex $failing 0] x0 y0
+        foreach pair $passing {
+            if {[lindex $pair 0] - $x0 >= 0.5e-12} {
+                lassign $pair x1 y1
+                break
+            }
         }
-        if {[dict get $probe margin] ne ""} {
-            lappend margins [list [expr {([dict get $probe value] - $boundary) * 1e12}] [dict get $probe margin]]
-        }
-        if {[dict get $probe time] ne "" && $distance >= $fit_nearest} {
-            set pass [dict get $probe pass]
-            lappend rows [list $pass [expr {1 - $pass}] [expr {-log($distance * 1e12)}] [expr {[dict get $probe time] * 1e12}]]
+        if {$x1 > $x0 && $y0 > $y1} {
+            dict set model slope [expr {($y1 - $y0) / ($x1 - $x0)}]
         }
     }
-    # Times of a boundary set by a hold's dip follow no logarithm
-    set model {}
-    if {[llength [lsearch -all -inline -index 1 [lmap row $margins {list x [expr {[lindex $row 1] < 0}]}] 1]] > 0} {
-        set rows {}
+
+    # The capture edge lies between the highest probe that did not store
+    # and the lowest that did
+    set edge_low ""
+    set edge_high ""
+    foreach probe [dict get $search probes] {
+        set value [dict get $probe value]
+        if {[dict get $probe stored]} {
+            if {$edge_high eq "" || $value < $edge_high} {
+                set edge_high $value
+            }
+        } elseif {$edge_low eq "" || $value > $edge_low} {
+            set edge_low $value
+        }
+    }
+    if {$edge_low eq "" || $edge_high eq "" || $edge_high - $edge_low > 1e-12} {
+        return $model
+    }
+    set boundary [expr {($edge_low + $edge_high) / 2.0}]
+    set rows {}
+    foreach probe [dict get $search probes] {
+        set distance [expr {abs([dict get $probe value] - $boundary)}]
+        if {$distance > $fit_span || $distance < $fit_nearest || [dict get $probe time] eq ""} {
+            continue
+        }
+        set stored [dict get $probe stored]
+        lappend rows [list $stored [expr {1 - $stored}] [expr {-log($distance * 1e12)}] [expr {[dict get $probe time] * 1e12}]]
     }
     set passes [llength [lsearch -all -index 0 $rows 1]]
     set fails [expr {[llength $rows] - $passes}]
@@ -611,12 +768,6 @@ proc tardy::constraint::fit {search} {
             dict set model delay_pass [expr {$pass * 1e-12}]
             dict set model delay_fail [expr {$fail * 1e-12}]
             dict set model tau [expr {$tau * 1e-12}]
-        }
-    }
-    if {[llength $margins] >= 2} {
-        set solved [least_squares [lmap row $margins {list 1.0 [lindex $row 0] [lindex $row 1]}]]
-        if {[llength $solved] == 2 && [lindex $solved 1] > 0} {
-            dict set model slope [expr {[lindex $solved 1] * 1e12}]
         }
     }
     return $model
@@ -676,19 +827,18 @@ proc tardy::constraint::result {search what} {
     }
 }
 
-# A whole search against a rule, a command that takes a value and the
-# fine flag and returns an outcome
+# A whole search against a rule, a command that takes a value and
+# returns an outcome
 proc tardy::constraint::run_rule {search rule} {
     while {[dict get $search status] eq "active"} {
         set outcomes {}
         foreach value [probes $search] {
-            lappend outcomes [{*}$rule $value [fine $search]]
+            lappend outcomes [{*}$rule $value]
         }
         set search [advance $search $outcomes]
     }
     return $search
 }
-
 proc tardy::constraint::wide_search {kind} {
     variable wide
     variable pulse_wide
@@ -725,6 +875,7 @@ proc tardy::constraint::fall_back {search kind} {
     }
     return $search
 }
+
 # ------------------------------------------------------------------
 # Stimulus
 # ------------------------------------------------------------------
@@ -735,11 +886,13 @@ proc tardy::constraint::to_threshold {ramp edge thresholds} {
     return [expr {$edge eq "rise" ? $share * $ramp : (1 - $share) * $ramp}]
 }
 
-# Corner points of one probe as {enable data stop check closing}. The
-# enable starts high with the data input at the level the latch must
+# Corner points of one probe as {enable data stop check closing input}.
+# The enable starts high with the data input at the level the latch must
 # hold, so the operating point writes that level before anything moves.
-# check is the level that a pass must store, and closing the time at
-# which the enable crosses its threshold for the last time.
+# check is the level that a pass must store, closing the time at which
+# the enable crosses its threshold for the last time, and input the
+# crossing that a delay is taken from (the data edge of a setup or hold,
+# the opening enable edge of a pulse).
 proc tardy::constraint::waveforms {kind edge enable_slew data_slew value thresholds} {
     variable write_time
     variable gap
@@ -763,6 +916,7 @@ proc tardy::constraint::waveforms {kind edge enable_slew data_slew value thresho
             set stop [expr {max($enable_start + $enable_ramp, $data_start + $data_ramp) + $settle}]
             set check [expr {$kind eq "setup_falling" ? $new : $old}]
             set closed $closing
+            set input [expr {$closing + $offset}]
         }
         min_pulse_width {
             set close $write_time
@@ -784,12 +938,26 @@ proc tardy::constraint::waveforms {kind edge enable_slew data_slew value thresho
             set stop [expr {$last + $enable_ramp + $settle}]
             set check $new
             set closed [expr {$last + $enable_lead}]
+            set input $rising
         }
         default {
             tardy::fail "constraint kind $kind is not known"
         }
     }
-    return [list $enable $data $stop $check $closed]
+    return [list $enable $data $stop $check $closed $input]
+}
+
+# The value of a reference run: the data edge far ahead of the closing
+# enable for a setup, a pulse far wider than its ramps for a pulse width
+proc tardy::constraint::reference_value {kind enable_slew data_slew thresholds} {
+    variable far
+    set enable_ramp [tardy::characterise::ramp $enable_slew $thresholds]
+    set data_ramp [tardy::characterise::ramp $data_slew $thresholds]
+    switch -- $kind {
+        setup_falling   { return [expr {$enable_ramp + $data_ramp + $far}] }
+        min_pulse_width { return [expr {2 * $enable_ramp + $far}] }
+        default         { tardy::fail "constraint kind $kind has no reference run" }
+    }
 }
 
 proc tardy::constraint::pwl_text {points stop} {
@@ -801,29 +969,72 @@ proc tardy::constraint::pwl_text {points stop} {
     return "\[ [join $words { }] \]"
 }
 
-# One probe of a constraint deck. Besides the final, lowest and highest
-# output level it reports the last time the output stood outside the band
-# of either rail, from which the resolution time is taken.
-proc tardy::constraint::probe_text {index output kind edge enable_slew data_slew value load thresholds {step ""}} {
-    variable max_step
+# Control lines that report the final, lowest and highest output level,
+# the last crossing of the output threshold towards the checked level, interpolated between time points, or -1 where there is none (an
+# output that never stood on the far side of its threshold). A failed
+# meas would print an error line, so the crossing is found with vector
+# operations. The last two figures are the last times at which the output
+# stood outside the band of either rail, from which the resolution time
+# is taken.
+proc tardy::constraint::measure_text {output check stop thresholds tag} {
     variable resolved
-    if {$step eq ""} {
-        set step $max_step
-    }
-    lassign [waveforms $kind $edge $enable_slew $data_slew $value $thresholds] enable data stop
     set number tardy::deck::number
     set vdd [tardy::kit::get vdd]
+    set edge [expr {$check > $vdd / 2.0 ? "rise" : "fall"}]
+    set level [$number [expr {[dict get $thresholds output_threshold_pct_$edge] / 100.0 * $vdd}]]
+    set before [expr {$edge eq "rise" ? "lt" : "gt"}]
+    return [join [list \
+        "meas tran level find v($output) at=[$number [expr {$stop - 1e-13}]]" \
+        "meas tran lowest min v($output)" \
+        "meas tran highest max v($output)" \
+        "let index = vector(length(time))" \
+        "let last = vecmax(index * (v($output) $before $level))" \
+        "let crossing = -1" \
+        "if last < length(time) - 1" \
+        "if v($output)\[last\] $before $level" \
+        "let crossing = time\[last\] + ($level - v($output)\[last\]) * (time\[last + 1\] - time\[last\]) / (v($output)\[last + 1\] - v($output)\[last\])" \
+        "end" \
+        "end" \
+        "let settle_high = vecmax(time * (v($output) lt [$number [expr {(1 - $resolved) * $vdd}]]))" \
+        "let settle_low = vecmax(time * (v($output) gt [$number [expr {$resolved * $vdd}]]))" \
+        "echo $tag \$&level \$&lowest \$&highest \$&crossing \$&settle_high \$&settle_low"] \n]
+}
+
+# Outcome of one probe: pass, measure and stored as measure gives them,
+# and the resolution time of a setup or pulse width from the band of the
+# rail where Q ends. levels is the probe's six figures.
+proc tardy::constraint::probe_outcome {kind levels check input closing reference degradation} {
+    variable resolved
+    set outcome [measure $kind [lrange $levels 0 3] $check $input $reference $degradation]
+    if {[llength $levels] != 6} {
+        tardy::fail "a probe gives six figures, not '$levels'"
+    }
+    lassign $levels final - - - settle_high settle_low
+    set vdd [tardy::kit::get vdd]
+    set settled ""
+    if {abs($final - $vdd) <= $resolved * $vdd} {
+        set settled $settle_high
+    } elseif {abs($final) <= $resolved * $vdd} {
+        set settled $settle_low
+    }
+    set time ""
+    if {$kind ne "hold_falling" && $settled ne "" && $settled > 0} {
+        set time [expr {$settled - $closing}]
+    }
+    return [dict replace $outcome time $time]
+}
+
+# One probe of a constraint deck
+proc tardy::constraint::probe_text {index output kind edge enable_slew data_slew value load thresholds} {
+    variable step
+    lassign [waveforms $kind $edge $enable_slew $data_slew $value $thresholds] enable data stop check
+    set number tardy::deck::number
     return [join [list \
         "alter @venable\[pwl\] = [pwl_text $enable $stop]" \
         "alter @vdata\[pwl\] = [pwl_text $data $stop]" \
         "alter cload [$number $load]" \
         "tran [$number [expr {$stop / 1000.0}]] [$number $stop] 0 [$number $step]" \
-        "meas tran level find v($output) at=[$number [expr {$stop - 1e-13}]]" \
-        "meas tran lowest min v($output)" \
-        "meas tran highest max v($output)" \
-        "let settle_high = vecmax(time * (v($output) lt [$number [expr {(1 - $resolved) * $vdd}]]))" \
-        "let settle_low = vecmax(time * (v($output) gt [$number [expr {$resolved * $vdd}]]))" \
-        "echo tardy_probe $index \$&level \$&lowest \$&highest \$&settle_high \$&settle_low" \
+        [measure_text $output $check $stop $thresholds "tardy_probe $index"] \
         "destroy all"] \n]
 }
 
@@ -831,9 +1042,9 @@ proc tardy::constraint::probe_text {index output kind edge enable_slew data_slew
 # Decks
 # ------------------------------------------------------------------
 
-# Output of a constraint deck by probe index: the final level, the
-# lowest and highest level of the transient and the last times outside
-# the high and the low band. Every probe given must have exactly one line.
+# Output of a constraint deck by probe index: the final, lowest and
+# highest level, the last crossing and the two band times. Every probe
+# given must have exactly one line.
 proc tardy::constraint::probe_levels {text indices deck} {
     set levels {}
     foreach line [split $text \n] {
@@ -841,7 +1052,7 @@ proc tardy::constraint::probe_levels {text indices deck} {
             continue
         }
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 7 || ![string is integer -strict [lindex $words 1]]} {
+        if {[llength $words] != 8 || ![string is integer -strict [lindex $words 1]]} {
             tardy::fail "$deck: garbled probe line: $line"
         }
         set index [lindex $words 1]
@@ -856,48 +1067,6 @@ proc tardy::constraint::probe_levels {text indices deck} {
         }
     }
     return $levels
-}
-
-# A pass ends within the resolved share of VDD of the level it must
-# store. Past a hold value the output must also stand, moving by no more
-# than half its swing on the way.
-proc tardy::constraint::passes {levels check kind} {
-    variable resolved
-    set vdd [tardy::kit::get vdd]
-    lassign $levels level lowest highest
-    if {abs($level - $check) > $resolved * $vdd} {
-        return 0
-    }
-    if {$kind eq "hold_falling"} {
-        set moved [expr {$check > $vdd / 2.0 ? $check - $lowest : $highest - $check}]
-        return [expr {$moved <= $vdd / 2.0}]
-    }
-    return 1
-}
-
-# Pass or fail of one probe with its resolution time, taken from the
-# band of the rail where the output ends, and a hold's dip margin
-proc tardy::constraint::outcome {levels check kind closing} {
-    variable resolved
-    set vdd [tardy::kit::get vdd]
-    lassign $levels level lowest highest settle_high settle_low
-    set pass [passes [list $level $lowest $highest] $check $kind]
-    set settled ""
-    if {abs($level - $vdd) <= $resolved * $vdd} {
-        set settled $settle_high
-    } elseif {abs($level) <= $resolved * $vdd} {
-        set settled $settle_low
-    }
-    set time ""
-    if {$settled ne "" && $settled > 0} {
-        set time [expr {$settled - $closing}]
-    }
-    set margin ""
-    if {$kind eq "hold_falling" && abs($level - $check) <= $resolved * $vdd} {
-        set moved [expr {$check > $vdd / 2.0 ? $check - $lowest : $highest - $check}]
-        set margin [expr {$vdd / 2.0 - $moved}]
-    }
-    return [dict create pass $pass time $time margin $margin]
 }
 
 proc tardy::constraint::deck {cell corner netlist count probes} {
@@ -958,22 +1127,56 @@ proc tardy::constraint::keys {related constrained} {
     return $keys
 }
 
+# Enable and data slews of one search in seconds
+proc tardy::constraint::slews {key related constrained} {
+    lassign $key kind edge i j
+    if {$kind eq "min_pulse_width"} {
+        set j 0
+    }
+    return [list [expr {[lindex $related $i] * 1e-9}] [expr {[lindex $constrained $j] * 1e-9}]]
+}
+
+# Key of the reference run that a search needs, or empty for a hold. The
+# data edge of a setup's reference settles long before the enable closes,
+# so one reference serves the enable slews of a data slew and edge, and it
+# runs with the fastest enable slew. A pulse width's reference depends on
+# its enable slew alone.
+proc tardy::constraint::reference_key {item related constrained} {
+    lassign $item corner kind edge i j
+    switch -- $kind {
+        setup_falling   { return [list $corner $kind $edge [lindex $related 0] [lindex $constrained $j]] }
+        min_pulse_width { return [list $corner $kind $edge [lindex $related $i] [lindex $constrained 0]] }
+        default         { return "" }
+    }
+}
+
 # Runs every active search of every corner for one round. searches is a
-# dict of {corner kind edge i j} and search state.
-proc tardy::constraint::round {cell netlists searches related constrained load thresholds} {
-    variable max_step
-    variable fine_step
+# dict of {corner kind edge i j} and search state, references a dict of
+# reference delays by reference key. A setup or pulse width search whose
+# reference has not run yet runs it with its first probes, and the runs
+# of the first search that asked for it count it.
+proc tardy::constraint::round {cell netlists searches related constrained load thresholds degradation {references_name ""}} {
+    if {$references_name ne ""} {
+        upvar 1 $references_name references
+    } else {
+        set references {}
+    }
     set batches {}
+    set asked {}
     dict for {key search} $searches {
-        lassign $key corner kind edge i j
-        set step [expr {[fine $search] ? $fine_step : $max_step}]
+        lassign $key corner kind edge
+        lassign [slews [lrange $key 1 end] $related $constrained] slew_e slew_d
+        set reference [reference_key $key $related $constrained]
+        if {$reference ne "" && ![dict exists $references $reference] && ![dict exists $asked $reference]} {
+            lassign $reference - - - reference_e reference_d
+            set reference_e [expr {$reference_e * 1e-9}]
+            set reference_d [expr {$reference_d * 1e-9}]
+            dict set asked $reference $key
+            dict lappend batches $corner [list $key reference $kind $edge $reference_e $reference_d \
+                [reference_value $kind $reference_e $reference_d $thresholds]]
+        }
         foreach value [probes $search] {
-            set slew_e [expr {[lindex $related $i] * 1e-9}]
-            set slew_d [expr {[lindex $constrained $j] * 1e-9}]
-            if {$kind eq "min_pulse_width"} {
-                set slew_d [expr {[lindex $constrained 0] * 1e-9}]
-            }
-            dict lappend batches $corner [list $key $value $edge $slew_e $slew_d $step]
+            dict lappend batches $corner [list $key probe $kind $edge $slew_e $slew_d $value]
         }
     }
 
@@ -989,8 +1192,8 @@ proc tardy::constraint::round {cell netlists searches related constrained load t
             set texts {}
             set index 0
             foreach entry $part {
-                lassign $entry key value edge slew_e slew_d step
-                lappend texts [probe_text $index Q [lindex $key 1] $edge $slew_e $slew_d $value $load $thresholds $step]
+                lassign $entry key role kind edge slew_e slew_d value
+                lappend texts [probe_text $index Q $kind $edge $slew_e $slew_d $value $load $thresholds]
                 incr index
             }
             set netlist [dict get $netlists $corner]
@@ -999,21 +1202,54 @@ proc tardy::constraint::round {cell netlists searches related constrained load t
             lappend members $part
         }
     }
-    set outcomes {}
+
+    # References first, because every probe's measure needs its own
+    set levels {}
     foreach folder [tardy::pool::run $jobs] part $members {
-        set levels [probe_levels [tardy::pool::log_text $folder] [indices [llength $part]] [file join $folder deck.sp]]
+        set found [probe_levels [tardy::pool::log_text $folder] [indices [llength $part]] [file join $folder deck.sp]]
         set index 0
         foreach entry $part {
-            lassign $entry key value edge slew_e slew_d
-            lassign $key corner kind
-            lassign [waveforms $kind $edge $slew_e $slew_d $value $thresholds] - - - check closing
-            dict lappend outcomes $key [outcome [dict get $levels $index] $check $kind $closing]
+            lappend levels $entry [dict get $found $index]
             incr index
         }
     }
+    set vdd [tardy::kit::get vdd]
+    foreach {entry measured} $levels {
+        lassign $entry key role kind edge slew_e slew_d value
+        if {$role ne "reference"} {
+            continue
+        }
+        lassign [waveforms $kind $edge $slew_e $slew_d $value $thresholds] - - - check - input
+        lassign $measured final - - crossing
+        if {abs($final - $check) > $tardy::constraint::resolved * $vdd || !($crossing > $input)} {
+            tardy::fail "$cell $key: the reference run at [format %.4g [expr {$value * 1e12}]] ps did not switch the output"
+        }
+        dict set references [reference_key $key $related $constrained] [expr {$crossing - $input}]
+        dict set searches $key runs [expr {[dict get $searches $key runs] + 1}]
+    }
+    dict for {key search} $searches {
+        set reference [reference_key $key $related $constrained]
+        if {$reference ne ""} {
+            dict set searches $key reference [dict get $references $reference]
+            dict set searches $key law [list [dict get $references $reference] [expr {1.0 + $degradation}]]
+        }
+    }
+    set outcomes {}
+    foreach {entry measured} $levels {
+        lassign $entry key role kind edge slew_e slew_d value
+        if {$role eq "reference"} {
+            continue
+        }
+        lassign [waveforms $kind $edge $slew_e $slew_d $value $thresholds] - - - check closing input
+        set reference [expr {$kind eq "hold_falling" ? 1.0 : [dict get $searches $key reference]}]
+        dict lappend outcomes $key [probe_outcome $kind $measured $check $input $closing $reference $degradation]
+    }
     dict for {key search} $searches {
         if {[dict get $search status] eq "active"} {
-            dict set searches $key [advance $search [dict get $outcomes $key]]
+            if {[catch {advance $search [dict get $outcomes $key]} advanced]} {
+                tardy::fail "$cell $key: $advanced"
+            }
+            dict set searches $key $advanced
         }
     }
     return $searches
@@ -1028,25 +1264,35 @@ proc tardy::constraint::indices {count} {
 }
 
 # One round of every active search, after which a start that missed its
-# boundary starts again wide
-proc tardy::constraint::step {cell netlists searches related constrained load thresholds} {
-    set searches [round $cell $netlists $searches $related $constrained $load $thresholds]
+# boundary starts again wide with its reference
+proc tardy::constraint::step {cell netlists searches related constrained load thresholds degradation {references_name ""}} {
+    if {$references_name ne ""} {
+        upvar 1 $references_name references
+    } else {
+        set references {}
+    }
+    set searches [round $cell $netlists $searches $related $constrained $load $thresholds $degradation references]
     dict for {key search} $searches {
-        dict set searches $key [fall_back $search [lindex $key 1]]
+        set again [fall_back $search [lindex $key 1]]
+        if {$again ne $search && [dict exists $search reference]} {
+            dict set again reference [dict get $search reference]
+        }
+        dict set searches $key $again
     }
     return $searches
 }
 
 # Runs rounds until every search has ended. Every round adds a run to
 # each active search, and a search ends within a fixed count of runs.
-proc tardy::constraint::finish {cell netlists searches related constrained load thresholds} {
+proc tardy::constraint::finish {cell netlists searches related constrained load thresholds degradation} {
     variable most_runs
     set limit [expr {2 * $most_runs + 2}]
+    set references {}
     for {set rounds 0} {$rounds < $limit} {incr rounds} {
         if {[llength [lsearch -all -exact [lmap search [dict values $searches] {dict get $search status}] active]] == 0} {
             return $searches
         }
-        set searches [step $cell $netlists $searches $related $constrained $load $thresholds]
+        set searches [step $cell $netlists $searches $related $constrained $load $thresholds $degradation references]
     }
     tardy::fail "$cell: constraint searches did not end within $limit rounds"
 }
@@ -1081,6 +1327,39 @@ proc tardy::constraint::needs {key} {
     return $keys
 }
 
+# Value of a finished search at a grid position, or empty
+proc tardy::constraint::found {results corner kind edge i j} {
+    set key [list $corner $kind $edge $i $j]
+    if {$i < 0 || $j < 0 || ![dict exists $results $key]} {
+        return ""
+    }
+    return [dict get $results $key value]
+}
+
+# Constants of the finished neighbours: the mean slope of the measure of
+# those that have one, and tau and the offset between the two sides of
+# the resolution time of the last that has them
+proc tardy::constraint::neighbour_prior {results corner key} {
+    set prior {}
+    set slopes {}
+    foreach neighbour [before $key] {
+        set model [dict get $results [list $corner {*}$neighbour] model]
+        if {[dict exists $model slope]} {
+            lappend slopes [dict get $model slope]
+        }
+        if {[dict exists $model tau]} {
+            dict set prior tau [dict get $model tau]
+        }
+        if {[dict exists $model delay_pass] && [dict exists $model delay_fail]} {
+            dict set prior offset [expr {[dict get $model delay_fail] - [dict get $model delay_pass]}]
+        }
+    }
+    if {[llength $slopes] > 0} {
+        dict set prior slope [expr {[tcl::mathop::+ {*}$slopes] / [llength $slopes]}]
+    }
+    return $prior
+}
+
 # Median tau of the finished searches of one corner, or empty. Tau is a
 # property of the latch's loop at a corner, not of the slews.
 proc tardy::constraint::corner_tau {results corner} {
@@ -1096,46 +1375,26 @@ proc tardy::constraint::corner_tau {results corner} {
     return [lindex [lsort -real $taus] [expr {[llength $taus] / 2}]]
 }
 
-# Value of a finished search at a grid position, or empty
-proc tardy::constraint::found {results corner kind edge i j} {
-    set key [list $corner $kind $edge $i $j]
-    if {$i < 0 || $j < 0 || ![dict exists $results $key]} {
-        return ""
-    }
-    return [dict get $results $key value]
-}
-
 # Where a search of the first corner starts. With finished neighbours
-# on both axes the value is taken on their plane, otherwise one step is
-# carried on along the axis, and the bracket is as wide as the steps
-# that the neighbours showed. The first search of a table brackets
-# 400 ps either side of zero and falls back to the wide bracket.
+# on both axes one probe is placed on their plane, or one step on along
+# an axis with two, and a single neighbour gets a bracket of 300 ps
+# either side. The first search of a table brackets 400 ps either side of
+# zero and falls back to the wide bracket.
 proc tardy::constraint::start_first {results corner key} {
     variable first_half
     variable hold_reach
-    variable hold_half
     lassign $key kind edge i j
     set row      [found $results $corner $kind $edge [expr {$i - 1}] $j]
     set column   [found $results $corner $kind $edge $i [expr {$j - 1}]]
     set diagonal [found $results $corner $kind $edge [expr {$i - 1}] [expr {$j - 1}]]
     set row2     [found $results $corner $kind $edge [expr {$i - 2}] $j]
     set column2  [found $results $corner $kind $edge $i [expr {$j - 2}]]
-    set prior {}
-    foreach neighbour [before $key] {
-        set model [dict get $results [list $corner {*}$neighbour] model]
-        foreach name {tau slope} {
-            if {[dict exists $model $name]} {
-                dict set prior $name [dict get $model $name]
-            }
-        }
-        if {[dict exists $model delay_pass] && [dict exists $model delay_fail]} {
-            dict set prior offset [expr {[dict get $model delay_fail] - [dict get $model delay_pass]}]
-        }
-    }
+    set prior [neighbour_prior $results $corner $key]
     set tau [corner_tau $results $corner]
     if {$tau ne ""} {
         dict set prior tau $tau
     }
+
     # A hold is the setup's capture point mirrored, plus the margin by
     # which the neighbours' holds lay past theirs
     if {$kind eq "hold_falling"} {
@@ -1151,21 +1410,17 @@ proc tardy::constraint::start_first {results corner key} {
             return $search
         }
         set mean [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
-        set spread [tcl::mathfunc::max {*}[lmap offset $offsets {expr {abs($offset - $mean)}}]]
-        set half [expr {$hold_half + 2 * $spread}]
-        set search [dict replace [search_new [expr {max($capture, $capture + $mean - $half)}] [expr {$capture + $mean + $half}] $prior] start capture]
-        dict set search near 1
-        return $search
+        return [search_guess [expr {max($capture, $capture + $mean)}] $prior]
     }
+
+    # A guess where neighbours on both axes or two along one place the
+    # value, a bracket where one neighbour leaves its step unknown
     if {$row ne "" && $column ne "" && $diagonal ne ""} {
-        set value [expr {$row + $column - $diagonal}]
-        set half [expr {0.25 * max(abs($row - $diagonal), abs($column - $diagonal)) + 20e-12}]
+        return [search_guess [expr {$row + $column - $diagonal}] $prior [expr {$kind eq "min_pulse_width" ? 0.0 : ""}]]
     } elseif {$row ne "" && $row2 ne ""} {
-        set value [expr {2 * $row - $row2}]
-        set half [expr {abs($row - $row2) + 20e-12}]
+        return [search_guess [expr {2 * $row - $row2}] $prior [expr {$kind eq "min_pulse_width" ? 0.0 : ""}]]
     } elseif {$column ne "" && $column2 ne ""} {
-        set value [expr {2 * $column - $column2}]
-        set half [expr {abs($column - $column2) + 20e-12}]
+        return [search_guess [expr {2 * $column - $column2}] $prior [expr {$kind eq "min_pulse_width" ? 0.0 : ""}]]
     } elseif {$row ne "" || $column ne ""} {
         set value [expr {$row ne "" ? $row : $column}]
         set half 300e-12
@@ -1231,6 +1486,7 @@ proc tardy::constraint::start_later {results first corner key} {
 proc tardy::constraint::run {cell corners thresholds} {
     variable most_runs
     lassign [grid $cell] related constrained
+    set degradation [degradation $cell]
     set load [expr {[lindex [lindex [tardy::kit::grid $cell] 1] 0] * 1e-12}]
     set netlists {}
     foreach corner $corners {
@@ -1247,6 +1503,7 @@ proc tardy::constraint::run {cell corners thresholds} {
         }
     }
     set searches {}
+    set references {}
     set limit [expr {[llength $waiting] * ($most_runs + 2)}]
     for {set rounds 0} {[llength $waiting] + [dict size $searches] > 0} {incr rounds} {
         if {$rounds >= $limit} {
@@ -1282,7 +1539,7 @@ proc tardy::constraint::run {cell corners thresholds} {
             tardy::fail "$cell: constraint searches wait on one another"
         }
 
-        set searches [step $cell $netlists $searches $related $constrained $load $thresholds]
+        set searches [step $cell $netlists $searches $related $constrained $load $thresholds $degradation references]
 
         # Finished searches
         dict for {item search} $searches {
@@ -1293,7 +1550,8 @@ proc tardy::constraint::run {cell corners thresholds} {
             set what "$cell $corner $kind $edge at enable slew [lindex $related $i] ns, data slew [lindex $constrained $j] ns"
             set value [result $search $what]
             dict set results $item [dict create value $value failing [dict get $search low] runs [dict get $search runs] \
-                fallback [expr {[dict exists $search fallback] ? 1 : 0}] start [dict get $search start] model [fit $search]]
+                fallback [expr {[dict exists $search fallback] ? 1 : 0}] start [dict get $search start] model [fit $search] \
+                reference [expr {[dict exists $search reference] ? [dict get $search reference] : ""}]]
             dict incr counts $corner,searches
             dict incr counts $corner,runs [dict get $search runs]
             dict incr counts $corner,fallbacks [dict get $results $item fallback]
@@ -1301,10 +1559,11 @@ proc tardy::constraint::run {cell corners thresholds} {
         }
     }
     foreach corner $corners {
-        tardy::say [format "constraints: %s %s: searches %d, runs %d, fallbacks to the wide bracket %d" \
-            $cell $corner [dict get $counts $corner,searches] [dict get $counts $corner,runs] [dict get $counts $corner,fallbacks]]
+        set shared [llength [lsearch -all -index 0 [dict keys $references] $corner]]
+        tardy::say [format "constraints: %s %s: searches %d, runs %d (%d of them references), fallbacks to the wide bracket %d" \
+            $cell $corner [dict get $counts $corner,searches] [dict get $counts $corner,runs] $shared [dict get $counts $corner,fallbacks]]
     }
-    return [dict create related $related constrained $constrained results $results]
+    return [dict create related $related constrained $constrained results $results degradation $degradation]
 }
 
 # Constraint tables of one corner in seconds: setup and hold by edge with
@@ -1334,46 +1593,97 @@ proc tardy::constraint::tables {found corner} {
             [dict get $results [list $corner min_pulse_width fall $i 0] value])}]
     }
     dict set tables min_pulse_width rise $row
-    return [dict create related $related constrained $constrained tables $tables]
+    return [dict create related $related constrained $constrained tables $tables degradation [dict get $found degradation]]
 }
 
 # ------------------------------------------------------------------
 # Second simulation
 # ------------------------------------------------------------------
 
-# Final, lowest and highest output level of one lone transient at a
-# setup or hold value, from
-# a deck of its own with pulse sources and a 0.5 ps maximum step, so
-# that no deck or cache entry of the search serves it
-proc tardy::constraint::lone_level {cell netlist kind edge enable_slew data_slew value thresholds} {
-    if {$kind ni {setup_falling hold_falling}} {
-        tardy::fail "a lone check takes setup_falling or hold_falling, not $kind"
-    }
+# Levels {final lowest highest crossing} and the input crossing of one
+# lone transient of a setup, hold or pulse width, from a deck of its own
+# whose sources are placed from a fixed closing time of 3 ns, so that no
+# deck or cache entry of the search serves it
+proc tardy::constraint::lone_check {cell netlist kind edge enable_slew data_slew value thresholds {load 0.5e-15}} {
+    variable step
     set vdd [tardy::kit::get vdd]
     set number tardy::deck::number
     set parsed [tardy::netlist::read $netlist]
     set latch [tardy::cells::latch_arcs $cell]
     set enable_ramp [tardy::characterise::ramp $enable_slew $thresholds]
     set data_ramp [tardy::characterise::ramp $data_slew $thresholds]
+    set enable_lead [to_threshold $enable_ramp fall $thresholds]
     set closing 3e-9
-    set offset [expr {$kind eq "setup_falling" ? -$value : $value}]
-    set enable_start [expr {$closing - [to_threshold $enable_ramp fall $thresholds]}]
-    set data_start [expr {$closing + $offset - [to_threshold $data_ramp $edge $thresholds]}]
-    set stop [expr {max($enable_start + $enable_ramp, $data_start + $data_ramp) + 4e-9}]
     lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] old new
+    switch -- $kind {
+        setup_falling - hold_falling {
+            set offset [expr {$kind eq "setup_falling" ? -$value : $value}]
+            set enable_start [expr {$closing - $enable_lead}]
+            set data_start [expr {$closing + $offset - [to_threshold $data_ramp $edge $thresholds]}]
+            set stop [expr {max($enable_start + $enable_ramp, $data_start + $data_ramp) + 4e-9}]
+            set enable_wave "pulse($vdd 0 [$number $enable_start] [$number $enable_ramp] [$number $enable_ramp] [$number [expr {10 * $stop}]] [$number [expr {20 * $stop}]])"
+            set data_wave "pulse($old $new [$number $data_start] [$number $data_ramp] [$number $data_ramp] [$number [expr {10 * $stop}]] [$number [expr {20 * $stop}]])"
+            set check [expr {$kind eq "setup_falling" ? $new : $old}]
+            set input [expr {$closing + $offset}]
+        }
+        min_pulse_width {
+
+            # Closed at 1 ns, data moved at 2 ns, the pulse crossing its
+            # rising threshold at the closing time
+            set rise_lead [to_threshold $enable_ramp rise $thresholds]
+            set opening [expr {$closing - $rise_lead}]
+            set shutting [expr {$closing + $value - $enable_lead}]
+            set points [list 0 $vdd 1e-9 $vdd [expr {1e-9 + $enable_ramp}] 0 $opening 0]
+            if {$shutting >= $opening + $enable_ramp} {
+                lappend points [expr {$opening + $enable_ramp}] $vdd $shutting $vdd
+            } else {
+                set apex [expr {($opening + $shutting + $enable_ramp) / 2.0}]
+                lappend points $apex [expr {$vdd * ($apex - $opening) / $enable_ramp}]
+            }
+            lappend points [expr {$shutting + $enable_ramp}] 0
+            set stop [expr {$shutting + $enable_ramp + 4e-9}]
+            set enable_wave "pwl([join [lmap point $points {$number $point}] { }])"
+            set data_start [expr {1e-9 + $enable_ramp + 0.5e-9}]
+            set data_wave "pwl(0 $old [$number $data_start] $old [$number [expr {$data_start + $data_ramp}]] $new)"
+            set check $new
+            set input $closing
+        }
+        default {
+            tardy::fail "a lone check takes setup_falling, hold_falling or min_pulse_width, not $kind"
+        }
+    }
+    set output [dict get [lindex $latch 0] output]
     set deck [tardy::deck::fill latch_check [dict create \
         CELL $cell KIND $kind EDGE $edge VALUE [$number $value] \
         HEADER [tardy::deck::header] NETLIST [tardy::deck::path $netlist] \
         SUPPLIES [tardy::characterise::supplies_text $parsed] \
-        ENABLE [dict get [lindex $latch 1] pin] DATA [dict get [lindex $latch 0] pin] OUTPUT [dict get [lindex $latch 0] output] \
-        ENABLE_WAVE "pulse($vdd 0 [$number $enable_start] [$number $enable_ramp] [$number $enable_ramp] [$number [expr {10 * $stop}]] [$number [expr {20 * $stop}]])" \
-        DATA_WAVE "pulse($old $new [$number $data_start] [$number $data_ramp] [$number $data_ramp] [$number [expr {10 * $stop}]] [$number [expr {20 * $stop}]])" \
-        INSTANCE [tardy::deck::instance $parsed] STOP [$number $stop] AT [$number [expr {$stop - 1e-13}]] \
-        STEP [$number $tardy::constraint::lone_step]]]
+        ENABLE [dict get [lindex $latch 1] pin] DATA [dict get [lindex $latch 0] pin] OUTPUT $output \
+        ENABLE_WAVE $enable_wave DATA_WAVE $data_wave LOAD [$number $load] \
+        INSTANCE [tardy::deck::instance $parsed] STOP [$number $stop] STEP [$number $step] \
+        MEASURE [measure_text $output $check $stop $thresholds tardy_lone]]]
     set folder [lindex [tardy::pool::run [list [dict create name "$cell.lone.$kind.$edge" deck $deck points 1 reads [list $netlist]]]] 0]
     set text [tardy::pool::log_text $folder]
-    if {![regexp -line {^tardy_lone\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $text -> level lowest highest]} {
+    if {![regexp -line {^tardy_lone\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s*$} $text -> final lowest highest crossing]} {
         tardy::fail "[file join $folder deck.sp]: no output level"
     }
-    return [lmap value [list $level $lowest $highest] {tardy::measured $value "[file join $folder deck.sp] output level"}]
+    set levels [lmap level [list $final $lowest $highest $crossing] {tardy::measured $level "[file join $folder deck.sp] output level"}]
+    return [dict create levels $levels check $check input $input]
+}
+
+# The measure of a lone check at a value against the lone reference run
+# of the same slews, as measure gives it
+proc tardy::constraint::lone_measure {cell netlist kind edge enable_slew data_slew value thresholds {load 0.5e-15}} {
+    set reference 1.0
+    if {$kind ne "hold_falling"} {
+        set far [lone_check $cell $netlist $kind $edge $enable_slew $data_slew \
+            [reference_value $kind $enable_slew $data_slew $thresholds] $thresholds $load]
+        set crossing [lindex [dict get $far levels] 3]
+        if {!($crossing > [dict get $far input])} {
+            tardy::fail "$cell $kind $edge: the lone reference run did not switch the output"
+        }
+        set reference [expr {$crossing - [dict get $far input]}]
+    }
+    set lone [lone_check $cell $netlist $kind $edge $enable_slew $data_slew $value $thresholds $load]
+    return [dict replace [measure $kind [dict get $lone levels] [dict get $lone check] [dict get $lone input] $reference [degradation $cell]] \
+        reference $reference levels [dict get $lone levels]]
 }

@@ -395,6 +395,49 @@ proc tardy::kit::table {cell pin output name} {
     return $table
 }
 
+# A constraint table of a kit cell, by the pin it constrains, its related
+# pin, its timing type and its table name (rise_constraint or
+# fall_constraint), as {related constrained values} in the kit's units.
+# A table with one index has an empty constrained index and one row.
+proc tardy::kit::constraint_table {cell pin related type name} {
+    set what "kit Liberty $type $name of $cell $pin against $related"
+    set bodies {}
+    foreach {argument body} [groups [cell_text $cell] pin $what] {
+        if {$argument ne $pin} {
+            continue
+        }
+        foreach {- timing} [groups $body timing $what] {
+            if {[attribute $timing related_pin] eq $related && [attribute $timing timing_type] eq $type} {
+                foreach {- table} [groups $timing $name $what] {
+                    lappend bodies $table
+                }
+            }
+        }
+    }
+    if {[llength $bodies] != 1} {
+        tardy::fail "$what: [llength $bodies] such tables, not one"
+    }
+    set body [lindex $bodies 0]
+    if {![regexp {index_1\s*\(([^)]*)\)} $body -> first] || ![regexp {values\s*\(([^)]*)\)} $body -> values]} {
+        tardy::fail "$what: no index_1 or values"
+    }
+    set related_index [numbers [string trim $first {" }] "$what index_1"]
+    set constrained_index {}
+    if {[regexp {index_2\s*\(([^)]*)\)} $body -> second]} {
+        set constrained_index [numbers [string trim $second {" }] "$what index_2"]
+    }
+    set rows {}
+    foreach {- row} [regexp -all -inline {"([^"]*)"} $values] {
+        lappend rows [numbers $row "$what values"]
+    }
+    set width [expr {[llength $constrained_index] > 0 ? [llength $constrained_index] : [llength $related_index]}]
+    set height [expr {[llength $constrained_index] > 0 ? [llength $related_index] : 1}]
+    if {[llength $rows] != $height || [llength [lindex $rows 0]] != $width} {
+        tardy::fail "$what: values do not fit the index"
+    }
+    return [list $related_index $constrained_index $rows]
+}
+
 # A kit table at a point in seconds and farads, interpolated, and held
 # at the table's edge outside its index
 proc tardy::kit::estimate {cell pin output name slew load} {

@@ -160,12 +160,17 @@ proc tardy::liberty::constraint_text {pin fields found time} {
     set related [dict get $found related]
     set constrained [dict get $found constrained]
     set size "[llength $related]x[llength $constrained]"
+    if {![dict exists $found degradation]} {
+        tardy::fail "$pin: the constraint tables carry no delay degradation; characterise the latch again"
+    }
+    set degrade [format %.6g [expr {100.0 * [dict get $found degradation]}]]
     set out {}
     if {$pin eq $enable} {
         lappend out "            clock : \"true\";"
         lappend out "            timing () {"
         lappend out "                related_pin : \"$enable\";"
         lappend out "                timing_type : \"min_pulse_width\";"
+        lappend out "                violation_delay_degrade_pct : $degrade;"
         lappend out "                rise_constraint (\"pulse_template_[llength $related]\") {"
         lappend out "                    index_1 ([vector $related 1.0]);"
         lappend out "                    values ([vector [dict get $found tables min_pulse_width rise] $time 10]);"
@@ -181,6 +186,11 @@ proc tardy::liberty::constraint_text {pin fields found time} {
         lappend out "            timing () {"
         lappend out "                related_pin : \"$enable\";"
         lappend out "                timing_type : \"$kind\";"
+
+        # A hold is set by the move of the stored level, not by a delay
+        if {$kind eq "setup_falling"} {
+            lappend out "                violation_delay_degrade_pct : $degrade;"
+        }
         foreach edge {rise fall} {
             set table [dict get $found tables $kind $edge]
             if {[llength $table] != [llength $related] || [llength [lindex $table 0]] != [llength $constrained]} {
@@ -190,7 +200,7 @@ proc tardy::liberty::constraint_text {pin fields found time} {
             lappend out "                    index_1 ([vector $related 1.0]);"
             lappend out "                    index_2 ([vector $constrained 1.0]);"
             # Ten digits, so that rounding never moves a value off the
-            # passing end of its 0.012 ps bracket
+            # passing end of its 0.05 ps bracket
             set rows {}
             foreach row $table {
                 lappend rows [vector $row $time 10]

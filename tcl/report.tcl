@@ -174,8 +174,30 @@ proc tardy::report::run {scenario} {
             [table {Class Points {Median (%)} {90th percentile (%)}} $rows] ""
     }
 
+    # Latch constraints
+    lappend out "## 9. Latch constraints" ""
+    lappend out "A setup is the smallest lead of D over the closing SLEEP_B at which D to Q is at most the kit's delay degradation slower than with D far ahead, a pulse width the narrowest SLEEP_B pulse at which SLEEP_B to Q is at most that much slower than with a long pulse, and a hold the smallest lag of D at which Q keeps its level and moves from it by no more than 10% of VDD. The written values against the kit's tt tables are listed below by corner and table, as this build's value less the kit's." ""
+    set rows {}
+    foreach row [constraint_rows [tardy::characterise::cells_with_tables]] {
+        lassign $row cell corner table points median largest
+        lappend rows [list $cell $corner $table $points [format %.1f [expr {$median * 1e12}]] [format %.1f [expr {$largest * 1e12}]]]
+    }
+    if {[llength $rows] == 0} {
+        lappend out "No latch was characterised in this build." ""
+    } else {
+        lappend out [table {Cell Corner Table Points {Median difference (ps)} {Largest difference (ps)}} $rows] ""
+        set rows {}
+        foreach row [constraint_ageing [tardy::characterise::cells_with_tables]] {
+            lassign $row cell table fresh aged
+            lappend rows [list $cell $table [format %.2f [expr {$fresh * 1e12}]] [format %.2f [expr {$aged * 1e12}]] \
+                [format %+.2f [expr {($aged - $fresh) * 1e12}]]]
+        }
+        lappend out "The aged against the fresh value at the fastest SLEEP_B and D slews is listed below." "" \
+            [table {Cell Table {tt_extracted (ps)} {tt_aged (ps)} {Change (ps)}} $rows] ""
+    }
+
     # Refinement
-    lappend out "## 9. Grid refinement" ""
+    lappend out "## 10. Grid refinement" ""
     lappend out "Each arc's grid starts from the kit's index values and gains up to two values per axis in each of at most three rounds, where a side midpoint or cell centre of any corner lies more than half of 5% or 2 ps from the table. Later rounds probe the new cells inside a cell that held such a probe, and the cells that the third round makes there are probed once more and gain nothing. The rounds of every arc are listed below." ""
     set rows {}
     foreach {number fields} [tardy::read_table [tardy::build tables rounds.tsv] \
@@ -200,7 +222,7 @@ proc tardy::report::run {scenario} {
     }
 
     # Left out and not built
-    lappend out "## 10. Left out, missed and not built" ""
+    lappend out "## 11. Left out, missed and not built" ""
     lappend out "Every row of signoff/pending is listed with its reason, which gives the measured error of a miss. A cell, arc or corner named here is not in the written library." ""
     set rows {}
     foreach {key reason} [tardy::publish::pending_rows] {
@@ -228,6 +250,93 @@ proc tardy::report::run {scenario} {
     tardy::write_file [file join $folder report.md] "[join $out \n]\n"
     tardy::stage_end reports
     tardy::say "report: wrote [tardy::build reports report.md]"
+}
+
+# ------------------------------------------------------------------
+# Latch constraints
+# ------------------------------------------------------------------
+
+# Written constraint tables of a latch by corner, as {kind edge table} with
+# the table in seconds, rows by enable slew and a pulse width as one row
+proc tardy::report::constraint_tables {tables} {
+    if {![dict exists $tables constraints tables]} {
+        tardy::fail "report: the latch tables of [dict get $tables cell] at [dict get $tables corner] hold no constraints"
+    }
+    set found {}
+    dict for {kind edges} [dict get $tables constraints tables] {
+        dict for {edge table} $edges {
+            if {$kind eq "min_pulse_width"} {
+                set table [list $table]
+            }
+            lappend found $kind $edge $table
+        }
+    }
+    return $found
+}
+
+# The written constraints of every latch against the kit's, each table as
+# {cell corner table points median largest} in seconds, largest by size
+# with its sign. The kit's pulse width is its rise_constraint of the
+# enable pin, and its other tables lie on the data pin.
+proc tardy::report::constraint_rows {cells} {
+    set rows {}
+    foreach cell $cells {
+        if {![dict exists [tardy::cells::get $cell] latch]} {
+            continue
+        }
+        set arcs [tardy::cells::latch_arcs $cell]
+        set data [dict get [lindex $arcs 0] pin]
+        set enable [dict get [lindex $arcs 1] pin]
+        foreach corner [tardy::configuration::get [tardy::configuration::current] corners] {
+            set tables [tardy::characterise::load_tables $corner $cell]
+            foreach {kind edge table} [constraint_tables $tables] {
+                set pin [expr {$kind eq "min_pulse_width" ? $enable : $data}]
+                lassign [tardy::kit::constraint_table $cell $pin $enable $kind ${edge}_constraint] - - kit
+                set differences {}
+                foreach row $table kit_row $kit {
+                    foreach value $row kit_value $kit_row {
+                        if {$value eq "" || $kit_value eq ""} {
+                            tardy::fail "report: $cell $kind $edge at $corner does not fit the kit's table"
+                        }
+                        lappend differences [expr {$value - $kit_value * 1e-9}]
+                    }
+                }
+                set sorted [lsort -real $differences]
+                set count [llength $sorted]
+                set median [expr {$count % 2 ? [lindex $sorted [expr {$count / 2}]] \
+                    : ([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}]
+                set largest [lindex $sorted 0]
+                if {abs([lindex $sorted end]) > abs($largest)} {
+                    set largest [lindex $sorted end]
+                }
+                lappend rows [list $cell $corner "$kind ${edge}_constraint" $count $median $largest]
+            }
+        }
+    }
+    return $rows
+}
+
+# Each constraint of every latch at its first grid point at tt_extracted
+# and tt_aged, as {cell table fresh aged}
+proc tardy::report::constraint_ageing {cells} {
+    set rows {}
+    foreach cell $cells {
+        if {![dict exists [tardy::cells::get $cell] latch]} {
+            continue
+        }
+        set fresh [constraint_tables [tardy::characterise::load_tables tt_extracted $cell]]
+        set aged {}
+        foreach {kind edge table} [constraint_tables [tardy::characterise::load_tables tt_aged $cell]] {
+            dict set aged [list $kind $edge] $table
+        }
+        foreach {kind edge table} $fresh {
+            if {![dict exists $aged [list $kind $edge]]} {
+                tardy::fail "report: $cell has $kind $edge at tt_extracted and not at tt_aged"
+            }
+            lappend rows [list $cell "$kind ${edge}_constraint" [lindex $table 0 0] [lindex [dict get $aged [list $kind $edge]] 0 0]]
+        }
+    }
+    return $rows
 }
 
 # ------------------------------------------------------------------

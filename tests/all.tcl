@@ -6,6 +6,10 @@ package require tcltest 2.5
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+
+# The test files run in this interpreter and may set here or root
+set test_folder $here
+set project_root $root
 # A temporary folder of this run alone, so that the check for files left
 # behind sees no other process's files
 set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
@@ -21,7 +25,10 @@ proc finish {code} {
     exit $code
 }
 
-tcltest::configure -testdir $here -tmpdir $scratch -singleproc 1 -outfile $transcript -errfile $transcript {*}$argv
+# Passed tests are printed too, so that a listed miss is judged only by
+# a run that holds its test
+tcltest::configure -testdir $here -tmpdir $scratch -singleproc 1 -outfile $transcript -errfile $transcript \
+    -verbose {body pass error} {*}$argv
 set broken [catch {tcltest::runAllTests} message]
 
 # Results from the transcript
@@ -40,6 +47,10 @@ foreach {- name} [regexp -all -inline -line {^==== (\S+) .*FAILED\s*$} $text] {
     lappend failed $name
 }
 set failed [lsort -unique $failed]
+set passing {}
+foreach {- name} [regexp -all -inline -line {^\+\+\+\+ (\S+) PASSED\s*$} $text] {
+    lappend passing $name
+}
 if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text -> total passed skipped failures]} {
     puts "no tcltest totals were printed"
     finish 1
@@ -59,7 +70,7 @@ if {[regexp -line {^Warning: files left behind:} $text]} {
 
 # Listed misses are exact rows tardy:test:NAME, never a wildcard
 set listed {}
-set pending [file join $root signoff pending]
+set pending [file join $project_root signoff pending]
 if {[file exists $pending]} {
     set channel [open $pending r]
     foreach line [split [read $channel] \n] {
@@ -77,8 +88,24 @@ foreach name $failed {
 }
 set mended {}
 foreach name $listed {
-    if {$name ni $failed} {
+    if {$name in $passing} {
         lappend mended $name
+    }
+}
+
+# A listed miss must name a test of some test file, run here or not
+set defined {}
+foreach path [glob -directory $test_folder *.test] {
+    set channel [open $path r]
+    foreach {- name} [regexp -all -inline -line {^test (\S+) } [read $channel]] {
+        lappend defined $name
+    }
+    close $channel
+}
+foreach name $listed {
+    if {$name ni $defined} {
+        puts "signoff/pending lists tardy:test:$name, and no test file has that test"
+        finish 1
     }
 }
 

@@ -30,7 +30,7 @@ proc candidate {folder corner cell} {
             dict set tables $kind [dict create rise {{1e-11 2e-11} {3e-11 4e-11}} fall {{5e-11 6e-11} {7e-11 8e-11}}]
         }
         dict set tables min_pulse_width rise {2e-10 3e-10}
-        dict set data constraints [dict create related {0.01 0.5} constrained {0.01 0.5} tables $tables]
+        dict set data constraints [dict create related {0.01 0.5} constrained {0.01 0.5} tables $tables degradation 0.1]
     }
     tardy::write_file [file join $folder tables $corner $cell.tcl] $data
     tardy::write_file [file join $folder tables cells $cell.tcl] "rounds {} left {} searches {}\n"

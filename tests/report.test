@@ -122,4 +122,81 @@ test report-run-3 {a missing kit reference table stops the report} -setup {
     tardy::report::run [tardy::scenario::load [tardy::source_path scenarios eol_10y.tcl]]
 } -returnCodes error -match glob -result {histogram: */reference.tt_extracted.csv is missing; run the signoff stage}
 
+# ------------------------------------------------------------------
+# Latch constraints against the kit
+# ------------------------------------------------------------------
+
+# Latch tables of one corner whose constraints are the kit's plus the
+# given offsets in ps: setup rise by point, every other table by one
+# offset, the pulse width by point
+proc latch_tables {folder corner setup_offsets other_offset pulse_offsets} {
+    set latch sky130_fd_sc_hd__lpflow_inputisolatch_1
+    set tables {}
+    foreach kind {setup_falling hold_falling min_pulse_width} {
+        set pin [expr {$kind eq "min_pulse_width" ? "SLEEP_B" : "D"}]
+        foreach edge [expr {$kind eq "min_pulse_width" ? "rise" : "rise fall"}] {
+            lassign [tardy::kit::constraint_table $latch $pin SLEEP_B $kind ${edge}_constraint] - - kit
+            set index 0
+            set table {}
+            foreach row $kit {
+                set written {}
+                foreach value $row {
+                    set offset $other_offset
+                    if {$kind eq "setup_falling" && $edge eq "rise"} {
+                        set offset [lindex $setup_offsets $index]
+                    } elseif {$kind eq "min_pulse_width"} {
+                        set offset [lindex $pulse_offsets $index]
+                    }
+                    lappend written [expr {$value * 1e-9 + $offset * 1e-12}]
+                    incr index
+                }
+                lappend table $written
+            }
+            if {$kind eq "min_pulse_width"} {
+                set table [lindex $table 0]
+            }
+            dict set tables $kind $edge $table
+        }
+    }
+    set data [dict create cell $latch corner $corner slews {} loads {} pins {} arcs {} \
+        constraints [dict create related {0.01 0.5 1.5} constrained {0.01 0.5 1.5} tables $tables degradation 0.1]]
+    tardy::write_file [file join $folder tables $corner $latch.tcl] "$data\n"
+    tardy::write_file [file join $folder tables cells $latch.tcl] "rounds {} left {} searches {}\n"
+}
+
+test report-constraints-1 {the median and the largest difference from the kit, the largest kept with its sign in either order} -setup {
+    set folder [scratch_build report-constraints-1]
+    set saved [tardy::configuration::current]
+    tardy::configuration::use lpflow_ci
+} -body {
+    latch_tables $folder tt_plain {1 2 3 4 5 6 7 8 -90} 4 {10 -20 5}
+    latch_tables $folder tt_extracted {-1 -2 -3 -4 -5 -6 -7 -8 90} -4 {-10 20 -5}
+    latch_tables $folder tt_aged {1 2 3 4 5 6 7 8 9} 0 {0 0 0}
+    set found {}
+    foreach row [tardy::report::constraint_rows [list sky130_fd_sc_hd__lpflow_inputisolatch_1]] {
+        lassign $row cell corner table points median largest
+        if {$table in {{setup_falling rise_constraint} {hold_falling fall_constraint} {min_pulse_width rise_constraint}}} {
+            lappend found $corner $table $points [format %.1f [expr {$median * 1e12}]] [format %.1f [expr {$largest * 1e12}]]
+        }
+    }
+    set found
+} -cleanup {
+    tardy::configuration::use $saved
+} -result [list \
+    tt_plain {setup_falling rise_constraint} 9 4.0 -90.0 tt_plain {hold_falling fall_constraint} 9 4.0 4.0 tt_plain {min_pulse_width rise_constraint} 3 5.0 -20.0 \
+    tt_extracted {setup_falling rise_constraint} 9 -4.0 90.0 tt_extracted {hold_falling fall_constraint} 9 -4.0 -4.0 tt_extracted {min_pulse_width rise_constraint} 3 -5.0 20.0 \
+    tt_aged {setup_falling rise_constraint} 9 5.0 9.0 tt_aged {hold_falling fall_constraint} 9 0.0 0.0 tt_aged {min_pulse_width rise_constraint} 3 0.0 0.0]
+
+test report-constraints-2 {the aged change at the first grid point, and a table without constraints fails} -setup {
+    set folder [scratch_build report-constraints-2]
+} -body {
+    latch_tables $folder tt_extracted {-1 -2 -3 -4 -5 -6 -7 -8 90} -4 {-10 20 -5}
+    latch_tables $folder tt_aged {1 2 3 4 5 6 7 8 9} 0 {0 0 0}
+    set row [lindex [tardy::report::constraint_ageing [list sky130_fd_sc_hd__lpflow_inputisolatch_1]] 0]
+    set change [format %.2f [expr {([lindex $row 3] - [lindex $row 2]) * 1e12}]]
+    tardy::write_file [file join $folder tables tt_aged sky130_fd_sc_hd__lpflow_inputisolatch_1.tcl] \
+        "cell sky130_fd_sc_hd__lpflow_inputisolatch_1 corner tt_aged slews {} loads {} pins {} arcs {}\n"
+    list [lindex $row 1] $change [catch {tardy::report::constraint_ageing [list sky130_fd_sc_hd__lpflow_inputisolatch_1]} message] $message
+} -result {{setup_falling rise_constraint} 2.00 1 {report: the latch tables of sky130_fd_sc_hd__lpflow_inputisolatch_1 at tt_aged hold no constraints}}
+
 cleanupTests
