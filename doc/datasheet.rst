@@ -192,7 +192,7 @@ The isolation latch inputisolatch_1 is transparent while SLEEP_B is high and hol
 
 The D to Q arc is characterised with SLEEP_B held high, so the latch is transparent and its value is set by D from the operating point on. For SLEEP_B to Q, each point first closes the latch on the value it holds, moves D to the other level with the fastest grid slew while the latch is closed, and then opens it at the table slew, once to raise Q and once to lower it. No measured edge starts from an undefined stored value.
 
-Each constraint is the functional boundary. The passing end of a final bracket no wider than 0.05 ps is written, and both ends of that bracket are simulated, so the latch works at the written value and fails short of it. The criteria are given in the table below. A level counts as stored when Q ends within 10% of VDD of it, 1 ns after the last input edge. A latch that has not resolved by then counts as a fail, which moves the boundary only towards the safe side.
+Each constraint follows the kit's own definition, which every constraint group of inputisolatch_1 in the kit's Liberty states as ``violation_delay_degrade_pct : 10``. The degradation is read from the kit's Liberty, and the written setup and pulse width groups state it again. The criteria are given in the table below. A level counts as stored when Q ends within 10% of VDD of it, 1 ns after the last input edge. Delays run from the 50% crossing of the input to the last 50% crossing of Q towards the stored level.
 
 .. list-table::
    :header-rows: 1
@@ -202,17 +202,19 @@ Each constraint is the functional boundary. The passing end of a final bracket n
      - Pass
    * - Setup
      - time from the D crossing to the falling SLEEP_B crossing
-     - Q stores the new value of D
+     - Q stores the new value, and D to Q is at most 10% slower than with D far ahead of the closing edge
    * - Hold
      - time from the falling SLEEP_B crossing to the D crossing
-     - Q keeps the old value and never moves by more than half its swing
+     - Q keeps the old value and never moves from it by more than 10% of VDD
    * - Pulse width
      - time between the two SLEEP_B crossings of a high pulse
-     - Q stores the new value, for either level (the larger width is written)
+     - Q stores the new value, and SLEEP_B to Q is at most 10% slower than with a long pulse, for either level (the larger width is written)
 
-Every probe also reports two figures from its transient. The resolution time is the time from the closing SLEEP_B crossing to the last moment at which Q stood outside the 10% band of the rail where it ends. Near a boundary where the latch captures or loses the new value it follows t = a - tau ln|x - x0| on each side, with tau the regeneration time constant of the latch's loop. The dip margin of a hold is half the swing less the largest movement of Q, and it falls in a nearly straight line through a hold boundary set by the dip. A search places its next probe where these figures put the boundary: on the line through the margins on both sides, or at the x0 that best fits the resolution times by weighted least squares, with tau and the offset between the two sides drawn towards the values of finished searches of the corner. Where no figure gives an estimate inside the bracket, the bracket is halved. Probes that land on one side twice in a row step further out, and the bracket is halved after four. Once the estimate is within 0.2 ps, the search runs at a maximum step of 0.25 ps instead of 0.5 ps, and the final pair is placed 0.02 ps below and 0.025 ps above the estimate, so that the written value lies a little past the boundary of the finer step. A search that has not ended after 40 runs stops the run.
+Each reference delay is simulated at the slews and load of its search. The reference of a setup puts the D edge 1 ns plus both ramps ahead of the closing edge, so SLEEP_B moves only after Q has settled. It is therefore run once for each D slew and edge with the fastest SLEEP_B slew and serves the three SLEEP_B slews. The reference of a pulse width is a pulse 1 ns wider than two SLEEP_B ramps, run once for each SLEEP_B slew and edge. The reference runs count among the runs of a search.
 
-Searches start as listed below. A start whose two ends do not bracket the boundary, and a single probe that stays on one side for three further probes, fall back to a 6.4 ns bracket (0 to 6.4 ns for the pulse width). A boundary outside that bracket stops the run with the search named.
+Each probe gives a measure that is negative where it passes: the delay over its reference less 1.1, or the move of Q as a share of VDD less 0.1. A probe whose Q does not store the level has no measure. Near the edge where the latch stops capturing, the delay grows as tau times the logarithm of the distance to that edge, so a delay measure is taken onto the scale exp(-delay/tau), on which it runs close to a straight line. Far on the passing side a measure settles on a plateau near -0.1 and says nothing of the distance, so such probes set no estimate from one side. A search places its next probe on the line through the measures of the two ends of its bracket, or on the parabola in the measure through a third probe where that falls inside the bracket (inverse interpolation). Where the failing end did not store, the criterion lies at the capture edge as far as the probes can tell, and the resolution time of Q (t = a - tau ln|x - x0| on each side of the edge x0) places the probe instead. Where no estimate falls inside the bracket, or three estimates in a row land on one side, the bracket is halved, and a measure that keeps landing on one side has the measure of the staying end halved for each landing. A failing end with a measure above 0.5 lies on the steep rise next to the capture edge, so the next probe goes 0.1 ps past it. Once the estimate is good to 0.02 ps, a probe goes 0.025 ps above it and then one 0.05 ps below the new passing end. Every probe runs at a maximum step of 0.25 ps, the step of the lone check, and the passing end of a final bracket no wider than 0.05 ps is written. A search that has not ended after 40 runs stops the run.
+
+Searches start as listed below. A start whose two ends do not bracket the boundary, and a single probe that stays on one side for four further probes, fall back to a 6.4 ns bracket (0 to 6.4 ns for the pulse width). A boundary outside that bracket stops the run with the search named.
 
 .. list-table::
    :header-rows: 1
@@ -222,54 +224,103 @@ Searches start as listed below. A start whose two ends do not bracket the bounda
    * - tt_extracted, first point of a table
      - 400 ps either side of zero (0 to 800 ps for the pulse width)
    * - tt_extracted, other points
-     - the plane through three finished neighbours, with a bracket of a quarter of their steps and 20 ps either side, or one step on along an axis with the step and 20 ps, or a finished neighbour with 300 ps
+     - one probe on the plane through three finished neighbours, or one step on along an axis with two, or 300 ps either side of a single finished neighbour
    * - tt_extracted, hold
-     - from the capture point of the setup of the same point, which a hold must lie past, up to 60 ps past it, or 10 ps either side of the margin by which the neighbours' holds lay past theirs
+     - from the capture point of the setup of the same point up to 60 ps past it, or one probe past the capture point by the margin by which the neighbours' holds lay past theirs
    * - tt_plain and tt_aged
      - one probe at the same point of tt_extracted, moved by the difference between the corners at finished neighbours (on their plane where there are three), a hold by the difference of the setup of its own point
 
-A search waits for its neighbours at the lower enable and data slews, a hold for the setup of its point, and a search of a later corner for the same point of tt_extracted. The characterise stage prints the searches, runs and fallbacks of each corner, and ``build/tables/constraints.tsv`` lists each search with its runs and start. The runs of the latch searches are listed below.
+A single probe that stays on one side steps out by 4, 16, 64 and 256 ps. A search waits for its neighbours at the lower enable and data slews, a hold for the setup of its point, and a search of a later corner for the same point of tt_extracted. The characterise stage prints the searches, runs, reference runs and fallbacks of each corner, ``build/tables/constraints.tsv`` lists each search with its runs and start, and the test constraint-budget-1 reads that file of the build it tests. The runs of the latch searches are listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Runs, bisection (run at commit dfcc1f9)
-     - Runs, this search (``make`` run at commit 13d47c8)
+     - Runs, bisection at the functional boundary (run at commit dfcc1f9)
+     - Runs, functional boundary (``make`` run at commit 13d47c8)
+     - Runs, 10% criteria (``make`` run at commit a3c8f07)
    * - tt_extracted
      - 882
      - 379
+     - 336
    * - tt_plain
      - 726
      - 322
+     - 349
    * - tt_aged
      - 546
      - 214
+     - 194
    * - all
      - 2,154
      - 915
+     - 879
 
-The budget of the release (tardy-path architecture, section 13.6) is a third of the bisection's runs, 718. The search above does not reach it, and the test constraint-budget-1 stands on ``signoff/pending`` with the count. Setup and pulse width searches at tt_extracted and tt_plain take the most runs in that run (10 to 13 and 9 to 11 each), because their starts lie tens to hundreds of picoseconds from the boundary and the logarithmic law brings an estimate only about four times closer at each probe. Holds, which start from their setups, take five to seven runs, and the searches of tt_aged about five.
+The budget of the release (tardy-path architecture, section 13.6) is a third of the bisection's runs, 718. The searches do not reach it, and the test constraint-budget-1 stands on ``signoff/pending`` with the count. Many criteria lie at the capture edge, where the measure exists on one side only and the search falls back on the resolution time and on halving, and the first search of each table at tt_extracted and at tt_plain starts tens of picoseconds away. The searches of tt_aged take four to five runs each.
 
-The searches begin at a maximum time step of 0.5 ps. The setup of the plain latch (rising D, both slews 0.01 ns) was bisected 11 times with the lone-transient deck at four maximum steps, and the boundary moved as listed below. A first search at 2 ps wrote a value that a lone transient at 0.5 ps did not store.
+The written values of the ``make`` run at commit a3c8f07 against the kit's tt tables are listed below for tt_extracted, by table, as this build's value less the kit's. The report stage writes the same figures for every corner. Against the functional boundary of the run at commit d05c1ef the setups moved by up to 73 ps, the holds by 5 to 52 ps and the pulse widths by up to 77 ps, all towards the safe side. The kit's pulse widths at 0.5 and 1.5 ns (0.833 and 2.5 ns) equal the duration of the SLEEP_B ramp itself, so the large differences there come from the kit's bound and not from a simulated criterion.
 
 .. list-table::
    :header-rows: 1
 
-   * - Maximum step
-     - Setup boundary
-   * - 2 ps
-     - 4.543 ps
-   * - 0.5 ps
-     - 4.624 ps
-   * - 0.25 ps
-     - 4.623 ps
-   * - 0.1 ps
-     - 4.613 ps
+   * - Table (tt_extracted)
+     - Points
+     - Median difference
+     - Largest difference
+   * - setup_falling rise_constraint
+     - 9
+     - -53.1 ps
+     - -117.5 ps
+   * - setup_falling fall_constraint
+     - 9
+     - -107.2 ps
+     - -153.4 ps
+   * - hold_falling rise_constraint
+     - 9
+     - 80.4 ps
+     - 143.1 ps
+   * - hold_falling fall_constraint
+     - 9
+     - 47.6 ps
+     - 106.8 ps
+   * - min_pulse_width rise_constraint
+     - 3
+     - -572.7 ps
+     - -2,149.9 ps
 
-The tests constraint-second-1 and constraint-second-2 each run one search and check the written setup of the plain latch (rising D, both slews 0.01 ns) and its hold (falling D, both slews 0.5 ns) with lone transients from a deck of their own at 0.25 ps. The latch must store the new value at the written setup and keep the old one at the written hold, and fail 1 ps short of either. In the test run at commit dfcc1f9, where the whole search ran at 0.5 ps, the hold was written 0.05 ps short of the lone transient's boundary.
+The aged against the fresh value at the fastest SLEEP_B and D slews is listed below.
 
-Constraint values are written to ten significant digits, so that rounding cannot move a value off the passing end of its bracket. ``signoff`` simulates one grid point of each constraint table on every corner, where the cell must work 5% past the written value and be disturbed 30% short of it.
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - tt_extracted
+     - tt_aged
+     - Change
+   * - setup_falling rise_constraint
+     - -23.27 ps
+     - -22.74 ps
+     - +0.54 ps
+   * - setup_falling fall_constraint
+     - 221.48 ps
+     - 226.54 ps
+     - +5.07 ps
+   * - hold_falling rise_constraint
+     - 38.68 ps
+     - 39.02 ps
+     - +0.34 ps
+   * - hold_falling fall_constraint
+     - -162.33 ps
+     - -171.36 ps
+     - -9.04 ps
+   * - min_pulse_width rise_constraint
+     - 223.87 ps
+     - 229.05 ps
+     - +5.18 ps
+
+The tests constraint-second-1 to constraint-second-3 each run one search at tt_extracted and check the written value with lone transients from a deck of their own, whose sources are placed from a fixed closing time of 3 ns, and with lone reference runs. At the written setup (rising D, both slews 0.01 ns) and pulse width (Q rising, SLEEP_B slew 0.01 ns) the delay must lie within 10% of its reference and 0.05 ps short must not, and at the written hold (falling D, both slews 0.5 ns) Q must move by at most 10% of VDD and 0.05 ps short by more. The setup and the hold pass. The pulse width at that point lies at the capture edge, and the lone deck places that edge 0.025 to 0.03 ps below the search's deck, so the lone transient still stores 0.05 ps short of the written value. The case stands on ``signoff/pending`` as ``tardy:test:constraint-second-3``.
+
+Constraint values are written to ten significant digits, so that rounding cannot move a value off the passing end of its bracket. ``signoff`` simulates one grid point of each constraint table on every corner, where the cell must work past the written value and be disturbed 30% short of it, disturbed meaning a glitch or more than 1% push-out. The 10% criteria are stricter than that, so the check can judge them and the configurations declare no ``differs``.
 
 8. Derate table
 ===============
@@ -404,12 +455,12 @@ The report stage compares every entry of the fresh tables with the kit's entry a
    * - ``constraint``
      - setup, hold and pulse width of inputisolatch_1
 
-The project's constraints are the functional boundary, while the kit's constraint groups carry ``violation_delay_degrade_pct : 10``, a boundary of 10% delay degradation. The constraint class therefore differs from the kit's by far more than the arcs do, and it is reported, not judged.
+The project's setup and pulse width follow the kit's 10% delay degradation, and its hold a move of Q of 10% of VDD, where the kit's hold groups also state the degradation. The constraint class is reported, not judged, and section 7 gives its differences from the kit by table.
 
 12. Report
 ==========
 
-The report stage writes ``build/reports/report.md`` after sign-off. It states the scenario as user input with no silicon behind it, lists the duty ratios, shifts and worst NMOS of each arc, gives the aged minus fresh change of every delay table over its grid (least, median and largest, in ps and percent) with one figure per cell, the derate lines with the range of ratios each covers, the timed paths, the sign-off checks, the kit comparison by arc class, the rounds of grid refinement with the tables left above half the bound, and every row of ``signoff/pending`` with every failed sign-off item and what it measured. The stage stops when any of its inputs is missing. A sample is committed under ``reports/``.
+The report stage writes ``build/reports/report.md`` after sign-off. It states the scenario as user input with no silicon behind it, lists the duty ratios, shifts and worst NMOS of each arc, gives the aged minus fresh change of every delay table over its grid (least, median and largest, in ps and percent) with one figure per cell, the derate lines with the range of ratios each covers, the timed paths, the sign-off checks, the kit comparison by arc class, the latch constraints against the kit's by table with their aged change, the rounds of grid refinement with the tables left above half the bound, and every row of ``signoff/pending`` with every failed sign-off item and what it measured. The stage stops when any of its inputs is missing. A sample is committed under ``reports/``.
 
 13. Runs and reruns
 ===================

@@ -298,12 +298,12 @@ Three findings about the latch were made while the next release was planned, eac
      - In the CI run at commit dfcc1f9 the latch searches took 2,154 bisection runs of about 0.9 s for 126 searches, about half of the run, and the next release doubles the searches.
      - High
      - Each probe reports its resolution time and, for a hold, its dip margin. A search places its next probe where a fit of the logarithmic law of the resolution time, or the line through the margins, puts the boundary, and halves the bracket only where neither gives an estimate. Searches start from finished neighbours, a hold from the setup of its point, and a later corner with one probe from the same point of tt_extracted.
-     - ``tests/constraint.test`` (constraint-search-1 to -15 on rules with a known boundary: fewer runs than halving the same bracket, a boundary just inside and just outside a start, a rule with no resolution time, the count limit, a bracket just wider than 0.05 ps; constraint-fit-1 to -3, constraint-start-1 to -3), and the characterise stage of the ``make`` run at commit 13d47c8: 915 runs (379, 322 and 214 at tt_extracted, tt_plain and tt_aged), against 718 for a third. The miss stands on ``signoff/pending`` as ``tardy:test:constraint-budget-1``.
+     - ``tests/constraint.test`` (constraint-search-1 to -15 on rules with a known boundary: fewer runs than halving the same bracket, a boundary just inside and just outside a start, a rule with no measure, the count limit, a bracket just wider than 0.05 ps; constraint-fit-1 and -2, constraint-start-1 to -3), and the characterise stage of the ``make`` run at commit 13d47c8: 915 runs (379, 322 and 214 at tt_extracted, tt_plain and tt_aged), against 718 for a third. With the 10% criteria of finding 5.4 the searches step on the measure of each criterion, with the resolution time kept only where a criterion lies at the capture edge, and guesses take the place of brackets at finished neighbours. The ``make`` run at commit a3c8f07 took 879 runs (336, 349 and 194), 36 of them reference runs. ``tests/build.test`` (constraint-budget-1) reads the runs of the build it tests, and the miss stands on ``signoff/pending`` with that count.
 
 7. Fifth review
 ===============
 
-The fifth review read the changes to the plan's step and stop time, path counts, grid groups and CI sample. The findings that the budget work covers are listed below. Finding 5.4 (latch constraints at the functional boundary) is not mended yet: setup, hold and pulse width are still written at the functional boundary of datasheet section 7, not at the kit's 10% delay degradation.
+The fifth review read the changes to the plan's step and stop time, path counts, grid groups, latch criteria and CI sample. Its findings are listed below. Finding 5.6, found outside the plan, is listed in section 9.
 
 .. list-table::
    :header-rows: 1
@@ -329,6 +329,11 @@ The fifth review read the changes to the plan's step and stop time, path counts,
      - Medium
      - A grid is refined over the corners that both builds make for the cell. The samples of ``lpflow_ci`` are written by ``make samples`` from the tables of the ``make`` run, and ``lpflow_ci`` compares its build with them.
      - The ``[[rebuilt]]`` entries of ``signoff/lpflow_ci.toml``. At commit d05c1ef the three libraries of the CI build were byte for byte those written from the ``make`` build.
+   * - 5.4
+     - A setup written at the functional boundary left D to Q pushed out beyond the clean table that OpenSTA adds (14% at the fastest slews, 29% for a falling D with a 1.5 ns enable slew), a hold there let Q move by up to half its swing, and the kit states ``violation_delay_degrade_pct : 10`` on every constraint group of the latch.
+     - Medium
+     - Setup and pulse width are written where D to Q and SLEEP_B to Q are 10% slower than their reference runs, the degradation read from the kit's Liberty, and a hold where Q moves from its level by 10% of VDD. Each search steps on its continuous measure (datasheet section 7).
+     - ``tests/constraint.test`` (constraint-criterion-1 to -6 on recorded probe outputs at 9.9% and 10.1%, for either level, and garbled outputs; constraint-search-1 to -15 and constraint-estimate-1 to -5 on a smooth measure with a known crossing; constraint-second-1 and -2, lone transients at the written setup and hold and 0.05 ps short), the ``signoff`` arcs check of each corner, and the ``make`` run at commit a3c8f07, whose setups moved from the functional boundary by up to 73 ps, its holds by 5 to 52 ps and its pulse widths by up to 77 ps. That run's path p7 through the latch arrived within 1.601% (rise) and 1.201% (fall) of ngspice on the fresh library and within 1.542% and 1.305% on the aged one. The pulse width's second simulation misses by 0.025 to 0.03 ps and stands on ``signoff/pending`` as ``tardy:test:constraint-second-3``.
    * - 5.5
      - The paths bench failed unless it reported six paths per library, while a CI configuration times one design of its own cells.
      - Medium

@@ -196,6 +196,31 @@ test constraint-estimate-2 {after two landings on one side the staying end's mea
     format %.4f [expr {[lindex [tardy::constraint::measure_estimate [dict create probes $probes prior {}] 0.0 10e-12] 0] * 1e12}]
 } -result 5.0000
 
+# exp(-1.1 * 100 / 50) - exp(-(0.2 + 1.1) * 100 / 50) = 0.1108032 - 0.0742736
+test constraint-estimate-3 {a delay measure is straightened on its law, and a hold's is kept} -body {
+    set search [dict create law {100e-12 1.1} prior {tau 50e-12}]
+    list [format %.7f [tardy::constraint::straightened $search 0.2]] [format %.7f [tardy::constraint::straightened $search 0.0]] \
+        [tardy::constraint::straightened [dict create prior {}] 0.2]
+} -result {0.0365296 0.0000000 0.2}
+
+test constraint-estimate-4 {the resolution times are asked only while the failing end did not store} -body {
+    set probes [list [dict create value 0.0 pass 0 measure 0.2 stored 1 time 3e-10 placed 0] \
+        [dict create value 10e-12 pass 1 measure -0.2 stored 1 time 1e-10 placed 0]]
+    set stored [tardy::constraint::estimate [dict create probes $probes prior {tau 50e-12}] 0.0 10e-12]
+    set line [tardy::constraint::measure_estimate [dict create probes $probes prior {tau 50e-12}] 0.0 10e-12]
+    expr {$stored eq $line}
+} -result 1
+
+test constraint-estimate-5 {a passing probe on its plateau sets no estimate from one side} -body {
+    set probes [list [dict create value 10e-12 pass 1 measure -0.08 stored 1 time "" placed 0] \
+        [dict create value 20e-12 pass 1 measure -0.09 stored 1 time "" placed 0]]
+    set flat [tardy::constraint::measure_estimate [dict create probes $probes prior {}] "" 10e-12]
+    lset probes 0 [dict replace [lindex $probes 0] measure -0.04]
+    lset probes 1 [dict replace [lindex $probes 1] measure -0.045]
+    set steep [tardy::constraint::measure_estimate [dict create probes $probes prior {}] "" 10e-12]
+    list $flat [format %.1f [expr {[lindex $steep 0] * 1e12}]]
+} -result {{} -70.0}
+
 test constraint-fit-1 {a finished search gives back the slope of its measure at the crossing} -body {
     set search [tardy::constraint::run_rule [tardy::constraint::near_search -100e-12 setup_falling] {smooth -113.3207e-12}]
     set slope [dict get [tardy::constraint::fit $search] slope]

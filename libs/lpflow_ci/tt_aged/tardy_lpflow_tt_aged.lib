@@ -426,19 +426,20 @@ library ("tardy_lpflow_tt_aged") {
             timing () {
                 related_pin : "SLEEP_B";
                 timing_type : "setup_falling";
+                violation_delay_degrade_pct : 10;
                 rise_constraint ("constraint_template_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.02453217729, 0.09012595146, 0.1837507927", \
-                        "-0.2140805508, -0.1088327901, -0.02133976099", \
-                        "-0.4401743199, -0.346941279, -0.2690578318");
+                    values ("-0.02273820123, 0.09012384433, 0.1837420782", \
+                        "-0.2095889533, -0.1088276945, -0.02132592741", \
+                        "-0.4279296031, -0.3449149346, -0.2690579805");
                 }
                 fall_constraint ("constraint_template_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.2265486386, 0.3926773725, 0.6571254574", \
-                        "0.09649869317, 0.259663727, 0.5168715409", \
-                        "-0.03796219112, 0.1178367837, 0.3638831452");
+                    values ("0.2265447221, 0.3926466884, 0.6571405452", \
+                        "0.102159313, 0.2596796626, 0.5168602247", \
+                        "0.03487686428, 0.1531674187, 0.3638838911");
                 }
             }
             timing () {
@@ -447,16 +448,16 @@ library ("tardy_lpflow_tt_aged") {
                 rise_constraint ("constraint_template_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.02678278957, -0.08664257355, -0.178010861", \
-                        "0.2161776126, 0.112141422, 0.02697317028", \
-                        "0.442379554, 0.350424354, 0.2749154003");
+                    values ("0.03902164312, -0.06533589324, -0.1401635386", \
+                        "0.227645334, 0.1320580562, 0.06223372091", \
+                        "0.4539854798, 0.3695707452, 0.3081777336");
                 }
                 fall_constraint ("constraint_template_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.2085882972, -0.3746061122, -0.6340395499", \
-                        "-0.08183035353, -0.2440383696, -0.495756859", \
-                        "0.05199373062, -0.1034957201, -0.3442190684");
+                    values ("-0.171362872, -0.3361354176, -0.5824016859", \
+                        "-0.05082080193, -0.2098885951, -0.4478481031", \
+                        "0.08558237202, -0.06982850033, -0.2966468018");
                 }
             }
         }
@@ -473,9 +474,10 @@ library ("tardy_lpflow_tt_aged") {
             timing () {
                 related_pin : "SLEEP_B";
                 timing_type : "min_pulse_width";
+                violation_delay_degrade_pct : 10;
                 rise_constraint ("pulse_template_3") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("0.2290316603, 0.2536223392, 0.2878119936");
+                    values ("0.2290478048, 0.2628169599, 0.3514911853");
                 }
             }
         }

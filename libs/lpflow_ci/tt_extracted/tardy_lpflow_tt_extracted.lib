@@ -426,19 +426,20 @@ library ("tardy_lpflow_tt_extracted") {
             timing () {
                 related_pin : "SLEEP_B";
                 timing_type : "setup_falling";
+                violation_delay_degrade_pct : 10;
                 rise_constraint ("constraint_template_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.02460157973, 0.08579615563, 0.1705694981", \
-                        "-0.2142171078, -0.1133047607, -0.03474796235", \
-                        "-0.4403834007, -0.3516200041, -0.2827575197");
+                    values ("-0.02327490362, 0.08582932714, 0.170552992", \
+                        "-0.2101256557, -0.113330701, -0.03472350294", \
+                        "-0.4284663055, -0.3500273968, -0.2827027444");
                 }
                 fall_constraint ("constraint_template_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.2214870513, 0.3874882562, 0.6515548295", \
-                        "0.09209569536, 0.2549815427, 0.5116736483", \
-                        "-0.04239275048, 0.1132357625, 0.3588425921");
+                    values ("0.2214793788, 0.3875220438, 0.6515685452", \
+                        "0.09375000327, 0.2549427584, 0.5116759649", \
+                        "0.02738909886, 0.1433758859, 0.3588448938");
                 }
             }
             timing () {
@@ -447,16 +448,16 @@ library ("tardy_lpflow_tt_extracted") {
                 rise_constraint ("constraint_template_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.02664712365, -0.08267147167, -0.1655438743", \
-                        "0.216126648, 0.1163169768, 0.03968546968", \
-                        "0.442361716, 0.3546934843, 0.287818637");
+                    values ("0.03868100803, -0.06179080741, -0.1286125334", \
+                        "0.2272546956, 0.1356493734, 0.07384153038", \
+                        "0.4534583298, 0.3730450837, 0.3196782406");
                 }
                 fall_constraint ("constraint_template_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.1987848931, -0.3645768339, -0.621542342", \
-                        "-0.07296814026, -0.2343846591, -0.48337896", \
-                        "0.06167902362, -0.09366514754, -0.3315420274");
+                    values ("-0.1623254354, -0.326529604, -0.5701076453", \
+                        "-0.04266829697, -0.2006110304, -0.435540206", \
+                        "0.09519097261, -0.06026178248, -0.2839616537");
                 }
             }
         }
@@ -473,9 +474,10 @@ library ("tardy_lpflow_tt_extracted") {
             timing () {
                 related_pin : "SLEEP_B";
                 timing_type : "min_pulse_width";
+                violation_delay_degrade_pct : 10;
                 rise_constraint ("pulse_template_3") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("0.223843606, 0.2519350313, 0.285894482");
+                    values ("0.2238663123, 0.2605971817, 0.3500513968");
                 }
             }
         }

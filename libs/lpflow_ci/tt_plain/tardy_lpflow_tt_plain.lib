@@ -426,19 +426,20 @@ library ("tardy_lpflow_tt_plain") {
             timing () {
                 related_pin : "SLEEP_B";
                 timing_type : "setup_falling";
+                violation_delay_degrade_pct : 10;
                 rise_constraint ("constraint_template_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.004650901571, 0.1101092181, 0.1716965538", \
-                        "-0.1556202011, -0.0636072868, -0.002253967053", \
-                        "-0.332958989, -0.2525635468, -0.196126939");
+                    values ("0.004896324551, 0.1101360489, 0.1718130542", \
+                        "-0.1532859554, -0.06354749391, -0.002174547407", \
+                        "-0.3260323654, -0.2525288906, -0.1960230877");
                 }
                 fall_constraint ("constraint_template_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.1721896296, 0.3327607683, 0.5723332119", \
-                        "0.07153791504, 0.2291957409, 0.459585385", \
-                        "-0.02200780052, 0.1174003639, 0.3378137408");
+                    values ("0.1721871061, 0.3327940486, 0.5723352358", \
+                        "0.07908146819, 0.2291888171, 0.459586579", \
+                        "0.03759471479, 0.1385182499, 0.337826246");
                 }
             }
             timing () {
@@ -447,16 +448,16 @@ library ("tardy_lpflow_tt_plain") {
                 rise_constraint ("constraint_template_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.003718229837, -0.1085999513, -0.1695892667", \
-                        "0.1564617633, 0.06518341019, 0.005034577626", \
-                        "0.333728309, 0.2543586009, 0.1993196782");
+                    values ("0.00436235223, -0.09137323108, -0.1395269195", \
+                        "0.1630472755, 0.07979614698, 0.03269311552", \
+                        "0.338880244, 0.2678020247, 0.2248014727");
                 }
                 fall_constraint ("constraint_template_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.1598979112, -0.3195037208, -0.5541966349", \
-                        "-0.06175878438, -0.21751585, -0.4426948223", \
-                        "0.03026292354, -0.1064430201, -0.3216160214");
+                    values ("-0.1329021046, -0.2895496447, -0.5115916618", \
+                        "-0.0421014601, -0.1921573574, -0.405145868", \
+                        "0.04941213486, -0.08147639324, -0.2843077032");
                 }
             }
         }
@@ -473,9 +474,10 @@ library ("tardy_lpflow_tt_plain") {
             timing () {
                 related_pin : "SLEEP_B";
                 timing_type : "min_pulse_width";
+                violation_delay_degrade_pct : 10;
                 rise_constraint ("pulse_template_3") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("0.1669546778, 0.1590898865, 0.1277099122");
+                    values ("0.1669755872, 0.1656719357, 0.1781172397");
                 }
             }
         }

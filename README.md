@@ -44,6 +44,18 @@ A single cell runs through the stages up to the library with a scenario calibrat
     tclsh bin/tardy run -to publish -cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2 \
         -stressed sky130_fd_sc_hd__lpflow_clkinvkapwr_2 -scenario scenarios/eol_10y_clkinvkapwr_2.tcl
 
+### 1.3 Latch constraints
+
+The setup, hold and pulse width of inputisolatch_1 follow the kit's own definition, which its constraint groups state as `violation_delay_degrade_pct : 10`. A setup is the smallest lead of D over the closing SLEEP_B edge at which D to Q is at most 10% slower than with D far ahead of that edge. A pulse width is the narrowest high pulse of SLEEP_B at which SLEEP_B to Q is at most 10% slower than with a long pulse. A hold is the smallest lag of D behind the closing edge at which Q keeps its stored value and moves from it by no more than 10% of VDD. Each reference delay is simulated at the slews and load of its search (datasheet section 7). The written values of the `make` run at commit a3c8f07 against the kit's tt tables are listed below, as the median and the largest difference (this build's value less the kit's) over each table.
+
+| Corner | Setup rise | Setup fall | Hold rise | Hold fall | Pulse width |
+|---|---|---|---|---|---|
+| tt_plain | -5.1 / -48.5 ps | -131.3 / -174.4 ps | 4.6 / 69.4 ps | 63.1 / 76.2 ps | -667.7 / -2,321.9 ps |
+| tt_extracted | -53.1 / -117.5 ps | -107.2 / -153.4 ps | 80.4 / 143.1 ps | 47.6 / 106.8 ps | -572.7 / -2,149.9 ps |
+| tt_aged | -48.6 / -103.8 ps | -102.4 / -148.4 ps | 68.8 / 131.6 ps | 38.4 / 97.2 ps | -570.5 / -2,148.5 ps |
+
+The kit's pulse widths at SLEEP_B slews of 0.5 and 1.5 ns equal the duration of the SLEEP_B ramp itself, which accounts for the large differences in the last column. At the fastest SLEEP_B and D slews the ageing moved the setup by +0.54 ps (rising D) and +5.07 ps (falling D), the hold by +0.34 ps and -9.04 ps, and the pulse width by +5.18 ps (tt_aged less tt_extracted). Section 9 of the report gives the same figures for each build.
+
 ## 2. Flow
 
 One run takes the cells from transistor netlists to Liberty in the stages below. Each stage reads only what earlier stages wrote under `build/`, and renames its output folder into place only when it has finished.
@@ -59,7 +71,7 @@ One run takes the cells from transistor netlists to Liberty in the stages below.
 | 8 | `signoff` | `build/signoff/CONFIGURATION/report.json` |
 | 9 | `report` | `build/reports/report.md` with the kit comparison by arc class and its histograms under `build/reports/histograms/` |
 
-Stage 7, the timed paths, runs as the `paths` bench that `signoff run` calls, so that a path that cannot be timed fails sign-off rather than stopping the run before it. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all, or up to the stage that `-to` names. `-configuration NAME` (default `lpflow`) gives the characterised cells, the corners, the sign-off file and the path designs, and `-cells LIST` (characterised cells), `-stressed LIST` (stressed and aged cells) and `-scenario FILE` replace the defaults. All six cells are stressed, aged and confirmed in both configurations, and `lpflow` characterises all six while `lpflow_ci` characterises its three. The latch inputisolatch_1 also gets its setup, hold and pulse width by searches that follow its resolution time (datasheet section 7), and the characterise stage prints the runs of every corner.
+Stage 7, the timed paths, runs as the `paths` bench that `signoff run` calls, so that a path that cannot be timed fails sign-off rather than stopping the run before it. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all, or up to the stage that `-to` names. `-configuration NAME` (default `lpflow`) gives the characterised cells, the corners, the sign-off file and the path designs, and `-cells LIST` (characterised cells), `-stressed LIST` (stressed and aged cells) and `-scenario FILE` replace the defaults. All six cells are stressed, aged and confirmed in both configurations, and `lpflow` characterises all six while `lpflow_ci` characterises its three. The latch inputisolatch_1 also gets its setup, hold and pulse width by the kit's 10% criteria (datasheet section 7), and the characterise stage prints the runs of every corner.
 
 ### 2.1 Reruns
 
@@ -77,7 +89,7 @@ Each arc is characterised on the kit's index values of its cell and then refined
 
 Delay and slew between grid points are judged by `signoff`'s arcs check on every corner, the aged corner against the aged netlists. The project writes no judge of its own for them and claims no more than that check reports.
 
-The maximum step of each transient follows its fastest edge. It is a seventieth of the shorter of the input ramp and the output transition that the kit's table of the arc gives at the point (interpolated in the kit Liberty of the corner), and never less than 2 ps. A run above 2 ps whose measured output transition is shorter than fifty of its steps is run once more at a seventieth of the shorter of the ramp and the measured transition, and that repeat stands. A run at 2 ps is never repeated. Each transient stops after the ramp and three times the expected delay and transition, and an output that has not settled within 1% of VDD there is run once more with four times that time. Every stage prints its repeats. The latch constraint searches keep their fixed steps (datasheet section 7).
+The maximum step of each transient follows its fastest edge. It is a seventieth of the shorter of the input ramp and the output transition that the kit's table of the arc gives at the point (interpolated in the kit Liberty of the corner), and never less than 2 ps. A run above 2 ps whose measured output transition is shorter than fifty of its steps is run once more at a seventieth of the shorter of the ramp and the measured transition, and that repeat stands. A run at 2 ps is never repeated. Each transient stops after the ramp and three times the expected delay and transition, and an output that has not settled within 1% of VDD there is run once more with four times that time. Every stage prints its repeats. The latch constraint searches run every probe at a fixed 0.25 ps (datasheet section 7).
 
 ### 2.3 Benches
 

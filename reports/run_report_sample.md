@@ -1,6 +1,6 @@
 # tardy-path run report
 
-This is a copy of `build/reports/report.md`, written by `tcl/report.tcl` (`tclsh bin/tardy report`) on the six-cell build of commit 2861b2a (`make`, held to two cores, 2026-12-20). Its sign-off figures come from a `signoff run` on the same build with the Liberty samples of that build committed, and the report stage was run on it at commit 32ea7f6, with the summaries of the characterise stage written again from the same refinement records. Two of its figures are copied beside it, and the others are named by their path in the build.
+This is a copy of `build/reports/report.md`, written by `tcl/report.tcl` (`tclsh bin/tardy report`) on the six-cell build of commit a3c8f07 (`make`, held to two cores, 2026-12-21), after `make samples` and a second `make` that read every simulation from the cache. Two of its figures are copied beside it, and the others are named by their path in the build.
 
 Written by tcl/report.tcl from the files of this run under build/.
 
@@ -122,20 +122,20 @@ The changes of every arc and table are listed below.
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A-X@!SLEEP | cell_fall | 81 | 3.21 | 5.02 | 29.41 | 0.95 | 1.84 | 4.10 |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP-X@A | cell_rise | 72 | 0.44 | 0.61 | 1.07 | 0.03 | 0.17 | 0.35 |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP-X@A | cell_fall | 72 | 2.97 | 3.42 | 28.51 | 1.40 | 1.97 | 4.02 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A-X@!SLEEP | cell_rise | 100 | 1.24 | 11.09 | 48.74 | 0.10 | 4.29 | 29.68 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A-X@!SLEEP | cell_rise | 100 | 1.24 | 11.09 | 48.75 | 0.10 | 4.29 | 29.68 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A-X@!SLEEP | cell_fall | 100 | 4.68 | 6.75 | 33.67 | 0.67 | 2.19 | 4.25 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP-X@!A | cell_rise | 81 | -0.67 | -0.19 | 0.03 | -0.36 | -0.05 | 0.05 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP-X@!A | cell_rise | 81 | -0.66 | -0.19 | 0.03 | -0.36 | -0.05 | 0.05 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP-X@!A | cell_fall | 81 | 6.30 | 8.01 | 35.61 | 1.55 | 2.46 | 4.14 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X@!SLEEP | cell_rise | 100 | 2.13 | 8.84 | 52.38 | 0.20 | 3.67 | 19.19 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X@!SLEEP | cell_rise | 100 | 2.13 | 8.84 | 52.37 | 0.20 | 3.67 | 19.19 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X@!SLEEP | cell_fall | 100 | 3.12 | 3.80 | 11.40 | 0.52 | 1.54 | 3.16 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X@A | cell_rise | 169 | -0.01 | 0.05 | 0.13 | -0.00 | 0.01 | 0.16 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X@A | cell_fall | 169 | -0.00 | 0.05 | 0.18 | -0.00 | 0.03 | 0.68 |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A-X | cell_rise | 100 | 2.98 | 9.52 | 56.29 | 0.34 | 4.22 | 18.93 |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A-X | cell_fall | 100 | 2.61 | 3.72 | 29.01 | 0.55 | 1.70 | 3.87 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | cell_rise | 169 | -18.52 | -0.22 | 0.10 | -8.88 | -0.06 | 0.41 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | cell_fall | 169 | 0.91 | 24.47 | 85.65 | 4.92 | 9.24 | 158.28 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D-Q@SLEEP_B | cell_rise | 72 | 0.56 | 2.17 | 14.57 | 0.04 | 0.80 | 4.39 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D-Q@SLEEP_B | cell_fall | 72 | 10.47 | 12.29 | 37.70 | 1.67 | 2.97 | 4.06 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | cell_fall | 169 | 0.91 | 24.47 | 85.64 | 4.92 | 9.24 | 158.27 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D-Q@SLEEP_B | cell_rise | 72 | 0.56 | 2.17 | 14.56 | 0.04 | 0.80 | 4.39 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D-Q@SLEEP_B | cell_fall | 72 | 10.47 | 12.29 | 37.70 | 1.67 | 2.96 | 4.06 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-Q | cell_rise | 49 | 0.63 | 0.71 | 0.82 | 0.04 | 0.19 | 0.29 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-Q | cell_fall | 49 | 10.58 | 11.84 | 37.20 | 2.25 | 3.12 | 4.07 |
 
@@ -170,10 +170,10 @@ build/lib/tt_extracted/derate_lpflow_tt_aged.sdc holds one line for each cell, i
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | -fall | -early | 1.0055 | A-X cell_fall at 1.5 ns, 0.0492588 pF | 1.0055 | 1.0387 | 100 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -fall | -late | 1.0041 | A-Y cell_rise at 0.01 ns, 0.0005 pF | 0.9112 | 1.0041 | 169 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -fall | -early | 0.9112 | A-Y cell_rise at 1.5 ns, 0.0005 pF | 0.9112 | 1.0041 | 169 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -rise | -late | 2.5828 | A-Y cell_fall at 1.5 ns, 0.0005 pF | 1.0492 | 2.5828 | 169 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -rise | -early | 1.0492 | A-Y cell_fall at 0.01 ns, 0.0005 pF | 1.0492 | 2.5828 | 169 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -rise | -late | 2.5827 | A-Y cell_fall at 1.5 ns, 0.0005 pF | 1.0492 | 2.5827 | 169 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -rise | -early | 1.0492 | A-Y cell_fall at 0.01 ns, 0.0005 pF | 1.0492 | 2.5827 | 169 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | -rise | -late | 1.0439 | D-Q@SLEEP_B cell_rise at 1.5 ns, 0.0005 pF | 1.0004 | 1.0439 | 170 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | -rise | -early | 1.0004 | SLEEP_B-Q cell_rise at 0.650743 ns, 0.162058 pF | 1.0004 | 1.0439 | 170 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | -rise | -early | 1.0004 | SLEEP_B-Q cell_rise at 0.282311 ns, 0.162058 pF | 1.0004 | 1.0439 | 170 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | -fall | -late | 1.0406 | D-Q@SLEEP_B cell_fall at 0.01 ns, 0.162058 pF | 1.0167 | 1.0406 | 72 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | -fall | -early | 1.0167 | D-Q@SLEEP_B cell_fall at 1.5 ns, 0.0235923 pF | 1.0167 | 1.0406 | 72 |
 
@@ -183,42 +183,48 @@ Each path is timed by OpenSTA from its input to the input pin of its further cel
 
 | Design | Library | Edge | Pin | OpenSTA (ps) | ngspice (ps) | Percent | Tables |
 |---|---|---|---|---|---|---|---|
-| p1 | fresh | rise | e1/A | 418.31 | 423.03 | -1.116 | published |
-| p1 | fresh | fall | e1/A | 443.42 | 439.66 | 0.855 | published |
-| p1 | aged | rise | e1/A | 428.73 | 434.04 | -1.222 | published |
-| p1 | aged | fall | e1/A | 452.99 | 449.37 | 0.805 | published |
+| p1 | fresh | rise | e1/A | 418.32 | 423.06 | -1.119 | published |
+| p1 | fresh | fall | e1/A | 443.43 | 439.69 | 0.851 | published |
+| p1 | aged | rise | e1/A | 428.73 | 434.06 | -1.227 | published |
+| p1 | aged | fall | e1/A | 453.00 | 449.40 | 0.801 | published |
 | p1 | derated | rise | e1/A | 505.55 | - | 17.918 | derate.sdc |
-| p1 | derated | fall | e1/A | 474.71 | - | 4.795 | derate.sdc |
-| p2 | fresh | rise | e1/A | 407.38 | 409.16 | -0.435 | published |
-| p2 | fresh | fall | e1/A | 595.69 | 588.97 | 1.141 | published |
-| p2 | aged | rise | e1/A | 416.88 | 419.30 | -0.577 | published |
-| p2 | aged | fall | e1/A | 612.10 | 605.57 | 1.078 | published |
-| p2 | derated | rise | e1/A | 556.61 | - | 33.518 | derate.sdc |
-| p2 | derated | fall | e1/A | 677.37 | - | 10.663 | derate.sdc |
-| p3 | fresh | rise | e1/A | 414.36 | 417.28 | -0.700 | published |
-| p3 | fresh | fall | e1/A | 603.64 | 595.39 | 1.386 | published |
-| p3 | aged | rise | e1/A | 429.12 | 432.83 | -0.858 | published |
-| p3 | aged | fall | e1/A | 617.58 | 609.19 | 1.378 | published |
-| p3 | derated | rise | e1/A | 574.15 | - | 33.797 | derate.sdc |
-| p3 | derated | fall | e1/A | 625.21 | - | 1.235 | derate.sdc |
-| p4 | fresh | rise | e1/A | 763.16 | 747.31 | 2.121 | published |
-| p4 | fresh | fall | e1/A | 591.24 | 599.10 | -1.312 | published |
-| p4 | aged | rise | e1/A | 796.14 | 780.08 | 2.059 | published |
-| p4 | aged | fall | e1/A | 602.20 | 611.33 | -1.494 | published |
-| p4 | derated | rise | e1/A | 894.54 | - | 12.360 | derate.sdc |
+| p1 | derated | fall | e1/A | 474.72 | - | 4.795 | derate.sdc |
+| p2 | fresh | rise | e1/A | 407.42 | 409.20 | -0.434 | published |
+| p2 | fresh | fall | e1/A | 595.69 | 588.99 | 1.138 | published |
+| p2 | aged | rise | e1/A | 416.93 | 419.34 | -0.574 | published |
+| p2 | aged | fall | e1/A | 612.11 | 605.59 | 1.077 | published |
+| p2 | derated | rise | e1/A | 556.69 | - | 33.521 | derate.sdc |
+| p2 | derated | fall | e1/A | 677.37 | - | 10.661 | derate.sdc |
+| p3 | fresh | rise | e1/A | 414.36 | 417.31 | -0.706 | published |
+| p3 | fresh | fall | e1/A | 603.65 | 595.41 | 1.384 | published |
+| p3 | aged | rise | e1/A | 429.12 | 432.85 | -0.863 | published |
+| p3 | aged | fall | e1/A | 617.59 | 609.21 | 1.376 | published |
+| p3 | derated | rise | e1/A | 574.14 | - | 33.795 | derate.sdc |
+| p3 | derated | fall | e1/A | 625.22 | - | 1.235 | derate.sdc |
+| p4 | fresh | rise | e1/A | 763.19 | 747.33 | 2.122 | published |
+| p4 | fresh | fall | e1/A | 591.25 | 599.13 | -1.316 | published |
+| p4 | aged | rise | e1/A | 796.16 | 780.11 | 2.058 | published |
+| p4 | aged | fall | e1/A | 602.20 | 611.36 | -1.498 | published |
+| p4 | derated | rise | e1/A | 894.56 | - | 12.359 | derate.sdc |
 | p4 | derated | fall | e1/A | 725.17 | - | 20.420 | derate.sdc |
-| p5 | fresh | rise | e1/A | 423.22 | 430.77 | -1.752 | published |
-| p5 | fresh | fall | e1/A | 487.69 | 480.16 | 1.569 | published |
-| p5 | aged | rise | e1/A | 435.13 | 442.97 | -1.771 | published |
-| p5 | aged | fall | e1/A | 498.25 | 490.55 | 1.570 | published |
-| p5 | derated | rise | e1/A | 541.30 | - | 24.400 | derate.sdc |
-| p5 | derated | fall | e1/A | 504.54 | - | 1.262 | derate.sdc |
-| p6 | fresh | rise | e1/A | 567.36 | 560.69 | 1.189 | published |
-| p6 | fresh | fall | e1/A | 907.62 | 897.83 | 1.090 | published |
-| p6 | aged | rise | e1/A | 607.00 | 599.78 | 1.205 | published |
-| p6 | aged | fall | e1/A | 922.13 | 912.13 | 1.096 | published |
-| p6 | derated | rise | e1/A | 723.71 | - | 19.227 | derate.sdc |
+| p5 | fresh | rise | e1/A | 423.23 | 430.79 | -1.755 | published |
+| p5 | fresh | fall | e1/A | 487.70 | 480.18 | 1.565 | published |
+| p5 | aged | rise | e1/A | 435.14 | 443.00 | -1.774 | published |
+| p5 | aged | fall | e1/A | 498.27 | 490.57 | 1.569 | published |
+| p5 | derated | rise | e1/A | 541.32 | - | 24.401 | derate.sdc |
+| p5 | derated | fall | e1/A | 504.56 | - | 1.262 | derate.sdc |
+| p6 | fresh | rise | e1/A | 567.36 | 560.71 | 1.186 | published |
+| p6 | fresh | fall | e1/A | 907.62 | 897.86 | 1.087 | published |
+| p6 | aged | rise | e1/A | 607.00 | 599.79 | 1.202 | published |
+| p6 | aged | fall | e1/A | 922.13 | 912.16 | 1.093 | published |
+| p6 | derated | rise | e1/A | 723.70 | - | 19.226 | derate.sdc |
 | p6 | derated | fall | e1/A | 961.30 | - | 4.248 | derate.sdc |
+| p7 | fresh | rise | e1/A | 864.75 | 851.12 | 1.601 | published |
+| p7 | fresh | fall | e1/A | 636.10 | 643.83 | -1.201 | published |
+| p7 | aged | rise | e1/A | 896.04 | 882.43 | 1.542 | published |
+| p7 | aged | fall | e1/A | 645.27 | 653.80 | -1.305 | published |
+| p7 | derated | rise | e1/A | 989.81 | - | 10.465 | derate.sdc |
+| p7 | derated | fall | e1/A | 696.17 | - | 7.888 | derate.sdc |
 
 ## 7. Sign-off
 
@@ -232,8 +238,8 @@ Each check of that run is listed with its status and figures.
 | logic | pass |  |
 | liberty | pass |  |
 | arcs | pass |  |
-| reference | pass | kit_median_error_tt_plain_constraints_pct = 19.8, kit_median_error_tt_plain_plain_pct = 13.9, kit_median_error_tt_extracted_constraints_pct = 29.1, kit_median_error_tt_extracted_extracted_pct = 5.28 |
-| spec | pass | spec.charge_reference = 0.0266, spec.charge_transitions = 120, spec.convergence = 0.117, spec.convergence_charges = 40, spec.idvg_nmos = 0.000341, spec.idvg_pmos = 2.56e-08, spec.idvg_devices = 73, spec.derate_setting = 0.000936, spec.derate_bound = 0, spec.derate_lines = 24, spec.derate_centres = 40, spec.paths_fresh = 2.12, spec.paths_aged = 2.06, spec.paths_fresh_count = 12, spec.paths_aged_count = 12, spec.paths_derate = 0, spec.paths_sdf = 12, spec.mapping_libraries = 3, spec.mapping_cells = 4 |
+| reference | pass | kit_median_error_tt_plain_constraints_pct = 23.7, kit_median_error_tt_plain_plain_pct = 13.9, kit_median_error_tt_extracted_constraints_pct = 38.5, kit_median_error_tt_extracted_extracted_pct = 5.28 |
+| spec | pass | spec.charge_reference = 0.0266, spec.charge_transitions = 120, spec.convergence = 0.117, spec.convergence_charges = 40, spec.idvg_nmos = 0.000341, spec.idvg_pmos = 2.56e-08, spec.idvg_devices = 73, spec.derate_setting = 4.96e-05, spec.derate_bound = 0, spec.derate_lines = 24, spec.derate_centres = 40, spec.paths_fresh = 2.12, spec.paths_aged = 2.06, spec.paths_fresh_count = 14, spec.paths_aged_count = 14, spec.paths_derate = 0, spec.paths_sdf = 14, spec.mapping_libraries = 3, spec.mapping_cells = 4 |
 | rebuilt | pass |  |
 | goals | n/a |  |
 | faults | pass |  |
@@ -246,8 +252,8 @@ The classes at tt_plain are listed below.
 
 | Class | Entries | Median (%) | 90th percentile (%) | Histogram |
 |---|---|---|---|---|
-| isolation_data_delay | 562 | 13.41 | 26.48 | `build/reports/histograms/tt_plain.isolation_data_delay.png` |
-| isolation_data_transition | 562 | 15.82 | 28.90 | `build/reports/histograms/tt_plain.isolation_data_transition.png` |
+| isolation_data_delay | 562 | 13.40 | 26.48 | `build/reports/histograms/tt_plain.isolation_data_delay.png` |
+| isolation_data_transition | 562 | 15.83 | 28.90 | `build/reports/histograms/tt_plain.isolation_data_transition.png` |
 | isolation_enable_delay | 644 | 14.45 | 31.74 | `build/reports/histograms/tt_plain.isolation_enable_delay.png` |
 | isolation_enable_transition | 644 | 12.19 | 28.43 | `build/reports/histograms/tt_plain.isolation_enable_transition.png` |
 | clock_delay | 538 | 11.35 | 26.51 | `build/reports/histograms/tt_plain.clock_delay.png` |
@@ -256,7 +262,7 @@ The classes at tt_plain are listed below.
 | latch_d_q_transition | 144 | 17.17 | 26.72 | `build/reports/histograms/tt_plain.latch_d_q_transition.png` |
 | latch_enable_q_delay | 98 | 22.58 | 37.49 | `build/reports/histograms/tt_plain.latch_enable_q_delay.png` |
 | latch_enable_q_transition | 98 | 14.66 | 26.74 | `build/reports/histograms/tt_plain.latch_enable_q_transition.png` |
-| constraint | 39 | 19.81 | 115.84 | `build/reports/histograms/tt_plain.constraint.png` |
+| constraint | 39 | 23.66 | 95.62 | `build/reports/histograms/tt_plain.constraint.png` |
 
 The tables against ngspice at the points that signoff's arcs check simulated at tt_plain are listed below, by the same classes.
 
@@ -265,12 +271,12 @@ The tables against ngspice at the points that signoff's arcs check simulated at 
 | isolation_data_delay | 12 | 0.07 | 0.29 |
 | isolation_data_transition | 12 | 0.35 | 0.62 |
 | isolation_enable_delay | 12 | 0.24 | 1.12 |
-| isolation_enable_transition | 12 | 0.44 | 0.83 |
+| isolation_enable_transition | 12 | 0.43 | 0.84 |
 | clock_delay | 8 | 0.21 | 1.31 |
 | clock_transition | 8 | 0.46 | 0.94 |
 | latch_d_q_delay | 4 | 0.08 | 0.69 |
 | latch_d_q_transition | 4 | 0.25 | 1.11 |
-| latch_enable_q_delay | 4 | 0.30 | 0.64 |
+| latch_enable_q_delay | 4 | 0.28 | 0.63 |
 | latch_enable_q_transition | 4 | 0.54 | 1.74 |
 
 The classes at tt_extracted are listed below.
@@ -279,15 +285,15 @@ The classes at tt_extracted are listed below.
 |---|---|---|---|---|
 | isolation_data_delay | 562 | 7.19 | 17.56 | ![isolation_data_delay](run_report_sample/tt_extracted.isolation_data_delay.png) |
 | isolation_data_transition | 562 | 6.68 | 17.18 | `build/reports/histograms/tt_extracted.isolation_data_transition.png` |
-| isolation_enable_delay | 644 | 5.82 | 15.30 | `build/reports/histograms/tt_extracted.isolation_enable_delay.png` |
-| isolation_enable_transition | 644 | 5.13 | 16.49 | `build/reports/histograms/tt_extracted.isolation_enable_transition.png` |
+| isolation_enable_delay | 644 | 5.82 | 15.31 | `build/reports/histograms/tt_extracted.isolation_enable_delay.png` |
+| isolation_enable_transition | 644 | 5.11 | 16.49 | `build/reports/histograms/tt_extracted.isolation_enable_transition.png` |
 | clock_delay | 538 | 5.36 | 20.42 | `build/reports/histograms/tt_extracted.clock_delay.png` |
-| clock_transition | 538 | 3.34 | 11.08 | `build/reports/histograms/tt_extracted.clock_transition.png` |
+| clock_transition | 538 | 3.34 | 11.07 | `build/reports/histograms/tt_extracted.clock_transition.png` |
 | latch_d_q_delay | 144 | 6.08 | 10.01 | `build/reports/histograms/tt_extracted.latch_d_q_delay.png` |
 | latch_d_q_transition | 144 | 5.05 | 14.26 | `build/reports/histograms/tt_extracted.latch_d_q_transition.png` |
-| latch_enable_q_delay | 98 | 3.03 | 9.08 | `build/reports/histograms/tt_extracted.latch_enable_q_delay.png` |
+| latch_enable_q_delay | 98 | 3.03 | 9.09 | `build/reports/histograms/tt_extracted.latch_enable_q_delay.png` |
 | latch_enable_q_transition | 98 | 6.15 | 14.26 | `build/reports/histograms/tt_extracted.latch_enable_q_transition.png` |
-| constraint | 39 | 29.11 | 143.57 | `build/reports/histograms/tt_extracted.constraint.png` |
+| constraint | 39 | 38.45 | 199.38 | `build/reports/histograms/tt_extracted.constraint.png` |
 
 The tables against ngspice at the points that signoff's arcs check simulated at tt_extracted are listed below, by the same classes.
 
@@ -298,15 +304,47 @@ The tables against ngspice at the points that signoff's arcs check simulated at 
 | isolation_enable_delay | 12 | 0.15 | 0.63 |
 | isolation_enable_transition | 12 | 0.25 | 0.69 |
 | clock_delay | 8 | 0.16 | 0.70 |
-| clock_transition | 8 | 0.46 | 0.89 |
+| clock_transition | 8 | 0.45 | 0.89 |
 | latch_d_q_delay | 4 | 0.24 | 0.68 |
 | latch_d_q_transition | 4 | 0.28 | 0.29 |
 | latch_enable_q_delay | 4 | 0.50 | 0.67 |
 | latch_enable_q_transition | 4 | 0.39 | 0.56 |
 
-## 9. Grid refinement
+## 9. Latch constraints
 
-Each arc's grid starts from the kit's index values and gains up to two values per axis in each of at most three rounds, where a side midpoint or cell centre of any corner lies more than half of 5% or 2 ps from the table. The cells that the third round makes are probed once more and gain nothing. The rounds of every arc are listed below.
+A setup is the smallest lead of D over the closing SLEEP_B at which D to Q is at most the kit's delay degradation slower than with D far ahead, a pulse width the narrowest SLEEP_B pulse at which SLEEP_B to Q is at most that much slower than with a long pulse, and a hold the smallest lag of D at which Q keeps its level and moves from it by no more than 10% of VDD. The written values against the kit's tt tables are listed below by corner and table, as this build's value less the kit's.
+
+| Cell | Corner | Table | Points | Median difference (ps) | Largest difference (ps) |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_plain | setup_falling rise_constraint | 9 | -5.1 | -48.5 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_plain | setup_falling fall_constraint | 9 | -131.3 | -174.4 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_plain | hold_falling rise_constraint | 9 | 4.6 | 69.4 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_plain | hold_falling fall_constraint | 9 | 63.1 | 76.2 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_plain | min_pulse_width rise_constraint | 3 | -667.7 | -2321.9 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_extracted | setup_falling rise_constraint | 9 | -53.1 | -117.5 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_extracted | setup_falling fall_constraint | 9 | -107.2 | -153.4 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_extracted | hold_falling rise_constraint | 9 | 80.4 | 143.1 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_extracted | hold_falling fall_constraint | 9 | 47.6 | 106.8 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_extracted | min_pulse_width rise_constraint | 3 | -572.7 | -2149.9 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged | setup_falling rise_constraint | 9 | -48.6 | -103.8 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged | setup_falling fall_constraint | 9 | -102.4 | -148.4 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged | hold_falling rise_constraint | 9 | 68.8 | 131.6 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged | hold_falling fall_constraint | 9 | 38.4 | 97.2 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged | min_pulse_width rise_constraint | 3 | -570.5 | -2148.5 |
+
+The aged against the fresh value at the fastest SLEEP_B and D slews is listed below.
+
+| Cell | Table | tt_extracted (ps) | tt_aged (ps) | Change (ps) |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling rise_constraint | -23.27 | -22.74 | +0.54 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling fall_constraint | 221.48 | 226.54 | +5.07 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling rise_constraint | 38.68 | 39.02 | +0.34 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling fall_constraint | -162.33 | -171.36 | -9.04 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width rise_constraint | 223.87 | 229.05 | +5.18 |
+
+## 10. Grid refinement
+
+Each arc's grid starts from the kit's index values and gains up to two values per axis in each of at most three rounds, where a side midpoint or cell centre of any corner lies more than half of 5% or 2 ps from the table. Later rounds probe the new cells inside a cell that held such a probe, and the cells that the third round makes there are probed once more and gain nothing. The rounds of every arc are listed below.
 
 | Cell | Arc | Round | Probes | Above half | Worst (of the bound) | Slews added (ns) | Loads added (pF) |
 |---|---|---|---|---|---|---|---|
@@ -314,58 +352,58 @@ Each arc's grid starts from the kit's index values and gains up to two values pe
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A-X | 2 | 89 | 4 | 0.5361 | 0.202392 | 0.00112988 |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A-X | 3 | 30 | 0 | 0.2982 | none | none |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 1 | 120 | 44 | 1.7059 | 1.07537, 0.466527 | 0.00307238, 0.00934344 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 2 | 135 | 44 | 1.0101 | 0.863056, 1.28768 | 0.0284144, 0.0864116 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 2 | 135 | 44 | 1.0100 | 0.863056, 1.28768 | 0.0284144, 0.0864116 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 3 | 156 | 25 | 0.7414 | 0.202392, 1.39384 | 0.00698381, 0.00101028 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 4 | 90 | 17 | 0.6263 | none | none |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 4 | 90 | 17 | 0.6256 | none | none |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A-X | 1 | 120 | 9 | 0.8342 | 1.07537, 0.466527 | 0.00091007, 0.00240284 |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A-X | 2 | 63 | 0 | 0.3720 | none | none |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP-X | 1 | 120 | 6 | 0.6263 | 1.07537 | 0.00091007, 0.00240284 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP-X | 1 | 120 | 6 | 0.6261 | 1.07537 | 0.00091007, 0.00240284 |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP-X | 2 | 37 | 0 | 0.3740 | none | none |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A-X | 1 | 120 | 12 | 1.0407 | 1.07537, 0.466527 | 0.000907065, 0.00238399 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A-X | 2 | 76 | 2 | 0.5468 | 0.374419 | 0.000703532 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A-X | 3 | 16 | 0 | 0.3699 | none | none |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP-X | 1 | 120 | 11 | 0.9257 | 1.07537, 0.466527 | 0.000907065, 0.00238399 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP-X | 1 | 120 | 11 | 0.9258 | 1.07537, 0.466527 | 0.000907065, 0.00238399 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP-X | 2 | 70 | 0 | 0.3935 | none | none |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D-Q | 1 | 120 | 6 | 0.6422 | 1.07537 | 0.000905225, 0.0023725 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D-Q | 2 | 37 | 0 | 0.4295 | none | none |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-Q | 1 | 120 | 0 | 0.4765 | none | none |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 1 | 120 | 14 | 0.6744 | 1.07537, 0.202392 | 0.00270258, 0.000956425 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 2 | 86 | 3 | 0.5109 | 0.466527 | 0.000728212 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 3 | 23 | 0 | 0.3091 | none | none |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 1 | 120 | 52 | 2.0135 | 1.07537, 0.466527 | 0.00270258, 0.000956425 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 3 | 23 | 0 | 0.3088 | none | none |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 1 | 120 | 51 | 2.0147 | 1.07537, 0.466527 | 0.00270258, 0.000956425 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 2 | 134 | 63 | 0.9167 | 0.202392, 0.863056 | 0.0215791, 0.0609762 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 3 | 192 | 26 | 0.8158 | 1.28768, 0.969213 | 0.172301, 0.00763671 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 4 | 83 | 14 | 0.6047 | none | none |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 4 | 83 | 15 | 0.6047 | none | none |
 
 The tables that still hold a probe above half the bound are listed below with their worst probe. A table above the full bound (1.0) is a miss, and its arc is left out of that corner's library.
 
 | Cell | Arc | Corner | Table | Worst (of the bound) | Error (ps) | Slew (ns) | Load (pF) |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_plain | cell_fall | 0.5569 | 1.114 | 0.0878035 | 0.00229647 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_plain | fall_transition | 0.6223 | -30.061 | 1.34076 | 0.262788 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_plain | rise_transition | 0.6193 | -30.636 | 1.5 | 0.262788 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_extracted | cell_fall | 0.5040 | 1.145 | 0.0878035 | 0.00229647 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_extracted | fall_transition | 0.6158 | -29.863 | 1.34076 | 0.262788 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_extracted | rise_transition | 0.6116 | -30.379 | 1.5 | 0.262788 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_aged | fall_transition | 0.6263 | -32.051 | 1.5 | 0.262788 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_aged | rise_transition | 0.6153 | -30.570 | 1.5 | 0.262788 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_plain | cell_fall | 0.5572 | 1.114 | 0.0878035 | 0.00229647 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_plain | fall_transition | 0.6219 | -30.045 | 1.34076 | 0.262788 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_plain | rise_transition | 0.6186 | -30.607 | 1.5 | 0.262788 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_extracted | cell_fall | 0.5041 | 1.145 | 0.0878035 | 0.00229647 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_extracted | fall_transition | 0.6159 | -29.871 | 1.34076 | 0.262788 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_extracted | rise_transition | 0.6111 | -30.360 | 1.5 | 0.262788 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_aged | fall_transition | 0.6256 | -32.022 | 1.5 | 0.262788 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_aged | rise_transition | 0.6149 | -30.551 | 1.5 | 0.262788 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_plain | cell_fall | 0.6047 | 1.636 | 0.0878035 | 0.0164301 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_plain | fall_transition | 0.5867 | -1.765 | 0.0878035 | 0.0464266 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_extracted | cell_fall | 0.5495 | 1.599 | 0.0878035 | 0.0164301 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_extracted | fall_transition | 0.5550 | -1.748 | 0.0878035 | 0.0464266 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_extracted | rise_transition | 0.5265 | -1.053 | 0.0878035 | 0.0005 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_extracted | rise_transition | 0.5263 | -1.053 | 0.0878035 | 0.0005 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_aged | cell_fall | 0.5493 | 1.599 | 0.0878035 | 0.0164301 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_aged | fall_transition | 0.5547 | -1.748 | 0.0878035 | 0.0464266 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_aged | rise_transition | 0.5249 | -1.050 | 0.0878035 | 0.0005 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_aged | rise_transition | 0.5248 | -1.050 | 0.0878035 | 0.0005 |
 
-## 10. Left out, missed and not built
+## 11. Left out, missed and not built
 
 Every row of signoff/pending is listed with its reason, which gives the measured error of a miss. A cell, arc or corner named here is not in the written library.
 
 | Row | Reason |
 |---|---|
-| `tardy:paths:latch_d_to_q` | write_path_spice of OpenSTA 3.1.0 stops with a segmentation fault on a path through the D to Q arc of inputisolatch_1 (enable held at 1 by set_case_analysis), with the kit's Liberty as with the project's, so the latch stands in three paths only as a load on their fanout nets and its D to Q arc is timed by no path |
-| `tardy:test:constraint-second-2` | at the written hold of the plain latch (falling D, both slews 0.5 ns) a lone transient at a 0.25 ps step moves Q down to 0.8998 V, 0.2 mV more than half its swing, and it stands 0.05 ps later; the 0.5 ps search places the hold boundary within 0.05 ps of the finer simulation's, not exactly on it |
+| `tardy:test:constraint-budget-1` | the latch searches by the 10% criteria took 879 runs in the study run before commit (336 at tt_extracted, 349 at tt_plain, 194 at tt_aged, 36 of them reference runs), against a third of the 2,154 runs of bisection, 718; a search that lands on the capture edge, where the crossing lies, has no measure on the side that does not capture, and the first search of each table at tt_extracted and at tt_plain starts tens of picoseconds away |
+| `tardy:test:constraint-second-3` | the lone transient of the pulse width at tt_extracted (Q rising, both slews 0.01 ns) still stores 0.05 ps short of the written 101.181 ps: the search's deck lost the value at 101.145 ps, and the lone deck between 101.115 and 101.120 ps, so the two decks place this capture edge 0.025 to 0.03 ps apart |
 | `tardy:bti:*` | PMOS bias-temperature shift is not built yet: no PMOS duty, calibration, duty reference or tt_aged_bti netlists |
 | `tardy:ss:*` | the ss corner is not built yet: no ss model section, grids, characterisation, derate file or paths at 1.60 V and 100 C |
 | `tardy:sg13g2:*` | stress, shift and characterisation of the sg13g2 cells are not built yet: no kit data file, cell data, netlists or paths for ihp-sg13g2 |
