@@ -239,13 +239,14 @@ proc tardy::constraint::advance {search outcomes} {
 }
 
 # Highest failing and lowest passing value among the probes, empty where
-# there is none. A fail above a pass is not a boundary.
-proc tardy::constraint::ends {search} {
+# there is none, by the pass of each probe or by whether it stored its
+# level (the capture edge). A fail above a pass is not a boundary.
+proc tardy::constraint::ends {search {field pass}} {
     set low ""
     set high ""
     foreach probe [dict get $search probes] {
         set value [dict get $probe value]
-        if {[dict get $probe pass]} {
+        if {[dict get $probe $field]} {
             if {$high eq "" || $value < $high} {
                 set high $value
             }
@@ -733,19 +734,12 @@ proc tardy::constraint::fit {search} {
     }
 
     # The capture edge lies between the highest probe that did not store
-    # and the lowest that did
-    set edge_low ""
-    set edge_high ""
-    foreach probe [dict get $search probes] {
-        set value [dict get $probe value]
-        if {[dict get $probe stored]} {
-            if {$edge_high eq "" || $value < $edge_high} {
-                set edge_high $value
-            }
-        } elseif {$edge_low eq "" || $value > $edge_low} {
-            set edge_low $value
-        }
+    # and the lowest that did. Probes that store on both sides of one that
+    # did not give no edge to fit, and the search's result stands alone.
+    if {[catch {ends $search stored} edges]} {
+        return $model
     }
+    lassign $edges edge_low edge_high
     if {$edge_low eq "" || $edge_high eq "" || $edge_high - $edge_low > 1e-12} {
         return $model
     }

@@ -177,6 +177,15 @@ set latch sky130_fd_sc_hd__lpflow_inputisolatch_1
 set source_text [tardy::read_file $sample]
 set copy_text [tardy::paths::export_copy_text $source_text sample]
 
+# Line of the function of Q that the copy writes anew
+set function_line 0
+foreach old [split $source_text \n] new [split $copy_text \n] {
+    incr function_line
+    if {$old ne $new} {
+        break
+    }
+}
+
 # The copy with one line replaced: the first line equal to old, or the
 # line number given
 proc copy_with {old new {number ""}} {
@@ -229,21 +238,21 @@ test paths-copy-5 {a copy with a changed latch group fails} -body {
 test paths-copy-6 {a copy whose Q names a wrong enable or data pin, or the other stored value, fails} -body {
     set results {}
     foreach function {(D&SLEEP_B)|(!D&IQ) (SLEEP_B&SLEEP_B)|(!SLEEP_B&IQ) (SLEEP_B&D)|(!SLEEP_B&IQ_N) (SLEEP_B&D)|(!SLEEP_B&VPWR) IQ} {
-        catch {tardy::paths::check_copy $source_text [copy_with {} "            function : \"$function\";" 958] sample} message
+        catch {tardy::paths::check_copy $source_text [copy_with {} "            function : \"$function\";" $function_line] sample} message
         lappend results $message
     }
     set results
-} -result {{sample, line 958: '(D&SLEEP_B)|(!D&IQ)' is 0 where 'IQ' is 1, at D=1, SLEEP_B=0, IQ=1, IQ_N=0} {sample, line 958: '(SLEEP_B&SLEEP_B)|(!SLEEP_B&IQ)' does not name the data pin D of sky130_fd_sc_hd__lpflow_inputisolatch_1} {sample, line 958: '(SLEEP_B&D)|(!SLEEP_B&IQ_N)' is 1 where 'IQ' is 0, at D=0, SLEEP_B=0, IQ=0, IQ_N=1} {function '(SLEEP_B&D)|(!SLEEP_B&VPWR)' names VPWR, which is not a pin} {sample, line 958: 'IQ' does not name the data pin D of sky130_fd_sc_hd__lpflow_inputisolatch_1}}
+} -result [subst -nocommands {{sample, line $function_line: '(D&SLEEP_B)|(!D&IQ)' is 0 where 'IQ' is 1, at D=1, SLEEP_B=0, IQ=1, IQ_N=0} {sample, line $function_line: '(SLEEP_B&SLEEP_B)|(!SLEEP_B&IQ)' does not name the data pin D of sky130_fd_sc_hd__lpflow_inputisolatch_1} {sample, line $function_line: '(SLEEP_B&D)|(!SLEEP_B&IQ_N)' is 1 where 'IQ' is 0, at D=0, SLEEP_B=0, IQ=0, IQ_N=1} {function '(SLEEP_B&D)|(!SLEEP_B&VPWR)' names VPWR, which is not a pin} {sample, line $function_line: 'IQ' does not name the data pin D of sky130_fd_sc_hd__lpflow_inputisolatch_1}}]
 
 test paths-copy-7 {a copy cut short, a garbled function or an unclosed group fails} -body {
     set lines [split $copy_text \n]
     list [catch {tardy::paths::check_copy $source_text [join [lrange $lines 0 end-10] \n] sample} one] $one \
-         [catch {tardy::paths::check_copy $source_text [copy_with {} {            function : (SLEEP_B&D)|(!SLEEP_B&IQ);} 958] sample} two] $two \
+         [catch {tardy::paths::check_copy $source_text [copy_with {} {            function : (SLEEP_B&D)|(!SLEEP_B&IQ);} $function_line] sample} two] $two \
          [catch {tardy::paths::export_copy_text [string map {"function : \"IQ\";" "function : IQ;"} $source_text] sample} three] $three \
          [catch {tardy::paths::export_copy_text [join [lrange [split $source_text \n] 0 end-3] \n] sample} four] $four
 } -result [list 1 "sample: the copy has [expr {[llength [split $copy_text \n]] - 10}] lines and its source [llength [split $copy_text \n]]" \
-    1 {sample: line 958 is not the function of sky130_fd_sc_hd__lpflow_inputisolatch_1/Q: function : (SLEEP_B&D)|(!SLEEP_B&IQ);} \
-    1 {sample: line 958 is a garbled function: function : IQ;} 1 {sample: 2 groups are left open at the end}]
+    1 "sample: line $function_line is not the function of sky130_fd_sc_hd__lpflow_inputisolatch_1/Q: function : (SLEEP_B&D)|(!SLEEP_B&IQ);" \
+    1 "sample: line $function_line is a garbled function: function : IQ;" 1 {sample: 2 groups are left open at the end}]
 
 test paths-copy-8 {a missing library fails, and the written copy passes its check} -setup {
     set folder [scratch_build paths-copy-8]
