@@ -318,7 +318,27 @@ The aged against the fresh value at the fastest SLEEP_B and D slews is listed be
      - 229.05 ps
      - +5.18 ps
 
-The tests constraint-second-1 to constraint-second-3 each run one search at tt_extracted and check the written value with lone transients from a deck of their own, whose sources are placed from a fixed closing time of 3 ns, and with lone reference runs. At the written setup (rising D, both slews 0.01 ns) and pulse width (Q rising, SLEEP_B slew 0.01 ns) the delay must lie within 10% of its reference and 0.05 ps short must not, and at the written hold (falling D, both slews 0.5 ns) Q must move by at most 10% of VDD and 0.05 ps short by more. The setup and the hold pass. The pulse width at that point lies at the capture edge, and the lone deck places that edge 0.025 to 0.03 ps below the search's deck, so the lone transient still stores 0.05 ps short of the written value. The case stands on ``signoff/pending`` as ``tardy:test:constraint-second-3``.
+The tests constraint-second-1 to constraint-second-3 each run one search at tt_extracted and check the written value with lone transients from a deck of their own, whose sources are placed from a fixed closing time of 3 ns, and with lone reference runs. At the written setup (rising D, both slews 0.01 ns) and pulse width (Q rising, SLEEP_B slew 0.01 ns) the delay must lie within 10% of its reference and 0.05 ps short must not, and at the written hold (falling D, both slews 0.5 ns) Q must move by at most 10% of VDD and 0.05 ps short by more. The figures of those tests at commit e9c5afc are listed below. The setup and the hold pass. The pulse width at that point lies at the capture edge, and the lone deck places that edge 0.025 to 0.03 ps below the search's deck, so the lone transient still stores 0.05 ps short of the written value. The case stands on ``signoff/pending`` as ``tardy:test:constraint-second-3``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Written
+     - At the written value
+     - 0.05 ps short
+   * - Setup, rising D
+     - -23.276 ps
+     - D to Q 9.92% over its lone reference of 119.91 ps
+     - 10.07% over
+   * - Hold, falling D
+     - -200.623 ps
+     - Q moves by 9.98% of VDD
+     - 10.02% of VDD
+   * - Pulse width, Q rising
+     - 101.181 ps
+     - SLEEP_B to Q 6.38% over its lone reference of 231.87 ps
+     - 6.49% over, still stored
 
 Constraint values are written to ten significant digits, so that rounding cannot move a value off the passing end of its bracket. ``signoff`` simulates one grid point of each constraint table on every corner, where the cell must work past the written value and be disturbed 30% short of it, disturbed meaning a glitch or more than 1% push-out. The 10% criteria are stricter than that, so the check can judge them and the configurations declare no ``differs``.
 
@@ -502,5 +522,6 @@ A simulation cache entry is complete only when its marker file, written last, ex
 
 The parts below are not built, and each stands on ``signoff/pending``.
 
-* The latch searches at a third of the 2,154 runs of bisection. They take 915 runs in the ``make`` run at commit 13d47c8 (section 7), and the test constraint-budget-1 stands as a listed miss.
-* The next release: PMOS bias-temperature shift with its duty reference and the tt_aged_bti netlists, the ss corner (ss_extracted and ss_aged_bti at 1.60 V and 100 C), the six sg13g2 cells, the configurations ``lpflow_ss_bti``, ``lpflow_ss_bti_ci``, ``sg13g2`` and ``sg13g2_ci`` whose locked limits files are in ``signoff/``, and the planted faults ``bti_nmos`` and ``bti_duty_sense``.
+* The latch searches at a third of the 2,154 runs of bisection. They take 879 runs in the ``make`` run at commit a3c8f07 (section 7), and the test constraint-budget-1 stands as a listed miss.
+* A second simulation of the pulse width that agrees with the search to 0.05 ps at the capture edge (section 7). The test constraint-second-3 stands as a listed miss.
+* The next release: PMOS bias-temperature shift with its duty reference and the tt_aged_bti netlists, the ss corner (ss_extracted and ss_aged_bti at 1.60 V and 100 C), the six sg13g2 cells, the configurations ``lpflow_ss_bti``, ``lpflow_ss_bti_ci``, ``sg13g2`` and ``sg13g2_ci`` whose locked limits files are in ``signoff/``, and the planted faults ``bti_nmos`` and ``bti_duty_sense``. The lone check of the sg13g2 latch follows the criteria of section 7, with the delay within 10% at the written setup and beyond it 0.05 ps short.

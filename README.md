@@ -15,7 +15,7 @@ Every shift scenario is user input with no silicon behind it. The aged library s
 
 The configurations, their cells, corners and path designs are listed in `signoff/configurations.tcl`, and `-configuration NAME` selects one for any command of `bin/tardy`. The CI sample covers both netlist variants, the aged corner, the isolation arcs with `when`, the KAPWR supply and the latch with its constraint searches. CI does not characterise or sign off inputiso1p_1, isobufsrc_4 and clkbufkapwr_8, their derate lines and the path designs p1 to p7, and it compares only its three cells with the committed samples. Those are covered by `make` alone. The stress, shift, charge, convergence and Id-Vg figures cover all six cells in both.
 
-From an empty `build/`, held to two cores with `taskset`, `make` ran for 12 min 43 s at commit d05c1ef and ended in SIGNOFF PASS for `lpflow`. Its characterise stage took 9 min 58 s (654.7 s of simulation for the refinement of the ten arcs and the latch searches' 915 runs) and `signoff run` 2 min 26 s. `.ci/run` on a fresh clone of the same commit, with an empty HOME and two other cores, ran for 9 min 29 s at the same time and ended in SIGNOFF PASS for `lpflow_ci`, with the tests in 44 s, the characterise stage in 6 min 45 s (267.6 s of simulation for the refinement of five arcs, and the same 915 runs) and `signoff run` in 1 min 42 s. On the same machine `make` at commit f4c2411, before the step rule of section 2.2, took 17 min 5 s beside two other builds. A second run reads its simulations from `build/cache/` and takes minutes.
+From an empty `build/`, held to two cores with `taskset`, `make` at commit a3c8f07 ran for 18 min 32 s to the end of its sign-off. Its characterise stage took 14 min 57 s (1,606 s of simulation for the refinement of the ten arcs and the latch searches' 879 runs, every probe of which runs at 0.25 ps) and `signoff run` about 3 min. That sign-off failed its rebuilt check alone, because the committed samples still held the constraints of the functional boundary. After `make samples`, a second `make` read every simulation from the cache and ended in SIGNOFF PASS for `lpflow` after 2 min 19 s. `.ci/run` on a fresh clone of commit e9c5afc, with an empty HOME and two other cores, ran for 14 min 12 s and ended in SIGNOFF PASS for `lpflow_ci`, with the tests in 1 min 44 s, the stress stage in 14 s, the characterise stage in 9 min 49 s (995 s of simulation, the same 879 latch runs) and `signoff run` in 2 min 20 s. A second run reads its simulations from `build/cache/` and takes minutes.
 
 The tools below must be on `PATH`. `.ci/run` installs the Debian packages among them and stops when any tool is missing.
 
