@@ -351,19 +351,7 @@ proc tardy::kit::table {cell pin output name} {
         return [dict get $cache tables $cell $pin $output $name]
     }
     set what "kit Liberty $name table of $cell $pin to $output"
-    set bodies {}
-    foreach {argument body} [groups [cell_text $cell] pin $what] {
-        if {$argument ne $output} {
-            continue
-        }
-        foreach {- timing} [groups $body timing $what] {
-            if {[attribute $timing related_pin] eq $pin} {
-                foreach {- table} [groups $timing $name $what] {
-                    lappend bodies $table
-                }
-            }
-        }
-    }
+    set bodies [table_bodies $cell $output $pin $name $what]
     if {[llength $bodies] == 0} {
         return -code error -errorcode {TARDY KIT NONE} "$what: the kit has no such table"
     }
@@ -395,25 +383,32 @@ proc tardy::kit::table {cell pin output name} {
     return $table
 }
 
-# A constraint table of a kit cell, by the pin it constrains, its related
-# pin, its timing type and its table name (rise_constraint or
-# fall_constraint), as {related constrained values} in the kit's units.
-# A table with one index has an empty constrained index and one row.
-proc tardy::kit::constraint_table {cell pin related type name} {
-    set what "kit Liberty $type $name of $cell $pin against $related"
+# Bodies of the tables of one name in the timing groups of a kit cell's
+# pin that relate to another pin, of one timing type where it is given
+proc tardy::kit::table_bodies {cell pin related name what {type ""}} {
     set bodies {}
     foreach {argument body} [groups [cell_text $cell] pin $what] {
         if {$argument ne $pin} {
             continue
         }
         foreach {- timing} [groups $body timing $what] {
-            if {[attribute $timing related_pin] eq $related && [attribute $timing timing_type] eq $type} {
+            if {[attribute $timing related_pin] eq $related && ($type eq "" || [attribute $timing timing_type] eq $type)} {
                 foreach {- table} [groups $timing $name $what] {
                     lappend bodies $table
                 }
             }
         }
     }
+    return $bodies
+}
+
+# A constraint table of a kit cell, by the pin it constrains, its related
+# pin, its timing type and its table name (rise_constraint or
+# fall_constraint), as {related constrained values} in the kit's units.
+# A table with one index has an empty constrained index and one row.
+proc tardy::kit::constraint_table {cell pin related type name} {
+    set what "kit Liberty $type $name of $cell $pin against $related"
+    set bodies [table_bodies $cell $pin $related $name $what $type]
     if {[llength $bodies] != 1} {
         tardy::fail "$what: [llength $bodies] such tables, not one"
     }
