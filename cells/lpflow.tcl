@@ -70,7 +70,8 @@ cell sky130_fd_sc_hd__lpflow_clkinvkapwr_2 {
     attributes  {always_on true}
 }
 
-# The latch is transparent while SLEEP_B is high and holds on its fall
+# The latch is transparent while SLEEP_B is high and holds on its fall.
+# Its storage nets are named as Magic extracts them.
 cell sky130_fd_sc_hd__lpflow_inputisolatch_1 {
     inputs      {D SLEEP_B}
     outputs     {Q {IQ}}
@@ -81,4 +82,5 @@ cell sky130_fd_sc_hd__lpflow_inputisolatch_1 {
     attributes  {is_isolation_cell true}
     latch       {IQ IQ_N data_in D enable SLEEP_B}
     stored      {IQ 0}
+    storage     {IQ a_629_21 IQ_N a_476_47}
 }

@@ -2,7 +2,7 @@
 tardy-path design review table
 =============================
 
-The plan went through one design review before design work, a second set of cases was read against it later, a third review followed once two cells were characterised, a fourth review read the plan of the next release against the first one, and a fifth review read the changes made when the release's budget was measured. The landed head was then tried as a new user would try it (section 9). Each finding is listed with the case that showed it, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its part stands on ``signoff/pending``.
+The plan went through one design review before design work, a second set of cases was read against it later, a third review followed once two cells were characterised, a fourth review read the plan of the next release against the first one, and a fifth review read the changes made when the release's budget was measured. The landed head was then tried as a new user would try it (section 9), and section 10 lists what was found while the bias-temperature shift was built. Each finding is listed with the case that showed it, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its part stands on ``signoff/pending``.
 
 1. First review
 ===============
@@ -227,8 +227,8 @@ The fourth review read the plan of the next release and the revised sections 1, 
    * - 2
      - Impossible latch states in the bias-temperature duty: with the enable open, a stored value other than D cannot be held, so the operating point check and the duty reference fail.
      - Medium
-     - Both stored values are states only while the enable is closed. While it is open, the stored value equals D and the state is counted once.
-     - Not built yet (``tardy:bti:*``).
+     - Both stored values are states only while the enable is closed, each weighted by the probability of D. While it is open, the stored value equals D and the state is counted once.
+     - ``tests/bti.test`` (bti-states-1 and -2: with the enable open half the time the six states weigh 1 in all, with unequal probabilities the stored value takes P(D), and no state stores other than D while open; bti-states-4: every state of that scenario holds its stored value after the ``op``; bti-states-5: a state with the enable open and the other stored value fails with the state named; bti-sequence-1: the duty reference writes a closed state through the open enable first) and the ``duty`` bench of ``signoff run`` in CI.
    * - 3
      - Refinement could publish a table with a measured miss, because a probe above the full bound after the round was only printed.
      - Medium
@@ -430,3 +430,34 @@ The landed head f4c2411 was tried as a new user would try it, on copies of a one
      - Medium
      - Each ngspice is started through ``setpriv --pdeathsig KILL``, and a run removes the work folders of processes that no longer exist. HOME and the kit files are checked first. A failing deck is reported with ngspice's first error line. A folder given as a file is named. A row with a control character fails.
      - ``tests/pool.test`` (pool-signal-1 to -3, pool-orphan-1, pool-setpriv-1, pool-run-4 and -5), ``tests/rerun.test`` (rerun-env-2 and -3) and ``tests/publish.test`` (publish-rows-4).
+
+
+10. Bias-temperature shift
+==========================
+
+The cases below were found while the PMOS duties, their reference and the tt_aged_bti netlists were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The ``delvto`` form of the Id-Vg bench added the shift to ``delvto`` for every device. BSIM4 adds ``delvto`` to the signed threshold, so a PMOS took it the wrong way, and even with the sign turned a PMOS of ``pfet_01v8_hvt`` moved its \|Vth\| by 0.84 of the shift (25.30 mV for 30 mV) against 0.99 for the NMOS.
+     - Low
+     - The PMOS takes ``delvto`` with the opposite sign. The figure ``idvg_delvto_difference_mv`` stays a printed second form with no row, and the rows hold the gate-source netlists, whose PMOS measure their shift within 0.0001 mV.
+     - ``tests/idvg.test`` (idvg-deck-1) and the ``idvg`` bench of ``signoff run`` in CI.
+   * - 2
+     - A PMOS offset placed as the NMOS one is (the source lowering the gate) makes \|Vth\| fall by the shift.
+     - High
+     - The gate source of a PMOS raises the device gate above its net, and the Id-Vg bench holds every PMOS of tt_aged_bti to its assigned shift within 1 mV.
+     - ``tests/idvg.test`` (idvg-sign-1: the wrong orientation measures 60.0 mV from a 30 mV shift and fails), ``tests/netlist.test`` (netlist-age-3) and the planted fault ``bti_nmos``.
+   * - 3
+     - A new signal probability stresses the cell again, and the later stages of that cell start afresh at every corner, although only its tt_aged_bti netlist depends on the probability.
+     - Low
+     - Not mended. The stages clear later files by cell, not by corner, so the rerun costs a characterisation of the cell. The datasheet (section 13) says so.
+     - Found by reading the stage table. No test holds it.

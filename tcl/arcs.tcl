@@ -48,7 +48,7 @@ proc tardy::cells::collect_cell {name body} {
         }
     }
     dict for {key value} $body {
-        if {$key ni {inputs outputs power ground enables data_pins attributes latch stored}} {
+        if {$key ni {inputs outputs power ground enables data_pins attributes latch stored storage}} {
             tardy::fail "cell $name has an unknown key '$key'"
         }
     }

@@ -23,15 +23,22 @@ proc tardy::idvg::bench {options} {
     if {[llength $cells] == 0} {
         tardy::fail "idvg: no stressed cell is given, so no device can be measured"
     }
-    set assigned [read_shifts [tardy::build shift shifts.tsv]]
 
-    # Devices of every aged netlist
+    # Devices of every aged netlist, and of the netlists aged by both
+    # mechanisms when the shift stage wrote them
+    set corners [list tt_aged shifts.tsv]
+    if {[file exists [tardy::build shift shifts_bti.tsv]]} {
+        lappend corners tt_aged_bti shifts_bti.tsv
+    }
     set devices {}
-    foreach cell $cells {
-        set aged [tardy::netlists::path tt_aged $cell]
-        set fresh [tardy::netlists::path tt_extracted $cell]
-        foreach device [devices $cell [tardy::read_file $aged] [tardy::read_file $fresh] $assigned] {
-            lappend devices [dict merge $device [dict create reads [list $aged $fresh]]]
+    foreach {corner shifts} $corners {
+        set assigned [read_shifts [tardy::build shift $shifts]]
+        foreach cell $cells {
+            set aged [tardy::netlists::path $corner $cell]
+            set fresh [tardy::netlists::path tt_extracted $cell]
+            foreach device [devices $cell [tardy::read_file $aged] [tardy::read_file $fresh] $assigned $corner] {
+                lappend devices [dict merge $device [dict create reads [list $aged $fresh]]]
+            }
         }
     }
     if {[llength $devices] == 0} {
@@ -68,7 +75,7 @@ proc tardy::idvg::bench {options} {
         set index 0
         foreach device $group {
             incr index
-            set label "[dict get $device cell] [dict get $device name]"
+            set label "[dict get $device cell] [dict get $device name] at [dict get $device corner]"
             set threshold {}
             foreach form $forms {
                 if {[catch {threshold $gates [dict get $sweep currents $index $form]} value]} {
@@ -77,6 +84,7 @@ proc tardy::idvg::bench {options} {
                 dict set threshold $form $value
             }
             lappend rows [dict create \
+                corner      [dict get $device corner] \
                 cell        [dict get $device cell] \
                 device      [dict get $device name] \
                 type        [dict get $device type] \
@@ -98,7 +106,7 @@ proc tardy::idvg::bench {options} {
 # Assigned shifts
 # ------------------------------------------------------------------
 
-# shifts.tsv of the shift stage, as cell -> device -> model and shift_mv
+# A shift table of the shift stage, as cell -> device -> model and shift_mv
 proc tardy::idvg::read_shifts {path} {
     set shifts {}
     foreach {number fields} [tardy::read_table $path {cell device model duty dvth_mv} shift shift] {
@@ -121,8 +129,9 @@ proc tardy::idvg::read_shifts {path} {
 # ------------------------------------------------------------------
 
 # Every device of one aged netlist with its lines as written, the matching
-# line of the extracted netlist and its assigned shift
-proc tardy::idvg::devices {cell aged_text fresh_text assigned} {
+# line of the extracted netlist and its assigned shift. At tt_aged only
+# the NMOS are shifted, and at tt_aged_bti every device is listed.
+proc tardy::idvg::devices {cell aged_text fresh_text assigned {corner tt_aged}} {
     set aged [tardy::netlist::parse $aged_text]
     set fresh [tardy::netlist::parse $fresh_text]
     foreach {parsed what} [list $aged aged $fresh extracted] {
@@ -130,8 +139,9 @@ proc tardy::idvg::devices {cell aged_text fresh_text assigned} {
             tardy::fail "$cell: the $what netlist holds subcircuit [dict get $parsed name]"
         }
     }
+    set table [expr {$corner eq "tt_aged" ? "shifts.tsv" : "shifts_bti.tsv"}]
     if {![dict exists $assigned $cell]} {
-        tardy::fail "$cell: shifts.tsv has no row for this cell; run the shift stage"
+        tardy::fail "$cell: $table has no row for this cell; run the shift stage"
     }
     set listed [dict get $assigned $cell]
 
@@ -176,17 +186,18 @@ proc tardy::idvg::devices {cell aged_text fresh_text assigned} {
         }
 
         # Assigned shift
-        if {[dict get $device type] eq "nmos"} {
+        set type [string toupper [dict get $device type]]
+        if {[dict get $device type] eq "nmos" || $corner ne "tt_aged"} {
             if {![dict exists $listed $name]} {
-                tardy::fail "$cell: NMOS $name of the aged netlist is not listed in shifts.tsv"
+                tardy::fail "$cell: $type $name of the $corner netlist is not listed in $table"
             }
             if {[dict get $listed $name model] ne [dict get $device model]} {
-                tardy::fail "$cell: shifts.tsv gives $name model [dict get $listed $name model], the aged netlist [dict get $device model]"
+                tardy::fail "$cell: $table gives $name model [dict get $listed $name model], the $corner netlist [dict get $device model]"
             }
             set shift [dict get $listed $name shift_mv]
         } else {
             if {[dict exists $listed $name]} {
-                tardy::fail "$cell: shifts.tsv lists $name, which is a PMOS of the aged netlist"
+                tardy::fail "$cell: $table lists $name, which is a PMOS of the aged netlist"
             }
             set shift 0.0
         }
@@ -209,7 +220,7 @@ proc tardy::idvg::devices {cell aged_text fresh_text assigned} {
             lappend lines [lindex $ties 0]
         }
 
-        lappend found [dict create cell $cell name $name type [dict get $device type] \
+        lappend found [dict create corner $corner cell $cell name $name type [dict get $device type] \
             model [dict get $device model] assigned_mv $shift \
             nets [list [dict get $original drain] $outer [dict get $original source] [dict get $original bulk]] \
             aged $lines fresh [dict get $fresh_lines $key]]
@@ -218,7 +229,7 @@ proc tardy::idvg::devices {cell aged_text fresh_text assigned} {
     # Devices listed on one side only
     foreach device [dict keys $listed] {
         if {[string tolower $device] ni $names} {
-            tardy::fail "$cell: shifts.tsv lists $device, which the aged netlist does not hold"
+            tardy::fail "$cell: $table lists $device, which the $corner netlist does not hold"
         }
     }
     foreach key [dict keys $fresh_devices] {
@@ -239,7 +250,8 @@ proc tardy::idvg::devices {cell aged_text fresh_text assigned} {
 # and fails.
 # The kit subcircuits set delvto themselves (pfet_01v8_hvt at w=1 l=0.15
 # holds -14 mV at tt), and alter replaces that value, so the shift is
-# added to the value read back from the instance.
+# added to the value read back from the instance. delvto adds to the
+# signed threshold, so a PMOS takes it with the opposite sign.
 proc tardy::idvg::deck {devices number} {
     variable drain
     variable step
@@ -293,8 +305,9 @@ proc tardy::idvg::deck {devices number} {
             lappend saves "save i(v$node)"
         }
         set path "@m.xdelvto_$index.[string tolower [dict get $device name]].[tardy::kit::inner_device [dict get $device model]]\[delvto\]"
+        set sign [expr {[dict get $device type] eq "nmos" ? "+" : "-"}]
         lappend alters "let delvto_$index = $path" \
-            "alter $path = delvto_$index + [tardy::deck::number [expr {[dict get $device assigned_mv] / 1000.0}]]"
+            "alter $path = delvto_$index $sign [tardy::deck::number [expr {[dict get $device assigned_mv] / 1000.0}]]"
     }
     return [tardy::deck::fill idvg [dict create \
         GROUP     $number \
@@ -393,14 +406,17 @@ proc tardy::idvg::threshold {gates currents} {
 # ------------------------------------------------------------------
 
 # Figures over rows of cell, device, type, assigned_mv, measured_mv and
-# delvto_mv, and one miss line per device outside the bound. A figure
-# over no device of its type fails rather than reading zero.
+# delvto_mv, with corner tt_aged unless a row names tt_aged_bti, and one
+# miss line per device outside the bound. Every PMOS stays fresh at
+# tt_aged. A figure over no device of its type fails rather than reading
+# zero.
 proc tardy::idvg::compare {rows} {
     variable bound_mv
     if {[llength $rows] == 0} {
         tardy::fail "idvg: no device was measured"
     }
-    set worst [dict create nmos {} pmos {} delvto {}]
+    set worst {}
+    set counts {}
     set misses {}
     foreach row $rows {
         foreach key {cell device type assigned_mv measured_mv delvto_mv} {
@@ -408,57 +424,71 @@ proc tardy::idvg::compare {rows} {
                 tardy::fail "idvg: a result row has no $key: $row"
             }
         }
+        set corner tt_aged
+        if {[dict exists $row corner]} {
+            set corner [dict get $row corner]
+        }
+        if {$corner ni {tt_aged tt_aged_bti}} {
+            tardy::fail "idvg: a result row names corner '$corner', not tt_aged or tt_aged_bti"
+        }
         set label "[dict get $row cell] [dict get $row device]"
         foreach key {assigned_mv measured_mv delvto_mv} {
             set $key [tardy::measured [dict get $row $key] "idvg: $key of $label"]
         }
-        switch -- [dict get $row type] {
-            nmos {
-                set error [expr {abs($measured_mv - $assigned_mv)}]
-                set wanted $assigned_mv
-            }
-            pmos {
-                if {$assigned_mv != 0} {
-                    tardy::fail "idvg: PMOS $label is assigned $assigned_mv mV, but every PMOS stays fresh"
-                }
-                set error [expr {abs($measured_mv)}]
-                set wanted 0
-            }
-            default {
-                tardy::fail "idvg: $label has type '[dict get $row type]', not nmos or pmos"
-            }
-        }
         set type [dict get $row type]
-        if {[dict get $worst $type] eq "" || $error > [dict get $worst $type]} {
-            dict set worst $type $error
+        if {$type ni {nmos pmos}} {
+            tardy::fail "idvg: $label has type '$type', not nmos or pmos"
         }
+        if {$corner eq "tt_aged" && $type eq "pmos" && $assigned_mv != 0} {
+            tardy::fail "idvg: PMOS $label is assigned $assigned_mv mV, but every PMOS stays fresh"
+        }
+        set error [expr {abs($measured_mv - $assigned_mv)}]
+        set key [list $corner $type]
+        if {![dict exists $worst $key] || $error > [dict get $worst $key]} {
+            dict set worst $key $error
+        }
+        dict incr counts $corner
         set difference [expr {abs($measured_mv - $delvto_mv)}]
-        if {[dict get $worst delvto] eq "" || $difference > [dict get $worst delvto]} {
+        if {![dict exists $worst delvto] || $difference > [dict get $worst delvto]} {
             dict set worst delvto $difference
         }
         if {$error > $bound_mv} {
-            lappend misses [format "%s %s measures %.4f mV against %.4f mV assigned, %.4f mV apart, more than %g mV" \
-                [string toupper $type] $label $measured_mv $wanted $error $bound_mv]
+            lappend misses [format "%s %s at %s measures %.4f mV against %.4f mV assigned, %.4f mV apart, more than %g mV" \
+                [string toupper $type] $label $corner $measured_mv $assigned_mv $error $bound_mv]
         }
     }
-    foreach type {nmos pmos} {
-        if {[dict get $worst $type] eq ""} {
-            tardy::fail "idvg: no [string toupper $type] was measured"
+
+    set figures {}
+    foreach corner {tt_aged tt_aged_bti} {
+        if {![dict exists $counts $corner]} {
+            if {$corner eq "tt_aged"} {
+                tardy::fail "idvg: no device of the tt_aged netlists was measured"
+            }
+            continue
+        }
+        foreach type {nmos pmos} {
+            if {![dict exists $worst [list $corner $type]]} {
+                tardy::fail "idvg: no [string toupper $type] of the $corner netlists was measured"
+            }
+        }
+        if {$corner eq "tt_aged"} {
+            dict set figures idvg_nmos_worst_error_mv [dict get $worst {tt_aged nmos}]
+            dict set figures idvg_pmos_worst_shift_mv [dict get $worst {tt_aged pmos}]
+            dict set figures idvg_delvto_difference_mv [dict get $worst delvto]
+            dict set figures idvg_devices [dict get $counts tt_aged]
+        } else {
+            dict set figures idvg_bti_nmos_worst_error_mv [dict get $worst {tt_aged_bti nmos}]
+            dict set figures idvg_bti_pmos_worst_error_mv [dict get $worst {tt_aged_bti pmos}]
+            dict set figures idvg_bti_devices [dict get $counts tt_aged_bti]
         }
     }
-    return [dict create \
-        figures [dict create \
-            idvg_nmos_worst_error_mv  [dict get $worst nmos] \
-            idvg_pmos_worst_shift_mv  [dict get $worst pmos] \
-            idvg_delvto_difference_mv [dict get $worst delvto] \
-            idvg_devices              [llength $rows]] \
-        misses $misses]
+    return [dict create figures $figures misses $misses]
 }
 
 proc tardy::idvg::write_table {path rows} {
-    set lines [list [join {cell device type assigned_mv measured_mv delvto_mv} \t]]
+    set lines [list [join {corner cell device type assigned_mv measured_mv delvto_mv} \t]]
     foreach row $rows {
-        lappend lines [format "%s\t%s\t%s\t%.4f\t%.4f\t%.4f" [dict get $row cell] [dict get $row device] \
+        lappend lines [format "%s\t%s\t%s\t%s\t%.4f\t%.4f\t%.4f" [dict get $row corner] [dict get $row cell] [dict get $row device] \
             [dict get $row type] [dict get $row assigned_mv] [dict get $row measured_mv] [dict get $row delvto_mv]]
     }
     return [tardy::write_file $path "[join $lines \n]\n"]

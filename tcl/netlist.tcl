@@ -127,6 +127,16 @@ proc tardy::netlist::nmos {parsed} {
     return $found
 }
 
+proc tardy::netlist::pmos {parsed} {
+    set found {}
+    foreach device [dict get $parsed devices] {
+        if {[dict get $device type] eq "pmos"} {
+            lappend found $device
+        }
+    }
+    return $found
+}
+
 # Device geometry key: model, width and length in metres
 proc tardy::netlist::geometry {device} {
     return [list [dict get $device model] [format %.4g [dict get $device width]] [format %.4g [dict get $device length]]]
@@ -151,15 +161,17 @@ proc tardy::netlist::nets {parsed} {
 # ------------------------------------------------------------------
 
 # A shift is placed as a DC source in series with the gate of one device,
-# because the kit subcircuit does not let an instance line set delvto.
+# because the kit subcircuit does not let an instance line set delvto. The
+# source lowers the gate of an NMOS and raises that of a PMOS by the
+# shift, so that Vgs of the one and Vsg of the other fall by exactly it.
 proc tardy::netlist::age {text shifts} {
     set parsed [parse $text]
-    set names {}
+    set types {}
     foreach device [dict get $parsed devices] {
-        lappend names [string tolower [dict get $device name]]
+        dict set types [string tolower [dict get $device name]] [dict get $device type]
     }
     dict for {name shift} $shifts {
-        if {[string tolower $name] ni $names} {
+        if {![dict exists $types [string tolower $name]]} {
             tardy::fail "shift names device $name, which [dict get $parsed name] does not hold"
         }
         if {![string is double -strict $shift]} {
@@ -187,10 +199,16 @@ proc tardy::netlist::age {text shifts} {
             continue
         }
         set gate [lindex $words 2]
-        set inner hcg_$key
+        set shift [dict get $shifts $key]
+        if {[dict get $types [string tolower $key]] eq "nmos"} {
+            set inner hcg_$key
+            lappend sources [format "Vhc_%s %s %s %.9g" $key $gate $inner $shift]
+        } else {
+            set inner btg_$key
+            lappend sources [format "Vbt_%s %s %s %.9g" $key $inner $gate $shift]
+        }
         lset words 2 $inner
         lappend output [join $words " "]
-        lappend sources [format "Vhc_%s %s %s %.9g" $key $gate $inner [dict get $shifts $key]]
     }
     return "[join $output \n]\n"
 }

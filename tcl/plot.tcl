@@ -27,7 +27,7 @@ proc tardy::plot::worst {normalised {limit ""}} {
     dict for {device value} $normalised {
         tardy::measured $value "normalised charge of $device"
     }
-    return [lrange [tardy::stress::rank $normalised] 0 [expr {$limit - 1}]]
+    return [lrange [tardy::hci::rank $normalised] 0 [expr {$limit - 1}]]
 }
 
 # Oriented Vds and Vgs of one device inside a window, as the model sees

@@ -59,13 +59,29 @@ proc tardy::report::run {scenario} {
     foreach key {shift_mv years exponent cycle_ns slew_ns load toggles calibration_cells} {
         lappend rows [list $key [regsub -all {\s+} [string trim [dict get $scenario $key]] { }]]
     }
-    lappend out "The scenario holds these values." "" [table {Key Value} $rows] ""
+    if {[tardy::scenario::bti_shift_mv $scenario] ne ""} {
+        lappend rows [list bti_shift_mv [dict get $scenario bti_shift_mv]] \
+            [list bti_exponent [format %.6g [tardy::scenario::bti_exponent $scenario]]]
+    }
+    set probabilities {}
+    foreach cell [tardy::stress::stressed] {
+        foreach pin [tardy::cells::get $cell inputs] {
+            dict set probabilities $pin [format %.6g [tardy::scenario::probability $scenario $pin]]
+        }
+    }
+    lappend rows [list probabilities $probabilities]
+    lappend out "The scenario holds these values, with the probability that each input pin is high as the duties take it." "" [table {Key Value} $rows] ""
+    if {[tardy::scenario::bti_shift_mv $scenario] ne ""} {
+        lappend out "bti_shift_mv, the PMOS bias-temperature shift at end of life, is user input with no silicon behind it, as shift_mv is." ""
+    } else {
+        lappend out "The scenario gives no bti_shift_mv, so no PMOS is shifted and no tt_aged_bti netlist was written." ""
+    }
     lappend out "The calibration of the shift model was written by the shift stage as follows." ""
     lappend out "```" [string trimright [tardy::read_file [tardy::build shift calibration.txt]]] "```" ""
 
     # Duty ratios and shifts
     lappend out "## 2. Duty ratios and threshold shifts" ""
-    lappend out "Each NMOS is listed with its hot-carrier duty ratio over the stated cycle of [dict get $scenario cycle_ns] ns and its assigned shift. PMOS are left fresh." ""
+    lappend out "Each NMOS is listed with its hot-carrier duty ratio over the stated cycle of [dict get $scenario cycle_ns] ns and its assigned shift. PMOS are left fresh at tt_aged." ""
     set rows {}
     set lines [split [string trim [tardy::read_file [tardy::build shift shifts.tsv]]] \n]
     foreach line [lrange $lines 1 end] {
@@ -73,6 +89,7 @@ proc tardy::report::run {scenario} {
         lappend rows [list $cell $device $model [format %.4g $duty] [format %.3f $shift]]
     }
     lappend out [table {Cell Device Model Duty {dVth (mV)}} $rows] ""
+    lappend out {*}[pmos_section [tardy::stress::stressed] $scenario]
 
     # Ranking per arc
     lappend out "## 3. Worst NMOS of each arc" ""
@@ -404,4 +421,35 @@ proc tardy::report::draw_moves {base cell series} {
         "set key top left box opaque" \
         "plot [join $plots {, }]"
     return [tardy::plot::render $base $lines]
+}
+
+# Every PMOS with its bias-temperature duty and the shift that the
+# tt_aged_bti netlists carry
+proc tardy::report::pmos_section {cells scenario} {
+    set out {}
+    if {[tardy::scenario::bti_shift_mv $scenario] eq ""} {
+        lappend out "No PMOS is shifted, because the scenario gives no bti_shift_mv." ""
+        return $out
+    }
+    if {[llength $cells] == 0} {
+        tardy::fail "report: no stressed cell under [tardy::build stress], so no PMOS duty can be listed"
+    }
+    set shifts {}
+    foreach {number fields} [tardy::read_table [tardy::build shift shifts_bti.tsv] {cell device model duty dvth_mv} shift shift] {
+        lassign $fields cell device model duty shift
+        dict set shifts $cell $device $shift
+    }
+    set rows {}
+    foreach cell $cells {
+        dict for {device entry} [tardy::bti::read_duties $cell] {
+            if {![dict exists $shifts $cell $device]} {
+                tardy::fail "report: shifts_bti.tsv has no shift of $cell $device"
+            }
+            lappend rows [list $cell $device [dict get $entry model] [format %.4f [dict get $entry vth]] \
+                [format %.4g [dict get $entry duty]] [format %.3f [dict get $shifts $cell $device]]]
+        }
+    }
+    lappend out "Each PMOS is listed with its bias-temperature duty, the share of time with Vsg above its |Vth| over the states of its cell weighted by the scenario's probabilities, and the shift that the tt_aged_bti netlists place on it together with the NMOS shifts above." ""
+    lappend out [table {Cell Device Model {abs(Vth) (V)} Duty {dVth (mV)}} $rows] ""
+    return $out
 }

@@ -1,9 +1,13 @@
 # ==========================================================================
-# scenario.tcl  Hot-carrier stress scenarios, read and checked
+# scenario.tcl  Stress scenarios, read and checked
 # ==========================================================================
 
 namespace eval tardy::scenario {
-    variable keys {shift_mv years exponent cycle_ns slew_ns load toggles calibration_cells}
+    variable keys     {shift_mv years exponent cycle_ns slew_ns load toggles calibration_cells}
+    variable optional {bti_shift_mv bti_exponent probabilities}
+
+    # Levels at which isolation is inactive
+    variable levels   {SLEEP 0 SLEEP_B 1}
 }
 
 # A shift of the kit's VDD or more leaves a device off at full gate drive,
@@ -12,10 +16,12 @@ proc tardy::scenario::shift_limit_mv {} {
     return [expr {[tardy::kit::get vdd] * 1000.0}]
 }
 
-# A scenario is a file of key and value lines. Every key is required and
-# an unknown key is an error, so a misspelt key never falls to a default.
+# A scenario is a file of key and value lines. Every hot-carrier key is
+# required and an unknown key is an error, so a misspelt key never falls
+# to a default. The bias-temperature keys are optional.
 proc tardy::scenario::load {path} {
     variable keys
+    variable optional
     set text [tardy::read_file $path]
     set scenario {}
     set pending ""
@@ -35,7 +41,7 @@ proc tardy::scenario::load {path} {
             tardy::fail "scenario $path: line is not a key and one value: $line"
         }
         lassign $line key value
-        if {$key ni $keys} {
+        if {$key ni $keys && $key ni $optional} {
             tardy::fail "scenario $path: unknown key '$key'"
         }
         if {[dict exists $scenario $key]} {
@@ -85,8 +91,73 @@ proc tardy::scenario::load {path} {
             tardy::fail "scenario $path: key 'calibration_cells' names $cell, which cells/lpflow.tcl does not describe"
         }
     }
+    check_bti $scenario $path
     dict set scenario path $path
     return $scenario
+}
+
+# Bias-temperature keys. bti_exponent scales nothing without bti_shift_mv,
+# so it may not stand alone. 1/6 is the diffusion-limited exponent of the
+# reaction-diffusion model.
+proc tardy::scenario::check_bti {scenario path} {
+    if {[dict exists $scenario bti_exponent] && ![dict exists $scenario bti_shift_mv]} {
+        tardy::fail "scenario $path: key 'bti_shift_mv' is missing, and 'bti_exponent' has no shift to scale"
+    }
+    foreach key {bti_shift_mv bti_exponent} {
+        if {[dict exists $scenario $key]} {
+            set value [dict get $scenario $key]
+            if {![decimal $value] || $value <= 0} {
+                tardy::fail "scenario $path: key '$key' must be a finite decimal number above zero, not '$value'"
+            }
+        }
+    }
+    if {[dict exists $scenario bti_shift_mv] && [dict get $scenario bti_shift_mv] >= [shift_limit_mv]} {
+        tardy::fail "scenario $path: key 'bti_shift_mv' must be below the kit's VDD of [shift_limit_mv] mV, not '[dict get $scenario bti_shift_mv]'"
+    }
+    if {[dict exists $scenario probabilities]} {
+        set probabilities [dict get $scenario probabilities]
+        if {[catch {dict size $probabilities} size] || $size == 0} {
+            tardy::fail "scenario $path: key 'probabilities' must be pin and probability pairs, not '$probabilities'"
+        }
+        dict for {pin probability} $probabilities {
+            if {![decimal $probability] || $probability < 0 || $probability > 1} {
+                tardy::fail "scenario $path: key 'probabilities' gives pin $pin a probability that is not a decimal number from 0 to 1: '$probability'"
+            }
+        }
+    }
+}
+
+# Shift of the worst PMOS, or "" for a scenario without bias-temperature
+# shift
+proc tardy::scenario::bti_shift_mv {scenario} {
+    if {[dict exists $scenario bti_shift_mv]} {
+        return [dict get $scenario bti_shift_mv]
+    }
+    return ""
+}
+
+proc tardy::scenario::bti_exponent {scenario} {
+    if {[dict exists $scenario bti_exponent]} {
+        return [dict get $scenario bti_exponent]
+    }
+    return [expr {1.0 / 6.0}]
+}
+
+# Probability that an input pin is high: the scenario's own value for the
+# pin, then the inactive isolation level, then the scenario's default,
+# then 0.5
+proc tardy::scenario::probability {scenario pin} {
+    variable levels
+    set given {}
+    if {[dict exists $scenario probabilities]} {
+        set given [dict get $scenario probabilities]
+    }
+    foreach source [list $given $levels $given] key [list $pin $pin default] {
+        if {[dict exists $source $key]} {
+            return [expr {double([dict get $source $key])}]
+        }
+    }
+    return 0.5
 }
 
 # A finite number written in decimal, with no leading zero before other
@@ -104,9 +175,14 @@ proc tardy::scenario::check_pins {scenario cells} {
     foreach cell $cells {
         lappend inputs {*}[tardy::cells::get $cell inputs]
     }
-    foreach pin [dict keys [dict get $scenario toggles]] {
-        if {$pin ne "default" && $pin ni $inputs} {
-            tardy::fail "scenario [dict get $scenario path]: key 'toggles' names pin $pin, which is not an input pin of a stressed cell ([join [lsort -unique $inputs] {, }])"
+    foreach key {toggles probabilities} {
+        if {![dict exists $scenario $key]} {
+            continue
+        }
+        foreach pin [dict keys [dict get $scenario $key]] {
+            if {$pin ne "default" && $pin ni $inputs} {
+                tardy::fail "scenario [dict get $scenario path]: key '$key' names pin $pin, which is not an input pin of a stressed cell ([join [lsort -unique $inputs] {, }])"
+            }
         }
     }
 }

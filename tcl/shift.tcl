@@ -56,7 +56,7 @@ proc tardy::shift::calibrate {scenario duties_by_cell} {
         }
     }
     if {!([dict get $worst duty] > 0)} {
-        set pin [tardy::stress::stressing_pin [dict get $worst cell] [dict get $worst device]]
+        set pin [tardy::hci::stressing_pin [dict get $worst cell] [dict get $worst device]]
         tardy::fail "worst 'duty' of the calibration cells is zero at [dict get $worst cell] [dict get $worst device], whose stress comes most from pin $pin, which toggles gives [tardy::scenario::toggles $scenario $pin] transitions per cycle, so the shift model's A cannot be calibrated"
     }
 
@@ -66,6 +66,50 @@ proc tardy::shift::calibrate {scenario duties_by_cell} {
     set exponent [expr {double([dict get $scenario exponent])}]
     set scale [expr {[dict get $scenario shift_mv] / 1000.0 / pow([dict get $worst duty] * $seconds, $exponent)}]
     return [dict create A $scale t $seconds n $exponent worst $worst]
+}
+
+# A_p of dVth = A_p * (D * t)^m, so that the worst PMOS of the
+# calibration cells reaches bti_shift_mv. Stress time is counted as D * t
+# with no recovery credited, which overstates the shift of a PMOS that is
+# stressed part of the time.
+proc tardy::shift::calibrate_bti {scenario duties_by_cell} {
+    set target [tardy::scenario::bti_shift_mv $scenario]
+    if {$target eq ""} {
+        tardy::fail "scenario key 'bti_shift_mv' is missing"
+    }
+    set worst {}
+    foreach cell [dict get $scenario calibration_cells] {
+        if {![dict exists $duties_by_cell $cell] || [dict size [dict get $duties_by_cell $cell]] == 0} {
+            tardy::fail "scenario key 'calibration_cells' names $cell, which has no bias-temperature duties"
+        }
+        dict for {device entry} [dict get $duties_by_cell $cell] {
+            set duty [dict get $entry duty]
+            if {$worst eq "" || $duty > [dict get $worst duty]
+                    || ($duty == [dict get $worst duty] && [before "$cell $device" "[dict get $worst cell] [dict get $worst device]"])} {
+                set worst [dict create cell $cell device $device duty $duty]
+            }
+        }
+    }
+    if {!([dict get $worst duty] > 0)} {
+        tardy::fail "no PMOS of the calibration cells is ever under bias-temperature stress with the scenario's probabilities, so A_p cannot be calibrated"
+    }
+    set seconds [expr {[dict get $scenario years] * 365.25 * 86400.0}]
+    set exponent [expr {double([tardy::scenario::bti_exponent $scenario])}]
+    set scale [expr {$target / 1000.0 / pow([dict get $worst duty] * $seconds, $exponent)}]
+    return [dict create A $scale t $seconds n $exponent worst $worst]
+}
+
+proc tardy::shift::bti_shifts {calibration duties} {
+    set shifts {}
+    dict for {device entry} $duties {
+        set duty [dict get $entry duty]
+        if {$duty == 0} {
+            dict set shifts $device 0.0
+        } else {
+            dict set shifts $device [expr {[dict get $calibration A] * pow($duty * [dict get $calibration t], [dict get $calibration n])}]
+        }
+    }
+    return $shifts
 }
 
 # Equal duties go to the cell and device that sort first, so that the
@@ -142,7 +186,7 @@ proc tardy::shift::age {cells scenario} {
     set duties_by_cell {}
     foreach cell [concat $cells [dict get $scenario calibration_cells]] {
         if {![dict exists $duties_by_cell $cell]} {
-            dict set duties_by_cell $cell [tardy::stress::duties $cell]
+            dict set duties_by_cell $cell [tardy::hci::duties $cell]
         }
     }
     set calibration [calibrate $scenario $duties_by_cell]
@@ -169,15 +213,106 @@ proc tardy::shift::age {cells scenario} {
         tardy::write_file [file join $aged $cell.spice] $header[tardy::netlist::age $text $offsets]
     }
 
-    # Shift table and calibration record
+    # Both mechanisms, when the scenario states a PMOS shift
+    set bti ""
+    if {[tardy::scenario::bti_shift_mv $scenario] eq ""} {
+        puts "shift: scenario [scenario_name $scenario] gives no bti_shift_mv, so no tt_aged_bti netlists are written"
+        file delete -force [tardy::build netlists tt_aged_bti]
+    } else {
+        set bti [age_bti $cells $scenario $calibration $duties_by_cell]
+    }
+
+    # Shift tables and calibration record
     set folder [tardy::stage_begin shift]
     tardy::write_file [file join $folder shifts.tsv] "[join $rows \n]\n"
-    tardy::write_file [file join $folder calibration.txt] [record $scenario $calibration]
+    set record [record $scenario $calibration]
+    if {$bti ne ""} {
+        tardy::write_file [file join $folder shifts_bti.tsv] "[join [dict get $bti rows] \n]\n"
+        append record \n [record_bti $scenario [dict get $bti calibration]]
+    }
+    tardy::write_file [file join $folder calibration.txt] $record
 
     set changed [tardy::changed_cells netlists/tt_aged $cells]
+    if {$bti ne ""} {
+        lappend changed {*}[tardy::changed_cells netlists/tt_aged_bti $cells]
+    }
     tardy::stage_end shift
     tardy::stage_end netlists/tt_aged
-    return [dict create calibration $calibration changed $changed]
+    if {$bti ne ""} {
+        tardy::stage_end netlists/tt_aged_bti
+    }
+    return [dict create calibration $calibration changed [lsort -unique $changed]]
+}
+
+# The tt_aged_bti netlists: the hot-carrier offsets of tt_aged on every
+# NMOS and a bias-temperature offset on every PMOS. Returns the PMOS
+# calibration and the rows of shifts_bti.tsv, every device of each cell.
+proc tardy::shift::age_bti {cells scenario calibration duties_by_cell} {
+    set bti_by_cell {}
+    foreach cell [concat $cells [dict get $scenario calibration_cells]] {
+        if {![dict exists $bti_by_cell $cell]} {
+            dict set bti_by_cell $cell [tardy::bti::read_duties $cell]
+        }
+    }
+    set bti_calibration [calibrate_bti $scenario $bti_by_cell]
+
+    set folder [tardy::stage_begin netlists/tt_aged_bti]
+    set rows [list [join {cell device model duty dvth_mv} \t]]
+    foreach cell $cells {
+        set text [tardy::read_file [tardy::netlists::path tt_extracted $cell]]
+        set parsed [tardy::netlist::parse $text]
+        set duties [dict get $duties_by_cell $cell]
+        set bti_duties [dict get $bti_by_cell $cell]
+        check_devices $cell $parsed $duties
+        check_pmos $cell $parsed $bti_duties
+
+        # Hot-carrier offsets on every NMOS, as in tt_aged
+        set offsets {}
+        set hci [shifts $calibration $duties]
+        foreach device [tardy::netlist::nmos $parsed] {
+            set name [dict get $device name]
+            lappend rows [join [list $cell $name [dict get $device model] \
+                [format %.10g [dict get $duties $name duty]] [format %.6f [expr {[dict get $hci $name] * 1000.0}]]] \t]
+            if {[dict get $duties $name duty] > 0} {
+                dict set offsets $name [dict get $hci $name]
+            }
+        }
+
+        # Bias-temperature offsets on every PMOS
+        set shifts [bti_shifts $bti_calibration $bti_duties]
+        foreach device [tardy::netlist::pmos $parsed] {
+            set name [dict get $device name]
+            lappend rows [join [list $cell $name [dict get $device model] \
+                [format %.10g [dict get $bti_duties $name duty]] [format %.6f [expr {[dict get $shifts $name] * 1000.0}]]] \t]
+            if {[dict get $bti_duties $name duty] > 0} {
+                dict set offsets $name [dict get $shifts $name]
+            }
+        }
+        set header "* $cell, aged by both mechanisms for scenario [scenario_name $scenario]\n"
+        tardy::write_file [file join $folder $cell.spice] $header[tardy::netlist::age $text $offsets]
+    }
+    return [dict create calibration $bti_calibration rows $rows]
+}
+
+# Every PMOS of the netlist must carry a bias-temperature duty and no
+# other device may
+proc tardy::shift::check_pmos {cell parsed duties} {
+    set pmos {}
+    foreach device [tardy::netlist::pmos $parsed] {
+        set name [dict get $device name]
+        lappend pmos $name
+        if {![dict exists $duties $name]} {
+            tardy::fail "$cell: PMOS $name has no bias-temperature duty"
+        }
+        if {[dict get $duties $name model] ne [dict get $device model]} {
+            tardy::fail "$cell: the bias-temperature duty gives $name model [dict get $duties $name model], the netlist [dict get $device model]"
+        }
+    }
+    foreach device [dict keys $duties] {
+        if {$device ni $pmos} {
+            tardy::fail "$cell: a bias-temperature duty is given for $device, which is not a PMOS of the extracted netlist"
+        }
+    }
 }
 
 # Every NMOS of the netlist must carry a duty and no other device may
@@ -224,5 +359,25 @@ proc tardy::shift::record {scenario calibration} {
         "\"Hot carrier effects of SOI NMOS\", sections 1 and 2." \
         "" \
         "The scenario is user input with no silicon behind it."]
+    return "[join $lines \n]\n"
+}
+
+proc tardy::shift::record_bti {scenario calibration} {
+    set worst [dict get $calibration worst]
+    set n [dict get $calibration n]
+    set lines [list \
+        [format "%-12s %s mV" bti_shift_mv [dict get $scenario bti_shift_mv]] \
+        [format "%-12s %.9e V/s^%.6g" A_p [dict get $calibration A] $n] \
+        [format "%-12s %.6g" m $n] \
+        [format "%-12s %s %s" worst_cell [dict get $worst cell] [dict get $worst device]] \
+        [format "%-12s %.10g" worst_duty [dict get $worst duty]] \
+        "" \
+        "PMOS: dVth = A_p * (duty * t)^m, calibrated so that the worst PMOS of" \
+        "the calibration cells reaches bti_shift_mv. The duty is the share of" \
+        "time with Vsg above |Vth|, and no recovery is credited. The default" \
+        "m = 1/6 is the diffusion-limited exponent of the reaction-diffusion" \
+        "model of bias-temperature instability." \
+        "" \
+        "bti_shift_mv is user input with no silicon behind it."]
     return "[join $lines \n]\n"
 }

@@ -1,5 +1,5 @@
 # ==========================================================================
-# stress.tcl  Stage 2: hot-carrier stress of every NMOS
+# stress.tcl  Stage 2: stress transients, recordings and convergence
 # ==========================================================================
 
 namespace eval tardy::stress {
@@ -9,7 +9,6 @@ namespace eval tardy::stress {
     variable fine_step     0.125e-12
     variable write_settle  1e-9
     variable settle        0.02
-    variable edges         {rise fall}
     variable floor         1e-4
     variable tolerance     0.01
 }
@@ -34,13 +33,21 @@ proc tardy::stress::check {cells} {
     }
 }
 
-# Scenario keys that shape the stress transients. A cell's stress is valid
-# for a scenario only if these keys are the same.
+# Scenario keys that shape the stress transients, and the probability of
+# every input pin, which sets the bias-temperature duties. A cell's stress
+# is valid for a scenario only if these are the same.
 proc tardy::stress::stamp {scenario} {
     set stamp {}
     foreach key {cycle_ns slew_ns load toggles} {
         dict set stamp $key [dict get $scenario $key]
     }
+    set probabilities {}
+    foreach cell [tardy::cells::names] {
+        foreach pin [tardy::cells::get $cell inputs] {
+            dict set probabilities $pin [tardy::scenario::probability $scenario $pin]
+        }
+    }
+    dict set stamp probabilities $probabilities
     return $stamp
 }
 
@@ -60,7 +67,7 @@ proc tardy::stress::run {cells scenario} {
         dict with transient {}
         set vectors [tardy::wave::read_raw [file join $folder stress.raw]]
         check_transient $vectors $cell $pin $netlist $stimulus
-        set found [transient_charges $vectors $netlist $stimulus $thresholds]
+        set found [tardy::hci::transient_charges $vectors $netlist $stimulus $thresholds]
         dict set charges $cell $pin $found
         write_recording [file join $stage $cell $pin.recording] $cell $pin $folder $netlist $stimulus \
             $thresholds $peaks $scenario
@@ -69,16 +76,20 @@ proc tardy::stress::run {cells scenario} {
 
     # Tables and the scenario they were stressed with
     foreach cell $cells {
-        write_tables [file join $stage $cell] $cell [dict get $prepared parsed $cell] \
+        tardy::hci::write_tables [file join $stage $cell] $cell [dict get $prepared parsed $cell] \
             [dict get $charges $cell] $thresholds $peaks $scenario [cycle $scenario]
         tardy::write_file [file join $stage $cell scenario.tcl] "[stamp $scenario]\n"
     }
 
-    # The charge and convergence benches read the stress, so their tables
-    # go when the stress of a cell moved
+    # Bias-temperature duties of every PMOS
+    tardy::bti::run $cells $scenario $stage
+
+    # The charge, convergence and duty benches read the stress, so their
+    # tables go when the stress of a cell moved
     set changed [tardy::changed_cells stress $cells]
     if {[llength $changed] > 0} {
-        file delete [file join $stage convergence.tsv] [file join $stage reference.tsv]
+        file delete [file join $stage convergence.tsv] [file join $stage reference.tsv] \
+            [file join $stage duty_reference.tsv]
     }
     tardy::stage_end stress
     return $changed
@@ -184,7 +195,7 @@ proc tardy::stress::simulate {prepared scenario steps} {
 
     set thresholds [read_thresholds [file join [lindex $folders 0] vth.raw] $geometries]
     set sweeps [read_sweeps [file join [lindex $folders 1] isub_peak.raw] $geometries]
-    set peaks [peaks_of $sweeps $thresholds]
+    set peaks [tardy::hci::peaks_of $sweeps $thresholds]
     set result [dict create thresholds $thresholds peaks $peaks sweeps $sweeps folders {}]
     set count [llength [dict get $prepared transients]]
     set position 2
@@ -538,24 +549,6 @@ proc tardy::stress::read_sweeps {path geometries} {
     return $sweeps
 }
 
-proc tardy::stress::peaks_of {sweeps thresholds} {
-    set vdd [tardy::kit::get vdd]
-    set peaks {}
-    dict for {geometry sweep} $sweeps {
-        set length [lindex $geometry 2]
-        if {[catch {tardy::hci::peak [dict get $sweep gate] [dict get $sweep current] $vdd 0.0 \
-                [dict get $thresholds $geometry] $length} found]} {
-            tardy::fail "Isub,peak of $geometry: $found"
-        }
-        lassign $found peak
-        if {$peak <= 0.0} {
-            tardy::fail "Isub,peak of $geometry is $peak, so no charge can be normalised"
-        }
-        dict set peaks $geometry $peak
-    }
-    return $peaks
-}
-
 # Recorded points that cover a span, with the last point before it and
 # the first one after it so that the window ends can be interpolated
 proc tardy::stress::span {times from to} {
@@ -570,41 +563,9 @@ proc tardy::stress::span {times from to} {
     return [list $first $last]
 }
 
-# Isub of one device at each recorded point from index first to last.
-# The latch's writing phase lies outside, and is never evaluated, because
-# an off pass device with a raised source can pass the pole of the
-# printed Vdsat there.
-proc tardy::stress::substrate_current {vectors netlist device vth {first 0} {last end}} {
-    set columns {}
-    foreach {role name} [terminals $netlist $device] {
-        lappend columns [lrange [tardy::wave::vector $vectors $name] $first $last]
-    }
-    set length [dict get $device length]
-    set current {}
-    foreach vd [lindex $columns 0] vg [lindex $columns 1] vs [lindex $columns 2] vb [lindex $columns 3] ids [lindex $columns 4] {
-        lassign [tardy::hci::orient $vd $vg $vs $vb] vds vgs vbs
-        if {[catch {tardy::hci::isub $ids $vds $vgs $vbs $vth $length} value]} {
-            tardy::fail "device [dict get $device name] of [dict get $netlist name]: $value"
-        }
-        lappend current $value
-    }
-    return $current
-}
-
-# Charge of every NMOS in each counted half cycle: edge -> device -> C
-proc tardy::stress::transient_charges {vectors netlist stimulus thresholds} {
-    lassign [span [tardy::wave::scale $vectors] [dict get $stimulus start] [dict get $stimulus stop]] first last
-    set times [lrange [tardy::wave::scale $vectors] $first $last]
-    set charges {}
-    foreach device [tardy::netlist::nmos $netlist] {
-        set vth [dict get $thresholds [tardy::netlist::geometry $device]]
-        set current [substrate_current $vectors $netlist $device $vth $first $last]
-        foreach {edge from to} [dict get $stimulus windows] {
-            dict set charges $edge [dict get $device name] [tardy::wave::trapezoid $times $current $from $to]
-        }
-    }
-    return $charges
-}
+# ------------------------------------------------------------------
+# Transient checks
+# ------------------------------------------------------------------
 
 proc tardy::stress::check_transient {vectors cell pin netlist stimulus} {
     set start [dict get $stimulus start]
@@ -647,69 +608,6 @@ proc tardy::stress::check_stored {vectors cell pin netlist start outputs} {
     }
 }
 
-# Devices in order of normalised charge, worst first, ties by name
-proc tardy::stress::rank {charges} {
-    set pairs {}
-    foreach device [lsort -dictionary [dict keys $charges]] {
-        lappend pairs $device [dict get $charges $device]
-    }
-    set ordered {}
-    foreach {device value} [lsort -stride 2 -index 1 -real -decreasing $pairs] {
-        lappend ordered $device
-    }
-    return $ordered
-}
-
-# Charge divided by ts * Isub,peak, per device of one edge
-proc tardy::stress::normalise {netlist charges peaks scenario} {
-    set ramp [ramp $scenario]
-    set normalised {}
-    foreach device [tardy::netlist::nmos $netlist] {
-        set name [dict get $device name]
-        set peak [dict get $peaks [tardy::netlist::geometry $device]]
-        dict set normalised $name [expr {[dict get $charges $name] / ($ramp * $peak)}]
-    }
-    return $normalised
-}
-
-proc tardy::stress::write_tables {folder cell netlist charges thresholds peaks scenario cycle} {
-    variable edges
-    set charge_rows [list [join {pin edge device charge_c normalised_charge} \t]]
-    set rank_rows [list [join {pin edge rank device normalised_charge} \t]]
-    set weighted {}
-    foreach device [tardy::netlist::nmos $netlist] {
-        dict set weighted [dict get $device name] 0.0
-    }
-    foreach pin [tardy::cells::get $cell inputs] {
-        set toggles [tardy::scenario::toggles $scenario $pin]
-        foreach edge $edges {
-            set normalised [normalise $netlist [dict get $charges $pin $edge] $peaks $scenario]
-            foreach device [tardy::netlist::nmos $netlist] {
-                set name [dict get $device name]
-                set charge [dict get $charges $pin $edge $name]
-                dict set weighted $name [expr {[dict get $weighted $name] + $toggles * $charge}]
-                lappend charge_rows [format "%s\t%s\t%s\t%.6e\t%.6e" $pin $edge $name $charge [dict get $normalised $name]]
-            }
-            set position 0
-            foreach name [rank $normalised] {
-                lappend rank_rows [format "%s\t%s\t%d\t%s\t%.6e" $pin $edge [incr position] $name [dict get $normalised $name]]
-            }
-        }
-    }
-    set duty_rows [list [join {device model width_m length_m vth_v isub_peak_a duty} \t]]
-    foreach device [tardy::netlist::nmos $netlist] {
-        set name [dict get $device name]
-        set geometry [tardy::netlist::geometry $device]
-        set peak [dict get $peaks $geometry]
-        lappend duty_rows [format "%s\t%s\t%.6g\t%.6g\t%.6f\t%.6e\t%.6e" $name [dict get $device model] \
-            [dict get $device width] [dict get $device length] [dict get $thresholds $geometry] $peak \
-            [expr {[dict get $weighted $name] / ($cycle * $peak)}]]
-    }
-    tardy::write_file [file join $folder duty.tsv] "[join $duty_rows \n]\n"
-    tardy::write_file [file join $folder charges.tsv] "[join $charge_rows \n]\n"
-    tardy::write_file [file join $folder ranking.tsv] "[join $rank_rows \n]\n"
-}
-
 # ------------------------------------------------------------------
 # Plots
 # ------------------------------------------------------------------
@@ -722,7 +620,7 @@ proc tardy::stress::plot_pin {folder cell pin vectors netlist stimulus charges s
         dict set devices [dict get $device name] $device
     }
     foreach {edge from to} [dict get $stimulus windows] {
-        set normalised [normalise $netlist [dict get $charges $edge] [dict get $simulated peaks] $scenario]
+        set normalised [tardy::hci::normalise $netlist [dict get $charges $edge] [dict get $simulated peaks] $scenario]
         set worst [tardy::plot::worst $normalised]
         set series {}
         foreach name $worst {
@@ -962,9 +860,9 @@ proc tardy::stress::convergence_bench {options} {
             dict with transient {}
             set vectors [tardy::wave::read_raw [file join $folder stress.raw]]
             check_transient $vectors $cell $pin $netlist $stimulus
-            set charges [transient_charges $vectors $netlist $stimulus [dict get $simulated thresholds]]
+            set charges [tardy::hci::transient_charges $vectors $netlist $stimulus [dict get $simulated thresholds]]
             foreach edge [dict keys $charges] {
-                dict for {device value} [normalise $netlist [dict get $charges $edge] [dict get $simulated peaks] $scenario] {
+                dict for {device value} [tardy::hci::normalise $netlist [dict get $charges $edge] [dict get $simulated peaks] $scenario] {
                     dict set found [list $cell $pin $edge $device] $value
                 }
             }
@@ -986,52 +884,4 @@ proc tardy::stress::convergence_bench {options} {
         convergence_worst_pct   [expr {100.0 * [dict get $comparison worst]}] \
         convergence_charges     [dict get $comparison count] \
         convergence_over_limit  [dict get $comparison over]]
-}
-
-# ------------------------------------------------------------------
-# Reader for later stages
-# ------------------------------------------------------------------
-
-proc tardy::stress::duties {cell} {
-    set path [tardy::build stress $cell duty.tsv]
-    set duties {}
-    foreach {number fields} [tardy::read_table $path {device model width_m length_m vth_v isub_peak_a duty} duty stress] {
-        lassign $fields device model width length vth peak duty
-        if {[dict exists $duties $device]} {
-            tardy::fail "$path line $number: device $device is listed twice"
-        }
-        set row [dict create model $model]
-        foreach key {width length vth isub_peak duty} value [list $width $length $vth $peak $duty] {
-            dict set row $key [tardy::measured $value "$path line $number, $key of $device"]
-        }
-        dict set duties $device $row
-    }
-    if {[dict size $duties] == 0} {
-        tardy::fail "$path holds no device rows"
-    }
-    return $duties
-}
-
-# The input pin whose transitions put the most charge on a device, from
-# the charge table of the cell
-proc tardy::stress::stressing_pin {cell device} {
-    set path [tardy::build stress $cell charges.tsv]
-    set charges {}
-    foreach {number fields} [tardy::read_table $path {pin edge device charge_c normalised_charge} charge stress] {
-        lassign $fields pin edge name charge
-        if {$name eq $device} {
-            set value [tardy::measured $charge "$path line $number, charge of $device"]
-            dict set charges $pin [expr {([dict exists $charges $pin] ? [dict get $charges $pin] : 0.0) + $value}]
-        }
-    }
-    if {[dict size $charges] == 0} {
-        tardy::fail "$path has no charge of $device"
-    }
-    set best ""
-    dict for {pin charge} $charges {
-        if {$best eq "" || $charge > [dict get $charges $best]} {
-            set best $pin
-        }
-    }
-    return $best
 }

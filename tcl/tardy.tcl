@@ -19,8 +19,8 @@ namespace eval tardy {
     # report stage refuses a report older than the published Liberty.
     variable stages {
         netlists      {cells {netlists/tt_plain netlists/tt_extracted} whole {extracted}}
-        stress        {cells {stress} whole {stress/convergence.tsv stress/reference.tsv}}
-        shift         {cells {netlists/tt_aged} whole {shift}}
+        stress        {cells {stress} whole {stress/convergence.tsv stress/reference.tsv stress/duty_reference.tsv}}
+        shift         {cells {netlists/tt_aged netlists/tt_aged_bti} whole {shift}}
         characterise  {cells {tables} whole {}}
         derate        {cells {} whole {derate}}
         publish       {cells {} whole {lib}}
@@ -389,7 +389,7 @@ proc tardy::measured {text what} {
     return [expr {double($text)}]
 }
 
-foreach part {configuration kit netlist deck pool arcs scenario netlists wave hci stress plot reference shift idvg refine characterise constraint derate liberty publish paths mapping histogram signoff report} {
+foreach part {configuration kit netlist deck pool arcs scenario netlists wave hci stress bti plot reference shift idvg refine characterise constraint derate liberty publish paths mapping histogram signoff report} {
     source [file join $tardy::here $part.tcl]
 }
 unset -nocomplain part

@@ -7,6 +7,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 scratch_build idvg
 
 set nfet   sky130_fd_pr__nfet_01v8
+set pfet   sky130_fd_pr__pfet_01v8_hvt
 set clkinv sky130_fd_sc_hd__lpflow_clkinvkapwr_2
 set iso    sky130_fd_sc_hd__lpflow_inputiso0p_1
 
@@ -43,8 +44,8 @@ proc piecewise {slopes} {
     return [list $gates $currents]
 }
 
-proc row {cell device type assigned measured delvto} {
-    return [dict create cell $cell device $device type $type \
+proc row {cell device type assigned measured delvto {corner tt_aged}} {
+    return [dict create corner $corner cell $cell device $device type $type \
         assigned_mv $assigned measured_mv $measured delvto_mv $delvto]
 }
 
@@ -206,8 +207,8 @@ test idvg-compare-2 {PMOS just inside and just past the bound, each way} -body {
 test idvg-compare-3 {a miss names the device and both values} -body {
     dict get [tardy::idvg::compare [list [row $clkinv X0 nmos 50 0 50] [row $clkinv X1 pmos 0 -50 0]]] misses
 } -result [list \
-    "NMOS $clkinv X0 measures 0.0000 mV against 50.0000 mV assigned, 50.0000 mV apart, more than 1 mV" \
-    "PMOS $clkinv X1 measures -50.0000 mV against 0.0000 mV assigned, 50.0000 mV apart, more than 1 mV"]
+    "NMOS $clkinv X0 at tt_aged measures 0.0000 mV against 50.0000 mV assigned, 50.0000 mV apart, more than 1 mV" \
+    "PMOS $clkinv X1 at tt_aged measures -50.0000 mV against 0.0000 mV assigned, 50.0000 mV apart, more than 1 mV"]
 
 test idvg-compare-4 {worst errors with unequal values in both orders} -body {
     set first [list \
@@ -237,10 +238,46 @@ test idvg-compare-5 {no rows, no PMOS, a garbled value or a PMOS with a shift fa
     set messages
 } -result [list \
     "idvg: no device was measured" \
-    "idvg: no PMOS was measured" \
+    "idvg: no PMOS of the tt_aged netlists was measured" \
     "idvg: measured_mv of $clkinv X0: not a number 'nan'" \
     "idvg: PMOS $clkinv X1 is assigned 2.0 mV, but every PMOS stays fresh" \
     "idvg: $clkinv X1 has type 'pfet', not nmos or pmos"]
+
+# At tt_aged_bti every device is held to its assigned shift
+test idvg-compare-6 {a tt_aged_bti PMOS just inside and just past the bound, each way} -body {
+    set fresh [list [row $clkinv X0 nmos 50 50 50] [row $clkinv X1 pmos 0 0 0]]
+    set result {}
+    foreach measured {27.999 26.001 28.001 25.999} {
+        lappend result [misses [concat $fresh [list [row $clkinv X0 nmos 50 50 50 tt_aged_bti] \
+            [row $clkinv X1 pmos 27 $measured 27 tt_aged_bti]]]]
+    }
+    set result
+} -result {0 0 1 1}
+
+test idvg-compare-7 {tt_aged_bti worst errors with unequal values in both orders} -body {
+    set first [list \
+        [row $clkinv X0 nmos 50 50.3 49.6] [row $clkinv X1 pmos 0 0.2 0.0] \
+        [row $clkinv X0 nmos 50 50.1 50 tt_aged_bti] [row $iso X3 nmos 44 43.6 44 tt_aged_bti] \
+        [row $clkinv X1 pmos 26.7 26.5 26.7 tt_aged_bti] [row $iso X0 pmos 30 30.7 30 tt_aged_bti]]
+    set result {}
+    foreach rows [list $first [lreverse $first]] {
+        set figures [figures $rows]
+        foreach key {idvg_nmos_worst_error_mv idvg_pmos_worst_shift_mv idvg_devices
+                idvg_bti_nmos_worst_error_mv idvg_bti_pmos_worst_error_mv idvg_bti_devices} {
+            lappend result [format %.6g [dict get $figures $key]]
+        }
+    }
+    set result
+} -result {0.3 0.2 2 0.4 0.7 4 0.3 0.2 2 0.4 0.7 4}
+
+test idvg-compare-8 {a tt_aged_bti set without PMOS, or an unknown corner, fails} -body {
+    set fresh [list [row $clkinv X0 nmos 50 50 50] [row $clkinv X1 pmos 0 0 0]]
+    set messages {}
+    catch {tardy::idvg::compare [concat $fresh [list [row $clkinv X0 nmos 50 50 50 tt_aged_bti]]]} message
+    lappend messages $message
+    catch {tardy::idvg::compare [concat $fresh [list [row $clkinv X0 nmos 50 50 50 ss_aged_bti]]]} message
+    lappend messages $message
+} -result {{idvg: no PMOS of the tt_aged_bti netlists was measured} {idvg: a result row names corner 'ss_aged_bti', not tt_aged or tt_aged_bti}}
 
 # ------------------------------------------------------------------
 # Devices and assigned shifts
@@ -262,13 +299,13 @@ test idvg-devices-2 {an NMOS that shifts.tsv does not list fails} -body {
     write_shifts $clkinv X3 50.0
     tardy::idvg::devices $clkinv [aged_kit $clkinv {X3 0.05}] [tardy::kit::subckt $clkinv] \
         [tardy::idvg::read_shifts [tardy::build shift shifts.tsv]]
-} -returnCodes error -result "$clkinv: NMOS X4 of the aged netlist is not listed in shifts.tsv"
+} -returnCodes error -result "$clkinv: NMOS X4 of the tt_aged netlist is not listed in shifts.tsv"
 
 test idvg-devices-3 {a device of shifts.tsv that the aged netlist does not hold fails} -body {
     write_shifts $clkinv X3 50.0 $clkinv X4 50.0 $clkinv X9 10.0
     tardy::idvg::devices $clkinv [aged_kit $clkinv {X3 0.05 X4 0.05}] [tardy::kit::subckt $clkinv] \
         [tardy::idvg::read_shifts [tardy::build shift shifts.tsv]]
-} -returnCodes error -result "$clkinv: shifts.tsv lists X9, which the aged netlist does not hold"
+} -returnCodes error -result "$clkinv: shifts.tsv lists X9, which the tt_aged netlist does not hold"
 
 test idvg-devices-4 {a cell that shifts.tsv does not list fails} -body {
     write_shifts $clkinv X3 50.0 $clkinv X4 50.0
@@ -312,7 +349,7 @@ test idvg-devices-6 {a missing or garbled shift table fails} -body {
 # Deck
 # ------------------------------------------------------------------
 
-test idvg-deck-1 {lines go in unchanged and delvto is added to the kit value} -body {
+test idvg-deck-1 {lines go in unchanged and delvto is added to the kit value, with its sign turned for a PMOS} -body {
     write_shifts $clkinv X3 50.0 $clkinv X4 0.0
     set devices [tardy::idvg::devices $clkinv [aged_kit $clkinv {X3 0.05}] [tardy::kit::subckt $clkinv] \
         [tardy::idvg::read_shifts [tardy::build shift shifts.tsv]]]
@@ -321,7 +358,7 @@ test idvg-deck-1 {lines go in unchanged and delvto is added to the kit value} -b
     list [string first "\n$aged\nVhc_X3 A hcg_X3 0.05\n.ends" $deck] \
         [regexp -line {^let delvto_4 = @m\.xdelvto_4\.x3\.msky130_fd_pr__nfet_01v8\[delvto\]$} $deck] \
         [regexp -line {^alter @m\.xdelvto_4\.x3\.msky130_fd_pr__nfet_01v8\[delvto\] = delvto_4 \+ 0\.05$} $deck] \
-        [regexp -line {^alter @m\.xdelvto_1\.x0\.msky130_fd_pr__pfet_01v8_hvt\[delvto\] = delvto_1 \+ 0$} $deck] \
+        [regexp -line {^alter @m\.xdelvto_1\.x0\.msky130_fd_pr__pfet_01v8_hvt\[delvto\] = delvto_1 - 0$} $deck] \
         [regexp -line {^xaged_1 aged_1 pgate supply supply idvg_aged_1$} $deck] \
         [regexp -line {^vaged_1 aged_1 0 1\.75$} $deck] \
         [regexp -line {^xdelvto_4 delvto_4 sweep 0 0 idvg_fresh_4$} $deck] \
@@ -399,4 +436,42 @@ test idvg-bench-5 {a failed bench leaves no table of an earlier run} -body {
 } -result {1 0}
 
 file delete -force [tardy::build]
+
+# ------------------------------------------------------------------
+# tt_aged_bti
+# ------------------------------------------------------------------
+
+# Rows of cell, device, model and dvth_mv to build/shift/shifts_bti.tsv
+proc write_bti_shifts {args} {
+    set lines [list "cell\tdevice\tmodel\tduty\tdvth_mv"]
+    foreach {cell device model shift} $args {
+        lappend lines "$cell\t$device\t$model\t0.5\t$shift"
+    }
+    tardy::write_file [tardy::build shift shifts_bti.tsv] "[join $lines \n]\n"
+}
+
+test idvg-devices-7 {at tt_aged_bti a PMOS that shifts_bti.tsv does not list fails} -body {
+    write_bti_shifts $clkinv X0 $pfet 0 $clkinv X1 $pfet 30 $clkinv X3 $nfet 0 $clkinv X4 $nfet 0
+    tardy::idvg::devices $clkinv [aged_kit $clkinv {X1 0.03}] [tardy::kit::subckt $clkinv] \
+        [tardy::idvg::read_shifts [tardy::build shift shifts_bti.tsv]] tt_aged_bti
+} -returnCodes error -result "$clkinv: PMOS X2 of the tt_aged_bti netlist is not listed in shifts_bti.tsv"
+
+# The source placed the other way round lowers the PMOS gate, so |Vth|
+# falls by the shift in place of rising by it and the error is twice it
+test idvg-sign-1 {a PMOS shift applied with the wrong orientation fails the bench on its value} -body {
+    tardy::write_file [tardy::build netlists tt_extracted $clkinv.spice] [tardy::kit::subckt $clkinv]
+    tardy::write_file [tardy::build netlists tt_aged $clkinv.spice] [tardy::kit::subckt $clkinv]
+    write_shifts $clkinv X3 0.0 $clkinv X4 0.0
+    write_bti_shifts $clkinv X0 $pfet 0 $clkinv X1 $pfet 30 $clkinv X2 $pfet 0 $clkinv X3 $nfet 0 $clkinv X4 $nfet 0
+    set right [aged_kit $clkinv {X1 0.03}]
+    set wrong [string map {"Vbt_X1 btg_X1 A" "Vbt_X1 A btg_X1"} $right]
+    set result [expr {$wrong ne $right}]
+    foreach text [list $right $wrong] {
+        tardy::write_file [tardy::build netlists tt_aged_bti $clkinv.spice] $text
+        set figures [tardy::idvg::bench [dict create cells [list $clkinv] stressed [list $clkinv] corners {} scenario none]]
+        lappend result [format %.1f [dict get $figures idvg_bti_pmos_worst_error_mv]]
+    }
+    set result
+} -result {1 0.0 60.0}
+
 cleanupTests

@@ -49,6 +49,12 @@ test netlist-age-1 {one gate source per shifted device, gate moved} -body {
         [regexp {Vhc_X4 [^\n]+\n\.ends} $aged]
 } -result {1 1 1 1 1}
 
+test netlist-age-3 {a PMOS gate sits above its net by the shift, an NMOS gate below it} -body {
+    set aged [tardy::netlist::age [tardy::kit::subckt sky130_fd_sc_hd__lpflow_clkinvkapwr_2] {X1 0.02 X3 0.05}]
+    list [regexp -all -line {^X1 KAPWR btg_X1 Y VPB } $aged] [regexp -all -line {^Vbt_X1 btg_X1 A 0.02$} $aged] \
+        [regexp -all -line {^Vhc_X3 A hcg_X3 0.05$} $aged] [regexp -all -line {^V} $aged]
+} -result {1 1 1 2}
+
 test netlist-age-2 {a shift on a device the cell lacks fails} -body {
     tardy::netlist::age [tardy::kit::subckt sky130_fd_sc_hd__lpflow_clkinvkapwr_2] {X9 0.05}
 } -returnCodes error -match glob -result {shift names device X9*}

@@ -65,6 +65,12 @@ proc small_build {name} {
     tardy::write_file [file join $folder shift calibration.txt] "scenario     eol_10y.tcl\n"
     tardy::write_file [file join $folder shift shifts.tsv] "cell\tdevice\tmodel\tduty\tdvth_mv\n$inverter\tX0\tsky130_fd_pr__nfet_01v8\t0.0046\t47.01\n"
     tardy::write_file [file join $folder stress $inverter ranking.tsv] "pin\tedge\trank\tdevice\tnormalised_charge\nA\trise\t1\tX0\t0.277\n"
+    tardy::write_file [file join $folder stress $inverter duty.tsv] \
+        "device\tmodel\twidth_m\tlength_m\tvth_v\tisub_peak_a\tduty\nX0\tsky130_fd_pr__nfet_01v8\t4.2e-07\t1.5e-07\t0.75\t4e-08\t0.0046\n"
+    tardy::write_file [file join $folder stress $inverter bti.tsv] \
+        "device\tmodel\twidth_m\tlength_m\tvth_v\tduty\nX1\tsky130_fd_pr__pfet_01v8_hvt\t1e-06\t1.5e-07\t0.860101\t0.5\n"
+    tardy::write_file [file join $folder shift shifts_bti.tsv] \
+        "cell\tdevice\tmodel\tduty\tdvth_mv\n$inverter\tX0\tsky130_fd_pr__nfet_01v8\t0.0046\t47.01\n$inverter\tX1\tsky130_fd_pr__pfet_01v8_hvt\t0.5\t26.73\n"
     foreach {corner scale} {tt_extracted 1.0 tt_aged 1.1} {
         set table [list [list [expr {20e-12 * $scale}] [expr {30e-12 * $scale}]] [list [expr {40e-12 * $scale}] [expr {50e-12 * $scale}]]]
         set arc [dict create pin A output Y sense negative_unate type combinational state {} slews {0.01 0.1} loads {0.001 0.01} \
@@ -103,10 +109,20 @@ test report-run-1 {the report lists a planted pending row with its error and a f
         [regexp {\| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 \| A-Y \| cell_fall \| 4 \| 2\.00 \| 3\.50 \| 5\.00 \| 10\.00 \| 10\.00 \| 10\.00 \|} $text] \
         [file exists [file join $folder reports moves $inverter.png]] \
         [regexp {\| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 \| A-Y \| 2 \| 12 \| 0 \| 0\.2000 \| none \| none \|} $text] \
-        [regexp {\| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 \| A-Y \| tt_aged \| cell_fall \| 0\.6100 \| 2\.000 \| 1\.07537 \| 0\.001 \|} $text]
+        [regexp {\| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 \| A-Y \| tt_aged \| cell_fall \| 0\.6100 \| 2\.000 \| 1\.07537 \| 0\.001 \|} $text] \
+        [regexp {\| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 \| X1 \| sky130_fd_pr__pfet_01v8_hvt \| 0\.8601 \| 0\.5 \| 26\.730 \|} $text] \
+        [regexp {bti_shift_mv, the PMOS bias-temperature shift at end of life, is user input with no silicon behind it} $text]
 } -cleanup {
     proc tardy::publish::pending_rows {{path ""}} $saved
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
+
+test report-run-4 {a PMOS without a shift in shifts_bti.tsv stops the report} -setup {
+    set folder [small_build report-run-4]
+    tardy::write_file [file join $folder shift shifts_bti.tsv] \
+        "cell\tdevice\tmodel\tduty\tdvth_mv\n$inverter\tX0\tsky130_fd_pr__nfet_01v8\t0.0046\t47.01\n"
+} -body {
+    tardy::report::run [tardy::scenario::load [tardy::source_path scenarios eol_10y.tcl]]
+} -returnCodes error -result "report: shifts_bti.tsv has no shift of $inverter X1"
 
 test report-run-2 {a section whose input is missing stops the report} -setup {
     set folder [small_build report-run-2]

@@ -29,6 +29,11 @@ proc fake_build {name {built ""}} {
             lappend rows "[dict get $device name]\t[dict get $device model]\t4.2e-07\t1.5e-07\t0.48\t1e-06\t0.01"
         }
         tardy::write_file [file join $folder stress $cell duty.tsv] "[join $rows \n]\n"
+        set rows [list "device\tmodel\twidth_m\tlength_m\tvth_v\tduty"]
+        foreach device [tardy::netlist::pmos [tardy::netlist::parse $text]] {
+            lappend rows "[dict get $device name]\t[dict get $device model]\t1e-06\t1.5e-07\t0.86\t0.5"
+        }
+        tardy::write_file [file join $folder stress $cell bti.tsv] "[join $rows \n]\n"
         tardy::write_file [file join $folder stress $cell scenario.tcl] "[tardy::stress::stamp $scenario]\n"
         foreach corner $corners {
             tardy::write_file [file join $folder tables $corner $cell.tcl] "cell $cell corner $corner made-up\n"

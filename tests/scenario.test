@@ -16,8 +16,10 @@ test scenario-load-1 {the shipped scenario loads} -body {
     set scenario [tardy::scenario::load [tardy::source_path scenarios eol_10y.tcl]]
     list [dict get $scenario shift_mv] [dict get $scenario years] [dict get $scenario exponent] \
         [tardy::scenario::toggles $scenario A] [tardy::scenario::toggles $scenario SLEEP] \
-        [llength [dict get $scenario calibration_cells]]
-} -result {50 10 0.5 1 0 6}
+        [llength [dict get $scenario calibration_cells]] [tardy::scenario::bti_shift_mv $scenario] \
+        [tardy::scenario::probability $scenario A] [tardy::scenario::probability $scenario SLEEP] \
+        [tardy::scenario::probability $scenario SLEEP_B]
+} -result {50 10 0.5 1 0 6 30 0.5 0.0 1.0}
 
 test scenario-key-1 {a missing key fails} -body {
     list [load_fault scenario_no_exponent.tcl] [load_fault scenario_no_shift.tcl]
@@ -125,5 +127,48 @@ test scenario-braces-2 {an unclosed brace at the end fails} -setup {
 } -cleanup {
     removeFile scenario_unclosed.tcl
 } -returnCodes error -match glob -result {scenario *: unbalanced braces at the end: toggles \{default 1}
+
+# ------------------------------------------------------------------
+# Bias-temperature keys
+# ------------------------------------------------------------------
+
+test scenario-bti-1 {a garbled, negative or zero bias-temperature key fails with the key named} -body {
+    list [load_fault scenario_bti_shift_unit.tcl] [load_fault scenario_bti_shift_negative.tcl] \
+        [load_fault scenario_bti_exponent_zero.tcl]
+} -result [list \
+    "scenario scenario_bti_shift_unit.tcl: key 'bti_shift_mv' must be a finite decimal number above zero, not '30mV'" \
+    "scenario scenario_bti_shift_negative.tcl: key 'bti_shift_mv' must be a finite decimal number above zero, not '-30'" \
+    "scenario scenario_bti_exponent_zero.tcl: key 'bti_exponent' must be a finite decimal number above zero, not '0'"]
+
+test scenario-bti-2 {an exponent without its shift fails with the missing key named} -body {
+    load_fault scenario_bti_exponent_alone.tcl
+} -result "scenario scenario_bti_exponent_alone.tcl: key 'bti_shift_mv' is missing, and 'bti_exponent' has no shift to scale"
+
+test scenario-bti-3 {without bias-temperature keys there is no PMOS shift, and the defaults hold} -body {
+    set plain [tardy::scenario::load [case_path scenario_shift_small.tcl]]
+    set shifted [tardy::scenario::load [case_path scenario_bti_default.tcl]]
+    list [tardy::scenario::bti_shift_mv $plain] [format %.6f [tardy::scenario::bti_exponent $plain]] \
+        [tardy::scenario::bti_shift_mv $shifted] [format %.6f [tardy::scenario::bti_exponent $shifted]] \
+        [tardy::scenario::probability $plain A] [tardy::scenario::probability $plain SLEEP] \
+        [tardy::scenario::probability $plain SLEEP_B]
+} -result {{} 0.166667 30 0.166667 0.5 0.0 1.0}
+
+test scenario-probability-1 {a probability just outside 0 to 1 fails, and both ends load} -body {
+    set ends [tardy::scenario::load [case_path scenario_probability_ends.tcl]]
+    list [load_fault scenario_probability_above.tcl] [load_fault scenario_probability_below.tcl] \
+        [tardy::scenario::probability $ends A] [tardy::scenario::probability $ends D] \
+        [tardy::scenario::probability $ends SLEEP_B] [tardy::scenario::probability $ends B_N]
+} -result [list \
+    "scenario scenario_probability_above.tcl: key 'probabilities' gives pin A a probability that is not a decimal number from 0 to 1: '1.001'" \
+    "scenario scenario_probability_below.tcl: key 'probabilities' gives pin A a probability that is not a decimal number from 0 to 1: '-0.001'" \
+    1.0 0.0 1.0 0.3]
+
+test scenario-probability-2 {garbled probabilities and a pin of no stressed cell fail with the key named} -body {
+    set scenario [tardy::scenario::load [case_path scenario_probability_pin_unknown.tcl]]
+    catch {tardy::scenario::check_pins $scenario [tardy::cells::names]} message
+    list [load_fault scenario_probability_garbled.tcl] [string map [list [case_path]/ {}] $message]
+} -result [list \
+    "scenario scenario_probability_garbled.tcl: key 'probabilities' must be pin and probability pairs, not 'A 0.5 SLEEP'" \
+    "scenario scenario_probability_pin_unknown.tcl: key 'probabilities' names pin SLEEPB, which is not an input pin of a stressed cell (A, D, SLEEP, SLEEP_B)"]
 
 cleanupTests

@@ -137,12 +137,12 @@ test shift-calibrate-8 {the pin that stresses a device most is picked whichever 
             lappend rows [join [list $pin rise X1 $charge 0.1] \t]
         }
         tardy::write_file [file join $folder stress $iso charges.tsv] "[join $rows \n]\n"
-        lappend found [tardy::stress::stressing_pin $iso X1]
+        lappend found [tardy::hci::stressing_pin $iso X1]
     }
-    lappend found [catch {tardy::stress::stressing_pin $iso X9} message] \
+    lappend found [catch {tardy::hci::stressing_pin $iso X9} message] \
         [string equal $message "[file join $folder stress $iso charges.tsv] has no charge of X9"]
     tardy::write_file [file join $folder stress $iso charges.tsv] "pin edge device charge_c normalised_charge\nA rise X1 nan 0\n"
-    lappend found [catch {tardy::stress::stressing_pin $iso X1} message] [string match "*not a number 'nan'" $message]
+    lappend found [catch {tardy::hci::stressing_pin $iso X1} message] [string match "*not a number 'nan'" $message]
 } -result {A A 1 1 1 1}
 
 test shift-calibrate-5 {a worst duty just above zero calibrates} -body {
@@ -446,4 +446,98 @@ test shift-duties-3 {a missing or garbled duty file fails} -body {
 } -result {1 1 1 1 1}
 
 file delete -force [tardy::build]
+
+# ------------------------------------------------------------------
+# Bias-temperature calibration and tt_aged_bti netlists
+# ------------------------------------------------------------------
+
+proc bti_scenario {cells} {
+    return [dict create shift_mv 50 years 10 exponent 0.5 bti_shift_mv 30 calibration_cells $cells]
+}
+
+proc pmos_duties {args} {
+    set duties {}
+    foreach {device duty} $args {
+        dict set duties $device [dict create model $::pfet width 1e-06 length 1.5e-07 vth 0.86 duty $duty]
+    }
+    return $duties
+}
+
+# Device and duty pairs to build/stress/CELL/bti.tsv
+proc write_bti {cell args} {
+    set lines [list "device\tmodel\twidth_m\tlength_m\tvth_v\tduty"]
+    foreach {device duty} $args {
+        lappend lines "$device\t$::pfet\t1e-06\t1.5e-07\t0.86\t$duty"
+    }
+    tardy::write_file [tardy::build stress $cell bti.tsv] "[join $lines \n]\n"
+}
+
+# Worst PMOS inputiso0p_1 X5 at duty 1, m = 1/6:
+#   t          = 315576000 s, t^(1/6) = exp(ln(315576000) / 6) = exp(19.569923 / 6) = 26.0926
+#   A_p        = 0.030 / 26.0926 = 1.14975e-3 V/s^(1/6)
+#   duty 0.5   : 30 mV * 0.5^(1/6)  = 30 * 0.890899 = 26.7270 mV
+#   duty 0.25  : 30 mV * 0.25^(1/6) = 30 * 0.793701 = 23.8110 mV
+test shift-bti-1 {A_p and the PMOS shifts at m = 1/6} -body {
+    set duties [dict create $clkinv [pmos_duties X1 0.5 X2 0.25] $iso [pmos_duties X5 1.0 X4 0]]
+    set calibration [tardy::shift::calibrate_bti [bti_scenario [list $clkinv $iso]] $duties]
+    set result [list [format %.5e [dict get $calibration A]] {*}[worst $calibration]]
+    foreach cell [list $clkinv $iso] {
+        dict for {device shift} [tardy::shift::bti_shifts $calibration [dict get $duties $cell]] {
+            lappend result $device [format %.4f [expr {$shift * 1000}]]
+        }
+    }
+    set result
+} -result [list 1.14975e-03 $iso X5 1.0 X1 26.7270 X2 23.8110 X5 30.0000 X4 0.0000]
+
+test shift-bti-2 {the worst PMOS with unequal duties across and within cells, both orders} -body {
+    set result {}
+    foreach duties [list \
+            [dict create $clkinv [pmos_duties X1 0.5 X2 0.8] $iso [pmos_duties X5 0.6]] \
+            [dict create $iso [pmos_duties X5 0.6] $clkinv [pmos_duties X2 0.8 X1 0.5]]] {
+        lappend result {*}[worst [tardy::shift::calibrate_bti [bti_scenario [list $clkinv $iso]] $duties]]
+    }
+    set result
+} -result [list $clkinv X2 0.8 $clkinv X2 0.8]
+
+test shift-bti-3 {no PMOS ever stressed, or no bti_shift_mv, fails} -body {
+    set duties [dict create $clkinv [pmos_duties X1 0 X2 0]]
+    set messages {}
+    catch {tardy::shift::calibrate_bti [bti_scenario [list $clkinv]] $duties} message
+    lappend messages $message
+    catch {tardy::shift::calibrate_bti [make_scenario 50 0.5 [list $clkinv]] $duties} message
+    lappend messages $message
+} -result {{no PMOS of the calibration cells is ever under bias-temperature stress with the scenario's probabilities, so A_p cannot be calibrated} {scenario key 'bti_shift_mv' is missing}}
+
+# Worst PMOS at duty 0.5: A_p = 0.030 / (0.5 * t)^(1/6) = 0.030 / (26.0926 * 0.890899) = 1.29055e-3
+test shift-bti-4 {tt_aged_bti holds the NMOS offsets of tt_aged and a raised gate on every stressed PMOS} -body {
+    write_extracted $clkinv
+    write_duties $clkinv X3 $nfet 0.01 X4 $nfet 0.0025
+    write_bti $clkinv X0 0.5 X1 0.5 X2 0
+    tardy::shift::age [list $clkinv] [bti_scenario [list $clkinv]]
+    set text [tardy::read_file [tardy::build netlists tt_aged_bti $clkinv.spice]]
+    set aged [tardy::read_file [tardy::build netlists tt_aged $clkinv.spice]]
+    set rows [lrange [split [string trim [tardy::read_file [tardy::build shift shifts_bti.tsv]]] \n] 1 end]
+    list [regexp -all -inline -line {^V\S+ .*$} $text] [regexp -all -inline -line {^V\S+ .*$} $aged] [llength $rows] \
+        [regexp -line {^X0 \S+ btg_X0 } $text] [regexp -line {^X2 \S+ A } $text] \
+        [regexp -line {^A_p +1\.2905[0-9]+e-03 V/s\^0\.166667$} [tardy::read_file [tardy::build shift calibration.txt]]]
+} -result [list {{Vbt_X0 btg_X0 A 0.03} {Vbt_X1 btg_X1 A 0.03} {Vhc_X3 A hcg_X3 0.05} {Vhc_X4 A hcg_X4 0.025}} \
+    {{Vhc_X3 A hcg_X3 0.05} {Vhc_X4 A hcg_X4 0.025}} 5 1 1 1]
+
+test shift-bti-5 {a scenario without bti_shift_mv writes no tt_aged_bti netlists and removes old ones} -body {
+    write_extracted $clkinv
+    write_duties $clkinv X3 $nfet 0.01 X4 $nfet 0.0025
+    write_bti $clkinv X0 0.5 X1 0.5 X2 0
+    tardy::shift::age [list $clkinv] [bti_scenario [list $clkinv]]
+    set before [file exists [tardy::build netlists tt_aged_bti $clkinv.spice]]
+    tardy::shift::age [list $clkinv] [make_scenario 50 0.5 [list $clkinv]]
+    list $before [file exists [tardy::build netlists tt_aged_bti]] [file exists [tardy::build shift shifts_bti.tsv]]
+} -output "shift: scenario given in memory gives no bti_shift_mv, so no tt_aged_bti netlists are written\n" -result {1 0 0}
+
+test shift-bti-6 {a PMOS of the netlist without a duty fails} -body {
+    write_extracted $clkinv
+    write_duties $clkinv X3 $nfet 0.01 X4 $nfet 0.0025
+    write_bti $clkinv X0 0.5 X1 0.5
+    tardy::shift::age [list $clkinv] [bti_scenario [list $clkinv]]
+} -returnCodes error -result "$clkinv: PMOS X2 has no bias-temperature duty"
+
 cleanupTests

@@ -1,5 +1,5 @@
 # ==========================================================================
-# stress.test  Stress stage: ranking, checks, duty table, latch, convergence
+# stress.test  Stress stage: checks, decks, latch, recordings, convergence
 # ==========================================================================
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -52,22 +52,6 @@ proc table {cell name} {
     }
     return $rows
 }
-
-# ------------------------------------------------------------------
-# Ranking
-# ------------------------------------------------------------------
-
-test stress-rank-1 {worst first with the larger charge first} -body {
-    tardy::stress::rank {X1 0.2 X2 0.1 X3 0.05}
-} -result {X1 X2 X3}
-
-test stress-rank-2 {worst first with the larger charge last} -body {
-    tardy::stress::rank {X1 0.05 X2 0.1 X3 0.2}
-} -result {X3 X2 X1}
-
-test stress-rank-3 {equal charges in order of name} -body {
-    tardy::stress::rank {X10 0.1 X9 0.1 X2 0.3}
-} -result {X2 X9 X10}
 
 # ------------------------------------------------------------------
 # Settled outputs
@@ -183,73 +167,6 @@ test stress-stored-6 {Q just past the bound of its stored level fails} -body {
 } -returnCodes error -match glob -result {stress of * pin D: output Q is at 1.764 V when the stressed cycle starts at 1e-09 s, not at the stored level 1}
 
 # ------------------------------------------------------------------
-# Duty table reader
-# ------------------------------------------------------------------
-
-set header "device\tmodel\twidth_m\tlength_m\tvth_v\tisub_peak_a\tduty"
-set good "X3\tsky130_fd_pr__nfet_01v8\t4.2e-07\t1.5e-07\t0.777100\t4.029318e-08\t4.623304e-03"
-
-test stress-duties-1 {a duty table reads back} -setup {
-    tardy::write_file [tardy::build stress case_cell duty.tsv] "$header\n$good\n"
-} -body {
-    tardy::stress::duties case_cell
-} -cleanup {
-    file delete -force [tardy::build stress]
-} -result {X3 {model sky130_fd_pr__nfet_01v8 width 4.2e-7 length 1.5e-7 vth 0.7771 isub_peak 4.029318e-8 duty 0.004623304}}
-
-test stress-duties-2 {a missing table fails} -body {
-    tardy::stress::duties case_cell
-} -returnCodes error -match glob -result {duty table */stress/case_cell/duty.tsv is missing*}
-
-test stress-duties-3 {a garbled duty fails} -setup {
-    tardy::write_file [tardy::build stress case_cell duty.tsv] "$header\n[string map {4.623304e-03 4.6x3e-03} $good]\n"
-} -body {
-    tardy::stress::duties case_cell
-} -cleanup {
-    file delete -force [tardy::build stress]
-} -returnCodes error -match glob -result {*line 2, duty of X3: not a number '4.6x3e-03'}
-
-test stress-duties-4 {a nan fails} -setup {
-    tardy::write_file [tardy::build stress case_cell duty.tsv] "$header\n[string map {0.777100 nan} $good]\n"
-} -body {
-    tardy::stress::duties case_cell
-} -cleanup {
-    file delete -force [tardy::build stress]
-} -returnCodes error -match glob -result {*line 2, vth of X3: not a number 'nan'}
-
-test stress-duties-5 {a row one field short fails} -setup {
-    tardy::write_file [tardy::build stress case_cell duty.tsv] "$header\n[join [lrange [split $good \t] 0 end-1] \t]\n"
-} -body {
-    tardy::stress::duties case_cell
-} -cleanup {
-    file delete -force [tardy::build stress]
-} -returnCodes error -match glob -result {*line 2: 6 fields, not 7*}
-
-test stress-duties-6 {a table with a header only fails} -setup {
-    tardy::write_file [tardy::build stress case_cell duty.tsv] "$header\n"
-} -body {
-    tardy::stress::duties case_cell
-} -cleanup {
-    file delete -force [tardy::build stress]
-} -returnCodes error -match glob -result {*holds no device rows}
-
-test stress-duties-7 {columns aligned with spaces read the same} -setup {
-    tardy::write_file [tardy::build stress case_cell duty.tsv] "[string map {\t {   }} $header]\n[string map {\t {  }} $good]\n"
-} -body {
-    dict get [tardy::stress::duties case_cell] X3 duty
-} -cleanup {
-    file delete -force [tardy::build stress]
-} -result 0.004623304
-
-test stress-duties-8 {a device listed twice fails} -setup {
-    tardy::write_file [tardy::build stress case_cell duty.tsv] "$header\n$good\n$good\n"
-} -body {
-    tardy::stress::duties case_cell
-} -cleanup {
-    file delete -force [tardy::build stress]
-} -returnCodes error -match glob -result {*line 3: device X3 is listed twice}
-
-# ------------------------------------------------------------------
 # Twin devices in one real run
 # ------------------------------------------------------------------
 
@@ -263,7 +180,7 @@ test stress-twins-1 {X3 and X4 get equal charges and duties} -body {
         lassign $row pin edge device charge normalised
         dict set charges $edge $device $charge
     }
-    set duties [tardy::stress::duties $inverter]
+    set duties [tardy::hci::duties $inverter]
     set peak [dict get $duties X3 isub_peak]
     set expected [expr {([dict get $charges rise X3] + [dict get $charges fall X3]) / (10e-9 * $peak)}]
     list [near [dict get $charges rise X3] [dict get $charges rise X4] 1e-6] \
@@ -329,48 +246,6 @@ test stress-recording-4 {a recording whose data file is missing fails} -setup {
 } -body {
     tardy::stress::recordings [list $inverter]
 } -returnCodes error -match glob -result "recording */A.recording names data file */cache/0/stress.data, which is missing"
-
-# ------------------------------------------------------------------
-# Duty ratio
-# ------------------------------------------------------------------
-
-# X7 of the plain inputiso0p_1 at Isub,peak = 4.0e-8 A, cycle 10 ns,
-# ramp 0.1 ns / 0.6 = 166.667 ps, toggles A 1 and SLEEP 0:
-#   A rise 3.0e-18 C, A fall 1.0e-18 C, SLEEP rise 8.0e-18 C, SLEEP fall 2.0e-18 C
-#   weighted charge = 1 * (3.0e-18 + 1.0e-18) + 0 * (8.0e-18 + 2.0e-18) = 4.0e-18 C
-#   duty = 4.0e-18 / (1e-8 s * 4.0e-8 A) = 4.0e-18 / 4.0e-16 = 1.0e-2
-#   normalised A rise = 3.0e-18 / (1.666667e-10 s * 4.0e-8 A) = 3.0e-18 / 6.666667e-18 = 0.45
-test stress-duty-1 {duty ratio and normalised charge of one device against a written-out calculation} -body {
-    set netlist [tardy::netlist::read [tardy::netlists::path tt_extracted $isolation]]
-    set thresholds {}
-    set peaks {}
-    set charges {}
-    foreach device [tardy::netlist::nmos $netlist] {
-        dict set thresholds [tardy::netlist::geometry $device] 0.78
-        dict set peaks [tardy::netlist::geometry $device] 4.0e-8
-        foreach pin {A SLEEP} {
-            foreach edge {rise fall} {
-                dict set charges $pin $edge [dict get $device name] 0.0
-            }
-        }
-    }
-    dict set charges A rise X7 3.0e-18
-    dict set charges A fall X7 1.0e-18
-    dict set charges SLEEP rise X7 8.0e-18
-    dict set charges SLEEP fall X7 2.0e-18
-    tardy::stress::write_tables [tardy::build stress $isolation] $isolation $netlist $charges $thresholds $peaks $scenario 1e-8
-    set duties [tardy::stress::duties $isolation]
-    set normalised ""
-    foreach row [table $isolation charges.tsv] {
-        if {[lrange $row 0 2] eq {A rise X7}} {
-            set normalised [lindex $row 4]
-        }
-    }
-    list [near [dict get $duties X7 duty] 1.0e-2 1e-6] [near $normalised 0.45 1e-6] \
-        [dict get $duties X3 duty] [lsort [dict keys $duties]]
-} -cleanup {
-    file delete -force [tardy::build stress $isolation]
-} -result {1 1 0.0 {X2 X3 X6 X7}}
 
 # ------------------------------------------------------------------
 # Latch from both stored values, real runs

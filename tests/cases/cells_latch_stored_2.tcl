@@ -15,4 +15,5 @@ cell sky130_fd_sc_hd__lpflow_inputisolatch_1 {
     attributes  {is_isolation_cell true}
     latch       {IQ IQ_N data_in D enable SLEEP_B}
     stored      {IQ 2}
+    storage     {IQ a_629_21 IQ_N a_476_47}
 }

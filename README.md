@@ -2,7 +2,7 @@
 
 tardy-path measures how far the timing of the sky130_fd_sc_hd lpflow cells moves after hot-carrier stress, and whether OpenSTA still agrees with transistor-level paths once it has. It is a Tcl 8.6 tool. It drives ngspice 45 in batch mode against `$PDK_ROOT/sky130A` with `libs.tech/combined/sky130.lib.spice` at `tt`, and writes fresh and aged Liberty for OpenSTA and Yosys, with an SDC derate file for the fresh library.
 
-Every shift scenario is user input with no silicon behind it. The aged library shows what a stated threshold shift of the most stressed NMOS does to timing, not what a part will do in the field. Three scenarios are shipped: `scenarios/eol_10y.tcl` (50 mV), `scenarios/eol_10y_20mv.tcl` (20 mV) and `scenarios/eol_10y_clkinvkapwr_2.tcl` (50 mV, calibrated on clkinvkapwr_2 alone).
+Every shift scenario is user input with no silicon behind it. The aged library shows what a stated threshold shift of the most stressed NMOS does to timing, not what a part will do in the field. Three scenarios are shipped: `scenarios/eol_10y.tcl` (50 mV), `scenarios/eol_10y_20mv.tcl` (20 mV) and `scenarios/eol_10y_clkinvkapwr_2.tcl` (50 mV, calibrated on clkinvkapwr_2 alone). `scenarios/eol_10y.tcl` also states a 30 mV PMOS bias-temperature shift (`bti_shift_mv`), from which the shift stage writes the tt_aged_bti netlists with both mechanisms. Those netlists are confirmed by the Id-Vg bench and are not characterised yet.
 
 ## 1. Set-up
 
@@ -13,7 +13,7 @@ Every shift scenario is user input with no silicon behind it. The aged library s
 | `make` | Runs the main job on the embedded default, the configuration `lpflow`: netlists, stress and shifts of the six lpflow cells with `scenarios/eol_10y.tcl`, then characterisation of the six cells, the derate file, publishing, `signoff run signoff/lpflow.toml` and the report at tt_plain, tt_extracted and tt_aged. |
 | `make check` | Runs the tcltest suite, then the CI sample `lpflow_ci`: netlists, stress and shifts of all six cells, then characterisation, derate file, publishing, `signoff run signoff/lpflow_ci.toml` and the report for inputiso0p_1, clkinvkapwr_2 and inputisolatch_1 at the same three corners. It fails when a test fails that no `tardy:test:` row of `signoff/pending` names, or when the flow or `signoff run` fails. CI runs it. |
 
-The configurations, their cells, corners and path designs are listed in `signoff/configurations.tcl`, and `-configuration NAME` selects one for any command of `bin/tardy`. The CI sample covers both netlist variants, the aged corner, the isolation arcs with `when`, the KAPWR supply and the latch with its constraint searches. CI does not characterise or sign off inputiso1p_1, isobufsrc_4 and clkbufkapwr_8, their derate lines and the path designs p1 to p7, and it compares only its three cells with the committed samples. Those are covered by `make` alone. The stress, shift, charge, convergence and Id-Vg figures cover all six cells in both.
+The configurations, their cells, corners and path designs are listed in `signoff/configurations.tcl`, and `-configuration NAME` selects one for any command of `bin/tardy`. The CI sample covers both netlist variants, the aged corner, the isolation arcs with `when`, the KAPWR supply and the latch with its constraint searches. CI does not characterise or sign off inputiso1p_1, isobufsrc_4 and clkbufkapwr_8, their derate lines and the path designs p1 to p7, and it compares only its three cells with the committed samples. Those are covered by `make` alone. The stress, shift, charge, convergence, duty and Id-Vg figures cover all six cells in both.
 
 From an empty `build/`, held to two cores with `taskset`, `make` at commit a3c8f07 ran for 18 min 32 s to the end of its sign-off. Its characterise stage took 14 min 57 s (1,606 s of simulation for the refinement of the ten arcs and the latch searches' 879 runs, every probe of which runs at 0.25 ps) and `signoff run` about 3 min. That sign-off failed its rebuilt check alone, because the committed samples still held the constraints of the functional boundary. After `make samples`, a second `make` read every simulation from the cache and ended in SIGNOFF PASS for `lpflow` after 2 min 19 s. `.ci/run` on a fresh clone of commit e9c5afc, with an empty HOME and two other cores, ran for 14 min 12 s and ended in SIGNOFF PASS for `lpflow_ci`, with the tests in 1 min 44 s, the stress stage in 14 s, the characterise stage in 9 min 49 s (995 s of simulation, the same 879 latch runs) and `signoff run` in 2 min 20 s. A second run reads its simulations from `build/cache/` and takes minutes.
 
@@ -63,8 +63,8 @@ One run takes the cells from transistor netlists to Liberty in the stages below.
 | No. | Stage | Writes |
 |---|---|---|
 | 1 | `netlists` | `build/netlists/tt_plain/` (kit SPICE), `build/netlists/tt_extracted/` (`signoff extract`) |
-| 2 | `stress` | `build/stress/CELL/` duty ratios, charges per transition, rankings, recordings, trajectory plots and the scenario keys it was stressed with |
-| 3 | `shift` | `build/shift/` calibration and shifts, `build/netlists/tt_aged/` |
+| 2 | `stress` | `build/stress/CELL/` hot-carrier duty ratios, charges per transition, rankings, recordings, trajectory plots, PMOS bias-temperature duties (`bti.tsv`) with the stressed PMOS of each input state (`bti_states.tsv`), and the scenario keys it was stressed with |
+| 3 | `shift` | `build/shift/` calibration and shifts of both mechanisms, `build/netlists/tt_aged/` (NMOS offsets) and `build/netlists/tt_aged_bti/` (NMOS and PMOS offsets, when the scenario gives `bti_shift_mv`) |
 | 4 | `characterise` | `build/tables/CORNER/CELL.tcl` candidate tables, `build/tables/cells/CELL.tcl` the refinement record of each cell, and the summaries `rounds.tsv` (probes and values of every round), `refinement.tsv` (worst probe left in each table), `misses.tsv` (tables past the bound), `added.tsv` and `constraints.tsv` (latch constraint searches) |
 | 5 | `derate` | `build/derate/derate_lpflow_tt_aged.sdc` and its lines with their setting points and covered ratios (`lines.tsv`), arcs left out (`left_out.tsv`), points not covered (`uncovered.tsv`) and the last-interval centres of the covered tables (`centres.tsv`) |
 | 6 | `publish` | `build/lib/CORNER/tardy_lpflow_CORNER.lib`, `build/lib/tt_extracted/derate_lpflow_tt_aged.sdc` |
@@ -75,11 +75,11 @@ Stage 7, the timed paths, runs as the `paths` bench that `signoff run` calls, so
 
 ### 2.1 Reruns
 
-A stage first checks its arguments, the scenario, the cell names, `TARDY_JOBS`, HOME, the kit files under `PDK_ROOT` and its inputs, and stops with the unknown word or missing file named before it writes anything. `tclsh bin/tardy run` makes every check of its arguments, scenario and environment that any of its stages up to `-to` will make before its first stage writes. Those are the programs each stage runs, the kit's netlist and grid of each cell, the calibration cells (each stressed by this run or already stressed with the scenario's stress keys), the stress keys of every cell that the run does not stress again, and the rows of `signoff/pending`. A scenario number must be finite and written in decimal (`0x10`, `010` and `1e400` are refused), `shift_mv` must lie below the kit's VDD of 1,800 mV, and every pin under `toggles` must be an input pin of a stressed cell. `TARDY_JOBS` must be a decimal whole number of at least 1.
+A stage first checks its arguments, the scenario, the cell names, `TARDY_JOBS`, HOME, the kit files under `PDK_ROOT` and its inputs, and stops with the unknown word or missing file named before it writes anything. `tclsh bin/tardy run` makes every check of its arguments, scenario and environment that any of its stages up to `-to` will make before its first stage writes. Those are the programs each stage runs, the kit's netlist and grid of each cell, the calibration cells (each stressed by this run or already stressed with the scenario's stress keys), the stress keys of every cell that the run does not stress again, and the rows of `signoff/pending`. A scenario number must be finite and written in decimal (`0x10`, `010` and `1e400` are refused), `shift_mv` and `bti_shift_mv` must lie below the kit's VDD of 1,800 mV, a probability must lie from 0 to 1, `bti_exponent` needs `bti_shift_mv`, and every pin under `toggles` or `probabilities` must be an input pin of a stressed cell. `TARDY_JOBS` must be a decimal whole number of at least 1.
 
 A stage writes into `FOLDER.partial` and renames it into place when it has finished, so a stage that stops or is interrupted leaves the last finished output as it was. A cell counts as changed only when one of the stage's own files for that cell differs from the last finished build. Once a stage has finished, it deletes the later stages' files of the cells it changed and every later output that covers all cells (shifts, derate file, libraries, report). A stage whose outputs all came out as before keeps its last output folder, file times included, and clears nothing, so a rerun with equal results (a second `tclsh bin/tardy run`, for example) keeps the finished tables, derate file and libraries until a stage actually changes them. A run that fails or is stopped at any stage therefore leaves every library, table and derate file as the last finished run or the finished earlier stages of this run left it (tests rerun-equal-1 to rerun-equal-5).
 
-A stage run on some cells replaces those cells' files and keeps the other cells', and the later stages work on every cell that has outputs. `tclsh bin/tardy characterise -cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2` on a six-cell build therefore leaves six cells' tables, and the derate, publish, signoff and report stages that follow write six-cell results. The shift stage ages every stressed cell, because a change of the calibration moves every shift, and it refuses a cell whose stress was run with other stress keys (`cycle_ns`, `slew_ns`, `load`, `toggles`) than the scenario's. Publish stops before it writes when a `tardy:arc:` row of `signoff/pending` names an arc of a built cell under which nothing missed, because that row would drop a good arc from the library.
+A stage run on some cells replaces those cells' files and keeps the other cells', and the later stages work on every cell that has outputs. `tclsh bin/tardy characterise -cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2` on a six-cell build therefore leaves six cells' tables, and the derate, publish, signoff and report stages that follow write six-cell results. The shift stage ages every stressed cell, because a change of the calibration moves every shift, and it refuses a cell whose stress was run with other stress keys (`cycle_ns`, `slew_ns`, `load`, `toggles`, and the probability of each input pin) than the scenario's. Publish stops before it writes when a `tardy:arc:` row of `signoff/pending` names an arc of a built cell under which nothing missed, because that row would drop a good arc from the library.
 
 `TARDY_BUILD` moves the whole build, the extraction by `signoff extract` included, and the tests use it for scratch builds. The signoff stage refuses a moved build, because `signoff run` judges `build/` under the project's root, where the configuration names the libraries, and runs its planted faults on copies of the project that inherit the environment.
 
@@ -93,13 +93,14 @@ The maximum step of each transient follows its fastest edge. It is a seventieth 
 
 ### 2.3 Benches
 
-The project's own benches run as `tclsh bin/tardy bench BENCH -configuration NAME`, and `signoff run` calls them and holds their figures to the `[[spec]]` rows of the configuration's file. The charge, convergence and Id-Vg benches cover all six stressed cells, and run in `lpflow` (for `make`) and `lpflow_ci` (for CI) alone.
+The project's own benches run as `tclsh bin/tardy bench BENCH -configuration NAME`, and `signoff run` calls them and holds their figures to the `[[spec]]` rows of the configuration's file. The charge, convergence, duty and Id-Vg benches cover all six stressed cells, and run in `lpflow` (for `make`) and `lpflow_ci` (for CI) alone.
 
 | Bench | Figure held by signoff |
 |---|---|
 | `charge` | worst disagreement of the Tcl hot-carrier charge with a behavioural-source reference in ngspice, every transition of every NMOS |
 | `convergence` | largest move of a normalised charge when the stress step falls from 0.5 ps to 0.125 ps |
-| `idvg` | Id-Vg shift of every NMOS against its assigned shift, and of every PMOS against zero |
+| `idvg` | Id-Vg shift of every NMOS of tt_aged against its assigned shift and of every PMOS against zero, and of every device of tt_aged_bti against its assigned shift |
+| `duty` | worst difference of a PMOS bias-temperature duty from the operating points against a transient that holds each input state for its probability and integrates a stress indicator, every PMOS of the six cells |
 | `paths` | the path designs of the configuration (p1 to p7 in `lpflow`, s1 in `lpflow_ci`) timed by OpenSTA on the fresh and aged libraries against ngspice on their `write_path_spice` exports, and on the fresh library with the derate file against the aged one. Each export runs under the step rule of section 2.2 with the slews that OpenSTA gives. Their SDF is written and read back by a separate OpenSTA session. |
 | `mapping` | Yosys maps `tests/cases/map_small.v` onto every written library, with every instance a cell of that library and no warning. ABC maps from the library's own cell functions and areas, and its notes that a library holds no buffer or no two-input AND, NAND, OR or NOR gate pass only where that is so (the CI sample). |
 | `derate` | each derate factor against the direct aged over fresh ratio at the point that set it, and each line as a bound at the last-interval centres of its tables, from single-point decks of their own under the step rule of section 2.2. It also has OpenSTA read the derate file with the fresh library and fails on any warning but 469, which OpenSTA prints for a factor above 2.0 and which is let through only on such a line. |
