@@ -118,19 +118,17 @@ proc tardy::netlist::read {path} {
 }
 
 proc tardy::netlist::nmos {parsed} {
-    set found {}
-    foreach device [dict get $parsed devices] {
-        if {[dict get $device type] eq "nmos"} {
-            lappend found $device
-        }
-    }
-    return $found
+    return [of_type $parsed nmos]
 }
 
 proc tardy::netlist::pmos {parsed} {
+    return [of_type $parsed pmos]
+}
+
+proc tardy::netlist::of_type {parsed type} {
     set found {}
     foreach device [dict get $parsed devices] {
-        if {[dict get $device type] eq "pmos"} {
+        if {[dict get $device type] eq $type} {
             lappend found $device
         }
     }

@@ -201,14 +201,7 @@ proc tardy::shift::age {cells scenario} {
         check_devices $cell [tardy::netlist::parse $text] $duties
 
         set offsets {}
-        dict for {device shift} $shifts {
-            set entry [dict get $duties $device]
-            lappend rows [join [list $cell $device [dict get $entry model] \
-                [format %.10g [dict get $entry duty]] [format %.6f [expr {$shift * 1000.0}]]] \t]
-            if {[dict get $entry duty] > 0} {
-                dict set offsets $device $shift
-            }
-        }
+        place $cell [dict keys $shifts] $duties $shifts rows offsets
         set header "* $cell, aged for scenario [scenario_name $scenario]\n"
         tardy::write_file [file join $aged $cell.spice] $header[tardy::netlist::age $text $offsets]
     }
@@ -266,32 +259,39 @@ proc tardy::shift::age_bti {cells scenario calibration duties_by_cell} {
         check_devices $cell $parsed $duties
         check_pmos $cell $parsed $bti_duties
 
-        # Hot-carrier offsets on every NMOS, as in tt_aged
+        # Hot-carrier offsets on every NMOS, as in tt_aged, then the
+        # bias-temperature offsets on every PMOS
         set offsets {}
-        set hci [shifts $calibration $duties]
-        foreach device [tardy::netlist::nmos $parsed] {
-            set name [dict get $device name]
-            lappend rows [join [list $cell $name [dict get $device model] \
-                [format %.10g [dict get $duties $name duty]] [format %.6f [expr {[dict get $hci $name] * 1000.0}]]] \t]
-            if {[dict get $duties $name duty] > 0} {
-                dict set offsets $name [dict get $hci $name]
-            }
-        }
-
-        # Bias-temperature offsets on every PMOS
+        place $cell [names [tardy::netlist::nmos $parsed]] $duties [shifts $calibration $duties] rows offsets
         set shifts [bti_shifts $bti_calibration $bti_duties]
-        foreach device [tardy::netlist::pmos $parsed] {
-            set name [dict get $device name]
-            lappend rows [join [list $cell $name [dict get $device model] \
-                [format %.10g [dict get $bti_duties $name duty]] [format %.6f [expr {[dict get $shifts $name] * 1000.0}]]] \t]
-            if {[dict get $bti_duties $name duty] > 0} {
-                dict set offsets $name [dict get $shifts $name]
-            }
-        }
+        place $cell [names [tardy::netlist::pmos $parsed]] $bti_duties $shifts rows offsets
         set header "* $cell, aged by both mechanisms for scenario [scenario_name $scenario]\n"
         tardy::write_file [file join $folder $cell.spice] $header[tardy::netlist::age $text $offsets]
     }
     return [dict create calibration $bti_calibration rows $rows]
+}
+
+# Rows of a shift table for the given devices, and the offsets of those
+# with a duty above zero
+proc tardy::shift::place {cell devices duties shifts rows_name offsets_name} {
+    upvar $rows_name rows $offsets_name offsets
+    foreach device $devices {
+        set entry [dict get $duties $device]
+        set shift [dict get $shifts $device]
+        lappend rows [join [list $cell $device [dict get $entry model] \
+            [format %.10g [dict get $entry duty]] [format %.6f [expr {$shift * 1000.0}]]] \t]
+        if {[dict get $entry duty] > 0} {
+            dict set offsets $device $shift
+        }
+    }
+}
+
+proc tardy::shift::names {devices} {
+    set names {}
+    foreach device $devices {
+        lappend names [dict get $device name]
+    }
+    return $names
 }
 
 # Every PMOS of the netlist must carry a bias-temperature duty and no
