@@ -41,20 +41,7 @@ proc tardy::shift::calibrate {scenario duties_by_cell} {
         tardy::fail "scenario key 'calibration_cells' is missing or empty"
     }
 
-    # Worst NMOS of the calibration cells
-    set worst {}
-    foreach cell [dict get $scenario calibration_cells] {
-        if {![dict exists $duties_by_cell $cell] || [dict size [dict get $duties_by_cell $cell]] == 0} {
-            tardy::fail "scenario key 'calibration_cells' names $cell, which has no stress duties"
-        }
-        dict for {device entry} [dict get $duties_by_cell $cell] {
-            set duty [duty "$cell $device" $entry]
-            if {$worst eq "" || $duty > [dict get $worst duty]
-                    || ($duty == [dict get $worst duty] && [before "$cell $device" "[dict get $worst cell] [dict get $worst device]"])} {
-                set worst [dict create cell $cell device $device duty $duty]
-            }
-        }
-    }
+    set worst [worst_device $scenario $duties_by_cell "stress duties" [namespace current]::duty]
     if {!([dict get $worst duty] > 0)} {
         set pin [tardy::hci::stressing_pin [dict get $worst cell] [dict get $worst device]]
         tardy::fail "worst 'duty' of the calibration cells is zero at [dict get $worst cell] [dict get $worst device], whose stress comes most from pin $pin, which toggles gives [tardy::scenario::toggles $scenario $pin] transitions per cycle, so the shift model's A cannot be calibrated"
@@ -77,19 +64,7 @@ proc tardy::shift::calibrate_bti {scenario duties_by_cell} {
     if {$target eq ""} {
         tardy::fail "scenario key 'bti_shift_mv' is missing"
     }
-    set worst {}
-    foreach cell [dict get $scenario calibration_cells] {
-        if {![dict exists $duties_by_cell $cell] || [dict size [dict get $duties_by_cell $cell]] == 0} {
-            tardy::fail "scenario key 'calibration_cells' names $cell, which has no bias-temperature duties"
-        }
-        dict for {device entry} [dict get $duties_by_cell $cell] {
-            set duty [dict get $entry duty]
-            if {$worst eq "" || $duty > [dict get $worst duty]
-                    || ($duty == [dict get $worst duty] && [before "$cell $device" "[dict get $worst cell] [dict get $worst device]"])} {
-                set worst [dict create cell $cell device $device duty $duty]
-            }
-        }
-    }
+    set worst [worst_device $scenario $duties_by_cell "bias-temperature duties" [namespace current]::entry_duty]
     if {!([dict get $worst duty] > 0)} {
         tardy::fail "no PMOS of the calibration cells is ever under bias-temperature stress with the scenario's probabilities, so A_p cannot be calibrated"
     }
@@ -99,17 +74,38 @@ proc tardy::shift::calibrate_bti {scenario duties_by_cell} {
     return [dict create A $scale t $seconds n $exponent worst $worst]
 }
 
-proc tardy::shift::bti_shifts {calibration duties} {
-    set shifts {}
-    dict for {device entry} $duties {
-        set duty [dict get $entry duty]
-        if {$duty == 0} {
-            dict set shifts $device 0.0
-        } else {
-            dict set shifts $device [expr {[dict get $calibration A] * pow($duty * [dict get $calibration t], [dict get $calibration n])}]
+# Device of the largest duty over the calibration cells, each duty taken
+# from its entry by the given command
+proc tardy::shift::worst_device {scenario duties_by_cell what duty_of} {
+    set worst {}
+    foreach cell [dict get $scenario calibration_cells] {
+        if {![dict exists $duties_by_cell $cell] || [dict size [dict get $duties_by_cell $cell]] == 0} {
+            tardy::fail "scenario key 'calibration_cells' names $cell, which has no $what"
+        }
+        dict for {device entry} [dict get $duties_by_cell $cell] {
+            set duty [{*}$duty_of "$cell $device" $entry]
+            if {$worst eq "" || $duty > [dict get $worst duty]
+                    || ($duty == [dict get $worst duty] && [before "$cell $device" "[dict get $worst cell] [dict get $worst device]"])} {
+                set worst [dict create cell $cell device $device duty $duty]
+            }
         }
     }
-    return $shifts
+    return $worst
+}
+
+proc tardy::shift::entry_duty {label entry} {
+    return [dict get $entry duty]
+}
+
+# Duties of the given cells and of the calibration cells, by cell
+proc tardy::shift::read_by_cell {cells scenario reader} {
+    set by_cell {}
+    foreach cell [concat $cells [dict get $scenario calibration_cells]] {
+        if {![dict exists $by_cell $cell]} {
+            dict set by_cell $cell [$reader $cell]
+        }
+    }
+    return $by_cell
 }
 
 # Equal duties go to the cell and device that sort first, so that the
@@ -118,13 +114,17 @@ proc tardy::shift::before {first second} {
     return [expr {$first ne $second && [lindex [lsort -dictionary [list $first $second]] 0] eq $first}]
 }
 
-proc tardy::shift::shifts {calibration duties} {
+# Shift of each device, its duty taken from its entry by the given command
+proc tardy::shift::shifts {calibration duties {duty_of ""}} {
+    if {$duty_of eq ""} {
+        set duty_of [namespace current]::duty
+    }
     set scale    [dict get $calibration A]
     set seconds  [dict get $calibration t]
     set exponent [dict get $calibration n]
     set shifts {}
     dict for {device entry} $duties {
-        set duty [duty "device $device" $entry]
+        set duty [{*}$duty_of "device $device" $entry]
         if {$duty == 0} {
             dict set shifts $device 0.0
         } else {
@@ -183,12 +183,7 @@ proc tardy::shift::run {cells scenario} {
 # and the cells whose aged netlist changed.
 proc tardy::shift::age {cells scenario} {
     calibration_stressed $scenario
-    set duties_by_cell {}
-    foreach cell [concat $cells [dict get $scenario calibration_cells]] {
-        if {![dict exists $duties_by_cell $cell]} {
-            dict set duties_by_cell $cell [tardy::hci::duties $cell]
-        }
-    }
+    set duties_by_cell [read_by_cell $cells $scenario tardy::hci::duties]
     set calibration [calibrate $scenario $duties_by_cell]
 
     # Aged netlists
@@ -241,12 +236,7 @@ proc tardy::shift::age {cells scenario} {
 # NMOS and a bias-temperature offset on every PMOS. Returns the PMOS
 # calibration and the rows of shifts_bti.tsv, every device of each cell.
 proc tardy::shift::age_bti {cells scenario calibration duties_by_cell} {
-    set bti_by_cell {}
-    foreach cell [concat $cells [dict get $scenario calibration_cells]] {
-        if {![dict exists $bti_by_cell $cell]} {
-            dict set bti_by_cell $cell [tardy::bti::read_duties $cell]
-        }
-    }
+    set bti_by_cell [read_by_cell $cells $scenario tardy::bti::read_duties]
     set bti_calibration [calibrate_bti $scenario $bti_by_cell]
 
     set folder [tardy::stage_begin netlists/tt_aged_bti]
@@ -263,7 +253,7 @@ proc tardy::shift::age_bti {cells scenario calibration duties_by_cell} {
         # bias-temperature offsets on every PMOS
         set offsets {}
         place $cell [names [tardy::netlist::nmos $parsed]] $duties [shifts $calibration $duties] rows offsets
-        set shifts [bti_shifts $bti_calibration $bti_duties]
+        set shifts [shifts $bti_calibration $bti_duties [namespace current]::entry_duty]
         place $cell [names [tardy::netlist::pmos $parsed]] $bti_duties $shifts rows offsets
         set header "* $cell, aged by both mechanisms for scenario [scenario_name $scenario]\n"
         tardy::write_file [file join $folder $cell.spice] $header[tardy::netlist::age $text $offsets]

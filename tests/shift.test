@@ -482,7 +482,7 @@ test shift-bti-1 {A_p and the PMOS shifts at m = 1/6} -body {
     set calibration [tardy::shift::calibrate_bti [bti_scenario [list $clkinv $iso]] $duties]
     set result [list [format %.5e [dict get $calibration A]] {*}[worst $calibration]]
     foreach cell [list $clkinv $iso] {
-        dict for {device shift} [tardy::shift::bti_shifts $calibration [dict get $duties $cell]] {
+        dict for {device shift} [tardy::shift::shifts $calibration [dict get $duties $cell] tardy::shift::entry_duty] {
             lappend result $device [format %.4f [expr {$shift * 1000}]]
         }
     }

@@ -6,7 +6,7 @@ This folder holds committed samples of the stress stage and of the run report. T
 
 | File | Generator | Run (command, date) |
 |---|---|---|
-| `stress_duty_sample.tsv` | `tcl/stress.tcl`, copy of `build/stress/sky130_fd_sc_hd__lpflow_inputisolatch_1/duty.tsv` | `tclsh bin/tardy stress -stressed "<six cells>"`, 2026-12-19 23:24 UTC |
+| `stress_duty_sample.tsv` | `tcl/hci.tcl` through the stress stage (the file was written when the code stood in `tcl/stress.tcl`, and the stress stage of commit bc7d35e wrote it again byte for byte), copy of `build/stress/sky130_fd_sc_hd__lpflow_inputisolatch_1/duty.tsv` | `tclsh bin/tardy stress -stressed "<six cells>"`, 2026-12-19 23:24 UTC |
 | `stress_trajectory_sample.png` | `tcl/plot.tcl` through the stress stage, copy of `build/stress/sky130_fd_sc_hd__lpflow_inputisolatch_1/plots/D_fall.png` | `tclsh bin/tardy stress -stressed "<six cells>"`, 2026-12-19 23:24 UTC |
 | `run_report_sample.md` | `tcl/report.tcl`, copy of `build/reports/report.md` with the links of figures that are not committed replaced by their build path | `make` on the six-cell build of commit a3c8f07, 2026-12-21, after `make samples` and a second `make` from the cache (its first lines say so) |
 | `run_report_sample/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.png` | `tcl/report.tcl`, copy of `build/reports/moves/` | the same run |
