@@ -91,7 +91,7 @@ A PMOS is under bias-temperature stress while Vsg exceeds its \|Vth\|. That is a
 
 The PMOS shift is dVth_j = A_p * (D_j * t)^m. A_p is calibrated so that the worst PMOS of the calibration cells reaches the scenario's ``bti_shift_mv``, and m is ``bti_exponent``, by default 1/6, the diffusion-limited exponent of the reaction-diffusion model of bias-temperature instability. Stress time is counted as D * t with no recovery credited, which overstates the shift of a PMOS stressed part of the time. The tt_aged_bti netlists carry the NMOS offsets of tt_aged and a gate source on every PMOS of non-zero duty, placed so that the device gate sits dVth above its net and Vsg falls by exactly dVth. A scenario without ``bti_shift_mv`` writes no tt_aged_bti netlists and the shift stage says so. ``bti_shift_mv`` is user input with no silicon behind it.
 
-The shipped scenario ``scenarios/eol_10y.tcl`` states 30 mV. In the stress and shift stages of the working tree of this issue, run on a copy of the ``make`` build of commit a3c8f07, A_p came out at 1.1498e-3 V/s^(1/6), with the worst PMOS the SLEEP device X5 of inputiso0p_1 at duty 1. Every PMOS duty of the six cells is 0, 0.5 or 1 with the default probabilities. The ``duty`` bench matched all 37 to the printed digits of its integrals (worst difference 0), and the ``idvg`` bench measured every tt_aged_bti PMOS within 0.0001 mV of its shift. The ``delvto`` form of the PMOS moved \|Vth\| by 0.84 of the shift (25.30 mV for 30 mV), against 0.99 for the NMOS, so it is printed as a second form and is not bounded.
+The shipped scenario ``scenarios/eol_10y.tcl`` states 30 mV. In the ``.ci/run`` of commit bc7d35e, A_p came out at 1.1498e-3 V/s^(1/6), with the worst PMOS the SLEEP device X5 of inputiso0p_1 at duty 1. Every PMOS duty of the six cells is 0, 0.5 or 1 with the default probabilities. The ``duty`` bench matched all 37 to the printed digits of its integrals (worst difference 0), and the ``idvg`` bench measured every tt_aged_bti PMOS within 0.0001 mV of its shift. The ``delvto`` form moved the \|Vth\| of a PMOS by 0.83 to 0.86 of its shift, against 0.98 to 0.99 for an NMOS above 1 mV, so it is printed as a second form and is not bounded.
 
 5. Characterisation
 ===================

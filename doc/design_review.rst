@@ -447,9 +447,9 @@ The cases below were found while the PMOS duties, their reference and the tt_age
      - Fix
      - Covered by
    * - 1
-     - The ``delvto`` form of the Id-Vg bench added the shift to ``delvto`` for every device. BSIM4 adds ``delvto`` to the signed threshold, so a PMOS took it the wrong way, and even with the sign turned a PMOS of ``pfet_01v8_hvt`` moved its \|Vth\| by 0.84 of the shift (25.30 mV for 30 mV) against 0.99 for the NMOS.
+     - The ``delvto`` form of the Id-Vg bench added the shift to ``delvto`` for every device. BSIM4 adds ``delvto`` to the signed threshold, so a PMOS took it the wrong way, and even with the sign turned a PMOS of ``pfet_01v8_hvt`` moved its \|Vth\| by 0.83 to 0.86 of the shift against 0.98 to 0.99 for an NMOS (``build/shift/idvg.tsv`` of the ``.ci/run`` of commit bc7d35e).
      - Low
-     - The PMOS takes ``delvto`` with the opposite sign. The figure ``idvg_delvto_difference_mv`` stays a printed second form with no row, and the rows hold the gate-source netlists, whose PMOS measure their shift within 0.0001 mV.
+     - The PMOS takes ``delvto`` with the opposite sign. The figure ``idvg_delvto_difference_mv`` stays a printed second form with no row, and the rows hold the gate-source netlists, whose PMOS measured their shift within 0.0001 mV in the same run.
      - ``tests/idvg.test`` (idvg-deck-1) and the ``idvg`` bench of ``signoff run`` in CI.
    * - 2
      - A PMOS offset placed as the NMOS one is (the source lowering the gate) makes \|Vth\| fall by the shift.

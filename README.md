@@ -15,7 +15,7 @@ Every shift scenario is user input with no silicon behind it. The aged library s
 
 The configurations, their cells, corners and path designs are listed in `signoff/configurations.tcl`, and `-configuration NAME` selects one for any command of `bin/tardy`. The CI sample covers both netlist variants, the aged corner, the isolation arcs with `when`, the KAPWR supply and the latch with its constraint searches. CI does not characterise or sign off inputiso1p_1, isobufsrc_4 and clkbufkapwr_8, their derate lines and the path designs p1 to p7, and it compares only its three cells with the committed samples. Those are covered by `make` alone. The stress, shift, charge, convergence, duty and Id-Vg figures cover all six cells in both.
 
-From an empty `build/`, held to two cores with `taskset`, `make` at commit a3c8f07 ran for 18 min 32 s to the end of its sign-off. Its characterise stage took 14 min 57 s (1,606 s of simulation for the refinement of the ten arcs and the latch searches' 879 runs, every probe of which runs at 0.25 ps) and `signoff run` about 3 min. That sign-off failed its rebuilt check alone, because the committed samples still held the constraints of the functional boundary. After `make samples`, a second `make` read every simulation from the cache and ended in SIGNOFF PASS for `lpflow` after 2 min 19 s. `.ci/run` on a fresh clone of commit e9c5afc, with an empty HOME and two other cores, ran for 14 min 12 s and ended in SIGNOFF PASS for `lpflow_ci`, with the tests in 1 min 44 s, the stress stage in 14 s, the characterise stage in 9 min 49 s (995 s of simulation, the same 879 latch runs) and `signoff run` in 2 min 20 s. A second run reads its simulations from `build/cache/` and takes minutes.
+From an empty `build/` in a fresh clone, held to two cores with `taskset`, `make` at commit bc7d35e ran for 15 min 35 s and ended in SIGNOFF PASS for `lpflow`. Its stress stage took 14 s (the bias-temperature duties among it), its characterise stage 12 min 18 s (1,309 s of simulation for the refinement of the ten arcs and the latch searches' 879 runs, every probe of which runs at 0.25 ps) and `signoff run` 3 min. `.ci/run` on a fresh clone of the same commit, with an empty HOME and two other cores, ran for 12 min 41 s and ended in SIGNOFF PASS for `lpflow_ci`, with the tests in 1 min 23 s, the stress stage in 16 s, the characterise stage in 8 min 44 s (898 s of simulation, the same 879 latch runs) and `signoff run` in 2 min 13 s. A second run reads its simulations from `build/cache/` and takes minutes.
 
 The tools below must be on `PATH`. `.ci/run` installs the Debian packages among them and stops when any tool is missing.
 

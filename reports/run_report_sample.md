@@ -1,6 +1,6 @@
 # tardy-path run report
 
-This is a copy of `build/reports/report.md`, written by `tcl/report.tcl` (`tclsh bin/tardy report`) on the six-cell build of commit a3c8f07 (`make`, held to two cores, 2026-12-21), after `make samples` and a second `make` that read every simulation from the cache. Two of its figures are copied beside it, and the others are named by their path in the build.
+This is a copy of `build/reports/report.md`, written by `tcl/report.tcl` (`tclsh bin/tardy report`) on the six-cell build of commit bc7d35e (`make` from an empty `build/` in a fresh clone, held to two cores, 2026-12-21). That clone had no `../shared/lock` beside it, so its lock check reads n/a. Two of its figures are copied beside it, and the others are named by their path in the build.
 
 Written by tcl/report.tcl from the files of this run under build/.
 
@@ -8,7 +8,7 @@ Written by tcl/report.tcl from the files of this run under build/.
 
 The shift scenario eol_10y.tcl is user input with no silicon behind it. Every aged figure below follows from it.
 
-The scenario holds these values.
+The scenario holds these values, with the probability that each input pin is high as the duties take it.
 
 | Key | Value |
 |---|---|
@@ -20,6 +20,11 @@ The scenario holds these values.
 | load | kit4 |
 | toggles | default 1 SLEEP 0 SLEEP_B 0 |
 | calibration_cells | sky130_fd_sc_hd__lpflow_inputiso0p_1 sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_isobufsrc_4 sky130_fd_sc_hd__lpflow_clkbufkapwr_8 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputisolatch_1 |
+| bti_shift_mv | 30 |
+| bti_exponent | 0.166667 |
+| probabilities | A 0.5 SLEEP 0 D 0.5 SLEEP_B 1 |
+
+bti_shift_mv, the PMOS bias-temperature shift at end of life, is user input with no silicon behind it, as shift_mv is.
 
 The calibration of the shift model was written by the shift stage as follows.
 
@@ -38,11 +43,25 @@ An exponent of 0.5 is the time exponent of two-edged NMOS in
 "Hot carrier effects of SOI NMOS", sections 1 and 2.
 
 The scenario is user input with no silicon behind it.
+
+bti_shift_mv 30 mV
+A_p          1.149751347e-03 V/s^0.166667
+m            0.166667
+worst_cell   sky130_fd_sc_hd__lpflow_inputiso0p_1 X5
+worst_duty   1
+
+PMOS: dVth = A_p * (duty * t)^m, calibrated so that the worst PMOS of
+the calibration cells reaches bti_shift_mv. The duty is the share of
+time with Vsg above |Vth|, and no recovery is credited. The default
+m = 1/6 is the diffusion-limited exponent of the reaction-diffusion
+model of bias-temperature instability.
+
+bti_shift_mv is user input with no silicon behind it.
 ```
 
 ## 2. Duty ratios and threshold shifts
 
-Each NMOS is listed with its hot-carrier duty ratio over the stated cycle of 10 ns and its assigned shift. PMOS are left fresh.
+Each NMOS is listed with its hot-carrier duty ratio over the stated cycle of 10 ns and its assigned shift. PMOS are left fresh at tt_aged.
 
 | Cell | Device | Model | Duty | dVth (mV) |
 |---|---|---|---|---|
@@ -82,6 +101,48 @@ Each NMOS is listed with its hot-carrier duty ratio over the stated cycle of 10 
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | X9 | sky130_fd_pr__nfet_01v8 | 0.002525 | 34.742 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | X12 | sky130_fd_pr__nfet_01v8 | 0.0002622 | 11.195 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | X15 | sky130_fd_pr__nfet_01v8 | 0 | 0.000 |
+
+Each PMOS is listed with its bias-temperature duty, the share of time with Vsg above its |Vth| over the states of its cell weighted by the scenario's probabilities, and the shift that the tt_aged_bti netlists place on it together with the NMOS shifts above.
+
+| Cell | Device | Model | abs(Vth) (V) | Duty | dVth (mV) |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | X0 | sky130_fd_pr__pfet_01v8_hvt | 0.8219 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | X1 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | X4 | sky130_fd_pr__pfet_01v8_hvt | 0.8219 | 0 | 0.000 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | X5 | sky130_fd_pr__pfet_01v8_hvt | 0.8219 | 1 | 30.000 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | X3 | sky130_fd_pr__pfet_01v8_hvt | 0.8219 | 1 | 30.000 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | X4 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | X5 | sky130_fd_pr__pfet_01v8_hvt | 0.8219 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | X0 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 1 | 30.000 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | X2 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 1 | 30.000 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | X4 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | X9 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | X10 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 1 | 30.000 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | X14 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | X15 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | X16 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | X17 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 1 | 30.000 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | X0 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | X1 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | X2 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | X3 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | X5 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | X7 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | X11 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | X12 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | X15 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | X17 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | X1 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | X2 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | X4 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | X0 | sky130_fd_pr__pfet_01v8_hvt | 0.8204 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | X2 | sky130_fd_pr__pfet_01v8_hvt | 0.8219 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | X6 | sky130_fd_pr__pfet_01v8_hvt | 0.8087 | 1 | 30.000 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | X8 | sky130_fd_pr__pfet_01v8_hvt | 0.8219 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | X10 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | X11 | sky130_fd_pr__pfet_01v8_hvt | 0.8601 | 0.5 | 26.727 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | X13 | sky130_fd_pr__pfet_01v8_hvt | 0.8087 | 0 | 0.000 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | X14 | sky130_fd_pr__pfet_01v8_hvt | 0.8219 | 0 | 0.000 |
 
 ## 3. Worst NMOS of each arc
 
@@ -234,12 +295,12 @@ Each check of that run is listed with its status and figures.
 
 | Check | Status | Figures |
 |---|---|---|
-| lock | pass |  |
+| lock | n/a |  |
 | logic | pass |  |
 | liberty | pass |  |
 | arcs | pass |  |
 | reference | pass | kit_median_error_tt_plain_constraints_pct = 23.7, kit_median_error_tt_plain_plain_pct = 13.9, kit_median_error_tt_extracted_constraints_pct = 38.5, kit_median_error_tt_extracted_extracted_pct = 5.28 |
-| spec | pass | spec.charge_reference = 0.0266, spec.charge_transitions = 120, spec.convergence = 0.117, spec.convergence_charges = 40, spec.idvg_nmos = 0.000341, spec.idvg_pmos = 2.56e-08, spec.idvg_devices = 73, spec.derate_setting = 4.96e-05, spec.derate_bound = 0, spec.derate_lines = 24, spec.derate_centres = 40, spec.paths_fresh = 2.12, spec.paths_aged = 2.06, spec.paths_fresh_count = 14, spec.paths_aged_count = 14, spec.paths_derate = 0, spec.paths_sdf = 14, spec.mapping_libraries = 3, spec.mapping_cells = 4 |
+| spec | pass | spec.charge_reference = 0.0266, spec.charge_transitions = 120, spec.convergence = 0.117, spec.convergence_charges = 40, spec.idvg_nmos = 0.000341, spec.idvg_pmos = 2.97e-08, spec.idvg_devices = 73, spec.idvg_bti_nmos = 0.000341, spec.idvg_bti_pmos = 9.97e-05, spec.idvg_bti_devices = 73, spec.duty_reference = 0, spec.duty_devices = 37, spec.derate_setting = 4.96e-05, spec.derate_bound = 0, spec.derate_lines = 24, spec.derate_centres = 40, spec.paths_fresh = 2.12, spec.paths_aged = 2.06, spec.paths_fresh_count = 14, spec.paths_aged_count = 14, spec.paths_derate = 0, spec.paths_sdf = 14, spec.mapping_libraries = 3, spec.mapping_cells = 4 |
 | rebuilt | pass |  |
 | goals | n/a |  |
 | faults | pass |  |
@@ -402,17 +463,14 @@ Every row of signoff/pending is listed with its reason, which gives the measured
 
 | Row | Reason |
 |---|---|
-| `tardy:test:constraint-budget-1` | the latch searches by the 10% criteria took 879 runs in the study run before commit (336 at tt_extracted, 349 at tt_plain, 194 at tt_aged, 36 of them reference runs), against a third of the 2,154 runs of bisection, 718; a search that lands on the capture edge, where the crossing lies, has no measure on the side that does not capture, and the first search of each table at tt_extracted and at tt_plain starts tens of picoseconds away |
+| `tardy:test:constraint-budget-1` | the latch searches by the 10% criteria of the make run at commit a3c8f07 took 879 runs (336 at tt_extracted, 349 at tt_plain, 194 at tt_aged, 36 of them reference runs), against a third of the 2,154 runs of bisection, 718; a search that lands on the capture edge, where the crossing lies, has no measure on the side that does not capture, and the first search of each table at tt_extracted and at tt_plain starts tens of picoseconds away |
 | `tardy:test:constraint-second-3` | the lone transient of the pulse width at tt_extracted (Q rising, both slews 0.01 ns) still stores 0.05 ps short of the written 101.181 ps: the search's deck lost the value at 101.145 ps, and the lone deck between 101.115 and 101.120 ps, so the two decks place this capture edge 0.025 to 0.03 ps apart |
-| `tardy:bti:*` | PMOS bias-temperature shift is not built yet: no PMOS duty, calibration, duty reference or tt_aged_bti netlists |
 | `tardy:ss:*` | the ss corner is not built yet: no ss model section, grids, characterisation, derate file or paths at 1.60 V and 100 C |
 | `tardy:sg13g2:*` | stress, shift and characterisation of the sg13g2 cells are not built yet: no kit data file, cell data, netlists or paths for ihp-sg13g2 |
 | `lpflow_ss_bti:liberty:*/present` | the lpflow corners tt_aged_bti, ss_extracted and ss_aged_bti are not built yet, and signoff/lpflow_ss_bti.toml is not written |
 | `lpflow_ss_bti_ci:liberty:*/present` | the CI sample of the lpflow corners tt_aged_bti, ss_extracted and ss_aged_bti is not built yet, and signoff/lpflow_ss_bti_ci.toml is not written |
 | `sg13g2:liberty:*/present` | the sg13g2 library is not built yet, and signoff/sg13g2.toml is not written |
 | `sg13g2_ci:liberty:*/present` | the CI sample of the sg13g2 library is not built yet, and signoff/sg13g2_ci.toml is not written |
-| `tardy:fault:bti_nmos` | the planted fault is not built yet: the bias-temperature shift placed on NMOS instead of PMOS, to be caught by the Id-Vg bench |
-| `tardy:fault:bti_duty_sense` | the planted fault is not built yet: the duty counted while the PMOS is off, to be caught by the duty reference |
 
 No item of the sign-off run failed.
 
