@@ -6,8 +6,8 @@ TCLSH ?= tclsh
 
 .PHONY: all check test built samples clean
 
-# The whole first release, signed off as lpflow, then the tests that
-# read its build
+# The whole build, signed off as lpflow and lpflow_ss_bti, then the tests
+# that read it
 all:
 	$(TCLSH) bin/tardy run
 	$(MAKE) built
@@ -21,18 +21,19 @@ test:
 built:
 	@folder=$$(mktemp -d) && TMPDIR=$$folder $(TCLSH) tests/all.tcl -file build.test; status=$$?; rm -rf $$folder; exit $$status
 
-# The tests, then the CI sample: every cell stressed and aged, the
-# sample's cells characterised and signed off as lpflow_ci, then the
-# tests that read its build
+# The tests, then the CI samples: every cell stressed and aged, the
+# samples' cells characterised and signed off as lpflow_ci and
+# lpflow_ss_bti_ci, then the tests that read their build
 check: test
-	$(TCLSH) bin/tardy run -configuration lpflow_ci
+	$(TCLSH) bin/tardy run -configuration "lpflow_ci lpflow_ss_bti_ci"
 	$(MAKE) built
 
 # Refreshes the committed Liberty samples from the last make run, the
 # CI sample's cells among them
 samples:
-	for corner in tt_plain tt_extracted tt_aged; do mkdir -p libs/$$corner && cp build/lib/$$corner/*.lib libs/$$corner/; done
+	for corner in tt_plain tt_extracted tt_aged tt_aged_bti; do mkdir -p libs/$$corner && cp build/lib/$$corner/*.lib libs/$$corner/; done
 	$(TCLSH) bin/tardy samples -configuration lpflow_ci
+	$(TCLSH) bin/tardy samples -configuration lpflow_ss_bti_ci
 
 clean:
 	rm -rf build

@@ -662,17 +662,25 @@ proc tardy::characterise::refine_all {cells corners thresholds} {
     set members {}
     foreach cell $cells {
         lassign [tardy::kit::grid $cell] slews loads
+        set own [cell_corners $cell $corners]
         foreach arc [tardy::cells::arcs $cell] {
             set key [list $cell [dict get $arc pin] [dict get $arc output]]
             set indices {}
-            foreach corner $corners {
+            set taken {}
+            foreach corner $own {
                 set netlist [tardy::netlists::path $corner $cell]
+                set take [expr {[tardy::configuration::corner $corner grid] eq "take"}]
                 foreach state [dict get $arc states] {
-                    lappend indices [llength $members]
+                    if {$take} {
+                        lappend taken [llength $members]
+                    } else {
+                        lappend indices [llength $members]
+                    }
                     lappend members [dict create cell $cell corner $corner netlist $netlist arc $arc state $state values {}]
                 }
             }
-            dict set groups $key [dict create refine [tardy::refine::start $slews $loads] members $indices kit [list $slews $loads]]
+            dict set groups $key [dict create refine [tardy::refine::start $slews $loads] members $indices taken $taken \
+                kit [list $slews $loads]]
         }
     }
 
@@ -735,7 +743,78 @@ proc tardy::characterise::refine_all {cells corners thresholds} {
                 [join [dict get $last slews]] [join [dict get $last loads]]]
         }
     }
+
+    # A corner that takes the grid runs every point and probe that the
+    # refined corners ran, on the finished grid, in one more pool call
+    set requests {}
+    set asked {}
+    dict for {key group} $groups {
+        if {[llength [dict get $group taken]] == 0} {
+            continue
+        }
+        set first [lindex [dict get $group members] 0]
+        set points [lsort -real -index 0 [lsort -real -index 1 [dict keys [dict get [lindex $members $first] values]]]]
+        foreach index [dict get $group taken] {
+            set member [lindex $members $index]
+            lappend requests [dict create cell [dict get $member cell] corner [dict get $member corner] \
+                netlist [dict get $member netlist] arc [dict get $member arc] state [dict get $member state] \
+                points [point_list $points] known {}]
+            lappend asked [list $index $points]
+        }
+    }
+    if {[llength $requests] > 0} {
+        foreach entry $asked rows [simulate $requests $thresholds] {
+            lassign $entry index points
+            set values {}
+            set position 0
+            foreach point $points {
+                dict set values $point [dict get $rows $position]
+                incr position
+            }
+            lset members $index [dict replace [lindex $members $index] values $values]
+        }
+    }
     return [dict create groups $groups members $members]
+}
+
+# Corners of one cell among those of a run. A corner that takes its grid
+# needs a corner of its group that refines it in the same run.
+proc tardy::characterise::cell_corners {cell corners} {
+    set own {}
+    foreach corner [tardy::configuration::cell_corners $cell] {
+        if {$corner in $corners} {
+            lappend own $corner
+        }
+    }
+    if {[llength $own] == 0} {
+        set own $corners
+    }
+    foreach corner $own {
+        if {[tardy::configuration::corner $corner grid] ne "take"} {
+            continue
+        }
+        set refining 0
+        foreach other $own {
+            if {[tardy::configuration::corner $other grid] eq "refine"
+                    && [same_group $corner $other]} {
+                set refining 1
+            }
+        }
+        if {!$refining} {
+            tardy::fail "$cell at $corner takes the grid of its group, which this run does not refine for the cell; build it together with a configuration that refines that group"
+        }
+    }
+    return $own
+}
+
+# Corners of one grid group share a process and a kit Liberty
+proc tardy::characterise::same_group {first second} {
+    foreach key {process liberty} {
+        if {[tardy::configuration::corner $first $key] ne [tardy::configuration::corner $second $key]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc tardy::characterise::check {cells corners} {
@@ -745,7 +824,7 @@ proc tardy::characterise::check {cells corners} {
     thresholds
     foreach cell $cells {
         tardy::kit::grid $cell
-        foreach corner $corners {
+        foreach corner [cell_corners $cell $corners] {
             tardy::netlists::path $corner $cell
         }
     }
@@ -816,8 +895,9 @@ proc tardy::characterise::run {cells corners} {
         if {![dict exists [tardy::cells::get $cell] latch]} {
             continue
         }
-        set found [tardy::constraint::run $cell $corners $thresholds]
-        foreach corner $corners {
+        set own [cell_corners $cell $corners]
+        set found [tardy::constraint::run $cell $own $thresholds]
+        foreach corner $own {
             dict set constraints [list $cell $corner] [tardy::constraint::tables $found $corner]
         }
         dict for {key figures} [dict get $found results] {

@@ -3,9 +3,15 @@
 # ==========================================================================
 
 namespace eval tardy::configuration {
-    variable loaded {}
+    variable loaded  {}
     variable pending {}
+    variable corners {}
+    variable pending_corners {}
     variable current lpflow
+
+    # Netlist variants that the netlists and shift stages write
+    variable variants {tt_plain tt_extracted tt_aged tt_aged_bti}
+    variable corner_keys {process vdd temperature netlist liberty fresh grid}
 }
 
 proc tardy::configuration::load {{path ""}} {
@@ -14,18 +20,80 @@ proc tardy::configuration::load {{path ""}} {
     if {$path eq ""} {
         set path [tardy::source_path signoff configurations.tcl]
     }
+    variable corners
+    variable pending_corners
     set pending {}
-    tardy::read_data $path [dict create configuration [namespace current]::collect]
+    set pending_corners {}
+    tardy::read_data $path [dict create configuration [namespace current]::collect \
+        corner [namespace current]::collect_corner]
+    set found $pending_corners
     if {[dict size $pending] == 0} {
         tardy::fail "$path names no configuration"
     }
+    check_corners $path $found
     dict for {name body} $pending {
         if {[dict exists $body sample] && ![dict exists $pending [dict get $body sample]]} {
             tardy::fail "$path: configuration $name samples [dict get $body sample], which it does not name"
         }
+        foreach corner [dict get $body corners] {
+            if {![dict exists $found $corner]} {
+                tardy::fail "$path: configuration $name names corner $corner, which no corner entry describes"
+            }
+        }
     }
+    set corners $found
     set loaded $pending
     return $loaded
+}
+
+proc tardy::configuration::collect_corner {name body} {
+    variable corner_keys
+    variable pending_corners
+    if {[catch {dict size $body}]} {
+        tardy::fail "corner $name is not a list of keys and values"
+    }
+    foreach key $corner_keys {
+        if {![dict exists $body $key]} {
+            tardy::fail "corner $name has no '$key'"
+        }
+    }
+    dict for {key value} $body {
+        if {$key ni $corner_keys} {
+            tardy::fail "corner $name has an unknown key '$key'"
+        }
+    }
+    if {[dict exists $pending_corners $name]} {
+        tardy::fail "corner $name is named twice"
+    }
+    dict set pending_corners $name $body
+}
+
+# Every corner must name a netlist variant that a stage writes, a fresh
+# corner of the table that is itself fresh, and a grid role
+proc tardy::configuration::check_corners {path found} {
+    variable variants
+    dict for {name body} $found {
+        if {[dict get $body netlist] ni $variants} {
+            tardy::fail "$path: corner $name names netlist variant '[dict get $body netlist]', which no stage writes ([join $variants {, }])"
+        }
+        set fresh [dict get $body fresh]
+        if {$fresh ne ""} {
+            if {![dict exists $found $fresh]} {
+                tardy::fail "$path: corner $name names fresh corner '$fresh', which no corner entry describes"
+            }
+            if {[dict get $found $fresh fresh] ne ""} {
+                tardy::fail "$path: corner $name names fresh corner '$fresh', which is aged itself"
+            }
+        }
+        if {[dict get $body grid] ni {refine take}} {
+            tardy::fail "$path: corner $name has grid '[dict get $body grid]', not refine or take"
+        }
+        foreach key {vdd temperature} {
+            if {![string is double -strict [dict get $body $key]]} {
+                tardy::fail "$path: corner $name has $key '[dict get $body $key]', which is not a number"
+            }
+        }
+    }
 }
 
 proc tardy::configuration::collect {name body} {
@@ -74,17 +142,99 @@ proc tardy::configuration::get {name {key ""}} {
     return [dict get $loaded $name $key]
 }
 
-# The configuration that a run builds and signs off
-proc tardy::configuration::use {name} {
+# The configurations that a run builds and signs off, the first of them
+# the one whose name a single answer needs
+proc tardy::configuration::use {names} {
     variable current
-    get $name
-    set current $name
-    return $name
+    if {[catch {llength $names} count] || $count == 0} {
+        tardy::fail "no configuration is named"
+    }
+    foreach name $names {
+        get $name
+    }
+    if {[llength [lsort -unique $names]] != $count} {
+        tardy::fail "configuration list '$names' names one twice"
+    }
+    set current $names
+    return $names
 }
 
 proc tardy::configuration::current {} {
     variable current
+    return [lindex $current 0]
+}
+
+proc tardy::configuration::in_use {} {
+    variable current
     return $current
+}
+
+# Cells and corners of the configurations in use, in their order
+proc tardy::configuration::union {key} {
+    set found {}
+    foreach name [in_use] {
+        foreach item [get $name $key] {
+            if {$item ni $found} {
+                lappend found $item
+            }
+        }
+    }
+    return $found
+}
+
+# Corners of one cell: those of the configurations in use that name it,
+# or every corner in use for a cell that none names
+proc tardy::configuration::cell_corners {cell} {
+    set found {}
+    foreach name [in_use] {
+        if {$cell in [get $name cells]} {
+            foreach corner [get $name corners] {
+                if {$corner ni $found} {
+                    lappend found $corner
+                }
+            }
+        }
+    }
+    if {[llength $found] == 0} {
+        return [union corners]
+    }
+    return $found
+}
+
+proc tardy::configuration::corner {name {key ""}} {
+    variable corners
+    variable loaded
+    if {$loaded eq ""} {
+        load
+    }
+    if {![dict exists $corners $name]} {
+        tardy::fail "unknown corner '$name'; signoff/configurations.tcl describes [join [dict keys $corners] {, }]"
+    }
+    if {$key eq ""} {
+        return [dict get $corners $name]
+    }
+    return [dict get $corners $name $key]
+}
+
+# Aged corners among the given ones, each with its fresh corner
+proc tardy::configuration::aged_pairs {corners} {
+    set pairs {}
+    foreach corner $corners {
+        set fresh [corner $corner fresh]
+        if {$fresh ne ""} {
+            lappend pairs $corner $fresh
+        }
+    }
+    return $pairs
+}
+
+# The kit Liberty of a corner, beside the kit's own
+proc tardy::configuration::corner_liberty {name} {
+    set path [file join [file dirname [tardy::kit::path liberty]] [corner $name liberty]]
+    if {![file exists $path]} {
+        tardy::fail "corner $name names kit Liberty $path, which is missing"
+    }
+    return $path
 }
 
 # Path designs of the configuration in use

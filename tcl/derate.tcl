@@ -6,8 +6,6 @@ namespace eval tardy::derate {
     # Points whose fresh delay is below this are not covered, because the
     # ratio of two small delays says nothing of the aging
     variable least_delay 10e-12
-    variable fresh  tt_extracted
-    variable aged   tt_aged
 
     # OpenSTA 3.1.0 warns of any factor above this (warning 469), and
     # applies the factor all the same
@@ -122,23 +120,42 @@ proc tardy::derate::sdc_line {cell edge bound factor} {
 # Stage
 # ------------------------------------------------------------------
 
-proc tardy::derate::check {} {
-    variable fresh
-    variable aged
-    foreach cell [tardy::characterise::cells_with_tables] {
-        foreach corner [list $fresh $aged] {
-            tardy::characterise::load_tables $corner $cell
+proc tardy::derate::check {corners} {
+    foreach {aged fresh} [tardy::configuration::aged_pairs $corners] {
+        foreach cell [cells $aged] {
+            foreach corner [list $fresh $aged] {
+                tardy::characterise::load_tables $corner $cell
+            }
         }
     }
 }
 
-# Lines of every cell with tables. An arc left out of the fresh or the
-# aged library gives no ratio, and is listed in left_out.tsv.
-proc tardy::derate::run {} {
-    variable fresh
-    variable aged
-    set omitted [tardy::publish::omissions]
+# Cells with tables at an aged corner
+proc tardy::derate::cells {aged} {
+    set found {}
+    foreach cell [tardy::characterise::cells_with_tables] {
+        if {[file exists [tardy::build tables $aged $cell.tcl]]} {
+            lappend found $cell
+        }
+    }
+    return $found
+}
+
+# One derate file for each aged corner of the run, each in a folder of
+# its own with its lines and the points that it does not cover
+proc tardy::derate::run {corners} {
     set folder [tardy::stage_begin derate]
+    foreach {aged fresh} [tardy::configuration::aged_pairs $corners] {
+        write_corner [file join $folder $aged] $aged $fresh
+    }
+    tardy::stage_end derate
+}
+
+# Lines of every cell with tables at the aged corner. An arc left out of
+# the fresh or the aged library gives no ratio, and is listed in
+# left_out.tsv.
+proc tardy::derate::write_corner {folder aged fresh} {
+    set omitted [tardy::publish::omissions]
     set sdc [list \
         "# derate_lpflow_$aged.sdc: written by tardy-path (tcl/derate.tcl) from the aged ($aged) over fresh ($fresh) delay ratios." \
         "# Read it with the fresh library only. Read with the aged library it counts the ageing twice." \
@@ -147,9 +164,9 @@ proc tardy::derate::run {} {
     set left [list [join {cell arc table edge slew_ns load_pf fresh_ps aged_ps} \t]]
     set centres [list [join {cell arc pin table edge slew_ns load_pf} \t]]
     set dropped [list [join {cell arc corner reason} \t]]
-    foreach cell [tardy::characterise::cells_with_tables] {
+    foreach cell [cells $aged] {
         if {[tardy::publish::cell_left_out $omitted $cell $fresh] || [tardy::publish::cell_left_out $omitted $cell $aged]} {
-            tardy::say "derate: $cell is left out of a library, so it has no derate line"
+            tardy::say "derate: $cell is left out of a library, so it has no line at $aged"
             lappend dropped [join [list $cell - [expr {[tardy::publish::cell_left_out $omitted $cell $fresh] ? $fresh : $aged}] cell_left_out] \t]
             continue
         }
@@ -164,7 +181,7 @@ proc tardy::derate::run {} {
                 }
             }
             if {$out ne ""} {
-                tardy::say "derate: $cell [arc_name $arc] is left out at $out, so no ratio is taken from it"
+                tardy::say "derate: $cell [arc_name $arc] is left out at $out, so no ratio is taken from it for $aged"
                 lappend dropped [join [list $cell [arc_name $arc] $out arc_left_out] \t]
             } else {
                 lappend kept [list [dict get $arc pin] [dict get $arc output]]
@@ -200,7 +217,7 @@ proc tardy::derate::run {} {
                 [dict get $point slew] [dict get $point load] [dict get $line least] [dict get $line most] [dict get $line count]]
             lappend sdc [sdc_line $cell $edge $bound [dict get $line factor]]
             lappend rows $row
-            tardy::say "derate: $text"
+            tardy::say "derate: $aged $text"
         }
 
         # Centre of the last interval of both axes of every covered table
@@ -219,26 +236,23 @@ proc tardy::derate::run {} {
                 lappend centres [join [list $cell [arc_name $arc] [dict get $arc pin] $table [input_edge $arc $table] $slew $load] \t]
             }
         }
-        tardy::say "derate: $cell has [llength $covered] covered points and [llength $uncovered] below [expr {$tardy::derate::least_delay * 1e12}] ps"
+        tardy::say "derate: $cell has [llength $covered] covered points at $aged and [llength $uncovered] below [expr {$tardy::derate::least_delay * 1e12}] ps"
     }
-    tardy::write_file [file join $folder [file_name]] "[join $sdc \n]\n"
+    tardy::write_file [file join $folder [file_name $aged]] "[join $sdc \n]\n"
     tardy::write_file [file join $folder lines.tsv] "[join $rows \n]\n"
     tardy::write_file [file join $folder uncovered.tsv] "[join $left \n]\n"
     tardy::write_file [file join $folder centres.tsv] "[join $centres \n]\n"
     tardy::write_file [file join $folder left_out.tsv] "[join $dropped \n]\n"
-    tardy::stage_end derate
 }
 
 # The derate file is named by the aged corner it stands for and is read
 # with the fresh library, beside which it is published
-proc tardy::derate::file_name {} {
-    variable aged
+proc tardy::derate::file_name {aged} {
     return derate_lpflow_$aged.sdc
 }
 
-proc tardy::derate::published {} {
-    variable fresh
-    return [tardy::build lib $fresh [file_name]]
+proc tardy::derate::published {aged} {
+    return [tardy::build lib [tardy::configuration::corner $aged fresh] [file_name $aged]]
 }
 
 # ------------------------------------------------------------------
@@ -277,9 +291,8 @@ proc tardy::derate::bound_shortfall {bound factor ratio} {
 # under the step rule of the characterisation. requests: list of {cell
 # arc slew_ns load_pf}. Returns a dict of {cell arc slew load corner} and
 # {table delay}.
-proc tardy::derate::direct_delays {requests} {
-    variable fresh
-    variable aged
+proc tardy::derate::direct_delays {requests aged} {
+    set fresh [tardy::configuration::corner $aged fresh]
     set thresholds [tardy::characterise::thresholds]
     set runs {}
     set keys {}
@@ -306,9 +319,8 @@ proc tardy::derate::direct_delays {requests} {
     return $delays
 }
 
-proc tardy::derate::ratio_at {delays cell name slew load table} {
-    variable fresh
-    variable aged
+proc tardy::derate::ratio_at {delays cell name slew load table aged} {
+    set fresh [tardy::configuration::corner $aged fresh]
     foreach corner [list $fresh $aged] {
         if {![dict exists $delays [list $cell $name $slew $load $corner] $table]} {
             tardy::fail "derate: no direct $table of $cell $name at $slew ns, $load pF on $corner"
@@ -319,24 +331,41 @@ proc tardy::derate::ratio_at {delays cell name slew load table} {
     return [list $fresh_delay $aged_delay]
 }
 
-# The bench: every line against its setting point, and every line as a
-# bound at the last-interval centre of each covered table of its edge
+# The bench: every line of each aged corner of the configuration against
+# its setting point, and every line as a bound at the last-interval
+# centre of each covered table of its edge
 proc tardy::derate::bench {options} {
+    set pairs [tardy::configuration::aged_pairs [dict get $options corners]]
+    if {[llength $pairs] == 0} {
+        tardy::fail "derate: configuration [tardy::configuration::current] has no aged corner"
+    }
+    set figures [dict create derate_lines 0 derate_setting_worst 0.0 derate_centres 0 derate_bound_worst 0.0]
+    foreach {aged fresh} $pairs {
+        set found [bench_corner $aged $fresh]
+        foreach key {derate_lines derate_centres} {
+            dict set figures $key [expr {[dict get $figures $key] + [dict get $found $key]}]
+        }
+        foreach key {derate_setting_worst derate_bound_worst} {
+            dict set figures $key [expr {max([dict get $figures $key], [dict get $found $key])}]
+        }
+    }
+    return $figures
+}
+
+proc tardy::derate::bench_corner {aged fresh} {
     variable least_delay
-    variable fresh
-    variable aged
-    set lines [tardy::read_table [tardy::build derate lines.tsv] \
+    set lines [tardy::read_table [tardy::build derate $aged lines.tsv] \
         {cell edge bound factor arc table slew_ns load_pf fresh_ps aged_ps least most points} lines derate]
-    set centres [tardy::read_table [tardy::build derate centres.tsv] \
+    set centres [tardy::read_table [tardy::build derate $aged centres.tsv] \
         {cell arc pin table edge slew_ns load_pf} centres derate]
     if {[llength $lines] == 0} {
-        tardy::fail "derate: [tardy::build derate lines.tsv] holds no line"
+        tardy::fail "derate: [tardy::build derate $aged lines.tsv] holds no line"
     }
 
     set requests {}
     foreach {number fields} $lines {
         lassign $fields cell edge bound factor name table slew load
-        tardy::measured $factor "[tardy::build derate lines.tsv] line $number factor"
+        tardy::measured $factor "[tardy::build derate $aged lines.tsv] line $number factor"
         lappend requests [list $cell $name $slew $load]
     }
     foreach {number fields} $centres {
@@ -344,28 +373,28 @@ proc tardy::derate::bench {options} {
         lappend requests [list $cell $name $slew $load]
     }
     tardy::characterise::reset_repeats
-    set delays [direct_delays $requests]
+    set delays [direct_delays $requests $aged]
     set repeats $tardy::characterise::repeats
-    puts stderr "derate: [llength [lsort -unique $requests]] direct points, [dict get $repeats step] repeated by the step rule, [dict get $repeats settle] by the settle check"
+    puts stderr "derate: $aged [llength [lsort -unique $requests]] direct points, [dict get $repeats step] repeated by the step rule, [dict get $repeats settle] by the settle check"
 
     set setting 0.0
     set shortfall 0.0
     set checked 0
     foreach {number fields} $lines {
         lassign $fields cell edge bound factor name table slew load
-        lassign [ratio_at $delays $cell $name $slew $load $table] fresh_delay aged_delay
+        lassign [ratio_at $delays $cell $name $slew $load $table $aged] fresh_delay aged_delay
         if {$fresh_delay < $least_delay} {
             tardy::fail "derate: line $number of $cell sets its factor at a direct fresh delay of [format %.3f [expr {$fresh_delay * 1e12}]] ps"
         }
         set ratio [expr {$aged_delay / $fresh_delay}]
         set setting [expr {max($setting, [setting_error $factor $ratio])}]
-        puts stderr [format "derate: %s -%s -%s %s, direct %.4f at its setting point" $cell $bound $edge $factor $ratio]
+        puts stderr [format "derate: %s %s -%s -%s %s, direct %.4f at its setting point" $aged $cell $bound $edge $factor $ratio]
         foreach {- centre} $centres {
             lassign $centre centre_cell centre_name pin centre_table centre_edge centre_slew centre_load
             if {$centre_cell ne $cell || $centre_edge ne $edge} {
                 continue
             }
-            lassign [ratio_at $delays $cell $centre_name $centre_slew $centre_load $centre_table] fresh_delay aged_delay
+            lassign [ratio_at $delays $cell $centre_name $centre_slew $centre_load $centre_table $aged] fresh_delay aged_delay
             if {$fresh_delay < $least_delay} {
                 puts stderr "derate: $cell $centre_name $centre_table at $centre_slew ns, $centre_load pF is not covered"
                 continue
@@ -379,7 +408,7 @@ proc tardy::derate::bench {options} {
     }
 
     # OpenSTA must read the written file with the fresh library
-    sta_edges [tardy::build lib $fresh [tardy::publish::library_name $fresh].lib] [published]
+    sta_edges [tardy::build lib $fresh [tardy::publish::library_name $fresh].lib] [published $aged]
     return [dict create derate_lines [expr {[llength $lines] / 2}] derate_setting_worst $setting \
         derate_centres $checked derate_bound_worst $shortfall]
 }

@@ -173,9 +173,13 @@ proc tardy::mapping::check_types {types cells what} {
 proc tardy::mapping::bench {options} {
     set folder [tardy::build mapping]
     file delete -force $folder
-    set libraries [lsort [glob -nocomplain [tardy::build lib * *.lib]]]
-    if {[llength $libraries] == 0} {
-        tardy::fail "mapping: no written library under [tardy::build lib]"
+    set libraries {}
+    foreach corner [dict get $options corners] {
+        set found [glob -nocomplain [tardy::build lib $corner *.lib]]
+        if {[llength $found] == 0} {
+            tardy::fail "mapping: no written library under [tardy::build lib $corner]"
+        }
+        lappend libraries {*}[lsort $found]
     }
     set fewest ""
     foreach liberty $libraries {

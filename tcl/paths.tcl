@@ -3,8 +3,6 @@
 # ==========================================================================
 
 namespace eval tardy::paths {
-    variable libraries {fresh tt_extracted aged tt_aged}
-
     # Every path ends on the input pin of this instance, because
     # write_path_spice writes no capacitor for a port's set_load
     variable further e1
@@ -743,16 +741,26 @@ proc tardy::paths::designs {} {
     return $designs
 }
 
+# The fresh and aged library of a configuration, from its one aged corner
+proc tardy::paths::libraries {corners} {
+    set pairs [tardy::configuration::aged_pairs $corners]
+    if {[llength $pairs] != 2} {
+        tardy::fail "paths: configuration [tardy::configuration::current] has [expr {[llength $pairs] / 2}] aged corners ([join $corners {, }]), not one"
+    }
+    lassign $pairs aged fresh
+    return [list fresh $fresh aged $aged]
+}
+
 proc tardy::paths::bench {options} {
-    variable libraries
     variable further
     set cells [dict get $options cells]
-    set folder [tardy::build paths]
+    set libraries [libraries [dict get $options corners]]
+    set folder [tardy::build paths [tardy::configuration::current]]
     file delete -force $folder
     file mkdir $folder
     set omitted [tardy::publish::omissions]
     set models [tardy::write_file [file join $folder models.spice] "* tardy-path models for the path exports\n[tardy::deck::header]\n"]
-    set derate [tardy::derate::published]
+    set derate [tardy::derate::published [dict get $libraries aged]]
     if {![file exists $derate]} {
         tardy::fail "paths: $derate is missing; run the publish stage"
     }

@@ -80,9 +80,9 @@ proc tardy::publish::gate_rows {rows configurations} {
 # What a row leaves out of the written library of a configuration. A row
 # whose item is a wildcard for every cell leaves nothing out, because a
 # miss is listed by name before its part is dropped.
-proc tardy::publish::left_out {rows {configuration ""}} {
-    if {$configuration eq ""} {
-        set configuration [tardy::configuration::current]
+proc tardy::publish::left_out {rows {configurations ""}} {
+    if {$configurations eq ""} {
+        set configurations [tardy::configuration::in_use]
     }
     set cells {}
     set corners {}
@@ -90,9 +90,9 @@ proc tardy::publish::left_out {rows {configuration ""}} {
     foreach {key reason} $rows {
         if {[regexp {^tardy:arc:([^/*]+)/([^/*]+)/([^/*]+)/([^/*]+)$} $key -> cell corner pin output]} {
             lappend arcs [list $cell $corner $pin $output]
-        } elseif {[regexp {^([^:]+):liberty:([^/*]+)/([^/]+)/present$} $key -> name cell corner] && $name eq $configuration} {
+        } elseif {[regexp {^([^:]+):liberty:([^/*]+)/([^/]+)/present$} $key -> name cell corner] && $name in $configurations} {
             lappend cells [list $cell $corner]
-        } elseif {[regexp {^([^:]+):liberty:([^/*]+)/present$} $key -> name corner] && $name eq $configuration} {
+        } elseif {[regexp {^([^:]+):liberty:([^/*]+)/present$} $key -> name corner] && $name in $configurations} {
             lappend corners $corner
         }
     }
@@ -165,13 +165,19 @@ proc tardy::publish::library_name {corner} {
 
 proc tardy::publish::check {corners} {
     stale_rows [pending_rows] [tardy::characterise::read_misses] [tardy::characterise::cells_with_tables]
-    foreach cell [tardy::characterise::cells_with_tables] {
-        foreach corner $corners {
+    foreach corner $corners {
+        if {[llength [corner_cells $corner]] == 0} {
+            tardy::fail "publish: no cell has tables at $corner; run the characterise stage"
+        }
+        foreach cell [corner_cells $corner] {
             tardy::characterise::load_tables $corner $cell
         }
     }
-    if {![file exists [tardy::build derate [tardy::derate::file_name]]]} {
-        tardy::fail "publish: [tardy::build derate [tardy::derate::file_name]] is missing; run the derate stage"
+    foreach {aged fresh} [tardy::configuration::aged_pairs $corners] {
+        set path [tardy::build derate $aged [tardy::derate::file_name $aged]]
+        if {![file exists $path]} {
+            tardy::fail "publish: $path is missing; run the derate stage"
+        }
     }
 }
 
@@ -201,6 +207,17 @@ proc tardy::publish::library_data {corner cells omitted} {
     return $data
 }
 
+# Cells with candidate tables at a corner
+proc tardy::publish::corner_cells {corner} {
+    set found {}
+    foreach cell [tardy::characterise::cells_with_tables] {
+        if {[file exists [tardy::build tables $corner $cell.tcl]]} {
+            lappend found $cell
+        }
+    }
+    return $found
+}
+
 proc tardy::publish::run {corners} {
     set rows [pending_rows]
     stale_rows $rows [tardy::characterise::read_misses] [tardy::characterise::cells_with_tables]
@@ -214,17 +231,19 @@ proc tardy::publish::run {corners} {
         }
         set name [library_name $corner]
         tardy::liberty::write [file join $folder $corner $name.lib] $name \
-            [library_data $corner [tardy::characterise::cells_with_tables] $omitted]
+            [library_data $corner [corner_cells $corner] $omitted]
         lappend written $corner/$name.lib
     }
 
     # The derate lines go beside the fresh library they are read with
-    set fresh $tardy::derate::fresh
-    if {$fresh in $corners && $fresh ni [dict get $omitted corners]} {
-        file copy [tardy::build derate [tardy::derate::file_name]] [file join $folder $fresh [tardy::derate::file_name]]
-        lappend written $fresh/[tardy::derate::file_name]
-    } else {
-        tardy::say "publish: the $fresh library is not written, so [tardy::derate::file_name] is not published"
+    foreach {aged fresh} [tardy::configuration::aged_pairs $corners] {
+        set file [tardy::derate::file_name $aged]
+        if {$fresh in $corners && $fresh ni [dict get $omitted corners]} {
+            file copy [tardy::build derate $aged $file] [file join $folder $fresh $file]
+            lappend written $fresh/$file
+        } else {
+            tardy::say "publish: the $fresh library is not written, so $file is not published"
+        }
     }
     tardy::stage_end lib
     tardy::say "publish: wrote [join $written {, }]"

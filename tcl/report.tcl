@@ -4,32 +4,37 @@
 
 namespace eval tardy::report {}
 
-# The sign-off report must be newer than every published library, so that
-# a report never quotes an earlier build's figures.
-proc tardy::report::signoff_report {} {
-    set path [tardy::build signoff [tardy::configuration::current] report.json]
-    if {![file exists $path]} {
-        tardy::fail "report: $path is missing; run the signoff stage first"
-    }
+# The sign-off report of each configuration in use must be newer than
+# every published library, so that a report never quotes an earlier
+# build's figures. Returns configuration -> report.
+proc tardy::report::signoff_reports {} {
     set libraries [glob -nocomplain [tardy::build lib * *.lib]]
     if {[llength $libraries] == 0} {
         tardy::fail "report: no published Liberty under [tardy::build lib]"
     }
-    foreach library $libraries {
-        if {[file mtime $library] > [file mtime $path]} {
-            tardy::fail "report: $path is older than $library; run the signoff stage again"
-        }
-    }
     package require json
-    if {[catch {json::json2dict [tardy::read_file $path]} report]} {
-        tardy::fail "report: cannot read $path: $report"
-    }
-    foreach key {verdict checks} {
-        if {![dict exists $report $key]} {
-            tardy::fail "report: $path has no $key"
+    set reports {}
+    foreach name [tardy::configuration::in_use] {
+        set path [tardy::build signoff $name report.json]
+        if {![file exists $path]} {
+            tardy::fail "report: $path is missing; run the signoff stage first"
         }
+        foreach library $libraries {
+            if {[file mtime $library] > [file mtime $path]} {
+                tardy::fail "report: $path is older than $library; run the signoff stage again"
+            }
+        }
+        if {[catch {json::json2dict [tardy::read_file $path]} report]} {
+            tardy::fail "report: cannot read $path: $report"
+        }
+        foreach key {verdict checks} {
+            if {![dict exists $report $key]} {
+                tardy::fail "report: $path has no $key"
+            }
+        }
+        dict set reports $name $report
     }
-    return $report
+    return $reports
 }
 
 proc tardy::report::table {header rows} {
@@ -41,12 +46,13 @@ proc tardy::report::table {header rows} {
 }
 
 proc tardy::report::check {} {
-    signoff_report
+    signoff_reports
 }
 
 proc tardy::report::run {scenario} {
     set cells [tardy::characterise::cells_with_tables]
-    set signoff [signoff_report]
+    set reports [signoff_reports]
+    set pairs [tardy::configuration::aged_pairs [tardy::configuration::union corners]]
     set folder [tardy::stage_begin reports]
     set out {}
     lappend out "# tardy-path run report" ""
@@ -116,65 +122,94 @@ proc tardy::report::run {scenario} {
 
     # Aged against fresh
     lappend out "## 4. How far the timing moves" ""
-    lappend out "Each delay table of the aged library is compared with the fresh (tt_extracted) table at every grid point. The change is aged minus fresh, in ps and in percent of the fresh delay. The figure of each cell plots the change against the fresh delay of every point, under moves/." ""
+    lappend out "Each delay table of an aged library is compared with the fresh table of the corner it is aged against at every grid point. The change is aged minus fresh, in ps and in percent of the fresh delay. tt_aged carries the hot-carrier NMOS shifts alone and tt_aged_bti both mechanisms, and each is compared with tt_extracted. The figure of each cell plots the change against the fresh delay of every point at each aged corner, under moves/." ""
     file mkdir [file join $folder moves]
     set rows {}
     set figures {}
     foreach cell $cells {
-        lassign [moves $cell] cell_rows series
-        lappend rows {*}$cell_rows
-        set image [draw_moves [file join $folder moves $cell] $cell $series]
-        lappend figures "!\[$cell\](moves/[file tail $image])"
+        set series {}
+        foreach {aged fresh} $pairs {
+            if {![file exists [tardy::build tables $aged $cell.tcl]]} {
+                continue
+            }
+            lassign [moves $cell $aged $fresh] cell_rows corner_series
+            lappend rows {*}$cell_rows
+            lappend series {*}$corner_series
+        }
+        if {[llength $series] > 0} {
+            set image [draw_moves [file join $folder moves $cell] $cell $series]
+            lappend figures "!\[$cell\](moves/[file tail $image])"
+        }
     }
-    lappend out "The changes of every arc and table are listed below." "" \
-        [table {Cell Arc Table Points {Least (ps)} {Median (ps)} {Largest (ps)} {Least (%)} {Median (%)} {Largest (%)}} $rows] ""
+    lappend out "The changes of every arc and table are listed below, by aged corner." "" \
+        [table {Cell Arc Table Corner Points {Least (ps)} {Median (ps)} {Largest (ps)} {Least (%)} {Median (%)} {Largest (%)}} $rows] ""
     lappend out {*}$figures ""
 
     # Derate lines
-    lappend out "## 5. Derate table" ""
-    lappend out "build/lib/tt_extracted/[tardy::derate::file_name] holds one line for each cell, input edge and bound. It is read with the fresh library only, because with the aged library it counts the ageing twice. Each factor is the largest (late) or smallest (early) aged over fresh ratio of the arcs of that input edge, and each line covers the range of ratios given, so one factor is pessimistic for most of its arcs. Setup, hold and pulse width are not derated." ""
+    lappend out "## 5. Derate tables" ""
+    lappend out "Each aged corner has its own derate file beside the fresh library it is read with (build/lib/tt_extracted/derate_lpflow_CORNER.sdc), one line for each cell, input edge and bound. It is read with the fresh library only, because with the aged library it counts the ageing twice. Each factor is the largest (late) or smallest (early) aged over fresh ratio of the arcs of that input edge, and each line covers the range of ratios given, so one factor is pessimistic for most of its arcs. Setup, hold and pulse width are not derated." ""
     set rows {}
-    foreach {number fields} [tardy::read_table [tardy::build derate lines.tsv] \
-            {cell edge bound factor arc table slew_ns load_pf fresh_ps aged_ps least most points} lines derate] {
-        lassign $fields cell edge bound factor arc table slew load fresh aged least most points
-        lappend rows [list $cell -$edge -$bound $factor "$arc $table at $slew ns, $load pF" $least $most $points]
+    foreach {aged fresh} $pairs {
+        foreach {number fields} [tardy::read_table [tardy::build derate $aged lines.tsv] \
+                {cell edge bound factor arc table slew_ns load_pf fresh_ps aged_ps least most points} lines derate] {
+            lassign $fields cell edge bound factor arc table slew load fresh_ps aged_ps least most points
+            lappend rows [list $aged $cell -$edge -$bound $factor "$arc $table at $slew ns, $load pF" $least $most $points]
+        }
     }
-    lappend out [table {Cell Edge Bound Factor {Set by} {Least ratio} {Largest ratio} Points} $rows] ""
+    lappend out [table {Corner Cell Edge Bound Factor {Set by} {Least ratio} {Largest ratio} Points} $rows] ""
 
     # Timed paths
     lappend out "## 6. Timed paths" ""
     lappend out "Each path is timed by OpenSTA from its input to the input pin of its further cell, on both libraries, and simulated by ngspice on its write_path_spice export. The percent column is the error against ngspice, and for the derated rows the excess of the late arrival on the fresh library with the derate file over the arrival on the aged library. The figures come from the paths bench of the sign-off run." ""
     set rows {}
-    foreach {number fields} [tardy::read_table [tardy::build paths paths.tsv] \
-            {design library edge pin sta_ps spice_ps percent tables} paths "sign-off (paths bench)"] {
-        lappend rows $fields
+    foreach name [tardy::configuration::in_use] {
+        lassign [tardy::paths::libraries [tardy::configuration::get $name corners]] - fresh - aged
+        foreach {number fields} [tardy::read_table [tardy::build paths $name paths.tsv] \
+                {design library edge pin sta_ps spice_ps percent tables} paths "sign-off (paths bench)"] {
+            lassign $fields design library
+            set corner [dict get [dict create fresh $fresh aged $aged derated "$fresh derated"] $library]
+            lappend rows [list $name $corner {*}$fields]
+        }
     }
-    lappend out [table {Design Library Edge Pin {OpenSTA (ps)} {ngspice (ps)} {Percent} Tables} $rows] ""
+    lappend out [table {Configuration Corner Design Library Edge Pin {OpenSTA (ps)} {ngspice (ps)} {Percent} Tables} $rows] ""
 
     # Sign-off
     lappend out "## 7. Sign-off" ""
-    lappend out "The last sign-off run ended in SIGNOFF [dict get $signoff verdict]. Only SIGNOFF PASS is signed off." ""
-    set rows {}
-    dict for {name check} [dict get $signoff checks] {
-        set figures {}
-        if {[dict exists $check figures]} {
-            dict for {figure value} [dict get $check figures] {
-                if {[dict exists $value value]} {
-                    lappend figures "$figure = [format %.3g [dict get $value value]]"
+    lappend out "Only SIGNOFF PASS is signed off. Each configuration of this build was signed off by a run of its own." ""
+    dict for {configuration signoff} $reports {
+        lappend out "The last sign-off run of $configuration ended in [dict get $signoff verdict]." ""
+        set rows {}
+        dict for {name check} [dict get $signoff checks] {
+            set figures {}
+            if {[dict exists $check figures]} {
+                dict for {figure value} [dict get $check figures] {
+                    if {[dict exists $value value]} {
+                        lappend figures "$figure = [format %.3g [dict get $value value]]"
+                    }
                 }
             }
+            lappend rows [list $name [dict get $check status] [join $figures {, }]]
         }
-        lappend rows [list $name [dict get $check status] [join $figures {, }]]
+        lappend out "Each check of that run is listed with its status and figures." "" [table {Check Status Figures} $rows] ""
     }
-    lappend out "Each check of that run is listed with its status and figures." "" [table {Check Status Figures} $rows] ""
 
     # Own tables against the kit's, by arc class
     lappend out "## 8. Own tables against the kit's, by arc class" ""
-    lappend out "Every entry of the fresh tables is compared with the kit's entry at the same index, from signoff's models/reference.CORNER.csv. The aged corner has no kit table. Each class gets the count of entries, the median and the 90th percentile of the magnitude of its error, and a histogram of the signed error in 2% bins under histograms/." ""
+    lappend out "Every entry of the fresh tables is compared with the kit's entry at the same index, from signoff's models/reference.CORNER.csv. The aged corners have no kit table. Each class gets the count of entries, the median and the 90th percentile of the magnitude of its error, and a histogram of the signed error in 2% bins under histograms/." ""
     file mkdir [file join $folder histograms]
     foreach corner {tt_plain tt_extracted} {
+        set owner ""
+        foreach name [tardy::configuration::in_use] {
+            if {$owner eq "" && $corner in [tardy::configuration::get $name corners]} {
+                set owner $name
+            }
+        }
+        if {$owner eq ""} {
+            tardy::fail "report: no configuration of this build signs off $corner"
+        }
+        set signoff [dict get $reports $owner]
         set rows {}
-        foreach row [tardy::histogram::corner [tardy::build signoff [tardy::configuration::current] models reference.$corner.csv] $corner [file join $folder histograms]] {
+        foreach row [tardy::histogram::corner [tardy::build signoff $owner models reference.$corner.csv] $corner [file join $folder histograms]] {
             lassign $row class count median high image
             lappend rows [list $class $count [format %.2f $median] [format %.2f $high] "!\[$class\](histograms/[file tail $image])"]
         }
@@ -204,13 +239,15 @@ proc tardy::report::run {scenario} {
     } else {
         lappend out [table {Cell Corner Table Points {Median difference (ps)} {Largest difference (ps)}} $rows] ""
         set rows {}
-        foreach row [constraint_ageing [tardy::characterise::cells_with_tables]] {
-            lassign $row cell table fresh aged
-            lappend rows [list $cell $table [format %.2f [expr {$fresh * 1e12}]] [format %.2f [expr {$aged * 1e12}]] \
-                [format %+.2f [expr {($aged - $fresh) * 1e12}]]]
+        foreach {aged fresh} $pairs {
+            foreach row [constraint_ageing [tardy::characterise::cells_with_tables] $aged $fresh] {
+                lassign $row cell table fresh_value aged_value
+                lappend rows [list $cell $table $aged [format %.2f [expr {$fresh_value * 1e12}]] [format %.2f [expr {$aged_value * 1e12}]] \
+                    [format %+.2f [expr {($aged_value - $fresh_value) * 1e12}]]]
+            }
         }
-        lappend out "The aged against the fresh value at the fastest SLEEP_B and D slews is listed below." "" \
-            [table {Cell Table {tt_extracted (ps)} {tt_aged (ps)} {Change (ps)}} $rows] ""
+        lappend out "The aged against the fresh (tt_extracted) value at the fastest SLEEP_B and D slews is listed below for each aged corner." "" \
+            [table {Cell Table Corner {Fresh (ps)} {Aged (ps)} {Change (ps)}} $rows] ""
     }
 
     # Refinement
@@ -247,21 +284,23 @@ proc tardy::report::run {scenario} {
     }
     lappend out [table {Row Reason} $rows] ""
     set rows {}
-    dict for {name check} [dict get $signoff checks] {
-        if {![dict exists $check items]} {
-            continue
-        }
-        foreach item [dict get $check items] {
-            if {[dict exists $item status] && [dict get $item status] ne "pass"} {
-                lappend rows [list $name [dict get $item name] [dict get $item status] \
-                    [expr {[dict exists $item text] ? [dict get $item text] : "-"}]]
+    dict for {configuration signoff} $reports {
+        dict for {name check} [dict get $signoff checks] {
+            if {![dict exists $check items]} {
+                continue
+            }
+            foreach item [dict get $check items] {
+                if {[dict exists $item status] && [dict get $item status] ne "pass"} {
+                    lappend rows [list $configuration $name [dict get $item name] [dict get $item status] \
+                        [expr {[dict exists $item text] ? [dict get $item text] : "-"}]]
+                }
             }
         }
     }
     if {[llength $rows] == 0} {
-        lappend out "No item of the sign-off run failed." ""
+        lappend out "No item of the sign-off runs failed." ""
     } else {
-        lappend out "The items that failed in the sign-off run are listed below with what it measured." "" [table {Check Item Status Measured} $rows] ""
+        lappend out "The items that failed in the sign-off runs are listed below with what they measured." "" [table {Configuration Check Item Status Measured} $rows] ""
     }
 
     tardy::write_file [file join $folder report.md] "[join $out \n]\n"
@@ -304,7 +343,10 @@ proc tardy::report::constraint_rows {cells} {
         set arcs [tardy::cells::latch_arcs $cell]
         set data [dict get [lindex $arcs 0] pin]
         set enable [dict get [lindex $arcs 1] pin]
-        foreach corner [tardy::configuration::get [tardy::configuration::current] corners] {
+        foreach corner [tardy::configuration::union corners] {
+            if {![file exists [tardy::build tables $corner $cell.tcl]]} {
+                continue
+            }
             set tables [tardy::characterise::load_tables $corner $cell]
             foreach {kind edge table} [constraint_tables $tables] {
                 set pin [expr {$kind eq "min_pulse_width" ? $enable : $data}]
@@ -333,22 +375,22 @@ proc tardy::report::constraint_rows {cells} {
     return $rows
 }
 
-# Each constraint of every latch at its first grid point at tt_extracted
-# and tt_aged, as {cell table fresh aged}
-proc tardy::report::constraint_ageing {cells} {
+# Each constraint of every latch with tables at the aged corner at its
+# first grid point, fresh and aged, as {cell table fresh aged}
+proc tardy::report::constraint_ageing {cells {aged_corner tt_aged} {fresh_corner tt_extracted}} {
     set rows {}
     foreach cell $cells {
-        if {![dict exists [tardy::cells::get $cell] latch]} {
+        if {![dict exists [tardy::cells::get $cell] latch] || ![file exists [tardy::build tables $aged_corner $cell.tcl]]} {
             continue
         }
-        set fresh [constraint_tables [tardy::characterise::load_tables tt_extracted $cell]]
+        set fresh [constraint_tables [tardy::characterise::load_tables $fresh_corner $cell]]
         set aged {}
-        foreach {kind edge table} [constraint_tables [tardy::characterise::load_tables tt_aged $cell]] {
+        foreach {kind edge table} [constraint_tables [tardy::characterise::load_tables $aged_corner $cell]] {
             dict set aged [list $kind $edge] $table
         }
         foreach {kind edge table} $fresh {
             if {![dict exists $aged [list $kind $edge]]} {
-                tardy::fail "report: $cell has $kind $edge at tt_extracted and not at tt_aged"
+                tardy::fail "report: $cell has $kind $edge at $fresh_corner and not at $aged_corner"
             }
             lappend rows [list $cell "$kind ${edge}_constraint" [lindex $table 0 0] [lindex [dict get $aged [list $kind $edge]] 0 0]]
         }
@@ -361,9 +403,9 @@ proc tardy::report::constraint_ageing {cells} {
 # ------------------------------------------------------------------
 
 # Rows of the changes of one cell, and the figure series of its points
-proc tardy::report::moves {cell} {
-    set fresh [tardy::characterise::load_tables tt_extracted $cell]
-    set aged [tardy::characterise::load_tables tt_aged $cell]
+proc tardy::report::moves {cell {aged_corner tt_aged} {fresh_corner tt_extracted}} {
+    set fresh [tardy::characterise::load_tables $fresh_corner $cell]
+    set aged [tardy::characterise::load_tables $aged_corner $cell]
     set rows {}
     set series {}
     foreach arc [dict get $fresh arcs] {
@@ -393,9 +435,9 @@ proc tardy::report::moves {cell} {
             }
             set ps [list [tcl::mathfunc::min {*}$changes] [tardy::histogram::percentile $changes 50] [tcl::mathfunc::max {*}$changes]]
             set pct [list [tcl::mathfunc::min {*}$shares] [tardy::histogram::percentile $shares 50] [tcl::mathfunc::max {*}$shares]]
-            lappend rows [list $cell [tardy::derate::arc_name $arc] $table [llength $changes] \
+            lappend rows [list $cell [tardy::derate::arc_name $arc] $table $aged_corner [llength $changes] \
                 {*}[lmap value $ps {format %.2f $value}] {*}[lmap value $pct {format %.2f $value}]]
-            lappend series "[tardy::derate::arc_name $arc] $table" $points
+            lappend series "$aged_corner [tardy::derate::arc_name $arc] $table" $points
         }
     }
     return [list $rows $series]

@@ -24,22 +24,38 @@ proc tardy::signoff::check {} {
 proc tardy::signoff::check_build {} {
     set own [file normalize [tardy::source_path build]]
     if {[file normalize [tardy::build]] ne $own} {
-        tardy::fail "the signoff stage judges $own, where signoff/[tardy::configuration::current].toml names the libraries, and cannot run on the build that TARDY_BUILD moves to [tardy::build]"
+        tardy::fail "the signoff stage judges $own, where the files of signoff/ name the libraries, and cannot run on the build that TARDY_BUILD moves to [tardy::build]"
     }
 }
 
+# Every configuration in use is signed off in turn, each run's output
+# appended to one log, and the stage fails after the last of them when
+# any ended in neither PASS nor OPEN
 proc tardy::signoff::run {} {
     check
-    set config [tardy::source_path signoff [tardy::configuration::current].toml]
     set log [tardy::build signoff.log]
     file mkdir [file dirname $log]
-    set status [catch {exec -ignorestderr signoff run $config > $log 2>@1} message]
-    set text [tardy::read_file $log]
-    puts -nonewline $text
-    set lines [split [string trimright $text \n] \n]
-    set verdict [lindex $lines end]
-    if {[string match "SIGNOFF PASS*" $verdict] || [string match "SIGNOFF OPEN*" $verdict]} {
-        return $verdict
+    tardy::write_file $log ""
+    set verdicts {}
+    set failed {}
+    foreach name [tardy::configuration::in_use] {
+        set config [tardy::source_path signoff $name.toml]
+        set part $log.$name
+        set status [catch {exec -ignorestderr signoff run $config > $part 2>@1} message]
+        set text [tardy::read_file $part]
+        file delete $part
+        set channel [open $log a]
+        puts -nonewline $channel $text
+        close $channel
+        puts -nonewline $text
+        set verdict [lindex [split [string trimright $text \n] \n] end]
+        lappend verdicts $verdict
+        if {!([string match "SIGNOFF PASS*" $verdict] || [string match "SIGNOFF OPEN*" $verdict])} {
+            lappend failed "$name: $verdict"
+        }
     }
-    tardy::fail "signoff run did not end in SIGNOFF PASS or SIGNOFF OPEN: $verdict"
+    if {[llength $failed] > 0} {
+        tardy::fail "signoff run did not end in SIGNOFF PASS or SIGNOFF OPEN for [join $failed {; }]"
+    }
+    return $verdicts
 }

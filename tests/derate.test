@@ -107,32 +107,36 @@ test derate-bound-3 {a bound other than late or early fails} -body {
 } -returnCodes error -result {derate bound must be late or early, not 'max'}
 
 test derate-direct-1 {a missing direct measurement fails with the point named} -body {
-    tardy::derate::ratio_at [dict create [list $inverter A-Y 1.28769 0.27 tt_extracted] {cell_fall 1e-10}] $inverter A-Y 1.28769 0.27 cell_fall
+    tardy::derate::ratio_at [dict create [list $inverter A-Y 1.28769 0.27 tt_extracted] {cell_fall 1e-10}] $inverter A-Y 1.28769 0.27 cell_fall tt_aged
 } -returnCodes error -result "derate: no direct cell_fall of $inverter A-Y at 1.28769 ns, 0.27 pF on tt_aged"
 
 test derate-bench-1 {the bench fails on a missing line table, naming it} -setup {
     set folder [scratch_build derate-bench-1]
 } -body {
-    tardy::derate::bench {}
-} -returnCodes error -match glob -result {lines table */derate/lines.tsv is missing; run the derate stage}
+    tardy::derate::bench {corners {tt_plain tt_extracted tt_aged}}
+} -returnCodes error -match glob -result {lines table */derate/tt_aged/lines.tsv is missing; run the derate stage}
 
 test derate-bench-2 {the bench fails on a garbled line table, naming it} -setup {
     set folder [scratch_build derate-bench-2]
-    tardy::write_file [file join $folder derate lines.tsv] \
+    tardy::write_file [file join $folder derate tt_aged lines.tsv] \
         "cell\tedge\tbound\tfactor\tarc\ttable\tslew_ns\tload_pf\tfresh_ps\taged_ps\tleast\tmost\tpoints\n$inverter\trise\tlate\t1.5\n"
-    tardy::write_file [file join $folder derate centres.tsv] "cell\tarc\tpin\ttable\tedge\tslew_ns\tload_pf\n"
+    tardy::write_file [file join $folder derate tt_aged centres.tsv] "cell\tarc\tpin\ttable\tedge\tslew_ns\tload_pf\n"
 } -body {
-    tardy::derate::bench {}
-} -returnCodes error -match glob -result {*/derate/lines.tsv line 2: 4 fields, not 13*}
+    tardy::derate::bench {corners {tt_plain tt_extracted tt_aged}}
+} -returnCodes error -match glob -result {*/derate/tt_aged/lines.tsv line 2: 4 fields, not 13*}
 
 test derate-bench-3 {the bench fails on a factor that is not a number} -setup {
     set folder [scratch_build derate-bench-3]
-    tardy::write_file [file join $folder derate lines.tsv] \
+    tardy::write_file [file join $folder derate tt_aged lines.tsv] \
         "cell\tedge\tbound\tfactor\tarc\ttable\tslew_ns\tload_pf\tfresh_ps\taged_ps\tleast\tmost\tpoints\n$inverter\trise\tlate\tx1.5\tA-Y\tcell_fall\t1.5\t0.0005\t31\t84\t1.06\t2.69\t49\n"
-    tardy::write_file [file join $folder derate centres.tsv] "cell\tarc\tpin\ttable\tedge\tslew_ns\tload_pf\n"
+    tardy::write_file [file join $folder derate tt_aged centres.tsv] "cell\tarc\tpin\ttable\tedge\tslew_ns\tload_pf\n"
 } -body {
-    tardy::derate::bench {}
-} -returnCodes error -match glob -result {*/derate/lines.tsv line 2 factor: not a number 'x1.5'}
+    tardy::derate::bench {corners {tt_plain tt_extracted tt_aged}}
+} -returnCodes error -match glob -result {*/derate/tt_aged/lines.tsv line 2 factor: not a number 'x1.5'}
+
+test derate-bench-4 {a configuration without an aged corner fails} -body {
+    tardy::derate::bench {corners {tt_plain tt_extracted}}
+} -returnCodes error -result {derate: configuration lpflow has no aged corner}
 
 # ------------------------------------------------------------------
 # Stage
@@ -162,8 +166,8 @@ test derate-run-1 {the derate file says it is read with the fresh library only} 
     set saved [info body tardy::publish::pending_rows]
     proc tardy::publish::pending_rows {{path ""}} {return {}}
 } -body {
-    tardy::derate::run
-    set lines [split [string trim [tardy::read_file [file join $folder derate derate_lpflow_tt_aged.sdc]]] \n]
+    tardy::derate::run {tt_extracted tt_aged}
+    set lines [split [string trim [tardy::read_file [file join $folder derate tt_aged derate_lpflow_tt_aged.sdc]]] \n]
     list [lindex $lines 1] [lindex $lines 2] [llength [lsearch -all $lines set_timing_derate*]] \
         [lindex [lsearch -inline $lines "*-late -rise*"] 4]
 } -cleanup {
@@ -176,10 +180,10 @@ test derate-run-2 {an arc left out of the aged library gives no ratio and is lis
     set saved [info body tardy::publish::pending_rows]
     proc tardy::publish::pending_rows {{path ""}} [list return [list tardy:arc:$isolator/tt_aged/SLEEP/X {misses by 5.2%}]]
 } -body {
-    tardy::derate::run
-    set lines [split [string trim [tardy::read_file [file join $folder derate derate_lpflow_tt_aged.sdc]]] \n]
+    tardy::derate::run {tt_extracted tt_aged}
+    set lines [split [string trim [tardy::read_file [file join $folder derate tt_aged derate_lpflow_tt_aged.sdc]]] \n]
     list [lindex [lsearch -inline $lines "*-late -rise*"] 4] [lindex [lsearch -inline $lines "*-late -fall*"] 4] \
-        [lindex [split [string trim [tardy::read_file [file join $folder derate left_out.tsv]]] \n] 1]
+        [lindex [split [string trim [tardy::read_file [file join $folder derate tt_aged left_out.tsv]]] \n] 1]
 } -cleanup {
     proc tardy::publish::pending_rows {{path ""}} $saved
 } -result [list 1.1000 1.1000 "$isolator\tSLEEP-X\ttt_aged\tarc_left_out"]

@@ -35,7 +35,7 @@ proc candidate {folder corner cell} {
     tardy::write_file [file join $folder tables $corner $cell.tcl] $data
     tardy::write_file [file join $folder tables cells $cell.tcl] "rounds {} left {} searches {}\n"
     tardy::characterise::write_summaries [file join $folder tables]
-    tardy::write_file [file join $folder derate [tardy::derate::file_name]] "[tardy::derate::sdc_line $cell rise late 1.05]\n"
+    tardy::write_file [file join $folder derate tt_aged [tardy::derate::file_name tt_aged]] "[tardy::derate::sdc_line $cell rise late 1.05]\n"
 }
 
 # A refinement record of one cell whose tables miss at one corner
@@ -130,10 +130,10 @@ test publish-derate-1 {the derate lines are published beside the fresh library} 
 test publish-derate-2 {a missing derate file fails the check of the stage} -setup {
     set folder [scratch_build publish-derate-2]
     candidate $folder tt_aged $inverter
-    file delete [file join $folder derate derate_lpflow_tt_aged.sdc]
+    file delete [file join $folder derate tt_aged derate_lpflow_tt_aged.sdc]
 } -body {
     tardy::publish::check tt_aged
-} -returnCodes error -match glob -result {publish: */derate/derate_lpflow_tt_aged.sdc is missing; run the derate stage}
+} -returnCodes error -match glob -result {publish: */derate/tt_aged/derate_lpflow_tt_aged.sdc is missing; run the derate stage}
 
 test publish-miss-1 {a refinement miss is left out even where no row names it} -setup {
     set folder [scratch_build publish-miss-1]

@@ -12,7 +12,7 @@ test report-signoff-1 {no report.json fails} -setup {
     set folder [scratch_build report-1]
     published_library $folder
 } -body {
-    tardy::report::signoff_report
+    tardy::report::signoff_reports
 } -returnCodes error -match glob -result {report: */signoff/lpflow/report.json is missing*}
 
 test report-signoff-2 {a report older than a published library fails} -setup {
@@ -21,7 +21,7 @@ test report-signoff-2 {a report older than a published library fails} -setup {
     set library [published_library $folder]
     file mtime $report [expr {[file mtime $library] - 1}]
 } -body {
-    tardy::report::signoff_report
+    tardy::report::signoff_reports
 } -returnCodes error -match glob -result {report: * is older than *tardy_lpflow_tt_plain.lib*}
 
 test report-signoff-3 {a report one second newer than every library is read} -setup {
@@ -30,7 +30,7 @@ test report-signoff-3 {a report one second newer than every library is read} -se
     set report [tardy::write_file [file join $folder signoff lpflow report.json] {{"verdict": "SIGNOFF OPEN", "checks": {}}}]
     file mtime $report [expr {[file mtime $library] + 1}]
 } -body {
-    dict get [tardy::report::signoff_report] verdict
+    dict get [tardy::report::signoff_reports] lpflow verdict
 } -result {SIGNOFF OPEN}
 
 test report-signoff-4 {a garbled report fails} -setup {
@@ -39,7 +39,7 @@ test report-signoff-4 {a garbled report fails} -setup {
     set report [tardy::write_file [file join $folder signoff lpflow report.json] "\{\"verdict\": \"SIGNOFF"]
     file mtime $report [expr {[file mtime $library] + 1}]
 } -body {
-    tardy::report::signoff_report
+    tardy::report::signoff_reports
 } -returnCodes error -match glob -result {report: cannot read *}
 
 test report-signoff-5 {a report without checks fails} -setup {
@@ -48,8 +48,21 @@ test report-signoff-5 {a report without checks fails} -setup {
     set report [tardy::write_file [file join $folder signoff lpflow report.json] {{"verdict": "SIGNOFF PASS"}}]
     file mtime $report [expr {[file mtime $library] + 1}]
 } -body {
-    tardy::report::signoff_report
+    tardy::report::signoff_reports
 } -returnCodes error -match glob -result {report: * has no checks}
+
+test report-signoff-6 {with two configurations in use, the second one's missing report fails} -setup {
+    set folder [scratch_build report-6]
+    set library [published_library $folder]
+    set report [tardy::write_file [file join $folder signoff lpflow report.json] {{"verdict": "SIGNOFF PASS", "checks": {}}}]
+    file mtime $report [expr {[file mtime $library] + 1}]
+    set saved [tardy::configuration::in_use]
+    tardy::configuration::use {lpflow lpflow_ss_bti}
+} -body {
+    tardy::report::signoff_reports
+} -cleanup {
+    tardy::configuration::use $saved
+} -returnCodes error -match glob -result {report: */signoff/lpflow_ss_bti/report.json is missing*}
 
 # ------------------------------------------------------------------
 # Whole report on a small build
@@ -83,9 +96,9 @@ proc small_build {name} {
     tardy::write_file [file join $folder tables cells $inverter.tcl] \
         "[dict create rounds [list [dict create pin A output Y history $history slews 1.07537 loads {}]] left $left searches {}]\n"
     tardy::characterise::write_summaries [file join $folder tables]
-    tardy::write_file [file join $folder derate lines.tsv] \
+    tardy::write_file [file join $folder derate tt_aged lines.tsv] \
         "cell\tedge\tbound\tfactor\tarc\ttable\tslew_ns\tload_pf\tfresh_ps\taged_ps\tleast\tmost\tpoints\n$inverter\trise\tlate\t1.1000\tA-Y\tcell_fall\t0.01\t0.001\t20.0\t22.0\t1.1\t1.1\t4\n"
-    tardy::write_file [file join $folder paths paths.tsv] \
+    tardy::write_file [file join $folder paths lpflow paths.tsv] \
         "design\tlibrary\tedge\tpin\tsta_ps\tspice_ps\tpercent\ttables\np1\tfresh\trise\te1/A\t417.80\t423.03\t-1.236\tpublished\n"
     file mkdir [file join $folder signoff lpflow models]
     foreach corner {tt_plain tt_extracted} {
@@ -106,7 +119,7 @@ test report-run-1 {the report lists a planted pending row with its error and a f
     set text [tardy::read_file [file join $folder reports report.md]]
     list [regexp {\| `tardy:arc:[^`]+` \| misses by 5\.2% at 1\.5 ns, 0\.5 fF \|} $text] \
         [regexp {\| arcs \| x/tt_aged/delay/A-Y/fall \| fail \| the table gives 84 ps; ngspice 90 ps \|} $text] \
-        [regexp {\| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 \| A-Y \| cell_fall \| 4 \| 2\.00 \| 3\.50 \| 5\.00 \| 10\.00 \| 10\.00 \| 10\.00 \|} $text] \
+        [regexp {\| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 \| A-Y \| cell_fall \| tt_aged \| 4 \| 2\.00 \| 3\.50 \| 5\.00 \| 10\.00 \| 10\.00 \| 10\.00 \|} $text] \
         [file exists [file join $folder reports moves $inverter.png]] \
         [regexp {\| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 \| A-Y \| 2 \| 12 \| 0 \| 0\.2000 \| none \| none \|} $text] \
         [regexp {\| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 \| A-Y \| tt_aged \| cell_fall \| 0\.6100 \| 2\.000 \| 1\.07537 \| 0\.001 \|} $text] \
@@ -126,10 +139,10 @@ test report-run-4 {a PMOS without a shift in shifts_bti.tsv stops the report} -s
 
 test report-run-2 {a section whose input is missing stops the report} -setup {
     set folder [small_build report-run-2]
-    file delete [file join $folder paths paths.tsv]
+    file delete [file join $folder paths lpflow paths.tsv]
 } -body {
     tardy::report::run [tardy::scenario::load [tardy::source_path scenarios eol_10y.tcl]]
-} -returnCodes error -match glob -result {paths table */paths/paths.tsv is missing; run the sign-off (paths bench) stage}
+} -returnCodes error -match glob -result {paths table */paths/lpflow/paths.tsv is missing; run the sign-off (paths bench) stage}
 
 test report-run-3 {a missing kit reference table stops the report} -setup {
     set folder [small_build report-run-3]
