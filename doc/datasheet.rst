@@ -5,9 +5,9 @@ tardy-path datasheet
 1. Design
 =========
 
-tardy-path takes sky130_fd_sc_hd lpflow cells from transistor netlists to fresh and aged Liberty. The NMOS of each cell are stressed by one stated cycle per input pin, their substrate current is integrated with the model of "Hot-Carrier Generation in Submicrometer VLSI Environment" (section II), and each NMOS gets a threshold shift that grows with its hot-carrier duty ratio. The cell is then characterised three times, from the kit netlist, from the netlist extracted from layout, and from the extracted netlist with the shifts applied.
+tardy-path takes sky130_fd_sc_hd lpflow cells from transistor netlists to fresh and aged Liberty. The NMOS of each cell are stressed by one stated cycle per input pin, their substrate current is integrated with the model of "Hot-Carrier Generation in Submicrometer VLSI Environment" (section II), and each NMOS gets a threshold shift that grows with its hot-carrier duty ratio. The cell is then characterised from the kit netlist, from the netlist extracted from layout, from the extracted netlist with the NMOS shifts applied, and from the extracted netlist with the NMOS and the PMOS bias-temperature shifts applied (section 4).
 
-Each netlist variant is published as its own Liberty corner. All three are at process tt, 1.80 V and 25 C.
+Each netlist variant is published as its own Liberty corner. All four are at process tt, 1.80 V and 25 C. The corners are data in ``signoff/configurations.tcl``, each with its process section, supply, temperature, netlist variant, the kit Liberty that gives its header and index values, and the corner that is fresh against it. A corner naming a netlist variant that no stage writes, or a fresh corner that the table does not hold or that is aged itself, stops the run with the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -23,6 +23,9 @@ Each netlist variant is published as its own Liberty corner. All three are at pr
      - median error at most 10%
    * - tt_aged
      - tt_extracted with one gate offset source per stressed NMOS
+     - not compared, because the shifts are a stated scenario
+   * - tt_aged_bti
+     - tt_aged with one gate offset source per stressed PMOS as well
      - not compared, because the shifts are a stated scenario
 
 2. Substrate-current model
@@ -173,7 +176,9 @@ Each later round simulates the new grid points and the probes of the new grid ce
 
 The rounds of every arc are printed and written to ``build/tables/rounds.tsv`` (new probes, probes above half the bound, worst error and the values added), and the worst probe left in every table to ``build/tables/refinement.tsv``. A table whose worst probe is still past the full bound is a miss. Its arc is written to ``build/tables/misses.tsv`` with the error, left out of that corner's Liberty and of the derate ratios, and it must stand on ``signoff/pending`` as ``tardy:arc:CELL/CORNER/PIN/OUTPUT``. A miss that no row names, and a row under which no miss was found, fail the run at its end, after every stage has reported.
 
-Delay and slew between grid points are judged by the arcs check of ``signoff`` on every corner, the aged corner against the aged netlists. The project writes no judge of its own for them.
+tt_aged_bti takes the grid of its group (tt_plain, tt_extracted and tt_aged, the corners that both ``make`` and CI build for a cell) and adds no value to it, so a CI sample and the whole release write the same grid. Once the rounds are over, it simulates every grid point and every probe that the refined corners simulated, and its tables are judged against its own probes as the other corners' are. A table past the full bound there is a miss of tt_aged_bti alone. A run that characterises a cell at tt_aged_bti without refining its group stops before it writes.
+
+Delay and slew between grid points are judged by the arcs check of ``signoff`` on every corner, each aged corner against its own netlists. The project writes no judge of its own for them.
 
 7. Latch
 ========
@@ -354,9 +359,9 @@ Constraint values are written to ten significant digits, so that rounding cannot
 8. Derate table
 ===============
 
-The derate file ``derate_lpflow_tt_aged.sdc`` holds one ``set_timing_derate -cell_delay`` line for each cell, input edge and ``-early`` or ``-late``. It is read with the fresh (tt_extracted) library, so it is published beside it as ``build/lib/tt_extracted/derate_lpflow_tt_aged.sdc``, and its header says that it must not be read with the aged library, where it would count the ageing twice (a review of the first release timed an inverter chain at 0.324 ns on the aged library and at 0.656 ns with the file as well). Setup, hold and pulse width are not derated, because constraints near zero or below have no meaningful ratio. Each line names the library cell as ``*/CELL``. The factor is the ratio of aged to fresh delay, taken at every grid point of every ``cell_rise`` and ``cell_fall`` table whose fresh delay is at least 10 ps. The ``-late`` factor is the largest ratio over the arcs of that input edge, and the ``-early`` factor the smallest. The edge of a line is the input edge of the arcs it covers, because OpenSTA selects a cell derate by the arc's input edge, so the falling output of an inverter is covered by its ``-rise`` line. A rising_edge arc of the latch enable is covered by the ``-rise`` line of its cell. An arc left out of the fresh or the aged library gives no ratio and is listed in ``build/derate/left_out.tsv``.
+Each aged corner has a derate file of its own, ``derate_lpflow_tt_aged.sdc`` for the hot-carrier NMOS shifts and ``derate_lpflow_tt_aged_bti.sdc`` for both mechanisms, each taken against tt_extracted and written with its tables under ``build/derate/CORNER/``. The rest of this section describes the first, and the second is made and checked in the same way. The derate file ``derate_lpflow_tt_aged.sdc`` holds one ``set_timing_derate -cell_delay`` line for each cell, input edge and ``-early`` or ``-late``. It is read with the fresh (tt_extracted) library, so it is published beside it as ``build/lib/tt_extracted/derate_lpflow_tt_aged.sdc``, and its header says that it must not be read with the aged library, where it would count the ageing twice (a review of the first release timed an inverter chain at 0.324 ns on the aged library and at 0.656 ns with the file as well). Setup, hold and pulse width are not derated, because constraints near zero or below have no meaningful ratio. Each line names the library cell as ``*/CELL``. The factor is the ratio of aged to fresh delay, taken at every grid point of every ``cell_rise`` and ``cell_fall`` table whose fresh delay is at least 10 ps. The ``-late`` factor is the largest ratio over the arcs of that input edge, and the ``-early`` factor the smallest. The edge of a line is the input edge of the arcs it covers, because OpenSTA selects a cell derate by the arc's input edge, so the falling output of an inverter is covered by its ``-rise`` line. A rising_edge arc of the latch enable is covered by the ``-rise`` line of its cell. An arc left out of the fresh or the aged library gives no ratio and is listed in ``build/derate/tt_aged/left_out.tsv``.
 
-One factor per cell, edge and bound cannot equal every ratio. The derate stage prints, and writes to ``build/derate/lines.tsv``, the smallest and largest ratio that each line covers and the point that set it. Points below 10 ps are written to ``build/derate/uncovered.tsv``.
+One factor per cell, edge and bound cannot equal every ratio. The derate stage prints, and writes to ``build/derate/tt_aged/lines.tsv``, the smallest and largest ratio that each line covers and the point that set it. Points below 10 ps are written to ``build/derate/tt_aged/uncovered.tsv``.
 
 OpenSTA 3.1.0 prints warning 469 for any derate factor above 2.0, and applies the factor all the same. The ``-late -rise`` line of clkinvkapwr_2 is such a line (2.5828 in the run of the derate bench on the six-cell build, set by A rise to Y fall at 1.5 ns and 0.5 fF, 31.3 ps fresh and 80.7 ps aged). It is written as found, because a smaller factor would no longer bound the ratio. When the bench has OpenSTA read the derate file with the fresh library, warning 469 is let through only on a line whose factor is above 2.0, and any other warning or error fails the bench.
 
@@ -381,7 +386,7 @@ The ``derate`` bench checks every line against direct runs of the fresh and aged
 9. Timed paths
 ==============
 
-The path designs in ``paths/`` are timed by OpenSTA on the fresh (tt_extracted) and aged (tt_aged) libraries and simulated in ngspice through ``write_path_spice``. Each design has an SDC that holds SLEEP at 0 and SLEEP_B at 1 by ``set_case_analysis``, times the path from ``in`` to ``out`` against a virtual clock, and sets an input transition between grid values. Every path ends on the input pin of a further cell (instance ``e1``), and the arrival there is compared, because ``write_path_spice`` writes no capacitor for a port's ``set_load``. ``lpflow`` times p1 to p7 and ``lpflow_ci`` times s1, which uses the CI sample's three cells alone. The paths are listed below.
+The path designs in ``paths/`` are timed by OpenSTA on the fresh (tt_extracted) library and on the aged library of their configuration (tt_aged in ``lpflow`` and ``lpflow_ci``, tt_aged_bti in ``lpflow_ss_bti`` and ``lpflow_ss_bti_ci``), and simulated in ngspice through ``write_path_spice``. Each design has an SDC that holds SLEEP at 0 and SLEEP_B at 1 by ``set_case_analysis``, times the path from ``in`` to ``out`` against a virtual clock, and sets an input transition between grid values. Every path ends on the input pin of a further cell (instance ``e1``), and the arrival there is compared, because ``write_path_spice`` writes no capacitor for a port's ``set_load``. ``lpflow`` and ``lpflow_ss_bti`` time p1 to p7. ``lpflow_ci`` times s1, which uses the CI sample's three cells alone, and ``lpflow_ss_bti_ci`` times s2, four clkinvkapwr_2 stages with a fourth inverter on the second net, because that sample holds clkinvkapwr_2 alone. The paths are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -489,12 +494,12 @@ The project's setup and pulse width follow the kit's 10% delay degradation, and 
 12. Report
 ==========
 
-The report stage writes ``build/reports/report.md`` after sign-off. It states the scenario as user input with no silicon behind it, lists the duty ratios, shifts and worst NMOS of each arc, every PMOS with its bias-temperature duty and shift, gives the aged minus fresh change of every delay table over its grid (least, median and largest, in ps and percent) with one figure per cell, the derate lines with the range of ratios each covers, the timed paths, the sign-off checks, the kit comparison by arc class, the latch constraints against the kit's by table with their aged change, the rounds of grid refinement with the tables left above half the bound, and every row of ``signoff/pending`` with every failed sign-off item and what it measured. The stage stops when any of its inputs is missing. A sample is committed under ``reports/``.
+The report stage writes ``build/reports/report.md`` after sign-off. It states the scenario as user input with no silicon behind it, lists the duty ratios, shifts and worst NMOS of each arc, every PMOS with its bias-temperature duty and shift, gives the aged minus fresh change of every delay table over its grid at each aged corner (least, median and largest, in ps and percent) with one figure per cell that holds both corners, the derate lines of each aged corner with the range of ratios each covers, the timed paths of each configuration, the sign-off checks of each configuration, the kit comparison by arc class, the latch constraints against the kit's by table with their aged change, the rounds of grid refinement with the tables left above half the bound, and every row of ``signoff/pending`` with every failed sign-off item and what it measured. The stage stops when any of its inputs is missing. A sample is committed under ``reports/``.
 
 13. Runs and reruns
 ===================
 
-A run builds one configuration, named by ``-configuration`` and listed with its cells, corners and path designs in ``signoff/configurations.tcl``. ``make`` builds ``lpflow``, the six cells, and ``make check`` builds ``lpflow_ci``, the fixed CI sample of inputiso0p_1, clkinvkapwr_2 and inputisolatch_1. Both stress and age all six cells, because A is calibrated on all of them and the sample's aged tables must equal those of the release. Each arc is refined over its own corners alone, so the sample's tables equal the release's, and ``make samples`` writes the sample's committed libraries into ``libs/lpflow_ci/`` from the tables of the ``make`` run. A test compares each configuration's cells and corners with its locked limits file.
+A run builds one or more configurations in one build, named by ``-configuration`` and listed with their cells, corners and path designs in ``signoff/configurations.tcl``. A cell is characterised at the corners of every configuration of the run that names it. ``make`` builds ``lpflow`` and ``lpflow_ss_bti``, the six cells at all four corners, and ``make check`` builds ``lpflow_ci`` and ``lpflow_ss_bti_ci``, the fixed CI samples: inputiso0p_1, clkinvkapwr_2 and inputisolatch_1 at the first-release corners and clkinvkapwr_2 at tt_aged_bti. Both stress and age all six cells, because A and A_p are calibrated on all of them and the samples' aged tables must equal those of the release. Each arc is refined over its own corners of the group alone, so the samples' tables equal the release's, and ``make samples`` writes the samples' committed libraries into ``libs/lpflow_ci/`` and ``libs/lpflow_ss_bti_ci/`` from the tables of the ``make`` run. The signoff stage runs ``signoff run`` on every configuration of the run, one after the other, and fails after the last when any ended in neither PASS nor OPEN. A test compares each configuration's cells and built corners with its locked limits file, and every locked corner that is not built yet must stand on ``signoff/pending`` as that corner's present row.
 
 A stage checks its arguments, the scenario, the cell names, ``TARDY_JOBS`` and its inputs before it writes anything, and names the unknown stage, option, cell or key, or the missing file, when it stops. Scenario numbers are decimal only, because Tcl reads ``0x10`` as 16 and ``010`` as 8. A stage writes into a temporary folder that is renamed into place when it has finished, and a stage that stops removes that folder, so the last finished build stays whole.
 

@@ -2,7 +2,7 @@
 tardy-path design review table
 =============================
 
-The plan went through one design review before design work, a second set of cases was read against it later, a third review followed once two cells were characterised, a fourth review read the plan of the next release against the first one, and a fifth review read the changes made when the release's budget was measured. The landed head was then tried as a new user would try it (section 9), and section 10 lists what was found while the bias-temperature shift was built. Each finding is listed with the case that showed it, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its part stands on ``signoff/pending``.
+The plan went through one design review before design work, a second set of cases was read against it later, a third review followed once two cells were characterised, a fourth review read the plan of the next release against the first one, and a fifth review read the changes made when the release's budget was measured. The landed head was then tried as a new user would try it (section 9), section 10 lists what was found while the bias-temperature shift was built, and section 11 what was found while tt_aged_bti became a library. Each finding is listed with the case that showed it, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its part stands on ``signoff/pending``.
 
 1. First review
 ===============
@@ -223,7 +223,7 @@ The fourth review read the plan of the next release and the revised sections 1, 
      - The release does not fit in 60 minutes on two cores. Its 252 lpflow and 126 sg13g2 latch searches at 13 to 21 runs of 0.9 s (tt) to 2.2 s (ss) take about 31 minutes alone.
      - High
      - CI builds a fixed sample of two cells at the new corners in configurations of their own, and ``make`` builds the whole release. The latch searches must drop to a third of today's runs.
-     - Not built yet for the new corners. The sample configurations stand on ``signoff/pending`` (``lpflow_ss_bti_ci:liberty:*/present``, ``sg13g2_ci:liberty:*/present``). The latch searches fell from 2,154 to 915 runs (row 3 of section 6), short of the third, and ``tardy:test:constraint-budget-1`` stands on ``signoff/pending`` with the count. The two-core times of ``.ci/run`` and ``make`` are quoted in the README (section 1) with the run that made them.
+     - ``lpflow_ss_bti_ci`` is built and signed off in CI at tt_aged_bti (clkinvkapwr_2), and ``lpflow_ss_bti`` by ``make`` (the six cells), each in the same build as its first-release configuration. Its ss corners and ``sg13g2_ci`` are not built yet and stand on ``signoff/pending`` (``lpflow_ss_bti_ci:liberty:ss_extracted/present``, ``lpflow_ss_bti_ci:liberty:ss_aged_bti/present``, ``sg13g2_ci:liberty:*/present``). The latch searches at the first-release corners fell from 2,154 to 879 runs (datasheet section 7), short of the third, and ``tardy:test:constraint-budget-1`` stands on ``signoff/pending`` with the count. The two-core times of ``.ci/run`` and ``make`` are quoted in the README (section 1) with the run that made them.
    * - 2
      - Impossible latch states in the bias-temperature duty: with the enable open, a stored value other than D cannot be held, so the operating point check and the duty reference fail.
      - Medium
@@ -461,3 +461,39 @@ The cases below were found while the PMOS duties, their reference and the tt_age
      - Low
      - Not mended. The stages clear later files by cell, not by corner, so the rerun costs a characterisation of the cell. The datasheet (section 13) says so.
      - Found by reading the stage table. No test holds it.
+
+
+11. The tt_aged_bti library
+===========================
+
+The cases below were found while tt_aged_bti was characterised in configurations of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The stages keep their outputs per build. A run of ``lpflow_ss_bti`` after one of ``lpflow`` would have replaced the characterised cells' tables at every corner and cleared the libraries, the derate file and the path results of ``lpflow``, so the two could not be signed off from one build.
+     - High
+     - A run takes several configurations and builds them in one build. A cell is characterised at the corners of every configuration that names it, and the signoff stage signs off each configuration in turn. ``make`` builds ``lpflow`` with ``lpflow_ss_bti``, and ``make check`` the two CI samples.
+     - ``tests/configuration.test`` (configuration-corner-4) and the ``make`` and ``.ci/run`` runs of this issue, which sign off both configurations of each.
+   * - 2
+     - The mapping bench mapped the small design onto every library of the build. In CI the tt_aged_bti library holds clkinvkapwr_2 alone, onto which no mapping of that design exists.
+     - Medium
+     - The bench maps onto the libraries of its configuration's corners.
+     - The ``mapping`` bench of ``lpflow_ci`` in ``.ci/run``.
+   * - 3
+     - A second paths bench in one build wrote over the first one's ``build/paths/paths.tsv``, so the report could quote the wrong aged corner.
+     - Medium
+     - Each configuration's paths bench writes under ``build/paths/CONFIGURATION/``, and the report lists both with their corners.
+     - ``tests/report.test`` (report-run-1 and -2).
+   * - 4
+     - The issue asked for a CI sample of clkinvkapwr_2 and inputiso0p_1 and for ``make check`` to build the whole first release. The locked ``lpflow_ss_bti_ci.limits.toml`` names clkinvkapwr_2 alone, and plan section 13.6 has CI build the fixed samples only.
+     - Low
+     - The plan and the lock are followed. ``lpflow_ss_bti_ci`` holds clkinvkapwr_2, and its path s2 is four stages of that cell.
+     - ``tests/configuration.test`` (configuration-limits-1, configuration-sample-1 and configuration-paths-3).

@@ -1,8 +1,8 @@
 # tardy-path
 
-tardy-path measures how far the timing of the sky130_fd_sc_hd lpflow cells moves after hot-carrier stress, and whether OpenSTA still agrees with transistor-level paths once it has. It is a Tcl 8.6 tool. It drives ngspice 45 in batch mode against `$PDK_ROOT/sky130A` with `libs.tech/combined/sky130.lib.spice` at `tt`, and writes fresh and aged Liberty for OpenSTA and Yosys, with an SDC derate file for the fresh library.
+tardy-path measures how far the timing of the sky130_fd_sc_hd lpflow cells moves after hot-carrier stress, and whether OpenSTA still agrees with transistor-level paths once it has. It is a Tcl 8.6 tool. It drives ngspice 45 in batch mode against `$PDK_ROOT/sky130A` with `libs.tech/combined/sky130.lib.spice` at `tt`, and writes fresh and aged Liberty for OpenSTA and Yosys, with an SDC derate file for the fresh library for each aged corner.
 
-Every shift scenario is user input with no silicon behind it. The aged library shows what a stated threshold shift of the most stressed NMOS does to timing, not what a part will do in the field. Three scenarios are shipped: `scenarios/eol_10y.tcl` (50 mV), `scenarios/eol_10y_20mv.tcl` (20 mV) and `scenarios/eol_10y_clkinvkapwr_2.tcl` (50 mV, calibrated on clkinvkapwr_2 alone). `scenarios/eol_10y.tcl` also states a 30 mV PMOS bias-temperature shift (`bti_shift_mv`), from which the shift stage writes the tt_aged_bti netlists with both mechanisms. Those netlists are confirmed by the Id-Vg bench and are not characterised yet.
+Every shift scenario is user input with no silicon behind it. The aged library shows what a stated threshold shift of the most stressed NMOS does to timing, not what a part will do in the field. Three scenarios are shipped: `scenarios/eol_10y.tcl` (50 mV), `scenarios/eol_10y_20mv.tcl` (20 mV) and `scenarios/eol_10y_clkinvkapwr_2.tcl` (50 mV, calibrated on clkinvkapwr_2 alone). `scenarios/eol_10y.tcl` also states a 30 mV PMOS bias-temperature shift (`bti_shift_mv`), from which the shift stage writes the tt_aged_bti netlists with both mechanisms, and the library `tardy_lpflow_tt_aged_bti.lib` is characterised from them with its own derate file.
 
 ## 1. Set-up
 
@@ -10,10 +10,21 @@ Every shift scenario is user input with no silicon behind it. The aged library s
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the main job on the embedded default, the configuration `lpflow`: netlists, stress and shifts of the six lpflow cells with `scenarios/eol_10y.tcl`, then characterisation of the six cells, the derate file, publishing, `signoff run signoff/lpflow.toml` and the report at tt_plain, tt_extracted and tt_aged. |
-| `make check` | Runs the tcltest suite, then the CI sample `lpflow_ci`: netlists, stress and shifts of all six cells, then characterisation, derate file, publishing, `signoff run signoff/lpflow_ci.toml` and the report for inputiso0p_1, clkinvkapwr_2 and inputisolatch_1 at the same three corners. It fails when a test fails that no `tardy:test:` row of `signoff/pending` names, or when the flow or `signoff run` fails. CI runs it. |
+| `make` | Runs the main job on the embedded default, the configurations `lpflow` and `lpflow_ss_bti` in one build: netlists, stress and shifts of the six lpflow cells with `scenarios/eol_10y.tcl`, then characterisation of the six cells at tt_plain, tt_extracted, tt_aged and tt_aged_bti, the derate files of both aged corners, publishing, `signoff run` on `signoff/lpflow.toml` and `signoff/lpflow_ss_bti.toml`, and the report. |
+| `make check` | Runs the tcltest suite, then the CI samples `lpflow_ci` and `lpflow_ss_bti_ci` in one build: netlists, stress and shifts of all six cells, characterisation of inputiso0p_1, clkinvkapwr_2 and inputisolatch_1 at the three first-release corners and of clkinvkapwr_2 at tt_aged_bti, derate files, publishing, `signoff run` on `signoff/lpflow_ci.toml` and `signoff/lpflow_ss_bti_ci.toml`, and the report. It fails when a test fails that no `tardy:test:` row of `signoff/pending` names, or when the flow or either `signoff run` fails. CI runs it. |
 
-The configurations, their cells, corners and path designs are listed in `signoff/configurations.tcl`, and `-configuration NAME` selects one for any command of `bin/tardy`. The CI sample covers both netlist variants, the aged corner, the isolation arcs with `when`, the KAPWR supply and the latch with its constraint searches. CI does not characterise or sign off inputiso1p_1, isobufsrc_4 and clkbufkapwr_8, their derate lines and the path designs p1 to p7, and it compares only its three cells with the committed samples. Those are covered by `make` alone. The stress, shift, charge, convergence, duty and Id-Vg figures cover all six cells in both.
+The corners, the configurations, their cells, corners and path designs are listed in `signoff/configurations.tcl`, and `-configuration "NAME ..."` selects one or more for any command of `bin/tardy`. Configurations built together share one build, and a cell is characterised at the corners of every configuration that names it. The runs cover the parts below.
+
+| Part | `make check` (CI) | `make` |
+|---|---|---|
+| stress, shifts, charge, convergence, duty and Id-Vg benches | all six cells | all six cells |
+| tt_plain, tt_extracted, tt_aged | inputiso0p_1, clkinvkapwr_2, inputisolatch_1 | the six cells |
+| tt_aged_bti | clkinvkapwr_2 | the six cells, the latch with its constraints |
+| derate files | the sample's cells at both aged corners | the six cells at both aged corners |
+| timed paths | s1 (tt_aged), s2 (tt_aged_bti) | p1 to p7 at tt_aged and at tt_aged_bti |
+| committed samples compared | `libs/lpflow_ci/`, `libs/lpflow_ss_bti_ci/` | `libs/tt_*/` |
+
+CI therefore does not characterise or sign off inputiso1p_1, isobufsrc_4 and clkbufkapwr_8, the latch at tt_aged_bti, or the path designs p1 to p7. Those are covered by `make` alone. The ss corners of `lpflow_ss_bti` are not built yet and stand on `signoff/pending`.
 
 From an empty `build/` in a fresh clone, held to two cores with `taskset`, `make` at commit bc7d35e ran for 15 min 35 s and ended in SIGNOFF PASS for `lpflow`. Its stress stage took 14 s (the bias-temperature duties among it), its characterise stage 12 min 18 s (1,309 s of simulation for the refinement of the ten arcs and the latch searches' 879 runs, every probe of which runs at 0.25 ps) and `signoff run` 3 min. `.ci/run` on a fresh clone of the same commit, with an empty HOME and two other cores, ran for 12 min 41 s and ended in SIGNOFF PASS for `lpflow_ci`, with the tests in 1 min 23 s, the stress stage in 16 s, the characterise stage in 8 min 44 s (898 s of simulation, the same 879 latch runs) and `signoff run` in 2 min 13 s. A second run reads its simulations from `build/cache/` and takes minutes.
 
@@ -25,7 +36,7 @@ The tools below must be on `PATH`. `.ci/run` installs the Debian packages among 
 | OpenSTA (`sta`) | reading the written Liberty (through `signoff`), the derate lines and the timed paths with their `write_path_spice` exports |
 | Yosys | reading the written Liberty (through `signoff`) and mapping a small design onto it |
 | Magic | layout extraction, run by `signoff extract` |
-| `signoff` | the project's sign-off, configured in `signoff/lpflow.toml` and `signoff/lpflow_ci.toml` |
+| `signoff` | the project's sign-off, configured in `signoff/lpflow.toml`, `signoff/lpflow_ci.toml`, `signoff/lpflow_ss_bti.toml` and `signoff/lpflow_ss_bti_ci.toml`. Only a run whose last line is SIGNOFF PASS is signed off. |
 | gnuplot | Vgs-Vds trajectory plots of the stress stage and the figures of the report |
 | tcllib, tcltest | JSON reading and the test suite |
 | `sha256sum` | keys and contents of the simulation cache |
@@ -35,7 +46,7 @@ Sign-off is the command `signoff run signoff/lpflow.toml` (or `signoff/lpflow_ci
 
 ### 1.1 Reading the results
 
-How far each cell's timing moved is in section 4 of `build/reports/report.md`, which gives the aged minus fresh change of every delay table over its grid with one figure per cell, and in the derate file `build/lib/tt_extracted/derate_lpflow_tt_aged.sdc`, whose lines are listed with the range of ratios they cover in section 5 of the report. The derate file is read with the fresh (tt_extracted) library only. Read with the aged library it counts the ageing twice, and its header says so. Setup, hold and pulse width are not derated, because constraints near zero or below have no meaningful ratio.
+How far each cell's timing moved is in section 4 of `build/reports/report.md`, which gives the aged minus fresh change of every delay table over its grid with one figure per cell, and in the derate files `build/lib/tt_extracted/derate_lpflow_tt_aged.sdc` (hot-carrier NMOS shifts) and `build/lib/tt_extracted/derate_lpflow_tt_aged_bti.sdc` (both mechanisms), whose lines are listed with the range of ratios they cover in section 5 of the report. A derate file is read with the fresh (tt_extracted) library only. Read with the aged library it counts the ageing twice, and its header says so. Setup, hold and pulse width are not derated, because constraints near zero or below have no meaningful ratio.
 
 ### 1.2 One cell
 
@@ -66,12 +77,12 @@ One run takes the cells from transistor netlists to Liberty in the stages below.
 | 2 | `stress` | `build/stress/CELL/` hot-carrier duty ratios, charges per transition, rankings, recordings, trajectory plots, PMOS bias-temperature duties (`bti.tsv`) with the stressed PMOS of each input state (`bti_states.tsv`), and the scenario keys it was stressed with |
 | 3 | `shift` | `build/shift/` calibration and shifts of both mechanisms, `build/netlists/tt_aged/` (NMOS offsets) and `build/netlists/tt_aged_bti/` (NMOS and PMOS offsets, when the scenario gives `bti_shift_mv`) |
 | 4 | `characterise` | `build/tables/CORNER/CELL.tcl` candidate tables, `build/tables/cells/CELL.tcl` the refinement record of each cell, and the summaries `rounds.tsv` (probes and values of every round), `refinement.tsv` (worst probe left in each table), `misses.tsv` (tables past the bound), `added.tsv` and `constraints.tsv` (latch constraint searches) |
-| 5 | `derate` | `build/derate/derate_lpflow_tt_aged.sdc` and its lines with their setting points and covered ratios (`lines.tsv`), arcs left out (`left_out.tsv`), points not covered (`uncovered.tsv`) and the last-interval centres of the covered tables (`centres.tsv`) |
-| 6 | `publish` | `build/lib/CORNER/tardy_lpflow_CORNER.lib`, `build/lib/tt_extracted/derate_lpflow_tt_aged.sdc` |
+| 5 | `derate` | `build/derate/AGED/derate_lpflow_AGED.sdc` for each aged corner (tt_aged, tt_aged_bti) and its lines with their setting points and covered ratios (`lines.tsv`), arcs left out (`left_out.tsv`), points not covered (`uncovered.tsv`) and the last-interval centres of the covered tables (`centres.tsv`) |
+| 6 | `publish` | `build/lib/CORNER/tardy_lpflow_CORNER.lib`, `build/lib/tt_extracted/derate_lpflow_AGED.sdc` |
 | 8 | `signoff` | `build/signoff/CONFIGURATION/report.json` |
 | 9 | `report` | `build/reports/report.md` with the kit comparison by arc class and its histograms under `build/reports/histograms/` |
 
-Stage 7, the timed paths, runs as the `paths` bench that `signoff run` calls, so that a path that cannot be timed fails sign-off rather than stopping the run before it. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all, or up to the stage that `-to` names. `-configuration NAME` (default `lpflow`) gives the characterised cells, the corners, the sign-off file and the path designs, and `-cells LIST` (characterised cells), `-stressed LIST` (stressed and aged cells) and `-scenario FILE` replace the defaults. All six cells are stressed, aged and confirmed in both configurations, and `lpflow` characterises all six while `lpflow_ci` characterises its three. The latch inputisolatch_1 also gets its setup, hold and pulse width by the kit's 10% criteria (datasheet section 7), and the characterise stage prints the runs of every corner.
+Stage 7, the timed paths, runs as the `paths` bench that `signoff run` calls, so that a path that cannot be timed fails sign-off rather than stopping the run before it. A single stage runs as `tclsh bin/tardy STAGE`, and `tclsh bin/tardy run` runs them all, or up to the stage that `-to` names. `-configuration "NAME ..."` (default `lpflow lpflow_ss_bti`) gives the characterised cells, their corners, the sign-off files and the path designs, and `-cells LIST` (characterised cells), `-stressed LIST` (stressed and aged cells) and `-scenario FILE` replace the defaults. All six cells are stressed, aged and confirmed in every configuration. A corner whose grid is taken from its group (tt_aged_bti) is characterised only in a run that also refines that group for the cell, and a run without one stops before it writes, naming the cell and corner. The latch inputisolatch_1 also gets its setup, hold and pulse width by the kit's 10% criteria (datasheet section 7), and the characterise stage prints the runs of every corner.
 
 ### 2.1 Reruns
 
@@ -101,9 +112,9 @@ The project's own benches run as `tclsh bin/tardy bench BENCH -configuration NAM
 | `convergence` | largest move of a normalised charge when the stress step falls from 0.5 ps to 0.125 ps |
 | `idvg` | Id-Vg shift of every NMOS of tt_aged against its assigned shift and of every PMOS against zero, and of every device of tt_aged_bti against its assigned shift |
 | `duty` | worst difference of a PMOS bias-temperature duty from the operating points against a transient that holds each input state for its probability and integrates a stress indicator, every PMOS of the six cells |
-| `paths` | the path designs of the configuration (p1 to p7 in `lpflow`, s1 in `lpflow_ci`) timed by OpenSTA on the fresh and aged libraries against ngspice on their `write_path_spice` exports, and on the fresh library with the derate file against the aged one. Each export runs under the step rule of section 2.2 with the slews that OpenSTA gives. Their SDF is written and read back by a separate OpenSTA session. |
+| `paths` | the path designs of the configuration (p1 to p7 in `lpflow` and `lpflow_ss_bti`, s1 in `lpflow_ci`, s2 in `lpflow_ss_bti_ci`) timed by OpenSTA on the fresh library and the configuration's aged one against ngspice on their `write_path_spice` exports, and on the fresh library with the derate file against the aged one. Each export runs under the step rule of section 2.2 with the slews that OpenSTA gives. Their SDF is written and read back by a separate OpenSTA session. |
 | `mapping` | Yosys maps `tests/cases/map_small.v` onto every written library, with every instance a cell of that library and no warning. ABC maps from the library's own cell functions and areas, and its notes that a library holds no buffer or no two-input AND, NAND, OR or NOR gate pass only where that is so (the CI sample). |
-| `derate` | each derate factor against the direct aged over fresh ratio at the point that set it, and each line as a bound at the last-interval centres of its tables, from single-point decks of their own under the step rule of section 2.2. It also has OpenSTA read the derate file with the fresh library and fails on any warning but 469, which OpenSTA prints for a factor above 2.0 and which is let through only on such a line. |
+| `derate` | each derate factor of the configuration's aged corner against the direct aged over fresh ratio at the point that set it, and each line as a bound at the last-interval centres of its tables, from single-point decks of their own under the step rule of section 2.2. It also has OpenSTA read the derate file with the fresh library and fails on any warning but 469, which OpenSTA prints for a factor above 2.0 and which is let through only on such a line. |
 
 `make samples` copies the published Liberty of a `make` run into `libs/`, and writes from the same tables the libraries of the CI sample's three cells into `libs/lpflow_ci/`. `signoff` compares each configuration's rebuild with its own samples. `reports/` holds a committed duty table, a trajectory plot and a run report.
 
