@@ -143,6 +143,14 @@ proc tardy::report::run {scenario} {
     }
     lappend out "The changes of every arc and table are listed below, by aged corner." "" \
         [table {Cell Arc Table Corner Points {Least (ps)} {Median (ps)} {Largest (ps)} {Least (%)} {Median (%)} {Largest (%)}} $rows] ""
+    set beside [beside $rows [dict keys $pairs]]
+    if {[llength $beside] > 0} {
+        set header {Cell Arc Table}
+        foreach aged [dict keys $pairs] {
+            lappend header "Median $aged (ps)" "Largest $aged (ps)" "Largest $aged (%)"
+        }
+        lappend out "The same tables side by side, for the cells with tables at every aged corner." "" [table $header $beside] ""
+    }
     lappend out {*}$figures ""
 
     # Derate lines
@@ -441,6 +449,37 @@ proc tardy::report::moves {cell {aged_corner tt_aged} {fresh_corner tt_extracted
         }
     }
     return [list $rows $series]
+}
+
+# Rows of the moves table joined by cell, arc and table, with the median
+# and largest change at each aged corner, for the tables that every aged
+# corner has
+proc tardy::report::beside {rows corners} {
+    set found {}
+    set order {}
+    foreach row $rows {
+        lassign $row cell arc table corner points least median largest least_pct median_pct largest_pct
+        set key [list $cell $arc $table]
+        if {$key ni $order} {
+            lappend order $key
+        }
+        dict set found $key $corner [list $median $largest $largest_pct]
+    }
+    set joined {}
+    foreach key $order {
+        set row $key
+        foreach corner $corners {
+            if {![dict exists $found $key $corner]} {
+                set row ""
+                break
+            }
+            lappend row {*}[dict get $found $key $corner]
+        }
+        if {$row ne ""} {
+            lappend joined $row
+        }
+    }
+    return $joined
 }
 
 proc tardy::report::draw_moves {base cell series} {

@@ -129,6 +129,14 @@ test report-run-1 {the report lists a planted pending row with its error and a f
     proc tardy::publish::pending_rows {{path ""}} $saved
 } -result {1 1 1 1 1 1 1 1}
 
+test report-beside-1 {tables of both aged corners side by side, and a table of one corner alone left out} -body {
+    set rows [list \
+        {c1 A-Y cell_rise tt_aged 4 1.00 2.00 3.00 1.00 2.00 3.00} \
+        {c1 A-Y cell_rise tt_aged_bti 4 1.50 2.50 3.50 1.50 2.50 3.50} \
+        {c2 A-Y cell_fall tt_aged 4 1.00 2.00 4.00 1.00 2.00 4.00}]
+    tardy::report::beside $rows {tt_aged tt_aged_bti}
+} -result {{c1 A-Y cell_rise 2.00 3.00 3.00 2.50 3.50 3.50}}
+
 test report-run-4 {a PMOS without a shift in shifts_bti.tsv stops the report} -setup {
     set folder [small_build report-run-4]
     tardy::write_file [file join $folder shift shifts_bti.tsv] \
