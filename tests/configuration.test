@@ -62,8 +62,9 @@ proc chain_of {design} {
     return $chain
 }
 
-# A locked corner that a configuration does not build yet must stand on
-# signoff/pending as that corner's own present row
+# signoff notes a locked corner with no lib and fails nothing under it, so
+# a corner that a configuration does not build yet must be named in the
+# reason of a project row of signoff/pending
 test configuration-limits-1 {each configuration names the cells and built corners of its locked limits file, and its signoff file includes them} -body {
     set rows {}
     set pending [tardy::publish::pending_rows]
@@ -73,7 +74,16 @@ test configuration-limits-1 {each configuration names the cells and built corner
         set built [tardy::configuration::get $name corners]
         set unlisted {}
         foreach corner $corners {
-            if {$corner ni $built && ![dict exists $pending $name:liberty:$corner/present]} {
+            if {$corner in $built} {
+                continue
+            }
+            set named 0
+            dict for {key reason} $pending {
+                if {[string match tardy:* $key] && [regexp "\\m$corner\\M" $reason] && [regexp "\\m$name\\M" $reason]} {
+                    set named 1
+                }
+            }
+            if {!$named} {
                 lappend unlisted $corner
             }
         }
