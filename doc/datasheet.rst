@@ -96,6 +96,47 @@ The PMOS shift is dVth_j = A_p * (D_j * t)^m. A_p is calibrated so that the wors
 
 The shipped scenario ``scenarios/eol_10y.tcl`` states 30 mV. In the ``.ci/run`` of commit bc7d35e, A_p came out at 1.1498e-3 V/s^(1/6), with the worst PMOS the SLEEP device X5 of inputiso0p_1 at duty 1. Every PMOS duty of the six cells is 0, 0.5 or 1 with the default probabilities. The ``duty`` bench matched all 37 to the printed digits of its integrals (worst difference 0), and the ``idvg`` bench measured every tt_aged_bti PMOS within 0.0001 mV of its shift. The ``delvto`` form moved the \|Vth\| of a PMOS by 0.83 to 0.86 of its shift, against 0.98 to 0.99 for an NMOS above 1 mV, so it is printed as a second form and is not bounded.
 
+The largest aged minus fresh change of a delay table of each cell, over its grid, is listed below for both aged corners. It is taken from the report of the ``make`` run of this build (commit c194f8c from an empty ``build/``, with the report written at commit 8ca4644). The PMOS shift slows the edges that a PMOS drives, inside a cell as well as at its output, so the largest change grows at tt_aged_bti for every cell but clkinvkapwr_2, whose largest change is the falling output that its NMOS drive. The derate lines of both corners are listed in section 5 of the report.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt_aged, largest (ps)
+     - Table
+     - tt_aged_bti, largest (ps)
+     - Table
+   * - inputiso0p_1
+     - 29.41
+     - A to X cell_fall
+     - 84.38
+     - SLEEP to X cell_rise
+   * - inputiso1p_1
+     - 48.75
+     - A to X cell_rise
+     - 94.54
+     - A to X cell_rise
+   * - isobufsrc_4
+     - 52.37
+     - A to X cell_rise
+     - 98.78
+     - A to X cell_rise
+   * - clkbufkapwr_8
+     - 56.29
+     - A to X cell_rise
+     - 89.67
+     - A to X cell_rise
+   * - clkinvkapwr_2
+     - 85.64
+     - A to Y cell_fall
+     - 85.53
+     - A to Y cell_fall
+   * - inputisolatch_1
+     - 37.70
+     - D to Q cell_fall
+     - 78.98
+     - D to Q cell_fall
+
 5. Characterisation
 ===================
 
@@ -538,4 +579,4 @@ The parts below are not built, and each stands on ``signoff/pending``.
 
 * The latch searches at a third of the 2,154 runs of bisection. They take 879 runs in the ``make`` run at commit a3c8f07 (section 7), and the test constraint-budget-1 stands as a listed miss.
 * A second simulation of the pulse width that agrees with the search to 0.05 ps at the capture edge (section 7). The test constraint-second-3 stands as a listed miss.
-* The rest of the next release: the libraries of tt_aged_bti, the ss corner (ss_extracted and ss_aged_bti at 1.60 V and 100 C), the six sg13g2 cells, and the configurations ``lpflow_ss_bti``, ``lpflow_ss_bti_ci``, ``sg13g2`` and ``sg13g2_ci`` whose locked limits files are in ``signoff/``. The lone check of the sg13g2 latch follows the criteria of section 7, with the delay within 10% at the written setup and beyond it 0.05 ps short.
+* The rest of the next release: the ss corners of ``lpflow_ss_bti`` and ``lpflow_ss_bti_ci`` (ss_extracted and ss_aged_bti at 1.60 V and 100 C), the six sg13g2 cells, and the configurations ``sg13g2`` and ``sg13g2_ci`` whose locked limits files are in ``signoff/``. The lone check of the sg13g2 latch follows the criteria of section 7, with the delay within 10% at the written setup and beyond it 0.05 ps short.

@@ -26,7 +26,7 @@ The corners, the configurations, their cells, corners and path designs are liste
 
 CI therefore does not characterise or sign off inputiso1p_1, isobufsrc_4 and clkbufkapwr_8, the latch at tt_aged_bti, or the path designs p1 to p7. Those are covered by `make` alone. The ss corners of `lpflow_ss_bti` are not built yet and stand on `signoff/pending`.
 
-From an empty `build/` in a fresh clone, held to two cores with `taskset`, `make` at commit bc7d35e ran for 15 min 35 s and ended in SIGNOFF PASS for `lpflow`. Its stress stage took 14 s (the bias-temperature duties among it), its characterise stage 12 min 18 s (1,309 s of simulation for the refinement of the ten arcs and the latch searches' 879 runs, every probe of which runs at 0.25 ps) and `signoff run` 3 min. `.ci/run` on a fresh clone of the same commit, with an empty HOME and two other cores, ran for 12 min 41 s and ended in SIGNOFF PASS for `lpflow_ci`, with the tests in 1 min 23 s, the stress stage in 16 s, the characterise stage in 8 min 44 s (898 s of simulation, the same 879 latch runs) and `signoff run` in 2 min 13 s. A second run reads its simulations from `build/cache/` and takes minutes.
+From an empty `build/` in a fresh clone, held to two cores with `taskset`, `make` at commit c194f8c ran for 27 min 52 s. Its stress stage took 22 s, its characterise stage 18 min 44 s (2,016 s of simulation: 1,120 s for the refinement of the ten arcs at four corners and the rest for the latch searches' 1,098 runs, 219 of them at tt_aged_bti) and the two `signoff run`s about 8 min 40 s (`lpflow` about 3 min, `lpflow_ss_bti` about 5 min 30 s, most of it the spec rows with the seven paths at tt_aged_bti). `lpflow` ended in SIGNOFF PASS. `lpflow_ss_bti` ended in SIGNOFF FAIL, because its committed Liberty samples did not exist yet and `signoff` refuses pending rows for corners that have no lib. After `make samples` and that change to `signoff/pending`, a second `make` at commit 8ca4644 read every simulation from the cache and ended in SIGNOFF PASS for both after 2 min 40 s. `.ci/run` on a fresh clone of commit 8ca4644, with an empty HOME and two other cores, ran for 12 min 15 s and ended in SIGNOFF PASS for `lpflow_ci` and `lpflow_ss_bti_ci`, with the tests in 1 min 30 s, the stress stage in 14 s, the characterise stage in 8 min 19 s (843 s of simulation, 879 latch runs) and the two `signoff run`s in 2 min 8 s. A second run reads its simulations from `build/cache/` and takes minutes.
 
 The tools below must be on `PATH`. `.ci/run` installs the Debian packages among them and stops when any tool is missing.
 
@@ -116,7 +116,7 @@ The project's own benches run as `tclsh bin/tardy bench BENCH -configuration NAM
 | `mapping` | Yosys maps `tests/cases/map_small.v` onto every written library, with every instance a cell of that library and no warning. ABC maps from the library's own cell functions and areas, and its notes that a library holds no buffer or no two-input AND, NAND, OR or NOR gate pass only where that is so (the CI sample). |
 | `derate` | each derate factor of the configuration's aged corner against the direct aged over fresh ratio at the point that set it, and each line as a bound at the last-interval centres of its tables, from single-point decks of their own under the step rule of section 2.2. It also has OpenSTA read the derate file with the fresh library and fails on any warning but 469, which OpenSTA prints for a factor above 2.0 and which is let through only on such a line. |
 
-`make samples` copies the published Liberty of a `make` run into `libs/`, and writes from the same tables the libraries of the CI sample's three cells into `libs/lpflow_ci/`. `signoff` compares each configuration's rebuild with its own samples. `reports/` holds a committed duty table, a trajectory plot and a run report.
+`make samples` copies the published Liberty of a `make` run into `libs/`, and writes from the same tables the libraries of the CI samples into `libs/lpflow_ci/` (three cells) and `libs/lpflow_ss_bti_ci/` (clkinvkapwr_2). `signoff` compares each configuration's rebuild with its own samples. `reports/` holds a committed duty table, a trajectory plot and a run report.
 
 ### 2.4 Simulation
 

@@ -1,6 +1,6 @@
 # tardy-path run report
 
-This is a copy of `build/reports/report.md`, written by `tcl/report.tcl` (`tclsh bin/tardy report`) on the six-cell build of commit bc7d35e (`make` from an empty `build/` in a fresh clone, held to two cores, 2026-12-21). That clone had no `../shared/lock` beside it, so its lock check reads n/a. Two of its figures are copied beside it, and the others are named by their path in the build.
+This is a copy of `build/reports/report.md`, written by `tcl/report.tcl` (`tclsh bin/tardy report`) on the six-cell build of `make` in a fresh clone, held to two cores, 2026-12-21. The build ran from empty at commit c194f8c, and the report was written by a second `make` at commit 8ca4644 that read every simulation from the cache once the Liberty samples were committed. That clone had no `../shared/lock` beside it, so its lock check reads n/a. Two of its figures are copied beside it, and the others are named by their path in the build.
 
 Written by tcl/report.tcl from the files of this run under build/.
 
@@ -173,32 +173,77 @@ The three NMOS with the largest normalised charge are listed for every stressed 
 
 ## 4. How far the timing moves
 
-Each delay table of the aged library is compared with the fresh (tt_extracted) table at every grid point. The change is aged minus fresh, in ps and in percent of the fresh delay. The figure of each cell plots the change against the fresh delay of every point, under moves/.
+Each delay table of an aged library is compared with the fresh table of the corner it is aged against at every grid point. The change is aged minus fresh, in ps and in percent of the fresh delay. tt_aged carries the hot-carrier NMOS shifts alone and tt_aged_bti both mechanisms, and each is compared with tt_extracted. The figure of each cell plots the change against the fresh delay of every point at each aged corner, under moves/.
 
-The changes of every arc and table are listed below.
+The changes of every arc and table are listed below, by aged corner.
 
-| Cell | Arc | Table | Points | Least (ps) | Median (ps) | Largest (ps) | Least (%) | Median (%) | Largest (%) |
-|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A-X@!SLEEP | cell_rise | 81 | 0.35 | 2.79 | 13.75 | 0.03 | 0.93 | 6.33 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A-X@!SLEEP | cell_fall | 81 | 3.21 | 5.02 | 29.41 | 0.95 | 1.84 | 4.10 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP-X@A | cell_rise | 72 | 0.44 | 0.61 | 1.07 | 0.03 | 0.17 | 0.35 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP-X@A | cell_fall | 72 | 2.97 | 3.42 | 28.51 | 1.40 | 1.97 | 4.02 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A-X@!SLEEP | cell_rise | 100 | 1.24 | 11.09 | 48.75 | 0.10 | 4.29 | 29.68 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A-X@!SLEEP | cell_fall | 100 | 4.68 | 6.75 | 33.67 | 0.67 | 2.19 | 4.25 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP-X@!A | cell_rise | 81 | -0.66 | -0.19 | 0.03 | -0.36 | -0.05 | 0.05 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP-X@!A | cell_fall | 81 | 6.30 | 8.01 | 35.61 | 1.55 | 2.46 | 4.14 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X@!SLEEP | cell_rise | 100 | 2.13 | 8.84 | 52.37 | 0.20 | 3.67 | 19.19 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X@!SLEEP | cell_fall | 100 | 3.12 | 3.80 | 11.40 | 0.52 | 1.54 | 3.16 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X@A | cell_rise | 169 | -0.01 | 0.05 | 0.13 | -0.00 | 0.01 | 0.16 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X@A | cell_fall | 169 | -0.00 | 0.05 | 0.18 | -0.00 | 0.03 | 0.68 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A-X | cell_rise | 100 | 2.98 | 9.52 | 56.29 | 0.34 | 4.22 | 18.93 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A-X | cell_fall | 100 | 2.61 | 3.72 | 29.01 | 0.55 | 1.70 | 3.87 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | cell_rise | 169 | -18.52 | -0.22 | 0.10 | -8.88 | -0.06 | 0.41 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | cell_fall | 169 | 0.91 | 24.47 | 85.64 | 4.92 | 9.24 | 158.27 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D-Q@SLEEP_B | cell_rise | 72 | 0.56 | 2.17 | 14.56 | 0.04 | 0.80 | 4.39 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D-Q@SLEEP_B | cell_fall | 72 | 10.47 | 12.29 | 37.70 | 1.67 | 2.96 | 4.06 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-Q | cell_rise | 49 | 0.63 | 0.71 | 0.82 | 0.04 | 0.19 | 0.29 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-Q | cell_fall | 49 | 10.58 | 11.84 | 37.20 | 2.25 | 3.12 | 4.07 |
+| Cell | Arc | Table | Corner | Points | Least (ps) | Median (ps) | Largest (ps) | Least (%) | Median (%) | Largest (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A-X@!SLEEP | cell_rise | tt_aged | 81 | 0.35 | 2.79 | 13.75 | 0.03 | 0.93 | 6.33 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A-X@!SLEEP | cell_fall | tt_aged | 81 | 3.21 | 5.02 | 29.41 | 0.95 | 1.84 | 4.10 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP-X@A | cell_rise | tt_aged | 72 | 0.44 | 0.61 | 1.07 | 0.03 | 0.17 | 0.35 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP-X@A | cell_fall | tt_aged | 72 | 2.97 | 3.42 | 28.51 | 1.40 | 1.97 | 4.02 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A-X@!SLEEP | cell_rise | tt_aged_bti | 81 | 1.99 | 8.71 | 61.17 | 2.27 | 3.55 | 7.24 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A-X@!SLEEP | cell_fall | tt_aged_bti | 81 | 6.92 | 15.65 | 62.39 | 3.84 | 4.73 | 6.48 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP-X@A | cell_rise | tt_aged_bti | 72 | 5.42 | 19.36 | 84.38 | 3.06 | 3.50 | 6.26 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP-X@A | cell_fall | tt_aged_bti | 72 | -0.74 | 2.90 | 27.95 | -0.33 | 1.77 | 3.96 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A-X@!SLEEP | cell_rise | tt_aged | 100 | 1.24 | 11.09 | 48.75 | 0.10 | 4.29 | 29.68 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A-X@!SLEEP | cell_fall | tt_aged | 100 | 4.68 | 6.75 | 33.67 | 0.67 | 2.19 | 4.25 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP-X@!A | cell_rise | tt_aged | 81 | -0.66 | -0.19 | 0.03 | -0.36 | -0.05 | 0.05 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP-X@!A | cell_fall | tt_aged | 81 | 6.30 | 8.01 | 35.61 | 1.55 | 2.46 | 4.14 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A-X@!SLEEP | cell_rise | tt_aged_bti | 100 | 2.48 | 17.46 | 94.54 | 3.74 | 6.53 | 30.74 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A-X@!SLEEP | cell_fall | tt_aged_bti | 100 | 13.67 | 18.95 | 64.12 | 4.45 | 5.26 | 6.99 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP-X@!A | cell_rise | tt_aged_bti | 81 | -0.29 | 1.73 | 46.22 | -0.15 | 1.64 | 3.61 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP-X@!A | cell_fall | tt_aged_bti | 81 | 14.10 | 24.63 | 76.46 | 5.22 | 6.08 | 7.90 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X@!SLEEP | cell_rise | tt_aged | 100 | 2.13 | 8.84 | 52.37 | 0.20 | 3.67 | 19.19 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X@!SLEEP | cell_fall | tt_aged | 100 | 3.12 | 3.80 | 11.40 | 0.52 | 1.54 | 3.16 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X@A | cell_rise | tt_aged | 169 | -0.01 | 0.05 | 0.13 | -0.00 | 0.01 | 0.16 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X@A | cell_fall | tt_aged | 169 | -0.00 | 0.05 | 0.18 | -0.00 | 0.03 | 0.68 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X@!SLEEP | cell_rise | tt_aged_bti | 100 | 4.24 | 19.22 | 98.78 | 4.61 | 6.07 | 20.21 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X@!SLEEP | cell_fall | tt_aged_bti | 100 | 6.34 | 10.47 | 42.64 | 3.70 | 4.60 | 6.02 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X@A | cell_rise | tt_aged_bti | 169 | 2.34 | 22.87 | 72.72 | 3.74 | 4.63 | 10.75 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X@A | cell_fall | tt_aged_bti | 169 | -6.58 | -0.40 | -0.09 | -26.61 | -0.49 | -0.03 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A-X | cell_rise | tt_aged | 100 | 2.98 | 9.52 | 56.29 | 0.34 | 4.22 | 18.93 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A-X | cell_fall | tt_aged | 100 | 2.61 | 3.72 | 29.01 | 0.55 | 1.70 | 3.87 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A-X | cell_rise | tt_aged_bti | 100 | 4.20 | 14.80 | 89.67 | 3.83 | 5.79 | 19.79 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A-X | cell_fall | tt_aged_bti | 100 | 5.27 | 13.24 | 60.66 | 3.70 | 4.38 | 6.51 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | cell_rise | tt_aged | 169 | -18.52 | -0.22 | 0.10 | -8.88 | -0.06 | 0.41 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | cell_fall | tt_aged | 169 | 0.91 | 24.47 | 85.64 | 4.92 | 9.24 | 158.27 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | cell_rise | tt_aged_bti | 169 | 0.56 | 11.30 | 53.71 | 3.00 | 4.28 | 7.31 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | cell_fall | tt_aged_bti | 169 | 0.89 | 23.20 | 85.53 | 4.82 | 9.18 | 133.67 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D-Q@SLEEP_B | cell_rise | tt_aged | 72 | 0.56 | 2.17 | 14.56 | 0.04 | 0.80 | 4.39 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D-Q@SLEEP_B | cell_fall | tt_aged | 72 | 10.47 | 12.29 | 37.70 | 1.67 | 2.96 | 4.06 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-Q | cell_rise | tt_aged | 49 | 0.63 | 0.71 | 0.82 | 0.04 | 0.19 | 0.29 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-Q | cell_fall | tt_aged | 49 | 10.58 | 11.84 | 37.20 | 2.25 | 3.12 | 4.07 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D-Q@SLEEP_B | cell_rise | tt_aged_bti | 72 | 2.28 | 8.97 | 59.85 | 1.91 | 3.16 | 4.99 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D-Q@SLEEP_B | cell_fall | tt_aged_bti | 72 | 20.17 | 32.39 | 78.98 | 5.42 | 6.61 | 7.48 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-Q | cell_rise | tt_aged_bti | 49 | 5.86 | 8.45 | 52.04 | 1.88 | 2.54 | 3.49 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-Q | cell_fall | tt_aged_bti | 49 | 18.95 | 22.07 | 49.54 | 4.14 | 5.32 | 6.86 |
+
+The same tables side by side, for the cells with tables at every aged corner.
+
+| Cell | Arc | Table | Median tt_aged (ps) | Largest tt_aged (ps) | Largest tt_aged (%) | Median tt_aged_bti (ps) | Largest tt_aged_bti (ps) | Largest tt_aged_bti (%) |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A-X@!SLEEP | cell_rise | 2.79 | 13.75 | 6.33 | 8.71 | 61.17 | 7.24 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A-X@!SLEEP | cell_fall | 5.02 | 29.41 | 4.10 | 15.65 | 62.39 | 6.48 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP-X@A | cell_rise | 0.61 | 1.07 | 0.35 | 19.36 | 84.38 | 6.26 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP-X@A | cell_fall | 3.42 | 28.51 | 4.02 | 2.90 | 27.95 | 3.96 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A-X@!SLEEP | cell_rise | 11.09 | 48.75 | 29.68 | 17.46 | 94.54 | 30.74 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A-X@!SLEEP | cell_fall | 6.75 | 33.67 | 4.25 | 18.95 | 64.12 | 6.99 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP-X@!A | cell_rise | -0.19 | 0.03 | 0.05 | 1.73 | 46.22 | 3.61 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP-X@!A | cell_fall | 8.01 | 35.61 | 4.14 | 24.63 | 76.46 | 7.90 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X@!SLEEP | cell_rise | 8.84 | 52.37 | 19.19 | 19.22 | 98.78 | 20.21 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X@!SLEEP | cell_fall | 3.80 | 11.40 | 3.16 | 10.47 | 42.64 | 6.02 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X@A | cell_rise | 0.05 | 0.13 | 0.16 | 22.87 | 72.72 | 10.75 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X@A | cell_fall | 0.05 | 0.18 | 0.68 | -0.40 | -0.09 | -0.03 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A-X | cell_rise | 9.52 | 56.29 | 18.93 | 14.80 | 89.67 | 19.79 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A-X | cell_fall | 3.72 | 29.01 | 3.87 | 13.24 | 60.66 | 6.51 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | cell_rise | -0.22 | 0.10 | 0.41 | 11.30 | 53.71 | 7.31 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | cell_fall | 24.47 | 85.64 | 158.27 | 23.20 | 85.53 | 133.67 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D-Q@SLEEP_B | cell_rise | 2.17 | 14.56 | 4.39 | 8.97 | 59.85 | 4.99 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D-Q@SLEEP_B | cell_fall | 12.29 | 37.70 | 4.06 | 32.39 | 78.98 | 7.48 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-Q | cell_rise | 0.71 | 0.82 | 0.29 | 8.45 | 52.04 | 3.49 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-Q | cell_fall | 11.84 | 37.20 | 4.07 | 22.07 | 49.54 | 6.86 |
 
 `build/reports/moves/sky130_fd_sc_hd__lpflow_inputiso0p_1.png`
 `build/reports/moves/sky130_fd_sc_hd__lpflow_inputiso1p_1.png`
@@ -207,89 +252,157 @@ The changes of every arc and table are listed below.
 ![sky130_fd_sc_hd__lpflow_clkinvkapwr_2](run_report_sample/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.png)
 `build/reports/moves/sky130_fd_sc_hd__lpflow_inputisolatch_1.png`
 
-## 5. Derate table
+## 5. Derate tables
 
-build/lib/tt_extracted/derate_lpflow_tt_aged.sdc holds one line for each cell, input edge and bound. It is read with the fresh library only, because with the aged library it counts the ageing twice. Each factor is the largest (late) or smallest (early) aged over fresh ratio of the arcs of that input edge, and each line covers the range of ratios given, so one factor is pessimistic for most of its arcs. Setup, hold and pulse width are not derated.
+Each aged corner has its own derate file beside the fresh library it is read with (build/lib/tt_extracted/derate_lpflow_CORNER.sdc), one line for each cell, input edge and bound. It is read with the fresh library only, because with the aged library it counts the ageing twice. Each factor is the largest (late) or smallest (early) aged over fresh ratio of the arcs of that input edge, and each line covers the range of ratios given, so one factor is pessimistic for most of its arcs. Setup, hold and pulse width are not derated.
 
-| Cell | Edge | Bound | Factor | Set by | Least ratio | Largest ratio | Points |
-|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | -rise | -late | 1.0633 | A-X@!SLEEP cell_rise at 1.5 ns, 0.0005 pF | 1.0003 | 1.0633 | 153 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | -rise | -early | 1.0003 | A-X@!SLEEP cell_rise at 0.01 ns, 0.169383 pF | 1.0003 | 1.0633 | 153 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | -fall | -late | 1.0410 | A-X@!SLEEP cell_fall at 0.01 ns, 0.169383 pF | 1.0003 | 1.0410 | 153 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | -fall | -early | 1.0003 | SLEEP-X@A cell_rise at 0.122474 ns, 0.169383 pF | 1.0003 | 1.0410 | 153 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | -rise | -late | 1.2968 | A-X@!SLEEP cell_rise at 1.5 ns, 0.0005 pF | 0.9964 | 1.2968 | 181 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | -rise | -early | 0.9964 | SLEEP-X@!A cell_rise at 1.5 ns, 0.0005 pF | 0.9964 | 1.2968 | 181 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | -fall | -late | 1.0425 | A-X@!SLEEP cell_fall at 0.0230506 ns, 0.164805 pF | 1.0067 | 1.0425 | 181 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | -fall | -early | 1.0067 | A-X@!SLEEP cell_fall at 1.5 ns, 0.00907758 pF | 1.0067 | 1.0425 | 181 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | -rise | -late | 1.1919 | A-X@!SLEEP cell_rise at 1.5 ns, 0.0005 pF | 1.0000 | 1.1919 | 269 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | -rise | -early | 1.0000 | SLEEP-X@A cell_fall at 0.01 ns, 0.0112811 pF | 1.0000 | 1.1919 | 269 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | -fall | -late | 1.0316 | A-X@!SLEEP cell_fall at 0.01 ns, 0.254527 pF | 1.0000 | 1.0316 | 269 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | -fall | -early | 1.0000 | SLEEP-X@A cell_rise at 1.5 ns, 0.0005 pF | 1.0000 | 1.0316 | 269 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | -rise | -late | 1.1893 | A-X cell_rise at 1.5 ns, 0.0005 pF | 1.0034 | 1.1893 | 100 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | -rise | -early | 1.0034 | A-X cell_rise at 0.01 ns, 0.950327 pF | 1.0034 | 1.1893 | 100 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | -fall | -late | 1.0387 | A-X cell_fall at 0.01 ns, 0.950327 pF | 1.0055 | 1.0387 | 100 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | -fall | -early | 1.0055 | A-X cell_fall at 1.5 ns, 0.0492588 pF | 1.0055 | 1.0387 | 100 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -fall | -late | 1.0041 | A-Y cell_rise at 0.01 ns, 0.0005 pF | 0.9112 | 1.0041 | 169 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -fall | -early | 0.9112 | A-Y cell_rise at 1.5 ns, 0.0005 pF | 0.9112 | 1.0041 | 169 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -rise | -late | 2.5827 | A-Y cell_fall at 1.5 ns, 0.0005 pF | 1.0492 | 2.5827 | 169 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -rise | -early | 1.0492 | A-Y cell_fall at 0.01 ns, 0.0005 pF | 1.0492 | 2.5827 | 169 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | -rise | -late | 1.0439 | D-Q@SLEEP_B cell_rise at 1.5 ns, 0.0005 pF | 1.0004 | 1.0439 | 170 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | -rise | -early | 1.0004 | SLEEP_B-Q cell_rise at 0.282311 ns, 0.162058 pF | 1.0004 | 1.0439 | 170 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | -fall | -late | 1.0406 | D-Q@SLEEP_B cell_fall at 0.01 ns, 0.162058 pF | 1.0167 | 1.0406 | 72 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | -fall | -early | 1.0167 | D-Q@SLEEP_B cell_fall at 1.5 ns, 0.0235923 pF | 1.0167 | 1.0406 | 72 |
+| Corner | Cell | Edge | Bound | Factor | Set by | Least ratio | Largest ratio | Points |
+|---|---|---|---|---|---|---|---|---|
+| tt_aged | sky130_fd_sc_hd__lpflow_inputiso0p_1 | -rise | -late | 1.0633 | A-X@!SLEEP cell_rise at 1.5 ns, 0.0005 pF | 1.0003 | 1.0633 | 153 |
+| tt_aged | sky130_fd_sc_hd__lpflow_inputiso0p_1 | -rise | -early | 1.0003 | A-X@!SLEEP cell_rise at 0.01 ns, 0.169383 pF | 1.0003 | 1.0633 | 153 |
+| tt_aged | sky130_fd_sc_hd__lpflow_inputiso0p_1 | -fall | -late | 1.0410 | A-X@!SLEEP cell_fall at 0.01 ns, 0.169383 pF | 1.0003 | 1.0410 | 153 |
+| tt_aged | sky130_fd_sc_hd__lpflow_inputiso0p_1 | -fall | -early | 1.0003 | SLEEP-X@A cell_rise at 0.122474 ns, 0.169383 pF | 1.0003 | 1.0410 | 153 |
+| tt_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | -rise | -late | 1.2968 | A-X@!SLEEP cell_rise at 1.5 ns, 0.0005 pF | 0.9964 | 1.2968 | 181 |
+| tt_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | -rise | -early | 0.9964 | SLEEP-X@!A cell_rise at 1.5 ns, 0.0005 pF | 0.9964 | 1.2968 | 181 |
+| tt_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | -fall | -late | 1.0425 | A-X@!SLEEP cell_fall at 0.0230506 ns, 0.164805 pF | 1.0067 | 1.0425 | 181 |
+| tt_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | -fall | -early | 1.0067 | A-X@!SLEEP cell_fall at 1.5 ns, 0.00907758 pF | 1.0067 | 1.0425 | 181 |
+| tt_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | -rise | -late | 1.1919 | A-X@!SLEEP cell_rise at 1.5 ns, 0.0005 pF | 1.0000 | 1.1919 | 269 |
+| tt_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | -rise | -early | 1.0000 | SLEEP-X@A cell_fall at 0.01 ns, 0.0112811 pF | 1.0000 | 1.1919 | 269 |
+| tt_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | -fall | -late | 1.0316 | A-X@!SLEEP cell_fall at 0.01 ns, 0.254527 pF | 1.0000 | 1.0316 | 269 |
+| tt_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | -fall | -early | 1.0000 | SLEEP-X@A cell_rise at 1.5 ns, 0.0005 pF | 1.0000 | 1.0316 | 269 |
+| tt_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | -rise | -late | 1.1893 | A-X cell_rise at 1.5 ns, 0.0005 pF | 1.0034 | 1.1893 | 100 |
+| tt_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | -rise | -early | 1.0034 | A-X cell_rise at 0.01 ns, 0.950327 pF | 1.0034 | 1.1893 | 100 |
+| tt_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | -fall | -late | 1.0387 | A-X cell_fall at 0.01 ns, 0.950327 pF | 1.0055 | 1.0387 | 100 |
+| tt_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | -fall | -early | 1.0055 | A-X cell_fall at 1.5 ns, 0.0492588 pF | 1.0055 | 1.0387 | 100 |
+| tt_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -fall | -late | 1.0041 | A-Y cell_rise at 0.01 ns, 0.0005 pF | 0.9112 | 1.0041 | 169 |
+| tt_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -fall | -early | 0.9112 | A-Y cell_rise at 1.5 ns, 0.0005 pF | 0.9112 | 1.0041 | 169 |
+| tt_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -rise | -late | 2.5827 | A-Y cell_fall at 1.5 ns, 0.0005 pF | 1.0492 | 2.5827 | 169 |
+| tt_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -rise | -early | 1.0492 | A-Y cell_fall at 0.01 ns, 0.0005 pF | 1.0492 | 2.5827 | 169 |
+| tt_aged | sky130_fd_sc_hd__lpflow_inputisolatch_1 | -rise | -late | 1.0439 | D-Q@SLEEP_B cell_rise at 1.5 ns, 0.0005 pF | 1.0004 | 1.0439 | 170 |
+| tt_aged | sky130_fd_sc_hd__lpflow_inputisolatch_1 | -rise | -early | 1.0004 | SLEEP_B-Q cell_rise at 0.282311 ns, 0.162058 pF | 1.0004 | 1.0439 | 170 |
+| tt_aged | sky130_fd_sc_hd__lpflow_inputisolatch_1 | -fall | -late | 1.0406 | D-Q@SLEEP_B cell_fall at 0.01 ns, 0.162058 pF | 1.0167 | 1.0406 | 72 |
+| tt_aged | sky130_fd_sc_hd__lpflow_inputisolatch_1 | -fall | -early | 1.0167 | D-Q@SLEEP_B cell_fall at 1.5 ns, 0.0235923 pF | 1.0167 | 1.0406 | 72 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_inputiso0p_1 | -rise | -late | 1.0724 | A-X@!SLEEP cell_rise at 1.5 ns, 0.0005 pF | 0.9967 | 1.0724 | 153 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_inputiso0p_1 | -rise | -early | 0.9967 | SLEEP-X@A cell_fall at 1.5 ns, 0.0005 pF | 0.9967 | 1.0724 | 153 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_inputiso0p_1 | -fall | -late | 1.0648 | A-X@!SLEEP cell_fall at 1.5 ns, 0.0005 pF | 1.0306 | 1.0648 | 153 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_inputiso0p_1 | -fall | -early | 1.0306 | SLEEP-X@A cell_rise at 0.122474 ns, 0.00132014 pF | 1.0306 | 1.0648 | 153 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_inputiso1p_1 | -rise | -late | 1.3074 | A-X@!SLEEP cell_rise at 1.5 ns, 0.0005 pF | 0.9985 | 1.3074 | 181 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_inputiso1p_1 | -rise | -early | 0.9985 | SLEEP-X@!A cell_rise at 1.5 ns, 0.0005 pF | 0.9985 | 1.3074 | 181 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_inputiso1p_1 | -fall | -late | 1.0790 | SLEEP-X@!A cell_fall at 1.5 ns, 0.0005 pF | 1.0445 | 1.0790 | 181 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_inputiso1p_1 | -fall | -early | 1.0445 | A-X@!SLEEP cell_fall at 0.466527 ns, 0.0238581 pF | 1.0445 | 1.0790 | 181 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_isobufsrc_4 | -rise | -late | 1.2021 | A-X@!SLEEP cell_rise at 1.5 ns, 0.0005 pF | 0.7339 | 1.2021 | 269 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_isobufsrc_4 | -rise | -early | 0.7339 | SLEEP-X@A cell_fall at 1.5 ns, 0.0005 pF | 0.7339 | 1.2021 | 269 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_isobufsrc_4 | -fall | -late | 1.1075 | SLEEP-X@A cell_rise at 1.5 ns, 0.0005 pF | 1.0370 | 1.1075 | 269 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_isobufsrc_4 | -fall | -early | 1.0370 | A-X@!SLEEP cell_fall at 0.282311 ns, 0.0900753 pF | 1.0370 | 1.1075 | 269 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | -rise | -late | 1.1979 | A-X cell_rise at 1.5 ns, 0.0005 pF | 1.0383 | 1.1979 | 100 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | -rise | -early | 1.0383 | A-X cell_rise at 0.01 ns, 0.950327 pF | 1.0383 | 1.1979 | 100 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | -fall | -late | 1.0651 | A-X cell_fall at 1.5 ns, 0.0005 pF | 1.0370 | 1.0651 | 100 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | -fall | -early | 1.0370 | A-X cell_fall at 0.282311 ns, 0.0767194 pF | 1.0370 | 1.0651 | 100 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -fall | -late | 1.0731 | A-Y cell_rise at 0.466527 ns, 0.0005 pF | 1.0300 | 1.0731 | 169 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -fall | -early | 1.0300 | A-Y cell_rise at 0.863056 ns, 0.130057 pF | 1.0300 | 1.0731 | 169 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -rise | -late | 2.3367 | A-Y cell_fall at 1.5 ns, 0.0005 pF | 1.0482 | 2.3367 | 169 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -rise | -early | 1.0482 | A-Y cell_fall at 0.01 ns, 0.0005 pF | 1.0482 | 2.3367 | 169 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_inputisolatch_1 | -rise | -late | 1.0686 | SLEEP_B-Q cell_fall at 0.01 ns, 0.0005 pF | 1.0188 | 1.0686 | 170 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_inputisolatch_1 | -rise | -early | 1.0188 | SLEEP_B-Q cell_rise at 0.650743 ns, 0.0005 pF | 1.0188 | 1.0686 | 170 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_inputisolatch_1 | -fall | -late | 1.0748 | D-Q@SLEEP_B cell_fall at 1.5 ns, 0.0005 pF | 1.0542 | 1.0748 | 72 |
+| tt_aged_bti | sky130_fd_sc_hd__lpflow_inputisolatch_1 | -fall | -early | 1.0542 | D-Q@SLEEP_B cell_fall at 0.650743 ns, 0.0618331 pF | 1.0542 | 1.0748 | 72 |
 
 ## 6. Timed paths
 
 Each path is timed by OpenSTA from its input to the input pin of its further cell, on both libraries, and simulated by ngspice on its write_path_spice export. The percent column is the error against ngspice, and for the derated rows the excess of the late arrival on the fresh library with the derate file over the arrival on the aged library. The figures come from the paths bench of the sign-off run.
 
-| Design | Library | Edge | Pin | OpenSTA (ps) | ngspice (ps) | Percent | Tables |
-|---|---|---|---|---|---|---|---|
-| p1 | fresh | rise | e1/A | 418.32 | 423.06 | -1.119 | published |
-| p1 | fresh | fall | e1/A | 443.43 | 439.69 | 0.851 | published |
-| p1 | aged | rise | e1/A | 428.73 | 434.06 | -1.227 | published |
-| p1 | aged | fall | e1/A | 453.00 | 449.40 | 0.801 | published |
-| p1 | derated | rise | e1/A | 505.55 | - | 17.918 | derate.sdc |
-| p1 | derated | fall | e1/A | 474.72 | - | 4.795 | derate.sdc |
-| p2 | fresh | rise | e1/A | 407.42 | 409.20 | -0.434 | published |
-| p2 | fresh | fall | e1/A | 595.69 | 588.99 | 1.138 | published |
-| p2 | aged | rise | e1/A | 416.93 | 419.34 | -0.574 | published |
-| p2 | aged | fall | e1/A | 612.11 | 605.59 | 1.077 | published |
-| p2 | derated | rise | e1/A | 556.69 | - | 33.521 | derate.sdc |
-| p2 | derated | fall | e1/A | 677.37 | - | 10.661 | derate.sdc |
-| p3 | fresh | rise | e1/A | 414.36 | 417.31 | -0.706 | published |
-| p3 | fresh | fall | e1/A | 603.65 | 595.41 | 1.384 | published |
-| p3 | aged | rise | e1/A | 429.12 | 432.85 | -0.863 | published |
-| p3 | aged | fall | e1/A | 617.59 | 609.21 | 1.376 | published |
-| p3 | derated | rise | e1/A | 574.14 | - | 33.795 | derate.sdc |
-| p3 | derated | fall | e1/A | 625.22 | - | 1.235 | derate.sdc |
-| p4 | fresh | rise | e1/A | 763.19 | 747.33 | 2.122 | published |
-| p4 | fresh | fall | e1/A | 591.25 | 599.13 | -1.316 | published |
-| p4 | aged | rise | e1/A | 796.16 | 780.11 | 2.058 | published |
-| p4 | aged | fall | e1/A | 602.20 | 611.36 | -1.498 | published |
-| p4 | derated | rise | e1/A | 894.56 | - | 12.359 | derate.sdc |
-| p4 | derated | fall | e1/A | 725.17 | - | 20.420 | derate.sdc |
-| p5 | fresh | rise | e1/A | 423.23 | 430.79 | -1.755 | published |
-| p5 | fresh | fall | e1/A | 487.70 | 480.18 | 1.565 | published |
-| p5 | aged | rise | e1/A | 435.14 | 443.00 | -1.774 | published |
-| p5 | aged | fall | e1/A | 498.27 | 490.57 | 1.569 | published |
-| p5 | derated | rise | e1/A | 541.32 | - | 24.401 | derate.sdc |
-| p5 | derated | fall | e1/A | 504.56 | - | 1.262 | derate.sdc |
-| p6 | fresh | rise | e1/A | 567.36 | 560.71 | 1.186 | published |
-| p6 | fresh | fall | e1/A | 907.62 | 897.86 | 1.087 | published |
-| p6 | aged | rise | e1/A | 607.00 | 599.79 | 1.202 | published |
-| p6 | aged | fall | e1/A | 922.13 | 912.16 | 1.093 | published |
-| p6 | derated | rise | e1/A | 723.70 | - | 19.226 | derate.sdc |
-| p6 | derated | fall | e1/A | 961.30 | - | 4.248 | derate.sdc |
-| p7 | fresh | rise | e1/A | 864.75 | 851.12 | 1.601 | published |
-| p7 | fresh | fall | e1/A | 636.10 | 643.83 | -1.201 | published |
-| p7 | aged | rise | e1/A | 896.04 | 882.43 | 1.542 | published |
-| p7 | aged | fall | e1/A | 645.27 | 653.80 | -1.305 | published |
-| p7 | derated | rise | e1/A | 989.81 | - | 10.465 | derate.sdc |
-| p7 | derated | fall | e1/A | 696.17 | - | 7.888 | derate.sdc |
+| Configuration | Corner | Design | Library | Edge | Pin | OpenSTA (ps) | ngspice (ps) | Percent | Tables |
+|---|---|---|---|---|---|---|---|---|---|
+| lpflow | tt_extracted | p1 | fresh | rise | e1/A | 418.32 | 423.06 | -1.119 | published |
+| lpflow | tt_extracted | p1 | fresh | fall | e1/A | 443.43 | 439.69 | 0.851 | published |
+| lpflow | tt_aged | p1 | aged | rise | e1/A | 428.73 | 434.06 | -1.227 | published |
+| lpflow | tt_aged | p1 | aged | fall | e1/A | 453.00 | 449.40 | 0.801 | published |
+| lpflow | tt_extracted derated | p1 | derated | rise | e1/A | 505.55 | - | 17.918 | derate.sdc |
+| lpflow | tt_extracted derated | p1 | derated | fall | e1/A | 474.72 | - | 4.795 | derate.sdc |
+| lpflow | tt_extracted | p2 | fresh | rise | e1/A | 407.42 | 409.20 | -0.434 | published |
+| lpflow | tt_extracted | p2 | fresh | fall | e1/A | 595.69 | 588.99 | 1.138 | published |
+| lpflow | tt_aged | p2 | aged | rise | e1/A | 416.93 | 419.34 | -0.574 | published |
+| lpflow | tt_aged | p2 | aged | fall | e1/A | 612.11 | 605.59 | 1.077 | published |
+| lpflow | tt_extracted derated | p2 | derated | rise | e1/A | 556.69 | - | 33.521 | derate.sdc |
+| lpflow | tt_extracted derated | p2 | derated | fall | e1/A | 677.37 | - | 10.661 | derate.sdc |
+| lpflow | tt_extracted | p3 | fresh | rise | e1/A | 414.36 | 417.31 | -0.706 | published |
+| lpflow | tt_extracted | p3 | fresh | fall | e1/A | 603.65 | 595.41 | 1.384 | published |
+| lpflow | tt_aged | p3 | aged | rise | e1/A | 429.12 | 432.85 | -0.863 | published |
+| lpflow | tt_aged | p3 | aged | fall | e1/A | 617.59 | 609.21 | 1.376 | published |
+| lpflow | tt_extracted derated | p3 | derated | rise | e1/A | 574.14 | - | 33.795 | derate.sdc |
+| lpflow | tt_extracted derated | p3 | derated | fall | e1/A | 625.22 | - | 1.235 | derate.sdc |
+| lpflow | tt_extracted | p4 | fresh | rise | e1/A | 763.19 | 747.33 | 2.122 | published |
+| lpflow | tt_extracted | p4 | fresh | fall | e1/A | 591.25 | 599.13 | -1.316 | published |
+| lpflow | tt_aged | p4 | aged | rise | e1/A | 796.16 | 780.11 | 2.058 | published |
+| lpflow | tt_aged | p4 | aged | fall | e1/A | 602.20 | 611.36 | -1.498 | published |
+| lpflow | tt_extracted derated | p4 | derated | rise | e1/A | 894.56 | - | 12.359 | derate.sdc |
+| lpflow | tt_extracted derated | p4 | derated | fall | e1/A | 725.17 | - | 20.420 | derate.sdc |
+| lpflow | tt_extracted | p5 | fresh | rise | e1/A | 423.23 | 430.79 | -1.755 | published |
+| lpflow | tt_extracted | p5 | fresh | fall | e1/A | 487.70 | 480.18 | 1.565 | published |
+| lpflow | tt_aged | p5 | aged | rise | e1/A | 435.14 | 443.00 | -1.774 | published |
+| lpflow | tt_aged | p5 | aged | fall | e1/A | 498.27 | 490.57 | 1.569 | published |
+| lpflow | tt_extracted derated | p5 | derated | rise | e1/A | 541.32 | - | 24.401 | derate.sdc |
+| lpflow | tt_extracted derated | p5 | derated | fall | e1/A | 504.56 | - | 1.262 | derate.sdc |
+| lpflow | tt_extracted | p6 | fresh | rise | e1/A | 567.36 | 560.71 | 1.186 | published |
+| lpflow | tt_extracted | p6 | fresh | fall | e1/A | 907.62 | 897.86 | 1.087 | published |
+| lpflow | tt_aged | p6 | aged | rise | e1/A | 607.00 | 599.79 | 1.202 | published |
+| lpflow | tt_aged | p6 | aged | fall | e1/A | 922.13 | 912.16 | 1.093 | published |
+| lpflow | tt_extracted derated | p6 | derated | rise | e1/A | 723.70 | - | 19.226 | derate.sdc |
+| lpflow | tt_extracted derated | p6 | derated | fall | e1/A | 961.30 | - | 4.248 | derate.sdc |
+| lpflow | tt_extracted | p7 | fresh | rise | e1/A | 864.75 | 851.12 | 1.601 | published |
+| lpflow | tt_extracted | p7 | fresh | fall | e1/A | 636.10 | 643.83 | -1.201 | published |
+| lpflow | tt_aged | p7 | aged | rise | e1/A | 896.04 | 882.43 | 1.542 | published |
+| lpflow | tt_aged | p7 | aged | fall | e1/A | 645.27 | 653.80 | -1.305 | published |
+| lpflow | tt_extracted derated | p7 | derated | rise | e1/A | 989.81 | - | 10.465 | derate.sdc |
+| lpflow | tt_extracted derated | p7 | derated | fall | e1/A | 696.17 | - | 7.888 | derate.sdc |
+| lpflow_ss_bti | tt_extracted | p1 | fresh | rise | e1/A | 418.32 | 423.06 | -1.119 | published |
+| lpflow_ss_bti | tt_extracted | p1 | fresh | fall | e1/A | 443.43 | 439.69 | 0.851 | published |
+| lpflow_ss_bti | tt_aged_bti | p1 | aged | rise | e1/A | 436.93 | 442.30 | -1.215 | published |
+| lpflow_ss_bti | tt_aged_bti | p1 | aged | fall | e1/A | 464.09 | 460.67 | 0.742 | published |
+| lpflow_ss_bti | tt_extracted derated | p1 | derated | rise | e1/A | 509.37 | - | 16.579 | derate.sdc |
+| lpflow_ss_bti | tt_extracted derated | p1 | derated | fall | e1/A | 485.79 | - | 4.676 | derate.sdc |
+| lpflow_ss_bti | tt_extracted | p2 | fresh | rise | e1/A | 407.42 | 409.20 | -0.434 | published |
+| lpflow_ss_bti | tt_extracted | p2 | fresh | fall | e1/A | 595.69 | 588.99 | 1.138 | published |
+| lpflow_ss_bti | tt_aged_bti | p2 | aged | rise | e1/A | 424.56 | 427.05 | -0.584 | published |
+| lpflow_ss_bti | tt_aged_bti | p2 | aged | fall | e1/A | 628.95 | 622.77 | 0.992 | published |
+| lpflow_ss_bti | tt_extracted derated | p2 | derated | rise | e1/A | 547.91 | - | 29.054 | derate.sdc |
+| lpflow_ss_bti | tt_extracted derated | p2 | derated | fall | e1/A | 687.18 | - | 9.258 | derate.sdc |
+| lpflow_ss_bti | tt_extracted | p3 | fresh | rise | e1/A | 414.36 | 417.31 | -0.706 | published |
+| lpflow_ss_bti | tt_extracted | p3 | fresh | fall | e1/A | 603.65 | 595.41 | 1.384 | published |
+| lpflow_ss_bti | tt_aged_bti | p3 | aged | rise | e1/A | 436.37 | 439.83 | -0.787 | published |
+| lpflow_ss_bti | tt_aged_bti | p3 | aged | fall | e1/A | 635.34 | 627.08 | 1.317 | published |
+| lpflow_ss_bti | tt_extracted derated | p3 | derated | rise | e1/A | 565.54 | - | 29.601 | derate.sdc |
+| lpflow_ss_bti | tt_extracted derated | p3 | derated | fall | e1/A | 652.28 | - | 2.666 | derate.sdc |
+| lpflow_ss_bti | tt_extracted | p4 | fresh | rise | e1/A | 763.19 | 747.33 | 2.122 | published |
+| lpflow_ss_bti | tt_extracted | p4 | fresh | fall | e1/A | 591.25 | 599.13 | -1.316 | published |
+| lpflow_ss_bti | tt_aged_bti | p4 | aged | rise | e1/A | 816.18 | 800.19 | 1.998 | published |
+| lpflow_ss_bti | tt_aged_bti | p4 | aged | fall | e1/A | 620.77 | 629.62 | -1.406 | published |
+| lpflow_ss_bti | tt_extracted derated | p4 | derated | rise | e1/A | 907.03 | - | 11.131 | derate.sdc |
+| lpflow_ss_bti | tt_extracted derated | p4 | derated | fall | e1/A | 728.67 | - | 17.382 | derate.sdc |
+| lpflow_ss_bti | tt_extracted | p5 | fresh | rise | e1/A | 423.23 | 430.79 | -1.755 | published |
+| lpflow_ss_bti | tt_extracted | p5 | fresh | fall | e1/A | 487.70 | 480.18 | 1.565 | published |
+| lpflow_ss_bti | tt_aged_bti | p5 | aged | rise | e1/A | 443.03 | 450.75 | -1.713 | published |
+| lpflow_ss_bti | tt_aged_bti | p5 | aged | fall | e1/A | 511.10 | 503.54 | 1.501 | published |
+| lpflow_ss_bti | tt_extracted derated | p5 | derated | rise | e1/A | 535.22 | - | 20.809 | derate.sdc |
+| lpflow_ss_bti | tt_extracted derated | p5 | derated | fall | e1/A | 526.61 | - | 3.035 | derate.sdc |
+| lpflow_ss_bti | tt_extracted | p6 | fresh | rise | e1/A | 567.36 | 560.71 | 1.186 | published |
+| lpflow_ss_bti | tt_extracted | p6 | fresh | fall | e1/A | 907.62 | 897.86 | 1.087 | published |
+| lpflow_ss_bti | tt_aged_bti | p6 | aged | rise | e1/A | 617.67 | 610.32 | 1.204 | published |
+| lpflow_ss_bti | tt_aged_bti | p6 | aged | fall | e1/A | 952.94 | 943.15 | 1.038 | published |
+| lpflow_ss_bti | tt_extracted derated | p6 | derated | rise | e1/A | 724.54 | - | 17.302 | derate.sdc |
+| lpflow_ss_bti | tt_extracted derated | p6 | derated | fall | e1/A | 990.35 | - | 3.926 | derate.sdc |
+| lpflow_ss_bti | tt_extracted | p7 | fresh | rise | e1/A | 864.75 | 851.12 | 1.601 | published |
+| lpflow_ss_bti | tt_extracted | p7 | fresh | fall | e1/A | 636.10 | 643.83 | -1.201 | published |
+| lpflow_ss_bti | tt_aged_bti | p7 | aged | rise | e1/A | 919.59 | 905.71 | 1.533 | published |
+| lpflow_ss_bti | tt_aged_bti | p7 | aged | fall | e1/A | 661.58 | 670.06 | -1.266 | published |
+| lpflow_ss_bti | tt_extracted derated | p7 | derated | rise | e1/A | 1005.38 | - | 9.329 | derate.sdc |
+| lpflow_ss_bti | tt_extracted derated | p7 | derated | fall | e1/A | 710.38 | - | 7.376 | derate.sdc |
 
 ## 7. Sign-off
 
-The last sign-off run ended in SIGNOFF PASS. Only SIGNOFF PASS is signed off.
+Only SIGNOFF PASS is signed off. Each configuration of this build was signed off by a run of its own.
+
+The last sign-off run of lpflow ended in PASS.
 
 Each check of that run is listed with its status and figures.
 
@@ -300,14 +413,30 @@ Each check of that run is listed with its status and figures.
 | liberty | pass |  |
 | arcs | pass |  |
 | reference | pass | kit_median_error_tt_plain_constraints_pct = 23.7, kit_median_error_tt_plain_plain_pct = 13.9, kit_median_error_tt_extracted_constraints_pct = 38.5, kit_median_error_tt_extracted_extracted_pct = 5.28 |
-| spec | pass | spec.charge_reference = 0.0266, spec.charge_transitions = 120, spec.convergence = 0.117, spec.convergence_charges = 40, spec.idvg_nmos = 0.000341, spec.idvg_pmos = 2.97e-08, spec.idvg_devices = 73, spec.idvg_bti_nmos = 0.000341, spec.idvg_bti_pmos = 9.97e-05, spec.idvg_bti_devices = 73, spec.duty_reference = 0, spec.duty_devices = 37, spec.derate_setting = 4.96e-05, spec.derate_bound = 0, spec.derate_lines = 24, spec.derate_centres = 40, spec.paths_fresh = 2.12, spec.paths_aged = 2.06, spec.paths_fresh_count = 14, spec.paths_aged_count = 14, spec.paths_derate = 0, spec.paths_sdf = 14, spec.mapping_libraries = 3, spec.mapping_cells = 4 |
+| spec | pass | spec.charge_reference = 0.0266, spec.charge_transitions = 120, spec.convergence = 0.117, spec.convergence_charges = 40, spec.idvg_nmos = 0.000341, spec.idvg_pmos = 2.97e-08, spec.idvg_devices = 73, spec.derate_setting = 4.96e-05, spec.derate_bound = 0, spec.derate_lines = 24, spec.derate_centres = 40, spec.paths_fresh = 2.12, spec.paths_aged = 2.06, spec.paths_fresh_count = 14, spec.paths_aged_count = 14, spec.paths_derate = 0, spec.paths_sdf = 14, spec.mapping_libraries = 3, spec.mapping_cells = 4 |
+| rebuilt | pass |  |
+| goals | n/a |  |
+| faults | pass |  |
+
+The last sign-off run of lpflow_ss_bti ended in PASS.
+
+Each check of that run is listed with its status and figures.
+
+| Check | Status | Figures |
+|---|---|---|
+| lock | n/a |  |
+| logic | pass |  |
+| liberty | pass |  |
+| arcs | pass |  |
+| reference | n/a |  |
+| spec | pass | spec.idvg_bti_nmos = 0.000341, spec.idvg_bti_pmos = 9.97e-05, spec.idvg_bti_devices = 73, spec.duty_reference = 0, spec.duty_devices = 37, spec.derate_setting = 4.98e-05, spec.derate_bound = 0, spec.derate_lines = 24, spec.derate_centres = 40, spec.paths_fresh = 2.12, spec.paths_aged = 2, spec.paths_fresh_count = 14, spec.paths_aged_count = 14, spec.paths_derate = 0, spec.paths_sdf = 14 |
 | rebuilt | pass |  |
 | goals | n/a |  |
 | faults | pass |  |
 
 ## 8. Own tables against the kit's, by arc class
 
-Every entry of the fresh tables is compared with the kit's entry at the same index, from signoff's models/reference.CORNER.csv. The aged corner has no kit table. Each class gets the count of entries, the median and the 90th percentile of the magnitude of its error, and a histogram of the signed error in 2% bins under histograms/.
+Every entry of the fresh tables is compared with the kit's entry at the same index, from signoff's models/reference.CORNER.csv. The aged corners have no kit table. Each class gets the count of entries, the median and the 90th percentile of the magnitude of its error, and a histogram of the signed error in 2% bins under histograms/.
 
 The classes at tt_plain are listed below.
 
@@ -392,16 +521,26 @@ A setup is the smallest lead of D over the closing SLEEP_B at which D to Q is at
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged | hold_falling rise_constraint | 9 | 68.8 | 131.6 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged | hold_falling fall_constraint | 9 | 38.4 | 97.2 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged | min_pulse_width rise_constraint | 3 | -570.5 | -2148.5 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged_bti | setup_falling rise_constraint | 9 | -47.1 | -102.6 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged_bti | setup_falling fall_constraint | 9 | -83.2 | -116.0 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged_bti | hold_falling rise_constraint | 9 | 67.7 | 129.9 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged_bti | hold_falling fall_constraint | 9 | 20.9 | 86.2 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged_bti | min_pulse_width rise_constraint | 3 | -567.8 | -2146.5 |
 
-The aged against the fresh value at the fastest SLEEP_B and D slews is listed below.
+The aged against the fresh (tt_extracted) value at the fastest SLEEP_B and D slews is listed below for each aged corner.
 
-| Cell | Table | tt_extracted (ps) | tt_aged (ps) | Change (ps) |
-|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling rise_constraint | -23.27 | -22.74 | +0.54 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling fall_constraint | 221.48 | 226.54 | +5.07 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling rise_constraint | 38.68 | 39.02 | +0.34 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling fall_constraint | -162.33 | -171.36 | -9.04 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width rise_constraint | 223.87 | 229.05 | +5.18 |
+| Cell | Table | Corner | Fresh (ps) | Aged (ps) | Change (ps) |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling rise_constraint | tt_aged | -23.27 | -22.74 | +0.54 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling fall_constraint | tt_aged | 221.48 | 226.54 | +5.07 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling rise_constraint | tt_aged | 38.68 | 39.02 | +0.34 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling fall_constraint | tt_aged | -162.33 | -171.36 | -9.04 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width rise_constraint | tt_aged | 223.87 | 229.05 | +5.18 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling rise_constraint | tt_aged_bti | -23.27 | -21.63 | +1.65 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling fall_constraint | tt_aged_bti | 221.48 | 236.49 | +15.01 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling rise_constraint | tt_aged_bti | 38.68 | 38.29 | -0.39 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling fall_constraint | tt_aged_bti | -162.33 | -178.91 | -16.59 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width rise_constraint | tt_aged_bti | 223.87 | 237.78 | +13.92 |
 
 ## 10. Grid refinement
 
@@ -448,6 +587,8 @@ The tables that still hold a probe above half the bound are listed below with th
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_extracted | rise_transition | 0.6111 | -30.360 | 1.5 | 0.262788 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_aged | fall_transition | 0.6256 | -32.022 | 1.5 | 0.262788 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_aged | rise_transition | 0.6149 | -30.551 | 1.5 | 0.262788 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_aged_bti | fall_transition | 0.6266 | -32.076 | 1.5 | 0.262788 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | tt_aged_bti | rise_transition | 0.6108 | -31.001 | 1.5 | 0.262788 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_plain | cell_fall | 0.6047 | 1.636 | 0.0878035 | 0.0164301 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_plain | fall_transition | 0.5867 | -1.765 | 0.0878035 | 0.0464266 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_extracted | cell_fall | 0.5495 | 1.599 | 0.0878035 | 0.0164301 |
@@ -456,6 +597,8 @@ The tables that still hold a probe above half the bound are listed below with th
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_aged | cell_fall | 0.5493 | 1.599 | 0.0878035 | 0.0164301 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_aged | fall_transition | 0.5547 | -1.748 | 0.0878035 | 0.0464266 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_aged | rise_transition | 0.5248 | -1.050 | 0.0878035 | 0.0005 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_aged_bti | cell_fall | 0.5529 | 1.606 | 0.0878035 | 0.0164301 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | tt_aged_bti | fall_transition | 0.5560 | -1.747 | 0.0878035 | 0.0464266 |
 
 ## 11. Left out, missed and not built
 
@@ -465,12 +608,10 @@ Every row of signoff/pending is listed with its reason, which gives the measured
 |---|---|
 | `tardy:test:constraint-budget-1` | the latch searches by the 10% criteria of the make run at commit a3c8f07 took 879 runs (336 at tt_extracted, 349 at tt_plain, 194 at tt_aged, 36 of them reference runs), against a third of the 2,154 runs of bisection, 718; a search that lands on the capture edge, where the crossing lies, has no measure on the side that does not capture, and the first search of each table at tt_extracted and at tt_plain starts tens of picoseconds away |
 | `tardy:test:constraint-second-3` | the lone transient of the pulse width at tt_extracted (Q rising, both slews 0.01 ns) still stores 0.05 ps short of the written 101.181 ps: the search's deck lost the value at 101.145 ps, and the lone deck between 101.115 and 101.120 ps, so the two decks place this capture edge 0.025 to 0.03 ps apart |
-| `tardy:ss:*` | the ss corner is not built yet: no ss model section, grids, characterisation, derate file or paths at 1.60 V and 100 C |
+| `tardy:ss:*` | the ss corners ss_extracted and ss_aged_bti of lpflow_ss_bti and lpflow_ss_bti_ci are not built yet: no ss model section, grids, characterisation, derate file or paths at 1.60 V and 100 C, and signoff notes the two corners as having no lib |
 | `tardy:sg13g2:*` | stress, shift and characterisation of the sg13g2 cells are not built yet: no kit data file, cell data, netlists or paths for ihp-sg13g2 |
-| `lpflow_ss_bti:liberty:*/present` | the lpflow corners tt_aged_bti, ss_extracted and ss_aged_bti are not built yet, and signoff/lpflow_ss_bti.toml is not written |
-| `lpflow_ss_bti_ci:liberty:*/present` | the CI sample of the lpflow corners tt_aged_bti, ss_extracted and ss_aged_bti is not built yet, and signoff/lpflow_ss_bti_ci.toml is not written |
 | `sg13g2:liberty:*/present` | the sg13g2 library is not built yet, and signoff/sg13g2.toml is not written |
 | `sg13g2_ci:liberty:*/present` | the CI sample of the sg13g2 library is not built yet, and signoff/sg13g2_ci.toml is not written |
 
-No item of the sign-off run failed.
+No item of the sign-off runs failed.
 
