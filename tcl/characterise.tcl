@@ -830,6 +830,17 @@ proc tardy::characterise::check {cells corners} {
     }
 }
 
+# Cells with candidate tables at one corner
+proc tardy::characterise::cells_at {corner} {
+    set found {}
+    foreach cell [cells_with_tables] {
+        if {[file exists [tardy::build tables $corner $cell.tcl]]} {
+            lappend found $cell
+        }
+    }
+    return $found
+}
+
 # Cells with candidate tables, in the order of the cell data
 proc tardy::characterise::cells_with_tables {} {
     set found {}

@@ -122,23 +122,12 @@ proc tardy::derate::sdc_line {cell edge bound factor} {
 
 proc tardy::derate::check {corners} {
     foreach {aged fresh} [tardy::configuration::aged_pairs $corners] {
-        foreach cell [cells $aged] {
+        foreach cell [tardy::characterise::cells_at $aged] {
             foreach corner [list $fresh $aged] {
                 tardy::characterise::load_tables $corner $cell
             }
         }
     }
-}
-
-# Cells with tables at an aged corner
-proc tardy::derate::cells {aged} {
-    set found {}
-    foreach cell [tardy::characterise::cells_with_tables] {
-        if {[file exists [tardy::build tables $aged $cell.tcl]]} {
-            lappend found $cell
-        }
-    }
-    return $found
 }
 
 # One derate file for each aged corner of the run, each in a folder of
@@ -164,7 +153,7 @@ proc tardy::derate::write_corner {folder aged fresh} {
     set left [list [join {cell arc table edge slew_ns load_pf fresh_ps aged_ps} \t]]
     set centres [list [join {cell arc pin table edge slew_ns load_pf} \t]]
     set dropped [list [join {cell arc corner reason} \t]]
-    foreach cell [cells $aged] {
+    foreach cell [tardy::characterise::cells_at $aged] {
         if {[tardy::publish::cell_left_out $omitted $cell $fresh] || [tardy::publish::cell_left_out $omitted $cell $aged]} {
             tardy::say "derate: $cell is left out of a library, so it has no line at $aged"
             lappend dropped [join [list $cell - [expr {[tardy::publish::cell_left_out $omitted $cell $fresh] ? $fresh : $aged}] cell_left_out] \t]

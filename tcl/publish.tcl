@@ -166,10 +166,10 @@ proc tardy::publish::library_name {corner} {
 proc tardy::publish::check {corners} {
     stale_rows [pending_rows] [tardy::characterise::read_misses] [tardy::characterise::cells_with_tables]
     foreach corner $corners {
-        if {[llength [corner_cells $corner]] == 0} {
+        if {[llength [tardy::characterise::cells_at $corner]] == 0} {
             tardy::fail "publish: no cell has tables at $corner; run the characterise stage"
         }
-        foreach cell [corner_cells $corner] {
+        foreach cell [tardy::characterise::cells_at $corner] {
             tardy::characterise::load_tables $corner $cell
         }
     }
@@ -207,17 +207,6 @@ proc tardy::publish::library_data {corner cells omitted} {
     return $data
 }
 
-# Cells with candidate tables at a corner
-proc tardy::publish::corner_cells {corner} {
-    set found {}
-    foreach cell [tardy::characterise::cells_with_tables] {
-        if {[file exists [tardy::build tables $corner $cell.tcl]]} {
-            lappend found $cell
-        }
-    }
-    return $found
-}
-
 proc tardy::publish::run {corners} {
     set rows [pending_rows]
     stale_rows $rows [tardy::characterise::read_misses] [tardy::characterise::cells_with_tables]
@@ -231,7 +220,7 @@ proc tardy::publish::run {corners} {
         }
         set name [library_name $corner]
         tardy::liberty::write [file join $folder $corner $name.lib] $name \
-            [library_data $corner [corner_cells $corner] $omitted]
+            [library_data $corner [tardy::characterise::cells_at $corner] $omitted]
         lappend written $corner/$name.lib
     }
 
