@@ -163,13 +163,11 @@ proc tardy::bti::states_deck {cell parsed states} {
     set copies [expr {$latched ? 2 : 1}]
 
     # Supplies and inputs
-    set sources {}
+    set sources [list [tardy::characterise::supplies_text $parsed]]
     foreach port [dict get $parsed ports] {
-        if {[dict exists $supplies $port]} {
-            lappend sources [format "vsupply_%s %s 0 %s" $port $port [tardy::deck::number [dict get $supplies $port]]]
-        } elseif {$port in [dict get $data inputs]} {
+        if {$port in [dict get $data inputs]} {
             lappend sources [format "vin_%s %s 0 0" $port $port]
-        } elseif {![dict exists [dict get $data outputs] $port]} {
+        } elseif {![dict exists $supplies $port] && ![dict exists [dict get $data outputs] $port]} {
             tardy::fail "port $port of $cell is neither a supply, an input nor an output"
         }
     }
@@ -529,16 +527,7 @@ proc tardy::bti::pwl {corners scale} {
 }
 
 proc tardy::bti::reference_deck {cell parsed states} {
-    set data [tardy::cells::get $cell]
-    set supplies [tardy::cells::supplies]
     set sequence [sequence $cell $states]
-
-    set sources {}
-    foreach port [dict get $parsed ports] {
-        if {[dict exists $supplies $port]} {
-            lappend sources [format "vsupply_%s %s 0 %s" $port $port [tardy::deck::number [dict get $supplies $port]]]
-        }
-    }
     set inputs {}
     dict for {pin corners} [dict get $sequence corners] {
         lappend inputs "vin_$pin $pin 0 pwl([pwl $corners vdd])"
@@ -581,7 +570,7 @@ proc tardy::bti::reference_deck {cell parsed states} {
         NETLIST    [tardy::deck::path [tardy::netlists::path tt_extracted $cell]] \
         VDD        [tardy::deck::number [tardy::kit::get vdd]] \
         STOP       [string range [instant [dict get $sequence stop]] 1 end-1] \
-        SUPPLIES   [join $sources \n] \
+        SUPPLIES   [tardy::characterise::supplies_text $parsed] \
         INPUTS     [join $inputs \n] \
         COUNT      [pwl [dict get $sequence count] 1] \
         INSTANCE   [tardy::deck::instance $parsed] \
