@@ -18,6 +18,12 @@ namespace eval tardy::characterise {
     variable first_edge     0.1e-9
     variable stop_edges     3
 
+    # Estimated time points (stop time over maximum step) above which a
+    # transient planned from the kit's tables stops before it runs. The
+    # largest that the tt and ss tables give is 28,558, for the opening
+    # edge of the latch, so the limit leaves about twice that.
+    variable most_points    60000
+
     # Repeats of the current stage, for its summary
     variable repeats        {step 0 settle 0}
 }
@@ -135,7 +141,55 @@ proc tardy::characterise::plan {cell arc slew load thresholds {known {}}} {
     if {[enable_arc $arc]} {
         set steps [lrepeat 2 [tcl::mathfunc::min {*}$steps]]
     }
-    return [dict create steps $steps expected $expected]
+    set plan [dict create steps $steps expected $expected]
+    check_points $cell $arc $slew $load $thresholds $plan
+    return $plan
+}
+
+# Stop time, maximum step and measured output edges of each transient of
+# a point
+proc tardy::characterise::transients {arc slew thresholds factor plan} {
+    set ramp [ramp $slew $thresholds]
+    set edges [edges [measure_sense $arc]]
+    if {[enable_arc $arc]} {
+        set stop [lindex [enable_times $ramp $thresholds $factor $plan] end]
+        return [list [list $stop [lindex [dict get $plan steps] 0] $edges]]
+    }
+    set result {}
+    foreach edge $edges step [dict get $plan steps] expected [dict get $plan expected] {
+        lappend result [list [stop_time $ramp $expected $factor $step] $step [list $edge]]
+    }
+    return $result
+}
+
+# A point whose transient would run more estimated time points than the
+# limit stops before it runs, with the tables and values that set it
+proc tardy::characterise::check_points {cell arc slew load thresholds plan} {
+    variable most_points
+    set pin [dict get $arc pin]
+    set output [dict get $arc output]
+    set edges [edges [measure_sense $arc]]
+    foreach transient [transients $arc $slew $thresholds 1 $plan] {
+        lassign $transient stop step measured
+        set count [expr {round($stop / $step)}]
+        if {$count <= $most_points} {
+            continue
+        }
+        set names {}
+        set values {}
+        foreach edge $measured {
+            lassign [lindex [dict get $plan expected] [lsearch $edges $edge]] delay transition
+            lappend names cell_$edge ${edge}_transition
+            lappend values [format "%.4g ns" [expr {$delay * 1e9}]] [format "%.4g ns" [expr {$transition * 1e9}]]
+        }
+        set source "kit Liberty"
+        if {[catch {tardy::kit::table $cell $pin $output [lindex $names 0]}]} {
+            set source "nearest simulated point of the"
+        }
+        tardy::fail [format "%s %s tables of %s %s to %s at %.4g ns, %.4g pF give %s, which set a transient of %d time points (%.4g ns at a %.4g ps step), above the limit of %d" \
+            $source [join $names {, }] $cell $pin $output [expr {$slew * 1e9}] [expr {$load * 1e12}] [join $values {, }] \
+            $count [expr {$stop * 1e9}] [expr {$step * 1e12}] $most_points]
+    }
 }
 
 # The plan of a point to run again, or "" where none is needed. An edge
@@ -305,27 +359,13 @@ proc tardy::characterise::on_grid {time step} {
 # always moves with the fastest grid slew, and only while the latch is
 # closed, so every measured edge starts from a stored value.
 proc tardy::characterise::enable_point_text {index arc slew load thresholds factor plan} {
-    variable first_edge
     set vdd [tardy::kit::get vdd]
     set number tardy::deck::number
     set pin [dict get $arc pin]
     set output [dict get $arc output]
     set ramp [ramp $slew $thresholds]
-    set fast [ramp 0.01e-9 $thresholds]
-    set gap 0.5e-9
     set step [lindex [dict get $plan steps] 0]
-    set half 0.0
-    foreach expected [dict get $plan expected] {
-        set half [expr {max($half, [settle_time $ramp $expected $factor $step])}]
-    }
-
-    set close1 [on_grid $first_edge $step]
-    set data1 [on_grid [expr {$close1 + $ramp + $gap}] $step]
-    set open1 [on_grid [expr {$data1 + $fast + $gap}] $step]
-    set close2 [expr {$open1 + $half}]
-    set data2 [on_grid [expr {$close2 + $ramp + $gap}] $step]
-    set open2 [on_grid [expr {$data2 + $fast + $gap}] $step]
-    set stop [expr {$open2 + $half}]
+    lassign [enable_times $ramp $thresholds $factor $plan] fast close1 data1 open1 close2 data2 open2 stop
 
     set enable {}
     foreach {start from to} [list $close1 $vdd 0 $open1 0 $vdd $close2 $vdd 0 $open2 0 $vdd] {
@@ -346,6 +386,27 @@ proc tardy::characterise::enable_point_text {index arc slew load thresholds fact
     }
     lappend lines {*}[point_tail $index $output $close2 $stop $open1 $close2 $open2]
     return [join $lines \n]
+}
+
+# Data ramp and edge times of a latch enable point: the two closing, data
+# and opening edges, and the stop time
+proc tardy::characterise::enable_times {ramp thresholds factor plan} {
+    variable first_edge
+    set fast [ramp 0.01e-9 $thresholds]
+    set gap 0.5e-9
+    set step [lindex [dict get $plan steps] 0]
+    set half 0.0
+    foreach expected [dict get $plan expected] {
+        set half [expr {max($half, [settle_time $ramp $expected $factor $step])}]
+    }
+
+    set close1 [on_grid $first_edge $step]
+    set data1 [on_grid [expr {$close1 + $ramp + $gap}] $step]
+    set open1 [on_grid [expr {$data1 + $fast + $gap}] $step]
+    set close2 [expr {$open1 + $half}]
+    set data2 [on_grid [expr {$close2 + $ramp + $gap}] $step]
+    set open2 [on_grid [expr {$data2 + $fast + $gap}] $step]
+    return [list $fast $close1 $data1 $open1 $close2 $data2 $open2 [expr {$open2 + $half}]]
 }
 
 # Sources of the arc's input and, for a latch enable, of its data input
@@ -801,7 +862,7 @@ proc tardy::characterise::cell_corners {cell corners} {
             }
         }
         if {!$refining} {
-            tardy::fail "$cell at $corner takes the grid of its group, which this run does not refine for the cell; build it together with a configuration that refines that group"
+            tardy::fail "$cell at $corner (configuration [join [tardy::configuration::naming $cell $corner] {, }]) takes the grid of its group, which this run does not refine for the cell; build it together with a configuration that refines that group"
         }
     }
     return $own
@@ -823,9 +884,32 @@ proc tardy::characterise::check {cells corners} {
     }
     thresholds
     foreach cell $cells {
-        tardy::kit::grid $cell
+        check_kit $cell
         foreach corner [cell_corners $cell $corners] {
             tardy::netlists::path $corner $cell
+        }
+    }
+}
+
+# The kit values of a cell that set a step or stop time, read and checked
+# before anything is simulated: the tables of every arc, with the time
+# points of each transient at the kit's grid points, and a latch's
+# constraint slews
+proc tardy::characterise::check_kit {cell} {
+    set thresholds [thresholds]
+    lassign [tardy::kit::grid $cell] slews loads
+    foreach arc [tardy::cells::arcs $cell] {
+        foreach slew $slews {
+            foreach load $loads {
+                plan $cell $arc [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $thresholds
+            }
+        }
+    }
+    if {[dict exists [tardy::cells::get $cell] latch]} {
+        foreach value [concat {*}[tardy::constraint::grid $cell]] {
+            if {$value <= 0} {
+                tardy::fail "kit constraint index of $cell: transition $value is not above zero"
+            }
         }
     }
 }
@@ -920,7 +1004,9 @@ proc tardy::characterise::run {cells corners} {
         }
     }
 
-    # Candidate tables, replacing only the files of these cells
+    # Candidate tables, replacing only the files of these cells, less
+    # the corners that only configurations outside this run give them
+    set kept [kept_tables $cells $corners]
     set folder [tardy::stage_begin tables $cells]
     dict for {key entries} $grouped {
         lassign $key cell corner
@@ -951,6 +1037,9 @@ proc tardy::characterise::run {cells corners} {
         }
         set record [dict create rounds $rounds left [expr {[dict exists $summaries $cell] ? [dict get $summaries $cell] : {}}] \
             searches [expr {[dict exists $searches $cell] ? [dict get $searches $cell] : {}}]]
+        if {[dict exists $kept $cell]} {
+            set record [keep_record $folder $cell $record [dict get $kept $cell]]
+        }
         tardy::write_file [file join $folder cells $cell.tcl] "$record\n"
     }
     write_summaries $folder
@@ -963,6 +1052,91 @@ proc tardy::characterise::run {cells corners} {
             {*}[lmap field {cell pin output corner table difference_ps error_pct slew_ns load_pf ratio} {dict get $miss $field}]]
     }
     return $changed
+}
+
+# ------------------------------------------------------------------
+# Corners of other configurations
+# ------------------------------------------------------------------
+
+# Tables of the given cells at corners that this run does not give them,
+# as cell, corner and the text of the table and of the cell's record.
+# They are kept, because only configurations outside this run name them.
+proc tardy::characterise::kept_tables {cells corners} {
+    set kept {}
+    foreach cell $cells {
+        set own [cell_corners $cell $corners]
+        foreach path [lsort [glob -nocomplain [tardy::build tables * $cell.tcl]]] {
+            set corner [file tail [file dirname $path]]
+            if {$corner eq "cells" || $corner in $own} {
+                continue
+            }
+            dict set kept $cell $corner [tardy::read_file $path]
+        }
+    }
+    return $kept
+}
+
+# Writes the kept tables of one cell beside this run's and returns its
+# record with the probes and searches of the kept corners. A kept table
+# whose group this run refined must lie on the grid that the run wrote,
+# or it would break the one grid of the group, so the stage then stops
+# before its output replaces the last one.
+proc tardy::characterise::keep_record {folder cell record kept} {
+    set old {}
+    set path [tardy::build tables cells $cell.tcl]
+    if {[file exists $path]} {
+        set old [tardy::read_file $path]
+    }
+    dict for {corner text} $kept {
+        set owners [tardy::configuration::outside $corner]
+        foreach other [glob -nocomplain -directory $folder -type d *] {
+            set refined [file tail $other]
+            if {$refined eq "cells" || [dict exists $kept $refined] || [catch {tardy::configuration::corner $refined}]
+                    || [catch {tardy::configuration::corner $corner}] || ![same_group $corner $refined]
+                    || ![file exists [file join $other $cell.tcl]]} {
+                continue
+            }
+            if {[grid_of $text] ne [grid_of [tardy::read_file [file join $other $cell.tcl]]]} {
+                tardy::fail "characterise: this run gave $cell a new grid at $refined, and its tables at $corner, which only $owners, lie on the old one, so the stage stops rather than remove them; run those configurations together with this run's"
+            }
+        }
+        tardy::write_file [file join $folder $corner $cell.tcl] $text
+        tardy::say "characterise: kept the tables of $cell at $corner, which only $owners"
+        foreach key {left searches} {
+            if {[catch {dict get $old $key} entries]} {
+                continue
+            }
+            foreach entry $entries {
+                set place [expr {$key eq "left" ? [dict get $entry corner] : [lindex $entry 1]}]
+                if {$place eq $corner} {
+                    dict lappend record $key $entry
+                }
+            }
+        }
+    }
+    return $record
+}
+
+# Index values of every arc of a table file, by pin, output and when
+proc tardy::characterise::grid_of {text} {
+    set grid {}
+    foreach arc [dict get $text arcs] {
+        dict set grid [list [dict get $arc pin] [dict get $arc output] [dict get $arc when]] \
+            [list [dict get $arc slews] [dict get $arc loads]]
+    }
+    return [lsort -stride 2 -index 0 $grid]
+}
+
+# Corners with tables that the given corners do not hold, in the order
+# of the corner table
+proc tardy::characterise::kept_corners {corners} {
+    set found {}
+    foreach corner [tardy::configuration::corner_names] {
+        if {$corner ni $corners && [llength [glob -nocomplain [tardy::build tables $corner *.tcl]]] > 0} {
+            lappend found $corner
+        }
+    }
+    return $found
 }
 
 proc tardy::characterise::added_values {index refined} {

@@ -9,8 +9,10 @@ namespace eval tardy::configuration {
     variable pending_corners {}
     variable current lpflow
 
-    # Netlist variants that the netlists and shift stages write
+    # Netlist variants that the netlists and shift stages write, and the
+    # scenario keys without which the shift stage writes none
     variable variants {tt_plain tt_extracted tt_aged tt_aged_bti}
+    variable variant_keys {tt_aged_bti bti_shift_mv}
     variable corner_keys {process vdd temperature netlist liberty fresh grid}
 }
 
@@ -146,7 +148,10 @@ proc tardy::configuration::get {name {key ""}} {
 # the one whose name a single answer needs
 proc tardy::configuration::use {names} {
     variable current
-    if {[catch {llength $names} count] || $count == 0} {
+    if {[catch {llength $names} count]} {
+        tardy::fail "configuration list '$names' is not a well-formed list"
+    }
+    if {$count == 0} {
         tardy::fail "no configuration is named"
     }
     foreach name $names {
@@ -240,4 +245,53 @@ proc tardy::configuration::corner_liberty {name} {
 # Path designs of the configuration in use
 proc tardy::configuration::paths {} {
     return [get [current] paths]
+}
+
+# Configurations in use that give a cell the corner
+proc tardy::configuration::naming {cell corner} {
+    set found {}
+    foreach name [in_use] {
+        if {$corner in [get $name corners] && ($cell in [get $name cells] || $cell ni [union cells])} {
+            lappend found $name
+        }
+    }
+    return $found
+}
+
+# A corner whose netlist variant the shift stage writes only from a
+# scenario key cannot be built from a scenario without it
+proc tardy::configuration::check_scenario {cell corners scenario} {
+    variable variant_keys
+    foreach corner $corners {
+        set variant [corner $corner netlist]
+        if {[dict exists $variant_keys $variant] && ![dict exists $scenario [dict get $variant_keys $variant]]} {
+            set key [dict get $variant_keys $variant]
+            tardy::fail "corner $corner of configuration [join [naming $cell $corner] {, }] needs scenario key '$key' for its $variant netlists, and scenario [dict get $scenario path] gives none; give the key, or select configurations without the corner (-configuration)"
+        }
+    }
+}
+
+proc tardy::configuration::corner_names {} {
+    variable corners
+    variable loaded
+    if {$loaded eq ""} {
+        load
+    }
+    return [dict keys $corners]
+}
+
+# Configurations outside those in use that name a corner, as the
+# subject of a sentence: "lpflow_ss_bti names", "A and B name"
+proc tardy::configuration::outside {corner} {
+    set found {}
+    foreach name [names] {
+        if {$name ni [in_use] && $corner in [get $name corners]} {
+            lappend found $name
+        }
+    }
+    switch -- [llength $found] {
+        0       { return "no configuration names" }
+        1       { return "[lindex $found 0] names" }
+        default { return "[join [lrange $found 0 end-1] {, }] and [lindex $found end] name" }
+    }
 }

@@ -122,6 +122,9 @@ proc tardy::derate::sdc_line {cell edge bound factor} {
 
 proc tardy::derate::check {corners} {
     foreach {aged fresh} [tardy::configuration::aged_pairs $corners] {
+        if {[llength [tardy::characterise::cells_at $aged]] == 0} {
+            tardy::fail "derate: no cell has tables at $aged; run the characterise stage"
+        }
         foreach cell [tardy::characterise::cells_at $aged] {
             foreach corner [list $fresh $aged] {
                 tardy::characterise::load_tables $corner $cell

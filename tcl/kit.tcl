@@ -268,15 +268,71 @@ proc tardy::kit::grid {cell} {
     if {![regexp {cell_rise\s*\("[^"]*"\)\s*\{\s*index_1\("([^"]+)"\);\s*index_2\("([^"]+)"\);} $text -> slews loads]} {
         tardy::fail "no cell_rise table with two indices for $cell in the kit Liberty"
     }
-    set grid {}
-    foreach list [list $slews $loads] {
-        set values {}
-        foreach value [split $list ,] {
-            lappend values [tardy::measured [string trim $value] "kit index of $cell"]
-        }
-        lappend grid $values
+    return [list [transitions $slews "kit slew index of $cell"] [numbers $loads "kit load index of $cell"]]
+}
+
+# The cell_footprint of a cell in one kit Liberty file. A resizer swaps
+# cells by this name, so a missing, repeated or malformed one stops the
+# run rather than leave the cell unswappable.
+proc tardy::kit::footprint {cell path} {
+    variable cache
+    if {[dict exists $cache footprints $path $cell]} {
+        return [dict get $cache footprints $path $cell]
     }
-    return $grid
+    set what "$cell in kit Liberty $path"
+    if {![dict exists $cache files $path]} {
+        if {![file isfile $path]} {
+            tardy::fail "$what: the file is missing"
+        }
+        dict set cache files $path [tardy::read_file $path]
+    }
+    set text [dict get $cache files $path]
+
+    # Cell group
+    set found [regexp -all -indices -inline -- "\\mcell\\s*\\(\\s*\"$cell\"\\s*\\)\\s*\\\{" $text]
+    if {[llength $found] == 0} {
+        tardy::fail "$what: the file has no group of the cell"
+    } elseif {[llength $found] > 1} {
+        tardy::fail "$what: [llength $found] groups of the cell, not one"
+    }
+    set open [lindex $found 0 1]
+    set depth 0
+    set close -1
+    set at $open
+    while {$close < 0 && [regexp -indices -start $at {[{}]} $text brace]} {
+        set at [lindex $brace 0]
+        if {[string index $text $at] eq "\{"} {
+            incr depth
+        } elseif {[incr depth -1] == 0} {
+            set close $at
+        }
+        incr at
+    }
+    if {$close < 0} {
+        tardy::fail "$what: the cell group is not closed"
+    }
+
+    # Attributes of the cell itself, nested groups left out
+    set body [string range $text $open+1 $close-1]
+    set flat ""
+    set start 0
+    while {[set inner [string first "\{" $body $start]] >= 0} {
+        append flat [string range $body $start $inner-1]
+        set start [expr {[close_brace $body $inner] + 1}]
+    }
+    append flat [string range $body $start end]
+    set statements [regexp -all -inline {\mcell_footprint\M[^;]*;?} $flat]
+    if {[llength $statements] == 0} {
+        tardy::fail "$what: the cell group has no cell_footprint"
+    } elseif {[llength $statements] > 1} {
+        tardy::fail "$what: [llength $statements] cell_footprint attributes, not one"
+    }
+    set statement [lindex $statements 0]
+    if {![regexp {^cell_footprint\s*:\s*(?:"([A-Za-z_][A-Za-z0-9_]*)"|([A-Za-z_][A-Za-z0-9_]*))\s*;$} $statement -> quoted bare]} {
+        tardy::fail "$what: cell_footprint is not one name: [string range [regsub -all {\s+} $statement { }] 0 79]"
+    }
+    dict set cache footprints $path $cell $quoted$bare
+    return $quoted$bare
 }
 
 # ------------------------------------------------------------------
@@ -334,11 +390,35 @@ proc tardy::kit::attribute {body key} {
     return ""
 }
 
+# One finite number of a Liberty list. An overflowing word such as 1e400
+# reads as Inf in Tcl, so it is refused here.
+proc tardy::kit::number {word what} {
+    set word [string trim $word]
+    set value [tardy::measured $word $what]
+    if {abs($value) > 1.7976931348623157e308} {
+        tardy::fail "$what: not a finite number '$word'"
+    }
+    return $value
+}
+
 # Numbers of a quoted, comma-separated Liberty list
 proc tardy::kit::numbers {text what} {
     set values {}
     foreach word [split $text ,] {
-        lappend values [tardy::measured [string trim $word] $what]
+        lappend values [number $word $what]
+    }
+    return $values
+}
+
+# Transitions of a Liberty list, each above zero
+proc tardy::kit::transitions {text what} {
+    set values {}
+    foreach word [split $text ,] {
+        set value [number $word $what]
+        if {$value <= 0} {
+            tardy::fail "$what: transition '[string trim $word]' is not above zero"
+        }
+        lappend values $value
     }
     return $values
 }
@@ -364,11 +444,11 @@ proc tardy::kit::table {cell pin output name} {
             tardy::fail "$what: no $key"
         }
     }
-    set slews [numbers [string trim $index_1 {" }] "$what index_1"]
+    set slews [transitions [string trim $index_1 {" }] "$what index_1"]
     set loads [numbers [string trim $index_2 {" }] "$what index_2"]
     set rows {}
     foreach {- row} [regexp -all -inline {"([^"]*)"} $values] {
-        lappend rows [numbers $row "$what values"]
+        lappend rows [split $row ,]
     }
     if {[llength $rows] != [llength $slews]} {
         tardy::fail "$what: [llength $rows] rows for [llength $slews] slews"
@@ -378,6 +458,20 @@ proc tardy::kit::table {cell pin output name} {
             tardy::fail "$what: a row of [llength $row] values for [llength $loads] loads"
         }
     }
+
+    # Each value sets the step or the stop time of a transient, so a
+    # transition must lie above zero and a delay be finite
+    set transition [string match *_transition $name]
+    set rows [lmap slew $slews row $rows {
+        lmap load $loads word $row {
+            set at "$what at slew $slew, load $load"
+            set value [number $word $at]
+            if {$transition && $value <= 0} {
+                tardy::fail "$at: transition '[string trim $word]' is not above zero"
+            }
+            set value
+        }
+    }]
     set table [dict create slews $slews loads $loads values $rows]
     dict set cache tables $cell $pin $output $name $table
     return $table

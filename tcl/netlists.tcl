@@ -28,8 +28,8 @@ proc tardy::netlists::run {cells} {
     foreach cell $cells {
         set written [tardy::build extracted $cell.spice]
         file delete -force $written
-        set status [catch {exec -ignorestderr signoff extract --to [tardy::build extracted] --out [tardy::build extracted log] \
-            [tardy::source_path signoff lpflow.toml] $cell 2>@1} message]
+        set status [catch {tardy::bound_exec signoff extract --to [tardy::build extracted] --out [tardy::build extracted log] \
+            [tardy::source_path signoff lpflow.toml] $cell} message]
         if {$status || ![file exists $written]} {
             tardy::fail "signoff extract of $cell failed: $message"
         }

@@ -10,6 +10,7 @@ namespace eval tardy::pool {
     variable finished {}
     variable wake 0
     variable cut_short "the deck did not reach its last line"
+    variable max_workers 64
 }
 
 # ------------------------------------------------------------------
@@ -261,13 +262,19 @@ proc tardy::pool::remove_orphans {cache} {
 # Pool
 # ------------------------------------------------------------------
 
-# Decimal only, because Tcl reads 010 as 8 and 0x10 as 16
+# Decimal only, because Tcl reads 010 as 8 and 0x10 as 16. The count is
+# held to max_workers, because every worker is an ngspice process with
+# its own model load.
 proc tardy::pool::workers {} {
+    variable max_workers
     set count 2
     if {[info exists ::env(TARDY_JOBS)] && $::env(TARDY_JOBS) ne ""} {
         set count $::env(TARDY_JOBS)
         if {![regexp {^[1-9][0-9]*$} $count]} {
             tardy::fail "TARDY_JOBS must be a whole number of at least 1, not '$count'"
+        }
+        if {[string length $count] > 6 || $count > $max_workers} {
+            tardy::fail "TARDY_JOBS must be at most $max_workers, not '$count'"
         }
     }
     return $count

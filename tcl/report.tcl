@@ -60,7 +60,7 @@ proc tardy::report::run {scenario} {
 
     # Scenario
     lappend out "## 1. Scenario" ""
-    lappend out "The shift scenario [file tail [dict get $scenario path]] is user input with no silicon behind it. Every aged figure below follows from it." ""
+    lappend out "The shift scenario is user input with no silicon behind it. Every aged figure below follows from it." ""
     set rows {}
     foreach key {shift_mv years exponent cycle_ns slew_ns load toggles calibration_cells} {
         lappend rows [list $key [regsub -all {\s+} [string trim [dict get $scenario $key]] { }]]

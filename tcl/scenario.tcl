@@ -77,6 +77,7 @@ proc tardy::scenario::load {path} {
     if {[catch {dict size $toggles}] || ![dict exists $toggles default]} {
         tardy::fail "scenario $path: key 'toggles' must be pin and count pairs with a default"
     }
+    pins_once $path toggles $toggles
     dict for {pin count} $toggles {
         if {![decimal $count] || $count < 0} {
             tardy::fail "scenario $path: key 'toggles' gives pin $pin a count that is not a finite decimal number of at least zero: '$count'"
@@ -92,8 +93,30 @@ proc tardy::scenario::load {path} {
         }
     }
     check_bti $scenario $path
+    check_model $scenario $path
     dict set scenario path $path
     return $scenario
+}
+
+# The shift model of each mechanism at a duty of 1, the largest that its
+# duties reach: a stress time to the power of an exponent, or an A, that
+# is not a finite number above zero fails with the keys that set it.
+# The shift stage checks the same at the worst duty that stress found.
+proc tardy::scenario::check_model {scenario path} {
+    set seconds [expr {[dict get $scenario years] * 365.25 * 86400.0}]
+    set models [list {shift_mv years exponent} A]
+    if {[dict exists $scenario bti_shift_mv]} {
+        if {![dict exists $scenario bti_exponent]} {
+            dict set scenario bti_exponent [bti_exponent $scenario]
+        }
+        lappend models {bti_shift_mv years bti_exponent} A_p
+    }
+    foreach {keys name} $models {
+        lassign $keys shift - exponent
+        if {[catch {tardy::shift::scale [dict get $scenario $shift] 1.0 $seconds [dict get $scenario $exponent] $keys $name $scenario} message]} {
+            tardy::fail "scenario $path: $message"
+        }
+    }
 }
 
 # Bias-temperature keys. bti_exponent scales nothing without bti_shift_mv,
@@ -119,11 +142,24 @@ proc tardy::scenario::check_bti {scenario path} {
         if {[catch {dict size $probabilities} size] || $size == 0} {
             tardy::fail "scenario $path: key 'probabilities' must be pin and probability pairs, not '$probabilities'"
         }
+        pins_once $path probabilities $probabilities
         dict for {pin probability} $probabilities {
             if {![decimal $probability] || $probability < 0 || $probability > 1} {
                 tardy::fail "scenario $path: key 'probabilities' gives pin $pin a probability that is not a decimal number from 0 to 1: '$probability'"
             }
         }
+    }
+}
+
+# A pin given twice under toggles or probabilities would leave the last
+# value standing
+proc tardy::scenario::pins_once {path key pairs} {
+    set seen {}
+    foreach {pin value} $pairs {
+        if {$pin in $seen} {
+            tardy::fail "scenario $path: key '$key' gives pin $pin twice"
+        }
+        lappend seen $pin
     }
 }
 

@@ -51,8 +51,23 @@ proc tardy::shift::calibrate {scenario duties_by_cell} {
     # effects of SOI NMOS", sections 1 and 2)
     set seconds [expr {[dict get $scenario years] * 365.25 * 86400.0}]
     set exponent [expr {double([dict get $scenario exponent])}]
-    set scale [expr {[dict get $scenario shift_mv] / 1000.0 / pow([dict get $worst duty] * $seconds, $exponent)}]
+    set scale [scale [dict get $scenario shift_mv] [dict get $worst duty] $seconds $exponent {shift_mv years exponent} A $scenario]
     return [dict create A $scale t $seconds n $exponent worst $worst]
+}
+
+# A or A_p from the target shift in mV and the worst duty. A power of the
+# stress time that is not a finite number, or an A that is not, fails
+# with the scenario keys that set it.
+proc tardy::shift::scale {target duty seconds exponent keys name scenario} {
+    set given [join [lmap key $keys {format "%s %s" $key [dict get $scenario $key]}] {, }]
+    if {[catch {expr {pow($duty * $seconds, $exponent)}} power] || !($power > 0) || $power == Inf} {
+        tardy::fail "scenario keys [join [lmap key $keys {format '%s' $key}] {, }] ($given) give (duty * t)^exponent = [format %.6g $duty] * [format %.6g $seconds] s to the power [format %.6g $exponent], which is not a finite number above zero, so $name cannot be calibrated"
+    }
+    set scale [expr {$target / 1000.0 / $power}]
+    if {!($scale > 0) || $scale == Inf} {
+        tardy::fail "scenario keys [join [lmap key $keys {format '%s' $key}] {, }] ($given) give $name = $scale, which is not a finite number above zero"
+    }
+    return $scale
 }
 
 # A_p of dVth = A_p * (D * t)^m, so that the worst PMOS of the
@@ -70,7 +85,10 @@ proc tardy::shift::calibrate_bti {scenario duties_by_cell} {
     }
     set seconds [expr {[dict get $scenario years] * 365.25 * 86400.0}]
     set exponent [expr {double([tardy::scenario::bti_exponent $scenario])}]
-    set scale [expr {$target / 1000.0 / pow([dict get $worst duty] * $seconds, $exponent)}]
+    if {![dict exists $scenario bti_exponent]} {
+        dict set scenario bti_exponent $exponent
+    }
+    set scale [scale $target [dict get $worst duty] $seconds $exponent {bti_shift_mv years bti_exponent} A_p $scenario]
     return [dict create A $scale t $seconds n $exponent worst $worst]
 }
 
@@ -127,8 +145,10 @@ proc tardy::shift::shifts {calibration duties {duty_of ""}} {
         set duty [{*}$duty_of "device $device" $entry]
         if {$duty == 0} {
             dict set shifts $device 0.0
+        } elseif {[catch {expr {$scale * pow($duty * $seconds, $exponent)}} shift] || !($shift >= 0) || $shift == Inf} {
+            tardy::fail "device $device at duty $duty: the shift is not a finite number ($shift)"
         } else {
-            dict set shifts $device [expr {$scale * pow($duty * $seconds, $exponent)}]
+            dict set shifts $device $shift
         }
     }
     return $shifts
@@ -172,6 +192,24 @@ proc tardy::shift::check {cells scenario} {
     cells $cells $scenario
 }
 
+# The calibrations of a scenario on the stress output that stands for
+# its calibration cells, before a run writes anything. Stress run with
+# the same stress keys comes out as it stands, so it gives the worst
+# duties that the shift stage will calibrate on. Returns 0 where some
+# calibration cell has no such stress yet.
+proc tardy::shift::check_scenario {scenario} {
+    foreach cell [dict get $scenario calibration_cells] {
+        if {![file exists [tardy::build stress $cell duty.tsv]] || [catch {tardy::stress::check_stamp $cell $scenario}]} {
+            return 0
+        }
+    }
+    calibrate $scenario [read_by_cell {} $scenario tardy::hci::duties]
+    if {[tardy::scenario::bti_shift_mv $scenario] ne ""} {
+        calibrate_bti $scenario [read_by_cell {} $scenario tardy::bti::read_duties]
+    }
+    return 1
+}
+
 # Ages every stressed cell, because a change of A moves every shift.
 # Returns the cells whose aged netlist changed.
 proc tardy::shift::run {cells scenario} {
@@ -197,15 +235,23 @@ proc tardy::shift::age {cells scenario} {
 
         set offsets {}
         place $cell [dict keys $shifts] $duties $shifts rows offsets
-        set header "* $cell, aged for scenario [scenario_name $scenario]\n"
+        set header "* $cell, aged by the hot-carrier NMOS offsets of the shift stage\n"
         tardy::write_file [file join $aged $cell.spice] $header[tardy::netlist::age $text $offsets]
     }
 
     # Both mechanisms, when the scenario states a PMOS shift
+    # A cell whose tt_aged_bti netlist goes counts as changed, so that
+    # the later stages clear its tables, derate lines and libraries
     set bti ""
+    set removed {}
     if {[tardy::scenario::bti_shift_mv $scenario] eq ""} {
         puts "shift: scenario [scenario_name $scenario] gives no bti_shift_mv, so no tt_aged_bti netlists are written"
-        file delete -force [tardy::build netlists tt_aged_bti]
+        foreach path [glob -nocomplain [tardy::build netlists tt_aged_bti *.spice]] {
+            lappend removed [file rootname [file tail $path]]
+        }
+        if {[llength $removed] > 0} {
+            puts "shift: removed the tt_aged_bti netlists of [join $removed {, }]"
+        }
     } else {
         set bti [age_bti $cells $scenario $calibration $duties_by_cell]
     }
@@ -220,7 +266,7 @@ proc tardy::shift::age {cells scenario} {
     }
     tardy::write_file [file join $folder calibration.txt] $record
 
-    set changed [tardy::changed_cells netlists/tt_aged $cells]
+    set changed [concat [tardy::changed_cells netlists/tt_aged $cells] $removed]
     if {$bti ne ""} {
         lappend changed {*}[tardy::changed_cells netlists/tt_aged_bti $cells]
     }
@@ -228,6 +274,8 @@ proc tardy::shift::age {cells scenario} {
     tardy::stage_end netlists/tt_aged
     if {$bti ne ""} {
         tardy::stage_end netlists/tt_aged_bti
+    } else {
+        file delete -force [tardy::build netlists tt_aged_bti]
     }
     return [dict create calibration $calibration changed [lsort -unique $changed]]
 }
@@ -255,7 +303,7 @@ proc tardy::shift::age_bti {cells scenario calibration duties_by_cell} {
         place $cell [names [tardy::netlist::nmos $parsed]] $duties [shifts $calibration $duties] rows offsets
         set shifts [shifts $bti_calibration $bti_duties [namespace current]::entry_duty]
         place $cell [names [tardy::netlist::pmos $parsed]] $bti_duties $shifts rows offsets
-        set header "* $cell, aged by both mechanisms for scenario [scenario_name $scenario]\n"
+        set header "* $cell, aged by the hot-carrier NMOS and bias-temperature PMOS offsets of the shift stage\n"
         tardy::write_file [file join $folder $cell.spice] $header[tardy::netlist::age $text $offsets]
     }
     return [dict create calibration $bti_calibration rows $rows]
@@ -335,7 +383,6 @@ proc tardy::shift::record {scenario calibration} {
     set worst [dict get $calibration worst]
     set n [dict get $calibration n]
     set lines [list \
-        [format "%-12s %s" scenario [scenario_name $scenario]] \
         [format "%-12s %s mV" shift_mv [dict get $scenario shift_mv]] \
         [format "%-12s %.9e V/s^%s" A [dict get $calibration A] $n] \
         [format "%-12s %.6e s (%s years)" t [dict get $calibration t] [dict get $scenario years]] \

@@ -41,7 +41,7 @@ proc tardy::signoff::run {} {
     foreach name [tardy::configuration::in_use] {
         set config [tardy::source_path signoff $name.toml]
         set part $log.$name
-        set status [catch {exec -ignorestderr signoff run $config > $part 2>@1} message]
+        set status [catch {tardy::bound_exec sh -c {exec signoff run "$1" > "$2" 2>&1} sh $config $part} message]
         set text [tardy::read_file $part]
         file delete $part
         set channel [open $log a]

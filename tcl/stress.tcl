@@ -634,8 +634,7 @@ proc tardy::stress::plot_pin {folder cell pin vectors netlist stimulus charges s
             [dict get $simulated thresholds $geometry] [lindex $geometry 2] [dict get $simulated peaks $geometry]]
         set title [format "%s  %s %s  (contours: %s W=%s L=%s)" $cell $pin $edge {*}$geometry]
         tardy::plot::draw [file join $folder ${pin}_$edge] $title $series $grid \
-            [format "tcl/plot.tcl, tardy stress stage, scenario %s, %s" [file tail [dict get $scenario path]] \
-                [clock format [clock seconds] -format %Y-%m-%d -gmt 1]]
+            "tcl/plot.tcl, tardy stress stage"
     }
 }
 

@@ -108,7 +108,10 @@ proc tardy::read_data {path aliases} {
 # A list of cells given on the command line: every name must be a cell
 # that cells/lpflow.tcl describes, each once
 proc tardy::check_cells {cells what} {
-    if {[catch {llength $cells} count] || $count == 0} {
+    if {[catch {llength $cells} count]} {
+        tardy::fail "$what '$cells' is not a well-formed list"
+    }
+    if {$count == 0} {
         tardy::fail "$what names no cell"
     }
     set known [tardy::cells::names]
@@ -279,6 +282,24 @@ proc tardy::discard_partial {stage} {
     }
 }
 
+# Unfinished outputs that a stopped run left behind, removed before a
+# stage writes. Returns the paths removed.
+proc tardy::remove_partials {} {
+    variable stages
+    set removed {}
+    dict for {stage outputs} $stages {
+        foreach output [concat [dict get $outputs cells] [dict get $outputs whole]] {
+            set path [tardy::build $output].partial
+            if {[file exists $path]} {
+                file delete -force $path
+                tardy::say "$stage: removed $path, which a stopped run left unfinished"
+                lappend removed $path
+            }
+        }
+    }
+    return $removed
+}
+
 # Cells of which some file in a stage's unfinished output differs from
 # the last finished output, or is new, or is gone
 proc tardy::changed_cells {name cells} {
@@ -338,6 +359,22 @@ proc tardy::replaced {} {
 }
 
 # ------------------------------------------------------------------
+# Child processes
+# ------------------------------------------------------------------
+
+# Runs a command whose processes all end with this tclsh, and returns
+# what it printed. setpriv sends TERM to a shell when the tclsh ends by
+# any signal, and the shell, leading a session of its own, kills every
+# process of that session. signoff starts Magic in a process group of
+# its own, so a kill of the shell's group would leave Magic running.
+# Without this an extraction went on writing into the build for about
+# 3 s after its tclsh was stopped.
+proc tardy::bound_exec {args} {
+    set script {trap 'pkill -KILL -s $$' TERM; "$@" & wait $!}
+    return [exec -ignorestderr setpriv --pdeathsig TERM setsid sh -c $script sh {*}$args 2>@1]
+}
+
+# ------------------------------------------------------------------
 # OpenSTA
 # ------------------------------------------------------------------
 
@@ -383,7 +420,8 @@ proc tardy::spice_number {text} {
 
 # A number that ngspice printed, where a text or nan must stop the run
 proc tardy::measured {text what} {
-    if {![string is double -strict $text] || [string match -nocase *nan* $text] || [string match -nocase *inf* $text]} {
+    if {![string is double -strict $text] || [string match -nocase *nan* $text] || [string match -nocase *inf* $text]
+            || abs(double($text)) == Inf} {
         tardy::fail "$what: not a number '$text'"
     }
     return [expr {double($text)}]

@@ -88,15 +88,6 @@ test characterise-plan-2 {the opening edge of a latch enable runs both edges at 
          [expr {[lindex [dict get $plan steps] 0] == $faster}]
 } -result {1 1}
 
-# A kit-like Liberty of one made-up cell, in place of the kit's
-proc with_kit_text {text script} {
-    set saved $tardy::kit::cache
-    set tardy::kit::cache [dict create liberty $text units {time 1e-9 capacitance 1e-12}]
-    set status [catch {uplevel 1 $script} result options]
-    set tardy::kit::cache $saved
-    return -options $options $result
-}
-
 set small_kit {library ("nokit") {
     cell ("nokit_inv") {
         pin ("Y") {
@@ -118,7 +109,7 @@ test characterise-expected-2 {a garbled kit table fails with the cell and table 
     with_kit_text $small_kit {
         tardy::characterise::expected nokit_inv {pin A output Y sense negative_unate} rise 0.05e-9 0.005e-12 {}
     }
-} -returnCodes error -result {kit Liberty cell_rise table of nokit_inv A to Y values: not a number '0.0x7'}
+} -returnCodes error -result {kit Liberty cell_rise table of nokit_inv A to Y at slew 0.1, load 0.01: not a number '0.0x7'}
 
 test characterise-expected-3 {a kit table that is missing fails with the cell and table named where nothing has been simulated} -body {
     with_kit_text $small_kit {

@@ -222,7 +222,7 @@ test configuration-corner-4 {a corner that takes its grid fails without a refini
     set latch [tardy::characterise::cell_corners sky130_fd_sc_hd__lpflow_inputisolatch_1 {tt_plain tt_extracted tt_aged tt_aged_bti}]
     tardy::configuration::use $saved
     list $code $message $both $latch
-} -result [list 1 "sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at tt_aged_bti takes the grid of its group, which this run does not refine for the cell; build it together with a configuration that refines that group" \
+} -result [list 1 "sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at tt_aged_bti (configuration lpflow_ss_bti_ci) takes the grid of its group, which this run does not refine for the cell; build it together with a configuration that refines that group" \
     {tt_plain tt_extracted tt_aged tt_aged_bti} {tt_plain tt_extracted tt_aged}]
 
 cleanupTests

@@ -523,15 +523,15 @@ test shift-bti-4 {tt_aged_bti holds the NMOS offsets of tt_aged and a raised gat
 } -result [list {{Vbt_X0 btg_X0 A 0.03} {Vbt_X1 btg_X1 A 0.03} {Vhc_X3 A hcg_X3 0.05} {Vhc_X4 A hcg_X4 0.025}} \
     {{Vhc_X3 A hcg_X3 0.05} {Vhc_X4 A hcg_X4 0.025}} 5 1 1 1]
 
-test shift-bti-5 {a scenario without bti_shift_mv writes no tt_aged_bti netlists and removes old ones} -body {
+test shift-bti-5 {a scenario without bti_shift_mv removes the old tt_aged_bti netlists and counts their cells as changed} -body {
     write_extracted $clkinv
     write_duties $clkinv X3 $nfet 0.01 X4 $nfet 0.0025
     write_bti $clkinv X0 0.5 X1 0.5 X2 0
     tardy::shift::age [list $clkinv] [bti_scenario [list $clkinv]]
     set before [file exists [tardy::build netlists tt_aged_bti $clkinv.spice]]
-    tardy::shift::age [list $clkinv] [make_scenario 50 0.5 [list $clkinv]]
-    list $before [file exists [tardy::build netlists tt_aged_bti]] [file exists [tardy::build shift shifts_bti.tsv]]
-} -output "shift: scenario given in memory gives no bti_shift_mv, so no tt_aged_bti netlists are written\n" -result {1 0 0}
+    set again [tardy::shift::age [list $clkinv] [make_scenario 50 0.5 [list $clkinv]]]
+    list $before [file exists [tardy::build netlists tt_aged_bti]] [file exists [tardy::build shift shifts_bti.tsv]] [dict get $again changed]
+} -output "shift: scenario given in memory gives no bti_shift_mv, so no tt_aged_bti netlists are written\nshift: removed the tt_aged_bti netlists of $clkinv\n" -result [list 1 0 0 $clkinv]
 
 test shift-bti-6 {a PMOS of the netlist without a duty fails} -body {
     write_extracted $clkinv
