@@ -31,9 +31,151 @@ proc tardy::publish::pending_rows {{path ""}} {
         if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
             tardy::fail "$path: row has no reason: $line"
         }
+        set problem [row_problem $key]
+        if {$problem ne ""} {
+            tardy::fail "$path line $number: row $key $problem"
+        }
         lappend rows $key $reason
     }
     return $rows
+}
+
+# Kinds of project row (tardy:KIND:ITEM) and the fields of their items,
+# split on /. An ss or sg13g2 row stands for a whole part that has no cell
+# or corner described yet, so its item is * alone.
+proc tardy::publish::row_kinds {} {
+    return {
+        arc     {cell corner pin output}
+        test    {test}
+        ss      {part}
+        sg13g2  {part}
+    }
+}
+
+# What is wrong with the key of a row, or nothing. Of signoff's own rows
+# only a cell row of a configuration's library is judged, because publish
+# reads it.
+proc tardy::publish::row_problem {key} {
+    set parts [split $key :]
+    set name [lindex $parts 0]
+    if {$name eq "tardy"} {
+        return [project_row_problem $parts]
+    }
+    if {[llength $parts] == 3 && [lindex $parts 1] eq "liberty" && $name in [tardy::configuration::names]} {
+        set fields [split [lindex $parts 2] /]
+        if {[llength $fields] == 3 && [lindex $fields 2] eq "present"} {
+            return [liberty_row_problem $name {*}[lrange $fields 0 1]]
+        }
+    }
+    return ""
+}
+
+proc tardy::publish::project_row_problem {parts} {
+    set kinds [row_kinds]
+    if {[llength $parts] != 3} {
+        return "has [llength $parts] parts between colons, and a project row has three (tardy:KIND:ITEM)"
+    }
+    lassign $parts - kind item
+    if {![dict exists $kinds $kind]} {
+        return "names the unknown kind '$kind'; project rows are of the kinds [join [lmap known [dict keys $kinds] {string cat tardy:$known}] {, }]"
+    }
+
+    # A lone * covers every item of a kind, and a listed miss names one test
+    if {$item eq "*"} {
+        if {$kind eq "test"} {
+            return "names no test, and a tardy:test row names exactly one test, never a wildcard"
+        }
+        return ""
+    }
+    set names [dict get $kinds $kind]
+    set fields [split $item /]
+    if {[llength $fields] != [llength $names]} {
+        return "has [llength $fields] fields, and a tardy:$kind row has [llength $names] ([join $names /])"
+    }
+    switch -- $kind {
+        arc {
+            return [arc_row_problem {*}$fields]
+        }
+        test {
+            if {[string first * $item] >= 0} {
+                return "names tests by the pattern '$item', and a tardy:test row names exactly one test, never a wildcard"
+            }
+            return ""
+        }
+        default {
+            return "names '$item', and a tardy:$kind row stands for the whole part with the item *"
+        }
+    }
+}
+
+# Names that a field of a row matches, exactly or with * as its only
+# wildcard
+proc tardy::publish::field_matches {field names} {
+    return [lsearch -all -inline -glob $names [string map {\\ \\\\ ? \\? [ \\[ ] \\]} $field]]
+}
+
+# Corners that some configuration builds
+proc tardy::publish::known_corners {} {
+    set corners {}
+    foreach name [tardy::configuration::names] {
+        foreach corner [tardy::configuration::get $name corners] {
+            if {$corner ni $corners} {
+                lappend corners $corner
+            }
+        }
+    }
+    return $corners
+}
+
+proc tardy::publish::arc_row_problem {cell corner pin output} {
+    set cells [field_matches $cell [tardy::cells::names]]
+    if {[llength $cells] == 0} {
+        return "names the unknown cell '$cell'; cells/lpflow.tcl describes [join [tardy::cells::names] {, }]"
+    }
+    if {[llength [field_matches $corner [known_corners]]] == 0} {
+        return "names the unknown corner '$corner'; signoff/configurations.tcl builds [join [known_corners] {, }]"
+    }
+
+    # The pin and the output must be pins of one cell that the row names
+    set held [lmap name $cells {
+        if {[llength [field_matches $pin [tardy::cells::get $name inputs]]] == 0} continue
+        set name
+    }]
+    if {[llength $held] == 0} {
+        if {$cells ne [list $cell]} {
+            return "names pin '$pin', which no cell that '$cell' matches has as an input"
+        }
+        return "names pin '$pin', which is not an input pin of $cell ([join [tardy::cells::get $cell inputs] {, }])"
+    }
+    set held [lmap name $held {
+        if {[llength [field_matches $output [dict keys [tardy::cells::get $name outputs]]]] == 0} continue
+        set name
+    }]
+    if {[llength $held] == 0} {
+        if {$cells ne [list $cell]} {
+            return "names output '$output', which no cell that '$cell' matches with input pin '$pin' has as an output"
+        }
+        return "names output '$output', which is not an output pin of $cell ([join [dict keys [tardy::cells::get $cell outputs]] {, }])"
+    }
+    return ""
+}
+
+proc tardy::publish::liberty_row_problem {name cell corner} {
+    set cells [tardy::configuration::get $name cells]
+    if {[llength [field_matches $cell [tardy::cells::names]]] == 0} {
+        return "names the unknown cell '$cell'; cells/lpflow.tcl describes [join [tardy::cells::names] {, }]"
+    }
+    if {[llength [field_matches $cell $cells]] == 0} {
+        return "names cell '$cell', which configuration $name does not hold ([join $cells {, }])"
+    }
+    set corners [tardy::configuration::get $name corners]
+    if {[llength [field_matches $corner [known_corners]]] == 0} {
+        return "names the unknown corner '$corner'; signoff/configurations.tcl builds [join [known_corners] {, }]"
+    }
+    if {[llength [field_matches $corner $corners]] == 0} {
+        return "names corner '$corner', which configuration $name does not hold ([join $corners {, }])"
+    }
+    return ""
 }
 
 # Configurations of signoff, named by their locked limits files
