@@ -154,8 +154,9 @@ proc tardy::liberty::lseq_text {count} {
 
 # Constraint groups of one input pin of a latch: setup and hold on the
 # data input, and the enable's own pulse width with the enable marked
-# as the latch's clock
-proc tardy::liberty::constraint_text {pin fields found time} {
+# as the latch's clock. The pulse width names the output whose delay
+# its criterion measured.
+proc tardy::liberty::constraint_text {pin fields output found time} {
     set enable [dict get $fields enable]
     set related [dict get $found related]
     set constrained [dict get $found constrained]
@@ -169,6 +170,7 @@ proc tardy::liberty::constraint_text {pin fields found time} {
         lappend out "            clock : \"true\";"
         lappend out "            timing () {"
         lappend out "                related_pin : \"$enable\";"
+        lappend out "                related_output_pin : \"$output\";"
         lappend out "                timing_type : \"min_pulse_width\";"
         lappend out "                violation_delay_degrade_pct : $degrade;"
         lappend out "                rise_constraint (\"pulse_template_[llength $related]\") {"
@@ -224,6 +226,15 @@ proc tardy::liberty::arc_index {cell arc} {
     return [list [dict get $cell slews] [dict get $cell loads]]
 }
 
+# Footprint of a cell from the kit Liberty of its corner, because it is
+# a name and not a measured value
+proc tardy::liberty::footprint {cell corner} {
+    if {[catch {tardy::configuration::corner_liberty $corner} path]} {
+        tardy::fail "$cell has no footprint at $corner: $path"
+    }
+    return [tardy::kit::footprint $cell $path]
+}
+
 proc tardy::liberty::cell_text {data units} {
     set name [dict get $data cell]
     set facts [tardy::cells::get $name]
@@ -239,6 +250,7 @@ proc tardy::liberty::cell_text {data units} {
     set out {}
     lappend out "    cell (\"$name\") {"
     lappend out "        area : [number [tardy::kit::area $name]];"
+    lappend out "        cell_footprint : \"[footprint $name [dict get $data corner]]\";"
     dict for {key value} [dict get $facts attributes] {
         lappend out "        $key : \"$value\";"
     }
@@ -253,6 +265,7 @@ proc tardy::liberty::cell_text {data units} {
         if {![dict exists $data constraints]} {
             tardy::fail "$name: the latch has no constraint tables"
         }
+        set output [dict get [lindex [tardy::cells::latch_arcs $name] 1] output]
     }
 
     # Power and ground pins
@@ -295,7 +308,7 @@ proc tardy::liberty::cell_text {data units} {
             lappend out "            isolation_cell_data_pin : \"true\";"
         }
         if {$latch ne ""} {
-            lappend out {*}[constraint_text $pin [lrange $latch 2 end] [dict get $data constraints] $time]
+            lappend out {*}[constraint_text $pin [lrange $latch 2 end] $output [dict get $data constraints] $time]
         }
         lappend out "        }"
     }

@@ -244,6 +244,127 @@ test publish-samples-2 {a configuration that samples no other has no samples of 
 } -returnCodes error -result {samples: configuration lpflow samples no other, so its samples are the published libraries}
 
 # ------------------------------------------------------------------
+# Names taken from the kit
+# ------------------------------------------------------------------
+
+set latch sky130_fd_sc_hd__lpflow_inputisolatch_1
+set six [list $isolator sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_isobufsrc_4 \
+    sky130_fd_sc_hd__lpflow_clkbufkapwr_8 $inverter $latch]
+
+# The related_output_pin of the min_pulse_width group of a cell text
+proc pulse_output {text cell} {
+    set found {}
+    foreach {name body} [tardy::kit::groups $text cell $cell] {
+        if {$name ne $cell} {
+            continue
+        }
+        foreach {pin pin_body} [tardy::kit::groups $body pin $cell] {
+            foreach {- timing} [tardy::kit::groups $pin_body timing $cell] {
+                if {[tardy::kit::attribute $timing timing_type] eq "min_pulse_width"} {
+                    lappend found $pin [tardy::kit::attribute $timing related_output_pin]
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# A kit Liberty of one cell group, changed by a string map
+proc kit_copy {folder name cell changes} {
+    set text "library (\"nokit\") {\n    [string map $changes [tardy::kit::cell_text $cell]]\n}\n"
+    return [tardy::write_file [file join $folder $name] $text]
+}
+
+test publish-footprint-1 {every cell carries the kit's cell_footprint, and the latch's pulse width its output} -setup {
+    set folder [scratch_build publish-footprint-1]
+    foreach cell $six {
+        candidate $folder tt_extracted $cell
+    }
+    set saved [info body tardy::publish::pending_rows]
+} -body {
+    proc tardy::publish::pending_rows {{path ""}} {return {}}
+    tardy::publish::run tt_extracted
+    set text [published $folder tt_extracted]
+    set footprints {}
+    foreach {cell body} [tardy::kit::groups $text cell written] {
+        lappend footprints $cell [tardy::kit::attribute $body cell_footprint]
+    }
+    list $footprints [pulse_output $text $latch] [pulse_output [tardy::kit::cell_text $latch] $latch]
+} -cleanup {
+    proc tardy::publish::pending_rows {{path ""}} $saved
+} -result [list [list \
+    sky130_fd_sc_hd__lpflow_inputiso0p_1    sky130_fd_sc_hd__inputiso0p \
+    sky130_fd_sc_hd__lpflow_inputiso1p_1    sky130_fd_sc_hd__inputiso1p \
+    sky130_fd_sc_hd__lpflow_isobufsrc_4     sky130_fd_sc_hd__isobufsrc \
+    sky130_fd_sc_hd__lpflow_clkbufkapwr_8   sky130_fd_sc_hd__clkbufkapwr \
+    sky130_fd_sc_hd__lpflow_clkinvkapwr_2   sky130_fd_sc_hd__clkinvkapwr \
+    sky130_fd_sc_hd__lpflow_inputisolatch_1 sky130_fd_sc_hd__inputisolatch] {SLEEP_B Q} {SLEEP_B Q}]
+
+test publish-footprint-2 {a kit Liberty without one plain footprint for the cell fails with the cell and file named} -setup {
+    set folder [scratch_build publish-footprint-2]
+    set line {cell_footprint : "sky130_fd_sc_hd__clkinvkapwr";}
+    set cases [list \
+        plain    {} \
+        bare     [list $line {cell_footprint : sky130_fd_sc_hd__clkinvkapwr;}] \
+        none     [list $line {}] \
+        twice    [list $line "$line\n        $line"] \
+        open     [list $line {cell_footprint : "sky130_fd_sc_hd__clkinvkapwr}] \
+        empty    [list $line {cell_footprint : "";}] \
+        two      [list $line {cell_footprint : "sky130_fd_sc_hd__clkinvkapwr sky130_fd_sc_hd__clkinv";}] \
+        nested   [list $line {} "pin (\"A\") \{" "pin (\"A\") \{\n            $line"] \
+        renamed  [list "\"$inverter\"" {"sky130_fd_sc_hd__lpflow_clkinvkapwr_4"}]]
+} -body {
+    set found {}
+    foreach {name changes} $cases {
+        set path [kit_copy $folder $name.lib $inverter $changes]
+        set code [catch {tardy::kit::footprint $inverter $path} message]
+        lappend found $name $code [string map [list $path PATH] $message]
+    }
+    set path [file join $folder unclosed.lib]
+    tardy::write_file $path [string range [tardy::read_file [file join $folder plain.lib]] 0 end-8]
+    lappend found unclosed [catch {tardy::kit::footprint $inverter $path} message] [string map [list $path PATH] $message]
+    set path [file join $folder doubled.lib]
+    tardy::write_file $path "library (\"nokit\") {\n    [tardy::kit::cell_text $inverter]\n    [tardy::kit::cell_text $inverter]\n}\n"
+    lappend found doubled [catch {tardy::kit::footprint $inverter $path} message] [string map [list $path PATH] $message]
+    set path [file join $folder nokit.lib]
+    lappend found missing [catch {tardy::kit::footprint $inverter $path} message] [string map [list $path PATH] $message]
+    join $found \n
+} -result [join [list \
+    plain 0 sky130_fd_sc_hd__clkinvkapwr \
+    bare 0 sky130_fd_sc_hd__clkinvkapwr \
+    none 1 "$inverter in kit Liberty PATH: the cell group has no cell_footprint" \
+    twice 1 "$inverter in kit Liberty PATH: 2 cell_footprint attributes, not one" \
+    open 1 "$inverter in kit Liberty PATH: cell_footprint is not one name: cell_footprint : \"sky130_fd_sc_hd__clkinvkapwr cell_leakage_power : 0.0039101540" \
+    empty 1 "$inverter in kit Liberty PATH: cell_footprint is not one name: cell_footprint : \"\";" \
+    two 1 "$inverter in kit Liberty PATH: cell_footprint is not one name: cell_footprint : \"sky130_fd_sc_hd__clkinvkapwr sky130_fd_sc_hd__clkinv\";" \
+    nested 1 "$inverter in kit Liberty PATH: the cell group has no cell_footprint" \
+    renamed 1 "$inverter in kit Liberty PATH: the file has no group of the cell" \
+    unclosed 1 "$inverter in kit Liberty PATH: the cell group is not closed" \
+    doubled 1 "$inverter in kit Liberty PATH: 2 groups of the cell, not one" \
+    missing 1 "$inverter in kit Liberty PATH: the file is missing"] \n]
+
+test publish-footprint-3 {a corner whose kit Liberty gives the cell no footprint stops publish, and the last library stays} -setup {
+    set folder [scratch_build publish-footprint-3]
+    candidate $folder tt_extracted $inverter
+    set last [tardy::write_file [file join $folder lib tt_extracted [tardy::publish::library_name tt_extracted].lib] "library (last) {\n}\n"]
+    set kit [kit_copy $folder nofootprint.lib $inverter {{cell_footprint : "sky130_fd_sc_hd__clkinvkapwr";} {}}]
+    set saved [info body tardy::publish::pending_rows]
+    set corner [tardy::configuration::corner tt_extracted]
+} -body {
+    proc tardy::publish::pending_rows {{path ""}} {return {}}
+    dict set tardy::configuration::corners tt_extracted liberty $kit
+    set code [catch {tardy::publish::run tt_extracted} message]
+    dict set tardy::configuration::corners tt_extracted liberty [file join $folder nokit.lib]
+    set missing [catch {tardy::publish::run tt_extracted} other]
+    list $code [string map [list $kit KIT] $message] $missing [string map [list $folder FOLDER] $other] [tardy::read_file $last]
+} -cleanup {
+    dict set tardy::configuration::corners tt_extracted $corner
+    proc tardy::publish::pending_rows {{path ""}} $saved
+} -result [list 1 "$inverter in kit Liberty KIT: the cell group has no cell_footprint" \
+    1 "$inverter has no footprint at tt_extracted: corner tt_extracted names kit Liberty FOLDER/nokit.lib, which is missing" \
+    "library (last) {\n}\n"]
+
+# ------------------------------------------------------------------
 # Accuracy gates on the pending list
 # ------------------------------------------------------------------
 
