@@ -6,7 +6,7 @@
 * supplies
 {{SUPPLIES}}
 
-* enable and data, placed from a fixed closing time
+* enable and data, placed from their ramps
 Venable {{ENABLE}} 0 {{ENABLE_WAVE}}
 Vdata {{DATA}} 0 {{DATA_WAVE}}
 Cload {{OUTPUT}} 0 {{LOAD}}

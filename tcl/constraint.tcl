@@ -66,6 +66,13 @@ namespace eval tardy::constraint {
     variable settle     1e-9
     variable far        1e-9
 
+    # The lone check starts its first edge this long after time zero and
+    # places every later edge from the ramps behind it
+    variable lone_lead  1e-9
+
+    # Rounds between the progress lines of a cell's searches
+    variable progress_rounds 10
+
     # Every probe and every lone check runs at one maximum step, so the
     # two ends of a final bracket ran at the same step. The boundary moved
     # by 0.08 ps when the step fell from 2 ps to 0.5 ps and by 0.01 ps from
@@ -1479,6 +1486,7 @@ proc tardy::constraint::start_later {results first corner key} {
 # search starts once its neighbours at the preceding slews have finished.
 proc tardy::constraint::run {cell corners thresholds} {
     variable most_runs
+    variable progress_rounds
     lassign [grid $cell] related constrained
     set degradation [degradation $cell]
     set load [expr {[lindex [lindex [tardy::kit::grid $cell] 1] 0] * 1e-12}]
@@ -1498,6 +1506,8 @@ proc tardy::constraint::run {cell corners thresholds} {
     }
     set searches {}
     set references {}
+    set total [llength $waiting]
+    set reported {}
     set limit [expr {[llength $waiting] * ($most_runs + 2)}]
     for {set rounds 0} {[llength $waiting] + [dict size $searches] > 0} {incr rounds} {
         if {$rounds >= $limit} {
@@ -1551,11 +1561,33 @@ proc tardy::constraint::run {cell corners thresholds} {
             dict incr counts $corner,fallbacks [dict get $results $item fallback]
             dict unset searches $item
         }
-    }
-    foreach corner $corners {
-        set shared [llength [lsearch -all -index 0 [dict keys $references] $corner]]
-        tardy::say [format "constraints: %s %s: searches %d, runs %d (%d of them references), fallbacks to the wide bracket %d" \
-            $cell $corner [dict get $counts $corner,searches] [dict get $counts $corner,runs] $shared [dict get $counts $corner,fallbacks]]
+
+        # Corners whose searches have all ended
+        set open [lsort -unique [lmap item [concat $waiting [dict keys $searches]] {lindex $item 0}]]
+        foreach corner $corners {
+            if {$corner in $open || $corner in $reported} {
+                continue
+            }
+            lappend reported $corner
+            set shared [llength [lsearch -all -index 0 [dict keys $references] $corner]]
+            tardy::say [format "constraints: %s %s: searches %d, runs %d (%d of them references), fallbacks to the wide bracket %d" \
+                $cell $corner [dict get $counts $corner,searches] [dict get $counts $corner,runs] $shared [dict get $counts $corner,fallbacks]]
+        }
+
+        # Progress, counting the runs of searches still active
+        if {($rounds + 1) % $progress_rounds == 0 && [llength $open] > 0} {
+            set runs 0
+            foreach corner $corners {
+                if {[dict exists $counts $corner,runs]} {
+                    incr runs [dict get $counts $corner,runs]
+                }
+            }
+            dict for {item search} $searches {
+                incr runs [dict get $search runs]
+            }
+            tardy::say [format "constraints: %s: round %d, searches done %d of %d, runs %d so far" \
+                $cell [expr {$rounds + 1}] [dict size $results] $total $runs]
+        }
     }
     return [dict create related $related constrained $constrained results $results degradation $degradation]
 }
@@ -1594,40 +1626,51 @@ proc tardy::constraint::tables {found corner} {
 # Second simulation
 # ------------------------------------------------------------------
 
-# Levels {final lowest highest crossing} and the input crossing of one
-# lone transient of a setup, hold or pulse width, from a deck of its own
-# whose sources are placed from a fixed closing time of 3 ns, so that no
-# deck or cache entry of the search serves it
-proc tardy::constraint::lone_check {cell netlist kind edge enable_slew data_slew value thresholds {load 0.5e-15}} {
-    variable step
+# Sources of one lone transient of a setup, hold or pulse width, as a
+# dict of the enable and data source texts, the stop time, the level
+# that a pass must store (check), the input crossing that a delay is
+# taken from (input), the last crossing of the closing enable edge
+# (closing) and the start of every ramp (starts). The first ramp starts
+# at the lone lead. The closing edge of a setup is placed behind the
+# longer of the leads of its value and of its reference run, so that a
+# lone setup and its reference close at the same time.
+proc tardy::constraint::lone_stimulus {kind edge enable_slew data_slew value thresholds} {
+    variable lone_lead
     set vdd [tardy::kit::get vdd]
     set number tardy::deck::number
-    set parsed [tardy::netlist::read $netlist]
-    set latch [tardy::cells::latch_arcs $cell]
     set enable_ramp [tardy::characterise::ramp $enable_slew $thresholds]
     set data_ramp [tardy::characterise::ramp $data_slew $thresholds]
     set enable_lead [to_threshold $enable_ramp fall $thresholds]
-    set closing 3e-9
     lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] old new
     switch -- $kind {
         setup_falling - hold_falling {
+            set data_lead [to_threshold $data_ramp $edge $thresholds]
             set offset [expr {$kind eq "setup_falling" ? -$value : $value}]
+            set lead [expr {max($enable_lead, $data_lead - $offset)}]
+            if {$kind eq "setup_falling"} {
+                set lead [expr {max($lead, $data_lead + [reference_value $kind $enable_slew $data_slew $thresholds])}]
+            }
+            set closing [expr {$lone_lead + $lead}]
             set enable_start [expr {$closing - $enable_lead}]
-            set data_start [expr {$closing + $offset - [to_threshold $data_ramp $edge $thresholds]}]
+            set data_start [expr {$closing + $offset - $data_lead}]
             set stop [expr {max($enable_start + $enable_ramp, $data_start + $data_ramp) + 4e-9}]
             set enable_wave "pulse($vdd 0 [$number $enable_start] [$number $enable_ramp] [$number $enable_ramp] [$number [expr {10 * $stop}]] [$number [expr {20 * $stop}]])"
             set data_wave "pulse($old $new [$number $data_start] [$number $data_ramp] [$number $data_ramp] [$number [expr {10 * $stop}]] [$number [expr {20 * $stop}]])"
             set check [expr {$kind eq "setup_falling" ? $new : $old}]
             set input [expr {$closing + $offset}]
+            set starts [list $enable_start $data_start]
         }
         min_pulse_width {
 
-            # Closed at 1 ns, data moved at 2 ns, the pulse crossing its
-            # rising threshold at the closing time
+            # Closed at the lone lead, data moved 0.5 ns after the closing
+            # ramp, and the pulse opened a lone lead after the data ramp,
+            # crossing its rising threshold at input
             set rise_lead [to_threshold $enable_ramp rise $thresholds]
-            set opening [expr {$closing - $rise_lead}]
-            set shutting [expr {$closing + $value - $enable_lead}]
-            set points [list 0 $vdd 1e-9 $vdd [expr {1e-9 + $enable_ramp}] 0 $opening 0]
+            set data_start [expr {$lone_lead + $enable_ramp + 0.5e-9}]
+            set opening [expr {$data_start + $data_ramp + $lone_lead}]
+            set input [expr {$opening + $rise_lead}]
+            set shutting [expr {$input + $value - $enable_lead}]
+            set points [list 0 $vdd $lone_lead $vdd [expr {$lone_lead + $enable_ramp}] 0 $opening 0]
             if {$shutting >= $opening + $enable_ramp} {
                 lappend points [expr {$opening + $enable_ramp}] $vdd $shutting $vdd
             } else {
@@ -1637,31 +1680,70 @@ proc tardy::constraint::lone_check {cell netlist kind edge enable_slew data_slew
             lappend points [expr {$shutting + $enable_ramp}] 0
             set stop [expr {$shutting + $enable_ramp + 4e-9}]
             set enable_wave "pwl([join [lmap point $points {$number $point}] { }])"
-            set data_start [expr {1e-9 + $enable_ramp + 0.5e-9}]
             set data_wave "pwl(0 $old [$number $data_start] $old [$number [expr {$data_start + $data_ramp}]] $new)"
             set check $new
-            set input $closing
+            set closing [expr {$shutting + $enable_lead}]
+            set starts [list $lone_lead $data_start $opening $shutting]
         }
         default {
             tardy::fail "a lone check takes setup_falling, hold_falling or min_pulse_width, not $kind"
         }
     }
+    return [dict create enable $enable_wave data $data_wave stop $stop check $check input $input closing $closing starts $starts]
+}
+
+# Pool job of one lone transient, from a deck of its own, so that no
+# deck or cache entry of the search serves it, with the level that a
+# pass must store and the input crossing
+proc tardy::constraint::lone_job {cell netlist kind edge enable_slew data_slew value thresholds {load 0.5e-15}} {
+    variable step
+    set number tardy::deck::number
+    set parsed [tardy::netlist::read $netlist]
+    set latch [tardy::cells::latch_arcs $cell]
+    set stimulus [lone_stimulus $kind $edge $enable_slew $data_slew $value $thresholds]
+    set stop [dict get $stimulus stop]
     set output [dict get [lindex $latch 0] output]
     set deck [tardy::deck::fill latch_check [dict create \
         CELL $cell KIND $kind EDGE $edge VALUE [$number $value] \
         HEADER [tardy::deck::header] NETLIST [tardy::deck::path $netlist] \
         SUPPLIES [tardy::characterise::supplies_text $parsed] \
         ENABLE [dict get [lindex $latch 1] pin] DATA [dict get [lindex $latch 0] pin] OUTPUT $output \
-        ENABLE_WAVE $enable_wave DATA_WAVE $data_wave LOAD [$number $load] \
+        ENABLE_WAVE [dict get $stimulus enable] DATA_WAVE [dict get $stimulus data] LOAD [$number $load] \
         INSTANCE [tardy::deck::instance $parsed] STOP [$number $stop] STEP [$number $step] \
-        MEASURE [measure_text $output $check $stop $thresholds tardy_lone]]]
-    set folder [lindex [tardy::pool::run [list [dict create name "$cell.lone.$kind.$edge" deck $deck points 1 reads [list $netlist]]]] 0]
-    set text [tardy::pool::log_text $folder]
-    if {![regexp -line {^tardy_lone\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s*$} $text -> final lowest highest crossing]} {
-        tardy::fail "[file join $folder deck.sp]: no output level"
+        MEASURE [measure_text $output [dict get $stimulus check] $stop $thresholds tardy_lone]]]
+    return [dict create job [dict create name "$cell.lone.$kind.$edge" deck $deck points 1 reads [list $netlist]] \
+        check [dict get $stimulus check] input [dict get $stimulus input]]
+}
+
+# Levels {final lowest highest crossing} of a finished lone transient,
+# from its one line of six figures
+proc tardy::constraint::lone_levels {folder} {
+    set deck [file join $folder deck.sp]
+    set lines [lsearch -all -inline -regexp [split [tardy::pool::log_text $folder] \n] {^tardy_lone(\s|$)}]
+    if {[llength $lines] == 0} {
+        tardy::fail "$deck: no output level"
     }
-    set levels [lmap level [list $final $lowest $highest $crossing] {tardy::measured $level "[file join $folder deck.sp] output level"}]
-    return [dict create levels $levels check $check input $input]
+    set words [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $lines] > 1 || [llength $words] != 7} {
+        tardy::fail "$deck: garbled output level line: [join $lines { / }]"
+    }
+    return [lmap level [lrange $words 1 4] {tardy::measured $level "$deck output level"}]
+}
+
+# Levels, check level and input crossing of one lone transient
+proc tardy::constraint::lone_check {cell netlist kind edge enable_slew data_slew value thresholds {load 0.5e-15}} {
+    set lone [lone_job $cell $netlist $kind $edge $enable_slew $data_slew $value $thresholds $load]
+    set folder [lindex [tardy::pool::run [list [dict get $lone job]]] 0]
+    return [dict create levels [lone_levels $folder] check [dict get $lone check] input [dict get $lone input]]
+}
+
+# Delay of a lone reference run from its input crossing
+proc tardy::constraint::lone_reference {cell kind edge far} {
+    set crossing [lindex [dict get $far levels] 3]
+    if {!($crossing > [dict get $far input])} {
+        tardy::fail "$cell $kind $edge: the lone reference run did not switch the output"
+    }
+    return [expr {$crossing - [dict get $far input]}]
 }
 
 # The measure of a lone check at a value against the lone reference run
@@ -1671,11 +1753,7 @@ proc tardy::constraint::lone_measure {cell netlist kind edge enable_slew data_sl
     if {$kind ne "hold_falling"} {
         set far [lone_check $cell $netlist $kind $edge $enable_slew $data_slew \
             [reference_value $kind $enable_slew $data_slew $thresholds] $thresholds $load]
-        set crossing [lindex [dict get $far levels] 3]
-        if {!($crossing > [dict get $far input])} {
-            tardy::fail "$cell $kind $edge: the lone reference run did not switch the output"
-        }
-        set reference [expr {$crossing - [dict get $far input]}]
+        set reference [lone_reference $cell $kind $edge $far]
     }
     set lone [lone_check $cell $netlist $kind $edge $enable_slew $data_slew $value $thresholds $load]
     return [dict replace [measure $kind [dict get $lone levels] [dict get $lone check] [dict get $lone input] $reference [degradation $cell]] \

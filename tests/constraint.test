@@ -232,6 +232,78 @@ test constraint-fit-2 {a search with no measure on one side gives no slope} -bod
 } -result {}
 
 # ------------------------------------------------------------------
+# Progress
+# ------------------------------------------------------------------
+
+# Boundaries of a stub latch by search, in ps, apart at each corner
+proc stub_boundary {item} {
+    lassign $item corner kind edge i j
+    set setup [expr {-30 + 40 * $i + 25 * $j + ($edge eq "fall" ? 100 : 0)}]
+    set moved [dict get {tt_extracted 0 tt_plain 5 tt_aged 3} $corner]
+    switch -- $kind {
+        setup_falling   { set value $setup }
+        hold_falling    { set value [expr {-$setup + 30 + 5 * $i}] }
+        min_pulse_width { set value [expr {100 + 50 * $i}] }
+    }
+    return [expr {($value + $moved) * 1e-12}]
+}
+
+# A round that answers every probe by the smooth rule, counting rounds
+# and the last round in which each corner had a search
+proc stub_round {cell netlists searches args} {
+    incr ::stub_rounds
+    dict for {item search} $searches {
+        dict set ::stub_last [lindex $item 0] $::stub_rounds
+        set outcomes [lmap value [tardy::constraint::probes $search] {smooth [stub_boundary $item] $value}]
+        dict set searches $item [tardy::constraint::advance $search $outcomes]
+    }
+    return $searches
+}
+
+test constraint-progress-1 {the searches print progress at least every 30 rounds and each corner when it ends} -setup {
+    set folder [scratch_build constraint-progress-1]
+    foreach corner {tt_extracted tt_plain tt_aged} {
+        tardy::write_file [file join $folder netlists $corner $latch.spice] "* stub\n"
+    }
+    rename tardy::constraint::round stub_saved_round
+    rename stub_round tardy::constraint::round
+    rename tardy::say stub_saved_say
+    proc tardy::say {message} {
+        lappend ::stub_said [list $::stub_rounds $message]
+    }
+    set ::stub_rounds 0
+    set ::stub_last {}
+    set ::stub_said {}
+} -body {
+    set found [tardy::constraint::run $latch {tt_extracted tt_plain tt_aged} $thresholds]
+    set gaps {}
+    set last 0
+    set ended {}
+    set runs 0
+    foreach entry $::stub_said {
+        lassign $entry round message
+        if {[regexp {^constraints: \S+: round (\d+), searches done (\d+) of 126, runs (\d+) so far$} $message -> at done made]} {
+            lappend gaps [expr {$round - $last}]
+            set last $round
+        } elseif {[regexp {^constraints: \S+ (\S+): searches 42, runs (\d+) } $message -> corner made]} {
+            lappend ended $corner [expr {$round == [dict get $::stub_last $corner]}]
+            incr runs $made
+        }
+    }
+    lappend gaps [expr {$::stub_rounds - $last}]
+    set total 0
+    dict for {key figures} [dict get $found results] {
+        incr total [dict get $figures runs]
+    }
+    list [expr {$::stub_rounds > 30}] [expr {[tcl::mathfunc::max {*}$gaps] <= 30}] [lsort -stride 2 $ended] [expr {$runs == $total}]
+} -cleanup {
+    rename tardy::constraint::round stub_round
+    rename stub_saved_round tardy::constraint::round
+    rename tardy::say {}
+    rename stub_saved_say tardy::say
+} -result {1 1 {tt_aged 1 tt_extracted 1 tt_plain 1} 1}
+
+# ------------------------------------------------------------------
 # Criteria
 # ------------------------------------------------------------------
 
@@ -456,6 +528,166 @@ test constraint-second-3 {at the written pulse width SLEEP_B to Q is within 10% 
 } -body {
     lrange [second $folder min_pulse_width rise 0.01e-9 0.01e-9 250e-12] 0 1
 } -result {1 0}
+
+test constraint-second-4 {at the largest slews of the tt table the lone check measures the written setup and hold of rising D} -setup {
+    set folder [scratch_build constraint-second-4]
+    tardy::netlists::run [list $latch]
+} -body {
+    concat [lrange [second $folder setup_falling rise 1.5e-9 1.5e-9 -280e-12] 0 1] \
+        [lrange [second $folder hold_falling rise 1.5e-9 1.5e-9 320e-12] 0 1]
+} -result {1 0 1 0}
+
+# Constraint index values and values of the latch in a kit Liberty file,
+# as {related constrained values} with every value of its setup, hold
+# and pulse width tables in ns
+proc kit_constraints {path} {
+    global latch
+    set text [tardy::read_file $path]
+    set start [string first "cell (\"$latch\")" $text]
+    set body [string range $text $start [tardy::kit::close_brace $text [string first "\{" $text $start]]]
+    set values {}
+    foreach {- group} [regexp -all -inline {(?:rise|fall)_constraint\s*\("[^"]*"\)\s*\{([^\}]*)\}} $body] {
+        regexp {values\s*\(([^)]*)\)} $group -> list
+        lappend values {*}[tardy::kit::numbers [string map {\" "" \\ "" \n ""} $list] $path]
+    }
+    lassign [tardy::constraint::grid $latch] related constrained
+    if {[regexp {index_1\("([^"]+)"\);\s*index_2\("([^"]+)"\)} $body -> first second]} {
+        set related [tardy::kit::numbers $first $path]
+        set constrained [tardy::kit::numbers $second $path]
+    }
+    return [list $related $constrained $values]
+}
+
+# Times of the corner points of a pulse or pwl source text after zero
+proc source_times {text} {
+    if {[regexp {^pulse\((\S+) (\S+) (\S+) (\S+)} $text -> - - delay rise]} {
+        return [list $delay [expr {$delay + $rise}]]
+    }
+    regexp {^pwl\((.*)\)$} $text -> points
+    return [lrange [lmap {time level} $points {expr {$time > 0 ? $time : [continue]}}] 0 end]
+}
+
+test constraint-lone-1 {the lone check places every edge after time zero at every slew of the tt and ss tables} -body {
+    set kit [file dirname [tardy::kit::path liberty]]
+    set faults {}
+    set cases 0
+    foreach file {sky130_fd_sc_hd__tt_025C_1v80.lib sky130_fd_sc_hd__ss_100C_1v60.lib} {
+        lassign [kit_constraints [file join $kit $file]] related constrained values
+        foreach kind {setup_falling hold_falling min_pulse_width} {
+            foreach edge {rise fall} {
+                foreach enable_ns $related {
+                    foreach data_ns $constrained {
+                        set enable_slew [expr {$enable_ns * 1e-9}]
+                        set data_slew [expr {$data_ns * 1e-9}]
+                        set tried [lmap value $values {expr {$value * 1e-9}}]
+                        if {$kind eq "setup_falling"} {
+                            set reference [tardy::constraint::reference_value $kind $enable_slew $data_slew $thresholds]
+                            lappend tried $reference
+                            set far [tardy::constraint::lone_stimulus $kind $edge $enable_slew $data_slew $reference $thresholds]
+                        }
+                        foreach value $tried {
+                            if {$kind eq "min_pulse_width" && $value < 0} {
+                                continue
+                            }
+                            incr cases
+                            set lone [tardy::constraint::lone_stimulus $kind $edge $enable_slew $data_slew $value $thresholds]
+                            set times [concat [source_times [dict get $lone enable]] [source_times [dict get $lone data]] [dict get $lone starts]]
+                            set gap [switch -- $kind {
+                                setup_falling   { expr {[dict get $lone closing] - [dict get $lone input] - $value} }
+                                hold_falling    { expr {[dict get $lone input] - [dict get $lone closing] - $value} }
+                                min_pulse_width { expr {[dict get $lone closing] - [dict get $lone input] - $value} }
+                            }]
+                            if {[tcl::mathfunc::min {*}$times] < 1e-9 * (1 - 1e-9) || abs($gap) > 1e-16
+                                    || [tcl::mathfunc::max {*}$times] >= [dict get $lone stop]
+                                    || ($kind eq "setup_falling" && $value <= $reference && abs([dict get $lone closing] - [dict get $far closing]) > 1e-16)} {
+                                lappend faults [list $file $kind $edge $enable_ns $data_ns $value]
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    list [expr {$cases > 1000}] $faults
+} -result {1 {}}
+
+test constraint-lone-2 {a lone reference must switch after its input crossing, and a lone check takes the three kinds alone} -body {
+    set outcomes {}
+    foreach crossing {2.0e-9 2.0001e-9} {
+        set code [catch {tardy::constraint::lone_reference $latch setup_falling rise [dict create levels [list 1.8 0 1.8 $crossing] input 2.0e-9]} message]
+        lappend outcomes $code [expr {$code ? $message : [format %.3g $message]}]
+    }
+    lappend outcomes [catch {tardy::constraint::lone_stimulus nokind rise 0.01e-9 0.01e-9 0.0 $thresholds} message] $message
+} -result {1 {sky130_fd_sc_hd__lpflow_inputisolatch_1 setup_falling rise: the lone reference run did not switch the output} 0 1e-13 1 {a lone check takes setup_falling, hold_falling or min_pulse_width, not nokind}}
+
+test constraint-lone-3 {a lone transient with no level line, a garbled one or one short of a figure fails with its deck named} -setup {
+    set folder [scratch_build constraint-lone-3]
+} -body {
+    set outcomes {}
+    foreach line {"" "tardy_lone 1.8 0.0 nan 2e-9 0 0" "tardy_lone 1.8 0.0 1.8 2e-9 0"} {
+        set deck [join [list "* lone level line" "Vq q 0 1" ".control" "op" "echo $line" "echo tardy_done" ".endc" ".end"] \n]
+        set run [lindex [tardy::pool::run [list [dict create name lone deck $deck points 1]]] 0]
+        lappend outcomes [catch {tardy::constraint::lone_levels $run} message] [string map [list $run DECK] $message]
+    }
+    set outcomes
+} -result {1 {DECK/deck.sp: no output level} 1 {DECK/deck.sp output level: not a number 'nan'} 1 {DECK/deck.sp: garbled output level line: tardy_lone 1.8 0.0 1.8 2e-9 0}}
+
+# ------------------------------------------------------------------
+# Study of the kit's values
+# ------------------------------------------------------------------
+
+source [file join [file dirname $::tardy_tests] bin latch_study]
+
+# A tables file of the latch at tt_extracted with the given constraints,
+# or none where constraints is empty
+proc study_tables {folder constraints} {
+    global latch
+    set data [dict create cell $latch corner tt_extracted slews {} loads {} pins {} arcs {}]
+    if {$constraints ne ""} {
+        dict set data constraints $constraints
+    }
+    tardy::write_file [file join $folder tables tt_extracted $latch.tcl] "$data\n"
+}
+
+test constraint-study-1 {the study reads the written and kit tables on one grid, and a missing, short or garbled table fails} -setup {
+    set folder [scratch_build constraint-study-1]
+} -body {
+    set grid {0.01 0.5 1.5}
+    set table {{1e-12 2e-12 3e-12} {4e-12 5e-12 6e-12} {7e-12 8e-12 9e-12}}
+    set good [dict create related $grid constrained $grid degradation 0.1 tables [dict create \
+        setup_falling [dict create rise $table fall $table] hold_falling [dict create rise $table fall $table]]]
+    set short $good
+    dict set short tables hold_falling fall [lrange $table 0 1]
+    set garbled $good
+    dict set garbled tables setup_falling rise [lreplace $table 2 2 {7e-12 nan 9e-12}]
+    set outcomes {}
+    foreach {name constraints} [list none "" grid [dict replace $good related {0.01 0.5 2.0}] short $short garbled $garbled good $good] {
+        study_tables $folder $constraints
+        if {[catch {latch_study::tables $latch tt_extracted} found]} {
+            lappend outcomes $name [string map [list $folder BUILD] $found]
+        } else {
+            lappend outcomes $name [format "%.4f %.1f" [expr {[lindex [dict get $found kit setup_falling rise] 0 0] * 1e12}] \
+                [expr {[lindex [dict get $found written hold_falling fall] 2 1] * 1e12}]]
+        }
+    }
+    file delete [file join $folder tables tt_extracted $latch.tcl]
+    lappend outcomes missing [catch {latch_study::tables $latch tt_extracted}]
+} -result {none {BUILD/tables/tt_extracted/sky130_fd_sc_hd__lpflow_inputisolatch_1.tcl holds no constraint tables} grid {the constraint grid of BUILD/tables/tt_extracted/sky130_fd_sc_hd__lpflow_inputisolatch_1.tcl is not the kit's (0.01 0.5 1.5 by 0.01 0.5 1.5)} short {written hold_falling fall of sky130_fd_sc_hd__lpflow_inputisolatch_1 at tt_extracted does not fit its grid} garbled {written setup_falling rise: not a number 'nan'} good {0.7793 8.0} missing 1}
+
+test constraint-study-2 {the study counts passes and losses and gives the range of its figures in either order} -body {
+    set outcomes {}
+    foreach order {{0 1 2} {2 1 0}} {
+        set found {}
+        foreach index $order {
+            set figure [lindex {0.021 -0.0497 ""} $index]
+            dict set found [list setup_falling rise 0 $index kit] [dict create figure $figure pass [expr {$figure ne "" && $figure <= 0.1}]]
+        }
+        dict set found {setup_falling rise 0 0 written} [dict create figure 0.5 pass 0]
+        dict set found {hold_falling rise 0 0 kit} [dict create figure 0.5 pass 0]
+        lappend outcomes [latch_study::tally $found setup_falling kit]
+    }
+    set outcomes
+} -result {{2 3 1 {-4.97% to +2.10%}} {2 3 1 {-4.97% to +2.10%}}}
 
 test constraint-start-3 {a hold starts from the setup of its point, mirrored} -body {
     set results [finished tt_extracted setup_falling rise {0 0 -24e-12 0 1 86e-12}]
