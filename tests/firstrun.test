@@ -21,6 +21,20 @@ proc build_state {folder} {
     return $state
 }
 
+# The one-inverter scenario with a PMOS shift, with lines added or
+# replaced, as a file of the test's temporary folder
+proc scenario_with {name args} {
+    set text [tardy::read_file [case_path scenario_clkinvkapwr_2_bti.tcl]]
+    foreach {key value} $args {
+        if {[regexp -line "^$key\\s" $text]} {
+            regsub -line "^$key\\s.*$" $text [format "%-18s %s" $key [list $value]] text
+        } else {
+            append text [format "%-18s %s\n" $key [list $value]]
+        }
+    }
+    return [makeFile $text $name.tcl]
+}
+
 proc processes_of {folder} {
     if {[catch {exec pgrep -f -- $folder} found]} {
         return {}
@@ -83,8 +97,8 @@ test firstrun-jobs-1 {a job count one past the maximum, or far past it, is refus
 # 36.27, and a duty of 1 is the largest that either model reads
 test firstrun-scenario-1 {a bti_exponent whose power of the stress time is not finite is refused with its key} -body {
     set found {}
-    foreach name {36_2 36_3 50 1e300} {
-        if {[catch {tardy::scenario::load [case_path scenario_bti_exponent_$name.tcl]} message]} {
+    foreach exponent {36.2 36.3 50 1e300} {
+        if {[catch {tardy::scenario::load [scenario_with bti_exponent bti_exponent $exponent]} message]} {
             lappend found [string match "*scenario keys 'bti_shift_mv', 'years', 'bti_exponent' (bti_shift_mv 30, years 10, bti_exponent *) give*so A_p cannot be calibrated" $message]
         } else {
             lappend found loaded
@@ -94,20 +108,17 @@ test firstrun-scenario-1 {a bti_exponent whose power of the stress time is not f
 } -result {loaded 1 1 1}
 
 test firstrun-scenario-2 {the hot-carrier exponent is held to the same model check} -body {
-    set text [string map {{exponent           0.5} {exponent           37}} [tardy::read_file [case_path scenario_clkinvkapwr_2_bti.tcl]]]
-    set path [makeFile $text scenario_exponent_37.tcl]
-    list [catch {tardy::scenario::load $path} message] [string match "*scenario keys 'shift_mv', 'years', 'exponent' (shift_mv 50, years 10, exponent 37) give*so A cannot be calibrated" $message]
-} -cleanup {
-    removeFile scenario_exponent_37.tcl
+    list [catch {tardy::scenario::load [scenario_with exponent exponent 37]} message] \
+        [string match "*scenario keys 'shift_mv', 'years', 'exponent' (shift_mv 50, years 10, exponent 37) give*so A cannot be calibrated" $message]
 } -result {1 1}
 
 test firstrun-scenario-3 {a pin given twice under probabilities or toggles is refused} -body {
     set found {}
-    foreach {name expected} {
-        scenario_probability_twice.tcl {*key 'probabilities' gives pin SLEEP twice}
-        scenario_toggles_twice.tcl     {*key 'toggles' gives pin A twice}
+    foreach {key value expected} {
+        probabilities {{default 0.5 SLEEP 0 SLEEP 1 SLEEP_B 1}} {*key 'probabilities' gives pin SLEEP twice}
+        toggles       {{default 1 A 1 SLEEP 0 A 2 SLEEP_B 0}}   {*key 'toggles' gives pin A twice}
     } {
-        lappend found [catch {tardy::scenario::load [case_path $name]} message] [string match $expected $message]
+        lappend found [catch {tardy::scenario::load [scenario_with twice $key [lindex $value 0]]} message] [string match $expected $message]
     }
     set found
 } -result {1 1 1 1}
@@ -130,7 +141,7 @@ test firstrun-scenario-5 {a run with a bti_exponent past the model stops before 
     set folder [fake_build firstrun-scenario-5]
     set before [snapshot $folder]
 } -body {
-    lassign [tardy_command $folder run -to shift -configuration lpflow {*}$one_cell -scenario [case_path scenario_bti_exponent_50.tcl]] code text
+    lassign [tardy_command $folder run -to shift -configuration lpflow {*}$one_cell -scenario [scenario_with bti_exponent bti_exponent 50]] code text
     list $code [string match "*'bti_exponent'*so A_p cannot be calibrated*" $text] [expr {[snapshot $folder] eq $before}] [partial_folders $folder]
 } -result {1 1 1 {}}
 
