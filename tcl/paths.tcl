@@ -543,9 +543,18 @@ proc tardy::paths::measured_deck {text folder input_edge target target_edge stag
     if {![regexp -line {^\.tran\s+(\S+)\s+(\S+)\s*$} $text -> print stop]} {
         tardy::fail "$what: the export has no .tran line"
     }
+    # Each 0.1 mOhm join of two stages is written as a zero-volt source,
+    # because beside the joins ngspice could not settle the currents of
+    # the voltage sources (gate offsets among them) to its 1 pA abstol and
+    # cut its step: 63,704 time points against 1,893 on p6 at tt_aged_bti.
     set includes 0
+    set joins 0
     set out {}
     foreach line [lrange $lines 0 end-1] {
+        if {[regexp {^R(\d+) (\S+) (\S+) 1\.000e-04$} $line -> index from to]} {
+            set line "Vjoin$index $from $to 0"
+            incr joins
+        }
         if {[regexp {^\.include "([^"]+)"$} $line -> file]} {
             if {[file pathtype $file] ne "absolute"} {
                 set file [file join $folder $file]
@@ -560,6 +569,9 @@ proc tardy::paths::measured_deck {text folder input_edge target target_edge stag
     }
     if {$includes != 2} {
         tardy::fail "$what: the export has $includes include lines, not the models and the subcircuits"
+    }
+    if {$joins == 0} {
+        tardy::fail "$what: the export has no 0.1 mOhm stage joins"
     }
     set number tardy::deck::number
     set trig [expr {$vdd * [dict get $thresholds input_threshold_pct_$input_edge] / 100.0}]

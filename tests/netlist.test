@@ -63,4 +63,62 @@ test kit-load-1 {an unknown kit fails with its name} -body {
     tardy::kit::load nokit
 } -returnCodes error -match glob -result {unknown kit 'nokit'*}
 
+# ------------------------------------------------------------------
+# Aged netlists in a path export
+# ------------------------------------------------------------------
+
+# Three clkinvkapwr_2 stages in the layout of write_path_spice, each net
+# joined by OpenSTA's 0.1 mOhm resistor
+proc inverter_export {edge} {
+    set cell sky130_fd_sc_hd__lpflow_clkinvkapwr_2
+    lassign [expr {$edge eq "rise" ? {0.000e+00 1.800e+00} : {1.800e+00 0.000e+00}}] start end
+    set lines [list "* Path from in [expr {$edge eq "rise" ? "^" : "v"}] to out" \
+        {.include "models.spice"} {.include "rise_1.subckt"} ".tran 1e-13 1.200e-09" "" \
+        ".print tran v(in) v(u1/A) v(u1/Y) v(u2/A) v(u2/Y) v(e1/A) v(e1/Y) v(out)" "" \
+        "v1 in 0 pwl(" "+0.000e+00 $start" "+5.000e-10 $end" "+1.200e-09 $end" "+)" "" \
+        "xstage1 in u1/A stage1" "xstage2 u1/A u1/Y u2/A stage2" "xstage3 u2/A u2/Y e1/A stage3" "xstage4 e1/A e1/Y out stage4" "" \
+        ".subckt stage1 in u1/A" "R1 in u1/A 1.000e-04" ".ends"]
+    foreach {stage instance load} {stage2 u1 u2/A stage3 u2 e1/A stage4 e1 out} {
+        lappend lines "" ".subckt $stage $instance/A $instance/Y $load" \
+            "x$instance $instance/A $instance/KAPWR $instance/VGND $instance/VNB $instance/VPB $instance/VPWR $instance/Y $cell" \
+            "v1 $instance/KAPWR 0 1.800" "v2 $instance/VGND 0 0.000" "v3 $instance/VNB 0 0.000" \
+            "v4 $instance/VPB 0 1.800" "v5 $instance/VPWR 0 1.800" "R1 $instance/Y $load 1.000e-04" ".ends"
+    }
+    lappend lines "" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Time points of the measured export with the cell aged by the given offsets
+proc export_points {folder edge offsets} {
+    file mkdir $folder
+    tardy::write_file [file join $folder models.spice] "[tardy::deck::header]\n"
+    tardy::write_file [file join $folder rise_1.subckt] \
+        [tardy::netlist::age [tardy::kit::subckt sky130_fd_sc_hd__lpflow_clkinvkapwr_2] $offsets]
+    set other [expr {$edge eq "rise" ? "fall" : "rise"}]
+    set deck [tardy::paths::measured_deck [inverter_export $edge] $folder $edge e1/A $edge \
+        [list [list u1/Y $other 5e-11] [list u2/Y $edge 5e-11]] 2e-12 "inverters, $edge"]
+    set deck [string map [list "\necho tardy_done" "\nprint length(time)\necho tardy_done"] $deck]
+    set run [lindex [tardy::pool::run [list [dict create name [file tail $folder] deck $deck points 1]]] 0]
+    if {![regexp -line {^length\(time\)\s*=\s*(\S+)} [tardy::pool::log_text $run] -> points]} {
+        error "ngspice printed no count of time points for [file tail $folder]"
+    }
+    return [expr {int($points)}]
+}
+
+# The eol_10y offsets of clkinvkapwr_2: 47.0 mV on each NMOS, 26.7 mV on
+# each PMOS at duty 0.5
+test netlist-export-1 {an export of tt_aged_bti cells takes at most twice the time points of tt_aged, both input edges} -setup {
+    set folder [scratch_build netlist-export-1]
+} -body {
+    set hot {X3 0.0470 X4 0.0470}
+    set both [concat $hot {X0 0.0267 X1 0.0267 X2 0.0267}]
+    set result {}
+    foreach edge {rise fall} {
+        set aged [export_points [file join $folder tt_aged_$edge] $edge $hot]
+        set bti [export_points [file join $folder tt_aged_bti_$edge] $edge $both]
+        lappend result $edge [expr {$bti <= 2 * $aged ? "within" : "$bti against $aged"}]
+    }
+    set result
+} -result {rise within fall within}
+
 cleanupTests

@@ -454,4 +454,20 @@ test paths-hand-1 {the sum of interpolated stage delays is within 1% of the Open
     list [llength $stages] [expr {abs($total * 1e-9 - $arrival) / $arrival < 0.01}]
 } -result {4 1}
 
+test paths-join-1 {each 0.1 mOhm stage join is written as a zero-volt source, and a resistor of another value is kept} -setup {
+    set folder [export_folder paths-join-1]
+} -body {
+    set text [string map {"R2 u2/X f1/A 1.000e-04" "R2 u2/X f1/A 1.001e-04"} [tardy::read_file [case_path path_export.sp]]]
+    set deck [tardy::paths::measured_deck $text $folder rise e1/A fall [sample_stages] 2e-12 sample]
+    list [llength [regexp -all -inline -line {^Vjoin\d+ \S+ \S+ 0$} $deck]] [regexp -all -inline -line {^R.*$} $deck] \
+        [regexp -line {^Vjoin1 u2/X u3/A 0$} $deck]
+} -result {6 {{R2 u2/X f1/A 1.001e-04}} 1}
+
+test paths-join-2 {an export without a 0.1 mOhm stage join fails} -setup {
+    set folder [export_folder paths-join-2]
+} -body {
+    set text [regsub -all -line {^(R\d+ \S+ \S+) 1\.000e-04$} [tardy::read_file [case_path path_export.sp]] {\1 2.000e-04}]
+    tardy::paths::measured_deck $text $folder rise e1/A fall [sample_stages] 2e-12 sample
+} -returnCodes error -result {sample: the export has no 0.1 mOhm stage joins}
+
 cleanupTests
