@@ -159,8 +159,14 @@ ngspice 45 with ``method=gear`` takes every step of these decks at the maximum s
      - 0.1 ns, the ramp and three times the sum of the expected delay (negative taken as zero) and transition, as a whole even number of steps
    * - Settle check
      - an output more than 1% of VDD from its rail at the stop runs once more with four times the time after the first edge, and the run stops if it still has not settled
+   * - Kit values
+     - every slew index and transition of a kit table must be a finite number above zero, and every delay a finite number
+   * - Time points
+     - a point whose transient would run more than 60,000 time points (stop time over maximum step) stops before it runs, naming the kit tables, their values and the point
 
 A run at 2 ps is the reference the rule was measured against and is never repeated. The step is rounded to a whole fraction of the first edge time because ngspice 45 stopped with "Timestep too small" when a source edge fell half a step off the step grid. Every stage prints its repeats. The latch constraint searches keep their fixed steps (section 7).
+
+The kit values are checked when a table is read, and the characterise stage checks every table of its cells, the time points of each transient at the kit's grid points and the latch's constraint slews before it simulates anything. Without the check, negative ``fall_transition`` values of clkinvkapwr_2 in a kit copy gave stop times below zero, which ngspice refuses as ``TSTEP is invalid`` with the deck named and not the table. ``cell_fall`` values near 999 ns gave transients of 3 µs at a 2 ps step, about 1.5 million time points each (test kit-check-3), which run for minutes with nothing printed. The limit of 60,000 time points is about twice the largest count that the rule gives from the kit's tables. At the grid points of the tt tables the largest is 9,650 and at those of the ss_100C_1v60 tables 28,558, both for the opening edge of the latch enable (test kit-points-5). No transient of the characterise stage or of the ``derate`` bench in the ``make`` build of commit 383806d exceeded 9,650 time points. The limit holds the first run of a point. A repeat takes its step from the measured transition or four times the stop time, and the constraint searches and path exports set their times from other values, so none of them is held to it.
 
 The rule was measured against a build at a fixed 2 ps step. Both builds were made from empty build folders at commit d05c1ef (the rule) and at f4c2411, the commit before it (2 ps), and every table value of the six cells at the 3,972 grid points of each corner was compared as a share of the bound of the arcs check (5% or 2 ps). The grids came out the same, and the figures are listed below. No point moved by more than 2% of the bound, no point was repeated, and the kit medians of ``signoff`` were the same to four digits.
 
@@ -188,7 +194,7 @@ Over the grid decks of the characterise stage the rule wrote 17.3 million time p
 
 Each edge starts from an operating point because an internal stack node can take far longer than a transient to settle. In single-point decks at a 0.5 ps step on the tt_aged netlist of the first release's build (commit 2201cbf), with both edges in one transient, SLEEP to X of isobufsrc_4 (0.378 ns, 1.6 fF) rose in 172.2 ps when it began 0.55 ns after the end of the rising ramp, in 175.7 ps with ten times the half period, and 180.3 ps from its operating point, which a review of the first release had measured as 180.27 ps. The table had been built from the same biased edge, so its own probes agreed with it (test characterise-history-1).
 
-The measurement thresholds are read from the kit's tt Liberty header and written unchanged.
+The measurement thresholds are read from the kit's tt Liberty header and written unchanged. Each cell carries the ``cell_footprint`` of its group in the kit Liberty of its corner, because the header states ``in_place_swap_mode : "match_footprint"`` and a resizer swaps only cells of one footprint. The footprint is a name, not a measured value. A cell whose group in that file has no footprint, or one that is not a single name, stops the run before it writes, with the cell and file named (tests publish-footprint-1 to publish-footprint-3).
 
 .. list-table::
    :header-rows: 1
@@ -224,7 +230,7 @@ Delay and slew between grid points are judged by the arcs check of ``signoff`` o
 7. Latch
 ========
 
-The isolation latch inputisolatch_1 is transparent while SLEEP_B is high and holds on its fall. It is written with its ``latch ("IQ","IQ_N")`` group (``data_in`` D, ``enable`` SLEEP_B), Q with ``function : "IQ"``, and SLEEP_B marked as a clock. Its arcs and constraints are listed below.
+The isolation latch inputisolatch_1 is transparent while SLEEP_B is high and holds on its fall. It is written with its ``latch ("IQ","IQ_N")`` group (``data_in`` D, ``enable`` SLEEP_B), Q with ``function : "IQ"``, and SLEEP_B marked as a clock. Its ``min_pulse_width`` group names Q as ``related_output_pin``, as the kit's does, because the pulse-width criterion is the delay from SLEEP_B to Q. Its arcs and constraints are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -285,7 +291,7 @@ Searches start as listed below. A start whose two ends do not bracket the bounda
    * - tt_plain and tt_aged
      - one probe at the same point of tt_extracted, moved by the difference between the corners at finished neighbours (on their plane where there are three), a hold by the difference of the setup of its own point
 
-A single probe that stays on one side steps out by 4, 16, 64 and 256 ps. A search waits for its neighbours at the lower enable and data slews, a hold for the setup of its point, and a search of a later corner for the same point of tt_extracted. The characterise stage prints the searches, runs, reference runs and fallbacks of each corner, ``build/tables/constraints.tsv`` lists each search with its runs and start, and the test constraint-budget-1 reads that file of the build it tests. The runs of the latch searches are listed below.
+A single probe that stays on one side steps out by 4, 16, 64 and 256 ps. A search waits for its neighbours at the lower enable and data slews, a hold for the setup of its point, and a search of a later corner for the same point of tt_extracted. The characterise stage prints the searches, runs, reference runs and fallbacks of each corner as soon as its last search has ended, and every 10 rounds a line with the searches done and the runs so far (test constraint-progress-1). ``build/tables/constraints.tsv`` lists each search with its runs and start, and the test constraint-budget-1 reads that file of the build it tests. The runs of the latch searches are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +379,7 @@ The aged against the fresh value at the fastest SLEEP_B and D slews is listed be
      - 229.05 ps
      - +5.18 ps
 
-The tests constraint-second-1 to constraint-second-3 each run one search at tt_extracted and check the written value with lone transients from a deck of their own, whose sources are placed from a fixed closing time of 3 ns, and with lone reference runs. At the written setup (rising D, both slews 0.01 ns) and pulse width (Q rising, SLEEP_B slew 0.01 ns) the delay must lie within 10% of its reference and 0.05 ps short must not, and at the written hold (falling D, both slews 0.5 ns) Q must move by at most 10% of VDD and 0.05 ps short by more. The figures of those tests at commit e9c5afc are listed below. The setup and the hold pass. The pulse width at that point lies at the capture edge, and the lone deck places that edge 0.025 to 0.03 ps below the search's deck, so the lone transient still stores 0.05 ps short of the written value. The case stands on ``signoff/pending`` as ``tardy:test:constraint-second-3``.
+The tests constraint-second-1 to constraint-second-4 each run one search at tt_extracted and check the written value with lone transients from a deck of their own and with lone reference runs. The first ramp of a lone transient starts 1 ns after time zero, and its closing SLEEP_B edge is placed behind that by the longest lead that its ramps and value need, with the lead of the reference run included for a setup, so a setup and its reference close at the same time. Every edge therefore lies after time zero at every slew of the tt and ss_100C_1v60 tables, 5 ns included (test constraint-lone-1). Up to commit 383806d the closing edge stood at a fixed 3 ns, which started the D ramp of a setup's lone reference run before time zero at six of the nine slew pairs of the tt tables. At the written setup (rising D, both slews 0.01 ns and both 1.5 ns) and pulse width (Q rising, SLEEP_B slew 0.01 ns) the delay must lie within 10% of its reference and 0.05 ps short must not, and at the written hold (falling D with both slews 0.5 ns, rising D with both 1.5 ns) Q must move by at most 10% of VDD and 0.05 ps short by more. The figures below were measured by the procedure of those tests on commit 383806d with the lone placement of issue 34, and every case passes.
 
 .. list-table::
    :header-rows: 1
@@ -382,18 +388,273 @@ The tests constraint-second-1 to constraint-second-3 each run one search at tt_e
      - Written
      - At the written value
      - 0.05 ps short
-   * - Setup, rising D
+   * - Setup, rising D, slews 0.01 ns
      - -23.276 ps
-     - D to Q 9.92% over its lone reference of 119.91 ps
-     - 10.07% over
-   * - Hold, falling D
+     - D to Q 9.933% over its lone reference of 119.91 ps
+     - 10.075% over
+   * - Setup, rising D, slews 1.5 ns
+     - -282.741 ps
+     - D to Q 3.677% over its lone reference of 320.60 ps
+     - new value lost
+   * - Hold, falling D, slews 0.5 ns
      - -200.623 ps
-     - Q moves by 9.98% of VDD
-     - 10.02% of VDD
+     - Q moves by 9.983% of VDD
+     - 10.017% of VDD
+   * - Hold, rising D, slews 1.5 ns
+     - 319.652 ps
+     - Q moves by 9.998% of VDD
+     - 10.040% of VDD
    * - Pulse width, Q rising
      - 101.181 ps
-     - SLEEP_B to Q 6.38% over its lone reference of 231.87 ps
-     - 6.49% over, still stored
+     - SLEEP_B to Q 6.442% over its lone reference of 231.92 ps
+     - new value lost
+
+Against the fixed placement, run on commit 383806d, the push-outs of the setup at 0.01 ns moved by +0.01% of the reference, those of the pulse width by +0.06%, and the hold did not move. The pulse width at that point lies at the capture edge, whose place depends by a few hundredths of a picosecond on where the edges fall on the time axis. The search's deck loses the value at 101.145 ps. The lone deck lost it between 101.115 and 101.120 ps with the fixed placement, so 0.05 ps short still stored, and loses it between 101.130 and 101.135 ps with the placement above, so 0.05 ps short (101.131 ps) no longer stores, by a margin of at most 0.004 ps.
+
+The kit's own setup and hold values were measured by the same lone transients at every point of the kit's tt tables, both D edges, on the tt_extracted netlist of the ``make`` run at commit 383806d, by ``tclsh bin/latch_study`` with the lone placement above (report ``reports/latch_kit_values.md``, which also gives the figures at the written values). They are listed below beside the values that this build writes. A setup gives the D to Q push-out over the lone reference run of its slews, and a hold the largest move of Q from its stored level as a share of VDD. "lost" means that Q did not end within 10% of VDD of the level at stake. At 17 of the kit's 18 setups D to Q lies from -4.97% to +2.10% off its reference, well within the 10% criterion. At the kit's 609.7 ps for a falling D with SLEEP_B at 0.01 ns and D at 1.5 ns the latch loses the new value, where this build writes 651.6 ps. At every one of the kit's 18 holds the latch loses its stored value (13 points) or Q moves by 13.05% to 71.05% of VDD (5 points). At every written value the lone transient passes, with push-outs from -0.65% to +10.00% and moves of Q from 9.91% to 10.00% of VDD. These figures agree with those of issue 34 (finding 12), which were measured with the closing edge moved to 12 ns in a measurement copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - D edge
+     - SLEEP_B slew (ns)
+     - D slew (ns)
+     - Setup, kit (ps)
+     - Setup, written (ps)
+     - Push-out at the kit's setup
+     - Hold, kit (ps)
+     - Hold, written (ps)
+     - Move of Q at the kit's hold
+   * - rise
+     - 0.01
+     - 0.01
+     - 0.8
+     - -23.3
+     - -4.97%
+     - 13.0
+     - 38.7
+     - lost
+   * - rise
+     - 0.01
+     - 0.5
+     - 121.0
+     - 85.8
+     - -0.27%
+     - -106.0
+     - -61.8
+     - lost
+   * - rise
+     - 0.01
+     - 1.5
+     - 220.3
+     - 170.6
+     - +1.14%
+     - -209.0
+     - -128.6
+     - lost
+   * - rise
+     - 0.5
+     - 0.01
+     - -170.7
+     - -210.1
+     - -3.85%
+     - 185.7
+     - 227.3
+     - lost
+   * - rise
+     - 0.5
+     - 0.5
+     - -60.3
+     - -113.3
+     - -0.67%
+     - 75.2
+     - 135.6
+     - lost
+   * - rise
+     - 0.5
+     - 1.5
+     - 32.9
+     - -34.7
+     - +0.02%
+     - -24.0
+     - 73.8
+     - lost
+   * - rise
+     - 1.5
+     - 0.01
+     - -342.0
+     - -428.5
+     - -2.95%
+     - 361.9
+     - 453.5
+     - lost
+   * - rise
+     - 1.5
+     - 0.5
+     - -247.4
+     - -350.0
+     - -1.04%
+     - 264.9
+     - 373.0
+     - lost
+   * - rise
+     - 1.5
+     - 1.5
+     - -165.2
+     - -282.7
+     - -0.58%
+     - 176.6
+     - 319.7
+     - lost
+   * - fall
+     - 0.01
+     - 0.01
+     - 303.5
+     - 221.5
+     - +0.00%
+     - -199.4
+     - -162.3
+     - 50.79%
+   * - fall
+     - 0.01
+     - 0.5
+     - 436.0
+     - 387.5
+     - +0.05%
+     - -352.6
+     - -326.5
+     - 34.88%
+   * - fall
+     - 0.01
+     - 1.5
+     - 609.7
+     - 651.6
+     - lost
+     - -576.4
+     - -570.1
+     - 13.05%
+   * - fall
+     - 0.5
+     - 0.01
+     - 218.7
+     - 93.8
+     - -0.17%
+     - -97.5
+     - -42.7
+     - lost
+   * - fall
+     - 0.5
+     - 0.5
+     - 362.1
+     - 254.9
+     - -0.01%
+     - -248.2
+     - -200.6
+     - 71.05%
+   * - fall
+     - 0.5
+     - 1.5
+     - 583.5
+     - 511.7
+     - +0.19%
+     - -462.3
+     - -435.5
+     - 29.20%
+   * - fall
+     - 1.5
+     - 0.01
+     - 151.1
+     - 27.4
+     - +2.10%
+     - -11.6
+     - 95.2
+     - lost
+   * - fall
+     - 1.5
+     - 0.5
+     - 288.5
+     - 143.4
+     - +1.34%
+     - -151.4
+     - -60.3
+     - lost
+   * - fall
+     - 1.5
+     - 1.5
+     - 512.3
+     - 358.8
+     - +0.80%
+     - -360.5
+     - -284.0
+     - lost
+
+
+The setup plus hold window of each stored level is listed below. A stored 1 is written by a rising D and held against a falling one, so its window is the rising setup plus the falling hold, and a stored 0 takes the falling setup and the rising hold. The written setups lie below the kit's at 17 of the 18 points, by up to 153.5 ps, and the written holds above the kit's at all 18, by 6.3 to 143.1 ps. The windows of the two sides differ by -83.4 to +122.2 ps, and the kit's is the wider at 13 of the 18. The written window therefore sits later against the closing edge than the kit's, at a similar width. By the 10% criteria that the kit states, its setups are the conservative side and its holds the optimistic one.
+
+
+.. list-table::
+   :header-rows: 1
+
+   * - SLEEP_B slew (ns)
+     - D slew (ns)
+     - Stored 1, kit (ps)
+     - Stored 1, written (ps)
+     - Stored 0, kit (ps)
+     - Stored 0, written (ps)
+   * - 0.01
+     - 0.01
+     - -198.6
+     - -185.6
+     - 316.5
+     - 260.2
+   * - 0.01
+     - 0.5
+     - -231.6
+     - -240.7
+     - 329.9
+     - 325.7
+   * - 0.01
+     - 1.5
+     - -356.1
+     - -399.6
+     - 400.7
+     - 523.0
+   * - 0.5
+     - 0.01
+     - -268.2
+     - -252.8
+     - 404.4
+     - 321.0
+   * - 0.5
+     - 0.5
+     - -308.5
+     - -313.9
+     - 437.3
+     - 390.6
+   * - 0.5
+     - 1.5
+     - -429.3
+     - -470.3
+     - 559.4
+     - 585.5
+   * - 1.5
+     - 0.01
+     - -353.7
+     - -333.3
+     - 513.0
+     - 480.8
+   * - 1.5
+     - 0.5
+     - -398.8
+     - -410.3
+     - 553.3
+     - 516.4
+   * - 1.5
+     - 1.5
+     - -525.8
+     - -566.7
+     - 688.8
+     - 678.5
 
 Constraint values are written to ten significant digits, so that rounding cannot move a value off the passing end of its bracket. ``signoff`` simulates one grid point of each constraint table on every corner, where the cell must work past the written value and be disturbed 30% short of it, disturbed meaning a glitch or more than 1% push-out. The 10% criteria are stricter than that, so the check can judge them and the configurations declare no ``differs``.
 
@@ -479,6 +740,44 @@ The subcircuit file given to the export holds the netlists of the same corner (e
 
 Lines are added before the ``.end`` of each export. A ``.measure`` takes the delay from 50% of ``in`` to 50% of ``e1``'s input pin, and one more takes the 20 to 80% transition of every stage output before ``e1``. A control block runs the export's transient under the step rule of section 5, with the expected transitions taken from the slews that OpenSTA reports along the path, and then quits, because ngspice in batch mode would otherwise run the ``.tran`` line a second time. Every export of p1 to p7 and s1 ran at 2 ps, because each path holds a stage output faster than 140 ps, and in the ``make`` runs of the study of section 5 no path error moved by more than 0.008 points against a 0.5 ps step (p7 on the aged library, rising input). The transient runs to the export's stop time plus the time at which the input source crosses its threshold, because ``write_path_spice`` counts its stop time from the start of the path while its source reaches the threshold part way along its ramp. Without that offset the falling path of p7 reached ``e1`` about 4 ps after the end of the transient, and its measurement failed. ``.option rshunt=1e12`` is added because OpenSTA joins the stages by 0.1 mOhm resistors, and the operating point of such an export failed gmin and source stepping and ran for minutes as a transient operating point without it.
 
+Each 0.1 mOhm stage join of an export is written as a zero-volt source before the run. Beside the resistor joins ngspice could not settle the branch currents of the voltage sources next to them (the path input, the supplies and the gate offsets of the aged cells) to its abstol of 1 pA, so its Newton iterations failed and it cut its step. Only abstol moved the count of time points, while trtol, chgtol, vntol and the iteration limit left it unchanged, and a source's sign, orientation or place in the subcircuit made no difference. The measurements below were made on the p-path exports of the ``make`` run at commit 383806d, each run alone on one core with the ``.spiceinit`` that ``signoff`` gives the bench (which reproduces the run's counts), with the resistor joins and with the sources. The time points of each aged export are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path, input edge
+     - tt_aged, joins
+     - tt_aged, sources
+     - tt_aged_bti, joins
+     - tt_aged_bti, sources
+   * - p4 rise
+     - 2,099
+     - 812
+     - 4,478
+     - 812
+   * - p4 fall
+     - 3,619
+     - 812
+     - 5,879
+     - 812
+   * - p6 rise
+     - 3,672
+     - 1,893
+     - 63,704
+     - 1,893
+   * - p6 fall
+     - 3,131
+     - 1,893
+     - 9,603
+     - 1,893
+   * - p7 rise
+     - 965
+     - 724
+     - 2,121
+     - 739
+
+With the sources every export of p1 to p7 at tt_aged and tt_aged_bti ran at the 2 ps floor without a rejected step, each tt_aged_bti export within 1.02 times the points of the same export at tt_aged, and the 28 aged exports took 16.5 s at tt_aged_bti against 892.7 s with the joins. No path error moved by more than 0.02 points (p7, rising input), and that move came from an operating point that the resistor joins had left to ngspice's transient fallback (seven of the 28 aged exports fell back with the joins, none with the sources). The test netlist-export-1 runs three clkinvkapwr_2 stages in the layout of an export, aged with the scenario's offsets, and holds the tt_aged_bti export to twice the points of the tt_aged one on both edges.
+
 Each path is also timed on the fresh library with the derate file. Its late arrival must be at least the arrival on the aged library, and its pessimism over that arrival is reported. A corner from which ``signoff/pending`` leaves out a cell or an arc is timed on a Liberty file written from its candidate tables, and the bench says so, so every library always has every path of its configuration. The ``paths`` bench prints the figures below, and writes every arrival to ``build/paths/paths.tsv``.
 
 .. list-table::
@@ -542,9 +841,11 @@ The report stage writes ``build/reports/report.md`` after sign-off. It states th
 
 A run builds one or more configurations in one build, named by ``-configuration`` and listed with their cells, corners and path designs in ``signoff/configurations.tcl``. A cell is characterised at the corners of every configuration of the run that names it. ``make`` builds ``lpflow`` and ``lpflow_ss_bti``, the six cells at all four corners, and ``make check`` builds ``lpflow_ci`` and ``lpflow_ss_bti_ci``, the fixed CI samples: inputiso0p_1, clkinvkapwr_2 and inputisolatch_1 at the first-release corners and clkinvkapwr_2 at tt_aged_bti. Both stress and age all six cells, because A and A_p are calibrated on all of them and the samples' aged tables must equal those of the release. Each arc is refined over its own corners of the group alone, so the samples' tables equal the release's, and ``make samples`` writes the samples' committed libraries into ``libs/lpflow_ci/`` and ``libs/lpflow_ss_bti_ci/`` from the tables of the ``make`` run. The signoff stage runs ``signoff run`` on every configuration of the run, one after the other, and fails after the last when any ended in neither PASS nor OPEN. A test compares each configuration's cells and built corners with its locked limits file, and every locked corner that is not built yet must stand on ``signoff/pending`` as that corner's present row.
 
-A stage checks its arguments, the scenario, the cell names, ``TARDY_JOBS`` and its inputs before it writes anything, and names the unknown stage, option, cell or key, or the missing file, when it stops. Scenario numbers are decimal only, because Tcl reads ``0x10`` as 16 and ``010`` as 8. A stage writes into a temporary folder that is renamed into place when it has finished, and a stage that stops removes that folder, so the last finished build stays whole.
+A stage checks its arguments, the scenario, the cell names, ``TARDY_JOBS`` and its inputs before it writes anything, and names the unknown stage, option, cell or key, or the missing file, when it stops. An option may be given once, and a list option must be a well-formed Tcl list. Scenario numbers are decimal only, because Tcl reads ``0x10`` as 16 and ``010`` as 8, and a pin may be given once under ``toggles`` and ``probabilities``. Each exponent is checked with ``years`` for what the shift model computes from it. The stress time to the power of the exponent, and A or A_p from it, must be finite and above zero at a duty of 1, the largest duty of either mechanism, which for 10 years admits an exponent up to 36.27. The shift stage checks the same at the worst duty of the calibration cells, and a run checks it on the stress that stands for them before it writes. ``TARDY_JOBS`` may not exceed 64. Each worker is an ngspice process (38 MB resident with the tt models loaded, measured on an arc deck), so the limit is set by the cores a run can use, not by memory. ``tclsh bin/tardy run`` also checks every corner of every characterised cell before it writes: a corner whose netlist variant needs a scenario key (tt_aged_bti needs ``bti_shift_mv``) and a corner that takes the grid of a group that the run does not refine for the cell each stop it, naming the cell, corner, configuration and key or group.
 
-A stage run on some cells starts from a copy of its last output less those cells' files, so the other cells keep theirs. Once it has finished, it deletes the later stages' files of the cells it changed and every later output that covers all cells. The netlist and shift stages count a cell as changed only where its netlist text changed. The later stages work on every cell that has outputs. The outputs are listed below by how they are kept.
+A stage writes into a temporary folder that is renamed into place when it has finished, and a stage that stops removes that folder, so the last finished build stays whole. A run stopped by a signal leaves its temporary folders, and the next stage to run removes them and says so. ``signoff extract`` and ``signoff run`` are started through ``setpriv --pdeathsig TERM`` in a session of their own, whose shell kills every process of the session when TERM arrives, so Magic, which signoff starts in a process group of its own, ends with the tclsh. Unbound, Magic finished its cell and signoff wrote its output for about half a second after the tclsh had ended. Stage outputs hold no date and no scenario file name (the trajectory plots, the aged netlists and ``calibration.txt`` name neither), so a rerun on a later day or from an equal scenario under another name keeps every file and its time. The folder ``extracted/`` that ``signoff extract`` writes is written anew by every extraction, with Magic's own timestamps, and no stage compares or reads it beyond the netlist that the netlists stage copies.
+
+A stage run on some cells starts from a copy of its last output less those cells' files, so the other cells keep theirs. Once it has finished, it deletes the later stages' files of the cells it changed and every later output that covers all cells. The netlist and shift stages count a cell as changed where its netlist text changed or its netlist was removed, as the tt_aged_bti netlists are by a scenario without ``bti_shift_mv``. The later stages work on every cell that has outputs. The outputs are listed below by how they are kept.
 
 .. list-table::
    :header-rows: 1
@@ -567,6 +868,8 @@ A stage run on some cells starts from a copy of its last output less those cells
    * - derate, publish, signoff, report
      - none
      - ``derate/``, ``lib/``, ``signoff.log``, ``paths/`` and ``mapping/`` (bench outputs), ``reports/``
+
+A run of some configurations keeps the tables of the corners that only other configurations name, with their probes and searches in the cell records, and says so. The derate and publish stages then write those corners' derate files and libraries again from the kept tables, so they come out as they were. A kept table whose grid group this run refined must lie on the grid that the run wrote, and otherwise the characterise stage stops before its output replaces the last one, naming the cell, the corners and the configurations, because a table off its group's grid cannot be paired with the fresh one.
 
 The shift stage ages every cell that has stress output, because A is calibrated on the scenario's calibration cells and a new A moves every shift. Each cell's stress output records the scenario keys that shape the stress transients (``cycle_ns``, ``slew_ns``, ``load`` and ``toggles``) and the probability of every input pin, and the shift stage refuses a cell stressed with other values, naming the cell and the key. A new probability therefore stresses a cell again, and the later stages of that cell start afresh at every corner, although only its tt_aged_bti netlist depends on it.
 

@@ -1,8 +1,8 @@
-=============================
+==============================
 tardy-path design review table
-=============================
+==============================
 
-The plan went through one design review before design work, a second set of cases was read against it later, a third review followed once two cells were characterised, a fourth review read the plan of the next release against the first one, and a fifth review read the changes made when the release's budget was measured. The landed head was then tried as a new user would try it (section 9), section 10 lists what was found while the bias-temperature shift was built, and section 11 what was found while tt_aged_bti became a library. Each finding is listed with the case that showed it, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its part stands on ``signoff/pending``.
+The plan went through one design review before design work, a second set of cases was read against it later, a third review followed once two cells were characterised, a fourth review read the plan of the next release against the first one, and a fifth review read the changes made when the release's budget was measured. The landed head was then tried as a new user would try it (section 9), section 10 lists what was found while the bias-temperature shift was built, section 11 what was found while tt_aged_bti became a library, and section 12 what a second try as a new user found at head 383806d. Each finding is listed with the case that showed it, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its part stands on ``signoff/pending``.
 
 1. First review
 ===============
@@ -497,3 +497,89 @@ The cases below were found while tt_aged_bti was characterised in configurations
      - Low
      - The plan and the lock are followed. ``lpflow_ss_bti_ci`` holds clkinvkapwr_2, and its path s2 is four stages of that cell.
      - ``tests/configuration.test`` (configuration-limits-1, configuration-sample-1 and configuration-paths-3).
+
+
+12. A new user's first runs
+=============================
+
+The head 383806d was tried again as a new user would try it, on fresh clones held to two cores. The findings are listed below, each with a test that fails on that head and passes after the fix, on a scratch build under ``TARDY_BUILD`` where it needs one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The README's one-cell command stopped after three stages with a missing tt_aged_bti netlist, because the default configurations include ``lpflow_ss_bti`` and its scenario gives no ``bti_shift_mv``. ``-configuration lpflow_ss_bti_ci`` alone stopped only at characterise, after three stages had written.
+     - High
+     - ``tardy run`` checks every corner of every characterised cell before it writes: a corner whose netlist variant needs a scenario key that the scenario lacks, and a corner that takes the grid of a group that the run does not refine for the cell, stop it with the cell, corner, configuration and key or group named. The README's command names ``-configuration lpflow`` and gives its time.
+     - ``tests/firstrun.test`` (firstrun-corners-1 and -2; firstrun-build-1 runs the README's command as written).
+   * - 2
+     - A scenario without ``bti_shift_mv`` made the shift stage delete the tt_aged_bti netlists and then report that every output came out as before, so the tt_aged_bti tables, library and derate file stayed, and ``tardy derate`` recomputed a derate file from them.
+     - High
+     - A cell whose tt_aged_bti netlist is removed counts as changed, so its later files at every corner are cleared, and the derate stage fails on an aged corner with no tables.
+     - ``tests/shift.test`` (shift-bti-5) and ``tests/firstrun.test`` (firstrun-build-5).
+   * - 3
+     - The trajectory plots carried the date and the scenario's file name, so a rerun on a later day, or from an equal scenario under another name, changed four plots and cleared and rewrote 32 later files.
+     - Medium
+     - No stage output holds a date or the scenario's file name: the plot caption, the aged netlist headers, ``calibration.txt`` and the report name neither.
+     - ``tests/firstrun.test`` (firstrun-build-3, a rerun with the clock a day ahead and a renamed scenario keeps every file and its time).
+   * - 4
+     - A run of ``lpflow`` alone on a build of both configurations emptied ``tables/tt_aged_bti/`` and deleted the tt_aged_bti library and derate file.
+     - High
+     - The characterise stage keeps the tables, probes and searches of the corners that only configurations outside the run name, and says so. The derate and publish stages write those corners again from the kept tables. A kept table off the grid that the run wrote for its group stops the stage before its output replaces the last one.
+     - ``tests/firstrun.test`` (firstrun-build-4, firstrun-corners-3 and -4).
+   * - 5
+     - ``bti_exponent 50`` and ``1e300`` loaded, and the shift stage stopped with a domain error that named no key, after the stress stage had cleared the later outputs.
+     - Medium
+     - Each exponent is checked with ``years`` for what the model computes: the power of the stress time and A or A_p must be finite and above zero at a duty of 1 when the scenario loads, and at the worst duty found on the standing stress before a run writes and in the shift stage. A pin given twice under ``probabilities`` or ``toggles`` is refused.
+     - ``tests/firstrun.test`` (firstrun-scenario-1 to -5: 36.2 loads and 36.3 is refused for 10 years).
+   * - 6
+     - A kit copy with negative ``fall_transition`` values made three decks fail with ngspice's ``TSTEP is invalid``, naming the deck, and ``cell_fall`` values near 999 ns ran decks of 3 us at a 2 ps step with nothing printed for 150 s.
+     - Medium
+     - A kit transition must be a finite number above zero and a delay a finite number when read, and a transient estimated at more than 60,000 time points stops before it runs. Both name the kit table and point, and ``tardy run`` reads every table of each characterised cell before it writes.
+     - ``tests/kit.test`` (kit-transition-1 to -6, kit-delay-1 to -4, kit-points-1 to -5, kit-check-1 to -4, kit-stage-1, kit-run-1).
+   * - 7
+     - ``tardy pending`` and publish accepted ``tardy:arc:nokit/tt_aged/A/Y``, the misspelt kind ``tardy:arcs:``, ``tardy:arc:CELL/tt_aged/A`` and ``lpflow:liberty:nokit/tt_aged/present``.
+     - Medium
+     - Every project row is checked against the fields of its kind (arc, test, ss, sg13g2), and a configuration's cell row against that configuration's cells and corners. The refusal names the line, the row and the fault.
+     - ``tests/pending.test`` (pending-kind-1 to -3, pending-fields-1 to -5, pending-arc-1 to -10, pending-test-1 to -3, pending-part-1 and -2, pending-liberty-1 to -5, pending-command-1 and -2).
+   * - 8
+     - SIGTERM during the netlists stage left ``signoff extract`` and Magic writing into the build, and left ``.partial`` folders behind.
+     - Medium
+     - ``signoff extract`` and ``signoff run`` start in a session of their own through ``setpriv --pdeathsig TERM``, whose shell kills every process of the session when the tclsh ends, because signoff starts Magic in a process group of its own. The next stage removes unfinished folders and says so.
+     - ``tests/firstrun.test`` (firstrun-signal-1).
+   * - 9
+     - A probability given twice kept the last value, a second ``-to`` or ``-scenario`` replaced the first, ``-configuration "lpflow {"`` was reported as no configuration, and ``TARDY_JOBS=99999999999999999999`` was taken.
+     - Low
+     - An option given twice is refused, a list option must be a well-formed list, a pin may be given once, and ``TARDY_JOBS`` may not exceed 64.
+     - ``tests/firstrun.test`` (firstrun-options-1 and -2, firstrun-jobs-1, firstrun-scenario-3).
+   * - 10
+     - The characterise stage printed nothing for 24 minutes while the latch searches of three corners ran.
+     - Medium
+     - The searches print the searches done and the runs so far every 10 rounds, and each corner's line as its last search ends.
+     - ``tests/constraint.test`` (constraint-progress-1).
+   * - 11
+     - The lone check fixed the closing edge at 3 ns, so at a 1.5 ns D slew the data ramp of a setup's reference run started before time zero and the check failed.
+     - Medium
+     - The first ramp starts 1 ns after time zero and every later edge is placed from the ramps and the value, the reference run's included for a setup.
+     - ``tests/constraint.test`` (constraint-lone-1 over the tt and ss tables with 5 ns, constraint-second-4 at the largest tt slews, constraint-lone-2 and -3).
+   * - 12
+     - The datasheet gave the written constraints against the kit's, but not how the latch behaves at the kit's own values, so a reader could not tell which side is conservative.
+     - Low
+     - ``bin/latch_study`` measures all 36 of the kit's setups and holds by the lone check beside the written values, with the setup plus hold window of each stored level, in datasheet section 7 and ``reports/latch_kit_values.md``.
+     - ``tests/constraint.test`` (constraint-study-1 and -2) and the study's run, whose figures agree with those of the finding.
+   * - 13
+     - In the ``make`` at 383806d the rising p6 export on tt_aged_bti wrote 63,704 time points in 16 minutes, against 3,672 at tt_aged with the same ``tran`` line, and with every ``Vbt_`` source at 0 V it cost as much.
+     - Medium
+     - The cause lies in the deck. Beside OpenSTA's 0.1 mOhm stage joins ngspice could not settle the branch currents of the voltage sources (the input, the supplies and the gate offsets) to its 1 pA abstol and cut its step. Each join is written as a zero-volt source, and an export without a join fails. No bound, step or tolerance was changed, and no path error moved by more than 0.02 points (datasheet section 9).
+     - ``tests/netlist.test`` (netlist-export-1), ``tests/paths.test`` (paths-join-1 and -2), and the ``paths`` benches of both configurations in ``make``.
+   * - 14
+     - The header states ``in_place_swap_mode : "match_footprint"`` but no cell carried a ``cell_footprint``, and the latch's ``min_pulse_width`` lacked the kit's ``related_output_pin : "Q"``.
+     - Medium
+     - Each cell's footprint is read from its group in the kit Liberty of its corner and must be one name, and the pulse-width group names the output its criterion measures.
+     - ``tests/publish.test`` (publish-footprint-1 to -3) and the ``liberty`` and ``rebuilt`` checks of ``signoff`` on the refreshed samples.

@@ -40,7 +40,8 @@ The tools below must be on `PATH`. `.ci/run` installs the Debian packages among 
 | gnuplot | Vgs-Vds trajectory plots of the stress stage and the figures of the report |
 | tcllib, tcltest | JSON reading and the test suite |
 | `sha256sum` | keys and contents of the simulation cache |
-| `setpriv` (util-linux) | starting each ngspice run so that it ends with its tclsh |
+| `setpriv`, `setsid` (util-linux), `pkill` (procps) | starting each ngspice run, `signoff extract` and `signoff run` so that they end with their tclsh |
+| `pgrep` (procps) | the test of an interrupted extraction |
 
 Sign-off is the command `signoff run signoff/lpflow.toml` (or `signoff/lpflow_ci.toml` for the CI sample). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending` with its reason. `tclsh bin/tardy pending` prints that list and fails when a row names an accuracy gate (the arcs, reference or spec check) of any configuration, and CI runs it first.
 
@@ -50,9 +51,9 @@ How far each cell's timing moved is in section 4 of `build/reports/report.md`, w
 
 ### 1.2 One cell
 
-A single cell runs through the stages up to the library with a scenario calibrated on that cell, because the shift model calibrates A on the scenario's calibration cells and each of them must be stressed. On a fresh clone of commit a6ad60c the command below built clkinvkapwr_2 at the three corners in 111 s on two cores. Sign-off and the report need every cell of the configuration, so `-to publish` stops after the library.
+A single cell runs through the stages up to the library with a scenario calibrated on that cell, because the shift model calibrates A on the scenario's calibration cells and each of them must be stressed. The command below builds clkinvkapwr_2 at the three corners of the configuration `lpflow`. That scenario gives no `bti_shift_mv`, so the command names the configuration, and a run of the default configurations with it stops before it writes, naming tt_aged_bti, `lpflow_ss_bti` and the key. On a fresh clone of commit e080386 it took 81 s on two cores (test firstrun-build-1 runs it as written here). Sign-off and the report need every cell of the configuration, so `-to publish` stops after the library.
 
-    tclsh bin/tardy run -to publish -cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2 \
+    tclsh bin/tardy run -to publish -configuration lpflow -cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2 \
         -stressed sky130_fd_sc_hd__lpflow_clkinvkapwr_2 -scenario scenarios/eol_10y_clkinvkapwr_2.tcl
 
 ### 1.3 Latch constraints
@@ -65,7 +66,7 @@ The setup, hold and pulse width of inputisolatch_1 follow the kit's own definiti
 | tt_extracted | -53.1 / -117.5 ps | -107.2 / -153.4 ps | 80.4 / 143.1 ps | 47.6 / 106.8 ps | -572.7 / -2,149.9 ps |
 | tt_aged | -48.6 / -103.8 ps | -102.4 / -148.4 ps | 68.8 / 131.6 ps | 38.4 / 97.2 ps | -570.5 / -2,148.5 ps |
 
-The kit's pulse widths at SLEEP_B slews of 0.5 and 1.5 ns equal the duration of the SLEEP_B ramp itself, which accounts for the large differences in the last column. At the fastest SLEEP_B and D slews the ageing moved the setup by +0.54 ps (rising D) and +5.07 ps (falling D), the hold by +0.34 ps and -9.04 ps, and the pulse width by +5.18 ps (tt_aged less tt_extracted). Section 9 of the report gives the same figures for each build.
+The kit's pulse widths at SLEEP_B slews of 0.5 and 1.5 ns equal the duration of the SLEEP_B ramp itself, which accounts for the large differences in the last column. `tclsh bin/latch_study`, run on a finished build, simulates lone transients of the tt_extracted latch at the kit's own setup and hold values and at the written ones, and writes `reports/latch_kit_values.md` (datasheet section 7). While the searches run, the characterise stage prints a line every 10 rounds with the searches done and the runs so far, and a line for each corner as its last search ends. At the fastest SLEEP_B and D slews the ageing moved the setup by +0.54 ps (rising D) and +5.07 ps (falling D), the hold by +0.34 ps and -9.04 ps, and the pulse width by +5.18 ps (tt_aged less tt_extracted). Section 9 of the report gives the same figures for each build.
 
 ## 2. Flow
 
@@ -86,11 +87,22 @@ Stage 7, the timed paths, runs as the `paths` bench that `signoff run` calls, so
 
 ### 2.1 Reruns
 
-A stage first checks its arguments, the scenario, the cell names, `TARDY_JOBS`, HOME, the kit files under `PDK_ROOT` and its inputs, and stops with the unknown word or missing file named before it writes anything. `tclsh bin/tardy run` makes every check of its arguments, scenario and environment that any of its stages up to `-to` will make before its first stage writes. Those are the programs each stage runs, the kit's netlist and grid of each cell, the calibration cells (each stressed by this run or already stressed with the scenario's stress keys), the stress keys of every cell that the run does not stress again, and the rows of `signoff/pending`. A scenario number must be finite and written in decimal (`0x10`, `010` and `1e400` are refused), `shift_mv` and `bti_shift_mv` must lie below the kit's VDD of 1,800 mV, a probability must lie from 0 to 1, `bti_exponent` needs `bti_shift_mv`, and every pin under `toggles` or `probabilities` must be an input pin of a stressed cell. `TARDY_JOBS` must be a decimal whole number of at least 1.
+A stage first checks its arguments, the scenario, the cell names, `TARDY_JOBS`, HOME, the kit files under `PDK_ROOT` and its inputs, and stops with the unknown word or missing file named before it writes anything. `tclsh bin/tardy run` makes every check of its arguments, scenario and environment that any of its stages up to `-to` will make before its first stage writes. Those are the programs each stage runs, the kit's netlist, grid and tables of each cell, the kit's footprint of each cell and corner, the calibration cells (each stressed by this run or already stressed with the scenario's stress keys), the stress keys of every cell that the run does not stress again, the calibrations of A and A_p on the stress that stands for the calibration cells, every corner of every characterised cell, and the rows of `signoff/pending`. A corner whose netlists need a scenario key (tt_aged_bti needs `bti_shift_mv`) stops a run whose scenario lacks it, and a corner that takes the grid of its group stops a run that does not refine that group for the cell. Both messages name the cell, corner, configuration and key or group.
 
-A stage writes into `FOLDER.partial` and renames it into place when it has finished, so a stage that stops or is interrupted leaves the last finished output as it was. A cell counts as changed only when one of the stage's own files for that cell differs from the last finished build. Once a stage has finished, it deletes the later stages' files of the cells it changed and every later output that covers all cells (shifts, derate file, libraries, report). A stage whose outputs all came out as before keeps its last output folder, file times included, and clears nothing, so a rerun with equal results (a second `tclsh bin/tardy run`, for example) keeps the finished tables, derate file and libraries until a stage actually changes them. A run that fails or is stopped at any stage therefore leaves every library, table and derate file as the last finished run or the finished earlier stages of this run left it (tests rerun-equal-1 to rerun-equal-5).
+The checks of the arguments and the scenario are listed below.
 
-A stage run on some cells replaces those cells' files and keeps the other cells', and the later stages work on every cell that has outputs. `tclsh bin/tardy characterise -cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2` on a six-cell build therefore leaves six cells' tables, and the derate, publish, signoff and report stages that follow write six-cell results. The shift stage ages every stressed cell, because a change of the calibration moves every shift, and it refuses a cell whose stress was run with other stress keys (`cycle_ns`, `slew_ns`, `load`, `toggles`, and the probability of each input pin) than the scenario's. Publish stops before it writes when a `tardy:arc:` row of `signoff/pending` names an arc of a built cell under which nothing missed, because that row would drop a good arc from the library.
+| Input | Rule |
+|---|---|
+| options | each given once; `-configuration`, `-cells` and `-stressed` take a well-formed Tcl list |
+| scenario numbers | finite and written in decimal (`0x10`, `010` and `1e400` are refused) |
+| `shift_mv`, `bti_shift_mv` | below the kit's VDD of 1,800 mV |
+| `exponent`, `bti_exponent`, `years` | the stress time to the power of the exponent, and A or A_p from it, finite and above zero at a duty of 1 (10 years admit an exponent up to 36.2); the shift stage checks the same at the worst duty that stress found |
+| `toggles`, `probabilities` | every pin an input pin of a stressed cell and given once; a probability from 0 to 1; `bti_exponent` needs `bti_shift_mv` |
+| `TARDY_JOBS` | a decimal whole number from 1 to 64 |
+
+A stage writes into `FOLDER.partial` and renames it into place when it has finished, so a stage that stops or is interrupted leaves the last finished output as it was. The next stage to run removes any `FOLDER.partial` that a stopped run left and says so. `signoff extract` and `signoff run` run in a session of their own that ends with the tclsh that started them, so Magic stops with an interrupted netlists stage (test firstrun-signal-1). A cell counts as changed when one of the stage's own files for that cell differs from the last finished build or is removed, as the tt_aged_bti netlists are by a scenario without `bti_shift_mv`. Once a stage has finished, it deletes the later stages' files of the cells it changed and every later output that covers all cells (shifts, derate file, libraries, report). A stage whose outputs all came out as before keeps its last output folder, file times included, and clears nothing, so a rerun with equal results (a second `tclsh bin/tardy run`, for example) keeps the finished tables, derate file and libraries until a stage actually changes them. No stage output holds a date or the scenario's file name, so a rerun on a later day, or from a scenario file of another name with the same keys, keeps every file and its time (test firstrun-build-3). A run that fails or is stopped at any stage therefore leaves every library, table and derate file as the last finished run or the finished earlier stages of this run left it (tests rerun-equal-1 to rerun-equal-5).
+
+A stage run on some cells replaces those cells' files and keeps the other cells', and the later stages work on every cell that has outputs. `tclsh bin/tardy characterise -cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2` on a six-cell build therefore leaves six cells' tables, and the derate, publish, signoff and report stages that follow write six-cell results. A run of some configurations keeps the tables of the corners that only other configurations name and says so, and the derate and publish stages write those corners' derate files and libraries again from the kept tables (test firstrun-build-4). A kept table whose group this run refined must lie on the grid that the run wrote, and otherwise the characterise stage stops before its output replaces the last one, naming the cell and corner. The shift stage ages every stressed cell, because a change of the calibration moves every shift, and it refuses a cell whose stress was run with other stress keys (`cycle_ns`, `slew_ns`, `load`, `toggles`, and the probability of each input pin) than the scenario's. Publish stops before it writes when a `tardy:arc:` row of `signoff/pending` names an arc of a built cell under which nothing missed, because that row would drop a good arc from the library.
 
 `TARDY_BUILD` moves the whole build, the extraction by `signoff extract` included, and the tests use it for scratch builds. The signoff stage refuses a moved build, because `signoff run` judges `build/` under the project's root, where the configuration names the libraries, and runs its planted faults on copies of the project that inherit the environment.
 
@@ -100,7 +112,7 @@ Each arc is characterised on the kit's index values of its cell and then refined
 
 Delay and slew between grid points are judged by `signoff`'s arcs check on every corner, the aged corner against the aged netlists. The project writes no judge of its own for them and claims no more than that check reports.
 
-The maximum step of each transient follows its fastest edge. It is a seventieth of the shorter of the input ramp and the output transition that the kit's table of the arc gives at the point (interpolated in the kit Liberty of the corner), and never less than 2 ps. A run above 2 ps whose measured output transition is shorter than fifty of its steps is run once more at a seventieth of the shorter of the ramp and the measured transition, and that repeat stands. A run at 2 ps is never repeated. Each transient stops after the ramp and three times the expected delay and transition, and an output that has not settled within 1% of VDD there is run once more with four times that time. Every stage prints its repeats. The latch constraint searches run every probe at a fixed 0.25 ps (datasheet section 7).
+The maximum step of each transient follows its fastest edge. It is a seventieth of the shorter of the input ramp and the output transition that the kit's table of the arc gives at the point (interpolated in the kit Liberty of the corner), and never less than 2 ps. A run above 2 ps whose measured output transition is shorter than fifty of its steps is run once more at a seventieth of the shorter of the ramp and the measured transition, and that repeat stands. A run at 2 ps is never repeated. Each transient stops after the ramp and three times the expected delay and transition, and an output that has not settled within 1% of VDD there is run once more with four times that time. Every stage prints its repeats. Every kit slew, transition and delay that sets a step or stop time is checked when it is read (a transition must be a finite number above zero, a delay a finite number), and a transient estimated at more than 60,000 time points stops before it runs, with the kit tables and point named (datasheet section 5). The latch constraint searches run every probe at a fixed 0.25 ps (datasheet section 7).
 
 ### 2.3 Benches
 
@@ -131,6 +143,7 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | `bin/tardy` | command line |
+| `bin/latch_study` | lone transients of the latch at the kit's own setup and hold values |
 | `tcl/` | package `tardy`, one file per stage plus configuration, kit, netlist, deck, pool, wave, hci, arcs, plot, reference, idvg, refine, constraint, liberty, paths, mapping and histogram |
 | `decks/` | SPICE deck templates |
 | `sta/` | OpenSTA scripts for the derate check and the timed paths |

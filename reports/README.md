@@ -12,6 +12,7 @@ This folder holds committed samples of the stress stage and of the run report. T
 | `run_report_sample.md` | `tcl/report.tcl`, copy of `build/reports/report.md` with the links of figures that are not committed replaced by their build path | `make` from an empty `build/` at commit c194f8c and a second `make` from the cache at commit 8ca4644, 2026-12-21 (its first lines say so) |
 | `run_report_sample/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.png` | `tcl/report.tcl`, copy of `build/reports/moves/` | the same run |
 | `run_report_sample/tt_extracted.isolation_data_delay.png` | `tcl/histogram.tcl` through the report stage, copy of `build/reports/histograms/` | the same run |
+| `latch_kit_values.md` | `bin/latch_study` (`tclsh bin/latch_study`), lone transients of inputisolatch_1 at tt_extracted at the kit's tt setup and hold values and at the written ones | a `make` build from an empty `build/`, read by the study at the commit that its first lines name, 2026-12-21 |
 
 The six cells are sky130_fd_sc_hd__lpflow_inputiso0p_1, _inputiso1p_1, _isobufsrc_4, _clkbufkapwr_8, _clkinvkapwr_2 and _inputisolatch_1, in that order.
 
