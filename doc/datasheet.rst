@@ -166,7 +166,7 @@ ngspice 45 with ``method=gear`` takes every step of these decks at the maximum s
 
 A run at 2 ps is the reference the rule was measured against and is never repeated. The step is rounded to a whole fraction of the first edge time because ngspice 45 stopped with "Timestep too small" when a source edge fell half a step off the step grid. Every stage prints its repeats. The latch constraint searches keep their fixed steps (section 7).
 
-The kit values are checked when a table is read, and the characterise stage checks every table of its cells, the time points of each transient at the kit's grid points and the latch's constraint slews before it simulates anything. Without the check, negative ``fall_transition`` values of clkinvkapwr_2 in a kit copy gave stop times below zero, which ngspice refuses as ``TSTEP is invalid`` with the deck named and not the table. ``cell_fall`` values near 999 ns gave transients of 3 µs at a 2 ps step, about 1.5 million time points each (test kit-check-3), which run for minutes with nothing printed. The limit of 60,000 time points is about twice the largest count that the rule gives from the kit's tables. At the grid points of the tt tables the largest is 9,650 and at those of the ss_100C_1v60 tables 28,558, both for the opening edge of the latch enable (test kit-points-5). No transient of the characterise stage or of the ``derate`` bench in the ``make`` build of commit 383806d exceeded 9,650 time points. The limit holds the first run of a point. A repeat takes its step from the measured transition or four times the stop time, and the constraint searches and path exports set their times from other values, so none of them is held to it.
+The kit values are checked when a table is read, and the characterise stage checks every table of its cells, the time points of each transient at the kit's grid points and the latch's constraint slews before it simulates anything. Without the check, negative ``fall_transition`` values of clkinvkapwr_2 in a kit copy gave stop times below zero, which ngspice refuses as ``TSTEP is invalid`` with the deck named and not the table. ``cell_fall`` values near 999 ns gave transients of 3 us at a 2 ps step, about 1.5 million time points each (test kit-check-3), which run for minutes with nothing printed. The limit of 60,000 time points is about twice the largest count that the rule gives from the kit's tables. At the grid points of the tt tables the largest is 9,650 and at those of the ss_100C_1v60 tables 28,558, both for the opening edge of the latch enable (test kit-points-5). No transient of the characterise stage or of the ``derate`` bench in the ``make`` build of commit 383806d exceeded 9,650 time points. The limit holds the first run of a point. A repeat takes its step from the measured transition or four times the stop time, and the constraint searches and path exports set their times from other values, so none of them is held to it.
 
 The rule was measured against a build at a fixed 2 ps step. Both builds were made from empty build folders at commit d05c1ef (the rule) and at f4c2411, the commit before it (2 ps), and every table value of the six cells at the 3,972 grid points of each corner was compared as a share of the bound of the arcs check (5% or 2 ps). The grids came out the same, and the figures are listed below. No point moved by more than 2% of the bound, no point was repeated, and the kit medians of ``signoff`` were the same to four digits.
 

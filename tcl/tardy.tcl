@@ -371,7 +371,7 @@ proc tardy::replaced {} {
 # 3 s after its tclsh was stopped.
 proc tardy::bound_exec {args} {
     set script {trap 'pkill -KILL -s $$' TERM; "$@" & wait $!}
-    return [exec -ignorestderr setpriv --pdeathsig TERM setsid sh -c $script sh {*}$args 2>@1]
+    return [exec -ignorestderr setpriv --pdeathsig TERM setsid -w sh -c $script sh {*}$args 2>@1]
 }
 
 # ------------------------------------------------------------------
