@@ -881,5 +881,4 @@ A simulation cache entry is complete only when its marker file, written last, ex
 The parts below are not built, and each stands on ``signoff/pending``.
 
 * The latch searches at a third of the 2,154 runs of bisection. They take 879 runs in the ``make`` run at commit a3c8f07 (section 7), and the test constraint-budget-1 stands as a listed miss.
-* A second simulation of the pulse width that agrees with the search to 0.05 ps at the capture edge (section 7). The test constraint-second-3 stands as a listed miss.
 * The rest of the next release: the ss corners of ``lpflow_ss_bti`` and ``lpflow_ss_bti_ci`` (ss_extracted and ss_aged_bti at 1.60 V and 100 C), the six sg13g2 cells, and the configurations ``sg13g2`` and ``sg13g2_ci`` whose locked limits files are in ``signoff/``. The lone check of the sg13g2 latch follows the criteria of section 7, with the delay within 10% at the written setup and beyond it 0.05 ps short.

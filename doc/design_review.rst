@@ -333,7 +333,7 @@ The fifth review read the changes to the plan's step and stop time, path counts,
      - A setup written at the functional boundary left D to Q pushed out beyond the clean table that OpenSTA adds (14% at the fastest slews, 29% for a falling D with a 1.5 ns enable slew), a hold there let Q move by up to half its swing, and the kit states ``violation_delay_degrade_pct : 10`` on every constraint group of the latch.
      - Medium
      - Setup and pulse width are written where D to Q and SLEEP_B to Q are 10% slower than their reference runs, the degradation read from the kit's Liberty, and a hold where Q moves from its level by 10% of VDD. Each search steps on its continuous measure (datasheet section 7).
-     - ``tests/constraint.test`` (constraint-criterion-1 to -6 on recorded probe outputs at 9.9% and 10.1%, for either level, and garbled outputs; constraint-search-1 to -15 and constraint-estimate-1 to -5 on a smooth measure with a known crossing; constraint-second-1 and -2, lone transients at the written setup and hold and 0.05 ps short), the ``signoff`` arcs check of each corner, and the ``make`` run at commit a3c8f07, whose setups moved from the functional boundary by up to 73 ps, its holds by 5 to 52 ps and its pulse widths by up to 77 ps. That run's path p7 through the latch arrived within 1.601% (rise) and 1.201% (fall) of ngspice on the fresh library and within 1.542% and 1.305% on the aged one. The pulse width's second simulation misses by 0.025 to 0.03 ps and stands on ``signoff/pending`` as ``tardy:test:constraint-second-3``.
+     - ``tests/constraint.test`` (constraint-criterion-1 to -6 on recorded probe outputs at 9.9% and 10.1%, for either level, and garbled outputs; constraint-search-1 to -15 and constraint-estimate-1 to -5 on a smooth measure with a known crossing; constraint-second-1 and -2, lone transients at the written setup and hold and 0.05 ps short), the ``signoff`` arcs check of each corner, and the ``make`` run at commit a3c8f07, whose setups moved from the functional boundary by up to 73 ps, its holds by 5 to 52 ps and its pulse widths by up to 77 ps. That run's path p7 through the latch arrived within 1.601% (rise) and 1.201% (fall) of ngspice on the fresh library and within 1.542% and 1.305% on the aged one. The pulse width's second simulation (constraint-second-3) missed by 0.025 to 0.03 ps with the lone check's closing edge at a fixed 3 ns, and passes by at most 0.004 ps with the edges placed from the ramps (section 12, row 11).
    * - 5.5
      - The paths bench failed unless it reported six paths per library, while a CI configuration times one design of its own cells.
      - Medium
