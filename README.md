@@ -124,7 +124,7 @@ The project's own benches run as `tclsh bin/tardy bench BENCH -configuration NAM
 | `convergence` | largest move of a normalised charge when the stress step falls from 0.5 ps to 0.125 ps |
 | `idvg` | Id-Vg shift of every NMOS of tt_aged against its assigned shift and of every PMOS against zero, and of every device of tt_aged_bti against its assigned shift |
 | `duty` | worst difference of a PMOS bias-temperature duty from the operating points against a transient that holds each input state for its probability and integrates a stress indicator, every PMOS of the six cells |
-| `paths` | the path designs of the configuration (p1 to p7 in `lpflow` and `lpflow_ss_bti`, s1 in `lpflow_ci`, s2 in `lpflow_ss_bti_ci`) timed by OpenSTA on the fresh library and the configuration's aged one against ngspice on their `write_path_spice` exports, and on the fresh library with the derate file against the aged one. Each export runs under the step rule of section 2.2 with the slews that OpenSTA gives. Their SDF is written and read back by a separate OpenSTA session. |
+| `paths` | the path designs of the configuration (p1 to p7 in `lpflow` and `lpflow_ss_bti`, s1 in `lpflow_ci`, s2 in `lpflow_ss_bti_ci`) timed by OpenSTA on the fresh library and the configuration's aged one against ngspice on their `write_path_spice` exports, and on the fresh library with the derate file against the aged one. Each export runs under the step rule of section 2.2 with the slews that OpenSTA gives, with OpenSTA's 0.1 mOhm stage joins written as zero-volt sources, beside which ngspice cut its step (datasheet section 9). Their SDF is written and read back by a separate OpenSTA session. |
 | `mapping` | Yosys maps `tests/cases/map_small.v` onto every written library, with every instance a cell of that library and no warning. ABC maps from the library's own cell functions and areas, and its notes that a library holds no buffer or no two-input AND, NAND, OR or NOR gate pass only where that is so (the CI sample). |
 | `derate` | each derate factor of the configuration's aged corner against the direct aged over fresh ratio at the point that set it, and each line as a bound at the last-interval centres of its tables, from single-point decks of their own under the step rule of section 2.2. It also has OpenSTA read the derate file with the fresh library and fails on any warning but 469, which OpenSTA prints for a factor above 2.0 and which is let through only on such a line. |
 
