@@ -106,6 +106,7 @@ library ("tardy_lpflow_tt_extracted") {
     }
     cell ("sky130_fd_sc_hd__lpflow_inputiso0p_1") {
         area : 7.5072;
+        cell_footprint : "sky130_fd_sc_hd__inputiso0p";
         is_isolation_cell : "true";
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -270,6 +271,7 @@ library ("tardy_lpflow_tt_extracted") {
     }
     cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2") {
         area : 5.0048;
+        cell_footprint : "sky130_fd_sc_hd__clkinvkapwr";
         always_on : "true";
         pg_pin ("KAPWR") {
             pg_type : "backup_power";
@@ -388,6 +390,7 @@ library ("tardy_lpflow_tt_extracted") {
     }
     cell ("sky130_fd_sc_hd__lpflow_inputisolatch_1") {
         area : 13.7632;
+        cell_footprint : "sky130_fd_sc_hd__inputisolatch";
         is_isolation_cell : "true";
         latch ("IQ","IQ_N") {
             data_in : "D";
@@ -473,6 +476,7 @@ library ("tardy_lpflow_tt_extracted") {
             clock : "true";
             timing () {
                 related_pin : "SLEEP_B";
+                related_output_pin : "Q";
                 timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10;
                 rise_constraint ("pulse_template_3") {

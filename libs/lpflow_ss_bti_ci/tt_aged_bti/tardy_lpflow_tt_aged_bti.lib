@@ -84,6 +84,7 @@ library ("tardy_lpflow_tt_aged_bti") {
     }
     cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2") {
         area : 5.0048;
+        cell_footprint : "sky130_fd_sc_hd__clkinvkapwr";
         always_on : "true";
         pg_pin ("KAPWR") {
             pg_type : "backup_power";
