@@ -1,12 +1,12 @@
 # tardy-path run report
 
-This is a copy of `build/reports/report.md`, written by `tcl/report.tcl` (`tclsh bin/tardy report`) on the six-cell build of `make` in a fresh clone, held to two cores, 2026-12-21. The build ran from empty at commit c194f8c, and the report was written by a second `make` at commit 8ca4644 that read every simulation from the cache once the Liberty samples were committed. That clone had no `../shared/lock` beside it, so its lock check reads n/a. Two of its figures are copied beside it, and the others are named by their path in the build.
+This is a copy of `build/reports/report.md`, written by `tcl/report.tcl` (`tclsh bin/tardy report`) on the six-cell build of `make` in a fresh clone, held to two cores, 2026-12-21. The build ran from empty at commit e080386, and the report was written by a second `make` at commit e921f80 that read every simulation from the cache once the Liberty samples were committed. Two of its figures are copied beside it, and the others are named by their path in the build.
 
 Written by tcl/report.tcl from the files of this run under build/.
 
 ## 1. Scenario
 
-The shift scenario eol_10y.tcl is user input with no silicon behind it. Every aged figure below follows from it.
+The shift scenario is user input with no silicon behind it. Every aged figure below follows from it.
 
 The scenario holds these values, with the probability that each input pin is high as the duties take it.
 
@@ -29,7 +29,6 @@ bti_shift_mv, the PMOS bias-temperature shift at end of life, is user input with
 The calibration of the shift model was written by the shift stage as follows.
 
 ```
-scenario     eol_10y.tcl
 shift_mv     50 mV
 A            3.891876395e-05 V/s^0.5
 t            3.155760e+08 s (10 years)
@@ -313,16 +312,16 @@ Each path is timed by OpenSTA from its input to the input pin of its further cel
 
 | Configuration | Corner | Design | Library | Edge | Pin | OpenSTA (ps) | ngspice (ps) | Percent | Tables |
 |---|---|---|---|---|---|---|---|---|---|
-| lpflow | tt_extracted | p1 | fresh | rise | e1/A | 418.32 | 423.06 | -1.119 | published |
+| lpflow | tt_extracted | p1 | fresh | rise | e1/A | 418.32 | 423.05 | -1.119 | published |
 | lpflow | tt_extracted | p1 | fresh | fall | e1/A | 443.43 | 439.69 | 0.851 | published |
-| lpflow | tt_aged | p1 | aged | rise | e1/A | 428.73 | 434.06 | -1.227 | published |
+| lpflow | tt_aged | p1 | aged | rise | e1/A | 428.73 | 434.09 | -1.236 | published |
 | lpflow | tt_aged | p1 | aged | fall | e1/A | 453.00 | 449.40 | 0.801 | published |
 | lpflow | tt_extracted derated | p1 | derated | rise | e1/A | 505.55 | - | 17.918 | derate.sdc |
 | lpflow | tt_extracted derated | p1 | derated | fall | e1/A | 474.72 | - | 4.795 | derate.sdc |
 | lpflow | tt_extracted | p2 | fresh | rise | e1/A | 407.42 | 409.20 | -0.434 | published |
-| lpflow | tt_extracted | p2 | fresh | fall | e1/A | 595.69 | 588.99 | 1.138 | published |
+| lpflow | tt_extracted | p2 | fresh | fall | e1/A | 595.69 | 588.98 | 1.139 | published |
 | lpflow | tt_aged | p2 | aged | rise | e1/A | 416.93 | 419.34 | -0.574 | published |
-| lpflow | tt_aged | p2 | aged | fall | e1/A | 612.11 | 605.59 | 1.077 | published |
+| lpflow | tt_aged | p2 | aged | fall | e1/A | 612.11 | 605.63 | 1.070 | published |
 | lpflow | tt_extracted derated | p2 | derated | rise | e1/A | 556.69 | - | 33.521 | derate.sdc |
 | lpflow | tt_extracted derated | p2 | derated | fall | e1/A | 677.37 | - | 10.661 | derate.sdc |
 | lpflow | tt_extracted | p3 | fresh | rise | e1/A | 414.36 | 417.31 | -0.706 | published |
@@ -331,38 +330,38 @@ Each path is timed by OpenSTA from its input to the input pin of its further cel
 | lpflow | tt_aged | p3 | aged | fall | e1/A | 617.59 | 609.21 | 1.376 | published |
 | lpflow | tt_extracted derated | p3 | derated | rise | e1/A | 574.14 | - | 33.795 | derate.sdc |
 | lpflow | tt_extracted derated | p3 | derated | fall | e1/A | 625.22 | - | 1.235 | derate.sdc |
-| lpflow | tt_extracted | p4 | fresh | rise | e1/A | 763.19 | 747.33 | 2.122 | published |
-| lpflow | tt_extracted | p4 | fresh | fall | e1/A | 591.25 | 599.13 | -1.316 | published |
-| lpflow | tt_aged | p4 | aged | rise | e1/A | 796.16 | 780.11 | 2.058 | published |
-| lpflow | tt_aged | p4 | aged | fall | e1/A | 602.20 | 611.36 | -1.498 | published |
+| lpflow | tt_extracted | p4 | fresh | rise | e1/A | 763.19 | 747.35 | 2.119 | published |
+| lpflow | tt_extracted | p4 | fresh | fall | e1/A | 591.25 | 599.14 | -1.316 | published |
+| lpflow | tt_aged | p4 | aged | rise | e1/A | 796.16 | 780.12 | 2.056 | published |
+| lpflow | tt_aged | p4 | aged | fall | e1/A | 602.20 | 611.37 | -1.500 | published |
 | lpflow | tt_extracted derated | p4 | derated | rise | e1/A | 894.56 | - | 12.359 | derate.sdc |
 | lpflow | tt_extracted derated | p4 | derated | fall | e1/A | 725.17 | - | 20.420 | derate.sdc |
 | lpflow | tt_extracted | p5 | fresh | rise | e1/A | 423.23 | 430.79 | -1.755 | published |
-| lpflow | tt_extracted | p5 | fresh | fall | e1/A | 487.70 | 480.18 | 1.565 | published |
-| lpflow | tt_aged | p5 | aged | rise | e1/A | 435.14 | 443.00 | -1.774 | published |
+| lpflow | tt_extracted | p5 | fresh | fall | e1/A | 487.70 | 480.19 | 1.565 | published |
+| lpflow | tt_aged | p5 | aged | rise | e1/A | 435.14 | 443.00 | -1.773 | published |
 | lpflow | tt_aged | p5 | aged | fall | e1/A | 498.27 | 490.57 | 1.569 | published |
 | lpflow | tt_extracted derated | p5 | derated | rise | e1/A | 541.32 | - | 24.401 | derate.sdc |
 | lpflow | tt_extracted derated | p5 | derated | fall | e1/A | 504.56 | - | 1.262 | derate.sdc |
 | lpflow | tt_extracted | p6 | fresh | rise | e1/A | 567.36 | 560.71 | 1.186 | published |
 | lpflow | tt_extracted | p6 | fresh | fall | e1/A | 907.62 | 897.86 | 1.087 | published |
-| lpflow | tt_aged | p6 | aged | rise | e1/A | 607.00 | 599.79 | 1.202 | published |
+| lpflow | tt_aged | p6 | aged | rise | e1/A | 607.00 | 599.80 | 1.201 | published |
 | lpflow | tt_aged | p6 | aged | fall | e1/A | 922.13 | 912.16 | 1.093 | published |
 | lpflow | tt_extracted derated | p6 | derated | rise | e1/A | 723.70 | - | 19.226 | derate.sdc |
 | lpflow | tt_extracted derated | p6 | derated | fall | e1/A | 961.30 | - | 4.248 | derate.sdc |
-| lpflow | tt_extracted | p7 | fresh | rise | e1/A | 864.75 | 851.12 | 1.601 | published |
+| lpflow | tt_extracted | p7 | fresh | rise | e1/A | 864.75 | 850.96 | 1.621 | published |
 | lpflow | tt_extracted | p7 | fresh | fall | e1/A | 636.10 | 643.83 | -1.201 | published |
-| lpflow | tt_aged | p7 | aged | rise | e1/A | 896.04 | 882.43 | 1.542 | published |
+| lpflow | tt_aged | p7 | aged | rise | e1/A | 896.04 | 882.27 | 1.561 | published |
 | lpflow | tt_aged | p7 | aged | fall | e1/A | 645.27 | 653.80 | -1.305 | published |
 | lpflow | tt_extracted derated | p7 | derated | rise | e1/A | 989.81 | - | 10.465 | derate.sdc |
 | lpflow | tt_extracted derated | p7 | derated | fall | e1/A | 696.17 | - | 7.888 | derate.sdc |
-| lpflow_ss_bti | tt_extracted | p1 | fresh | rise | e1/A | 418.32 | 423.06 | -1.119 | published |
+| lpflow_ss_bti | tt_extracted | p1 | fresh | rise | e1/A | 418.32 | 423.05 | -1.119 | published |
 | lpflow_ss_bti | tt_extracted | p1 | fresh | fall | e1/A | 443.43 | 439.69 | 0.851 | published |
 | lpflow_ss_bti | tt_aged_bti | p1 | aged | rise | e1/A | 436.93 | 442.30 | -1.215 | published |
 | lpflow_ss_bti | tt_aged_bti | p1 | aged | fall | e1/A | 464.09 | 460.67 | 0.742 | published |
 | lpflow_ss_bti | tt_extracted derated | p1 | derated | rise | e1/A | 509.37 | - | 16.579 | derate.sdc |
 | lpflow_ss_bti | tt_extracted derated | p1 | derated | fall | e1/A | 485.79 | - | 4.676 | derate.sdc |
 | lpflow_ss_bti | tt_extracted | p2 | fresh | rise | e1/A | 407.42 | 409.20 | -0.434 | published |
-| lpflow_ss_bti | tt_extracted | p2 | fresh | fall | e1/A | 595.69 | 588.99 | 1.138 | published |
+| lpflow_ss_bti | tt_extracted | p2 | fresh | fall | e1/A | 595.69 | 588.98 | 1.139 | published |
 | lpflow_ss_bti | tt_aged_bti | p2 | aged | rise | e1/A | 424.56 | 427.05 | -0.584 | published |
 | lpflow_ss_bti | tt_aged_bti | p2 | aged | fall | e1/A | 628.95 | 622.77 | 0.992 | published |
 | lpflow_ss_bti | tt_extracted derated | p2 | derated | rise | e1/A | 547.91 | - | 29.054 | derate.sdc |
@@ -373,16 +372,16 @@ Each path is timed by OpenSTA from its input to the input pin of its further cel
 | lpflow_ss_bti | tt_aged_bti | p3 | aged | fall | e1/A | 635.34 | 627.08 | 1.317 | published |
 | lpflow_ss_bti | tt_extracted derated | p3 | derated | rise | e1/A | 565.54 | - | 29.601 | derate.sdc |
 | lpflow_ss_bti | tt_extracted derated | p3 | derated | fall | e1/A | 652.28 | - | 2.666 | derate.sdc |
-| lpflow_ss_bti | tt_extracted | p4 | fresh | rise | e1/A | 763.19 | 747.33 | 2.122 | published |
-| lpflow_ss_bti | tt_extracted | p4 | fresh | fall | e1/A | 591.25 | 599.13 | -1.316 | published |
-| lpflow_ss_bti | tt_aged_bti | p4 | aged | rise | e1/A | 816.18 | 800.19 | 1.998 | published |
-| lpflow_ss_bti | tt_aged_bti | p4 | aged | fall | e1/A | 620.77 | 629.62 | -1.406 | published |
+| lpflow_ss_bti | tt_extracted | p4 | fresh | rise | e1/A | 763.19 | 747.35 | 2.119 | published |
+| lpflow_ss_bti | tt_extracted | p4 | fresh | fall | e1/A | 591.25 | 599.14 | -1.316 | published |
+| lpflow_ss_bti | tt_aged_bti | p4 | aged | rise | e1/A | 816.18 | 800.21 | 1.996 | published |
+| lpflow_ss_bti | tt_aged_bti | p4 | aged | fall | e1/A | 620.77 | 629.64 | -1.408 | published |
 | lpflow_ss_bti | tt_extracted derated | p4 | derated | rise | e1/A | 907.03 | - | 11.131 | derate.sdc |
 | lpflow_ss_bti | tt_extracted derated | p4 | derated | fall | e1/A | 728.67 | - | 17.382 | derate.sdc |
 | lpflow_ss_bti | tt_extracted | p5 | fresh | rise | e1/A | 423.23 | 430.79 | -1.755 | published |
-| lpflow_ss_bti | tt_extracted | p5 | fresh | fall | e1/A | 487.70 | 480.18 | 1.565 | published |
+| lpflow_ss_bti | tt_extracted | p5 | fresh | fall | e1/A | 487.70 | 480.19 | 1.565 | published |
 | lpflow_ss_bti | tt_aged_bti | p5 | aged | rise | e1/A | 443.03 | 450.75 | -1.713 | published |
-| lpflow_ss_bti | tt_aged_bti | p5 | aged | fall | e1/A | 511.10 | 503.54 | 1.501 | published |
+| lpflow_ss_bti | tt_aged_bti | p5 | aged | fall | e1/A | 511.10 | 503.57 | 1.495 | published |
 | lpflow_ss_bti | tt_extracted derated | p5 | derated | rise | e1/A | 535.22 | - | 20.809 | derate.sdc |
 | lpflow_ss_bti | tt_extracted derated | p5 | derated | fall | e1/A | 526.61 | - | 3.035 | derate.sdc |
 | lpflow_ss_bti | tt_extracted | p6 | fresh | rise | e1/A | 567.36 | 560.71 | 1.186 | published |
@@ -391,10 +390,10 @@ Each path is timed by OpenSTA from its input to the input pin of its further cel
 | lpflow_ss_bti | tt_aged_bti | p6 | aged | fall | e1/A | 952.94 | 943.15 | 1.038 | published |
 | lpflow_ss_bti | tt_extracted derated | p6 | derated | rise | e1/A | 724.54 | - | 17.302 | derate.sdc |
 | lpflow_ss_bti | tt_extracted derated | p6 | derated | fall | e1/A | 990.35 | - | 3.926 | derate.sdc |
-| lpflow_ss_bti | tt_extracted | p7 | fresh | rise | e1/A | 864.75 | 851.12 | 1.601 | published |
+| lpflow_ss_bti | tt_extracted | p7 | fresh | rise | e1/A | 864.75 | 850.96 | 1.621 | published |
 | lpflow_ss_bti | tt_extracted | p7 | fresh | fall | e1/A | 636.10 | 643.83 | -1.201 | published |
-| lpflow_ss_bti | tt_aged_bti | p7 | aged | rise | e1/A | 919.59 | 905.71 | 1.533 | published |
-| lpflow_ss_bti | tt_aged_bti | p7 | aged | fall | e1/A | 661.58 | 670.06 | -1.266 | published |
+| lpflow_ss_bti | tt_aged_bti | p7 | aged | rise | e1/A | 919.59 | 905.70 | 1.534 | published |
+| lpflow_ss_bti | tt_aged_bti | p7 | aged | fall | e1/A | 661.58 | 670.07 | -1.267 | published |
 | lpflow_ss_bti | tt_extracted derated | p7 | derated | rise | e1/A | 1005.38 | - | 9.329 | derate.sdc |
 | lpflow_ss_bti | tt_extracted derated | p7 | derated | fall | e1/A | 710.38 | - | 7.376 | derate.sdc |
 
@@ -408,7 +407,7 @@ Each check of that run is listed with its status and figures.
 
 | Check | Status | Figures |
 |---|---|---|
-| lock | n/a |  |
+| lock | pass |  |
 | logic | pass |  |
 | liberty | pass |  |
 | arcs | pass |  |
@@ -424,7 +423,7 @@ Each check of that run is listed with its status and figures.
 
 | Check | Status | Figures |
 |---|---|---|
-| lock | n/a |  |
+| lock | pass |  |
 | logic | pass |  |
 | liberty | pass |  |
 | arcs | pass |  |
@@ -607,7 +606,6 @@ Every row of signoff/pending is listed with its reason, which gives the measured
 | Row | Reason |
 |---|---|
 | `tardy:test:constraint-budget-1` | the latch searches by the 10% criteria of the make run at commit a3c8f07 took 879 runs (336 at tt_extracted, 349 at tt_plain, 194 at tt_aged, 36 of them reference runs), against a third of the 2,154 runs of bisection, 718; a search that lands on the capture edge, where the crossing lies, has no measure on the side that does not capture, and the first search of each table at tt_extracted and at tt_plain starts tens of picoseconds away |
-| `tardy:test:constraint-second-3` | the lone transient of the pulse width at tt_extracted (Q rising, both slews 0.01 ns) still stores 0.05 ps short of the written 101.181 ps: the search's deck lost the value at 101.145 ps, and the lone deck between 101.115 and 101.120 ps, so the two decks place this capture edge 0.025 to 0.03 ps apart |
 | `tardy:ss:*` | the ss corners ss_extracted and ss_aged_bti of lpflow_ss_bti and lpflow_ss_bti_ci are not built yet: no ss model section, grids, characterisation, derate file or paths at 1.60 V and 100 C, and signoff notes the two corners as having no lib |
 | `tardy:sg13g2:*` | stress, shift and characterisation of the sg13g2 cells are not built yet: no kit data file, cell data, netlists or paths for ihp-sg13g2 |
 | `sg13g2:liberty:*/present` | the sg13g2 library is not built yet, and signoff/sg13g2.toml is not written |
