@@ -26,7 +26,7 @@ The corners, the configurations, their cells, corners and path designs are liste
 
 CI therefore does not characterise or sign off inputiso1p_1, isobufsrc_4 and clkbufkapwr_8, the latch at tt_aged_bti, or the path designs p1 to p7. Those are covered by `make` alone. The ss corners of `lpflow_ss_bti` are not built yet and stand on `signoff/pending`.
 
-From an empty `build/` in a fresh clone, held to two cores with `taskset`, `make` at commit c194f8c ran for 27 min 52 s. Its stress stage took 22 s, its characterise stage 18 min 44 s (2,016 s of simulation: 1,120 s for the refinement of the ten arcs at four corners and the rest for the latch searches' 1,098 runs, 219 of them at tt_aged_bti) and the two `signoff run`s about 8 min 40 s (`lpflow` about 3 min, `lpflow_ss_bti` about 5 min 30 s, most of it the spec rows with the seven paths at tt_aged_bti). `lpflow` ended in SIGNOFF PASS. `lpflow_ss_bti` ended in SIGNOFF FAIL, because its committed Liberty samples did not exist yet and `signoff` refuses pending rows for corners that have no lib. After `make samples` and that change to `signoff/pending`, a second `make` at commit 8ca4644 read every simulation from the cache and ended in SIGNOFF PASS for both after 2 min 40 s. `.ci/run` on a fresh clone of commit 8ca4644, with an empty HOME and two other cores, ran for 12 min 15 s and ended in SIGNOFF PASS for `lpflow_ci` and `lpflow_ss_bti_ci`, with the tests in 1 min 30 s, the stress stage in 14 s, the characterise stage in 8 min 19 s (843 s of simulation, 879 latch runs) and the two `signoff run`s in 2 min 8 s. A second run reads its simulations from `build/cache/` and takes minutes.
+From an empty `build/` in a fresh clone, held to two cores with `taskset` while `.ci/run` ran on two other cores, `make` at commit faf4a79 ran for 49 min 49 s and ended in SIGNOFF PASS for `lpflow` and `lpflow_ss_bti`. Its netlists stage took 10 s, its stress stage 38 s, its characterise stage 40 min 54 s (4,293 s of simulation: 2,347 s for the refinement of the ten arcs at four corners and the rest for the latch searches' 1,098 runs, 219 of them at tt_aged_bti) and the two `signoff run`s 8 min 3 s. At commit c194f8c the same 12,174 characterisation points took 2,016 s of simulation and 18 min 44 s, with decks that this issue did not change, so the two runs were made on machines of different speed. `.ci/run` on a fresh clone of commit faf4a79, with an empty HOME and the `make` above on two other cores, ran for 37 min 19 s and ended in SIGNOFF PASS for `lpflow_ci` and `lpflow_ss_bti_ci`, with the tests in 7 min 54 s (the one-cell builds of tests/firstrun.test among them), the stress stage in 43 s, the characterise stage in 21 min 44 s (2,195 s of simulation, 879 latch runs) and the two `signoff run`s in 6 min 46 s. A second run reads its simulations from `build/cache/` and takes minutes.
 
 The tools below must be on `PATH`. `.ci/run` installs the Debian packages among them and stops when any tool is missing.
 
