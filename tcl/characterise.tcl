@@ -1058,16 +1058,16 @@ proc tardy::characterise::run {cells corners} {
 # Corners of other configurations
 # ------------------------------------------------------------------
 
-# Tables of the given cells at corners that this run does not give them,
-# as cell, corner and the text of the table and of the cell's record.
-# They are kept, because only configurations outside this run name them.
+# Tables of the given cells at corners of the corner table that this run
+# does not give them, by cell and corner. They are kept, because only
+# configurations outside this run name them.
 proc tardy::characterise::kept_tables {cells corners} {
     set kept {}
     foreach cell $cells {
         set own [cell_corners $cell $corners]
         foreach path [lsort [glob -nocomplain [tardy::build tables * $cell.tcl]]] {
             set corner [file tail [file dirname $path]]
-            if {$corner eq "cells" || $corner in $own} {
+            if {$corner ni [tardy::configuration::corner_names] || $corner in $own} {
                 continue
             }
             dict set kept $cell $corner [tardy::read_file $path]
@@ -1091,9 +1091,8 @@ proc tardy::characterise::keep_record {folder cell record kept} {
         set owners [tardy::configuration::outside $corner]
         foreach other [glob -nocomplain -directory $folder -type d *] {
             set refined [file tail $other]
-            if {$refined eq "cells" || [dict exists $kept $refined] || [catch {tardy::configuration::corner $refined}]
-                    || [catch {tardy::configuration::corner $corner}] || ![same_group $corner $refined]
-                    || ![file exists [file join $other $cell.tcl]]} {
+            if {$refined ni [tardy::configuration::corner_names] || [dict exists $kept $refined]
+                    || ![same_group $corner $refined] || ![file exists [file join $other $cell.tcl]]} {
                 continue
             }
             if {[grid_of $text] ne [grid_of [tardy::read_file [file join $other $cell.tcl]]]} {
