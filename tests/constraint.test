@@ -537,6 +537,45 @@ test constraint-second-4 {at the largest slews of the tt table the lone check me
         [lrange [second $folder hold_falling rise 1.5e-9 1.5e-9 320e-12] 0 1]
 } -result {1 0 1 0}
 
+# The boundary of one constraint of the extracted latch at tt_extracted,
+# searched at a point between the grid values of the committed CI
+# sample's table, against that table read there by bilinear
+# interpolation, as {within table boundary share}, held to 5% of the
+# boundary or 2 ps, the larger. The search starts 20 ps either side of
+# the table's value.
+proc between {kind edge enable_slew data_slew} {
+    global latch thresholds
+    set path [tardy::source_path libs lpflow_ci tt_extracted tardy_lpflow_tt_extracted.lib]
+    lassign [tardy::cells::latch_arcs $latch] data_arc enable_arc
+    with_kit_text [tardy::read_file $path] {
+        lassign [tardy::kit::constraint_table $latch [dict get $data_arc pin] [dict get $enable_arc pin] $kind ${edge}_constraint] \
+            related constrained rows
+    }
+    set table [expr {[tardy::refine::interpolate $related $constrained $rows $enable_slew $data_slew] * 1e-9}]
+    set netlist [tardy::netlists::path tt_extracted $latch]
+    set key [list tt_extracted $kind $edge 0 0]
+    set searches [dict create $key [tardy::constraint::near_search $table $kind 20e-12]]
+    set searches [tardy::constraint::finish $latch [dict create tt_extracted $netlist] $searches \
+        [list $enable_slew] [list $data_slew] 0.5e-15 $thresholds 0.1]
+    set boundary [tardy::constraint::result [dict get $searches $key] $kind]
+    set share [tardy::refine::error_ratio $boundary $table]
+    return [list [expr {$share <= 1.0}] [format %.2f [expr {$table * 1e12}]] [format %.2f [expr {$boundary * 1e12}]] [format %.2f $share]]
+}
+
+test constraint-between-1 {the setup of rising D at SLEEP_B slew 0.01 ns and D slew 0.255 ns lies within the bound of the committed table} -setup {
+    set folder [scratch_build constraint-between-1]
+    tardy::netlists::run [list $latch]
+} -body {
+    lindex [between setup_falling rise 0.01 0.255] 0
+} -result 1
+
+test constraint-between-2 {the hold of falling D at SLEEP_B slew 0.3 ns and D slew 0.1 ns, off every grid value, lies within the bound of the committed table} -setup {
+    set folder [scratch_build constraint-between-2]
+    tardy::netlists::run [list $latch]
+} -body {
+    lindex [between hold_falling fall 0.3 0.1] 0
+} -result 1
+
 # Constraint index values and values of the latch in a kit Liberty file,
 # as {related constrained values} with every value of its setup, hold
 # and pulse width tables in ns
