@@ -888,6 +888,9 @@ proc tardy::characterise::check {cells corners} {
         foreach corner [cell_corners $cell $corners] {
             tardy::netlists::path $corner $cell
         }
+        if {[dict exists [tardy::cells::get $cell] latch]} {
+            committed_constraints $cell [cell_corners $cell $corners] 0
+        }
     }
 }
 
@@ -986,21 +989,44 @@ proc tardy::characterise::run {cells corners} {
     # Latch constraint searches, every corner
     set constraints {}
     set searches {}
+    set constraint_rounds {}
+    set constraint_left {}
     foreach cell $cells {
         if {![dict exists [tardy::cells::get $cell] latch]} {
             continue
         }
         set own [cell_corners $cell $corners]
-        set found [tardy::constraint::run $cell $own $thresholds]
+        set found [tardy::constraint::run $cell $own $thresholds [committed_constraints $cell $own]]
         foreach corner $own {
             dict set constraints [list $cell $corner] [tardy::constraint::tables $found $corner]
         }
+        lassign [dict get $found kit] kit_related kit_constrained
+        set related [dict get $found related]
+        set constrained [dict get $found constrained]
         dict for {key figures} [dict get $found results] {
-            lassign $key corner kind edge i j
-            dict lappend searches $cell [list $cell $corner $kind $edge [lindex [dict get $found related] $i] \
-                [expr {$kind eq "min_pulse_width" ? "-" : [lindex [dict get $found constrained] $j]}] \
+            lassign $key corner kind edge enable data
+
+            # Where the point lies: on the kit's grid, on the written
+            # index of its table, or off it
+            lassign [tardy::constraint::table_index $found $kind [expr {$kind eq "min_pulse_width" ? "rise" : $edge}]] own_related own_constrained
+            set on_own [expr {[lsearch -exact -real $own_related $enable] >= 0
+                && ($kind eq "min_pulse_width" || [lsearch -exact -real $own_constrained $data] >= 0)}]
+            if {[lsearch -exact -real $kit_related $enable] >= 0 && [lsearch -exact -real $kit_constrained $data] >= 0} {
+                set placed kit
+            } elseif {$on_own} {
+                set placed grid
+            } else {
+                set placed probe
+            }
+            dict lappend searches $cell [list $cell $corner $kind $edge $enable [expr {$kind eq "min_pulse_width" ? "-" : $data}] \
                 [format %.4f [expr {[dict get $figures value] * 1e12}]] [format %.4f [expr {[dict get $figures failing] * 1e12}]] \
-                [dict get $figures runs] [dict get $figures fallback] [dict get $figures start]]
+                [dict get $figures runs] [dict get $figures fallback] [dict get $figures start] $placed]
+        }
+        dict set constraint_rounds $cell [dict create history [dict get $found history] \
+            enable [added_values $kit_related $related] data [added_values $kit_constrained $constrained]]
+        dict for {entry figures} [dict get $found left] {
+            lassign $entry corner table
+            dict lappend constraint_left $cell [dict replace $figures corner $corner table $table]
         }
     }
 
@@ -1036,7 +1062,9 @@ proc tardy::characterise::run {cells corners} {
             }
         }
         set record [dict create rounds $rounds left [expr {[dict exists $summaries $cell] ? [dict get $summaries $cell] : {}}] \
-            searches [expr {[dict exists $searches $cell] ? [dict get $searches $cell] : {}}]]
+            searches [expr {[dict exists $searches $cell] ? [dict get $searches $cell] : {}}] \
+            constraint_rounds [expr {[dict exists $constraint_rounds $cell] ? [dict get $constraint_rounds $cell] : {}}] \
+            constraint_left [expr {[dict exists $constraint_left $cell] ? [dict get $constraint_left $cell] : {}}]]
         if {[dict exists $kept $cell]} {
             set record [keep_record $folder $cell $record [dict get $kept $cell]]
         }
@@ -1051,7 +1079,46 @@ proc tardy::characterise::run {cells corners} {
         tardy::say [format "refine: %s %s to %s at %s %s is %.2f ps (%.2f%%) from a probe at %s ns, %s pF after refinement, %.3f of the bound" \
             {*}[lmap field {cell pin output corner table difference_ps error_pct slew_ns load_pf ratio} {dict get $miss $field}]]
     }
+    foreach miss [read_constraint_misses] {
+        tardy::say [format "constraints: %s %s at %s is %.2f ps from a search at enable slew %s ns, data slew %s ns after refinement, %.3f of the bound" \
+            {*}[lmap field {cell table corner difference_ps enable_slew_ns data_slew_ns worst_ratio} {dict get $miss $field}]]
+    }
     return $changed
+}
+
+# The committed constraint tables of a latch by corner, where every
+# configuration of the run that names it samples a larger one, because
+# such a run must write the grid that the larger one refined. Empty where
+# the run refines the grid itself.
+proc tardy::characterise::committed_constraints {cell corners {say 1}} {
+    set owners {}
+    foreach name [tardy::configuration::in_use] {
+        if {$cell in [tardy::configuration::get $name cells]} {
+            lappend owners $name
+        }
+    }
+    if {[llength $owners] == 0} {
+        return {}
+    }
+    foreach name $owners {
+        if {[tardy::configuration::get $name sample] eq ""} {
+            return {}
+        }
+    }
+    set committed {}
+    foreach corner $corners {
+        foreach name $owners {
+            if {$corner in [tardy::configuration::get $name corners]} {
+                set path [tardy::source_path libs $name $corner [tardy::publish::library_name $corner].lib]
+                dict set committed $corner [tardy::constraint::committed $path $cell]
+                if {$say} {
+                    tardy::say "constraints: $cell at $corner takes the grids of [tardy::configuration::get $name sample] and starts from the values of $path"
+                }
+                break
+            }
+        }
+    }
+    return $committed
 }
 
 # ------------------------------------------------------------------
@@ -1101,12 +1168,12 @@ proc tardy::characterise::keep_record {folder cell record kept} {
         }
         tardy::write_file [file join $folder $corner $cell.tcl] $text
         tardy::say "characterise: kept the tables of $cell at $corner, which only $owners"
-        foreach key {left searches} {
+        foreach key {left searches constraint_left} {
             if {[catch {dict get $old $key} entries]} {
                 continue
             }
             foreach entry $entries {
-                set place [expr {$key eq "left" ? [dict get $entry corner] : [lindex $entry 1]}]
+                set place [expr {$key eq "searches" ? [lindex $entry 1] : [dict get $entry corner]}]
                 if {$place eq $corner} {
                     dict lappend record $key $entry
                 }
@@ -1116,12 +1183,17 @@ proc tardy::characterise::keep_record {folder cell record kept} {
     return $record
 }
 
-# Index values of every arc of a table file, by pin, output and when
+# Index values of every arc of a table file, by pin, output and when,
+# and of a latch's constraint tables
 proc tardy::characterise::grid_of {text} {
     set grid {}
     foreach arc [dict get $text arcs] {
         dict set grid [list [dict get $arc pin] [dict get $arc output] [dict get $arc when]] \
             [list [dict get $arc slews] [dict get $arc loads]]
+    }
+    if {[dict exists $text constraints]} {
+        dict set grid constraints [list [dict get $text constraints related] [dict get $text constraints constrained] \
+            [expr {[dict exists $text constraints indices] ? [dict get $text constraints indices] : {}}]]
     }
     return [lsort -stride 2 -index 0 $grid]
 }
@@ -1160,10 +1232,12 @@ proc tardy::characterise::write_summaries {folder} {
     set rounds [list [join {cell pin output round probes above_half worst_ratio slews_added loads_added} \t]]
     set added [list [join {cell pin output slews_added loads_added slew_values_ns load_values_pf} \t]]
     set misses [list [join {cell corner pin output when table ratio difference_ps error_pct slew_ns load_pf} \t]]
-    set searched [list [join {cell corner kind edge enable_slew_ns data_slew_ns value_ps failing_ps runs fallback start} \t]]
+    set searched [list [join {cell corner kind edge enable_slew_ns data_slew_ns value_ps failing_ps runs fallback start placed} \t]]
+    set constraint_rounds [list [join {cell round probes past_bound worst_ratio enable_added data_added} \t]]
+    set constraint_left [list [join {cell corner table probes worst_ratio difference_ps simulated_ps enable_slew_ns data_slew_ns} \t]]
     foreach path [lsort [glob -nocomplain [file join $folder cells *.tcl]]] {
         set record [tardy::read_file $path]
-        foreach key {rounds left searches} {
+        foreach key {rounds left searches constraint_rounds constraint_left} {
             if {[catch {dict exists $record $key} present] || !$present} {
                 tardy::fail "$path has no $key"
             }
@@ -1197,8 +1271,19 @@ proc tardy::characterise::write_summaries {folder} {
         foreach fields [dict get $record searches] {
             lappend searched [join $fields \t]
         }
+        set history [expr {[dict size [dict get $record constraint_rounds]] ? [dict get $record constraint_rounds history] : {}}]
+        foreach entry $history {
+            lappend constraint_rounds [join [list $cell [dict get $entry round] [dict get $entry probes] [dict get $entry above] \
+                [format %.4f [dict get $entry worst]] [values_field [dict get $entry slews]] [values_field [dict get $entry loads]]] \t]
+        }
+        foreach entry [dict get $record constraint_left] {
+            lappend constraint_left [join [list $cell [dict get $entry corner] [string map {" " /} [dict get $entry table]] \
+                [dict get $entry probes] [format %.4f [dict get $entry worst]] [format %.3f [expr {[dict get $entry difference] * 1e12}]] \
+                [format %.3f [expr {[dict get $entry simulated] * 1e12}]] [dict get $entry enable] [dict get $entry data]] \t]
+        }
     }
-    foreach {name rows} [list refinement.tsv $refinement rounds.tsv $rounds added.tsv $added misses.tsv $misses constraints.tsv $searched] {
+    foreach {name rows} [list refinement.tsv $refinement rounds.tsv $rounds added.tsv $added misses.tsv $misses constraints.tsv $searched \
+            constraint_rounds.tsv $constraint_rounds constraint_refinement.tsv $constraint_left] {
         tardy::write_file [file join $folder $name] "[join $rows \n]\n"
     }
 }
@@ -1232,6 +1317,40 @@ proc tardy::characterise::read_misses {{path ""}} {
         lappend missed $miss
     }
     return $missed
+}
+
+# Latch constraint tables whose worst probe after refinement lies past
+# the bound, from build/tables/constraint_refinement.tsv, as dicts
+proc tardy::characterise::read_constraint_misses {{path ""}} {
+    if {$path eq ""} {
+        set path [tardy::build tables constraint_refinement.tsv]
+    }
+    set header {cell corner table probes worst_ratio difference_ps simulated_ps enable_slew_ns data_slew_ns}
+    set missed {}
+    foreach {number fields} [tardy::read_table $path $header "constraint refinement" characterise] {
+        set row {}
+        foreach key $header value $fields {
+            dict set row $key $value
+        }
+        foreach key {worst_ratio difference_ps simulated_ps enable_slew_ns data_slew_ns} {
+            tardy::measured [dict get $row $key] "$path line $number, $key"
+        }
+        if {![string is integer -strict [dict get $row probes]] || [dict get $row probes] < 1} {
+            tardy::fail "$path line $number: probes '[dict get $row probes]' is not a count of at least 1"
+        }
+        if {[dict get $row table] ni [constraint_table_names]} {
+            tardy::fail "$path line $number: '[dict get $row table]' is not a constraint table ([join [constraint_table_names] {, }])"
+        }
+        if {[dict get $row worst_ratio] > 1.0} {
+            lappend missed $row
+        }
+    }
+    return $missed
+}
+
+proc tardy::characterise::constraint_table_names {} {
+    return {setup_falling/rise_constraint setup_falling/fall_constraint hold_falling/rise_constraint
+        hold_falling/fall_constraint min_pulse_width/rise_constraint}
 }
 
 # Charge over swing of one point: the input rises, then falls

@@ -73,6 +73,12 @@ namespace eval tardy::constraint {
     # Rounds between the progress lines of a cell's searches
     variable progress_rounds 10
 
+    # A probe of the constraint grid past this share of the bound adds
+    # its values. A search from a committed value brackets it from this
+    # far below, within the resolution.
+    variable add_threshold   1.0
+    variable committed_below 0.04e-12
+
     # Every probe and every lone check runs at one maximum step, so the
     # two ends of a final bracket ran at the same step. The boundary moved
     # by 0.08 ps when the step fell from 2 ps to 0.5 ps and by 0.01 ps from
@@ -1106,35 +1112,37 @@ proc tardy::constraint::grid {cell} {
     return $grid
 }
 
-# Every search of one corner: kind, edge, enable slew and data slew
-# positions. The pulse width has no data slew, and its data input moves
-# with the fastest grid slew.
-proc tardy::constraint::keys {related constrained} {
+# Searches at one point of the grid: setup and hold of both data edges,
+# and at the fastest data slew the pulse width of both levels, whose data
+# input moves with that slew. A key is {kind edge enable data} in ns.
+proc tardy::constraint::point_keys {enable data first_data} {
     set keys {}
     foreach kind {setup_falling hold_falling} {
         foreach edge {rise fall} {
-            for {set i 0} {$i < [llength $related]} {incr i} {
-                for {set j 0} {$j < [llength $constrained]} {incr j} {
-                    lappend keys [list $kind $edge $i $j]
-                }
-            }
+            lappend keys [list $kind $edge $enable $data]
         }
     }
-    foreach edge {rise fall} {
-        for {set i 0} {$i < [llength $related]} {incr i} {
-            lappend keys [list min_pulse_width $edge $i 0]
+    if {$data == $first_data} {
+        foreach edge {rise fall} {
+            lappend keys [list min_pulse_width $edge $enable $data]
         }
     }
     return $keys
 }
 
-# Enable and data slews of one search in seconds
-proc tardy::constraint::slews {key related constrained} {
-    lassign $key kind edge i j
-    if {$kind eq "min_pulse_width"} {
-        set j 0
+# Searches of every table at the given points
+proc tardy::constraint::points_keys {points first_data} {
+    set keys {}
+    foreach point $points {
+        lappend keys {*}[point_keys {*}$point $first_data]
     }
-    return [list [expr {[lindex $related $i] * 1e-9}] [expr {[lindex $constrained $j] * 1e-9}]]
+    return $keys
+}
+
+# Enable and data slews of one search in seconds
+proc tardy::constraint::slews {key} {
+    lassign $key kind edge enable data
+    return [list [expr {$enable * 1e-9}] [expr {$data * 1e-9}]]
 }
 
 # Key of the reference run that a search needs, or empty for a hold. The
@@ -1143,19 +1151,19 @@ proc tardy::constraint::slews {key related constrained} {
 # runs with the fastest enable slew. A pulse width's reference depends on
 # its enable slew alone.
 proc tardy::constraint::reference_key {item related constrained} {
-    lassign $item corner kind edge i j
+    lassign $item corner kind edge enable data
     switch -- $kind {
-        setup_falling   { return [list $corner $kind $edge [lindex $related 0] [lindex $constrained $j]] }
-        min_pulse_width { return [list $corner $kind $edge [lindex $related $i] [lindex $constrained 0]] }
+        setup_falling   { return [list $corner $kind $edge [lindex $related 0] $data] }
+        min_pulse_width { return [list $corner $kind $edge $enable [lindex $constrained 0]] }
         default         { return "" }
     }
 }
 
 # Runs every active search of every corner for one round. searches is a
-# dict of {corner kind edge i j} and search state, references a dict of
-# reference delays by reference key. A setup or pulse width search whose
-# reference has not run yet runs it with its first probes, and the runs
-# of the first search that asked for it count it.
+# dict of {corner kind edge enable data} and search state, references a
+# dict of reference delays by reference key. A setup or pulse width
+# search whose reference has not run yet runs it with its first probes,
+# and the runs of the first search that asked for it count it.
 proc tardy::constraint::round {cell netlists searches related constrained load thresholds degradation {references_name ""}} {
     if {$references_name ne ""} {
         upvar 1 $references_name references
@@ -1166,7 +1174,7 @@ proc tardy::constraint::round {cell netlists searches related constrained load t
     set asked {}
     dict for {key search} $searches {
         lassign $key corner kind edge
-        lassign [slews [lrange $key 1 end] $related $constrained] slew_e slew_d
+        lassign [slews [lrange $key 1 end]] slew_e slew_d
         set reference [reference_key $key $related $constrained]
         if {$reference ne "" && ![dict exists $references $reference] && ![dict exists $asked $reference]} {
             lassign $reference - - - reference_e reference_d
@@ -1302,48 +1310,82 @@ proc tardy::constraint::finish {cell netlists searches related constrained load 
 # Starts
 # ------------------------------------------------------------------
 
-# Grid positions of one search that must finish before it starts: the
-# preceding enable slew and the preceding data slew
-proc tardy::constraint::before {key} {
-    lassign $key kind edge i j
+# Position {i j} of a key on the kit's grid, or empty off it
+proc tardy::constraint::kit_position {key kit} {
+    lassign $key - - enable data
+    lassign $kit related constrained
+    set i [lsearch -exact -real $related $enable]
+    set j [lsearch -exact -real $constrained $data]
+    if {$i < 0 || $j < 0} {
+        return ""
+    }
+    return [list $i $j]
+}
+
+# Key at a position of the kit's grid, or empty outside it
+proc tardy::constraint::kit_key {kind edge i j kit} {
+    lassign $kit related constrained
+    if {$i < 0 || $j < 0 || $i >= [llength $related] || $j >= [llength $constrained]} {
+        return ""
+    }
+    return [list $kind $edge [lindex $related $i] [lindex $constrained $j]]
+}
+
+# Searches of a kit grid point that must finish before it starts: the
+# preceding enable slew and the preceding data slew of the kit's grid
+proc tardy::constraint::before {key kit} {
+    set position [kit_position $key $kit]
+    if {$position eq ""} {
+        return {}
+    }
+    lassign $key kind edge
+    lassign $position i j
     set keys {}
     if {$i > 0} {
-        lappend keys [list $kind $edge [expr {$i - 1}] $j]
+        lappend keys [kit_key $kind $edge [expr {$i - 1}] $j $kit]
     }
     if {$j > 0} {
-        lappend keys [list $kind $edge $i [expr {$j - 1}]]
+        lappend keys [kit_key $kind $edge $i [expr {$j - 1}] $kit]
     }
     return $keys
 }
 
-# Every search that must finish before this one starts: its neighbours,
-# and for a hold the setup of the same point, whose boundary marks where
-# the latch captures the new value and the hold search begins
-proc tardy::constraint::needs {key} {
-    set keys [before $key]
-    lassign $key kind edge i j
+# Every search that must finish before this one starts: its kit
+# neighbours, and for a hold the setup of the same point, whose boundary
+# marks where the latch captures the new value and the hold search begins
+proc tardy::constraint::needs {key kit} {
+    set keys [before $key $kit]
+    lassign $key kind edge enable data
     if {$kind eq "hold_falling"} {
-        lappend keys [list setup_falling $edge $i $j]
+        lappend keys [list setup_falling $edge $enable $data]
     }
     return $keys
 }
 
-# Value of a finished search at a grid position, or empty
-proc tardy::constraint::found {results corner kind edge i j} {
-    set key [list $corner $kind $edge $i $j]
-    if {$i < 0 || $j < 0 || ![dict exists $results $key]} {
-        return ""
+proc tardy::constraint::value_of {results corner kind edge enable data} {
+    set key [list $corner $kind $edge $enable $data]
+    if {![dict exists $results $key]} {
+        tardy::fail "$corner $kind $edge at enable slew $enable ns, data slew $data ns has not been searched"
     }
     return [dict get $results $key value]
 }
 
-# Constants of the finished neighbours: the mean slope of the measure of
+# Value of a finished search at a kit grid position, or empty
+proc tardy::constraint::found {results corner kind edge i j kit} {
+    set key [kit_key $kind $edge $i $j $kit]
+    if {$key eq "" || ![dict exists $results [list $corner {*}$key]]} {
+        return ""
+    }
+    return [dict get $results [list $corner {*}$key] value]
+}
+
+# Constants of finished neighbours: the mean slope of the measure of
 # those that have one, and tau and the offset between the two sides of
 # the resolution time of the last that has them
-proc tardy::constraint::neighbour_prior {results corner key} {
+proc tardy::constraint::neighbour_prior {results corner neighbours} {
     set prior {}
     set slopes {}
-    foreach neighbour [before $key] {
+    foreach neighbour $neighbours {
         set model [dict get $results [list $corner {*}$neighbour] model]
         if {[dict exists $model slope]} {
             lappend slopes [dict get $model slope]
@@ -1376,21 +1418,22 @@ proc tardy::constraint::corner_tau {results corner} {
     return [lindex [lsort -real $taus] [expr {[llength $taus] / 2}]]
 }
 
-# Where a search of the first corner starts. With finished neighbours
-# on both axes one probe is placed on their plane, or one step on along
-# an axis with two, and a single neighbour gets a bracket of 300 ps
-# either side. The first search of a table brackets 400 ps either side of
-# zero and falls back to the wide bracket.
-proc tardy::constraint::start_first {results corner key} {
+# Where a search of the first corner at a kit grid point starts. With
+# finished neighbours on both axes one probe is placed on their plane, or
+# one step on along an axis with two, and a single neighbour gets a
+# bracket of 300 ps either side. The first search of a table brackets
+# 400 ps either side of zero and falls back to the wide bracket.
+proc tardy::constraint::start_first {results corner key kit} {
     variable first_half
     variable hold_reach
-    lassign $key kind edge i j
-    set row      [found $results $corner $kind $edge [expr {$i - 1}] $j]
-    set column   [found $results $corner $kind $edge $i [expr {$j - 1}]]
-    set diagonal [found $results $corner $kind $edge [expr {$i - 1}] [expr {$j - 1}]]
-    set row2     [found $results $corner $kind $edge [expr {$i - 2}] $j]
-    set column2  [found $results $corner $kind $edge $i [expr {$j - 2}]]
-    set prior [neighbour_prior $results $corner $key]
+    lassign $key kind edge enable data
+    lassign [kit_position $key $kit] i j
+    set row      [found $results $corner $kind $edge [expr {$i - 1}] $j $kit]
+    set column   [found $results $corner $kind $edge $i [expr {$j - 1}] $kit]
+    set diagonal [found $results $corner $kind $edge [expr {$i - 1}] [expr {$j - 1}] $kit]
+    set row2     [found $results $corner $kind $edge [expr {$i - 2}] $j $kit]
+    set column2  [found $results $corner $kind $edge $i [expr {$j - 2}] $kit]
+    set prior [neighbour_prior $results $corner [before $key $kit]]
     set tau [corner_tau $results $corner]
     if {$tau ne ""} {
         dict set prior tau $tau
@@ -1399,11 +1442,12 @@ proc tardy::constraint::start_first {results corner key} {
     # A hold is the setup's capture point mirrored, plus the margin by
     # which the neighbours' holds lay past theirs
     if {$kind eq "hold_falling"} {
-        set capture [expr {-[found $results $corner setup_falling $edge $i $j]}]
+        set capture [expr {-[value_of $results $corner setup_falling $edge $enable $data]}]
         set offsets {}
-        foreach neighbour [before $key] {
-            lassign $neighbour - - ni nj
-            lappend offsets [expr {[found $results $corner hold_falling $edge $ni $nj] + [found $results $corner setup_falling $edge $ni $nj]}]
+        foreach neighbour [before $key $kit] {
+            lassign $neighbour - - near_enable near_data
+            lappend offsets [expr {[value_of $results $corner hold_falling $edge $near_enable $near_data] \
+                + [value_of $results $corner setup_falling $edge $near_enable $near_data]}]
         }
         if {[llength $offsets] == 0} {
             set search [dict replace [search_new $capture [expr {$capture + $hold_reach}] $prior] start capture]
@@ -1416,12 +1460,13 @@ proc tardy::constraint::start_first {results corner key} {
 
     # A guess where neighbours on both axes or two along one place the
     # value, a bracket where one neighbour leaves its step unknown
+    set floor [expr {$kind eq "min_pulse_width" ? 0.0 : ""}]
     if {$row ne "" && $column ne "" && $diagonal ne ""} {
-        return [search_guess [expr {$row + $column - $diagonal}] $prior [expr {$kind eq "min_pulse_width" ? 0.0 : ""}]]
+        return [search_guess [expr {$row + $column - $diagonal}] $prior $floor]
     } elseif {$row ne "" && $row2 ne ""} {
-        return [search_guess [expr {2 * $row - $row2}] $prior [expr {$kind eq "min_pulse_width" ? 0.0 : ""}]]
+        return [search_guess [expr {2 * $row - $row2}] $prior $floor]
     } elseif {$column ne "" && $column2 ne ""} {
-        return [search_guess [expr {2 * $column - $column2}] $prior [expr {$kind eq "min_pulse_width" ? 0.0 : ""}]]
+        return [search_guess [expr {2 * $column - $column2}] $prior $floor]
     } elseif {$row ne "" || $column ne ""} {
         set value [expr {$row ne "" ? $row : $column}]
         set half 300e-12
@@ -1432,17 +1477,19 @@ proc tardy::constraint::start_first {results corner key} {
     return [near_search $value $kind $half $prior]
 }
 
-# Where a search of a later corner starts: one probe at the value of the
-# same point of the first corner, moved by the difference between the
-# corners at the finished neighbours, with the constants fitted there. A
-# hold moves with the setup of its own point instead.
-proc tardy::constraint::start_later {results first corner key} {
-    lassign $key kind edge i j
+# Where a search of a later corner at a kit grid point starts: one probe
+# at the value of the same point of the first corner, moved by the
+# difference between the corners at the finished neighbours, with the
+# constants fitted there. A hold moves with the setup of its own point
+# instead.
+proc tardy::constraint::start_later {results first corner key kit} {
+    lassign $key kind edge enable data
+    lassign [kit_position $key $kit] i j
     set base [dict get $results [list $first {*}$key]]
     set prior [dict get $base model]
     set shifts {}
     set delays {}
-    foreach neighbour [before $key] {
+    foreach neighbour [before $key $kit] {
         set own [dict get $results [list $corner {*}$neighbour]]
         set theirs [dict get $results [list $first {*}$neighbour]]
         lappend shifts [expr {[dict get $own value] - [dict get $theirs value]}]
@@ -1462,14 +1509,14 @@ proc tardy::constraint::start_later {results first corner key} {
         dict set prior tau $tau
     }
     set value [dict get $base value]
+    set diagonal [kit_key $kind $edge [expr {$i - 1}] [expr {$j - 1}] $kit]
     if {$kind eq "hold_falling"} {
-        set value [expr {$value + [dict get $results [list $first setup_falling $edge $i $j] value] \
-            - [dict get $results [list $corner setup_falling $edge $i $j] value]}]
-    } elseif {[llength $shifts] == 2 && [dict exists $results [list $corner $kind $edge [expr {$i - 1}] [expr {$j - 1}]]]} {
+        set value [expr {$value + [value_of $results $first setup_falling $edge $enable $data] \
+            - [value_of $results $corner setup_falling $edge $enable $data]}]
+    } elseif {[llength $shifts] == 2 && $diagonal ne "" && [dict exists $results [list $corner {*}$diagonal]]} {
 
         # The difference between the corners taken on the plane of three
         # neighbours
-        set diagonal [list $kind $edge [expr {$i - 1}] [expr {$j - 1}]]
         set across [expr {[dict get $results [list $corner {*}$diagonal] value] - [dict get $results [list $first {*}$diagonal] value]}]
         set value [expr {$value + [lindex $shifts 0] + [lindex $shifts 1] - $across}]
     } elseif {[llength $shifts] > 0} {
@@ -1481,36 +1528,110 @@ proc tardy::constraint::start_later {results first corner key} {
     return [search_guess $value $prior]
 }
 
-# Searches on every corner. A search of another corner starts from the
-# same point of tt_extracted where it is run, and within a corner a
-# search starts once its neighbours at the preceding slews have finished.
-proc tardy::constraint::run {cell corners thresholds} {
+# Keys of the grid points of the cell of the given axes that holds a
+# point, along the enable slew alone for a pulse width
+proc tardy::constraint::cell_keys {key axes} {
+    lassign $key kind edge enable data
+    lassign $axes related constrained
+    set i [tardy::refine::interval $related $enable]
+    set datas [list $data]
+    if {$kind ne "min_pulse_width"} {
+        set j [tardy::refine::interval $constrained $data]
+        set datas [lrange $constrained $j $j+1]
+    }
+    set keys {}
+    foreach near_enable [lrange $related $i $i+1] {
+        foreach near_data $datas {
+            lappend keys [list $kind $edge $near_enable $near_data]
+        }
+    }
+    return $keys
+}
+
+# One searched table of a corner read at a point by bilinear
+# interpolation over the grid of the given axes. A pulse width is read
+# along the enable slew at the fastest data slew.
+proc tardy::constraint::table_value {results corner kind edge axes enable data} {
+    lassign $axes related constrained
+    if {$kind eq "min_pulse_width"} {
+        set first [lindex $constrained 0]
+        set rows [lmap near $related {
+            set value [value_of $results $corner $kind $edge $near $first]
+            list $value $value
+        }]
+        return [tardy::refine::interpolate $related {0.0 1.0} $rows $enable 0.0]
+    }
+    set rows [lmap near_enable $related {
+        lmap near_data $constrained {value_of $results $corner $kind $edge $near_enable $near_data}
+    }]
+    return [tardy::refine::interpolate $related $constrained $rows $enable $data]
+}
+
+# Where a search off the kit's grid starts: one probe where the finished
+# grid of the given axes places it. At the first corner that is the
+# interpolated table, and a hold lies past the setup of its own point by
+# the interpolated margin of hold and setup. A later corner moves the
+# first corner's value by the interpolated difference between the
+# corners, and a hold moves with the setup of its own point.
+proc tardy::constraint::start_between {results first corner key axes} {
+    lassign $key kind edge enable data
+    if {$corner eq $first} {
+        set prior [neighbour_prior $results $corner [cell_keys $key $axes]]
+        if {$kind eq "hold_falling"} {
+            set capture [expr {-[value_of $results $corner setup_falling $edge $enable $data]}]
+            set margin [expr {[table_value $results $corner hold_falling $edge $axes $enable $data] \
+                + [table_value $results $corner setup_falling $edge $axes $enable $data]}]
+            set value [expr {max($capture, $capture + $margin)}]
+        } else {
+            set value [table_value $results $corner $kind $edge $axes $enable $data]
+        }
+    } else {
+        set base [dict get $results [list $first {*}$key]]
+        set prior [dict get $base model]
+        if {$kind eq "hold_falling"} {
+            set value [expr {[dict get $base value] + [value_of $results $first setup_falling $edge $enable $data] \
+                - [value_of $results $corner setup_falling $edge $enable $data]}]
+        } else {
+            set value [expr {[dict get $base value] + [table_value $results $corner $kind $edge $axes $enable $data] \
+                - [table_value $results $first $kind $edge $axes $enable $data]}]
+        }
+    }
+    set tau [corner_tau $results $corner]
+    if {$tau ne ""} {
+        dict set prior tau $tau
+    }
+    if {$kind eq "min_pulse_width"} {
+        return [search_guess [expr {max($value, 0.0)}] $prior 0.0]
+    }
+    return [search_guess $value $prior]
+}
+
+# ------------------------------------------------------------------
+# Refinement
+# ------------------------------------------------------------------
+
+# Runs the searches of the given keys on every corner to their end.
+# A search of a later corner starts from the same point of the first
+# corner, and within a corner a kit grid point starts once its kit
+# neighbours have finished. A point off the kit's grid starts from the
+# finished grid of the given axes. results, counts and references are
+# the caller's, and rounds counts the rounds of every call.
+proc tardy::constraint::search_points {context keys axes results_name counts_name references_name rounds_name} {
     variable most_runs
     variable progress_rounds
-    lassign [grid $cell] related constrained
-    set degradation [degradation $cell]
-    set load [expr {[lindex [lindex [tardy::kit::grid $cell] 1] 0] * 1e-12}]
-    set netlists {}
-    foreach corner $corners {
-        dict set netlists $corner [tardy::netlists::path $corner $cell]
-    }
-    set keys [keys $related $constrained]
-    set first [expr {"tt_extracted" in $corners ? "tt_extracted" : [lindex $corners 0]}]
-    set results {}
-    set counts {}
+    upvar 1 $results_name results $counts_name counts $references_name references $rounds_name rounds
+    dict with context {}
+    lassign $kit related constrained
     set waiting {}
-    foreach corner [concat [list $first] [lsearch -all -inline -not -exact $corners $first]] {
+    foreach corner $order {
         foreach key $keys {
             lappend waiting [list $corner {*}$key]
         }
     }
     set searches {}
-    set references {}
-    set total [llength $waiting]
-    set reported {}
     set limit [expr {[llength $waiting] * ($most_runs + 2)}]
-    for {set rounds 0} {[llength $waiting] + [dict size $searches] > 0} {incr rounds} {
-        if {$rounds >= $limit} {
+    for {set taken 0} {[llength $waiting] + [dict size $searches] > 0} {incr taken} {
+        if {$taken >= $limit} {
             tardy::fail "$cell: constraint searches did not end within $limit rounds"
         }
 
@@ -1521,9 +1642,14 @@ proc tardy::constraint::run {cell corners thresholds} {
             set corner [lindex $item 0]
             set key [lrange $item 1 end]
             set ready 1
-            set needed [lmap neighbour [needs $key] {list $corner {*}$neighbour}]
+            set needed [lmap neighbour [needs $key $kit] {list $corner {*}$neighbour}]
             if {$corner ne $first} {
                 lappend needed [list $first {*}$key]
+            }
+
+            # A search from a committed value needs no other
+            if {[dict exists $context committed]} {
+                set needed {}
             }
             foreach other $needed {
                 if {![dict exists $results $other]} {
@@ -1532,10 +1658,14 @@ proc tardy::constraint::run {cell corners thresholds} {
             }
             if {!$ready} {
                 lappend still $item
+            } elseif {[dict exists $context committed]} {
+                dict set searches $item [start_committed [dict get $context committed] $corner $key]
+            } elseif {[kit_position $key $kit] eq ""} {
+                dict set searches $item [start_between $results $first $corner $key $axes]
             } elseif {$corner eq $first} {
-                dict set searches $item [start_first $results $corner $key]
+                dict set searches $item [start_first $results $corner $key $kit]
             } else {
-                dict set searches $item [start_later $results $first $corner $key]
+                dict set searches $item [start_later $results $first $corner $key $kit]
             }
         }
         set waiting $still
@@ -1544,14 +1674,15 @@ proc tardy::constraint::run {cell corners thresholds} {
         }
 
         set searches [step $cell $netlists $searches $related $constrained $load $thresholds $degradation references]
+        incr rounds
 
         # Finished searches
         dict for {item search} $searches {
-            lassign $item corner kind edge i j
+            lassign $item corner kind edge enable data
             if {[dict get $search status] eq "active"} {
                 continue
             }
-            set what "$cell $corner $kind $edge at enable slew [lindex $related $i] ns, data slew [lindex $constrained $j] ns"
+            set what "$cell $corner $kind $edge at enable slew $enable ns, data slew $data ns"
             set value [result $search $what]
             dict set results $item [dict create value $value failing [dict get $search low] runs [dict get $search runs] \
                 fallback [expr {[dict exists $search fallback] ? 1 : 0}] start [dict get $search start] model [fit $search] \
@@ -1562,22 +1693,10 @@ proc tardy::constraint::run {cell corners thresholds} {
             dict unset searches $item
         }
 
-        # Corners whose searches have all ended
-        set open [lsort -unique [lmap item [concat $waiting [dict keys $searches]] {lindex $item 0}]]
-        foreach corner $corners {
-            if {$corner in $open || $corner in $reported} {
-                continue
-            }
-            lappend reported $corner
-            set shared [llength [lsearch -all -index 0 [dict keys $references] $corner]]
-            tardy::say [format "constraints: %s %s: searches %d, runs %d (%d of them references), fallbacks to the wide bracket %d" \
-                $cell $corner [dict get $counts $corner,searches] [dict get $counts $corner,runs] $shared [dict get $counts $corner,fallbacks]]
-        }
-
         # Progress, counting the runs of searches still active
-        if {($rounds + 1) % $progress_rounds == 0 && [llength $open] > 0} {
+        if {$rounds % $progress_rounds == 0 && [llength $waiting] + [dict size $searches] > 0} {
             set runs 0
-            foreach corner $corners {
+            foreach corner $order {
                 if {[dict exists $counts $corner,runs]} {
                     incr runs [dict get $counts $corner,runs]
                 }
@@ -1585,41 +1704,470 @@ proc tardy::constraint::run {cell corners thresholds} {
             dict for {item search} $searches {
                 incr runs [dict get $search runs]
             }
-            tardy::say [format "constraints: %s: round %d, searches done %d of %d, runs %d so far" \
-                $cell [expr {$rounds + 1}] [dict size $results] $total $runs]
+            tardy::say [format "constraints: %s: round %d, searches done %d of %d so far, runs %d so far" \
+                $cell $rounds [dict size $results] [expr {[dict size $results] + [llength $waiting] + [dict size $searches]}] $runs]
         }
     }
-    return [dict create related $related constrained $constrained results $results degradation $degradation]
+}
+
+# Error of every probe of the given cells against the tables of the
+# given corners, as a share of the bound of 5% of the simulated value or
+# 2 ps. Returns the worst share at each probe point, keyed {enable data},
+# and by corner and table the probes and the worst probe with its point,
+# its simulated value and the table less that value. A pulse width is
+# judged as written, the larger of its two levels, on the sides along
+# the enable slew at the fastest data slew.
+proc tardy::constraint::probe_errors {results corners axes cells} {
+    lassign $axes related constrained
+    set first [lindex $constrained 0]
+    set worst {}
+    set tables {}
+    foreach probe [tardy::refine::probes $cells] {
+        set enable [dict get $probe slew]
+        set data [dict get $probe load]
+        dict set worst [list $enable $data] 0.0
+        foreach corner $corners {
+            set checks {}
+            foreach kind {setup_falling hold_falling} {
+                foreach edge {rise fall} {
+                    lappend checks "$kind ${edge}_constraint" [value_of $results $corner $kind $edge $enable $data] \
+                        [table_value $results $corner $kind $edge $axes $enable $data]
+                }
+            }
+            if {$data == $first && [lsearch -exact -real $related $enable] < 0} {
+                set written [lmap near $related {pulse_width $results $corner $near $first}]
+                lappend checks "min_pulse_width rise_constraint" [pulse_width $results $corner $enable $first] \
+                    [tardy::refine::interpolate $related {0.0 1.0} [lmap value $written {list $value $value}] $enable 0.0]
+            }
+            foreach {table simulated interpolated} $checks {
+                set ratio [tardy::refine::error_ratio $simulated $interpolated]
+                if {$ratio > [dict get $worst [list $enable $data]]} {
+                    dict set worst [list $enable $data] $ratio
+                }
+                set entry [list $corner $table]
+                set count [expr {[dict exists $tables $entry] ? [dict get $tables $entry probes] + 1 : 1}]
+                if {![dict exists $tables $entry] || $ratio > [dict get $tables $entry worst]} {
+                    dict set tables $entry [dict create worst $ratio difference [expr {$interpolated - $simulated}] \
+                        enable $enable data $data simulated $simulated]
+                }
+                dict set tables $entry probes $count
+            }
+        }
+    }
+    return [list $worst $tables]
+}
+
+# The written pulse width at one enable slew, the larger of both levels
+proc tardy::constraint::pulse_width {results corner enable data} {
+    return [expr {max([value_of $results $corner min_pulse_width rise $enable $data], \
+        [value_of $results $corner min_pulse_width fall $enable $data])}]
+}
+
+# The constraint tables of a latch in a committed Liberty sample, in
+# seconds, as the tables of one corner give them
+proc tardy::constraint::committed {path cell} {
+    if {![file exists $path]} {
+        tardy::fail "$cell: the committed sample $path is missing; write it with make samples from a make run"
+    }
+    set text [tardy::read_file $path]
+    if {![regexp {time_unit\s*:\s*"1ns"} $text]} {
+        tardy::fail "$path: the time unit is not 1ns"
+    }
+    set start [string first "cell (\"$cell\")" $text]
+    if {$start < 0} {
+        tardy::fail "$path holds no cell $cell"
+    }
+    set body [string range $text $start [tardy::kit::close_brace $text [string first "\{" $text $start]]]
+    lassign [tardy::cells::latch_arcs $cell] data_arc enable_arc
+    set data [dict get $data_arc pin]
+    set enable [dict get $enable_arc pin]
+    set indices {}
+    set tables {}
+    foreach kind {setup_falling hold_falling min_pulse_width} {
+        foreach edge [expr {$kind eq "min_pulse_width" ? "rise" : "rise fall"}] {
+            set pin [expr {$kind eq "min_pulse_width" ? $enable : $data}]
+            lassign [tardy::kit::constraint_table $cell $pin $enable $kind ${edge}_constraint $body $path] related constrained rows
+            set rows [lmap row $rows {lmap value $row {expr {$value * 1e-9}}}]
+            if {$kind eq "min_pulse_width"} {
+                set rows [lindex $rows 0]
+            }
+            set index [list [lmap value $related {expr {double($value)}}] [lmap value $constrained {expr {double($value)}}]]
+            foreach axis $index {
+                if {$axis ne [lsort -real -unique $axis]} {
+                    tardy::fail "$path: the index of $cell $kind ${edge}_constraint does not ascend"
+                }
+            }
+            dict set indices $kind $edge $index
+            dict set tables $kind $edge $rows
+        }
+    }
+    return [dict create indices $indices tables $tables]
+}
+
+# Where a search starts from a committed table: a setup or hold brackets
+# the committed value from 0.04 ps below it, so that one failing and one
+# passing run end the search where the value still holds. A pulse width
+# starts with one probe at the committed value, the larger of its two
+# levels.
+proc tardy::constraint::start_committed {committed corner key} {
+    variable committed_below
+    lassign $key kind edge enable data
+    set table [dict get $committed $corner]
+    if {$kind eq "min_pulse_width"} {
+        set i [lsearch -exact -real [lindex [dict get $table indices min_pulse_width rise] 0] $enable]
+        return [search_guess [lindex [dict get $table tables min_pulse_width rise] $i] {} 0.0]
+    }
+    lassign [dict get $table indices $kind $edge] related constrained
+    set i [lsearch -exact -real $related $enable]
+    set j [lsearch -exact -real $constrained $data]
+    set value [lindex [dict get $table tables $kind $edge] $i $j]
+    set search [dict replace [search_new [expr {$value - $committed_below}] $value] start committed]
+    dict set search near 1
+    return $search
+}
+
+# Searches of every table on every corner, with one grid refined in
+# rounds as the delay grids are. The kit's grid is searched first, then
+# the midpoint of every side and the centre of every cell. A probe past
+# the bound on a corner that refines adds its values, at most two per
+# axis and round, and the new cells inside a cell that held such a probe
+# are probed in the next round. A corner that takes its grid searches
+# every point alongside and adds nothing. tt_extracted, or the first
+# corner, is searched first, and a search of another corner starts from
+# the same point there.
+proc tardy::constraint::run {cell corners thresholds {committed {}}} {
+    variable add_threshold
+    set kit [grid $cell]
+    set degradation [degradation $cell]
+    set load [expr {[lindex [lindex [tardy::kit::grid $cell] 1] 0] * 1e-12}]
+    set netlists {}
+    foreach corner $corners {
+        dict set netlists $corner [tardy::netlists::path $corner $cell]
+    }
+    set first [expr {"tt_extracted" in $corners ? "tt_extracted" : [lindex $corners 0]}]
+    set order [concat [list $first] [lsearch -all -inline -not -exact $corners $first]]
+    set refining [lmap corner $order {
+        if {[tardy::configuration::corner $corner grid] ne "refine"} continue
+        set corner
+    }]
+    if {[llength $refining] == 0} {
+        tardy::fail "$cell: none of the corners [join $corners {, }] refines the constraint grid"
+    }
+    set context [dict create cell $cell netlists $netlists order $order first $first kit $kit \
+        load $load thresholds $thresholds degradation $degradation]
+
+    set results {}
+    set counts {}
+    set references {}
+    set rounds 0
+
+    # Committed grids are searched from their values and not refined
+    if {[dict size $committed] > 0} {
+        set indices ""
+        foreach corner $order {
+            if {![dict exists $committed $corner]} {
+                tardy::fail "$cell: no committed constraint tables at $corner"
+            }
+            if {$indices eq ""} {
+                set indices [dict get $committed $corner indices]
+            } elseif {[dict get $committed $corner indices] ne $indices} {
+                tardy::fail "$cell: the committed constraint grids of $corner differ from those of $first"
+            }
+        }
+        dict set context committed $committed
+        set keys {}
+        dict for {kind edges} $indices {
+            dict for {edge index} $edges {
+                lassign $index enables datas
+                foreach enable $enables {
+                    if {$kind eq "min_pulse_width"} {
+                        foreach level {rise fall} {
+                            lappend keys [list $kind $level $enable [lindex $kit 1 0]]
+                        }
+                        continue
+                    }
+                    foreach data $datas {
+                        lappend keys [list $kind $edge $enable $data]
+                    }
+                }
+            }
+        }
+        search_points $context $keys $kit results counts references rounds
+        report_counts $cell $order $counts $references
+        lassign [union_axes $indices] related constrained
+        return [dict create related $related constrained $constrained indices $indices kit $kit results $results \
+            degradation $degradation history {} left {}]
+    }
+
+    set searched {}
+    set state [tardy::refine::start {*}$kit]
+    set previous $kit
+    while {![dict get $state finished]} {
+        set axes [list [dict get $state slews] [dict get $state loads]]
+
+        # New grid points from the last grid, then the probes of the new
+        # cells from this one
+        set points {}
+        foreach point [tardy::refine::grid_points {*}$axes] {
+            if {![dict exists $searched $point]} {
+                lappend points $point
+                dict set searched $point 1
+            }
+        }
+        search_points $context [points_keys $points [lindex $kit 1 0]] $previous results counts references rounds
+        set probes {}
+        foreach probe [tardy::refine::probes [dict get $state fresh]] {
+            set point [list [dict get $probe slew] [dict get $probe load]]
+            if {![dict exists $searched $point]} {
+                lappend probes $point
+                dict set searched $point 1
+            }
+        }
+        search_points $context [points_keys $probes [lindex $kit 1 0]] $axes results counts references rounds
+
+        lassign [probe_errors $results $refining $axes [tardy::refine::probed_cells $state]] worst
+        set state [tardy::refine::advance $state $worst $add_threshold]
+        set last [lindex [dict get $state history] end]
+        tardy::say [format "constraints: %s round %d: %d new probes, %d past the bound, worst %.3f; enable +{%s} ns, data +{%s} ns" \
+            $cell [dict get $last round] [dict get $last probes] [dict get $last above] [dict get $last worst] \
+            [join [dict get $last slews]] [join [dict get $last loads]]]
+        set previous $axes
+    }
+
+    # Each table is written on the values of the refined grid that a
+    # greedy choice needs to hold every searched point of it within the
+    # bound, and judged there
+    set axes [list [dict get $state slews] [dict get $state loads]]
+    set samples [samples_of $results]
+    set indices [written_indices $samples $order $axes $kit]
+    set left {}
+    dict for {kind edges} $indices {
+        dict for {edge index} $edges {
+            dict for {corner figures} [index_errors $samples $order $kind $edge {*}$index] {
+                dict set left [list $corner "$kind ${edge}_constraint"] $figures
+            }
+        }
+    }
+    report_counts $cell $order $counts $references
+    return [dict create related [lindex $axes 0] constrained [lindex $axes 1] indices $indices kit $kit results $results \
+        degradation $degradation history [dict get $state history] left $left]
+}
+
+proc tardy::constraint::report_counts {cell corners counts references} {
+    foreach corner $corners {
+        set shared [llength [lsearch -all -index 0 [dict keys $references] $corner]]
+        tardy::say [format "constraints: %s %s: searches %d, runs %d (%d of them references), fallbacks to the wide bracket %d" \
+            $cell $corner [dict get $counts $corner,searches] [dict get $counts $corner,runs] $shared [dict get $counts $corner,fallbacks]]
+    }
 }
 
 # Constraint tables of one corner in seconds: setup and hold by edge with
 # rows by enable slew and columns by data slew, and the pulse width by
 # enable slew, the larger of writing either level
 proc tardy::constraint::tables {found corner} {
-    set related [dict get $found related]
-    set constrained [dict get $found constrained]
     set results [dict get $found results]
+    set first [lindex [dict get $found kit] 1 0]
     set tables {}
     foreach kind {setup_falling hold_falling} {
         foreach edge {rise fall} {
-            set table {}
-            for {set i 0} {$i < [llength $related]} {incr i} {
-                set row {}
-                for {set j 0} {$j < [llength $constrained]} {incr j} {
-                    lappend row [dict get $results [list $corner $kind $edge $i $j] value]
-                }
-                lappend table $row
-            }
-            dict set tables $kind $edge $table
+            lassign [dict get $found indices $kind $edge] related constrained
+            dict set tables $kind $edge [lmap enable $related {
+                lmap data $constrained {value_of $results $corner $kind $edge $enable $data}
+            }]
         }
     }
-    set row {}
-    for {set i 0} {$i < [llength $related]} {incr i} {
-        lappend row [expr {max([dict get $results [list $corner min_pulse_width rise $i 0] value], \
-            [dict get $results [list $corner min_pulse_width fall $i 0] value])}]
+    lassign [dict get $found indices min_pulse_width rise] related
+    dict set tables min_pulse_width rise [lmap enable $related {pulse_width $results $corner $enable $first}]
+    lassign [union_axes [dict get $found indices]] related constrained
+    return [dict create related $related constrained $constrained indices [dict get $found indices] tables $tables \
+        degradation [dict get $found degradation]]
+}
+
+# Index {related constrained} of one written table, its own where the
+# tables carry one, else the grid that every table shares
+proc tardy::constraint::table_index {found kind edge} {
+    if {[dict exists $found indices $kind $edge]} {
+        return [dict get $found indices $kind $edge]
     }
-    dict set tables min_pulse_width rise $row
-    return [dict create related $related constrained $constrained tables $tables degradation [dict get $found degradation]]
+    if {$kind eq "min_pulse_width"} {
+        return [list [dict get $found related] {}]
+    }
+    return [list [dict get $found related] [dict get $found constrained]]
+}
+
+# Every enable and data slew of a set of table indices, ascending
+proc tardy::constraint::union_axes {indices} {
+    set related {}
+    set constrained {}
+    dict for {kind edges} $indices {
+        dict for {edge index} $edges {
+            lappend related {*}[lindex $index 0]
+            lappend constrained {*}[lindex $index 1]
+        }
+    }
+    return [list [lsort -real -unique $related] [lsort -real -unique $constrained]]
+}
+
+# ------------------------------------------------------------------
+# Written grids
+# ------------------------------------------------------------------
+
+# Searched values of every table by corner, kind and edge, as a list of
+# {enable data value}. The pulse width is kept as written, the larger of
+# its two levels, under the edge rise.
+proc tardy::constraint::samples_of {results} {
+    set samples {}
+    dict for {key figures} $results {
+        lassign $key corner kind edge enable data
+        if {$kind eq "min_pulse_width"} {
+            if {$edge ne "rise"} {
+                continue
+            }
+            set value [pulse_width $results $corner $enable $data]
+        } else {
+            set value [dict get $figures value]
+        }
+        dict lappend samples [list $corner $kind $edge] [list $enable $data $value]
+    }
+    return $samples
+}
+
+# Error of one table on an index at every searched point off it, by
+# corner, as the probes and the worst share of the bound of 5% of the
+# searched value or 2 ps, with its point, its searched value and the
+# table less that value. A pulse width is read along the enable slew.
+proc tardy::constraint::index_errors {samples corners kind edge related constrained} {
+    set errors {}
+    foreach corner $corners {
+        set grid {}
+        foreach sample [dict get $samples [list $corner $kind $edge]] {
+            lassign $sample enable data value
+            dict set grid [list $enable $data] $value
+        }
+        set first [lindex [lindex [dict get $samples [list $corner $kind $edge]] 0] 1]
+        if {$kind eq "min_pulse_width"} {
+            set row [lmap enable $related {
+                if {![dict exists $grid [list $enable $first]]} {
+                    tardy::fail "$corner $kind has no search at enable slew $enable ns"
+                }
+                set value [dict get $grid [list $enable $first]]
+                list $value $value
+            }]
+        } else {
+            set rows [lmap enable $related {
+                lmap data $constrained {
+                    if {![dict exists $grid [list $enable $data]]} {
+                        tardy::fail "$corner $kind $edge has no search at enable slew $enable ns, data slew $data ns"
+                    }
+                    dict get $grid [list $enable $data]
+                }
+            }]
+        }
+        set figures [dict create probes 0 worst 0.0 difference 0.0 enable "" data "" simulated 0.0]
+        dict for {point value} $grid {
+            lassign $point enable data
+            set on_enable [expr {[lsearch -exact -real $related $enable] >= 0}]
+            if {$kind eq "min_pulse_width"} {
+                if {$on_enable} {
+                    continue
+                }
+                set table [tardy::refine::interpolate $related {0.0 1.0} $row $enable 0.0]
+            } else {
+                if {$on_enable && [lsearch -exact -real $constrained $data] >= 0} {
+                    continue
+                }
+                set table [tardy::refine::interpolate $related $constrained $rows $enable $data]
+            }
+            set share [tardy::refine::error_ratio $value $table]
+            dict incr figures probes
+            if {[dict get $figures enable] eq "" || $share > [dict get $figures worst]} {
+                set figures [dict replace $figures worst $share difference [expr {$table - $value}] \
+                    enable $enable data $data simulated $value]
+            }
+        }
+        dict set errors $corner $figures
+    }
+    return $errors
+}
+
+# Worst share of the bound of one table on an index over every corner
+proc tardy::constraint::index_worst {samples corners kind edge related constrained} {
+    set worst 0.0
+    dict for {corner figures} [index_errors $samples $corners $kind $edge $related $constrained] {
+        set worst [expr {max($worst, [dict get $figures worst])}]
+    }
+    return $worst
+}
+
+# The index of each table: from the kit's index values, the value of the
+# refined grid whose addition lowers the worst error of the table most
+# is added, one at a time, until every searched point of every corner
+# lies within the bound or no value is left. Enable slews are tried
+# before data slews and lower values first, and only a lower error
+# displaces an earlier choice. The pulse width takes enable slews only.
+proc tardy::constraint::written_indices {samples corners axes kit} {
+    set indices {}
+    foreach {kind edge} {setup_falling rise setup_falling fall hold_falling rise hold_falling fall min_pulse_width rise} {
+        set related [lindex $kit 0]
+        set constrained [expr {$kind eq "min_pulse_width" ? {} : [lindex $kit 1]}]
+        set worst [index_worst $samples $corners $kind $edge $related $constrained]
+        while {$worst > 1.0} {
+            set best ""
+            foreach enable [lindex $axes 0] {
+                if {[lsearch -exact -real $related $enable] >= 0} {
+                    continue
+                }
+                set trial [index_worst $samples $corners $kind $edge [lsort -real [concat $related $enable]] $constrained]
+                if {$best eq "" || $trial < [lindex $best 0]} {
+                    set best [list $trial enable $enable]
+                }
+            }
+            if {$kind ne "min_pulse_width"} {
+                foreach data [lindex $axes 1] {
+                    if {[lsearch -exact -real $constrained $data] >= 0} {
+                        continue
+                    }
+                    set trial [index_worst $samples $corners $kind $edge $related [lsort -real [concat $constrained $data]]]
+                    if {$best eq "" || $trial < [lindex $best 0]} {
+                        set best [list $trial data $data]
+                    }
+                }
+            }
+            if {$best eq ""} {
+                break
+            }
+            lassign $best worst axis value
+            if {$axis eq "enable"} {
+                set related [lsort -real [concat $related $value]]
+            } else {
+                set constrained [lsort -real [concat $constrained $value]]
+            }
+        }
+        dict set indices $kind $edge [list $related $constrained]
+    }
+    return $indices
+}
+
+# A written table of setup or hold in seconds read at the given enable
+# and data slews, each of which must be an index value of the table, as
+# the kit's grid is of every refined one
+proc tardy::constraint::at_values {found kind edge related constrained} {
+    lassign [table_index $found $kind $edge] own_related own_constrained
+    set table [dict get $found tables $kind $edge]
+    if {[llength $table] != [llength $own_related] || [llength [lsort -unique [lmap row $table {llength $row}]]] != 1
+            || [llength [lindex $table 0]] != [llength $own_constrained]} {
+        tardy::fail "$kind ${edge}_constraint does not fit its index of [llength $own_related] by [llength $own_constrained]"
+    }
+    return [lmap enable $related {
+        set i [lsearch -exact -real $own_related $enable]
+        lmap data $constrained {
+            set j [lsearch -exact -real $own_constrained $data]
+            if {$i < 0 || $j < 0} {
+                tardy::fail "$kind ${edge}_constraint has no index value at enable slew $enable ns, data slew $data ns"
+            }
+            lindex $table $i $j
+        }
+    }]
 }
 
 # ------------------------------------------------------------------

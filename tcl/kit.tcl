@@ -478,10 +478,14 @@ proc tardy::kit::table {cell pin output name} {
 }
 
 # Bodies of the tables of one name in the timing groups of a kit cell's
-# pin that relate to another pin, of one timing type where it is given
-proc tardy::kit::table_bodies {cell pin related name what {type ""}} {
+# pin that relate to another pin, of one timing type where it is given.
+# The cell's text is read from the kit Liberty unless given.
+proc tardy::kit::table_bodies {cell pin related name what {type ""} {text ""}} {
+    if {$text eq ""} {
+        set text [cell_text $cell]
+    }
     set bodies {}
-    foreach {argument body} [groups [cell_text $cell] pin $what] {
+    foreach {argument body} [groups $text pin $what] {
         if {$argument ne $pin} {
             continue
         }
@@ -499,10 +503,11 @@ proc tardy::kit::table_bodies {cell pin related name what {type ""}} {
 # A constraint table of a kit cell, by the pin it constrains, its related
 # pin, its timing type and its table name (rise_constraint or
 # fall_constraint), as {related constrained values} in the kit's units.
-# A table with one index has an empty constrained index and one row.
-proc tardy::kit::constraint_table {cell pin related type name} {
-    set what "kit Liberty $type $name of $cell $pin against $related"
-    set bodies [table_bodies $cell $pin $related $name $what $type]
+# A table with one index has an empty constrained index and one row. The
+# cell's text is read from the kit Liberty unless given with its source.
+proc tardy::kit::constraint_table {cell pin related type name {text ""} {source "kit Liberty"}} {
+    set what "$source $type $name of $cell $pin against $related"
+    set bodies [table_bodies $cell $pin $related $name $what $type $text]
     if {[llength $bodies] != 1} {
         tardy::fail "$what: [llength $bodies] such tables, not one"
     }

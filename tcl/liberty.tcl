@@ -94,13 +94,23 @@ proc tardy::liberty::write {path name data} {
 
     # Constraint templates, by related and constrained pin transition
     set constraint_sizes {}
+    set pulse_sizes {}
     foreach cell $data {
         if {[dict exists $cell constraints]} {
             set found [dict get $cell constraints]
-            lappend constraint_sizes [list [llength [dict get $found related]] [llength [dict get $found constrained]]]
+            dict for {kind edges} [dict get $found tables] {
+                dict for {edge table} $edges {
+                    lassign [tardy::constraint::table_index $found $kind $edge] related constrained
+                    if {$kind eq "min_pulse_width"} {
+                        lappend pulse_sizes [llength $related]
+                    } else {
+                        lappend constraint_sizes [list [llength $related] [llength $constrained]]
+                    }
+                }
+            }
         }
     }
-    foreach size [lsort -unique $constraint_sizes] {
+    foreach size [lsort -unique -command tardy::liberty::by_size $constraint_sizes] {
         lassign $size rows columns
         lappend out "    lu_table_template (\"constraint_template_${rows}x$columns\") {"
         lappend out "        variable_1 : related_pin_transition;"
@@ -108,6 +118,8 @@ proc tardy::liberty::write {path name data} {
         lappend out "        index_1 (\"[join [lseq_text $rows] {, }]\");"
         lappend out "        index_2 (\"[join [lseq_text $columns] {, }]\");"
         lappend out "    }"
+    }
+    foreach rows [lsort -unique -integer $pulse_sizes] {
         lappend out "    lu_table_template (\"pulse_template_$rows\") {"
         lappend out "        variable_1 : related_pin_transition;"
         lappend out "        index_1 (\"[join [lseq_text $rows] {, }]\");"
@@ -140,6 +152,16 @@ proc tardy::liberty::write {path name data} {
     tardy::write_file $path "[join $out \n]\n"
 }
 
+# Order of table sizes {rows columns}, by rows and then columns
+proc tardy::liberty::by_size {first second} {
+    foreach a $first b $second {
+        if {$a != $b} {
+            return [expr {$a < $b ? -1 : 1}]
+        }
+    }
+    return 0
+}
+
 proc tardy::liberty::lseq_text {count} {
     set values {}
     for {set i 1} {$i <= $count} {incr i} {
@@ -158,24 +180,26 @@ proc tardy::liberty::lseq_text {count} {
 # its criterion measured.
 proc tardy::liberty::constraint_text {pin fields output found time} {
     set enable [dict get $fields enable]
-    set related [dict get $found related]
-    set constrained [dict get $found constrained]
-    set size "[llength $related]x[llength $constrained]"
     if {![dict exists $found degradation]} {
         tardy::fail "$pin: the constraint tables carry no delay degradation; characterise the latch again"
     }
     set degrade [format %.6g [expr {100.0 * [dict get $found degradation]}]]
     set out {}
+    set tables [dict get $found tables]
     if {$pin eq $enable} {
         lappend out "            clock : \"true\";"
+        if {![dict exists $tables min_pulse_width rise]} {
+            return $out
+        }
         lappend out "            timing () {"
         lappend out "                related_pin : \"$enable\";"
         lappend out "                related_output_pin : \"$output\";"
         lappend out "                timing_type : \"min_pulse_width\";"
         lappend out "                violation_delay_degrade_pct : $degrade;"
+        lassign [tardy::constraint::table_index $found min_pulse_width rise] related
         lappend out "                rise_constraint (\"pulse_template_[llength $related]\") {"
         lappend out "                    index_1 ([vector $related 1.0]);"
-        lappend out "                    values ([vector [dict get $found tables min_pulse_width rise] $time 10]);"
+        lappend out "                    values ([vector [dict get $tables min_pulse_width rise] $time 10]);"
         lappend out "                }"
         lappend out "            }"
         return $out
@@ -184,7 +208,13 @@ proc tardy::liberty::constraint_text {pin fields output found time} {
         return $out
     }
     lappend out "            clock : \"false\";"
+
+    # A table left out by signoff/pending leaves its group with the other
+    # edge, or out where it holds neither
     foreach kind {setup_falling hold_falling} {
+        if {![dict exists $tables $kind] || [dict size [dict get $tables $kind]] == 0} {
+            continue
+        }
         lappend out "            timing () {"
         lappend out "                related_pin : \"$enable\";"
         lappend out "                timing_type : \"$kind\";"
@@ -194,7 +224,12 @@ proc tardy::liberty::constraint_text {pin fields output found time} {
             lappend out "                violation_delay_degrade_pct : $degrade;"
         }
         foreach edge {rise fall} {
-            set table [dict get $found tables $kind $edge]
+            if {![dict exists $tables $kind $edge]} {
+                continue
+            }
+            set table [dict get $tables $kind $edge]
+            lassign [tardy::constraint::table_index $found $kind $edge] related constrained
+            set size "[llength $related]x[llength $constrained]"
             if {[llength $table] != [llength $related] || [llength [lindex $table 0]] != [llength $constrained]} {
                 tardy::fail "$pin $kind ${edge}_constraint does not fit its index of $size"
             }

@@ -45,8 +45,9 @@ proc tardy::publish::pending_rows {{path ""}} {
 # or corner described yet, so its item is * alone.
 proc tardy::publish::row_kinds {} {
     return {
-        arc     {cell corner pin output}
-        test    {test}
+        arc        {cell corner pin output}
+        constraint {cell corner group table}
+        test       {test}
         ss      {part}
         sg13g2  {part}
     }
@@ -95,6 +96,9 @@ proc tardy::publish::project_row_problem {parts} {
     switch -- $kind {
         arc {
             return [arc_row_problem {*}$fields]
+        }
+        constraint {
+            return [constraint_row_problem {*}$fields]
         }
         test {
             if {[string first * $item] >= 0} {
@@ -156,6 +160,23 @@ proc tardy::publish::arc_row_problem {cell corner pin output} {
             return "names output '$output', which no cell that '$cell' matches with input pin '$pin' has as an output"
         }
         return "names output '$output', which is not an output pin of $cell ([join [dict keys [tardy::cells::get $cell outputs]] {, }])"
+    }
+    return ""
+}
+
+proc tardy::publish::constraint_row_problem {cell corner group table} {
+    set latches [lmap name [tardy::cells::names] {
+        if {![dict exists [tardy::cells::get $name] latch]} continue
+        set name
+    }]
+    if {[llength [field_matches $cell $latches]] == 0} {
+        return "names '$cell', which is no latch that cells/lpflow.tcl describes ([join $latches {, }])"
+    }
+    if {[llength [field_matches $corner [known_corners]]] == 0} {
+        return "names the unknown corner '$corner'; signoff/configurations.tcl builds [join [known_corners] {, }]"
+    }
+    if {[llength [field_matches $group/$table [tardy::characterise::constraint_table_names]]] == 0} {
+        return "names '$group/$table', which is not a constraint table ([join [tardy::characterise::constraint_table_names] {, }])"
     }
     return ""
 }
@@ -229,16 +250,19 @@ proc tardy::publish::left_out {rows {configurations ""}} {
     set cells {}
     set corners {}
     set arcs {}
+    set constraints {}
     foreach {key reason} $rows {
         if {[regexp {^tardy:arc:([^/*]+)/([^/*]+)/([^/*]+)/([^/*]+)$} $key -> cell corner pin output]} {
             lappend arcs [list $cell $corner $pin $output]
+        } elseif {[regexp {^tardy:constraint:([^/*]+)/([^/*]+)/([^/*]+/[^/*]+)$} $key -> cell corner table]} {
+            lappend constraints [list $cell $corner $table]
         } elseif {[regexp {^([^:]+):liberty:([^/*]+)/([^/]+)/present$} $key -> name cell corner] && $name in $configurations} {
             lappend cells [list $cell $corner]
         } elseif {[regexp {^([^:]+):liberty:([^/*]+)/present$} $key -> name corner] && $name in $configurations} {
             lappend corners $corner
         }
     }
-    return [dict create cells $cells corners $corners arcs $arcs]
+    return [dict create cells $cells corners $corners arcs $arcs constraints $constraints]
 }
 
 proc tardy::publish::cell_left_out {omitted cell corner} {
@@ -264,13 +288,29 @@ proc tardy::publish::omissions {} {
             dict lappend omitted arcs $arc
         }
     }
+    foreach miss [tardy::characterise::read_constraint_misses] {
+        set table [lmap field {cell corner table} {dict get $miss $field}]
+        if {$table ni [dict get $omitted constraints]} {
+            dict lappend omitted constraints $table
+        }
+    }
     return $omitted
 }
 
-# Misses that no arc row of signoff/pending names, each as a message
-proc tardy::publish::disagreements {rows missed} {
-    set listed [dict get [left_out $rows] arcs]
+# Misses that no arc or constraint row of signoff/pending names, each as
+# a message
+proc tardy::publish::disagreements {rows missed {constraints {}}} {
+    set listed [dict get [left_out $rows] constraints]
     set messages {}
+    foreach miss $constraints {
+        set table [lmap field {cell corner table} {dict get $miss $field}]
+        if {$table ni $listed} {
+            lappend messages [format "%s %s at %s misses by %s ps at enable slew %s ns, data slew %s ns, %s of the bound, and no row of signoff/pending names tardy:constraint:%s" \
+                [dict get $miss cell] [dict get $miss table] [dict get $miss corner] [dict get $miss difference_ps] \
+                [dict get $miss enable_slew_ns] [dict get $miss data_slew_ns] [dict get $miss worst_ratio] [join $table /]]
+        }
+    }
+    set listed [dict get [left_out $rows] arcs]
     foreach miss $missed {
         set arc [lmap field {cell corner pin output} {dict get $miss $field}]
         if {$arc ni $listed} {
@@ -282,9 +322,10 @@ proc tardy::publish::disagreements {rows missed} {
     return [lsort -unique $messages]
 }
 
-# An arc row of a built cell under which nothing missed would drop a good
-# arc from the library, so it stops the stage before anything is written
-proc tardy::publish::stale_rows {rows missed {built *}} {
+# An arc or constraint row of a built cell under which nothing missed
+# would drop a good table from the library, so it stops the stage before
+# anything is written
+proc tardy::publish::stale_rows {rows missed {built *} {constraints {}}} {
     set found [lmap miss $missed {lmap field {cell corner pin output} {dict get $miss $field}}]
     set stale {}
     foreach arc [dict get [left_out $rows] arcs] {
@@ -294,6 +335,15 @@ proc tardy::publish::stale_rows {rows missed {built *}} {
     }
     if {[llength $stale] > 0} {
         tardy::fail "publish: nothing missed under the row(s) [join $stale {, }] of signoff/pending, so the arc would be left out of a library it passes; remove the row(s)"
+    }
+    set found [lmap miss $constraints {lmap field {cell corner table} {dict get $miss $field}}]
+    foreach table [dict get [left_out $rows] constraints] {
+        if {$table ni $found && ($built eq "*" || [lindex $table 0] in $built)} {
+            lappend stale "tardy:constraint:[join $table /]"
+        }
+    }
+    if {[llength $stale] > 0} {
+        tardy::fail "publish: nothing missed under the row(s) [join $stale {, }] of signoff/pending, so the table would be left out of a library it passes; remove the row(s)"
     }
 }
 
@@ -306,7 +356,8 @@ proc tardy::publish::library_name {corner} {
 }
 
 proc tardy::publish::check {corners} {
-    stale_rows [pending_rows] [tardy::characterise::read_misses] [tardy::characterise::cells_with_tables]
+    stale_rows [pending_rows] [tardy::characterise::read_misses] [tardy::characterise::cells_with_tables] \
+        [tardy::characterise::read_constraint_misses]
     foreach corner $corners {
         if {[llength [tardy::characterise::cells_at $corner]] == 0} {
             tardy::fail "publish: no cell has tables at $corner; run the characterise stage"
@@ -341,6 +392,14 @@ proc tardy::publish::library_data {corner cells omitted} {
             lappend kept $arc
         }
         dict set tables arcs $kept
+        foreach entry [dict get $omitted constraints] {
+            lassign $entry name which table
+            lassign [split $table /] group edge
+            if {$name eq $cell && $which eq $corner && [dict exists $tables constraints tables $group [string map {_constraint ""} $edge]]} {
+                tardy::say "publish: $cell $table at $corner is left out"
+                dict unset tables constraints tables $group [string map {_constraint ""} $edge]
+            }
+        }
         lappend data $tables
     }
     if {[llength $data] == 0} {
@@ -351,7 +410,8 @@ proc tardy::publish::library_data {corner cells omitted} {
 
 proc tardy::publish::run {corners} {
     set rows [pending_rows]
-    stale_rows $rows [tardy::characterise::read_misses] [tardy::characterise::cells_with_tables]
+    stale_rows $rows [tardy::characterise::read_misses] [tardy::characterise::cells_with_tables] \
+        [tardy::characterise::read_constraint_misses]
     set omitted [omissions]
     set folder [tardy::stage_begin lib]
     set written {}
@@ -379,7 +439,7 @@ proc tardy::publish::run {corners} {
     tardy::stage_end lib
     tardy::say "publish: wrote [join $written {, }]"
 
-    foreach message [disagreements $rows [tardy::characterise::read_misses]] {
+    foreach message [disagreements $rows [tardy::characterise::read_misses] [tardy::characterise::read_constraint_misses]] {
         tardy::defer "publish: $message"
     }
 }

@@ -131,11 +131,14 @@ proc tardy::refine::error_ratio {simulated interpolated} {
 }
 
 # Values that one axis gains: at most two, the worst first, of those
-# whose worst probe exceeds half the bound. errors is a dict of probe
-# value and worst error ratio over every probe, table and corner.
-proc tardy::refine::pick {errors} {
-    variable threshold
+# whose worst probe exceeds the threshold, half the bound unless given.
+# errors is a dict of probe value and worst error ratio over every
+# probe, table and corner.
+proc tardy::refine::pick {errors {threshold ""}} {
     variable most_per_axis
+    if {$threshold eq ""} {
+        set threshold $tardy::refine::threshold
+    }
     set needed {}
     dict for {value ratio} $errors {
         if {[catch {tardy::measured $ratio probe} ] || [catch {tardy::measured $value probe}]} {
@@ -205,10 +208,12 @@ proc tardy::refine::probed_cells {state} {
 # cells, the worst over corners and tables, keyed {slew load}. The cells
 # that the last round adding values makes are probed once more in a
 # closing round that adds nothing, so no cell made beside a probe above
-# half the bound goes unprobed.
-proc tardy::refine::advance {state worst} {
-    variable threshold
+# the threshold (half the bound unless given) goes unprobed.
+proc tardy::refine::advance {state worst {threshold ""}} {
     variable most_rounds
+    if {$threshold eq ""} {
+        set threshold $tardy::refine::threshold
+    }
     set slews [dict get $state slews]
     set loads [dict get $state loads]
     set round [expr {[dict get $state round] + 1}]
@@ -248,7 +253,7 @@ proc tardy::refine::advance {state worst} {
     if {$round > $most_rounds} {
         set added {slews {} loads {}}
     } else {
-        set added [dict create slews [pick [dict get $errors slew]] loads [pick [dict get $errors load]]]
+        set added [dict create slews [pick [dict get $errors slew] $threshold] loads [pick [dict get $errors load] $threshold]]
     }
     dict lappend state history [dict create round $round probes $fresh_probes above $above worst $largest \
         slews [dict get $added slews] loads [dict get $added loads]]

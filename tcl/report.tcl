@@ -256,6 +256,24 @@ proc tardy::report::run {scenario} {
         }
         lappend out "The aged against the fresh (tt_extracted) value at the fastest SLEEP_B and D slews is listed below for each aged corner." "" \
             [table {Cell Table Corner {Fresh (ps)} {Aged (ps)} {Change (ps)}} $rows] ""
+
+        # Constraint grid
+        set rows {}
+        foreach {number fields} [tardy::read_table [tardy::build tables constraint_rounds.tsv] \
+                {cell round probes past_bound worst_ratio enable_added data_added} "constraint rounds" characterise] {
+            lassign $fields cell round probes past worst enable data
+            lappend rows [list $cell $round $probes $past $worst [string map {, {, } - none} $enable] [string map {, {, } - none} $data]]
+        }
+        lappend out "The constraint grid starts from the kit's index values and is refined as the delay grids are (section 10), on the searched setup, hold and written pulse width of every corner that refines it, except that a value is added where a probe lies past the full bound. Its rounds are listed below." "" \
+            [table {Cell Round Probes {Past the bound} {Worst (of the bound)} {SLEEP_B slews added (ns)} {D slews added (ns)}} $rows] ""
+        set rows {}
+        foreach {number fields} [tardy::read_table [tardy::build tables constraint_refinement.tsv] \
+                {cell corner table probes worst_ratio difference_ps simulated_ps enable_slew_ns data_slew_ns} "constraint refinement" characterise] {
+            lassign $fields cell corner table probes worst difference simulated enable data
+            lappend rows [list $cell $corner $table $probes $worst $difference $simulated $enable $data]
+        }
+        lappend out "The worst probe left in each constraint table is listed below, as the table less the searched value. A table past the full bound (1.0) is a miss, and it is left out of that corner's library." "" \
+            [table {Cell Corner Table Probes {Worst (of the bound)} {Table less search (ps)} {Search (ps)} {SLEEP_B slew (ns)} {D slew (ns)}} $rows] ""
     }
 
     # Refinement
@@ -358,7 +376,23 @@ proc tardy::report::constraint_rows {cells} {
             set tables [tardy::characterise::load_tables $corner $cell]
             foreach {kind edge table} [constraint_tables $tables] {
                 set pin [expr {$kind eq "min_pulse_width" ? $enable : $data}]
-                lassign [tardy::kit::constraint_table $cell $pin $enable $kind ${edge}_constraint] - - kit
+                lassign [tardy::kit::constraint_table $cell $pin $enable $kind ${edge}_constraint] kit_related kit_constrained kit
+
+                # The kit's grid points of the refined table
+                set found [dict get $tables constraints]
+                if {$kind eq "min_pulse_width"} {
+                    set row [dict get $found tables min_pulse_width rise]
+                    lassign [tardy::constraint::table_index $found min_pulse_width rise] own_related
+                    set table [list [lmap value $kit_related {
+                        set i [lsearch -exact -real $own_related $value]
+                        if {$i < 0} {
+                            tardy::fail "report: $cell min_pulse_width at $corner has no index value at $value ns"
+                        }
+                        lindex $row $i
+                    }]]
+                } else {
+                    set table [tardy::constraint::at_values $found $kind $edge $kit_related $kit_constrained]
+                }
                 set differences {}
                 foreach row $table kit_row $kit {
                     foreach value $row kit_value $kit_row {

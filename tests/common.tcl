@@ -88,7 +88,7 @@ proc fake_build {name {built ""}} {
         foreach corner $corners {
             tardy::write_file [file join $folder tables $corner $cell.tcl] "cell $cell corner $corner made-up\n"
         }
-        tardy::write_file [file join $folder tables cells $cell.tcl] "rounds {} left {} searches {}\n"
+        tardy::write_file [file join $folder tables cells $cell.tcl] "rounds {} left {} searches {} constraint_rounds {} constraint_left {}\n"
     }
     tardy::characterise::write_summaries [file join $folder tables]
     tardy::write_file [file join $folder shift shifts.tsv] "cell\tdevice\tmodel\tduty\tdvth_mv\n"

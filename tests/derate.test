@@ -156,7 +156,7 @@ proc derate_build {name} {
         }
         tardy::write_file [file join $folder tables $corner $isolator.tcl] "[dict replace [cell_tables $isolator $arcs] corner $corner pins {}]\n"
     }
-    tardy::write_file [file join $folder tables cells $isolator.tcl] "rounds {} left {} searches {}\n"
+    tardy::write_file [file join $folder tables cells $isolator.tcl] "rounds {} left {} searches {} constraint_rounds {} constraint_left {}\n"
     tardy::characterise::write_summaries [file join $folder tables]
     return $folder
 }

@@ -49,6 +49,8 @@ test pending-today-2 {rows of every kind in use, their wildcards and signoff's o
         tardy:arc:$latch/tt_aged_bti/SLEEP_B/Q \
         tardy:arc:*/tt_aged/D/Q \
         tardy:arc:*clkinvkapwr_2/*/A/* \
+        tardy:constraint:$latch/tt_aged_bti/hold_falling/fall_constraint \
+        tardy:constraint:*/*/setup_falling/* \
         lpflow:liberty:*/*/present \
         lpflow:liberty:$inverter/*/present \
         lpflow:liberty:tt_plain/present \
@@ -73,15 +75,15 @@ test pending-missing-1 {a missing list fails with its path} -body {
 
 test pending-kind-1 {a misspelt kind is refused} -body {
     refusal pending-kind-1 tardy:arcs:$inverter/tt_aged/A/Y
-} -result "signoff/pending line 3: row tardy:arcs:$inverter/tt_aged/A/Y names the unknown kind 'arcs'; project rows are of the kinds tardy:arc, tardy:test, tardy:ss, tardy:sg13g2"
+} -result "signoff/pending line 3: row tardy:arcs:$inverter/tt_aged/A/Y names the unknown kind 'arcs'; project rows are of the kinds tardy:arc, tardy:constraint, tardy:test, tardy:ss, tardy:sg13g2"
 
 test pending-kind-2 {a kind that is no longer read is refused} -body {
     refusal pending-kind-2 tardy:fault:bti_nmos
-} -result "signoff/pending line 3: row tardy:fault:bti_nmos names the unknown kind 'fault'; project rows are of the kinds tardy:arc, tardy:test, tardy:ss, tardy:sg13g2"
+} -result "signoff/pending line 3: row tardy:fault:bti_nmos names the unknown kind 'fault'; project rows are of the kinds tardy:arc, tardy:constraint, tardy:test, tardy:ss, tardy:sg13g2"
 
 test pending-kind-3 {a wildcard kind is refused} -body {
     refusal pending-kind-3 tardy:*:*
-} -result "signoff/pending line 3: row tardy:*:* names the unknown kind '*'; project rows are of the kinds tardy:arc, tardy:test, tardy:ss, tardy:sg13g2"
+} -result "signoff/pending line 3: row tardy:*:* names the unknown kind '*'; project rows are of the kinds tardy:arc, tardy:constraint, tardy:test, tardy:ss, tardy:sg13g2"
 
 test pending-fields-1 {an arc row of three fields is refused} -body {
     refusal pending-fields-1 tardy:arc:$inverter/tt_aged/A
@@ -150,6 +152,20 @@ test pending-arc-10 {a question mark is no wildcard in a row} -body {
 # ------------------------------------------------------------------
 # Test and part rows
 # ------------------------------------------------------------------
+
+test pending-constraint-1 {a constraint row of a cell that is no latch is refused} -body {
+    refusal pending-constraint-1 tardy:constraint:$inverter/tt_aged/setup_falling/rise_constraint
+} -result "signoff/pending line 3: row tardy:constraint:$inverter/tt_aged/setup_falling/rise_constraint names '$inverter', which is no latch that cells/lpflow.tcl describes ($latch)"
+
+test pending-constraint-2 {a constraint row of a table that the latch does not write is refused} -body {
+    refusal pending-constraint-2 tardy:constraint:$latch/tt_aged/min_pulse_width/fall_constraint
+} -result "signoff/pending line 3: row tardy:constraint:$latch/tt_aged/min_pulse_width/fall_constraint names 'min_pulse_width/fall_constraint', which is not a constraint table (setup_falling/rise_constraint, setup_falling/fall_constraint, hold_falling/rise_constraint, hold_falling/fall_constraint, min_pulse_width/rise_constraint)"
+
+test pending-constraint-3 {a constraint row of three fields or of an unknown corner is refused} -body {
+    list [refusal pending-constraint-3 tardy:constraint:$latch/tt_aged/setup_falling] \
+        [refusal pending-constraint-3 tardy:constraint:$latch/nokit/setup_falling/rise_constraint]
+} -result [list "signoff/pending line 3: row tardy:constraint:$latch/tt_aged/setup_falling has 3 fields, and a tardy:constraint row has 4 (cell/corner/group/table)" \
+    "signoff/pending line 3: row tardy:constraint:$latch/nokit/setup_falling/rise_constraint names the unknown corner 'nokit'; signoff/configurations.tcl builds [join [tardy::publish::known_corners] {, }]"]
 
 test pending-test-1 {a wildcard test row is refused} -body {
     refusal pending-test-1 tardy:test:*

@@ -6,6 +6,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set inverter sky130_fd_sc_hd__lpflow_clkinvkapwr_2
 set isolator sky130_fd_sc_hd__lpflow_inputiso0p_1
+set latch    sky130_fd_sc_hd__lpflow_inputisolatch_1
 
 # Candidate tables with made-up values on a 2 by 2 grid, all corners
 proc candidate {folder corner cell} {
@@ -33,7 +34,7 @@ proc candidate {folder corner cell} {
         dict set data constraints [dict create related {0.01 0.5} constrained {0.01 0.5} tables $tables degradation 0.1]
     }
     tardy::write_file [file join $folder tables $corner $cell.tcl] $data
-    tardy::write_file [file join $folder tables cells $cell.tcl] "rounds {} left {} searches {}\n"
+    tardy::write_file [file join $folder tables cells $cell.tcl] "rounds {} left {} searches {} constraint_rounds {} constraint_left {}\n"
     tardy::characterise::write_summaries [file join $folder tables]
     tardy::write_file [file join $folder derate tt_aged [tardy::derate::file_name tt_aged]] "[tardy::derate::sdc_line $cell rise late 1.05]\n"
 }
@@ -42,7 +43,7 @@ proc candidate {folder corner cell} {
 proc missing {folder cell corner pin output} {
     set left [dict create cell_rise [dict create probes 84 worst 1.0222 difference 9.21e-12 simulated 180.27e-12 slew 0.378493 load 0.00160063]]
     tardy::write_file [file join $folder tables cells $cell.tcl] \
-        "[dict create rounds {} left [list [dict create pin $pin output $output corner $corner when !SLEEP left $left]] searches {}]\n"
+        "[dict create rounds {} left [list [dict create pin $pin output $output corner $corner when !SLEEP left $left]] searches {} constraint_rounds {} constraint_left {}]\n"
     tardy::characterise::write_summaries [file join $folder tables]
 }
 
@@ -63,10 +64,13 @@ test publish-rows-1 {exact rows leave parts out, wildcards over every cell do no
         "lpflow:liberty:*/*/present                 any cell that misses" \
         "lpflow:liberty:tt_plain/present            corner not built" \
         "tardy:arc:$inverter/tt_aged/A/Y            misses by 5.2%" \
-        "tardy:arc:*                                any arc that misses"] \n]
+        "tardy:arc:*                                any arc that misses" \
+        "tardy:constraint:$latch/tt_aged/setup_falling/rise_constraint   misses by 5.04 of the bound" \
+        "tardy:constraint:*                         any table that misses"] \n]
 } -setup {
     scratch_build publish-rows-1
-} -result [dict create cells [list [list $isolator tt_aged]] corners tt_plain arcs [list [list $inverter tt_aged A Y]]]
+} -result [dict create cells [list [list $isolator tt_aged]] corners tt_plain arcs [list [list $inverter tt_aged A Y]] \
+    constraints [list [list $latch tt_aged setup_falling/rise_constraint]]]
 
 test publish-rows-2 {a row without a reason fails} -setup {
     scratch_build publish-rows-2
@@ -163,6 +167,86 @@ test publish-miss-2 {a miss without a row disagrees, and a row without a miss st
     [list "$isolator SLEEP to X at tt_aged: cell_rise misses by 9.210 ps (5.109%) at 0.378493 ns, 0.00160063 pF, and no row of signoff/pending names tardy:arc:$isolator/tt_aged/SLEEP/X"] \
     0 {} 1 "publish: nothing missed under the row(s) tardy:arc:$isolator/tt_aged/A/X of signoff/pending, so the arc would be left out of a library it passes; remove the row(s)"]
 
+# A latch record whose constraint table at one corner was left the given
+# share of the bound from a probe after refinement
+proc constraint_missing {folder cell corner table share} {
+    set left [list [dict create corner $corner table [string map {/ " "} $table] probes 64 worst $share \
+        difference -10.54e-12 simulated 41.82e-12 enable 0.01 data 0.255]]
+    tardy::write_file [file join $folder tables cells $cell.tcl] \
+        "[dict create rounds {} left {} searches {} constraint_rounds {} constraint_left $left]\n"
+    tardy::characterise::write_summaries [file join $folder tables]
+}
+
+test publish-constraint-1 {a listed constraint table that misses is not written at its corner, its other edge and corners are} -setup {
+    set folder [scratch_build publish-constraint-1]
+    foreach corner {tt_extracted tt_aged} {
+        candidate $folder $corner $latch
+    }
+    constraint_missing $folder $latch tt_aged setup_falling/rise_constraint 5.04
+    set saved [info body tardy::publish::pending_rows]
+} -body {
+    proc tardy::publish::pending_rows {{path ""}} [list return [list tardy:constraint:$::latch/tt_aged/setup_falling/rise_constraint {misses}]]
+    tardy::publish::run {tt_extracted tt_aged}
+    set counts {}
+    foreach corner {tt_extracted tt_aged} {
+        set text [published $folder $corner]
+        lappend counts [regexp -all {timing_type : "setup_falling"} $text] [regexp -all {rise_constraint \("constraint} $text] \
+            [regexp -all {fall_constraint \("constraint} $text] [regexp -all {min_pulse_width} $text]
+    }
+    set counts
+} -cleanup {
+    proc tardy::publish::pending_rows {{path ""}} $saved
+} -result {1 2 2 1 1 1 2 1}
+
+test publish-constraint-2 {a constraint miss without a row disagrees, and a row without a miss stops the stage} -setup {
+    set folder [scratch_build publish-constraint-2]
+    candidate $folder tt_aged $latch
+    constraint_missing $folder $latch tt_aged hold_falling/fall_constraint 3.57
+} -body {
+    set missed [tardy::characterise::read_constraint_misses]
+    set row [list tardy:constraint:$latch/tt_aged/hold_falling/fall_constraint {misses by 3.57 of the bound}]
+    list [tardy::publish::disagreements $row {} $missed] [tardy::publish::disagreements {} {} $missed] \
+        [catch {tardy::publish::stale_rows $row {} * $missed}] \
+        [catch {tardy::publish::stale_rows [list tardy:constraint:$latch/tt_aged/hold_falling/rise_constraint r] {} * $missed} message] $message
+} -result [list {} \
+    [list "$latch hold_falling/fall_constraint at tt_aged misses by -10.540 ps at enable slew 0.01 ns, data slew 0.255 ns, 3.5700 of the bound, and no row of signoff/pending names tardy:constraint:$latch/tt_aged/hold_falling/fall_constraint"] \
+    0 1 "publish: nothing missed under the row(s) tardy:constraint:$latch/tt_aged/hold_falling/rise_constraint of signoff/pending, so the table would be left out of a library it passes; remove the row(s)"]
+
+test publish-constraint-3 {a constraint table just past the bound misses, one at the bound does not, in either order} -setup {
+    set folder [scratch_build publish-constraint-3]
+} -body {
+    set header "cell\tcorner\ttable\tprobes\tworst_ratio\tdifference_ps\tsimulated_ps\tenable_slew_ns\tdata_slew_ns"
+    set found {}
+    foreach rows [list [list "$latch\ttt_aged\tsetup_falling/rise_constraint\t64\t1.0001\t-2.1\t41.8\t0.01\t0.255" \
+                             "$latch\ttt_plain\tsetup_falling/rise_constraint\t64\t1.0000\t-2.0\t40.0\t0.01\t0.255"] \
+                       [list "$latch\ttt_plain\tsetup_falling/rise_constraint\t64\t1.0000\t-2.0\t40.0\t0.01\t0.255" \
+                             "$latch\ttt_aged\tsetup_falling/rise_constraint\t64\t1.0001\t-2.1\t41.8\t0.01\t0.255"]] {
+        set path [tardy::write_file [file join $folder constraint_refinement.tsv] "[join [concat [list $header] $rows] \n]\n"]
+        lappend found [lmap miss [tardy::characterise::read_constraint_misses $path] {dict get $miss corner}]
+    }
+    set found
+} -result {tt_aged tt_aged}
+
+test publish-constraint-4 {a missing or garbled constraint refinement table fails} -setup {
+    set folder [scratch_build publish-constraint-4]
+} -body {
+    set header "cell\tcorner\ttable\tprobes\tworst_ratio\tdifference_ps\tsimulated_ps\tenable_slew_ns\tdata_slew_ns"
+    set outcomes {}
+    foreach row [list "$latch\ttt_aged\tsetup_falling/rise_constraint\t64\tnan\t-2.1\t41.8\t0.01\t0.255" \
+                      "$latch\ttt_aged\tsetup_falling/rise\t64\t1.2\t-2.1\t41.8\t0.01\t0.255" \
+                      "$latch\ttt_aged\tsetup_falling/rise_constraint\t0\t1.2\t-2.1\t41.8\t0.01\t0.255" \
+                      "$latch\ttt_aged\tsetup_falling/rise_constraint\t64\t1.2\t-2.1\t41.8\t0.01"] {
+        set path [tardy::write_file [file join $folder constraint_refinement.tsv] "$header\n$row\n"]
+        catch {tardy::characterise::read_constraint_misses $path} message
+        lappend outcomes [string map [list $path TABLE] $message]
+    }
+    file delete $path
+    lappend outcomes [catch {tardy::characterise::read_constraint_misses $path}]
+} -result [list {TABLE line 2, worst_ratio: not a number 'nan'} \
+    {TABLE line 2: 'setup_falling/rise' is not a constraint table (setup_falling/rise_constraint, setup_falling/fall_constraint, hold_falling/rise_constraint, hold_falling/fall_constraint, min_pulse_width/rise_constraint)} \
+    {TABLE line 2: probes '0' is not a count of at least 1} \
+    "TABLE line 2: 8 fields, not 9: $latch\ttt_aged\tsetup_falling/rise_constraint\t64\t1.2\t-2.1\t41.8\t0.01" 1]
+
 test publish-rows-3 {a liberty row leaves its part out of its own configuration's library only} -setup {
     scratch_build publish-rows-3
 } -body {
@@ -171,7 +255,7 @@ test publish-rows-3 {a liberty row leaves its part out of its own configuration'
         "lpflow:liberty:tt_plain/present               corner not built"] \n]]
     set rows [tardy::publish::pending_rows $pending]
     list [tardy::publish::left_out $rows lpflow_ci] [tardy::publish::left_out $rows lpflow]
-} -result [list [dict create cells [list [list $isolator tt_aged]] corners {} arcs {}] [dict create cells {} corners tt_plain arcs {}]]
+} -result [list [dict create cells [list [list $isolator tt_aged]] corners {} arcs {} constraints {}] [dict create cells {} corners tt_plain arcs {} constraints {}]]
 
 test publish-miss-3 {a row without a miss is judged only where its cell was built} -body {
     list [catch {tardy::publish::stale_rows [list tardy:arc:$isolator/tt_aged/A/X {misses by 5.1%}] {} [list $inverter]}] \
@@ -247,7 +331,6 @@ test publish-samples-2 {a configuration that samples no other has no samples of 
 # Names taken from the kit
 # ------------------------------------------------------------------
 
-set latch sky130_fd_sc_hd__lpflow_inputisolatch_1
 set six [list $isolator sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_isobufsrc_4 \
     sky130_fd_sc_hd__lpflow_clkbufkapwr_8 $inverter $latch]
 

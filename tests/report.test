@@ -94,7 +94,7 @@ proc small_build {name} {
     set history [list [dict create round 1 probes 120 above 3 worst 0.61 slews 1.07537 loads {}] [dict create round 2 probes 12 above 0 worst 0.2 slews {} loads {}]]
     set left [list [dict create pin A output Y corner tt_aged when {} left [dict create cell_fall [dict create probes 124 worst 0.61 difference 2e-12 simulated 40e-12 slew 1.07537 load 0.001]]]]
     tardy::write_file [file join $folder tables cells $inverter.tcl] \
-        "[dict create rounds [list [dict create pin A output Y history $history slews 1.07537 loads {}]] left $left searches {}]\n"
+        "[dict create rounds [list [dict create pin A output Y history $history slews 1.07537 loads {}]] left $left searches {} constraint_rounds {} constraint_left {}]\n"
     tardy::characterise::write_summaries [file join $folder tables]
     tardy::write_file [file join $folder derate tt_aged lines.tsv] \
         "cell\tedge\tbound\tfactor\tarc\ttable\tslew_ns\tload_pf\tfresh_ps\taged_ps\tleast\tmost\tpoints\n$inverter\trise\tlate\t1.1000\tA-Y\tcell_fall\t0.01\t0.001\t20.0\t22.0\t1.1\t1.1\t4\n"
@@ -198,7 +198,7 @@ proc latch_tables {folder corner setup_offsets other_offset pulse_offsets} {
     set data [dict create cell $latch corner $corner slews {} loads {} pins {} arcs {} \
         constraints [dict create related {0.01 0.5 1.5} constrained {0.01 0.5 1.5} tables $tables degradation 0.1]]
     tardy::write_file [file join $folder tables $corner $latch.tcl] "$data\n"
-    tardy::write_file [file join $folder tables cells $latch.tcl] "rounds {} left {} searches {}\n"
+    tardy::write_file [file join $folder tables cells $latch.tcl] "rounds {} left {} searches {} constraint_rounds {} constraint_left {}\n"
 }
 
 test report-constraints-1 {the median and the largest difference from the kit, the largest kept with its sign in either order} -setup {
@@ -223,6 +223,42 @@ test report-constraints-1 {the median and the largest difference from the kit, t
     tt_plain {setup_falling rise_constraint} 9 4.0 -90.0 tt_plain {hold_falling fall_constraint} 9 4.0 4.0 tt_plain {min_pulse_width rise_constraint} 3 5.0 -20.0 \
     tt_extracted {setup_falling rise_constraint} 9 -4.0 90.0 tt_extracted {hold_falling fall_constraint} 9 -4.0 -4.0 tt_extracted {min_pulse_width rise_constraint} 3 -5.0 20.0 \
     tt_aged {setup_falling rise_constraint} 9 5.0 9.0 tt_aged {hold_falling fall_constraint} 9 0.0 0.0 tt_aged {min_pulse_width rise_constraint} 3 0.0 0.0]
+
+test report-constraints-3 {a refined table is compared with the kit at the kit's grid points alone} -setup {
+    set folder [scratch_build report-constraints-3]
+    set saved [tardy::configuration::current]
+    tardy::configuration::use lpflow_ci
+} -body {
+    set latch sky130_fd_sc_hd__lpflow_inputisolatch_1
+    latch_tables $folder tt_extracted {-1 -2 -3 -4 -5 -6 -7 -8 90} -4 {-10 20 -5}
+    set path [file join $folder tables tt_extracted $latch.tcl]
+    set data [tardy::read_file $path]
+
+    # A row at 0.255 ns and a column at 1.0 ns of values far from the kit's
+    set tables {}
+    dict for {kind edges} [dict get $data constraints tables] {
+        dict for {edge table} $edges {
+            if {$kind eq "min_pulse_width"} {
+                dict set tables $kind $edge [linsert $table 1 1e-6]
+                continue
+            }
+            set table [lmap row $table {linsert $row 2 1e-6}]
+            dict set tables $kind $edge [linsert $table 1 [lrepeat 4 1e-6]]
+        }
+    }
+    dict set data constraints [dict create related {0.01 0.255 0.5 1.5} constrained {0.01 0.5 1.0 1.5} tables $tables degradation 0.1]
+    tardy::write_file $path "$data\n"
+    set found {}
+    foreach row [tardy::report::constraint_rows [list $latch]] {
+        lassign $row cell corner table points median largest
+        if {$table in {{setup_falling rise_constraint} {min_pulse_width rise_constraint}}} {
+            lappend found $corner $table $points [format %.1f [expr {$median * 1e12}]] [format %.1f [expr {$largest * 1e12}]]
+        }
+    }
+    set found
+} -cleanup {
+    tardy::configuration::use $saved
+} -result {tt_extracted {setup_falling rise_constraint} 9 -4.0 90.0 tt_extracted {min_pulse_width rise_constraint} 3 -5.0 20.0}
 
 test report-constraints-2 {the aged change at the first grid point, and a table without constraints fails} -setup {
     set folder [scratch_build report-constraints-2]

@@ -234,7 +234,7 @@ proc later_files {folder cell} {
     foreach corner $corners {
         tardy::write_file [file join $folder tables $corner $cell.tcl] "cell $cell corner $corner made-up\n"
     }
-    tardy::write_file [file join $folder tables cells $cell.tcl] "rounds {} left {} searches {}\n"
+    tardy::write_file [file join $folder tables cells $cell.tcl] "rounds {} left {} searches {} constraint_rounds {} constraint_left {}\n"
     tardy::characterise::write_summaries [file join $folder tables]
     tardy::write_file [file join $folder shift shifts.tsv] "cell\tdevice\tmodel\tduty\tdvth_mv\n"
     tardy::write_file [file join $folder derate derate_lpflow_tt_aged.sdc] "# made-up\n"
