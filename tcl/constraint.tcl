@@ -1572,12 +1572,16 @@ proc tardy::constraint::table_value {results corner kind edge axes enable data} 
 # interpolated table, and a hold lies past the setup of its own point by
 # the interpolated margin of hold and setup. A later corner moves the
 # first corner's value by the interpolated difference between the
-# corners, and a hold moves with the setup of its own point.
+# corners, and a hold moves with the setup of its own point. A hold
+# whose point has no setup is placed as any other table.
 proc tardy::constraint::start_between {results first corner key axes} {
     lassign $key kind edge enable data
+    set setup_first [list $first setup_falling $edge $enable $data]
+    set setup_own [list $corner setup_falling $edge $enable $data]
+    set alone [expr {$kind eq "hold_falling" && !([dict exists $results $setup_first] && [dict exists $results $setup_own])}]
     if {$corner eq $first} {
         set prior [neighbour_prior $results $corner [cell_keys $key $axes]]
-        if {$kind eq "hold_falling"} {
+        if {$kind eq "hold_falling" && !$alone} {
             set capture [expr {-[value_of $results $corner setup_falling $edge $enable $data]}]
             set margin [expr {[table_value $results $corner hold_falling $edge $axes $enable $data] \
                 + [table_value $results $corner setup_falling $edge $axes $enable $data]}]
@@ -1588,7 +1592,7 @@ proc tardy::constraint::start_between {results first corner key axes} {
     } else {
         set base [dict get $results [list $first {*}$key]]
         set prior [dict get $base model]
-        if {$kind eq "hold_falling"} {
+        if {$kind eq "hold_falling" && !$alone} {
             set value [expr {[dict get $base value] + [value_of $results $first setup_falling $edge $enable $data] \
                 - [value_of $results $corner setup_falling $edge $enable $data]}]
         } else {
@@ -1623,9 +1627,11 @@ proc tardy::constraint::search_points {context keys axes results_name counts_nam
     dict with context {}
     lassign $kit related constrained
     set waiting {}
+    set scheduled {}
     foreach corner $order {
         foreach key $keys {
             lappend waiting [list $corner {*}$key]
+            dict set scheduled [list $corner {*}$key] 1
         }
     }
     set searches {}
@@ -1651,8 +1657,9 @@ proc tardy::constraint::search_points {context keys axes results_name counts_nam
             if {[dict exists $context committed]} {
                 set needed {}
             }
+            # A search waits only for those of this call
             foreach other $needed {
-                if {![dict exists $results $other]} {
+                if {![dict exists $results $other] && [dict exists $scheduled $other]} {
                     set ready 0
                 }
             }
@@ -1940,6 +1947,38 @@ proc tardy::constraint::run {cell corners thresholds {committed {}}} {
     set axes [list [dict get $state slews] [dict get $state loads]]
     set samples [samples_of $results]
     set indices [written_indices $samples $order $axes $kit]
+
+    # A table that still misses gains, once, the slews of its worst point
+    # that its index lacks, with the new points and the probes of its new
+    # cells searched on every corner
+    foreach {kind edge} {setup_falling rise setup_falling fall hold_falling rise hold_falling fall min_pulse_width rise} {
+        set old [dict get $indices $kind $edge]
+        set worst ""
+        dict for {corner figures} [index_errors $samples $order $kind $edge {*}$old] {
+            if {[dict get $figures worst] > 1.0 && ($worst eq "" || [dict get $figures worst] > [dict get $worst worst])} {
+                set worst $figures
+            }
+        }
+        if {$worst eq ""} {
+            continue
+        }
+        lassign $old related constrained
+        set related [lsort -real -unique [concat $related [dict get $worst enable]]]
+        if {$kind ne "min_pulse_width"} {
+            set constrained [lsort -real -unique [concat $constrained [dict get $worst data]]]
+        }
+        set new [list $related $constrained]
+        tardy::say [format "constraints: %s %s %s_constraint misses by %.3f of the bound at %s ns, %s ns; enable {%s} ns, data {%s} ns" \
+            $cell $kind $edge [dict get $worst worst] [dict get $worst enable] [dict get $worst data] [join $related] [join $constrained]]
+        set data_axis [expr {$kind eq "min_pulse_width" ? [lindex $kit 1] : ""}]
+        search_points $context [table_keys $results $first [lindex $kit 1 0] $kind $edge [table_points $new $kind]] \
+            [list [lindex $old 0] [expr {$data_axis ne "" ? $data_axis : [lindex $old 1]}]] results counts references rounds
+        set probes [table_points $new $kind [new_cells $old $new $kind]]
+        search_points $context [table_keys $results $first [lindex $kit 1 0] $kind $edge $probes] \
+            [list $related [expr {$data_axis ne "" ? $data_axis : $constrained}]] results counts references rounds
+        dict set indices $kind $edge $new
+        set samples [samples_of $results]
+    }
     set left {}
     dict for {kind edges} $indices {
         dict for {edge index} $edges {
@@ -2088,6 +2127,55 @@ proc tardy::constraint::index_errors {samples corners kind edge related constrai
         dict set errors $corner $figures
     }
     return $errors
+}
+
+# Grid points of one table's index, or with cells given the probes of
+# those cells: side midpoints and centres, and for a pulse width the
+# midpoints of its enable intervals
+proc tardy::constraint::table_points {index kind {cells ""}} {
+    lassign $index related constrained
+    if {$cells eq ""} {
+        if {$kind eq "min_pulse_width"} {
+            return [lmap enable $related {list $enable ""}]
+        }
+        return [tardy::refine::grid_points $related $constrained]
+    }
+    if {$kind eq "min_pulse_width"} {
+        return [lmap cell $cells {list [tardy::refine::midpoint {*}[lrange $cell 0 1]] ""}]
+    }
+    return [lmap probe [tardy::refine::probes $cells] {list [dict get $probe slew] [dict get $probe load]}]
+}
+
+# Cells of a new index that the old one did not have, as {low high} of
+# the enable slew alone for a pulse width
+proc tardy::constraint::new_cells {old new kind} {
+    if {$kind ne "min_pulse_width"} {
+        return [tardy::refine::new_cells {*}$old {*}$new]
+    }
+    set cells {}
+    foreach low [lrange [lindex $new 0] 0 end-1] high [lrange [lindex $new 0] 1 end] {
+        set i [lsearch -exact -real [lindex $old 0] $low]
+        if {$i < 0 || [lindex $old 0 $i+1] != $high} {
+            lappend cells [list $low $high]
+        }
+    }
+    return $cells
+}
+
+# Searches of one table at the given points that have not run, a pulse
+# width at the fastest data slew for both levels
+proc tardy::constraint::table_keys {results first first_data kind edge points} {
+    set keys {}
+    foreach point $points {
+        lassign $point enable data
+        foreach level [expr {$kind eq "min_pulse_width" ? {rise fall} : [list $edge]}] {
+            set key [list $kind $level $enable [expr {$kind eq "min_pulse_width" ? $first_data : $data}]]
+            if {![dict exists $results [list $first {*}$key]] && $key ni $keys} {
+                lappend keys $key
+            }
+        }
+    }
+    return $keys
 }
 
 # Worst share of the bound of one table on an index over every corner
