@@ -225,7 +225,7 @@ The rounds of every arc are printed and written to ``build/tables/rounds.tsv`` (
 
 tt_aged_bti takes the grid of its group (tt_plain, tt_extracted and tt_aged, the corners that both ``make`` and CI build for a cell) and adds no value to it, so a CI sample and the whole release write the same grid. Once the rounds are over, it simulates every grid point and every probe that the refined corners simulated, and its tables are judged against its own probes as the other corners' are. A table past the full bound there is a miss of tt_aged_bti alone. A run that characterises a cell at tt_aged_bti without refining its group stops before it writes.
 
-Delay and slew between grid points are judged by the arcs check of ``signoff`` on every corner, each aged corner against its own netlists. The project writes no judge of its own for them.
+Delay and slew between grid points are judged by the arcs check of ``signoff`` on every corner, each aged corner against its own netlists. The project writes no judge of its own for them. The latch's constraint tables are refined and judged by the project's own searches (section 7).
 
 7. Latch
 ========
@@ -288,10 +288,16 @@ Searches start as listed below. A start whose two ends do not bracket the bounda
      - one probe on the plane through three finished neighbours, or one step on along an axis with two, or 300 ps either side of a single finished neighbour
    * - tt_extracted, hold
      - from the capture point of the setup of the same point up to 60 ps past it, or one probe past the capture point by the margin by which the neighbours' holds lay past theirs
-   * - tt_plain and tt_aged
+   * - tt_plain, tt_aged and tt_aged_bti
      - one probe at the same point of tt_extracted, moved by the difference between the corners at finished neighbours (on their plane where there are three), a hold by the difference of the setup of its own point
+   * - tt_extracted, a point off the kit's grid
+     - one probe at the finished table interpolated there, a hold at the capture point of the setup of its own point plus the interpolated margin of hold over setup
+   * - later corners, a point off the kit's grid
+     - one probe at the same point of tt_extracted, moved by the interpolated difference between the corners, a hold by the difference of the setup of its own point
+   * - a configuration that samples a larger one (CI)
+     - a setup or hold from 0.04 ps below its value in the committed sample to that value, a pulse width with one probe at its committed value
 
-A single probe that stays on one side steps out by 4, 16, 64 and 256 ps. A search waits for its neighbours at the lower enable and data slews, a hold for the setup of its point, and a search of a later corner for the same point of tt_extracted. The characterise stage prints the searches, runs, reference runs and fallbacks of each corner as soon as its last search has ended, and every 10 rounds a line with the searches done and the runs so far (test constraint-progress-1). ``build/tables/constraints.tsv`` lists each search with its runs and start, and the test constraint-budget-1 reads that file of the build it tests. The runs of the latch searches are listed below.
+A single probe that stays on one side steps out by 4, 16, 64 and 256 ps. A search at a kit grid point waits for its neighbours at the lower enable and data slews of the kit's grid, a hold for the setup of its point, and a search of a later corner for the same point of tt_extracted. The characterise stage prints the searches, runs, reference runs and fallbacks of each corner once every search of the latch has ended, every 10 rounds a line with the searches done and the runs so far, and a line for each round of refinement (test constraint-progress-1). ``build/tables/constraints.tsv`` lists each search with its runs, its start and whether its point lies on the kit's grid, on the written index of its table or off it, and the test constraint-budget-1 reads that file of the build it tests. The runs of the latch searches at the kit's grid points are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -317,7 +323,117 @@ A single probe that stays on one side steps out by 4, 16, 64 and 256 ps. A searc
      - 915
      - 879
 
-The budget of the release (tardy-path architecture, section 13.6) is a third of the bisection's runs, 718. The searches do not reach it, and the test constraint-budget-1 stands on ``signoff/pending`` with the count. Many criteria lie at the capture edge, where the measure exists on one side only and the search falls back on the resolution time and on halving, and the first search of each table at tt_extracted and at tt_plain starts tens of picoseconds away. The searches of tt_aged take four to five runs each.
+The budget of the release (tardy-path architecture, section 13.6) is a third of the bisection's runs, 718, for the searches at the kit's grid points of the three first-release corners. They do not reach it, and the test constraint-budget-1 stands on ``signoff/pending`` with the count. Many criteria lie at the capture edge, where the measure exists on one side only and the search falls back on the resolution time and on halving, and the first search of each table at tt_extracted and at tt_plain starts tens of picoseconds away. The searches of tt_aged take four to five runs each.
+
+The setup, hold and pulse width tables share one grid of SLEEP_B slew by D slew, which starts from the kit's index values and is refined in rounds as the delay grids are (section 6), over the corners that refine the group. Once its grid points are searched, the midpoint of every side and the centre of every cell are searched on every corner, and each is compared with the bilinear interpolation of its own table on that corner, as a share of 5% of the searched value or 2 ps, whichever is larger. The pulse width is compared as written, the larger of its two levels, at the side midpoints along the SLEEP_B slew at the fastest D slew, where it is searched. A probe past the full bound on a corner that refines the group adds its values, at most two per axis in a round, and only the new cells inside a cell that held such a probe are probed in the next round. A value is added only past the full bound, not past half of it as on a delay grid, because each value costs a search of every table at each point of its row or column on every corner. tt_aged_bti searches every point alongside the refining corners and adds no value. After the third round that added values the new cells are probed once more and nothing is added.
+
+Each table is then written on the values of the refined grid that a greedy choice needs to hold every searched point of that table within the bound on every corner. From the kit's index values, the value whose addition lowers the table's worst error most is added one at a time, SLEEP_B slews tried before D slews and lower values first (test constraint-index-1). Every searched point off a table's own index, the refined grid points it leaves out and every probe, then judges that table. A table still past the bound on a corner gains, once, the slews of its worst point that its index lacks, and its new points and the probes of its new cells are searched on every corner. A table that is then still past the bound is a miss at that corner. It is left out of that corner's library and must stand on ``signoff/pending`` as ``tardy:constraint:CELL/CORNER/GROUP/TABLE`` (for example ``tardy:constraint:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_aged/setup_falling/rise_constraint``), with the same agreement between misses and rows as for arcs (tests publish-constraint-1 to publish-constraint-4). The rounds are written to ``build/tables/constraint_rounds.tsv``, the worst searched point left off each table of each corner to ``build/tables/constraint_refinement.tsv``, and section 9 of the report lists both (test constraint-refine-1 runs the rounds on a stub latch).
+
+The rounds of the ``make`` build at commit c9784b5 are listed below, with the worst probe over the refining corners in shares of the bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Round
+     - New probes
+     - Past the bound
+     - Worst
+     - SLEEP_B slews added (ns)
+     - D slews added (ns)
+   * - 1
+     - 16
+     - 13
+     - 8.81
+     - 0.255, 1.0
+     - 0.255, 1.0
+   * - 2
+     - 56
+     - 21
+     - 2.83
+     - 0.1325, 1.25
+     - 0.1325, 0.75
+   * - 3
+     - 86
+     - 17
+     - 1.67
+     - 0.3775, 0.07125
+     - 0.3775, 0.07125
+   * - 4
+     - 116
+     - 1
+     - 1.27
+     - none
+     - none
+
+After the fourth round setup_falling ``rise_constraint`` still lay 1.27 times the bound from its search at tt_plain at SLEEP_B slew 0.75 ns and D slew 1.5 ns (3.77 ps, the search at -59.40 ps), and it gained the SLEEP_B slew 0.75 ns. The written indices and the worst searched point left off each table are listed below. No table misses, so the four libraries carry every constraint table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - SLEEP_B slews (ns)
+     - D slews (ns)
+     - Worst of the four corners
+   * - setup_falling ``rise_constraint``
+     - 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1.0, 1.25, 1.5
+     - 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1.0, 1.5
+     - 0.9998 at tt_aged_bti (table 2.00 ps below the search at 0.3775 and 1.25 ns)
+   * - setup_falling ``fall_constraint``
+     - 0.01, 0.1325, 0.255, 0.3775, 0.5, 1.0, 1.5
+     - 0.01, 0.07125, 0.5, 1.5
+     - 0.830 at tt_extracted (7.38 ps above, at 0.75 and 0.3775 ns)
+   * - hold_falling ``rise_constraint``
+     - 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 1.0, 1.5
+     - 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1.0, 1.5
+     - 0.957 at tt_aged_bti (1.91 ps above, at 0.255 and 1.25 ns)
+   * - hold_falling ``fall_constraint``
+     - 0.01, 0.1325, 0.255, 0.5, 1.0, 1.5
+     - 0.01, 0.07125, 0.1325, 0.3775, 0.5, 0.75, 1.5
+     - 0.752 at tt_aged_bti (1.50 ps below, at 0.75 and 0.01 ns)
+   * - min_pulse_width ``rise_constraint``
+     - 0.01, 0.1325, 0.255, 0.5, 1.0, 1.5
+     - none
+     - 0.409 at tt_plain (3.64 ps below, at 0.75 ns)
+
+Each corner ran 1,036 searches. The runs, reference runs counted, are listed below by where the point lies. The kit's grid points took the same 879 runs at the three first-release corners as in the run at commit a3c8f07, because their searches did not change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kit's grid points
+     - Other points of the written indices
+     - Points off them
+     - All
+   * - tt_extracted
+     - 336
+     - 1,010
+     - 3,346
+     - 4,692
+   * - tt_plain
+     - 349
+     - 1,389
+     - 5,153
+     - 6,891
+   * - tt_aged
+     - 194
+     - 766
+     - 2,986
+     - 3,946
+   * - tt_aged_bti
+     - 219
+     - 788
+     - 3,045
+     - 4,052
+   * - all
+     - 1,098
+     - 3,953
+     - 14,530
+     - 19,581
+
+The searches took 35,696 s of simulation on six workers, 34,384 s in the run of the four rounds and 1,312 s in the run at commit c9784b5 that added the SLEEP_B slew 0.75 ns and read every earlier search from the simulation cache. The refinement of the delay arcs took 2,955 s in the same run. Held to two workers the searches alone would take about five hours, so ``make`` was not timed from an empty build on two cores in this issue.
+
+A configuration that samples a larger one, as ``lpflow_ci`` samples ``lpflow``, writes the grid that the larger one refined, so that its tables equal the release's. Its characterise stage reads the index and the values of each constraint table of the latch from its committed samples in ``libs/CONFIGURATION/CORNER/``, searches every point of each index from 0.04 ps below the committed value, and probes nothing. A setup or hold whose value still holds ends after one failing and one passing run, a pulse width starts with one probe at its value, and a search whose value moved falls back to the wide bracket, so every written value comes from the run's own simulations (test constraint-committed-1). The probes between grid values are searched by ``make`` alone. In CI the tests constraint-between-1 and constraint-between-2 search two points between the grid values of the committed tt_extracted tables, the setup of rising D at SLEEP_B and D slews of 0.01 and 0.255 ns and the hold of falling D at 0.3 and 0.1 ns, and hold each to the bound. On the kit's 3 by 3 index (commit 5a5d961) the first read 31.28 ps against a search of 41.68 ps (4.99 times the bound) and the second -120.99 ps against -111.44 ps (1.71 times). On the samples of the ``make`` build at commit c9784b5 the first reads 41.67 ps against 41.67 ps, now a grid point of its table, and the second -112.48 ps against -111.44 ps (0.19 times).
 
 The written values of the ``make`` run at commit a3c8f07 against the kit's tt tables are listed below for tt_extracted, by table, as this build's value less the kit's. The report stage writes the same figures for every corner. Against the functional boundary of the run at commit d05c1ef the setups moved by up to 73 ps, the holds by 5 to 52 ps and the pulse widths by up to 77 ps, all towards the safe side. The kit's pulse widths at 0.5 and 1.5 ns (0.833 and 2.5 ns) equal the duration of the SLEEP_B ramp itself, so the large differences there come from the kit's bound and not from a simulated criterion.
 
@@ -880,5 +996,5 @@ A simulation cache entry is complete only when its marker file, written last, ex
 
 The parts below are not built, and each stands on ``signoff/pending``.
 
-* The latch searches at a third of the 2,154 runs of bisection. They take 879 runs in the ``make`` run at commit a3c8f07 (section 7), and the test constraint-budget-1 stands as a listed miss.
+* The latch searches at a third of the 2,154 runs of bisection. At the kit's grid points of the three first-release corners they take 879 runs in the ``make`` builds at commits a3c8f07 and c9784b5 (section 7), and the test constraint-budget-1 stands as a listed miss.
 * The rest of the next release: the ss corners of ``lpflow_ss_bti`` and ``lpflow_ss_bti_ci`` (ss_extracted and ss_aged_bti at 1.60 V and 100 C), the six sg13g2 cells, and the configurations ``sg13g2`` and ``sg13g2_ci`` whose locked limits files are in ``signoff/``. The lone check of the sg13g2 latch follows the criteria of section 7, with the delay within 10% at the written setup and beyond it 0.05 ps short.

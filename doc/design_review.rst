@@ -2,7 +2,7 @@
 tardy-path design review table
 ==============================
 
-The plan went through one design review before design work, a second set of cases was read against it later, a third review followed once two cells were characterised, a fourth review read the plan of the next release against the first one, and a fifth review read the changes made when the release's budget was measured. The landed head was then tried as a new user would try it (section 9), section 10 lists what was found while the bias-temperature shift was built, section 11 what was found while tt_aged_bti became a library, and section 12 what a second try as a new user found at head 383806d. Each finding is listed with the case that showed it, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its part stands on ``signoff/pending``.
+The plan went through one design review before design work, a second set of cases was read against it later, a third review followed once two cells were characterised, a fourth review read the plan of the next release against the first one, and a fifth review read the changes made when the release's budget was measured. The landed head was then tried as a new user would try it (section 9), section 10 lists what was found while the bias-temperature shift was built, section 11 what was found while tt_aged_bti became a library, section 12 what a second try as a new user found at head 383806d, and section 13 what a search between the grid values of the latch's constraint tables found. Each finding is listed with the case that showed it, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its part stands on ``signoff/pending``.
 
 1. First review
 ===============
@@ -583,3 +583,23 @@ The head 383806d was tried again as a new user would try it, on fresh clones hel
      - Medium
      - Each cell's footprint is read from its group in the kit Liberty of its corner and must be one name, and the pulse-width group names the output its criterion measures.
      - ``tests/publish.test`` (publish-footprint-1 to -3) and the ``liberty`` and ``rebuilt`` checks of ``signoff`` on the refreshed samples.
+
+13. Constraint tables between grid values
+=========================================
+
+The finding below was made by searching the latch's constraints between the grid values of the published tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The tt_extracted setup of rising D at 0.01 and 0.255 ns read 31.28 ps, the boundary 41.68 ps.
+     - High
+     - Searched probes past the bound add grid values, and a table still missing is left out and listed.
+     - constraint-between-1, constraint-refine-1 and the ``make`` run's probes.

@@ -264,7 +264,7 @@ proc tardy::report::run {scenario} {
             lassign $fields cell round probes past worst enable data
             lappend rows [list $cell $round $probes $past $worst [string map {, {, } - none} $enable] [string map {, {, } - none} $data]]
         }
-        lappend out "The constraint grid starts from the kit's index values and is refined as the delay grids are (section 10), on the searched setup, hold and written pulse width of every corner that refines it, except that a value is added where a probe lies past the full bound. Its rounds are listed below." "" \
+        lappend out "The constraint grid starts from the kit's index values and is refined as the delay grids are (section 10), on the searched setup, hold and written pulse width of every corner that refines it, except that a value is added where a probe lies past the full bound. Each table is then written on the values of that grid which it needs. The rounds are listed below, and a build that takes its grids from committed samples has none." "" \
             [table {Cell Round Probes {Past the bound} {Worst (of the bound)} {SLEEP_B slews added (ns)} {D slews added (ns)}} $rows] ""
         set rows {}
         foreach {number fields} [tardy::read_table [tardy::build tables constraint_refinement.tsv] \
@@ -272,7 +272,7 @@ proc tardy::report::run {scenario} {
             lassign $fields cell corner table probes worst difference simulated enable data
             lappend rows [list $cell $corner $table $probes $worst $difference $simulated $enable $data]
         }
-        lappend out "The worst probe left in each constraint table is listed below, as the table less the searched value. A table past the full bound (1.0) is a miss, and it is left out of that corner's library." "" \
+        lappend out "The worst searched point off the index of each constraint table is listed below, as the table less the searched value. A table past the full bound (1.0) is a miss, and it is left out of that corner's library." "" \
             [table {Cell Corner Table Probes {Worst (of the bound)} {Table less search (ps)} {Search (ps)} {SLEEP_B slew (ns)} {D slew (ns)}} $rows] ""
     }
 

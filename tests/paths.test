@@ -225,15 +225,22 @@ test paths-copy-3 {a copy with a changed table value fails} -body {
     tardy::paths::check_copy $source_text [copy_with $old $new] sample
 } -returnCodes error -match glob -result {sample: line * differs from its source: "0.9*}
 
+# Line number of the first line of the sample that equals a text
+proc sample_line {text} {
+    return [expr {[lsearch -exact [split $::source_text \n] $text] + 1}]
+}
+
 test paths-copy-4 {a copy with a changed function of another cell fails} -body {
-    tardy::paths::check_copy $source_text [copy_with {            function : "(A&!SLEEP)";} {            function : "(A&SLEEP)";}] sample
-} -returnCodes error -match glob -result {sample: line 161 differs from its source: function : "(A&SLEEP)";}
+    list [catch {tardy::paths::check_copy $source_text [copy_with {            function : "(A&!SLEEP)";} {            function : "(A&SLEEP)";}] sample} message] \
+        [expr {$message eq "sample: line [sample_line {            function : "(A&!SLEEP)";}] differs from its source: function : \"(A&SLEEP)\";"}]
+} -result {1 1}
 
 test paths-copy-5 {a copy with a changed latch group fails} -body {
     set group "        latch (\"IQ\",\"IQ_N\") \{"
     list [catch {tardy::paths::check_copy $source_text [copy_with {            enable : "SLEEP_B";} {            enable : "D";}] sample} one] $one \
          [catch {tardy::paths::check_copy $source_text [copy_with $group [string map {IQ\",\"IQ_N IQ_N\",\"IQ} $group]] sample} two] $two
-} -result [list 1 {sample: line 874 differs from its source: enable : "D";} 1 "sample: line 872 differs from its source: latch (\"IQ_N\",\"IQ\") \{"]
+} -result [list 1 "sample: line [sample_line {            enable : "SLEEP_B";}] differs from its source: enable : \"D\";" \
+    1 "sample: line [sample_line "        latch (\"IQ\",\"IQ_N\") \{"] differs from its source: latch (\"IQ_N\",\"IQ\") \{"]
 
 test paths-copy-6 {a copy whose Q names a wrong enable or data pin, or the other stored value, fails} -body {
     set results {}

@@ -71,15 +71,33 @@ library ("tardy_lpflow_tt_aged") {
         index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
-    lu_table_template ("constraint_template_3x3") {
+    lu_table_template ("constraint_template_6x7") {
         variable_1 : related_pin_transition;
         variable_2 : constrained_pin_transition;
-        index_1 ("1, 2, 3");
-        index_2 ("1, 2, 3");
+        index_1 ("1, 2, 3, 4, 5, 6");
+        index_2 ("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("pulse_template_3") {
+    lu_table_template ("constraint_template_7x4") {
         variable_1 : related_pin_transition;
-        index_1 ("1, 2, 3");
+        variable_2 : constrained_pin_transition;
+        index_1 ("1, 2, 3, 4, 5, 6, 7");
+        index_2 ("1, 2, 3, 4");
+    }
+    lu_table_template ("constraint_template_8x9") {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    }
+    lu_table_template ("constraint_template_10x9") {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    }
+    lu_table_template ("pulse_template_6") {
+        variable_1 : related_pin_transition;
+        index_1 ("1, 2, 3, 4, 5, 6");
     }
     lu_table_template ("driver_waveform_template") {
         variable_1 : input_net_transition;
@@ -430,37 +448,56 @@ library ("tardy_lpflow_tt_aged") {
                 related_pin : "SLEEP_B";
                 timing_type : "setup_falling";
                 violation_delay_degrade_pct : 10;
-                rise_constraint ("constraint_template_3x3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.02273820123, 0.09012384433, 0.1837420782", \
-                        "-0.2095889533, -0.1088276945, -0.02132592741", \
-                        "-0.4279296031, -0.3449149346, -0.2690579805");
+                rise_constraint ("constraint_template_10x9") {
+                    index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
+                    index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
+                    values ("-0.02273820123, -0.005061126797, 0.01305604307, 0.04419984789, 0.0690313143, 0.09012384433, 0.1236771196, 0.1488632213, 0.1837420782", \
+                        "-0.04769272919, -0.02912398922, -0.01170517596, 0.01874373296, 0.04311670064, 0.06398193927, 0.09747858572, 0.1227047121, 0.1576069562", \
+                        "-0.07500768708, -0.0558532618, -0.03875518913, -0.008909864467, 0.01502134799, 0.03558903545, 0.06876458312, 0.09382366311, 0.1285233102", \
+                        "-0.1279444752, -0.1083878079, -0.09125003849, -0.06295143406, -0.04006851831, -0.02009126569, 0.01217061409, 0.03677909493, 0.07108960814", \
+                        "-0.1719140678, -0.1524731347, -0.1355319218, -0.1085714998, -0.08684150765, -0.06768023905, -0.03628727864, -0.01224669634, 0.02154806813", \
+                        "-0.2095889533, -0.1904631281, -0.1739320358, -0.1477999143, -0.1270154749, -0.1088276945, -0.0780903611, -0.05457890453, -0.02132592741", \
+                        "-0.2750408127, -0.2566713011, -0.2409708333, -0.2160266854, -0.1968300791, -0.1803707571, -0.1508569345, -0.1281248282, -0.09600757011", \
+                        "-0.3311832428, -0.3135004577, -0.2985645881, -0.2746516494, -0.256491338, -0.2410671184, -0.2131873032, -0.1910786196, -0.159822788", \
+                        "-0.3815322988, -0.3644463464, -0.3501827671, -0.3273551221, -0.3098237592, -0.2952353589, -0.2689241144, -0.2473247146, -0.2168313795", \
+                        "-0.4279296031, -0.4113351075, -0.3976857782, -0.3758989315, -0.3588504636, -0.3449149346, -0.3200491217, -0.2989707959, -0.2690579805");
                 }
-                fall_constraint ("constraint_template_3x3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.2265447221, 0.3926466884, 0.6571405452", \
-                        "0.102159313, 0.2596796626, 0.5168602247", \
-                        "0.03487686428, 0.1531674187, 0.3638838911");
+                fall_constraint ("constraint_template_7x4") {
+                    index_1 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 1, 1.5");
+                    index_2 ("0.01, 0.07125, 0.5, 1.5");
+                    values ("0.2265447221, 0.2503965794, 0.3926466884, 0.6571405452", \
+                        "0.17970086, 0.2035643124, 0.3459344545, 0.6094800888", \
+                        "0.1450671335, 0.1689005662, 0.3107130747, 0.5719412697", \
+                        "0.1187063988, 0.142552464, 0.2832111351, 0.5422754281", \
+                        "0.102159313, 0.1237740762, 0.2596796626, 0.5168602247", \
+                        "0.06450810742, 0.08541861766, 0.1960565546, 0.4331542048", \
+                        "0.03487686428, 0.05542996398, 0.1531674187, 0.3638838911");
                 }
             }
             timing () {
                 related_pin : "SLEEP_B";
                 timing_type : "hold_falling";
-                rise_constraint ("constraint_template_3x3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.03902164312, -0.06533589324, -0.1401635386", \
-                        "0.227645334, 0.1320580562, 0.06223372091", \
-                        "0.4539854798, 0.3695707452, 0.3081777336");
+                rise_constraint ("constraint_template_8x9") {
+                    index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 1, 1.5");
+                    index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
+                    values ("0.03902164312, 0.01987331751, 0.002943312609, -0.02530414855, -0.04733958806, -0.06533589324, -0.09342174039, -0.1137615196, -0.1401635386", \
+                        "0.06419263855, 0.04432499235, 0.02770066089, -6.147812842e-05, -0.0217830332, -0.03952856009, -0.06745445956, -0.08780372114, -0.1143041087", \
+                        "0.09186460038, 0.07181900444, 0.05504199159, 0.02761291144, 0.006090262772, -0.01146206503, -0.0390909271, -0.05930638003, -0.08566592598", \
+                        "0.1449273468, 0.125219849, 0.1083161495, 0.08193552365, 0.0609993517, 0.04384262558, 0.01688710775, -0.002904446153, -0.02886768357", \
+                        "0.1892479487, 0.1700989624, 0.1535547502, 0.1279833608, 0.1078031623, 0.09113206247, 0.06478792631, 0.04545487476, 0.01993775263", \
+                        "0.227645334, 0.2089928614, 0.1928708547, 0.1677636185, 0.1483023585, 0.1320580562, 0.1062426674, 0.08727881163, 0.06223372091", \
+                        "0.3531481496, 0.3357127484, 0.320881679, 0.2971582191, 0.2793219811, 0.2646811762, 0.2407872767, 0.2229566204, 0.199472972", \
+                        "0.4539854798, 0.4370835383, 0.4230337103, 0.4005644832, 0.3832478302, 0.3695707452, 0.3473614637, 0.3305210706, 0.3081777336");
                 }
-                fall_constraint ("constraint_template_3x3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.171362872, -0.3361354176, -0.5824016859", \
-                        "-0.05082080193, -0.2098885951, -0.4478481031", \
-                        "0.08558237202, -0.06982850033, -0.2966468018");
+                fall_constraint ("constraint_template_6x7") {
+                    index_1 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
+                    index_2 ("0.01, 0.07125, 0.1325, 0.3775, 0.5, 0.75, 1.5");
+                    values ("-0.171362872, -0.1951791709, -0.2162677458, -0.2975023363, -0.3361354176, -0.4065370297, -0.5824016859", \
+                        "-0.1266371739, -0.1505264975, -0.1716500824, -0.2529907121, -0.2916818442, -0.3618465988, -0.5365009725", \
+                        "-0.09542776108, -0.1192799055, -0.1402445388, -0.2205310267, -0.258843776, -0.3283272046, -0.5009424903", \
+                        "-0.05082080193, -0.07500558693, -0.09516966803, -0.1724689849, -0.2098885951, -0.2782894396, -0.4478481031", \
+                        "0.02113201838, -0.004877786992, -0.02525265172, -0.09841946778, -0.1337090513, -0.1999982386, -0.3655113634", \
+                        "0.08558237202, 0.05850717569, 0.03686237858, -0.03601243754, -0.06982850033, -0.1341954882, -0.2966468018");
                 }
             }
         }
@@ -479,9 +516,9 @@ library ("tardy_lpflow_tt_aged") {
                 related_output_pin : "Q";
                 timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10;
-                rise_constraint ("pulse_template_3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    values ("0.2290478048, 0.2628169599, 0.3514911853");
+                rise_constraint ("pulse_template_6") {
+                    index_1 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
+                    values ("0.2290478048, 0.2253063187, 0.2283985019, 0.2628169599, 0.3216295924, 0.3514911853");
                 }
             }
         }

@@ -71,15 +71,33 @@ library ("tardy_lpflow_tt_extracted") {
         index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
-    lu_table_template ("constraint_template_3x3") {
+    lu_table_template ("constraint_template_6x7") {
         variable_1 : related_pin_transition;
         variable_2 : constrained_pin_transition;
-        index_1 ("1, 2, 3");
-        index_2 ("1, 2, 3");
+        index_1 ("1, 2, 3, 4, 5, 6");
+        index_2 ("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("pulse_template_3") {
+    lu_table_template ("constraint_template_7x4") {
         variable_1 : related_pin_transition;
-        index_1 ("1, 2, 3");
+        variable_2 : constrained_pin_transition;
+        index_1 ("1, 2, 3, 4, 5, 6, 7");
+        index_2 ("1, 2, 3, 4");
+    }
+    lu_table_template ("constraint_template_8x9") {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    }
+    lu_table_template ("constraint_template_10x9") {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    }
+    lu_table_template ("pulse_template_6") {
+        variable_1 : related_pin_transition;
+        index_1 ("1, 2, 3, 4, 5, 6");
     }
     lu_table_template ("driver_waveform_template") {
         variable_1 : input_net_transition;
@@ -430,37 +448,56 @@ library ("tardy_lpflow_tt_extracted") {
                 related_pin : "SLEEP_B";
                 timing_type : "setup_falling";
                 violation_delay_degrade_pct : 10;
-                rise_constraint ("constraint_template_3x3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.02327490362, 0.08582932714, 0.170552992", \
-                        "-0.2101256557, -0.113330701, -0.03472350294", \
-                        "-0.4284663055, -0.3500273968, -0.2827027444");
+                rise_constraint ("constraint_template_10x9") {
+                    index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
+                    index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
+                    values ("-0.02327490362, -0.005962168529, 0.011659654, 0.04167231551, 0.06584818079, 0.08582932714, 0.1171306488, 0.1400647968, 0.170552992", \
+                        "-0.04821925524, -0.03004762558, -0.01312531551, 0.01622796672, 0.03989622633, 0.05966821677, 0.09092693442, 0.1138919034, 0.1444043088", \
+                        "-0.07555002785, -0.05680969193, -0.04019907917, -0.01141880721, 0.01181992958, 0.03125610764, 0.06220775135, 0.08499647035, 0.1153071017", \
+                        "-0.1285268666, -0.1094049585, -0.09272010116, -0.06554076635, -0.04332009875, -0.02446260411, 0.005546488265, 0.02790218171, 0.05784627727", \
+                        "-0.1724488876, -0.1534861519, -0.1370716654, -0.1112176417, -0.09038316482, -0.07211741152, -0.04297384379, -0.02118265417, 0.008227614933", \
+                        "-0.2101256557, -0.1915088145, -0.1755244426, -0.1505028657, -0.130827399, -0.113330701, -0.08483936557, -0.06357390696, -0.03472350294", \
+                        "-0.2755775151, -0.2577525922, -0.2426095986, -0.2188017531, -0.2007275183, -0.1850564433, -0.1576751102, -0.1372122489, -0.1094996728", \
+                        "-0.3317199452, -0.3145575013, -0.3002239412, -0.2774988333, -0.2604277811, -0.2460928207, -0.2200750346, -0.2001930717, -0.1734094179", \
+                        "-0.3820685545, -0.3655032775, -0.3518611077, -0.3302392969, -0.3138038575, -0.3003044411, -0.2758253622, -0.2565223355, -0.2304470764", \
+                        "-0.4284663055, -0.4124149801, -0.3993753616, -0.3788339762, -0.3628742171, -0.3500273968, -0.3269923338, -0.3081771991, -0.2827027444");
                 }
-                fall_constraint ("constraint_template_3x3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.2214793788, 0.3875220438, 0.6515685452", \
-                        "0.09375000327, 0.2549427584, 0.5116759649", \
-                        "0.02738909886, 0.1433758859, 0.3588448938");
+                fall_constraint ("constraint_template_7x4") {
+                    index_1 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 1, 1.5");
+                    index_2 ("0.01, 0.07125, 0.5, 1.5");
+                    values ("0.2214793788, 0.2452591309, 0.3875220438, 0.6515685452", \
+                        "0.1747090889, 0.198521376, 0.3408737257, 0.6039661245", \
+                        "0.1403309289, 0.1641202466, 0.3058372138, 0.5665631398", \
+                        "0.1141346812, 0.1379446945, 0.2784394056, 0.5370309128", \
+                        "0.09375000327, 0.1160253815, 0.2549427584, 0.5116759649", \
+                        "0.05679885946, 0.07767268766, 0.1863047279, 0.4281159699", \
+                        "0.02738909886, 0.0478757105, 0.1433758859, 0.3588448938");
                 }
             }
             timing () {
                 related_pin : "SLEEP_B";
                 timing_type : "hold_falling";
-                rise_constraint ("constraint_template_3x3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.03868100803, -0.06179080741, -0.1286125334", \
-                        "0.2272546956, 0.1356493734, 0.07384153038", \
-                        "0.4534583298, 0.3730450837, 0.3196782406");
+                rise_constraint ("constraint_template_8x9") {
+                    index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 1, 1.5");
+                    index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
+                    values ("0.03868100803, 0.02004574508, 0.003542278846, -0.02375581448, -0.04482951927, -0.06179080741, -0.08786381485, -0.1061857161, -0.1286125334", \
+                        "0.06384859694, 0.04448050213, 0.02831161074, 0.001504758473, -0.01925431256, -0.03598582453, -0.06188240168, -0.08021138364, -0.1027373648", \
+                        "0.09151248833, 0.07194689527, 0.0556705543, 0.02919227589, 0.008634704869, -0.007895384923, -0.03349907402, -0.05169243122, -0.07405390271", \
+                        "0.1445517631, 0.1253609672, 0.1089239688, 0.08353340605, 0.06356404427, 0.04743065339, 0.02251618167, 0.004746778893, -0.01724453788", \
+                        "0.1888832453, 0.1702205733, 0.1541739245, 0.1295792425, 0.1103970459, 0.09471396818, 0.07040972723, 0.05309593594, 0.03155972579", \
+                        "0.2272546956, 0.2090895921, 0.1934703283, 0.1693550337, 0.1508876507, 0.1356493734, 0.1118578915, 0.09491515915, 0.07384153038", \
+                        "0.3526790605, 0.3357538691, 0.3214428511, 0.2987204815, 0.2818520793, 0.2681930721, 0.2463605132, 0.2305505424, 0.2110203063", \
+                        "0.4534583298, 0.4370875376, 0.423555287, 0.4020679103, 0.385745815, 0.3730450837, 0.3528860665, 0.338061234, 0.3196782406");
                 }
-                fall_constraint ("constraint_template_3x3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.1623254354, -0.326529604, -0.5701076453", \
-                        "-0.04266829697, -0.2006110304, -0.435540206", \
-                        "0.09519097261, -0.06026178248, -0.2839616537");
+                fall_constraint ("constraint_template_6x7") {
+                    index_1 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
+                    index_2 ("0.01, 0.07125, 0.1325, 0.3775, 0.5, 0.75, 1.5");
+                    values ("-0.1623254354, -0.1861284008, -0.2072312033, -0.2884199861, -0.326529604, -0.3960944015, -0.5701076453", \
+                        "-0.117837142, -0.1416449727, -0.1628164832, -0.2440902551, -0.2822463526, -0.3515107709, -0.5242105489", \
+                        "-0.08701305679, -0.1108211581, -0.1316926059, -0.2116923923, -0.2495371864, -0.3180623891, -0.4886902298", \
+                        "-0.04266829697, -0.06690909397, -0.08693284426, -0.1636539616, -0.2006110304, -0.2679497048, -0.435540206", \
+                        "0.0300710729, 0.003859259743, -0.0166742937, -0.08955532131, -0.1243136687, -0.1894842818, -0.353019878", \
+                        "0.09519097261, 0.0680592817, 0.04614083992, -0.02680883375, -0.06026178248, -0.1234764524, -0.2839616537");
                 }
             }
         }
@@ -479,9 +516,9 @@ library ("tardy_lpflow_tt_extracted") {
                 related_output_pin : "Q";
                 timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10;
-                rise_constraint ("pulse_template_3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    values ("0.2238663123, 0.2605971817, 0.3500513968");
+                rise_constraint ("pulse_template_6") {
+                    index_1 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
+                    values ("0.2238663123, 0.2206946137, 0.2250890398, 0.2605971817, 0.3202838726, 0.3500513968");
                 }
             }
         }

@@ -71,15 +71,33 @@ library ("tardy_lpflow_tt_plain") {
         index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
-    lu_table_template ("constraint_template_3x3") {
+    lu_table_template ("constraint_template_6x7") {
         variable_1 : related_pin_transition;
         variable_2 : constrained_pin_transition;
-        index_1 ("1, 2, 3");
-        index_2 ("1, 2, 3");
+        index_1 ("1, 2, 3, 4, 5, 6");
+        index_2 ("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("pulse_template_3") {
+    lu_table_template ("constraint_template_7x4") {
         variable_1 : related_pin_transition;
-        index_1 ("1, 2, 3");
+        variable_2 : constrained_pin_transition;
+        index_1 ("1, 2, 3, 4, 5, 6, 7");
+        index_2 ("1, 2, 3, 4");
+    }
+    lu_table_template ("constraint_template_8x9") {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    }
+    lu_table_template ("constraint_template_10x9") {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    }
+    lu_table_template ("pulse_template_6") {
+        variable_1 : related_pin_transition;
+        index_1 ("1, 2, 3, 4, 5, 6");
     }
     lu_table_template ("driver_waveform_template") {
         variable_1 : input_net_transition;
@@ -430,37 +448,56 @@ library ("tardy_lpflow_tt_plain") {
                 related_pin : "SLEEP_B";
                 timing_type : "setup_falling";
                 violation_delay_degrade_pct : 10;
-                rise_constraint ("constraint_template_3x3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.004896324551, 0.1101360489, 0.1718130542", \
-                        "-0.1532859554, -0.06354749391, -0.002174547407", \
-                        "-0.3260323654, -0.2525288906, -0.1960230877");
+                rise_constraint ("constraint_template_10x9") {
+                    index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
+                    index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
+                    values ("0.004896324551, 0.02292197011, 0.04163717475, 0.0713486239, 0.09321479559, 0.1101360489, 0.1352338367, 0.1522214985, 0.1718130542", \
+                        "-0.02023382445, -0.003601362763, 0.01419012293, 0.04303742698, 0.06483378085, 0.08181172631, 0.1070256617, 0.1240759037, 0.1438005845", \
+                        "-0.04710380241, -0.03044470962, -0.01339974007, 0.01447968028, 0.03582233615, 0.05269015299, 0.07787765906, 0.0950457643, 0.1149300315", \
+                        "-0.09006262301, -0.07364403, -0.05754048903, -0.03105456313, -0.01066621559, 0.005665867807, 0.03069528493, 0.04797130312, 0.06822425853", \
+                        "-0.124114936, -0.1081372483, -0.09269102904, -0.06731263068, -0.04744518929, -0.0316473925, -0.00715645358, 0.01008158198, 0.03046699582", \
+                        "-0.1532859554, -0.1378190297, -0.1228967051, -0.09855942067, -0.07904746924, -0.06354749391, -0.03963281713, -0.02263225509, -0.002174547407", \
+                        "-0.2042069087, -0.1896802181, -0.175757304, -0.1531655501, -0.1343539514, -0.1192844709, -0.09618325919, -0.07966515049, -0.05939585643", \
+                        "-0.2484040294, -0.2347779157, -0.221710141, -0.2002815801, -0.1823940653, -0.1676089279, -0.1449939302, -0.1290368156, -0.1090705333", \
+                        "-0.2885567565, -0.2758070521, -0.2635514274, -0.2430943853, -0.22605082, -0.2115553305, -0.1892738574, -0.173648202, -0.1540966572", \
+                        "-0.3260323654, -0.3141332225, -0.3026240571, -0.2829912318, -0.2667362704, -0.2525288906, -0.2305832256, -0.2151337563, -0.1960230877");
                 }
-                fall_constraint ("constraint_template_3x3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.1721871061, 0.3327940486, 0.5723352358", \
-                        "0.07908146819, 0.2291888171, 0.459586579", \
-                        "0.03759471479, 0.1385182499, 0.337826246");
+                fall_constraint ("constraint_template_7x4") {
+                    index_1 ("0.01, 0.1325, 0.255, 0.3775, 0.5, 1, 1.5");
+                    index_2 ("0.01, 0.07125, 0.5, 1.5");
+                    values ("0.1721871061, 0.194948304, 0.3327940486, 0.5723352358", \
+                        "0.1308875828, 0.1536914311, 0.2919012358, 0.5291016434", \
+                        "0.1062474716, 0.1289305248, 0.2664855086, 0.5009517922", \
+                        "0.08756605787, 0.1099723224, 0.246534729, 0.4787967738", \
+                        "0.07908146819, 0.09860554374, 0.2291888171, 0.459586579", \
+                        "0.05518102586, 0.0716588336, 0.1758547867, 0.3941988398", \
+                        "0.03759471479, 0.05122917486, 0.1385182499, 0.337826246");
                 }
             }
             timing () {
                 related_pin : "SLEEP_B";
                 timing_type : "hold_falling";
-                rise_constraint ("constraint_template_3x3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.00436235223, -0.09137323108, -0.1395269195", \
-                        "0.1630472755, 0.07979614698, 0.03269311552", \
-                        "0.338880244, 0.2678020247, 0.2248014727");
+                rise_constraint ("constraint_template_8x9") {
+                    index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 1, 1.5");
+                    index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
+                    values ("0.00436235223, -0.01346997158, -0.03099735066, -0.05765334697, -0.0768155938, -0.09137323108, -0.1122927425, -0.1257714763, -0.1395269195", \
+                        "0.03004688854, 0.01291007547, -0.003977034618, -0.02980881655, -0.04883218815, -0.06342442146, -0.08446423724, -0.09802782884, -0.1118394091", \
+                        "0.05672055282, 0.03973318088, 0.02343759591, -0.001687307399, -0.02024346461, -0.03463931154, -0.05562742039, -0.06921483945, -0.08306148542", \
+                        "0.09946238046, 0.0827970437, 0.06736889483, 0.04327000963, 0.02541608029, 0.01151796799, -0.00918369395, -0.02279482661, -0.03686155338", \
+                        "0.1336221018, 0.1173604116, 0.1025403014, 0.07925854792, 0.06176681819, 0.04820994465, 0.02807152983, 0.01457819306, 0.0004240072723", \
+                        "0.1630472755, 0.1472144168, 0.1328461199, 0.1102549144, 0.09314339544, 0.07979614698, 0.06010459126, 0.04682652988, 0.03269311552", \
+                        "0.2594443883, 0.2452936061, 0.2323937116, 0.2118443868, 0.1959352573, 0.1832918819, 0.1645374324, 0.1521145537, 0.1385029314", \
+                        "0.338880244, 0.3259011743, 0.3140612664, 0.294797583, 0.2798351357, 0.2678020247, 0.2497121881, 0.2376927445, 0.2248014727");
                 }
-                fall_constraint ("constraint_template_3x3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.1329021046, -0.2895496447, -0.5115916618", \
-                        "-0.0421014601, -0.1921573574, -0.405145868", \
-                        "0.04941213486, -0.08147639324, -0.2843077032");
+                fall_constraint ("constraint_template_6x7") {
+                    index_1 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
+                    index_2 ("0.01, 0.07125, 0.1325, 0.3775, 0.5, 0.75, 1.5");
+                    values ("-0.1329021046, -0.1556615881, -0.1760961417, -0.2550000592, -0.2895496447, -0.3530856524, -0.5115916618", \
+                        "-0.09483449584, -0.1176209361, -0.1381845417, -0.2175204782, -0.2517152137, -0.3145688183, -0.4712082043", \
+                        "-0.07273581795, -0.09533681513, -0.1158705151, -0.1943382769, -0.2281475643, -0.290149988, -0.4450480047", \
+                        "-0.0421014601, -0.06410453616, -0.08349423154, -0.1589748204, -0.1921573574, -0.2527766171, -0.405145868", \
+                        "0.00478021399, -0.01630804168, -0.03351179229, -0.1012473024, -0.1332365517, -0.191728327, -0.3405977123", \
+                        "0.04941213486, 0.02833667449, 0.01153446394, -0.05115850637, -0.08147639324, -0.1380341767, -0.2843077032");
                 }
             }
         }
@@ -479,9 +516,9 @@ library ("tardy_lpflow_tt_plain") {
                 related_output_pin : "Q";
                 timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10;
-                rise_constraint ("pulse_template_3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    values ("0.1669755872, 0.1656719357, 0.1781172397");
+                rise_constraint ("pulse_template_6") {
+                    index_1 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
+                    values ("0.1669755872, 0.1576599231, 0.1525032245, 0.1656719357, 0.182669212, 0.1781172397");
                 }
             }
         }

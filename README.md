@@ -58,7 +58,7 @@ A single cell runs through the stages up to the library with a scenario calibrat
 
 ### 1.3 Latch constraints
 
-The setup, hold and pulse width of inputisolatch_1 follow the kit's own definition, which its constraint groups state as `violation_delay_degrade_pct : 10`. A setup is the smallest lead of D over the closing SLEEP_B edge at which D to Q is at most 10% slower than with D far ahead of that edge. A pulse width is the narrowest high pulse of SLEEP_B at which SLEEP_B to Q is at most 10% slower than with a long pulse. A hold is the smallest lag of D behind the closing edge at which Q keeps its stored value and moves from it by no more than 10% of VDD. Each reference delay is simulated at the slews and load of its search (datasheet section 7). The written values of the `make` run at commit a3c8f07 against the kit's tt tables are listed below, as the median and the largest difference (this build's value less the kit's) over each table.
+The setup, hold and pulse width of inputisolatch_1 follow the kit's own definition, which its constraint groups state as `violation_delay_degrade_pct : 10`. A setup is the smallest lead of D over the closing SLEEP_B edge at which D to Q is at most 10% slower than with D far ahead of that edge. A pulse width is the narrowest high pulse of SLEEP_B at which SLEEP_B to Q is at most 10% slower than with a long pulse. A hold is the smallest lag of D behind the closing edge at which Q keeps its stored value and moves from it by no more than 10% of VDD. Each reference delay is simulated at the slews and load of its search (datasheet section 7). The written values of the `make` run at commit a3c8f07 against the kit's tt tables are listed below, as the median and the largest difference (this build's value less the kit's) over the kit's grid points of each table. The searches at those points did not change since.
 
 | Corner | Setup rise | Setup fall | Hold rise | Hold fall | Pulse width |
 |---|---|---|---|---|---|
@@ -66,7 +66,9 @@ The setup, hold and pulse width of inputisolatch_1 follow the kit's own definiti
 | tt_extracted | -53.1 / -117.5 ps | -107.2 / -153.4 ps | 80.4 / 143.1 ps | 47.6 / 106.8 ps | -572.7 / -2,149.9 ps |
 | tt_aged | -48.6 / -103.8 ps | -102.4 / -148.4 ps | 68.8 / 131.6 ps | 38.4 / 97.2 ps | -570.5 / -2,148.5 ps |
 
-The kit's pulse widths at SLEEP_B slews of 0.5 and 1.5 ns equal the duration of the SLEEP_B ramp itself, which accounts for the large differences in the last column. `tclsh bin/latch_study`, run on a finished build, simulates lone transients of the tt_extracted latch at the kit's own setup and hold values and at the written ones, and writes `reports/latch_kit_values.md` (datasheet section 7). While the searches run, the characterise stage prints a line every 10 rounds with the searches done and the runs so far, and a line for each corner as its last search ends. At the fastest SLEEP_B and D slews the ageing moved the setup by +0.54 ps (rising D) and +5.07 ps (falling D), the hold by +0.34 ps and -9.04 ps, and the pulse width by +5.18 ps (tt_aged less tt_extracted). Section 9 of the report gives the same figures for each build.
+The kit's pulse widths at SLEEP_B slews of 0.5 and 1.5 ns equal the duration of the SLEEP_B ramp itself, which accounts for the large differences in the last column. `tclsh bin/latch_study`, run on a finished build, simulates lone transients of the tt_extracted latch at the kit's own setup and hold values and at the written ones, and writes `reports/latch_kit_values.md` (datasheet section 7). While the searches run, the characterise stage prints a line every 10 rounds with the searches done and the runs so far, a line for each round of refinement, and a line for each corner once its searches are over. At the fastest SLEEP_B and D slews the ageing moved the setup by +0.54 ps (rising D) and +5.07 ps (falling D), the hold by +0.34 ps and -9.04 ps, and the pulse width by +5.18 ps (tt_aged less tt_extracted). Section 9 of the report gives the same figures for each build.
+
+The constraint tables do not keep the kit's 3 by 3 index. `make` searches the midpoint of every side and the centre of every cell of the grid on every corner and adds the slews of each search that lies more than 5% or 2 ps from its table, in rounds, and each table is then written on the values it needs (datasheet section 7). In the `make` build at commit c9784b5 four rounds raised the grid to 9 by 9 values and one table gained a tenth SLEEP_B slew. The written indices hold 10 by 9 values (setup, rising D), 7 by 4 (setup, falling D), 8 by 9 (hold, rising D), 6 by 7 (hold, falling D) and 6 (pulse width), and at every corner each searched point off a table's index, 1,036 searches a corner in all, lies within the bound of that table, the worst at 0.9998 of it. At SLEEP_B slew 0.01 ns and D slew 0.255 ns the setup of rising D now reads 41.67 ps, where the kit's index gave 31.28 ps against a boundary of 41.68 ps. The searches took 19,581 runs and 35,696 s of simulation on six workers, about five hours on two. CI does not refine. Its characterise stage reads each table's index and values from `libs/lpflow_ci/`, searches every point from 0.04 ps below its committed value, and probes nothing, and the tests constraint-between-1 and constraint-between-2 search two points between grid values of the committed tt_extracted tables.
 
 ## 2. Flow
 

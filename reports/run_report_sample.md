@@ -1,6 +1,6 @@
 # tardy-path run report
 
-This is a copy of `build/reports/report.md`, written by `tcl/report.tcl` (`tclsh bin/tardy report`) on the six-cell build of `make` in a fresh clone, held to two cores, 2026-12-21. The build ran from empty at commit e080386, and the report was written by a second `make` at commit e921f80 that read every simulation from the cache once the Liberty samples were committed. Two of its figures are copied beside it, and the others are named by their path in the build.
+This is a copy of `build/reports/report.md`, written by `tcl/report.tcl` (`tclsh bin/tardy report`) on the six-cell build of `make` at commit c9784b5, 2026-12-22, on six workers. The build's delay arcs and the rounds of its constraint grid were simulated by the characterise stage of that build's first run, and the stage at commit c9784b5 read those searches from the cache and added one SLEEP_B slew to a constraint table. Two of its figures are copied beside it, and the others are named by their path in the build.
 
 Written by tcl/report.tcl from the files of this run under build/.
 
@@ -411,7 +411,7 @@ Each check of that run is listed with its status and figures.
 | logic | pass |  |
 | liberty | pass |  |
 | arcs | pass |  |
-| reference | pass | kit_median_error_tt_plain_constraints_pct = 23.7, kit_median_error_tt_plain_plain_pct = 13.9, kit_median_error_tt_extracted_constraints_pct = 38.5, kit_median_error_tt_extracted_extracted_pct = 5.28 |
+| reference | pass | kit_median_error_tt_plain_constraints_pct = 21.2, kit_median_error_tt_plain_plain_pct = 13.9, kit_median_error_tt_extracted_constraints_pct = 45.2, kit_median_error_tt_extracted_extracted_pct = 5.28 |
 | spec | pass | spec.charge_reference = 0.0266, spec.charge_transitions = 120, spec.convergence = 0.117, spec.convergence_charges = 40, spec.idvg_nmos = 0.000341, spec.idvg_pmos = 2.97e-08, spec.idvg_devices = 73, spec.derate_setting = 4.96e-05, spec.derate_bound = 0, spec.derate_lines = 24, spec.derate_centres = 40, spec.paths_fresh = 2.12, spec.paths_aged = 2.06, spec.paths_fresh_count = 14, spec.paths_aged_count = 14, spec.paths_derate = 0, spec.paths_sdf = 14, spec.mapping_libraries = 3, spec.mapping_cells = 4 |
 | rebuilt | pass |  |
 | goals | n/a |  |
@@ -451,7 +451,7 @@ The classes at tt_plain are listed below.
 | latch_d_q_transition | 144 | 17.17 | 26.72 | `build/reports/histograms/tt_plain.latch_d_q_transition.png` |
 | latch_enable_q_delay | 98 | 22.58 | 37.49 | `build/reports/histograms/tt_plain.latch_enable_q_delay.png` |
 | latch_enable_q_transition | 98 | 14.66 | 26.74 | `build/reports/histograms/tt_plain.latch_enable_q_transition.png` |
-| constraint | 39 | 23.66 | 95.62 | `build/reports/histograms/tt_plain.constraint.png` |
+| constraint | 238 | 21.19 | 80.49 | `build/reports/histograms/tt_plain.constraint.png` |
 
 The tables against ngspice at the points that signoff's arcs check simulated at tt_plain are listed below, by the same classes.
 
@@ -482,7 +482,7 @@ The classes at tt_extracted are listed below.
 | latch_d_q_transition | 144 | 5.05 | 14.26 | `build/reports/histograms/tt_extracted.latch_d_q_transition.png` |
 | latch_enable_q_delay | 98 | 3.03 | 9.09 | `build/reports/histograms/tt_extracted.latch_enable_q_delay.png` |
 | latch_enable_q_transition | 98 | 6.15 | 14.26 | `build/reports/histograms/tt_extracted.latch_enable_q_transition.png` |
-| constraint | 39 | 38.45 | 199.38 | `build/reports/histograms/tt_extracted.constraint.png` |
+| constraint | 238 | 45.17 | 185.73 | `build/reports/histograms/tt_extracted.constraint.png` |
 
 The tables against ngspice at the points that signoff's arcs check simulated at tt_extracted are listed below, by the same classes.
 
@@ -540,6 +540,40 @@ The aged against the fresh (tt_extracted) value at the fastest SLEEP_B and D sle
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling rise_constraint | tt_aged_bti | 38.68 | 38.29 | -0.39 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling fall_constraint | tt_aged_bti | -162.33 | -178.91 | -16.59 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width rise_constraint | tt_aged_bti | 223.87 | 237.78 | +13.92 |
+
+The constraint grid starts from the kit's index values and is refined as the delay grids are (section 10), on the searched setup, hold and written pulse width of every corner that refines it, except that a value is added where a probe lies past the full bound. Each table is then written on the values of that grid which it needs. The rounds are listed below, and a build that takes its grids from committed samples has none.
+
+| Cell | Round | Probes | Past the bound | Worst (of the bound) | SLEEP_B slews added (ns) | D slews added (ns) |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | 1 | 16 | 13 | 8.8142 | 0.255, 1.0 | 0.255, 1.0 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | 2 | 56 | 21 | 2.8337 | 0.1325, 1.25 | 0.1325, 0.75 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | 3 | 86 | 17 | 1.6734 | 0.3775, 0.07125 | 0.3775, 0.07125 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | 4 | 116 | 1 | 1.2706 | none | none |
+
+The worst searched point off the index of each constraint table is listed below, as the table less the searched value. A table past the full bound (1.0) is a miss, and it is left out of that corner's library.
+
+| Cell | Corner | Table | Probes | Worst (of the bound) | Table less search (ps) | Search (ps) | SLEEP_B slew (ns) | D slew (ns) |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_extracted | setup_falling/rise_constraint | 189 | 0.9663 | -1.933 | -4.545 | 0.3775 | 1.25 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_plain | setup_falling/rise_constraint | 189 | 0.9503 | -1.901 | 22.175 | 0.3775 | 1.25 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged | setup_falling/rise_constraint | 189 | 0.9817 | -1.963 | 6.614 | 0.3775 | 1.25 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged_bti | setup_falling/rise_constraint | 189 | 0.9998 | -2.000 | 7.565 | 0.3775 | 1.25 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_extracted | setup_falling/fall_constraint | 213 | 0.8298 | 7.380 | 177.879 | 0.75 | 0.3775 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_plain | setup_falling/fall_constraint | 213 | 0.6092 | 2.252 | 73.917 | 1.5 | 0.19375 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged | setup_falling/fall_constraint | 213 | 0.6289 | 6.947 | 220.921 | 0.75 | 0.5 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged_bti | setup_falling/fall_constraint | 213 | 0.6278 | 7.514 | 239.357 | 0.75 | 0.5 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_extracted | hold_falling/rise_constraint | 169 | 0.9185 | 1.837 | -8.086 | 0.255 | 1.25 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_plain | hold_falling/rise_constraint | 169 | 0.8772 | 1.754 | -31.583 | 0.255 | 1.25 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged | hold_falling/rise_constraint | 169 | 0.9282 | 1.856 | -17.742 | 0.255 | 1.25 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged_bti | hold_falling/rise_constraint | 169 | 0.9569 | 1.914 | -19.063 | 0.255 | 1.25 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_extracted | hold_falling/fall_constraint | 199 | 0.7482 | 1.496 | 8.170 | 1.5 | 0.255 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_plain | hold_falling/fall_constraint | 199 | 0.5630 | -3.118 | -110.750 | 0.07125 | 0.01 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged | hold_falling/fall_constraint | 199 | 0.7387 | -1.477 | -38.464 | 0.75 | 0.07125 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged_bti | hold_falling/fall_constraint | 199 | 0.7524 | -1.505 | -22.277 | 0.75 | 0.01 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_extracted | min_pulse_width/rise_constraint | 11 | 0.3341 | -4.935 | 295.375 | 0.75 | 0.01 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_plain | min_pulse_width/rise_constraint | 11 | 0.4091 | -3.637 | 177.808 | 0.75 | 0.01 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged | min_pulse_width/rise_constraint | 11 | 0.3173 | 3.701 | 233.302 | 0.31625 | 0.01 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | tt_aged_bti | min_pulse_width/rise_constraint | 11 | 0.3663 | 4.508 | 246.143 | 0.3775 | 0.01 |
 
 ## 10. Grid refinement
 
