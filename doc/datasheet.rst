@@ -295,7 +295,7 @@ Searches start as listed below. A start whose two ends do not bracket the bounda
    * - later corners, a point off the kit's grid
      - one probe at the same point of tt_extracted, moved by the interpolated difference between the corners, a hold by the difference of the setup of its own point
    * - a configuration that samples a larger one (CI)
-     - a setup or hold from 0.04 ps below its value in the committed sample to that value, a pulse width with one probe at its committed value
+     - a setup or hold from 0.05 ps below its value in the committed sample to that value, a pulse width with one probe at its committed value
 
 A single probe that stays on one side steps out by 4, 16, 64 and 256 ps. A search at a kit grid point waits for its neighbours at the lower enable and data slews of the kit's grid, a hold for the setup of its point, and a search of a later corner for the same point of tt_extracted. The characterise stage prints the searches, runs, reference runs and fallbacks of each corner once every search of the latch has ended, every 10 rounds a line with the searches done and the runs so far, and a line for each round of refinement (test constraint-progress-1). ``build/tables/constraints.tsv`` lists each search with its runs, its start and whether its point lies on the kit's grid, on the written index of its table or off it, and the test constraint-budget-1 reads that file of the build it tests. The runs of the latch searches at the kit's grid points are listed below.
 
@@ -433,7 +433,7 @@ Each corner ran 1,036 searches. The runs, reference runs counted, are listed bel
 
 The searches took 35,696 s of simulation on six workers, 34,384 s in the run of the four rounds and 1,312 s in the run at commit c9784b5 that added the SLEEP_B slew 0.75 ns and read every earlier search from the simulation cache. The refinement of the delay arcs took 2,955 s in the same run. Held to two workers the searches alone would take about five hours, so ``make`` was not timed from an empty build on two cores in this issue.
 
-A configuration that samples a larger one, as ``lpflow_ci`` samples ``lpflow``, writes the grid that the larger one refined, so that its tables equal the release's. Its characterise stage reads the index and the values of each constraint table of the latch from its committed samples in ``libs/CONFIGURATION/CORNER/``, searches every point of each index from 0.04 ps below the committed value, and probes nothing. A setup or hold whose value still holds ends after one failing and one passing run, a pulse width starts with one probe at its value, and a search whose value moved falls back to the wide bracket, so every written value comes from the run's own simulations (test constraint-committed-1). The probes between grid values are searched by ``make`` alone. In CI the tests constraint-between-1 and constraint-between-2 search two points between the grid values of the committed tt_extracted tables, the setup of rising D at SLEEP_B and D slews of 0.01 and 0.255 ns and the hold of falling D at 0.3 and 0.1 ns, and hold each to the bound. On the kit's 3 by 3 index (commit 5a5d961) the first read 31.28 ps against a search of 41.68 ps (4.99 times the bound) and the second -120.99 ps against -111.44 ps (1.71 times). On the samples of the ``make`` build at commit c9784b5 the first reads 41.67 ps against 41.67 ps, now a grid point of its table, and the second -112.48 ps against -111.44 ps (0.19 times).
+A configuration that samples a larger one, as ``lpflow_ci`` samples ``lpflow``, writes the grid that the larger one refined, so that its tables equal the release's. Its characterise stage reads the index and the values of each constraint table of the latch from its committed samples in ``libs/CONFIGURATION/CORNER/``, searches every point of each index from 0.05 ps below the committed value, and probes nothing. A setup or hold whose value still holds ends after one failing and one passing run, a pulse width starts with one probe at its value, and a search whose value moved falls back to the wide bracket, so every written value comes from the run's own simulations (test constraint-committed-1). The probes between grid values are searched by ``make`` alone. In CI the tests constraint-between-1 and constraint-between-2 search two points between the grid values of the committed tt_extracted tables, the setup of rising D at SLEEP_B and D slews of 0.01 and 0.255 ns and the hold of falling D at 0.3 and 0.1 ns, and hold each to the bound. On the kit's 3 by 3 index (commit 5a5d961) the first read 31.28 ps against a search of 41.68 ps (4.99 times the bound) and the second -120.99 ps against -111.44 ps (1.71 times). On the samples of the ``make`` build at commit c9784b5 the first reads 41.67 ps against 41.67 ps, now a grid point of its table, and the second -112.48 ps against -111.44 ps (0.19 times).
 
 The written values of the ``make`` run at commit a3c8f07 against the kit's tt tables are listed below for tt_extracted, by table, as this build's value less the kit's. The report stage writes the same figures for every corner. Against the functional boundary of the run at commit d05c1ef the setups moved by up to 73 ps, the holds by 5 to 52 ps and the pulse widths by up to 77 ps, all towards the safe side. The kit's pulse widths at 0.5 and 1.5 ns (0.833 and 2.5 ns) equal the duration of the SLEEP_B ramp itself, so the large differences there come from the kit's bound and not from a simulated criterion.
 

@@ -74,10 +74,12 @@ namespace eval tardy::constraint {
     variable progress_rounds 10
 
     # A probe of the constraint grid past this share of the bound adds
-    # its values. A search from a committed value brackets it from this
-    # far below, within the resolution.
+    # its values. A search from a committed value brackets it from one
+    # resolution below, where the failing end of the search that wrote it
+    # lay or higher, so that the low end fails wherever the boundary
+    # stands.
     variable add_threshold   1.0
-    variable committed_below 0.04e-12
+    variable committed_below 0.05e-12
 
     # Every probe and every lone check runs at one maximum step, so the
     # two ends of a final bracket ran at the same step. The boundary moved
@@ -1812,8 +1814,8 @@ proc tardy::constraint::committed {path cell} {
 }
 
 # Where a search starts from a committed table: a setup or hold brackets
-# the committed value from 0.04 ps below it, so that one failing and one
-# passing run end the search where the value still holds. A pulse width
+# the committed value from one resolution below it, so that one failing
+# and one passing run end the search where the value still holds. A pulse width
 # starts with one probe at the committed value, the larger of its two
 # levels.
 proc tardy::constraint::start_committed {committed corner key} {

@@ -68,7 +68,7 @@ The setup, hold and pulse width of inputisolatch_1 follow the kit's own definiti
 
 The kit's pulse widths at SLEEP_B slews of 0.5 and 1.5 ns equal the duration of the SLEEP_B ramp itself, which accounts for the large differences in the last column. `tclsh bin/latch_study`, run on a finished build, simulates lone transients of the tt_extracted latch at the kit's own setup and hold values and at the written ones, and writes `reports/latch_kit_values.md` (datasheet section 7). While the searches run, the characterise stage prints a line every 10 rounds with the searches done and the runs so far, a line for each round of refinement, and a line for each corner once its searches are over. At the fastest SLEEP_B and D slews the ageing moved the setup by +0.54 ps (rising D) and +5.07 ps (falling D), the hold by +0.34 ps and -9.04 ps, and the pulse width by +5.18 ps (tt_aged less tt_extracted). Section 9 of the report gives the same figures for each build.
 
-The constraint tables do not keep the kit's 3 by 3 index. `make` searches the midpoint of every side and the centre of every cell of the grid on every corner and adds the slews of each search that lies more than 5% or 2 ps from its table, in rounds, and each table is then written on the values it needs (datasheet section 7). In the `make` build at commit c9784b5 four rounds raised the grid to 9 by 9 values and one table gained a tenth SLEEP_B slew. The written indices hold 10 by 9 values (setup, rising D), 7 by 4 (setup, falling D), 8 by 9 (hold, rising D), 6 by 7 (hold, falling D) and 6 (pulse width), and at every corner each searched point off a table's index, 1,036 searches a corner in all, lies within the bound of that table, the worst at 0.9998 of it. At SLEEP_B slew 0.01 ns and D slew 0.255 ns the setup of rising D now reads 41.67 ps, where the kit's index gave 31.28 ps against a boundary of 41.68 ps. The searches took 19,581 runs and 35,696 s of simulation on six workers, about five hours on two. CI does not refine. Its characterise stage reads each table's index and values from `libs/lpflow_ci/`, searches every point from 0.04 ps below its committed value, and probes nothing, and the tests constraint-between-1 and constraint-between-2 search two points between grid values of the committed tt_extracted tables.
+The constraint tables do not keep the kit's 3 by 3 index. `make` searches the midpoint of every side and the centre of every cell of the grid on every corner and adds the slews of each search that lies more than 5% or 2 ps from its table, in rounds, and each table is then written on the values it needs (datasheet section 7). In the `make` build at commit c9784b5 four rounds raised the grid to 9 by 9 values and one table gained a tenth SLEEP_B slew. The written indices hold 10 by 9 values (setup, rising D), 7 by 4 (setup, falling D), 8 by 9 (hold, rising D), 6 by 7 (hold, falling D) and 6 (pulse width), and at every corner each searched point off a table's index, 1,036 searches a corner in all, lies within the bound of that table, the worst at 0.9998 of it. At SLEEP_B slew 0.01 ns and D slew 0.255 ns the setup of rising D now reads 41.67 ps, where the kit's index gave 31.28 ps against a boundary of 41.68 ps. The searches took 19,581 runs and 35,696 s of simulation on six workers, about five hours on two. CI does not refine. Its characterise stage reads each table's index and values from `libs/lpflow_ci/`, searches every point from 0.05 ps below its committed value, and probes nothing, and the tests constraint-between-1 and constraint-between-2 search two points between grid values of the committed tt_extracted tables.
 
 ## 2. Flow
 
@@ -79,7 +79,7 @@ One run takes the cells from transistor netlists to Liberty in the stages below.
 | 1 | `netlists` | `build/netlists/tt_plain/` (kit SPICE), `build/netlists/tt_extracted/` (`signoff extract`) |
 | 2 | `stress` | `build/stress/CELL/` hot-carrier duty ratios, charges per transition, rankings, recordings, trajectory plots, PMOS bias-temperature duties (`bti.tsv`) with the stressed PMOS of each input state (`bti_states.tsv`), and the scenario keys it was stressed with |
 | 3 | `shift` | `build/shift/` calibration and shifts of both mechanisms, `build/netlists/tt_aged/` (NMOS offsets) and `build/netlists/tt_aged_bti/` (NMOS and PMOS offsets, when the scenario gives `bti_shift_mv`) |
-| 4 | `characterise` | `build/tables/CORNER/CELL.tcl` candidate tables, `build/tables/cells/CELL.tcl` the refinement record of each cell, and the summaries `rounds.tsv` (probes and values of every round), `refinement.tsv` (worst probe left in each table), `misses.tsv` (tables past the bound), `added.tsv` and `constraints.tsv` (latch constraint searches) |
+| 4 | `characterise` | `build/tables/CORNER/CELL.tcl` candidate tables, `build/tables/cells/CELL.tcl` the refinement record of each cell, and the summaries `rounds.tsv` (probes and values of every round), `refinement.tsv` (worst probe left in each table), `misses.tsv` (tables past the bound), `added.tsv`, `constraints.tsv` (latch constraint searches), `constraint_rounds.tsv` (rounds of the constraint grid) and `constraint_refinement.tsv` (worst searched point off each constraint table) |
 | 5 | `derate` | `build/derate/AGED/derate_lpflow_AGED.sdc` for each aged corner (tt_aged, tt_aged_bti) and its lines with their setting points and covered ratios (`lines.tsv`), arcs left out (`left_out.tsv`), points not covered (`uncovered.tsv`) and the last-interval centres of the covered tables (`centres.tsv`) |
 | 6 | `publish` | `build/lib/CORNER/tardy_lpflow_CORNER.lib`, `build/lib/tt_extracted/derate_lpflow_AGED.sdc` |
 | 8 | `signoff` | `build/signoff/CONFIGURATION/report.json` |
