@@ -10,13 +10,15 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # The latch searches of the build at the kit's grid points of the three
 # first-release corners against a third of the 2,154 runs that bisection
-# took there in the run at commit dfcc1f9, reference runs counted
+# took there in the run at commit dfcc1f9, reference runs counted. A
+# search that started from a committed value (a CI build) is not one of
+# them, so a build without such searches fails.
 test constraint-budget-1 {the latch searches of the build at the kit's grid points take at most a third of the bisection's runs} -body {
     set header {cell corner kind edge enable_slew_ns data_slew_ns value_ps failing_ps runs fallback start placed}
     set runs 0
     set searches 0
     foreach {number fields} [tardy::read_table [tardy::build tables constraints.tsv] $header "latch search" characterise] {
-        if {[lindex $fields 1] ni {tt_plain tt_extracted tt_aged} || [lindex $fields 11] ne "kit"} {
+        if {[lindex $fields 1] ni {tt_plain tt_extracted tt_aged} || [lindex $fields 11] ne "kit" || [lindex $fields 10] eq "committed"} {
             continue
         }
         incr runs [lindex $fields 8]
