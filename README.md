@@ -26,7 +26,7 @@ The corners, the configurations, their cells, corners and path designs are liste
 
 CI therefore does not characterise or sign off inputiso1p_1, isobufsrc_4 and clkbufkapwr_8, the latch at tt_aged_bti, or the path designs p1 to p7. Those are covered by `make` alone. The ss corners of `lpflow_ss_bti` are not built yet and stand on `signoff/pending`.
 
-`make` refines the latch's constraint grid, and in the build at commit c9784b5 on six workers its searches took 19,581 runs and 35,696 s of simulation, against 2,955 s for the refinement of the ten delay arcs at four corners (datasheet section 7). Held to two cores the searches alone would take about five hours, so `make` was not timed from an empty build on two cores for this grid. The last two-core `make` from empty, at commit faf4a79 with the kit's constraint index, ran for 49 min 49 s. `.ci/run` on a fresh clone of commit 94af0a0, with an empty HOME, held to two cores, ran for 44 min 7 s, with the tests in 7 min 39 s, the stress stage in 40 s, the characterise stage in 29 min 12 s (817 s of simulation for the delay refinement and 1,712 latch runs from the committed samples, one of them a fallback) and the two `signoff run`s in 6 min 26 s, both ending in SIGNOFF PASS. Its last step failed only because constraint-budget-1 passed on that build while listed, which commit 7c0ffee mended. A second run reads its simulations from `build/cache/` and takes minutes.
+`make` refines the latch's constraint grid, and in the build at commit c9784b5 on six workers its searches took 19,581 runs and 35,696 s of simulation, against 2,955 s for the refinement of the ten delay arcs at four corners (datasheet section 7). Held to two cores the searches alone would take about five hours, so `make` was not timed from an empty build on two cores for this grid. The last two-core `make` from empty, at commit faf4a79 with the kit's constraint index, ran for 49 min 49 s. `.ci/run` on a fresh clone of commit 94af0a0, with an empty HOME, held to two cores, ran for 44 min 7 s, with the tests in 7 min 39 s, the stress stage in 40 s, the characterise stage in 29 min 12 s (817 s of simulation for the delay refinement and 1,712 latch runs from the committed samples, one of them a fallback) and the two `signoff run`s in 6 min 26 s, both ending in SIGNOFF PASS. Its last step failed only because constraint-budget-1 passed on that build while listed, which commit 8d9dcee mended. A second run reads its simulations from `build/cache/` and takes minutes.
 
 The tools below must be on `PATH`. `.ci/run` installs the Debian packages among them and stops when any tool is missing.
 
